@@ -1,0 +1,57 @@
+# Igalo lab set. Two commands set everything up on a fresh machine:
+#   make        builds every reference design's datasheet (typical + extreme corners) and prints the spec table
+#   make test   runs the graders on the references, the planted faults and the project checks (short forms)
+# Why the kit is forced here: the machine's shell starts with PDK=sky130A, and the kit's .spiceinit then
+# loads the wrong OSDI models.
+export PDK := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+export PYTHONHASHSEED := 0
+# matplotlib must not need a display
+export MPLBACKEND := Agg
+
+PY_BASE ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+STAMP := $(VENV)/.installed
+
+LABS := 01 02 03 04 05 06 07 08 09 10
+SUBMISSION ?=
+JOBS ?= $(shell nproc)
+
+.PHONY: all test venv spec datasheets student mc clean $(addprefix grade-,$(LABS)) $(addprefix faults-,$(LABS))
+
+all: $(STAMP) datasheets spec
+
+$(STAMP): requirements.txt pyproject.toml
+	$(PY_BASE) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip==23.2.1
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	# the harness is used in place: a .pth file puts the checkout on the venv's path
+	$(PY) -c "import site,pathlib; pathlib.Path(site.getsitepackages()[0],'igalo.pth').write_text(str(pathlib.Path.cwd())+'\\n')"
+	touch $@
+
+venv: $(STAMP)
+
+spec: $(STAMP)
+	$(PY) -m igalo.spec
+
+datasheets: $(STAMP)
+	$(PY) -m igalo.datasheets
+
+student: $(STAMP)
+	$(PY) -m igalo.student --out build/student
+
+test: $(STAMP)
+	$(PY) -m pytest -q tests
+
+grade-%: $(STAMP)
+	$(PY) -m igalo.grading grade $* $(if $(SUBMISSION),--submission $(SUBMISSION))
+
+faults-%: $(STAMP)
+	$(PY) -m igalo.grading faults $*
+
+mc: $(STAMP)
+	$(PY) -m igalo.grading mc --long
+
+clean:
+	rm -rf build

@@ -1,0 +1,31 @@
+"""Paths and environment. Every simulation sees PDK=ihp-sg13g2, whatever the caller's shell says
+(the machine's shell starts with PDK=sky130A, and the kit's .spiceinit then loads the wrong OSDI files)."""
+import os
+from pathlib import Path
+
+PDK = "ihp-sg13g2"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT = PDK_ROOT / PDK
+NGSPICE_MODELS = KIT / "libs.tech" / "ngspice" / "models"
+SPICEINIT = KIT / "libs.tech" / "ngspice" / ".spiceinit"
+XSCHEMRC = KIT / "libs.tech" / "xschem" / "xschemrc"
+
+REPO = Path(__file__).resolve().parent.parent
+BUILD = Path(os.environ.get("IGALO_BUILD", REPO / "build"))
+SPEC_DIR = REPO / "spec"
+LABS = REPO / "labs"
+
+
+def sim_env() -> dict:
+    """Environment for every tool run: the caller's, with the kit forced."""
+    env = dict(os.environ)
+    env["PDK"] = PDK
+    env["PDK_ROOT"] = str(PDK_ROOT)
+    return env
+
+
+def check_kit() -> None:
+    missing = [p for p in (SPICEINIT, NGSPICE_MODELS / "cornerMOShv.lib") if not p.exists()]
+    if missing:
+        raise FileNotFoundError(
+            f"IHP SG13G2 kit not found under PDK_ROOT={PDK_ROOT}: missing {', '.join(map(str, missing))}")

@@ -1,0 +1,160 @@
+"""Grader runner and planted-fault runner, shared by every lab.
+
+  python -m igalo.grading grade NN [--submission DIR]   grade the reference (default) or a student copy
+  python -m igalo.grading faults NN                      plant every fault of lab NN and require each to fail
+                                                         the grader for its stated reason
+
+A lab's grader is labs/NN_*/grader/checks.py with `run_checks(submission: Path) -> list[Check]`. Its planted
+faults are labs/NN_*/faults/faults.yaml: each fault names the file it edits, the exact text it replaces (which
+must occur once), the replacement, and `expect`: the check ids that must fail. A fault is caught only when
+every expected check fails; other checks failing too is reported but allowed (one wrong number often breaks
+two figures). Exit codes: 0 pass / all caught, 1 fail / a fault slipped through, 2 lab not built yet.
+"""
+from __future__ import annotations
+
+import argparse
+import importlib.util
+import json
+import shutil
+import sys
+import time
+import traceback
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+import yaml
+
+from . import env
+
+
+@dataclass
+class Check:
+    id: str
+    passed: bool
+    message: str
+    figures: dict = field(default_factory=dict)
+
+    def line(self) -> str:
+        return f"[{'PASS' if self.passed else 'FAIL'}] {self.id}: {self.message}"
+
+
+def lab_dir(nn: str) -> Path:
+    hits = sorted(env.LABS.glob(f"{int(nn):02d}_*"))
+    if not hits:
+        raise SystemExit(f"no lab {nn} under {env.LABS}")
+    return hits[0]
+
+
+def lab_built(lab: Path) -> bool:
+    return (lab / "grader" / "checks.py").exists() and (lab / "reference").is_dir()
+
+
+def _load_grader(lab: Path):
+    path = lab / "grader" / "checks.py"
+    spec = importlib.util.spec_from_file_location(f"igalo_grader_{lab.name}", path)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def with_given(lab: Path, sub: Path) -> Path:
+    """A lab's given files (labs/NN_*/given/: design inputs, stimuli) belong beside every submission; a file the
+    submission already carries is kept (a student may revise a design input and must then justify it)."""
+    given = lab / "given"
+    if given.is_dir():
+        for f in given.iterdir():
+            if f.is_file() and not (sub / f.name).exists():
+                shutil.copy(f, sub / f.name)
+    return sub
+
+
+def grade(nn: str, submission: Path | None = None, quiet: bool = False) -> list[Check]:
+    lab = lab_dir(nn)
+    if submission is None:  # the reference is graded from a copy so that given files never land in it
+        submission = with_given(lab, _copy(lab / "reference", env.BUILD / "grade" / lab.name / "reference"))
+    submission = with_given(lab, Path(submission).resolve())
+    grader = _load_grader(lab)
+    try:
+        checks = grader.run_checks(submission)
+    except Exception as exc:  # a submission that crashes is a failing submission, with the reason
+        checks = [Check("runs", False, f"the submission raised {type(exc).__name__}: {exc}\n"
+                        + "".join(traceback.format_exc(limit=3)))]
+    if not quiet:
+        for c in checks:
+            print(c.line())
+    return checks
+
+
+def _copy(src: Path, dest: Path) -> Path:
+    if dest.exists():
+        shutil.rmtree(dest)
+    shutil.copytree(src, dest, ignore=shutil.ignore_patterns("__pycache__"))
+    return dest
+
+
+def plant(lab: Path, fault: dict, dest: Path) -> Path:
+    """Copy the reference to dest and apply one fault's text edit; the edit must match exactly once."""
+    _copy(lab / "reference", dest)
+    target = dest / fault["file"]
+    text = target.read_text()
+    n = text.count(fault["find"])
+    if n != 1:
+        raise ValueError(f"fault {fault['name']}: text to replace occurs {n} times in {fault['file']}, not once")
+    target.write_text(text.replace(fault["find"], fault["replace"]))
+    return dest
+
+
+def faults(nn: str) -> bool:
+    lab = lab_dir(nn)
+    spec = yaml.safe_load((lab / "faults" / "faults.yaml").read_text())
+    all_caught = True
+    results = []
+    for fault in spec["faults"]:
+        sub = plant(lab, fault, env.BUILD / "faults" / lab.name / fault["name"])
+        t0 = time.time()
+        checks = grade(nn, sub, quiet=True)
+        failed = {c.id for c in checks if not c.passed}
+        expected = set(fault["expect"])
+        caught = expected <= failed and bool(expected)
+        all_caught &= caught
+        print(f"{'CAUGHT ' if caught else 'MISSED '} {fault['name']}: {fault['why']} "
+              f"({time.time() - t0:.1f} s)")
+        for c in checks:
+            if not c.passed:
+                tag = "expected" if c.id in expected else "also"
+                print(f"    {tag}: {c.line()}")
+        for e in sorted(expected - failed):
+            print(f"    NOT FAILED (expected): {e}")
+        results.append({"fault": fault["name"], "caught": caught, "failed": sorted(failed),
+                        "expect": sorted(expected)})
+    out = env.BUILD / "grades" / f"faults-{lab.name}.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(results, indent=1))
+    return all_caught
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="igalo.grading")
+    ap.add_argument("what", choices=["grade", "faults"])
+    ap.add_argument("lab")
+    ap.add_argument("--submission", type=Path)
+    a = ap.parse_args(argv)
+    lab = lab_dir(a.lab)
+    if not lab_built(lab):
+        print(f"lab {lab.name}: not built yet ({(lab / 'README.md').name} says which issue builds it); "
+              "nothing to grade")
+        return 2
+    if a.what == "grade":
+        checks = grade(a.lab, a.submission)
+        out = env.BUILD / "grades" / f"grade-{lab.name}.json"
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(json.dumps([asdict(c) for c in checks], indent=1, default=str))
+        ok = bool(checks) and all(c.passed for c in checks)
+        print(f"lab {lab.name}: {'PASS' if ok else 'FAIL'} "
+              f"({sum(c.passed for c in checks)}/{len(checks)} checks)")
+        return 0 if ok else 1
+    return 0 if faults(a.lab) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
