@@ -8,6 +8,8 @@ export PDK_ROOT ?= /opt/pdk
 export PYTHONHASHSEED := 0
 # matplotlib must not need a display
 export MPLBACKEND := Agg
+# one OpenMP thread per ngspice run: parallel runs otherwise oversubscribe the cores (50 s vs 3.5 s measured)
+export OMP_NUM_THREADS := 1
 
 PY_BASE ?= python3
 VENV := .venv
@@ -51,7 +53,7 @@ faults-%: $(STAMP)
 	$(PY) -m igalo.grading faults $*
 
 mc: $(STAMP)
-	$(PY) -m igalo.grading mc --long
+	$(PY) -m igalo.mc --long
 
 clean:
 	rm -rf build

@@ -84,3 +84,21 @@ end
 .end
 """
     return ngspice.run(deck, "vdi", expect=("idmax",)).values.get("vd", float("nan"))
+
+
+def pair_offset_mc(corner, seed_list: list, w: float = 10e-6, l: float = 2e-6, model: str = "sg13_hv_nmos",
+                   i_bias: float = 10e-6) -> list:
+    """Input-referred offset of a matched pair: two diode-connected devices at equal current, V_GS1 - V_GS2,
+    one value per mismatch seed (the corner's `_mismatch` sections are used whatever `corner` says)."""
+    from . import mc
+    c = corner.with_mismatch()
+    net = f"""* matched pair {model} {w}/{l}: offset = VGS1 - VGS2 at equal current
+{c.lib_lines()}
+.temp {c.temp}
+VDD d 0 1.5
+I1 d s1 {i_bias}
+I2 d s2 {i_bias}
+XM1 s1 s1 0 0 {model} w={w} l={l} ng=1
+XM2 s2 s2 0 0 {model} w={w} l={l} ng=1
+"""
+    return mc.run(net, "op", {"vos": "v(s1)-v(s2)"}, seed_list, name="pairmc")["vos"]

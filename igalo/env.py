@@ -21,6 +21,9 @@ def sim_env() -> dict:
     env = dict(os.environ)
     env["PDK"] = PDK
     env["PDK_ROOT"] = str(PDK_ROOT)
+    # ngspice is built with OpenMP: parallel runs each spawning a thread per core oversubscribe the machine
+    # (measured: CACE -j 8 took 50 s with it, 3.5 s with one thread per run)
+    env["OMP_NUM_THREADS"] = "1"
     return env
 
 
@@ -29,3 +32,13 @@ def check_kit() -> None:
     if missing:
         raise FileNotFoundError(
             f"IHP SG13G2 kit not found under PDK_ROOT={PDK_ROOT}: missing {', '.join(map(str, missing))}")
+
+
+def sys_executable() -> str:
+    import sys
+    return sys.executable
+
+
+def jobs() -> int:
+    """Parallel simulations: JOBS from the environment (the Makefile passes it), else every core."""
+    return int(os.environ.get("JOBS") or os.cpu_count() or 1)

@@ -68,10 +68,25 @@ def with_given(lab: Path, sub: Path) -> Path:
     return sub
 
 
+def prepared_reference(nn: str) -> Path:
+    """A runnable copy of lab NN's reference with its given files beside it (build/grade/NN_*/reference): the
+    reference folder itself never receives copies."""
+    lab = lab_dir(nn)
+    return with_given(lab, _copy(lab / "reference", env.BUILD / "grade" / lab.name / "reference"))
+
+
+def load_module(path: Path, name: str):
+    spec = importlib.util.spec_from_file_location(name, path)
+    mod = importlib.util.module_from_spec(spec)
+    sys.modules[name] = mod
+    spec.loader.exec_module(mod)
+    return mod
+
+
 def grade(nn: str, submission: Path | None = None, quiet: bool = False) -> list[Check]:
     lab = lab_dir(nn)
-    if submission is None:  # the reference is graded from a copy so that given files never land in it
-        submission = with_given(lab, _copy(lab / "reference", env.BUILD / "grade" / lab.name / "reference"))
+    if submission is None:
+        submission = prepared_reference(nn)
     submission = with_given(lab, Path(submission).resolve())
     grader = _load_grader(lab)
     try:

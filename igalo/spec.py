@@ -70,6 +70,12 @@ class Figure:
     values: dict = field(default_factory=dict)       # corner name -> value
     mc: list = field(default_factory=list)           # Monte Carlo samples (same units)
     note: str = ""
+    label: str = ""        # what was measured, when it is not the row's figure itself
+    bound: str = ""        # 'max' or 'min' to hold the value against the limit in that sense (default: the key's)
+    unit: str = ""         # display unit when the row has several
+
+    def sense(self) -> str:
+        return self.bound or sense(self.key)
 
     def all_values(self) -> list:
         vals = list(self.values.values())
@@ -80,7 +86,7 @@ class Figure:
 
     def worst_margin(self) -> float:
         lim = limit(self.row, self.key)
-        return min(margin(self.key, lim, v) for v in self.all_values())
+        return min(margin(self.sense(), lim, v) for v in self.all_values())
 
     def passed(self) -> bool:
         vals = self.all_values()
@@ -120,13 +126,12 @@ class SpecReport:
         lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
         for f in self.figures:
             r = row(f.row)
-            unit = str(r.get("unit", "")).split(",")[0].strip()
-            if f.key in ("undershoot_max", "ugf_min", "pm_min", "settle_max", "at_10k_min", "at_1M_min"):
-                unit = {"undershoot_max": "V", "settle_max": "s", "ugf_min": "Hz", "pm_min": "deg",
-                        "at_10k_min": "dB", "at_1M_min": "dB"}[f.key]
+            unit = f.unit or str(r.get("unit", "")).split(",")[0].strip()
             lim = limit(f.row, f.key)
-            cells = [f"{r['id']}.{f.key}", r["brief"], ("≤ " if sense(f.key) == "max" else "≥ ") + _fmt(lim, unit) + unit]
+            name = f"{r['id']}.{f.key}" + (f" ({f.label})" if f.label else "")
+            cells = [name, r["brief"], ("≤ " if f.sense() == "max" else "≥ ") + _fmt(lim, unit) + unit]
             cells += [_fmt(f.values[c], unit) if c in f.values else "" for c in corners]
+            cells[3:] = [c + unit if c and c != "n/a" else c for c in cells[3:]]
             if f.mc:
                 m = statistics.fmean(f.mc)
                 s = statistics.stdev(f.mc) if len(f.mc) > 1 else 0.0
@@ -134,7 +139,7 @@ class SpecReport:
             else:
                 cells += ["", ""]
             vals = f.all_values()
-            cells += [_fmt(f.worst_margin(), unit) if vals else "n/a", "PASS" if f.passed() else "FAIL"]
+            cells += [(_fmt(f.worst_margin(), unit) + unit) if vals else "n/a", "PASS" if f.passed() else "FAIL"]
             lines.append("| " + " | ".join(cells) + " |")
         return "\n".join(lines)
 

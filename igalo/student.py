@@ -1,0 +1,82 @@
+"""Generate the student copy of every built lab from its reference (nbgrader style).
+
+Solution regions in reference files are fenced by lines `# BEGIN SOLUTION` and `# END SOLUTION`; each region is
+replaced by `raise NotImplementedError(...)` at the same indentation. Unbalanced or nested markers are an error.
+The copy holds the lab README, the given files and the stripped reference: never the grader, the faults or any
+solution text.   python -m igalo.student --out build/student
+"""
+from __future__ import annotations
+
+import argparse
+import re
+import shutil
+import sys
+from pathlib import Path
+
+from . import env
+
+BEGIN = re.compile(r"^(\s*)# BEGIN SOLUTION\s*$")
+END = re.compile(r"^\s*# END SOLUTION\s*$")
+
+
+class MarkerError(ValueError):
+    pass
+
+
+def strip(text: str, name: str = "<text>") -> str:
+    out, inside, indent = [], False, ""
+    for n, line in enumerate(text.splitlines(keepends=True), 1):
+        b, e = BEGIN.match(line), END.match(line)
+        if b:
+            if inside:
+                raise MarkerError(f"{name}:{n}: BEGIN SOLUTION inside a solution region")
+            inside, indent = True, b.group(1)
+            out.append(f'{indent}raise NotImplementedError("your code here")\n')
+        elif e:
+            if not inside:
+                raise MarkerError(f"{name}:{n}: END SOLUTION without BEGIN")
+            inside = False
+        elif not inside:
+            out.append(line)
+    if inside:
+        raise MarkerError(f"{name}: BEGIN SOLUTION never closed")
+    return "".join(out)
+
+
+def build(out: Path) -> list[Path]:
+    out = Path(out)
+    if out.exists():
+        shutil.rmtree(out)
+    made = []
+    for lab in sorted(p for p in env.LABS.iterdir() if p.is_dir()):
+        dest = out / lab.name
+        dest.mkdir(parents=True)
+        shutil.copy(lab / "README.md", dest / "README.md")
+        for sub in ("given", "reference"):
+            src = lab / sub
+            if not src.is_dir():
+                continue
+            for f in sorted(src.rglob("*")):
+                if f.is_dir() or "__pycache__" in f.parts:
+                    continue
+                rel = f.relative_to(src)
+                (dest / rel).parent.mkdir(parents=True, exist_ok=True)
+                if sub == "reference" and f.suffix in (".py", ".sp", ".spice", ".sch", ".tcl"):
+                    (dest / rel).write_text(strip(f.read_text(), str(f)))
+                else:
+                    shutil.copy(f, dest / rel)
+        made.append(dest)
+    return made
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="igalo.student")
+    ap.add_argument("--out", type=Path, default=env.BUILD / "student")
+    a = ap.parse_args(argv)
+    for d in build(a.out):
+        print(f"student copy: {d}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

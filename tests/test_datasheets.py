@@ -1,0 +1,53 @@
+"""CACE datasheets: limits equal the spec table's, the schematic matches the Lab 1 sizing, CACE runs and passes."""
+import re
+
+import pytest
+import yaml
+
+from igalo import cacerun, env, grading, spec
+
+BLOCK = env.REPO / "blocks" / "ldo_pass"
+
+
+def test_datasheet_limits_are_the_spec_tables():
+    ds = yaml.safe_load((BLOCK / "cace" / "ldo_pass.yaml").read_text())
+    assert ds["cace_format"] == 5.2
+    assert ds["parameters"]["dropout"]["spec"]["vdo"]["maximum"]["value"] == spec.limit("dropout", "max")
+    assert ds["parameters"]["off_current"]["spec"]["ioff"]["maximum"]["value"] == \
+        spec.limit("iload_min", "bleeder_min")
+
+
+@pytest.fixture(scope="module")
+def reference_design():
+    ref = grading.prepared_reference("01")
+    return grading.load_module(ref / "sizing.py", "lab01_ref_for_datasheet").design()
+
+
+def test_schematic_is_the_lab1_sizing(reference_design):
+    sch = (BLOCK / "xschem" / "ldo_pass.sch").read_text()
+    w = float(re.search(r"^w=([\d.]+)u$", sch, re.M).group(1)) * 1e-6
+    ng = int(re.search(r"^ng=(\d+)$", sch, re.M).group(1))
+    l = float(re.search(r"^l=([\d.]+)u$", sch, re.M).group(1)) * 1e-6
+    assert ng == reference_design["ng"]
+    assert w == pytest.approx(reference_design["w"]) and l == pytest.approx(reference_design["l"])
+    ds = yaml.safe_load((BLOCK / "cace" / "ldo_pass.yaml").read_text())
+    assert ds["default_conditions"]["vb"]["typical"] == pytest.approx(reference_design["vb_target"], abs=0.005)
+
+
+def test_cace_runs_the_benches_and_the_pass_device_meets_its_rows():
+    res = cacerun.run(BLOCK / "cace" / "ldo_pass.yaml")
+    assert res.returncode == 0, res.log[-1500:]
+    assert len(res.rows["dropout"]) == 15 and len(res.rows["off_current"]) == 15
+    assert max(r["vdo"] for r in res.rows["dropout"]) <= spec.limit("dropout", "max")
+    assert max(r["vdo"] for r in res.rows["dropout"]) > 0.02  # a real dropout was measured, not a zero
+
+
+def test_cace_reports_a_spec_failure_for_a_quarter_width_pass_device(tmp_path):
+    import shutil
+    blk = tmp_path / "ldo_pass"
+    shutil.copytree(BLOCK, blk, ignore=shutil.ignore_patterns("build", "docs"))
+    sch = blk / "xschem" / "ldo_pass.sch"
+    sch.write_text(sch.read_text().replace("w=2160u\nng=216", "w=540u\nng=54"))
+    res = cacerun.run(blk / "cace" / "ldo_pass.yaml", params=["dropout"])
+    assert res.status == "spec fail"
+    assert max(r["vdo"] for r in res.rows["dropout"]) > spec.limit("dropout", "max")

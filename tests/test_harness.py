@@ -1,0 +1,63 @@
+"""The shared harness: ngspice runs with the kit, clear errors, corners, fixed-seed Monte Carlo."""
+import statistics
+
+import pytest
+
+from igalo import corners, mc, ngspice
+from igalo.devices import op_point
+
+
+def test_corner_sets_name_the_four_kit_corner_files():
+    short = corners.corner_set("short")
+    assert [c.name for c in short] == ["tt", "ss_hot_vmin", "ff_cold_vmax"]
+    files = {f for f, _ in short[1].libs()}
+    assert files == {"cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib"}
+    assert ("cornerMOShv.lib", "mos_ss") in short[1].libs()
+    assert all(s.endswith("_mismatch") for _, s in short[0].with_mismatch().libs())
+
+
+def test_op_point_sees_the_body_effect():
+    c = corners.corner("tt")
+    v0 = op_point(c, vg=1.5, vd=1.5, vs=0.0)["vth"]
+    v12 = op_point(c, vg=2.7, vd=2.7, vs=1.2)["vth"]
+    assert 0.1 < v12 - v0 < 0.4
+
+
+def test_slow_corner_is_slower():
+    tt = op_point(corners.corner("tt"), vg=1.5, vd=1.5, vs=0)["ids"]
+    ss = op_point(corners.corner("ss_cold_vmin"), vg=1.5, vd=1.5, vs=0)["ids"]
+    assert ss < tt
+
+
+def test_missing_model_is_a_clear_error():
+    deck = "* bad\nX1 a 0 no_such_device_model\nV1 a 0 1\n.control\nop\necho IGALO x=1\n.endc\n.end\n"
+    with pytest.raises(ngspice.SimError):
+        ngspice.run(deck, "bad", expect=("x",))
+
+
+def test_missing_result_is_an_error():
+    deck = "* ok deck, no result\nR1 a 0 1k\nV1 a 0 1\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(ngspice.SimError, match="missing results"):
+        ngspice.run(deck, "nores", expect=("x",))
+
+
+def test_timeout_is_an_error():
+    deck = ("* long\nR1 a b 1k\nC1 b 0 1n\nV1 a 0 SIN(0 1 1e9)\n.control\ntran 1p 1m\necho IGALO x=1\n"
+            ".endc\n.end\n")
+    with pytest.raises(ngspice.SimError, match="did not finish"):
+        ngspice.run(deck, "slow", expect=("x",), timeout=1.0)
+
+
+def test_monte_carlo_is_repeatable_whatever_the_split_and_has_spread():
+    from igalo.devices import pair_offset_mc
+    s = mc.seeds(12)
+    a = pair_offset_mc(corners.corner("tt"), s)
+    # sample k belongs to seed k, whichever process and chunk runs it
+    b = pair_offset_mc(corners.corner("tt"), s[:6]) + pair_offset_mc(corners.corner("tt"), s[6:])
+    assert a == b
+    assert pair_offset_mc(corners.corner("tt"), s[::-1]) == a[::-1]
+    assert statistics.stdev(a) > 0.5e-3      # the mismatch sections really draw
+
+
+def test_ci_runs_thirty_seeds():
+    assert len(mc.seeds()) == 30 and len(mc.seeds(long=True)) > 30

@@ -1,0 +1,48 @@
+"""Lab 1 grader: passes the reference, fails the untouched template, and fails each planted fault for its reason."""
+import subprocess
+import sys
+
+import pytest
+import yaml
+
+from igalo import env, grading, student
+
+LAB = grading.lab_dir("01")
+FAULTS = yaml.safe_load((LAB / "faults" / "faults.yaml").read_text())["faults"]
+
+
+def test_reference_passes_every_check():
+    checks = grading.grade("01", quiet=True)
+    ids = {c.id for c in checks}
+    assert {"vthn_body", "vb_turnoff", "dropout", "booster", "settling", "area"} <= ids
+    assert all(c.passed for c in checks), [c.line() for c in checks if not c.passed]
+
+
+def test_untouched_template_fails(tmp_path):
+    student.build(tmp_path)
+    checks = grading.grade("01", tmp_path / "01_sizing", quiet=True)
+    assert not any(c.passed for c in checks)
+    assert "NotImplementedError" in checks[0].message
+
+
+@pytest.mark.parametrize("fault", FAULTS, ids=[f["name"] for f in FAULTS])
+def test_planted_fault_fails_for_its_stated_reason(fault, tmp_path):
+    sub = grading.with_given(LAB, grading.plant(LAB, fault, tmp_path / fault["name"]))
+    checks = grading.grade("01", sub, quiet=True)
+    failed = {c.id: c.message for c in checks if not c.passed}
+    for expected in fault["expect"]:
+        assert expected in failed, f"{fault['name']} did not fail {expected}: {[c.line() for c in checks]}"
+    # the message names the physics: which figure, by how much
+    msg = " ".join(failed[e] for e in fault["expect"])
+    assert any(w in msg for w in ("mV", "uA", "%", "V "))
+
+
+def test_plant_refuses_an_edit_that_does_not_match_once(tmp_path):
+    with pytest.raises(ValueError, match="occurs 0 times"):
+        grading.plant(LAB, {"name": "x", "file": "sizing.py", "find": "no such text", "replace": ""}, tmp_path / "x")
+
+
+def test_unbuilt_lab_exits_2():
+    r = subprocess.run([sys.executable, "-m", "igalo.grading", "grade", "04"], capture_output=True, text=True,
+                       cwd=env.REPO)
+    assert r.returncode == 2 and "not built yet" in r.stdout

@@ -1,0 +1,90 @@
+"""The specification table: every brief row present, the brief's figure verbatim beside our limit, revisions with
+reasons, and a checker that can fail."""
+import re
+
+import pytest
+
+from igalo import env, spec
+
+BRIEF = env.REPO.parent / "shared" / "refs" / "brief.md"
+
+
+def brief_table() -> dict:
+    rows = {}
+    for line in BRIEF.read_text().splitlines():
+        m = re.match(r"^\| (.+?) \| (.+?) \|$", line)
+        if m and m.group(1) not in ("Figure", "---"):
+            rows[m.group(1)] = m.group(2)
+    return rows
+
+
+BRIEF_NAMES = {"vin": "VIN", "vout": "VOUT", "iload_max": "Maximum load", "dropout": "Dropout at 20 mA",
+               "iq": "Quiescent current, clocking included", "load_step": "Load step 2→20 mA in 100 ns",
+               "loop": "Loop", "psrr": "PSRR", "clock_ripple": "Clock ripple on VOUT", "startup": "Start-up",
+               "area": "Area"}
+
+
+@pytest.mark.skipif(not BRIEF.exists(), reason="shared/refs/brief.md not beside the checkout")
+def test_brief_table_has_eleven_rows_and_each_is_in_the_spec_verbatim():
+    table = brief_table()
+    assert len(table) == 11, table
+    assert set(BRIEF_NAMES.values()) == set(table)
+    for rid, name in BRIEF_NAMES.items():
+        assert spec.row(rid)["brief"] == table[name], f"row {rid}: brief figure not verbatim"
+
+
+def test_all_eleven_brief_rows_present_and_marked():
+    ids = [r["id"] for r in spec.load()["rows"] if r["source"] == "brief"]
+    assert sorted(ids) == sorted(spec.BRIEF_ROWS) and len(ids) == 11
+
+
+def test_brief_figure_printed_beside_our_limit():
+    text = spec.spec_table_markdown()
+    for r in spec.load()["rows"]:
+        line = next(ln for ln in text.splitlines() if ln.startswith(f"| {r['id']} |"))
+        cells = [c.strip() for c in line.strip("|").split("|")]
+        assert cells[2] == r["brief"]                       # brief target ...
+        assert cells[3].split(",")[0].split()[0] in r["limit"]  # ... and our limit right beside it
+
+
+def test_added_rows_a_datasheet_needs():
+    for rid in ("line_reg", "load_reg", "iload_min", "vref", "temp"):
+        assert spec.row(rid)["source"] == "added"
+    assert spec.limit("vin", "max") > spec.limit("vin", "min")
+
+
+def test_every_revision_has_a_written_reason_and_the_table_is_frozen():
+    assert spec.load()["milestone1"]["frozen"] is True
+    for r in spec.load()["rows"]:
+        if "revised" in r:
+            assert len(str(r["revised"]).split()) >= 10, r["id"]
+        for k in ("figure", "brief", "limit", "unit", "conditions"):
+            assert k in r, (r["id"], k)
+
+
+def test_checker_passes_and_fails_on_the_limit():
+    lim = spec.limit("dropout", "max")
+    good = spec.Figure("dropout", "max", values={"tt": lim * 0.5, "ss": lim * 0.9})
+    bad = spec.Figure("dropout", "max", values={"tt": lim * 0.5, "ss": lim * 1.01})
+    assert good.passed() and not bad.passed()
+    rep = spec.SpecReport([good, bad])
+    assert not rep.ok and rep.failures() == [bad]
+    table = rep.table()
+    assert "FAIL" in table and "PASS" in table and spec.row("dropout")["brief"] in table
+
+
+def test_checker_counts_monte_carlo_3sigma_and_min_limits():
+    lim = spec.limit("loop", "pm_min")
+    f = spec.Figure("loop", "pm_min", values={"tt": lim + 10}, mc=[lim + 10, lim + 11, lim - 3, lim + 12])
+    assert not f.passed()          # mean - 3 sigma falls below the minimum
+    assert spec.Figure("loop", "pm_min", values={"tt": lim + 1}).passed()
+
+
+def test_empty_or_nan_figure_never_passes():
+    assert not spec.Figure("dropout", "max").passed()
+    assert not spec.Figure("dropout", "max", values={"tt": float("nan")}).passed()
+
+
+def test_unknown_limit_is_an_error():
+    with pytest.raises(KeyError):
+        spec.limit("dropout", "min")

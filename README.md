@@ -1,0 +1,82 @@
+# Igalo — an on-chip power module lab set on IHP SG13G2
+
+A graded lab set, in Python, that teaches a new hire how to design an internally compensated NMOS low-dropout
+regulator (VIN 1.5 V, VOUT 1.2 V, 20 mA) whose pass-device gate is lifted above VIN by a switched-capacitor
+level shifter (dynamic biasing) driven by clock boosters — after Giustolisi et al. (`../shared/refs/000_…txt`) —
+and the 16×16 SRAM macro it supplies. Each lab has a student template, a hidden reference design, an automatic
+grader that simulates what the student designed, and planted wrong solutions the grader must catch.
+
+## Set-up (a fresh machine of the `chip` kind)
+
+```
+make        # builds every reference design's datasheet (typical + extreme corners) and prints the spec table
+make test   # the graders on their references, the planted faults and the project checks (short forms)
+```
+
+Both create `.venv/` with the pinned packages of `requirements.txt` (cace, numpy, sympy, matplotlib, pytest,
+PyYAML, all served by PyPI as named) and set `PDK=ihp-sg13g2`, `PDK_ROOT` (default `/opt/pdk`) and
+`OMP_NUM_THREADS=1` themselves. The kit, ngspice 45, xschem and KLayout are the machine's. CI (`.ci/run`) runs
+`make test` and nothing else.
+
+## Other targets
+
+| target | what it does |
+|---|---|
+| `make grade-NN [SUBMISSION=dir]` | grade lab NN's reference, or a student's folder; exit 0 only on pass (2: lab not built yet) |
+| `make faults-NN` | plant each wrong solution of lab NN; exit 0 only if every one fails the grader for its stated reason |
+| `make student` | write the student copy of every lab to `build/student/` (solutions cut, no grader, no faults) |
+| `make mc` | long-form mismatch Monte Carlo (200 fixed seeds instead of CI's 30) of the offset-sensitive figures |
+| `make spec` | print the specification table: brief target beside our limit, conditions, revision reasons |
+
+## Layout
+
+```
+spec/ldo.yaml            the specification table as data (one file; graders read every limit from it)
+spec/corners.yaml        named corners (cornerMOSlv/MOShv/RES/CAP + temperature + VIN), sets, MC seeds
+igalo/                   the harness the graders share: ngspice runs (kit .spiceinit beside each deck, timeouts,
+                         clear errors), corners, fixed-seed Monte Carlo, spec checker, CACE runs, grading,
+                         student-copy generator, datasheets
+labs/NN_topic/           README.md (for the student), given/ (design inputs), reference/ (hidden solution, with
+                         BEGIN/END SOLUTION regions), grader/checks.py, faults/faults.yaml
+blocks/<block>/          a reference block under one name: xschem/ (sch, sym), cace/ (datasheet, templates/
+                         <block>_tb-<analysis>.sch), docs/ (generated datasheet and plots)
+analysis/milestone1.py   hand analysis of every spec row → docs/milestone1.md
+tests/                   pytest: spec table, harness, student copy, Lab 1 grader and faults, datasheets
+tests/cases/ tests/fixtures/   inputs the project writes / files taken from elsewhere
+build/                   everything generated (runs, CACE runs, student copy, planted faults): ignored
+```
+
+## Labs
+
+| lab | topic | state |
+|---|---|---|
+| 01 | sizing as code (numpy/sympy): V_B, pass-device W/L, booster level, SC settling | built |
+| 02 | error amplifier with Miller compensation, loop gain with a probe in the closed loop | issue 3 |
+| 03 | four-phase non-overlapping clock generator and booster | issue 4 |
+| 04 | SC dynamic bias and the full regulator | issue 5 |
+| 05 | layout, DRC, LVS, extraction | issue 6 |
+| 06 | hand-over views: symbol, LEF, Verilog-A, datasheet | issue 7 |
+| 07 | 16×16 SRAM macro | issue 8 |
+| 08 | SRAM butterfly, write trip, Liberty | issue 9 |
+| 09 | top level: SRAM bursts as the regulator's load, logic aggressor on VIN | not yet filed |
+| 10 | active-filter hybrid regulator (reported, not graded) | issue 10 |
+
+## Where CACE is used, and where plain ngspice + pytest instead
+
+- **CACE** drives the xschem benches of every reference block with a schematic: `blocks/ldo_pass` (the pass device
+  sized in Lab 1): dropout at 20 mA and off current at V_G,min over 5 MOS corners × 3 temperatures. Its datasheet's
+  limits are asserted equal to `spec/ldo.yaml` by a test.
+- **Plain ngspice + pytest** (the `igalo` harness) where CACE falls short:
+  - the Lab 1 grader: a Lab 1 submission is Python that returns numbers, not a schematic; the grader builds a deck
+    from those numbers (the student's W, C_S, C_R, C2…) and simulates it. CACE needs a fixed xschem DUT.
+  - Monte Carlo: one ngspice process per chunk of fixed seeds (`setseed`, `reset` per sample), split over the
+    cores; CACE's own `random` is time-based and cannot give fixed seeds.
+  - the milestone-1 hand analysis (operating points over load and corner).
+
+## Specification and milestone 1
+
+`spec/ldo.yaml` holds every row of the brief's table with the brief's figure verbatim beside our limit (a test
+compares them with `../shared/refs/brief.md`), plus rows a datasheet needs (line/load regulation, VIN maximum,
+minimum load/bleeder, VREF and its tolerance, temperature, hv rating). Milestone 1 (`docs/milestone1.md`,
+generated from simulation) kept every brief limit; it added VIN max = 1.65 V (hv rating), narrowed the PSRR
+conditions to VIN ≥ 1.5 V and booked the 100 pF to the load's decoupling (area). The table is frozen from there.
