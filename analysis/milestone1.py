@@ -94,6 +94,19 @@ def main() -> int:
     w(decision("vout") + "\n")
 
     # dropout
+    w("## VREF\n")
+    thr = []
+    for cn in long_:
+        n0 = op_point(cn, vg=0.7, vd=0.7, vs=0.0, w=10e-6, l=2e-6)["vth"]
+        p0 = op_point(cn, vg=0.0, vd=0.0, vs=0.7, vb=0.7, w=10e-6, l=2e-6, model="sg13_hv_pmos")["vth"]
+        thr.append((cn.name, n0, p0))
+    w("Thresholds of the amplifier's devices at V_SB = 0 (10/2 µm): " + "; ".join(
+        f"{n}: NMOS {a:.3f} V, PMOS {b:.3f} V" for n, a, b in thr) + ". "
+      f"An input pair at VREF must leave its tail ≥ ~0.15 V at VIN = {vin_min:g} V: an NMOS pair needs "
+      f"VREF ≥ V_TH + 0.15 V + a little overdrive, a PMOS pair VREF ≤ VIN − |V_TH| − 0.15 V "
+      f"= {vin_min - max(b for _, _, b in thr) - 0.15:.2f} V at the slowest corner.\n")
+    w(decision("vref") + "\n")
+
     w("## Maximum load and dropout\n")
     w(f"The pass device is sized by eq. (6) for V_DO = {d['v_do_design'] * 1e3:.0f} mV at the worst corner, "
       "leaving a third of the limit for wiring and contacts (eq. 7 underestimates, the paper says). The CACE "

@@ -45,8 +45,21 @@ def lab_dir(nn: str) -> Path:
     return hits[0]
 
 
+def lab_config(lab: Path) -> dict:
+    """labs/NN_*/lab.yaml (optional): `reference` (folder of the hidden solution, relative to the lab; default
+    reference/) and `files` (the files of a submission; default every file of the reference folder)."""
+    f = lab / "lab.yaml"
+    cfg = yaml.safe_load(f.read_text()) if f.exists() else {}
+    ref = (lab / cfg.get("reference", "reference")).resolve()
+    files = cfg.get("files") or sorted(p.name for p in ref.iterdir() if p.is_file()) if ref.is_dir() else []
+    given = [(lab / g).resolve() for g in cfg.get("given", [])]
+    if (lab / "given").is_dir():
+        given += sorted(p for p in (lab / "given").iterdir() if p.is_file())
+    return {"reference": ref, "files": files, "given": given}
+
+
 def lab_built(lab: Path) -> bool:
-    return (lab / "grader" / "checks.py").exists() and (lab / "reference").is_dir()
+    return (lab / "grader" / "checks.py").exists() and lab_config(lab)["reference"].is_dir()
 
 
 def _load_grader(lab: Path):
@@ -60,11 +73,9 @@ def _load_grader(lab: Path):
 def with_given(lab: Path, sub: Path) -> Path:
     """A lab's given files (labs/NN_*/given/: design inputs, stimuli) belong beside every submission; a file the
     submission already carries is kept (a student may revise a design input and must then justify it)."""
-    given = lab / "given"
-    if given.is_dir():
-        for f in given.iterdir():
-            if f.is_file() and not (sub / f.name).exists():
-                shutil.copy(f, sub / f.name)
+    for f in lab_config(lab)["given"]:
+        if not (sub / f.name).exists():
+            shutil.copy(f, sub / f.name)
     return sub
 
 
@@ -72,7 +83,7 @@ def prepared_reference(nn: str) -> Path:
     """A runnable copy of lab NN's reference with its given files beside it (build/grade/NN_*/reference): the
     reference folder itself never receives copies."""
     lab = lab_dir(nn)
-    return with_given(lab, _copy(lab / "reference", env.BUILD / "grade" / lab.name / "reference"))
+    return with_given(lab, _copy_ref(lab, env.BUILD / "grade" / lab.name / "reference"))
 
 
 def load_module(path: Path, name: str):
@@ -107,15 +118,29 @@ def _copy(src: Path, dest: Path) -> Path:
     return dest
 
 
+def _copy_ref(lab: Path, dest: Path) -> Path:
+    """The submission files of the lab's reference, copied to dest."""
+    cfg = lab_config(lab)
+    if dest.exists():
+        shutil.rmtree(dest)
+    dest.mkdir(parents=True)
+    for name in cfg["files"]:
+        shutil.copy(cfg["reference"] / name, dest / name)
+    return dest
+
+
 def plant(lab: Path, fault: dict, dest: Path) -> Path:
-    """Copy the reference to dest and apply one fault's text edit; the edit must match exactly once."""
-    _copy(lab / "reference", dest)
+    """Copy the reference to dest and apply one fault's text edits (`find`/`replace`, or a list under `edits`);
+    each edit must match exactly once."""
+    _copy_ref(lab, dest)
     target = dest / fault["file"]
     text = target.read_text()
-    n = text.count(fault["find"])
-    if n != 1:
-        raise ValueError(f"fault {fault['name']}: text to replace occurs {n} times in {fault['file']}, not once")
-    target.write_text(text.replace(fault["find"], fault["replace"]))
+    for e in fault.get("edits") or [{"find": fault["find"], "replace": fault["replace"]}]:
+        n = text.count(e["find"])
+        if n != 1:
+            raise ValueError(f"fault {fault['name']}: text to replace occurs {n} times in {fault['file']}, not once")
+        text = text.replace(e["find"], e["replace"])
+    target.write_text(text)
     return dest
 
 

@@ -13,10 +13,11 @@ import shutil
 import sys
 from pathlib import Path
 
-from . import env
+from . import env, grading
 
-BEGIN = re.compile(r"^(\s*)# BEGIN SOLUTION\s*$")
-END = re.compile(r"^\s*# END SOLUTION\s*$")
+BEGIN = re.compile(r"^(\s*)[#*] BEGIN SOLUTION\s*$")
+END = re.compile(r"^\s*[#*] END SOLUTION\s*$")
+PARAM = re.compile(r"^\s*\.param\s+(.*)$", re.I)
 
 
 class MarkerError(ValueError):
@@ -24,6 +25,9 @@ class MarkerError(ValueError):
 
 
 def strip(text: str, name: str = "<text>") -> str:
+    """Python regions become `raise NotImplementedError`; SPICE/xschem regions keep each `.param` name with the
+    value TODO (the deck then stops on an undefined TODO until the student sizes it)."""
+    spice = not name.endswith(".py")
     out, inside, indent = [], False, ""
     for n, line in enumerate(text.splitlines(keepends=True), 1):
         b, e = BEGIN.match(line), END.match(line)
@@ -31,13 +35,17 @@ def strip(text: str, name: str = "<text>") -> str:
             if inside:
                 raise MarkerError(f"{name}:{n}: BEGIN SOLUTION inside a solution region")
             inside, indent = True, b.group(1)
-            out.append(f'{indent}raise NotImplementedError("your code here")\n')
+            out.append(f"{indent}* TODO: give every parameter a value\n" if spice
+                       else f'{indent}raise NotImplementedError("your code here")\n')
         elif e:
             if not inside:
                 raise MarkerError(f"{name}:{n}: END SOLUTION without BEGIN")
             inside = False
         elif not inside:
             out.append(line)
+        elif spice and PARAM.match(line):
+            names = [kv.split("=")[0] for kv in PARAM.match(line).group(1).split()]
+            out.append(".param " + " ".join(f"{k}=TODO" for k in names) + "\n")
     if inside:
         raise MarkerError(f"{name}: BEGIN SOLUTION never closed")
     return "".join(out)
@@ -52,19 +60,16 @@ def build(out: Path) -> list[Path]:
         dest = out / lab.name
         dest.mkdir(parents=True)
         shutil.copy(lab / "README.md", dest / "README.md")
-        for sub in ("given", "reference"):
-            src = lab / sub
-            if not src.is_dir():
-                continue
-            for f in sorted(src.rglob("*")):
-                if f.is_dir() or "__pycache__" in f.parts:
-                    continue
-                rel = f.relative_to(src)
-                (dest / rel).parent.mkdir(parents=True, exist_ok=True)
-                if sub == "reference" and f.suffix in (".py", ".sp", ".spice", ".sch", ".tcl"):
-                    (dest / rel).write_text(strip(f.read_text(), str(f)))
+        for f in grading.lab_config(lab)["given"]:
+            shutil.copy(f, dest / f.name)
+        if grading.lab_built(lab):
+            cfg = grading.lab_config(lab)
+            for name in cfg["files"]:
+                f = cfg["reference"] / name
+                if f.suffix in (".py", ".sp", ".spice", ".sch", ".tcl"):
+                    (dest / name).write_text(strip(f.read_text(), str(f)))
                 else:
-                    shutil.copy(f, dest / rel)
+                    shutil.copy(f, dest / name)
         made.append(dest)
     return made
 

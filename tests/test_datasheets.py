@@ -47,7 +47,7 @@ def test_cace_reports_a_spec_failure_for_a_quarter_width_pass_device(tmp_path):
     blk = tmp_path / "ldo_pass"
     shutil.copytree(BLOCK, blk, ignore=shutil.ignore_patterns("build", "docs"))
     sch = blk / "xschem" / "ldo_pass.sch"
-    sch.write_text(sch.read_text().replace("w=2160u\nng=216", "w=540u\nng=54"))
+    sch.write_text(sch.read_text().replace("w=3940u\nng=394", "w=990u\nng=99"))
     res = cacerun.run(blk / "cace" / "ldo_pass.yaml", params=["dropout"])
     assert res.status == "spec fail"
     assert max(r["vdo"] for r in res.rows["dropout"]) > spec.limit("dropout", "max")

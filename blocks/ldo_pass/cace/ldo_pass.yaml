@@ -2,7 +2,7 @@
 # Limits are the project's (spec/ldo.yaml rows dropout and iload_min); tests/test_datasheets.py fails if they drift.
 # Conditions sweep every MOS corner of cornerMOShv.lib over the temperature range at the VIN that matters.
 name: ldo_pass
-description: hv NMOS pass device of the NMOS LDO with dynamic gate biasing (216 x 10 um / 0.45 um)
+description: hv NMOS pass device of the NMOS LDO with dynamic gate biasing (394 x 10 um / 0.45 um)
 PDK: ihp-sg13g2
 cace_format: 5.2
 
@@ -67,7 +67,7 @@ default_conditions:
     display: V_B
     description: Shift across C_S chosen in labs/01_sizing (V_B = min(this, VIN))
     unit: V
-    typical: 1.606
+    typical: 1.581
   iload:
     display: I_L
     unit: A

@@ -4,12 +4,12 @@ K {}
 V {}
 S {}
 E {}
-T {ldo_pass: hv NMOS pass device M_N of the regulator, sized by labs/01_sizing (216 fingers of 10 um, L 0.45 um).
+T {ldo_pass: hv NMOS pass device M_N of the regulator, sized by labs/01_sizing (394 fingers of 10 um, L 0.45 um).
 Bulk on VSS: SG13G2 has no isolated p-well for the hv NMOS, so V_SB = VOUT.} -200 -180 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MN
 l=0.45u
-w=2160u
-ng=216
+w=3940u
+ng=394
 m=1
 model=sg13_hv_nmos
 spiceprefix=X

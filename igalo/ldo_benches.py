@@ -1,0 +1,143 @@
+"""Benches of the regulator loop, shared by the Lab 2 grader and the ea_miller datasheet.
+
+The "ideal regulator" of the paper's Fig. 2: the real pass device (blocks/ldo_pass), the regulator's rppd
+divider, the error amplifier under test, and V_B as an ideal battery between H and G (bench only; Lab 4 replaces
+it with the switched-capacitor shifter). Load: 100 pF (the load's decoupling, spec row loop) and a current sink.
+
+Loop gain is measured in the closed loop by double injection at the amplifier input (Middlebrook's combination
+of a voltage and a current injection, T = (Tv*Ti - 1)/(Tv + Ti + 2)), so the DC operating point is the real one.
+"""
+from __future__ import annotations
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+from . import corners as _corners
+from . import env, mc, ngspice, spec, xsch
+
+LDO_PASS_SCH = env.REPO / "blocks" / "ldo_pass" / "xschem" / "ldo_pass.sch"
+DIV_UNIT = "w=1e-6 l=7.5e-6"      # rppd unit of the divider: R1 = 1 unit, R2 = 5 units (VOUT = 1.2 * VREF)
+VB_TARGET = 1.581                 # V_B = min(this, VIN): Lab 1 reference sizing (eq. 3-4 with the off criterion)
+
+
+def netlists(amp_sch: Path, tag: str) -> str:
+    """.include lines for the amplifier under test and the pass device, netlisted by xschem."""
+    out = env.BUILD / "netlist" / tag
+    amp = xsch.netlist(amp_sch, out / "amp")
+    pas = xsch.netlist(LDO_PASS_SCH, out / "pass")
+    return f".include {amp}\n.include {pas}"
+
+
+def regulator(corner, vin: float, load: str, amp_name: str = "ea_miller") -> str:
+    vb = min(VB_TARGET, vin)
+    vref = spec.limit("vref", "typ")
+    cl = spec.row("loop")["conditions"]["cout"]
+    r2 = "\n".join(f"XR2{k} r{k} r{k + 1} 0 rppd {DIV_UNIT}" for k in range(5)).replace("r0 ", "fbd ", 1)
+    r2 = r2.replace("r5 0 rppd", "0 0 rppd")
+    return f"""{corner.lib_lines()}
+.temp {corner.temp}
+VIN vin 0 {vin}
+VREF vref 0 {vref}
+XEA vref fb vin h 0 {amp_name}
+* V_B: ideal battery between H and G (bench only, paper Fig. 2)
+VB g h {vb}
+XMN vin g vout 0 ldo_pass
+XR1 vout fbd 0 rppd {DIV_UNIT}
+{r2}
+Vi fbd fb dc 0 ac 0
+Ii 0 fb dc 0 ac 0
+CL vout 0 {cl}
+IL vout 0 {load}
+"""
+
+
+def loop(includes: str, corner, il: float, vin: float | None = None, bode: Path | None = None) -> dict:
+    """DC point and loop gain at one load. Returns vout, vh, iq (current from VIN less the load), a0 (dB),
+    ugf (Hz), pm (deg); ugf/pm are nan when the gain never crosses 0 dB."""
+    vin = corner.vin if vin is None else vin
+    save = f"wrdata {bode} tdb tph" if bode else ""
+    deck = f"""* loop gain of the ideal regulator, {corner.label()}, load {il:g} A
+{includes}
+{regulator(corner, vin, f"{il}")}
+.control
+op
+let iin = -i(VIN)
+echo IGALO vout=$&v(vout)
+echo IGALO vh=$&v(h)
+echo IGALO iin=$&iin
+alter @Vi[acmag]=1
+ac dec 40 100 1e9
+alter @Vi[acmag]=0
+alter @Ii[acmag]=1
+ac dec 40 100 1e9
+let tv = -ac1.v(fbd)/ac1.v(fb)
+let ti = -ac2.i(Vi)/(ac2.i(Vi)+1)
+let t = (tv*ti - 1)/(tv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac a0 find tdb at=100
+echo IGALO a0=$&a0
+let ugf = -1
+let phu = 0
+meas ac ugf when tdb=0 cross=1
+meas ac phu find tph when tdb=0 cross=1
+echo IGALO ugf=$&ugf
+echo IGALO phu=$&phu
+{save}
+.endc
+.end
+"""
+    v = ngspice.run(deck, "loop", expect=("vout", "a0", "ugf")).values
+    ugf = v["ugf"] if v["ugf"] > 0 else float("nan")
+    pm = 180.0 + v["phu"] if ugf == ugf else float("nan")
+    return {"vout": v["vout"], "vh": v["vh"], "iq": v["iin"] - il, "a0": v["a0"], "ugf": ugf, "pm": pm}
+
+
+def settle_time(t: np.ndarray, y: np.ndarray, t0: float, band: float, t_end: float) -> float:
+    # settling: the last instant after t0 at which |y - y_final| exceeds the band; y_final = mean of the last 5 %
+    win = (t >= t0) & (t <= t_end)
+    tw, yw = t[win], y[win]
+    yf = float(np.mean(yw[tw >= t_end - 0.05 * (t_end - t0)]))
+    out = np.nonzero(np.abs(yw - yf) > band)[0]
+    return float(tw[out[-1]] - t0) if len(out) else 0.0
+
+
+def load_step(includes: str, corner, vin: float | None = None, wave: Path | None = None) -> dict:
+    """Load step low -> high -> low with the spec's edge time. Returns undershoot, overshoot (V) and settling
+    times (s) of both edges to within the band ±1 % of VOUT (spec row load_step)."""
+    vin = corner.vin if vin is None else vin
+    c = spec.row("load_step")["conditions"]
+    i_lo, i_hi = c["load"]
+    tr = c["edge"]
+    t1, t2, t_end = 2e-6, 6e-6, 10e-6
+    out = Path(wave) if wave else env.BUILD / "runs" / f"step-{corner.name}-{vin:g}.txt"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    deck = f"""* load step {i_lo}->{i_hi} A in {tr} s, {corner.label()}
+{includes}
+{regulator(corner, vin, f"PULSE({i_lo} {i_hi} {t1} {tr} {tr} {t2 - t1 - tr} 1)")}
+.control
+tran 1n {t_end}
+wrdata {out} v(vout) v(g) v(h)
+echo IGALO done=1
+.endc
+.end
+"""
+    ngspice.run(deck, "step", expect=("done",), timeout=600)
+    d = np.loadtxt(out)
+    t, y = d[:, 0], d[:, 1]
+    band = 0.01 * spec.limit("vout", "typ")
+    v0 = float(np.interp(t1 - 10e-9, t, y))
+    v1 = float(np.interp(t2 - 10e-9, t, y))
+    seg1, seg2 = (t >= t1) & (t < t2), t >= t2
+    return {"v_before": v0, "undershoot": v0 - float(y[seg1].min()), "overshoot": float(y[seg2].max()) - v1,
+            "settle_rise": settle_time(t, y, t1, band, t2), "settle_fall": settle_time(t, y, t2, band, t_end),
+            "wave": str(out)}
+
+
+def offset_mc(includes: str, corner, seed_list: list, il: float = 0.0) -> list:
+    """VOUT at one load over fixed-seed mismatch samples (amplifier, pass device and divider all mismatched)."""
+    c = corner.with_mismatch()
+    net = f"* VOUT over mismatch, {corner.label()}\n{includes}\n{regulator(c, c.vin, f'{il}')}"
+    return mc.run(net, "op", {"vout": "v(vout)"}, seed_list, name="vmc")["vout"]

@@ -1,0 +1,115 @@
+"""Lab 2 grader: the student's error amplifier (ea_miller.sch) closes the regulator loop of the paper's Fig. 2
+(real pass device and rppd divider, V_B as an ideal battery in the bench) and is judged by simulation against
+spec/ldo.yaml, at the short corner set (typical and two extremes) and from no external load to 20 mA.
+
+Checks (id: physics):
+  regulation  DC VOUT inside the VOUT band at every corner and load: the loop is negative and H reaches the
+              level the gate needs (at ss/125 C, VIN 1.35 V, 20 mA the amplifier must drive H near its top)
+  loop_ugf    unity-gain frequency of the loop gain (double injection in the closed loop) >= the loop row
+  loop_pm     phase margin >= the loop row
+  load_step   2 -> 20 mA -> 2 mA: VOUT settles into ±1 % within the load-step row's time on both edges;
+              the undershoot is printed against its limit but held in Lab 4, where the whole regulator answers
+              for it (milestone 1: the 60 mV needs a loop of ~6 MHz at >= 2 mA)
+  offset_mc   VOUT over the 30-run fixed-seed mismatch Monte Carlo: mean ± 3 sigma inside the VOUT band
+  iq          current from VIN of amplifier and divider at no load <= the Iq row
+"""
+from __future__ import annotations
+
+import statistics
+from pathlib import Path
+
+from igalo import corners, ldo_benches as lb, mc, ngspice, spec
+from igalo.grading import Check
+
+
+def _loads():
+    return [0.0, spec.row("load_step")["conditions"]["load"][0], spec.limit("iload_max", "min")]
+
+
+def run_checks(submission: Path) -> list[Check]:
+    sch = Path(submission) / "ea_miller.sch"
+    if not sch.exists():
+        return [Check("runs", False, f"{sch} not found: the submission must contain ea_miller.sch")]
+    try:
+        inc = lb.netlists(sch, f"lab02-{abs(hash(str(sch.resolve())))}")
+    except RuntimeError as exc:
+        return [Check("runs", False, str(exc))]
+    out = []
+    lo, hi = spec.limit("vout", "min"), spec.limit("vout", "max")
+    ugf_min, pm_min = spec.limit("loop", "ugf_min"), spec.limit("loop", "pm_min")
+    reg, ugf, pm, figs = [], [], [], {}
+    try:
+        for c in corners.corner_set("short"):
+            for il in _loads():
+                r = lb.loop(inc, c, il)
+                figs[f"{c.name}/{il * 1e3:g}mA"] = r
+                where = f"{c.label()}, {il * 1e3:g} mA"
+                if not lo <= r["vout"] <= hi:
+                    if r["vh"] < 0.1 or r["vh"] > c.vin - 0.1:
+                        hint = (f" (H stuck at {r['vh']:.2f} V, a rail: is the feedback negative? FB must drive "
+                                "the diode side of the mirror)")
+                    elif r["vout"] < lo:
+                        hint = f" (H at {r['vh']:.2f} V cannot rise further: output stage out of headroom)"
+                    else:
+                        hint = f" (H at {r['vh']:.2f} V: systematic offset)"
+                    reg.append(f"{where}: VOUT {r['vout']:.4f} V outside {lo:g}-{hi:g} V{hint}")
+                if r["ugf"] != r["ugf"]:
+                    ugf.append(f"{where}: the loop gain never crosses 0 dB (DC {r['a0']:.1f} dB): no loop to speak of")
+                elif r["ugf"] < ugf_min:
+                    ugf.append(f"{where}: UGF {r['ugf'] / 1e6:.2f} MHz < {ugf_min / 1e6:g} MHz "
+                               f"(by {(ugf_min - r['ugf']) / 1e6:.2f} MHz)")
+                if r["pm"] != r["pm"]:
+                    pm.append(f"{where}: no phase margin (no 0 dB crossing)")
+                elif r["pm"] < pm_min:
+                    pm.append(f"{where}: phase margin {r['pm']:.1f}° < {pm_min:g}° at UGF "
+                              f"{r['ugf'] / 1e6:.2f} MHz")
+    except ngspice.SimError as exc:
+        return [Check("simulation", False, str(exc))]
+    vals = list(figs.values())
+    out.append(Check("regulation", not reg, "; ".join(reg) or
+                     f"VOUT {min(v['vout'] for v in vals):.4f}-{max(v['vout'] for v in vals):.4f} V inside "
+                     f"{lo:g}-{hi:g} V at every corner and load", figs))
+    worst_u = min((v["ugf"] for v in vals), key=lambda x: x if x == x else -1)
+    worst_p = min((v["pm"] for v in vals), key=lambda x: x if x == x else -1)
+    out.append(Check("loop_ugf", not ugf, "; ".join(ugf) or
+                     f"UGF >= {worst_u / 1e6:.2f} MHz everywhere (limit {ugf_min / 1e6:g} MHz, margin "
+                     f"{(worst_u - ugf_min) / 1e6:.2f} MHz)"))
+    out.append(Check("loop_pm", not pm, "; ".join(pm) or
+                     f"phase margin >= {worst_p:.1f}° everywhere (limit {pm_min:g}°, margin {worst_p - pm_min:.1f}°)"))
+
+    t_lim = spec.limit("load_step", "settle_max")
+    u_lim = spec.limit("load_step", "undershoot_max")
+    st, notes = [], []
+    for c in corners.corner_set("short"):
+        try:
+            r = lb.load_step(inc, c)
+        except ngspice.SimError as exc:
+            st.append(f"{c.label()}: {exc}")
+            continue
+        notes.append(f"{c.name}: undershoot {r['undershoot'] * 1e3:.0f} mV (limit {u_lim * 1e3:.0f} mV, held in "
+                     f"Lab 4), settles in {r['settle_rise'] * 1e9:.0f}/{r['settle_fall'] * 1e9:.0f} ns")
+        for edge in ("rise", "fall"):
+            if r[f"settle_{edge}"] > t_lim:
+                st.append(f"{c.label()}: VOUT not inside ±1 % {r['settle_' + edge] * 1e9:.0f} ns after the load "
+                          f"{'rises' if edge == 'rise' else 'falls'} (limit {t_lim * 1e9:.0f} ns): ringing or "
+                          "slow recovery")
+    out.append(Check("load_step", not st, "; ".join(st) or "; ".join(notes)))
+
+    try:
+        v = lb.offset_mc(inc, corners.corner("tt"), mc.seeds())
+        m, s = statistics.fmean(v), statistics.stdev(v)
+        ok = lo <= m - 3 * s and m + 3 * s <= hi
+        out.append(Check("offset_mc", ok, f"VOUT over {len(v)} mismatch runs: mean {m:.4f} V, sigma "
+                         f"{s * 1e3:.2f} mV, ±3σ {m - 3 * s:.4f}-{m + 3 * s:.4f} V vs band {lo:g}-{hi:g} V"
+                         + ("" if ok else ": offset too large (input pair or mirror too small?)"),
+                         {"mean": m, "sigma": s}))
+    except ngspice.SimError as exc:
+        out.append(Check("offset_mc", False, str(exc)))
+
+    iq_lim = spec.limit("iq", "max")
+    iqs = {k: f["iq"] for k, f in figs.items() if k.endswith("/0mA")}
+    worst = max(iqs.values())
+    out.append(Check("iq", worst <= iq_lim, f"current from VIN at no load (amplifier + divider) up to "
+                     f"{worst * 1e6:.1f} uA, limit {iq_lim * 1e6:.0f} uA (margin {(iq_lim - worst) * 1e6:.1f} uA; "
+                     "clocking still has to fit in Lab 4)", iqs))
+    return out

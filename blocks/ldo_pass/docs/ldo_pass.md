@@ -1,6 +1,6 @@
 # ldo_pass
 
-- Description: hv NMOS pass device of the NMOS LDO with dynamic gate biasing (216 x 10 um / 0.45 um)
+- Description: hv NMOS pass device of the NMOS LDO with dynamic gate biasing (394 x 10 um / 0.45 um)
 - PDK: ihp-sg13g2
 
 ## Authorship
@@ -61,7 +61,7 @@
   + Display: V_B
   + Description: Shift across C_S chosen in labs/01_sizing (V_B = min(this, VIN))
   + Unit: V
-  + Typical: 1.606
+  + Typical: 1.581
 - iload
   + Display: I_L
   + Unit: A

@@ -5,7 +5,7 @@
 
 |      Parameter       |         Tool         |     Result      | Min Limit  |  Min Value   | Typ Target |  Typ Value   | Max Limit  |  Max Value   |  Status  |
 | :------------------- | :------------------- | :-------------- | ---------: | -----------: | ---------: | -----------: | ---------: | -----------: | :------: |
-| Dropout              | ngspice              | vdo                  |               ​ |          ​ |            ​ |          ​ |       0.15 V |    0.100 V |   Pass ✅    |
+| Dropout              | ngspice              | vdo                  |               ​ |          ​ |            ​ |          ​ |       0.15 V |    0.050 V |   Pass ✅    |
 | Off current          | ngspice              | ioff                 |               ​ |          ​ |            ​ |          ​ |      4e-05 A |    0.000 A |   Pass ✅    |
 
 
