@@ -4,6 +4,9 @@ CACE (PyPI `cace`) drives the xschem benches of a block: `cace <datasheet> --sou
 pass, 2 on a spec failure and 1 on an error; a broken bench shows only as a missing .data file, so this wrapper
 also requires a value for every condition set. Results come from each parameter's simulation_summary.csv in the
 run folder (build/cace/<block>/RUN_*), one row per condition set.
+
+Jobs are capped at 4: measured on an 8-core machine, the 90-run ea_miller datasheet took 20 s with -j 4 and
+213 s (1600 s of CPU) with -j 8, the same 45 s of CPU's work.
 """
 from __future__ import annotations
 
@@ -49,7 +52,7 @@ def run(datasheet: Path, params: list[str] | None = None, jobs: int | None = Non
     before = set(runpath.glob("RUN_*"))
     exe = shutil.which("cace", path=str(Path(env.sys_executable()).parent)) or "cace"
     cmd = [exe, str(datasheet), "--source", "schematic", "--run-path", str(runpath), "--no-progress-bar",
-           "-j", str(jobs or env.jobs()), "--max-runs", "3"]
+           "-j", str(jobs or min(4, env.jobs())), "--max-runs", "3"]
     if params:
         cmd += ["-p", *params]
     t0 = time.time()

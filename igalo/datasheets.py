@@ -19,6 +19,13 @@ SPEC_MAP = {
         ("dropout", "vdo", "dropout", "max", "", "V_DS of M_N at 20 mA, VIN 1.35 V, gate at 2 VIN - V_DSsat"),
         ("off_current", "ioff", "iload_min", "bleeder_min", "max", "M_N current at V_G,min, VIN 1.65 V"),
     ],
+    "ea_miller": [
+        ("loop", "ugf", "loop", "ugf_min", "", "ideal regulator, 0/2/20 mA, VIN 1.35/1.65 V"),
+        ("loop", "pm", "loop", "pm_min", "", "ideal regulator, 0/2/20 mA, VIN 1.35/1.65 V"),
+        ("loop", "iq", "iq", "max", "", "amplifier + divider, no clocking yet"),
+        ("loop", "vout", "vout", "min", "", "DC, ideal V_B"),
+        ("loop", "vout", "vout", "max", "", "DC, ideal V_B"),
+    ],
 }
 NAMED = {("tt", 27.0): "tt 27°C", ("ss", 125.0): "ss 125°C", ("ff", -40.0): "ff -40°C"}
 
@@ -27,12 +34,12 @@ def figures_from_cace(block: str, res: cacerun.CaceResult) -> list:
     figs = []
     for param, col, row, key, bound, label in SPEC_MAP[block]:
         rows = res.rows[param]
-        f = spec.Figure(row=row, key=key, bound=bound, label=label, unit=spec.row(row)["unit"].split(",")[0])
-        for r in rows:
+        f = spec.Figure(row=row, key=key, bound=bound, label=label, unit=spec.unit_of(row, key))
+        worst = max if f.sense() == "max" else min
+        for r in rows:  # a named corner may appear at several VIN/loads: keep its worst
             name = NAMED.get((r["corner"], float(r["temperature"])))
             if name:
-                f.values[name] = float(r[col])
-        worst = max if f.sense() == "max" else min
+                f.values[name] = worst(f.values[name], float(r[col])) if name in f.values else float(r[col])
         w = worst(rows, key=lambda r: float(r[col]))
         f.values[f"worst of {len(rows)}"] = float(w[col])
         f.note = f"worst at {w['corner']} {w['temperature']:g}°C"
@@ -86,6 +93,81 @@ def ldo_pass_sheet(res: cacerun.CaceResult) -> spec.SpecReport:
     return report
 
 
+def ea_miller_sheet(res: cacerun.CaceResult) -> spec.SpecReport:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import numpy as np
+
+    from . import corners, ldo_benches as lb
+    block = "ea_miller"
+    docs = env.REPO / "blocks" / block / "docs"
+    docs.mkdir(parents=True, exist_ok=True)
+    report = spec.SpecReport(figures_from_cace(block, res))
+    inc = lb.netlists(env.REPO / "blocks" / block / "xschem" / f"{block}.sch", "ea_datasheet")
+    # Bode plot of the loop gain at three loads, typical corner
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(5.5, 4.6), dpi=110, sharex=True)
+    rows = []
+    for il in (0.0, 2e-3, 20e-3):
+        f = env.BUILD / "runs" / f"bode-{il:g}.txt"
+        r = lb.loop(inc, corners.corner("tt"), il, bode=f)
+        d = np.loadtxt(f)
+        a1.semilogx(d[:, 0], d[:, 1], label=f"{il * 1e3:g} mA: UGF {r['ugf'] / 1e6:.2f} MHz, PM {r['pm']:.0f}°")
+        a2.semilogx(d[:, 2], d[:, 3])
+        rows.append(r)
+    a1.axhline(0, color="k", lw=0.6)
+    a2.axhline(-180, color="k", lw=0.6)
+    a1.set_ylabel("|T| (dB)")
+    a2.set_ylabel("phase T (°)")
+    a2.set_xlabel("frequency (Hz)")
+    a1.legend(fontsize=7)
+    a1.grid(True, which="both", alpha=0.3)
+    a2.grid(True, which="both", alpha=0.3)
+    a1.set_title("ea_miller: loop gain in the closed loop (tt, 27 °C, VIN 1.5 V)", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(docs / f"{block}_bode.png", metadata={"Software": None})
+    plt.close(fig)
+    # load step at the short corner set
+    fig, ax = plt.subplots(figsize=(5.5, 3.2), dpi=110)
+    steps = []
+    for c in corners.corner_set("short"):
+        r = lb.load_step(inc, c)
+        d = np.loadtxt(r["wave"])
+        ax.plot(d[:, 0] * 1e6, d[:, 1], label=f"{c.name}: −{r['undershoot'] * 1e3:.0f}/+{r['overshoot'] * 1e3:.0f} mV")
+        steps.append((c, r))
+    ax.set_xlabel("time (µs)")
+    ax.set_ylabel("VOUT (V)")
+    ax.set_title("load step 2 → 20 → 2 mA in 100 ns (ideal V_B)", fontsize=9)
+    ax.grid(True, alpha=0.3)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(docs / f"{block}_load_step.png", metadata={"Software": None})
+    plt.close(fig)
+    u_lim, t_lim = spec.limit("load_step", "undershoot_max"), spec.limit("load_step", "settle_max")
+    step_table = ["| corner | undershoot | overshoot | settle (rise) | settle (fall) |", "|---|---|---|---|---|"]
+    step_table += [f"| {c.label()} | {r['undershoot'] * 1e3:.1f} mV (limit {u_lim * 1e3:.0f}, margin "
+                   f"{(u_lim - r['undershoot']) * 1e3:+.1f}) | {r['overshoot'] * 1e3:.1f} mV | "
+                   f"{r['settle_rise'] * 1e9:.0f} ns | {r['settle_fall'] * 1e9:.0f} ns (limit {t_lim * 1e9:.0f}) |"
+                   for c, r in steps]
+    c_h = 5.9e-12  # C_gg of the pass device (Lab 1 reference, docs/milestone1.md)
+    ol = [(c, lb.amp_open_loop(inc, c, c_h)) for c in corners.corner_set("short")]
+    ol_table = ["| corner | A0 | UGF | PM |", "|---|---|---|---|"]
+    ol_table += [f"| {c.label()} | {r['a0']:.1f} dB | {r['ugf'] / 1e6:.2f} MHz | {r['pm']:.1f}° |" for c, r in ol]
+    md = [f"# {block} — datasheet", "",
+          "Two-stage Miller error amplifier of the NMOS LDO, hv devices from VIN, biased from VREF "
+          "(schematic `xschem/ea_miller.sch`). Measured in the ideal regulator of paper Fig. 2 (real pass device "
+          "and divider, V_B as a battery). Generated by `make`: CACE ran 5 MOS corners × 3 temperatures × "
+          "VIN 1.35/1.65 V × 0/2/20 mA; the Bode and load-step plots come from the project's ngspice benches.", "",
+          "## Figures against the specification table", "", report.table(), "",
+          *[f"- {f.row}.{f.key}: {f.note}" for f in report.figures], "",
+          f"## The amplifier alone (FB → H, H loaded with {c_h * 1e12:.1f} pF, the pass device's C_gg)", "",
+          *ol_table, "",
+          "## Load step (held in Lab 4: the whole regulator answers for the undershoot)", "", *step_table, "",
+          f"![Bode]({block}_bode.png)", "", f"![load step]({block}_load_step.png)", ""]
+    (docs / f"{block}_datasheet.md").write_text("\n".join(md))
+    return report
+
+
 def main(argv=None) -> int:
     sys.path.insert(0, str(env.REPO / "analysis"))
     importlib.import_module("milestone1").main()
@@ -94,8 +176,12 @@ def main(argv=None) -> int:
     report = ldo_pass_sheet(res)
     print(f"\nldo_pass (CACE {res.status}, {res.rundir}):\n{report.table()}\n")
     ok &= report.ok and res.returncode == 0
-    print("\nDatasheets: blocks/ldo_pass/docs/ldo_pass_datasheet.md; hand analysis: docs/milestone1.md")
-    print("Labs 02-10 have no reference design yet (see labs/NN_*/README.md).")
+    res = cacerun.run(env.REPO / "blocks" / "ea_miller" / "cace" / "ea_miller.yaml")
+    report = ea_miller_sheet(res)
+    print(f"\nea_miller (CACE {res.status}, {res.rundir}):\n{report.table()}\n")
+    ok &= report.ok and res.returncode == 0
+    print("\nDatasheets: blocks/*/docs/*_datasheet.md; hand analysis: docs/milestone1.md")
+    print("Labs 03-10 have no reference design yet (see labs/NN_*/README.md).")
     return 0 if ok else 1
 
 

@@ -141,3 +141,40 @@ def offset_mc(includes: str, corner, seed_list: list, il: float = 0.0) -> list:
     c = corner.with_mismatch()
     net = f"* VOUT over mismatch, {corner.label()}\n{includes}\n{regulator(c, c.vin, f'{il}')}"
     return mc.run(net, "op", {"vout": "v(vout)"}, seed_list, name="vmc")["vout"]
+
+
+def amp_open_loop(includes: str, corner, c_load: float, vin: float | None = None, h_dc: float = 0.6,
+                  amp_name: str = "ea_miller") -> dict:
+    """The amplifier alone: open-loop gain from FB to H with H loaded by c_load (the pass device's C_gg).
+    DC point: a bench servo (ideal VCVS through a 1 GH inductor) holds H at h_dc; AC: the inductor is open and a
+    1 F capacitor couples the test source into FB. Returns a0 (dB), ugf (Hz), pm (deg) of v(h)/v(ac)."""
+    vin = corner.vin if vin is None else vin
+    deck = f"""* ea open loop, {corner.label()}
+{includes}
+{corner.lib_lines()}
+.temp {corner.temp}
+VIN vin 0 {vin}
+VREF vref 0 {spec.limit("vref", "typ")}
+XEA vref fb vin h 0 {amp_name}
+CH h 0 {c_load}
+VHS hs 0 {h_dc}
+ESRV fbdc vref h hs 1
+LDC fbdc fb 1e9
+CAC fb ac 1
+VAC ac 0 dc 0 ac 1
+.control
+op
+ac dec 40 1 1e9
+let g = db(v(h)/v(ac))
+let ph = 180/pi*cph(-v(h)/v(ac))
+meas ac a0 find g at=1
+meas ac ugf when g=0 cross=1
+meas ac phu find ph when g=0 cross=1
+echo IGALO a0=$&a0
+echo IGALO ugf=$&ugf
+echo IGALO phu=$&phu
+.endc
+.end
+"""
+    v = ngspice.run(deck, "eaol", expect=("a0", "ugf")).values
+    return {"a0": v["a0"], "ugf": v["ugf"], "pm": 180.0 + v["phu"]}

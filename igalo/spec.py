@@ -49,6 +49,16 @@ def limit(row_id: str, key: str) -> float:
     return float(lim[key])
 
 
+def unit_of(row_id: str, key: str) -> str:
+    """Unit of one limit: a row with several limits lists its units in the order of its limit keys."""
+    r = row(row_id)
+    units = [u.strip() for u in str(r.get("unit", "")).split(",")]
+    if len(units) == 1:
+        return units[0]
+    keys = [k for k in r["limit"] if k != "typ"]
+    return units[keys.index(key)] if key in keys and keys.index(key) < len(units) else units[0]
+
+
 def sense(key: str) -> str:
     """'max' keys are upper bounds, 'min' keys lower bounds."""
     if key == "max" or key.endswith("_max"):
@@ -126,7 +136,7 @@ class SpecReport:
         lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
         for f in self.figures:
             r = row(f.row)
-            unit = f.unit or str(r.get("unit", "")).split(",")[0].strip()
+            unit = f.unit or unit_of(f.row, f.key)
             lim = limit(f.row, f.key)
             name = f"{r['id']}.{f.key}" + (f" ({f.label})" if f.label else "")
             cells = [name, r["brief"], ("≤ " if f.sense() == "max" else "≥ ") + _fmt(lim, unit) + unit]

@@ -32,6 +32,8 @@ def test_schematic_is_the_lab1_sizing(reference_design):
     assert w == pytest.approx(reference_design["w"]) and l == pytest.approx(reference_design["l"])
     ds = yaml.safe_load((BLOCK / "cace" / "ldo_pass.yaml").read_text())
     assert ds["default_conditions"]["vb"]["typical"] == pytest.approx(reference_design["vb_target"], abs=0.005)
+    from igalo import ldo_benches
+    assert ldo_benches.VB_TARGET == pytest.approx(reference_design["vb_target"], abs=0.005)
 
 
 def test_cace_runs_the_benches_and_the_pass_device_meets_its_rows():
@@ -51,3 +53,38 @@ def test_cace_reports_a_spec_failure_for_a_quarter_width_pass_device(tmp_path):
     res = cacerun.run(blk / "cace" / "ldo_pass.yaml", params=["dropout"])
     assert res.status == "spec fail"
     assert max(r["vdo"] for r in res.rows["dropout"]) > spec.limit("dropout", "max")
+
+
+EA = env.REPO / "blocks" / "ea_miller"
+
+
+def test_ea_miller_datasheet_limits_are_the_spec_tables():
+    ds = yaml.safe_load((EA / "cace" / "ea_miller.yaml").read_text())
+    sp = ds["parameters"]["loop"]["spec"]
+    assert sp["ugf"]["minimum"]["value"] == spec.limit("loop", "ugf_min")
+    assert sp["pm"]["minimum"]["value"] == spec.limit("loop", "pm_min")
+    assert sp["iq"]["maximum"]["value"] == spec.limit("iq", "max")
+    assert sp["vout"]["minimum"]["value"] == spec.limit("vout", "min")
+    assert sp["vout"]["maximum"]["value"] == spec.limit("vout", "max")
+    assert ds["default_conditions"]["vref"]["typical"] == spec.limit("vref", "typ")
+
+
+def test_ea_miller_bench_uses_the_ldo_pass_device_and_the_harness_divider():
+    from igalo import ldo_benches
+    tb = (EA / "cace" / "templates" / "ea_miller_tb-loopgain.sch").read_text()
+    sch = (BLOCK / "xschem" / "ldo_pass.sch").read_text()
+    w = re.search(r"^w=(\S+)$", sch, re.M).group(1)
+    ng = re.search(r"^ng=(\S+)$", sch, re.M).group(1)
+    assert f"sg13_hv_nmos w={w} l=0.45u ng={ng}" in tb
+    assert tb.count(f"rppd {ldo_benches.DIV_UNIT}") == 6
+    ds = yaml.safe_load((EA / "cace" / "ea_miller.yaml").read_text())
+    assert ds["default_conditions"]["vb"]["typical"] == ldo_benches.VB_TARGET
+
+
+def test_cace_runs_the_loop_gain_bench_over_corners():
+    res = cacerun.run(EA / "cace" / "ea_miller.yaml")
+    assert res.returncode == 0, res.log[-1500:]
+    rows = res.rows["loop"]
+    assert len(rows) == 90
+    assert min(r["ugf"] for r in rows) >= spec.limit("loop", "ugf_min")
+    assert min(r["pm"] for r in rows) >= spec.limit("loop", "pm_min")

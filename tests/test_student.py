@@ -36,12 +36,17 @@ def test_no_grader_fault_or_solution_text(copy):
     files = [p for p in copy.rglob("*") if p.is_file()]
     assert not [p for p in files if "grader" in p.parts or "faults" in p.parts or p.name == "faults.yaml"]
     assert not [p for p in files if "checks.py" == p.name]
-    for ref in env.LABS.glob("*/reference/*.py"):
+    from igalo import grading
+    refs = [(lab, grading.lab_config(lab)["reference"] / f) for lab in env.LABS.iterdir()
+            if grading.lab_built(lab) for f in grading.lab_config(lab)["files"]]
+    assert len(refs) >= 2
+    for lab, ref in refs:
         sol = solution_lines(ref)
         assert sol, f"{ref} has no solution regions"
-        text = (copy / ref.parent.parent.name / ref.name).read_text()
+        text = (copy / lab.name / ref.name).read_text()
         assert "BEGIN SOLUTION" not in text and "END SOLUTION" not in text
         leaked = [s for s in sol if len(s) > 12 and s in text]
+        assert not (ref.suffix == ".sch" and any(v in text for v in ("W_IN=10u", "L_RB=30u")))
         assert not leaked, f"{ref.name}: solution lines in the student copy: {leaked[:3]}"
 
 
@@ -63,4 +68,6 @@ def test_unbalanced_markers_are_an_error():
         student.strip("a\n# END SOLUTION\n")
     with pytest.raises(student.MarkerError):
         student.strip("# BEGIN SOLUTION\n# BEGIN SOLUTION\n# END SOLUTION\n")
-    assert re.search(r"raise NotImplementedError", student.strip("    # BEGIN SOLUTION\n    x = 1\n    # END SOLUTION\n"))
+    assert re.search(r"raise NotImplementedError", student.strip("    # BEGIN SOLUTION\n    x = 1\n    # END SOLUTION\n", "x.py"))
+    sch = student.strip("* BEGIN SOLUTION\n.param W_IN=10u L_IN=2u\n* END SOLUTION\n", "a.sch")
+    assert ".param W_IN=TODO L_IN=TODO" in sch and "10u" not in sch

@@ -93,7 +93,7 @@ The switched parts cost little at 1 MHz; the amplifier dominates.
 
 ΔV_GS of M_N from 2 to 20 mA: 142 – 230 mV over the corners above. A follower's output drops by ΔV_GS unless the loop lifts the gate during the 100 ns edge; a first-order loop lags by e = ΔV_GS·(τ/T_r)·(1 − e^(−T_r/τ)). For e ≤ 60 mV at ΔV_GS = 230 mV: τ ≤ 26.7 ns, f_u ≥ 6.0 MHz at loads ≥ 2 mA. Even an infinitely wide device needs n·V_T·ln 10 ≈ 77 mV, i.e. f_u ≥ 0.8 MHz.
 
-**Decision:** kept as the brief. Kept, and it is the hardest row (docs/milestone1.md, section Load step): the pass device's V_GS must rise by 0.18-0.32 V from 2 to 20 mA over the corners (an infinitely wide device still needs n*V_T*ln(10) ~ 80 mV), so the loop must follow a 100 ns edge: a first-order loop leaves e = dV_GS*(tau/T_r)*(1 - exp(-T_r/tau)), which is <= 60 mV only for f_u >= ~8 MHz at loads >= 2 mA. The no-load loop cannot be that fast (row loop), so the amplifier needs load-adaptive bias.
+**Decision:** kept as the brief. Kept, and it is the hardest row (docs/milestone1.md, section Load step): the pass device's V_GS must rise by 0.14-0.23 V from 2 to 20 mA over the corners (an infinitely wide device still needs n*V_T*ln(10) ~ 80 mV), so the loop must follow a 100 ns edge: a first-order loop leaves e = dV_GS*(tau/T_r)*(1 - exp(-T_r/tau)), which is <= 60 mV only for f_u >= ~6 MHz at loads >= 2 mA. The no-load loop cannot be that fast (row loop), so the amplifier needs load-adaptive bias.
 
 ## Loop and stability at no load
 
@@ -109,7 +109,7 @@ With the Miller pole dominant and the output pole p_o, PM ≈ 90° − atan(f_u/
 
 Without the loop, a follower with a quiet gate passes VIN to VOUT by gds/(gm + gds): the last column of the table above. The loop multiplies the rejection by |1 + T(f)|.
 
-**Decision:** revised — Limits kept; VIN range narrowed to 1.5-1.65 V. Reason (docs/milestone1.md, section PSRR): at VIN 1.35 V and 20 mA the pass device is in triode, gm/gds = 0.9-2.5 over the corners, so the follower itself rejects only 20*log10(1 + gm/gds) = 6-11 dB and the rest must come from |1 + T(1 MHz)|, about 2-3 (6-10 dB) for the loop the no-load stability allows. At VIN >= 1.5 V the follower is saturated, gm/gds >= 6.4 (ss/125 C, 20 mA) to 37 (light load), 17-31 dB before the loop's help, and 20 dB at 1 MHz is in reach. PSRR at 1.35 V is still measured and reported, not graded.
+**Decision:** revised — Limits kept; VIN range narrowed to 1.5-1.65 V. Reason (docs/milestone1.md, section PSRR): at VIN 1.35 V and 20 mA the pass device is in triode, gm/gds = 1.9-4.8 over the corners, so the follower itself rejects only 20*log10(1 + gm/gds) = 9-15 dB and the rest must come from |1 + T(1 MHz)|, about 2-3 (6-10 dB) for the loop the no-load stability allows. At VIN >= 1.5 V the follower is saturated, gm/gds >= 11.6 (ss/125 C, 20 mA) to 37 (light load), 22-32 dB before the loop's help, and 20 dB at 1 MHz is in reach. PSRR at 1.35 V is still measured and reported, not graded.
 
 ## Clock ripple
 

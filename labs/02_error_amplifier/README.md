@@ -1,4 +1,30 @@
-# Lab 02_error_amplifier
+# Lab 2 — Error amplifier with Miller compensation, and the loop gain measured in the closed loop
 
-Not built yet: issue 3 builds its student template, hidden reference, grader and planted faults.
-`make grade-02` and `make faults-02` exit 2 until then (nothing to grade is not a pass).
+You size the two-stage error amplifier `ea_miller` of the NMOS LDO. It runs from the 1.35–1.65 V input, so every
+device is `sg13_hv_nmos`/`sg13_hv_pmos`; its bias comes from the reference input (no ideal current source).
+
+## What you are given
+- `ea_miller.sch`: the topology (open it in xschem): bias I_B = (VREF − V_GS)/R_B (rhigh) mirrored to a tail
+  and a sink; NMOS input pair with PMOS mirror load; PMOS common-source second stage driving H; Miller capacitor
+  `cap_cmim` with an `rppd` nulling resistor. Every size is a parameter of the `SIZES` block, set to `TODO`.
+- `ea_miller.sym`: the symbol the benches instantiate (pins VREF, FB, VIN, H, VSS). Do not change the pins.
+
+## The bench it is graded in (paper Fig. 2, "ideal regulator")
+VIN → the real pass device `ldo_pass` (394 × 10 µm / 0.45 µm from Lab 1) → VOUT with 100 pF and a load;
+an `rppd` divider (1 : 5 units, VOUT = 1.2·VREF, VREF = 1.0 V) feeds FB; H drives the gate through an ideal
+battery V_B = min(1.581 V, VIN) — in Lab 4 the switched-capacitor shifter replaces it.
+The loop gain is measured **inside the closed loop** by double injection at the amplifier input (a voltage and a
+current injection; T = (Tv·Ti − 1)/(Tv + Ti + 2)), so the DC operating point is the real one.
+
+## Hand analysis to start from
+- f_u ≈ β·gm1/(2π·C_C) with β = 5/6; the follower passes gm/(gm + gds) of it (about 0.7 at VIN = 1.35 V, 20 mA).
+- Non-dominant poles: H (gm6 over the pass device's C_gg, several pF) and VOUT (gm_pass/100 pF, only ~1.5–2.5 MHz at
+  no load where only the divider's current flows: docs/milestone1.md). Keep f_u near 1–3 MHz over the corners.
+- The RHP zero gm6/C_C: the nulling resistor R_Z ≳ 1/gm6 moves it into the left half plane.
+- H must reach about 1 V at VIN = 1.35 V, 20 mA, ss/125 °C: mind the second stage's headroom.
+
+## How you are graded (`make grade-02 SUBMISSION=dir`)
+At typical, ss/125 °C/1.35 V and ff/−40 °C/1.65 V, at no load, 2 mA and 20 mA: VOUT in its ±3 % band; UGF and phase
+margin against the loop row of the spec; load step 2→20→2 mA in 100 ns settling within 1 µs (the undershoot is
+printed, and held in Lab 4); VOUT over 30 fixed-seed mismatch runs inside the band at ±3σ; current from VIN
+within the Iq row. Messages name the corner, the load and the margin.
