@@ -17,9 +17,9 @@ def copy(tmp_path_factory):
 def solution_lines(path):
     inside, lines = False, []
     for ln in path.read_text().splitlines():
-        if "# BEGIN SOLUTION" in ln:
+        if "BEGIN SOLUTION" in ln:
             inside = True
-        elif "# END SOLUTION" in ln:
+        elif "END SOLUTION" in ln:
             inside = False
         elif inside and ln.strip():
             lines.append(ln.strip())
