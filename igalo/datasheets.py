@@ -103,8 +103,15 @@ def ea_miller_sheet(res: cacerun.CaceResult) -> spec.SpecReport:
     block = "ea_miller"
     docs = env.REPO / "blocks" / block / "docs"
     docs.mkdir(parents=True, exist_ok=True)
-    report = spec.SpecReport(figures_from_cace(block, res))
     inc = lb.netlists(env.REPO / "blocks" / block / "xschem" / f"{block}.sch", "ea_datasheet")
+    figs = figures_from_cace(block, res)
+    from . import mc as _mc
+    vmc = lb.offset_mc(inc, corners.corner("tt"), _mc.seeds())
+    for f in figs:
+        if f.row == "vout":  # VOUT accuracy is offset-sensitive: hold mean ± 3 sigma of the fixed-seed MC too
+            f.mc = vmc
+            f.note += f"; MC: {len(vmc)} fixed-seed mismatch runs at tt"
+    report = spec.SpecReport(figs)
     # Bode plot of the loop gain at three loads, typical corner
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(5.5, 4.6), dpi=110, sharex=True)
     rows = []

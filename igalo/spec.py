@@ -145,7 +145,7 @@ class SpecReport:
             if f.mc:
                 m = statistics.fmean(f.mc)
                 s = statistics.stdev(f.mc) if len(f.mc) > 1 else 0.0
-                cells += [_fmt(m, unit), _fmt(3 * s, unit)]
+                cells += [_fmt(m, unit) + unit, "±" + _fmt(3 * s, unit) + unit]
             else:
                 cells += ["", ""]
             vals = f.all_values()

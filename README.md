@@ -51,7 +51,7 @@ build/                   everything generated (runs, CACE runs, student copy, pl
 | lab | topic | state |
 |---|---|---|
 | 01 | sizing as code (numpy/sympy): V_B, pass-device W/L, booster level, SC settling | built |
-| 02 | error amplifier with Miller compensation, loop gain with a probe in the closed loop | issue 3 |
+| 02 | error amplifier with Miller compensation, loop gain with a probe in the closed loop | built |
 | 03 | four-phase non-overlapping clock generator and booster | issue 4 |
 | 04 | SC dynamic bias and the full regulator | issue 5 |
 | 05 | layout, DRC, LVS, extraction | issue 6 |
@@ -63,12 +63,20 @@ build/                   everything generated (runs, CACE runs, student copy, pl
 
 ## Where CACE is used, and where plain ngspice + pytest instead
 
-- **CACE** drives the xschem benches of every reference block with a schematic: `blocks/ldo_pass` (the pass device
-  sized in Lab 1): dropout at 20 mA and off current at V_G,min over 5 MOS corners × 3 temperatures. Its datasheet's
-  limits are asserted equal to `spec/ldo.yaml` by a test.
+- **CACE** drives the xschem benches of every reference block with a schematic; each datasheet's limits are
+  asserted equal to `spec/ldo.yaml` by a test:
+  - `blocks/ldo_pass` (the pass device sized in Lab 1): dropout at 20 mA and off current at V_G,min over 5 MOS
+    corners × 3 temperatures;
+  - `blocks/ea_miller` (Lab 2): the regulator's loop gain by double injection in the closed loop, Iq and VOUT,
+    over 5 MOS corners × 3 temperatures × VIN 1.35/1.65 V × 0/2/20 mA (90 runs).
+  CACE runs at most 4 jobs: with 8 the same 90 runs took ten times longer on an 8-core machine.
 - **Plain ngspice + pytest** (the `igalo` harness) where CACE falls short:
   - the Lab 1 grader: a Lab 1 submission is Python that returns numbers, not a schematic; the grader builds a deck
     from those numbers (the student's W, C_S, C_R, C2…) and simulates it. CACE needs a fixed xschem DUT.
+  - the Lab 2 grader and the ea_miller datasheet's plots: the student's `ea_miller.sch` is netlisted by xschem and
+    run in `igalo/ldo_benches.py` (loop gain, load step with settling measured from the waveform, the amplifier
+    alone, mismatch MC). The load-step settling and the Monte Carlo need post-processing of waveforms and of
+    many seeds in one process, which CACE's one-result-per-condition model does not carry.
   - Monte Carlo: one ngspice process per chunk of fixed seeds (`setseed`, `reset` per sample), split over the
     cores; CACE's own `random` is time-based and cannot give fixed seeds.
   - the milestone-1 hand analysis (operating points over load and corner).

@@ -9,14 +9,22 @@ Two-stage Miller error amplifier of the NMOS LDO, hv devices from VIN, biased fr
 | loop.ugf_min (ideal regulator, 0/2/20 mA, VIN 1.35/1.65 V) | unity-gain ≥ 1 MHz, phase margin ≥ 50°, 100 pF on-chip output capacitance | ≥ 1 MHz | 2.135 MHz | 1.75 MHz | 1.279 MHz | 1.226 MHz |  |  | 226 kHz | PASS |
 | loop.pm_min (ideal regulator, 0/2/20 mA, VIN 1.35/1.65 V) | unity-gain ≥ 1 MHz, phase margin ≥ 50°, 100 pF on-chip output capacitance | ≥ 50.0deg | 64.9deg | 62.8deg | 60.2deg | 57.6deg |  |  | 7.6deg | PASS |
 | iq.max (amplifier + divider, no clocking yet) | ≤ 200 µA | ≤ 200 uA | 127.6 uA | 128.2 uA | 131.6 uA | 141.7 uA |  |  | 58.3 uA | PASS |
-| vout.min (DC, ideal V_B) | 1.2 V ±3% | ≥ 1.164 V | 1.201 V | 1.201 V | 1.201 V | 1.201 V |  |  | 37 mV | PASS |
-| vout.max (DC, ideal V_B) | 1.2 V ±3% | ≤ 1.236 V | 1.202 V | 1.202 V | 1.204 V | 1.21 V |  |  | 26 mV | PASS |
+| vout.min (DC, ideal V_B) | 1.2 V ±3% | ≥ 1.164 V | 1.201 V | 1.201 V | 1.201 V | 1.201 V | 1.203  | 10.66 m | 27.87 mV | PASS |
+| vout.max (DC, ideal V_B) | 1.2 V ±3% | ≤ 1.236 V | 1.202 V | 1.202 V | 1.204 V | 1.21 V | 1.203  | 10.66 m | 22.8 mV | PASS |
 
 - loop.ugf_min: worst at fs 125°C
 - loop.pm_min: worst at ff 125°C
 - iq.max: worst at ff 125°C
-- vout.min: worst at ss -40°C
-- vout.max: worst at fs 125°C
+- vout.min: worst at ss -40°C; MC: 30 fixed-seed mismatch runs at tt
+- vout.max: worst at fs 125°C; MC: 30 fixed-seed mismatch runs at tt
+
+## The amplifier alone (FB → H, H loaded with 5.9 pF, the pass device's C_gg)
+
+| corner | A0 | UGF | PM |
+|---|---|---|---|
+| tt (tt/27C/1.5V) | 83.3 dB | 2.92 MHz | 67.1° |
+| ss_hot_vmin (ss/125C/1.35V) | 80.7 dB | 2.14 MHz | 69.4° |
+| ff_cold_vmax (ff/-40C/1.65V) | 83.7 dB | 4.11 MHz | 65.7° |
 
 ## Load step (held in Lab 4: the whole regulator answers for the undershoot)
 
