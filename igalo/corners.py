@@ -23,8 +23,11 @@ class Corner:
     def libs(self) -> list[tuple[str, str]]:
         """(file, section) pairs; with mismatch the `_mismatch` sections of MOS, RES and CAP."""
         mm = "_mismatch" if self.mismatch else ""
+        # junction diodes (D0 of the clock booster) follow the MOS corner where cornerDIO.lib has one
+        dio = self.mos if self.mos in ("tt", "ss", "ff") else "tt"
         return [("cornerMOSlv.lib", f"mos_{self.mos}{mm}"), ("cornerMOShv.lib", f"mos_{self.mos}{mm}"),
-                ("cornerRES.lib", f"res_{self.res}{mm}"), ("cornerCAP.lib", f"cap_{self.cap}{mm}")]
+                ("cornerRES.lib", f"res_{self.res}{mm}"), ("cornerCAP.lib", f"cap_{self.cap}{mm}"),
+                ("cornerDIO.lib", f"dio_{dio}")]
 
     def lib_lines(self) -> str:
         return "\n".join(f".lib {f} {s}" for f, s in self.libs())

@@ -51,6 +51,7 @@ def lab_config(lab: Path) -> dict:
     f = lab / "lab.yaml"
     cfg = yaml.safe_load(f.read_text()) if f.exists() else {}
     ref = (lab / cfg.get("reference", "reference")).resolve()
+    # files: paths relative to the reference folder; a submission holds them flat, by file name
     files = cfg.get("files") or sorted(p.name for p in ref.iterdir() if p.is_file()) if ref.is_dir() else []
     given = [(lab / g).resolve() for g in cfg.get("given", [])]
     if (lab / "given").is_dir():
@@ -125,7 +126,7 @@ def _copy_ref(lab: Path, dest: Path) -> Path:
         shutil.rmtree(dest)
     dest.mkdir(parents=True)
     for name in cfg["files"]:
-        shutil.copy(cfg["reference"] / name, dest / name)
+        shutil.copy(cfg["reference"] / name, dest / Path(name).name)
     return dest
 
 

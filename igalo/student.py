@@ -67,9 +67,9 @@ def build(out: Path) -> list[Path]:
             for name in cfg["files"]:
                 f = cfg["reference"] / name
                 if f.suffix in (".py", ".sp", ".spice", ".sch", ".tcl"):
-                    (dest / name).write_text(strip(f.read_text(), str(f)))
+                    (dest / f.name).write_text(strip(f.read_text(), str(f)))
                 else:
-                    shutil.copy(f, dest / name)
+                    shutil.copy(f, dest / f.name)
         made.append(dest)
     return made
 

@@ -23,7 +23,45 @@ PINS = {
     "sg13g2_pr/rppd.sym": {"P": (0, -30), "M": (0, 30)},
     "sg13g2_pr/rhigh.sym": {"P": (0, -30), "M": (0, 30)},
     "sg13g2_pr/cap_cmim.sym": {"c0": (0, -30), "c1": (0, 30)},
+    "sg13g2_pr/dpantenna.sym": {"d0": (0, 30), "d1": (0, -30)},  # d0 anode (p+), d1 cathode (n-well)
 }
+def register_symbol(sym: str, pins_left: list, pins_right: list) -> None:
+    """Pin offsets of an own box symbol written by symbol(): left pins at x=-80, right at x=+80, 40 apart."""
+    d = {name: (-80, 40 * k) for k, (name, _) in enumerate(pins_left)}
+    d.update({name: (80, 40 * k) for k, (name, _) in enumerate(pins_right)})
+    PINS[sym] = d
+
+
+def inverter(name: str, a: str, y: str, vdd: str, vss: str, wn: str, ln: str, wp: str, lp: str,
+             starve: tuple | None = None) -> list:
+    """An hv inverter; starve=(pbias, nbias, wsn, lsn, wsp, lsp) adds current-starving devices."""
+    N, P = "sg13g2_pr/sg13_hv_nmos.sym", "sg13g2_pr/sg13_hv_pmos.sym"
+    if not starve:
+        return [Dev(f"MP{name}", P, {"D": y, "G": a, "S": vdd, "B": vdd}, {"w": wp, "l": lp}),
+                Dev(f"MN{name}", N, {"D": y, "G": a, "S": vss, "B": vss}, {"w": wn, "l": ln})]
+    pb, nb, wsn, lsn, wsp, lsp = starve
+    return [Dev(f"MPS{name}", P, {"D": f"{name}_ps", "G": pb, "S": vdd, "B": vdd}, {"w": wsp, "l": lsp}),
+            Dev(f"MP{name}", P, {"D": y, "G": a, "S": f"{name}_ps", "B": vdd}, {"w": wp, "l": lp}),
+            Dev(f"MN{name}", N, {"D": y, "G": a, "S": f"{name}_ns", "B": vss}, {"w": wn, "l": ln}),
+            Dev(f"MNS{name}", N, {"D": f"{name}_ns", "G": nb, "S": vss, "B": vss}, {"w": wsn, "l": lsn})]
+
+
+def nor2(name: str, a: str, b: str, y: str, vdd: str, vss: str, wn: str, ln: str, wp: str, lp: str) -> list:
+    N, P = "sg13g2_pr/sg13_hv_nmos.sym", "sg13g2_pr/sg13_hv_pmos.sym"
+    return [Dev(f"MPA{name}", P, {"D": f"{name}_m", "G": a, "S": vdd, "B": vdd}, {"w": wp, "l": lp}),
+            Dev(f"MPB{name}", P, {"D": y, "G": b, "S": f"{name}_m", "B": vdd}, {"w": wp, "l": lp}),
+            Dev(f"MNA{name}", N, {"D": y, "G": a, "S": vss, "B": vss}, {"w": wn, "l": ln}),
+            Dev(f"MNB{name}", N, {"D": y, "G": b, "S": vss, "B": vss}, {"w": wn, "l": ln})]
+
+
+def nand2(name: str, a: str, b: str, y: str, vdd: str, vss: str, wn: str, ln: str, wp: str, lp: str) -> list:
+    N, P = "sg13g2_pr/sg13_hv_nmos.sym", "sg13g2_pr/sg13_hv_pmos.sym"
+    return [Dev(f"MPA{name}", P, {"D": y, "G": a, "S": vdd, "B": vdd}, {"w": wp, "l": lp}),
+            Dev(f"MPB{name}", P, {"D": y, "G": b, "S": vdd, "B": vdd}, {"w": wp, "l": lp}),
+            Dev(f"MNA{name}", N, {"D": y, "G": a, "S": f"{name}_m", "B": vss}, {"w": wn, "l": ln}),
+            Dev(f"MNB{name}", N, {"D": f"{name}_m", "G": b, "S": vss, "B": vss}, {"w": wn, "l": ln})]
+
+
 DEFAULTS = {
     "sg13g2_pr/sg13_hv_nmos.sym": {"model": "sg13_hv_nmos", "spiceprefix": "X", "ng": "1", "m": "1"},
     "sg13g2_pr/sg13_hv_pmos.sym": {"model": "sg13_hv_pmos", "spiceprefix": "X", "ng": "1", "m": "1"},
@@ -46,7 +84,14 @@ def _attr_block(d: dict) -> str:
 
 
 def schematic(devices: list, pins: list, title: str, code: str = "", cols: int = 6) -> str:
-    """pins: [(name, 'in'|'out'|'inout')]. code: SPICE text placed in a code_shown block inside the cell."""
+    """pins: [(name, 'in'|'out'|'inout')]. code: SPICE text placed in a code_shown block inside the cell.
+    Net names that differ only in case are refused: SPICE folds case and would join them."""
+    nets = {n for d in devices for n in d.nets.values()} | {p for p, _ in pins}
+    folded = {}
+    for n in sorted(nets):
+        if n.lower() in folded and folded[n.lower()] != n:
+            raise ValueError(f"nets {folded[n.lower()]!r} and {n!r} differ only in case: SPICE would join them")
+        folded[n.lower()] = n
     out = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
     out.append(f"T {{{title}}} -40 -200 0 0 0.3 0.3 {{}}")
     for k, (pname, direction) in enumerate(pins):
@@ -97,8 +142,12 @@ def netlist(sch: Path, out_dir: Path, subckt: bool = True) -> Path:
     out_dir.mkdir(parents=True, exist_ok=True)
     exe = shutil.which("xschem") or "xschem"
     cmd = [exe, "-n", "-s", "-q", "-x", "-r", "--rcfile", str(env.XSCHEMRC), "-o", str(out_dir)]
+    # own blocks' symbols resolve from every blocks/*/xschem folder (a block may instantiate another)
+    libs = ":".join(str(p) for p in sorted((env.REPO / "blocks").glob("*/xschem")))
+    tcl = f"append XSCHEM_LIBRARY_PATH :{libs}"
     if subckt:  # netlist the cell as a .subckt (as CACE does), so benches can instantiate it
-        cmd += ["--tcl", "set top_is_subckt 1"]
+        tcl += "; set top_is_subckt 1"
+    cmd += ["--tcl", tcl]
     proc = subprocess.run(cmd + [sch.name], cwd=sch.parent, env=env.sim_env(), capture_output=True, text=True,
                           timeout=120)
     spice = out_dir / (sch.stem + ".spice")

@@ -43,7 +43,7 @@ def test_no_grader_fault_or_solution_text(copy):
     for lab, ref in refs:
         sol = solution_lines(ref)
         assert sol, f"{ref} has no solution regions"
-        text = (copy / lab.name / ref.name).read_text()
+        text = (copy / lab.name / ref.name).read_text()  # submissions are flat, by file name
         assert "BEGIN SOLUTION" not in text and "END SOLUTION" not in text
         leaked = [s for s in sol if len(s) > 12 and s in text]
         assert not (ref.suffix == ".sch" and any(v in text for v in ("W_IN=10u", "L_RB=30u")))
