@@ -18,6 +18,7 @@ from .devices import op_point
 
 LOAD_FILE = env.LABS / "01_sizing" / "given" / "inputs.yaml"
 OUTS = ("P1N", "P2N", "P1P", "P2P")
+INTEGRATION = [("", "1n"), (".option method=gear", "1n"), ("", "0.5n")]
 
 
 def switch_load() -> list:
@@ -61,8 +62,6 @@ def run(net: Path, corner, vin: float | None = None, t_stop: float = 10e-6, t_me
         for k, g in enumerate(switch_load()):
             load.append(f"XL{o}{k} l{o}{k}d {o} l{o}{k}s l{o}{k}b {g['model']} w={g['w']} l={g['l']}\n"
                         f"VL{o}{k}d l{o}{k}d 0 {g['d']}\nVL{o}{k}s l{o}{k}s 0 {g['s']}\nVL{o}{k}b l{o}{k}b 0 {g['b']}")
-    # 1 ns steps with trapezoidal integration: 2 ns steps (trapezoidal or gear) stopped on "timestep too small"
-    # at the bias node during start-up at ff/-40 C
     wave = Path(wave) if wave else env.BUILD / "runs" / f"clk-{corner.name}-{vin:g}.txt"
     wave.parent.mkdir(parents=True, exist_ok=True)
     deck = f"""* clock generator and boosters, {corner.label()}
@@ -73,8 +72,9 @@ VIN vin 0 PWL(0 0 1u {vin})
 VREF vref 0 1.0
 X1 vref vin 0 p1n p2n p1p p2p clk_gen
 {chr(10).join(load)}
+{{method}}
 .control
-tran 1n {t_stop} uic
+tran {{step}} {t_stop} uic
 let iin = -i(VIN)
 meas tran iavg avg iin from={t_meas} to={t_stop}
 echo IGALO iavg=$&iavg
@@ -82,7 +82,16 @@ wrdata {wave} {' '.join(f'v({n})' for n in save)}
 .endc
 .end
 """
-    r = ngspice.run(deck, "clk", expect=("iavg",), timeout=900).values
+    # integration settings tried in order: a start-up with the ring oscillator and the boosters sometimes stops on
+    # "timestep too small" at the bias node with one method and runs with another (seen at ff/-40 C)
+    for k, (method, step) in enumerate(INTEGRATION):
+        try:
+            r = ngspice.run(deck.replace("{method}", method).replace("{step}", step), "clk", expect=("iavg",),
+                            timeout=900).values
+            break
+        except ngspice.SimError as exc:
+            if "did not converge" not in str(exc) or k == len(INTEGRATION) - 1:
+                raise
     d = np.loadtxt(wave)
     t = d[:, 0]
     col = {n: d[:, 2 * k + 1] for k, n in enumerate(save)}

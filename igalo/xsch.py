@@ -97,7 +97,6 @@ def schematic(devices: list, pins: list, title: str, code: str = "", cols: int =
     for k, (pname, direction) in enumerate(pins):
         sym = {"in": "ipin", "out": "opin", "inout": "iopin"}[direction]
         out.append(f"C {{devices/{sym}.sym}} -200 {k * 30} 0 0 {{name=p{k} lab={pname}}}")
-    nlab = 0
     for k, d in enumerate(devices):
         x, y = 200 * (k % cols), 200 * (k // cols)
         attrs = {"name": d.name, **DEFAULTS.get(d.sym, {}), **d.attrs}
@@ -105,8 +104,9 @@ def schematic(devices: list, pins: list, title: str, code: str = "", cols: int =
         for pin, net in d.nets.items():
             dx, dy = PINS[d.sym][pin]
             flip = 1 if dx > 0 else 0
-            out.append(f"C {{devices/lab_pin.sym}} {x + dx} {y + dy} 0 {flip} {{name=l{nlab} sig_type=std_logic lab={net}}}")
-            nlab += 1
+            # the label is named after its device and pin, so an edit elsewhere never renames it
+            out.append(f"C {{devices/lab_pin.sym}} {x + dx} {y + dy} 0 {flip} "
+                       f"{{name=l_{d.name}_{pin} sig_type=std_logic lab={net}}}")
     if code:
         y = 200 * (len(devices) // cols + 1)
         out.append(f'C {{devices/code_shown.sym}} 0 {y} 0 0 {{name=SIZES only_toplevel=false\nvalue="\n{code}\n"}}')
@@ -142,9 +142,10 @@ def netlist(sch: Path, out_dir: Path, subckt: bool = True) -> Path:
     out_dir.mkdir(parents=True, exist_ok=True)
     exe = shutil.which("xschem") or "xschem"
     cmd = [exe, "-n", "-s", "-q", "-x", "-r", "--rcfile", str(env.XSCHEMRC), "-o", str(out_dir)]
-    # own blocks' symbols resolve from every blocks/*/xschem folder (a block may instantiate another)
+    # the schematic's own folder first (a submission's cells must win over the reference blocks of the same
+    # name), then every blocks/*/xschem folder (a block may instantiate another)
     libs = ":".join(str(p) for p in sorted((env.REPO / "blocks").glob("*/xschem")))
-    tcl = f"append XSCHEM_LIBRARY_PATH :{libs}"
+    tcl = f"set XSCHEM_LIBRARY_PATH {sch.parent}:$XSCHEM_LIBRARY_PATH:{libs}"
     if subckt:  # netlist the cell as a .subckt (as CACE does), so benches can instantiate it
         tcl += "; set top_is_subckt 1"
     cmd += ["--tcl", tcl]

@@ -18,10 +18,10 @@ m=1
 w=W_B
 l=L_B
 }
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l0 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=VREF}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l2 sig_type=std_logic lab=sb}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l3 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l_MB_D sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l_MB_G sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l_MB_S sig_type=std_logic lab=sb}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l_MB_B sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rhigh.sym} 200 0 0 0 {name=RB
 model=rhigh
 spiceprefix=X
@@ -31,8 +31,8 @@ w=0.5e-6
 l=L_RB
 body=VSS
 }
-C {devices/lab_pin.sym} 200 -30 0 0 {name=l4 sig_type=std_logic lab=sb}
-C {devices/lab_pin.sym} 200 30 0 0 {name=l5 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 200 -30 0 0 {name=l_RB_P sig_type=std_logic lab=sb}
+C {devices/lab_pin.sym} 200 30 0 0 {name=l_RB_M sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=MP0
 model=sg13_hv_pmos
 spiceprefix=X
@@ -41,10 +41,10 @@ m=1
 w=W_MP
 l=L_MP
 }
-C {devices/lab_pin.sym} 420 30 0 1 {name=l6 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l7 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 420 -30 0 1 {name=l8 sig_type=std_logic lab=VIN}
-C {devices/lab_pin.sym} 420 0 0 1 {name=l9 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 420 30 0 1 {name=l_MP0_D sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l_MP0_G sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 420 -30 0 1 {name=l_MP0_S sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 420 0 0 1 {name=l_MP0_B sig_type=std_logic lab=VIN}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=MP1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -53,10 +53,10 @@ m=1
 w=W_MP
 l=L_MP
 }
-C {devices/lab_pin.sym} 620 30 0 1 {name=l10 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l11 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 620 -30 0 1 {name=l12 sig_type=std_logic lab=VIN}
-C {devices/lab_pin.sym} 620 0 0 1 {name=l13 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 620 30 0 1 {name=l_MP1_D sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l_MP1_G sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 620 -30 0 1 {name=l_MP1_S sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 620 0 0 1 {name=l_MP1_B sig_type=std_logic lab=VIN}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=MN0
 model=sg13_hv_nmos
 spiceprefix=X
@@ -65,10 +65,10 @@ m=1
 w=W_MN
 l=L_MN
 }
-C {devices/lab_pin.sym} 820 -30 0 1 {name=l14 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 780 0 0 0 {name=l15 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 820 30 0 1 {name=l16 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 820 0 0 1 {name=l17 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 820 -30 0 1 {name=l_MN0_D sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l_MN0_G sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 820 30 0 1 {name=l_MN0_S sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 820 0 0 1 {name=l_MN0_B sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 0 0 0 {name=MT
 model=sg13_hv_nmos
 spiceprefix=X
@@ -77,10 +77,10 @@ m=M_TAIL
 w=W_MN
 l=L_MN
 }
-C {devices/lab_pin.sym} 1020 -30 0 1 {name=l18 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 980 0 0 0 {name=l19 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 1020 30 0 1 {name=l20 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1020 0 0 1 {name=l21 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1020 -30 0 1 {name=l_MT_D sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 980 0 0 0 {name=l_MT_G sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 1020 30 0 1 {name=l_MT_S sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1020 0 0 1 {name=l_MT_B sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=M1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -89,10 +89,10 @@ m=1
 w=W_IN
 l=L_IN
 }
-C {devices/lab_pin.sym} 20 170 0 1 {name=l22 sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l23 sig_type=std_logic lab=FB}
-C {devices/lab_pin.sym} 20 230 0 1 {name=l24 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 20 200 0 1 {name=l25 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 170 0 1 {name=l_M1_D sig_type=std_logic lab=d1}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l_M1_G sig_type=std_logic lab=FB}
+C {devices/lab_pin.sym} 20 230 0 1 {name=l_M1_S sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 20 200 0 1 {name=l_M1_B sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=M2
 model=sg13_hv_nmos
 spiceprefix=X
@@ -101,10 +101,10 @@ m=1
 w=W_IN
 l=L_IN
 }
-C {devices/lab_pin.sym} 220 170 0 1 {name=l26 sig_type=std_logic lab=o1}
-C {devices/lab_pin.sym} 180 200 0 0 {name=l27 sig_type=std_logic lab=VREF}
-C {devices/lab_pin.sym} 220 230 0 1 {name=l28 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 220 200 0 1 {name=l29 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 220 170 0 1 {name=l_M2_D sig_type=std_logic lab=o1}
+C {devices/lab_pin.sym} 180 200 0 0 {name=l_M2_G sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 220 230 0 1 {name=l_M2_S sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 220 200 0 1 {name=l_M2_B sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 200 0 0 {name=M3
 model=sg13_hv_pmos
 spiceprefix=X
@@ -113,10 +113,10 @@ m=1
 w=W_LD
 l=L_LD
 }
-C {devices/lab_pin.sym} 420 230 0 1 {name=l30 sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} 380 200 0 0 {name=l31 sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} 420 170 0 1 {name=l32 sig_type=std_logic lab=VIN}
-C {devices/lab_pin.sym} 420 200 0 1 {name=l33 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 420 230 0 1 {name=l_M3_D sig_type=std_logic lab=d1}
+C {devices/lab_pin.sym} 380 200 0 0 {name=l_M3_G sig_type=std_logic lab=d1}
+C {devices/lab_pin.sym} 420 170 0 1 {name=l_M3_S sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 420 200 0 1 {name=l_M3_B sig_type=std_logic lab=VIN}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 200 0 0 {name=M4
 model=sg13_hv_pmos
 spiceprefix=X
@@ -125,10 +125,10 @@ m=1
 w=W_LD
 l=L_LD
 }
-C {devices/lab_pin.sym} 620 230 0 1 {name=l34 sig_type=std_logic lab=o1}
-C {devices/lab_pin.sym} 580 200 0 0 {name=l35 sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} 620 170 0 1 {name=l36 sig_type=std_logic lab=VIN}
-C {devices/lab_pin.sym} 620 200 0 1 {name=l37 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 620 230 0 1 {name=l_M4_D sig_type=std_logic lab=o1}
+C {devices/lab_pin.sym} 580 200 0 0 {name=l_M4_G sig_type=std_logic lab=d1}
+C {devices/lab_pin.sym} 620 170 0 1 {name=l_M4_S sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 620 200 0 1 {name=l_M4_B sig_type=std_logic lab=VIN}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 200 0 0 {name=M6
 model=sg13_hv_pmos
 spiceprefix=X
@@ -137,10 +137,10 @@ m=1
 w=W_2
 l=L_2
 }
-C {devices/lab_pin.sym} 820 230 0 1 {name=l38 sig_type=std_logic lab=H}
-C {devices/lab_pin.sym} 780 200 0 0 {name=l39 sig_type=std_logic lab=o1}
-C {devices/lab_pin.sym} 820 170 0 1 {name=l40 sig_type=std_logic lab=VIN}
-C {devices/lab_pin.sym} 820 200 0 1 {name=l41 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 820 230 0 1 {name=l_M6_D sig_type=std_logic lab=H}
+C {devices/lab_pin.sym} 780 200 0 0 {name=l_M6_G sig_type=std_logic lab=o1}
+C {devices/lab_pin.sym} 820 170 0 1 {name=l_M6_S sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 820 200 0 1 {name=l_M6_B sig_type=std_logic lab=VIN}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 200 0 0 {name=M7
 model=sg13_hv_nmos
 spiceprefix=X
@@ -149,10 +149,10 @@ m=M_SINK
 w=W_MN
 l=L_MN
 }
-C {devices/lab_pin.sym} 1020 170 0 1 {name=l42 sig_type=std_logic lab=H}
-C {devices/lab_pin.sym} 980 200 0 0 {name=l43 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 1020 230 0 1 {name=l44 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1020 200 0 1 {name=l45 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1020 170 0 1 {name=l_M7_D sig_type=std_logic lab=H}
+C {devices/lab_pin.sym} 980 200 0 0 {name=l_M7_G sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 1020 230 0 1 {name=l_M7_S sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1020 200 0 1 {name=l_M7_B sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=RZ
 model=rppd
 spiceprefix=X
@@ -162,8 +162,8 @@ w=1e-6
 l=L_RZ
 body=VSS
 }
-C {devices/lab_pin.sym} 0 370 0 0 {name=l46 sig_type=std_logic lab=H}
-C {devices/lab_pin.sym} 0 430 0 0 {name=l47 sig_type=std_logic lab=hz}
+C {devices/lab_pin.sym} 0 370 0 0 {name=l_RZ_P sig_type=std_logic lab=H}
+C {devices/lab_pin.sym} 0 430 0 0 {name=l_RZ_M sig_type=std_logic lab=hz}
 C {sg13g2_pr/cap_cmim.sym} 200 400 0 0 {name=CC
 model=cap_cmim
 spiceprefix=X
@@ -171,8 +171,8 @@ m=1
 w=W_CC
 l=W_CC
 }
-C {devices/lab_pin.sym} 200 370 0 0 {name=l48 sig_type=std_logic lab=hz}
-C {devices/lab_pin.sym} 200 430 0 0 {name=l49 sig_type=std_logic lab=o1}
+C {devices/lab_pin.sym} 200 370 0 0 {name=l_CC_c0 sig_type=std_logic lab=hz}
+C {devices/lab_pin.sym} 200 430 0 0 {name=l_CC_c1 sig_type=std_logic lab=o1}
 C {devices/code_shown.sym} 0 600 0 0 {name=SIZES only_toplevel=false
 value="
 * BEGIN SOLUTION

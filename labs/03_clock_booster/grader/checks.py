@@ -65,8 +65,8 @@ def run_checks(submission: Path) -> list[Check]:
     for c, r in res.values():
         for k, what in (("nonoverlap_n", "P1N/P2N (both high)"), ("nonoverlap_p", "P1P/P2P (both low)")):
             if not r[k] >= nmin:
-                msgs.append(f"{c.label()}: {what} gap {r[k] * 1e9:.1f} ns < {nmin * 1e9:.0f} ns "
-                            "(negative: the phases overlap)")
+                msgs.append(f"{c.label()}: {what} gap {r[k] * 1e9:.1f} ns < {nmin * 1e9:.0f} ns"
+                            + (": the phases overlap" if r[k] < 0 else ": only gate delays between the phases"))
     out.append(Check("nonoverlap", not msgs, "; ".join(msgs) or "non-overlap " + ", ".join(
         f"{c.name} {min(r['nonoverlap_n'], r['nonoverlap_p']) * 1e9:.0f} ns" for c, r in res.values())
         + f" (minimum {nmin * 1e9:.0f} ns)"))
