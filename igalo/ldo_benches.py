@@ -178,3 +178,25 @@ echo IGALO phu=$&phu
 """
     v = ngspice.run(deck, "eaol", expect=("a0", "ugf")).values
     return {"a0": v["a0"], "ugf": v["ugf"], "pm": 180.0 + v["phu"]}
+
+
+def loop_mc(includes: str, corner, seed_list: list, il: float = 0.0) -> dict:
+    """UGF and phase margin of the closed loop over fixed-seed mismatch samples (same double injection)."""
+    c = corner.with_mismatch()
+    net = f"* loop gain over mismatch, {corner.label()}\n{includes}\n{regulator(c, c.vin, f'{il}')}"
+    analysis = """op
+alter @Vi[acmag]=1
+alter @Ii[acmag]=0
+ac dec 20 1e4 1e9
+alter @Vi[acmag]=0
+alter @Ii[acmag]=1
+ac dec 20 1e4 1e9
+let tv = -ac1.v(fbd)/ac1.v(fb)
+let ti = -ac2.i(Vi)/(ac2.i(Vi)+1)
+let t = (tv*ti - 1)/(tv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac ugf when tdb=0 cross=1
+meas ac phu find tph when tdb=0 cross=1"""
+    r = mc.run(net, analysis, {"ugf": "ugf", "pm": "180+phu"}, seed_list, name="loopmc")
+    return r

@@ -35,7 +35,7 @@ echo IGALO t=$&t
 
 def test_reference_passes_every_check():
     checks = grading.grade("02", quiet=True)
-    assert {c.id for c in checks} == {"regulation", "loop_ugf", "loop_pm", "load_step", "offset_mc", "iq"}
+    assert {c.id for c in checks} == {"regulation", "loop_ugf", "loop_pm", "load_step", "offset_mc", "loop_mc", "iq"}
     assert all(c.passed for c in checks), [c.line() for c in checks if not c.passed]
 
 

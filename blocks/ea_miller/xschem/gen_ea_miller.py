@@ -38,7 +38,7 @@ SIZES = """* BEGIN SOLUTION
 .param W_MP=4u L_MP=2u W_MN=4u L_MN=2u M_TAIL=2 M_SINK=12
 .param W_IN=10u L_IN=2u W_LD=4u L_LD=2u
 .param W_2=40u L_2=0.5u
-.param W_CC=29.4u L_RZ=30u
+.param W_CC=28.3u L_RZ=30u
 * END SOLUTION"""
 
 if __name__ == "__main__":

@@ -11,6 +11,8 @@ Checks (id: physics):
               the undershoot is printed against its limit but held in Lab 4, where the whole regulator answers
               for it (milestone 1: the 60 mV needs a loop of ~6 MHz at >= 2 mA)
   offset_mc   VOUT over the 30-run fixed-seed mismatch Monte Carlo: mean ± 3 sigma inside the VOUT band
+  loop_mc     UGF and phase margin over the same Monte Carlo, at the corner and load where each is lowest
+              (mean - 3 sigma against the loop row)
   iq          current from VIN of amplifier and divider at no load <= the Iq row
 """
 from __future__ import annotations
@@ -105,6 +107,24 @@ def run_checks(submission: Path) -> list[Check]:
                          {"mean": m, "sigma": s}))
     except ngspice.SimError as exc:
         out.append(Check("offset_mc", False, str(exc)))
+
+    msgs, info = [], []
+    by_ugf = min(figs.items(), key=lambda kv: kv[1]["ugf"] if kv[1]["ugf"] == kv[1]["ugf"] else -1)[0]
+    by_pm = min(figs.items(), key=lambda kv: kv[1]["pm"] if kv[1]["pm"] == kv[1]["pm"] else -1e9)[0]
+    for key, fig, lim, unit, scale in (("ugf", by_ugf, ugf_min, "MHz", 1e-6), ("pm", by_pm, pm_min, "°", 1.0)):
+        cname, load = fig.split("/")
+        try:
+            r = lb.loop_mc(inc, corners.corner(cname), mc.seeds(), il=float(load[:-2]) * 1e-3)[key]
+        except ngspice.SimError as exc:
+            msgs.append(f"{key} Monte Carlo at {fig}: {exc}")
+            continue
+        m, s = statistics.fmean(r), statistics.stdev(r)
+        info.append(f"{key} at {fig}: mean {m * scale:.2f} {unit}, sigma {s * scale:.2f}, "
+                    f"mean-3σ {(m - 3 * s) * scale:.2f} {unit} (limit {lim * scale:g})")
+        if not m - 3 * s >= lim:
+            msgs.append(f"{key} over {len(r)} mismatch runs at {fig}: mean-3σ {(m - 3 * s) * scale:.2f} {unit} "
+                        f"< {lim * scale:g} {unit}")
+    out.append(Check("loop_mc", not msgs, "; ".join(msgs) or "; ".join(info)))
 
     iq_lim = spec.limit("iq", "max")
     iqs = {k: f["iq"] for k, f in figs.items() if k.endswith("/0mA")}
