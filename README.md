@@ -38,8 +38,9 @@ igalo/                   the harness the graders share: ngspice runs (kit .spice
                          student-copy generator, datasheets
 labs/NN_topic/           README.md (for the student), given/ (design inputs), reference/ (hidden solution, with
                          BEGIN/END SOLUTION regions), grader/checks.py, faults/faults.yaml
-blocks/<block>/          a reference block under one name: xschem/ (sch, sym), cace/ (datasheet, templates/
-                         <block>_tb-<analysis>.sch), docs/ (generated datasheet and plots)
+blocks/<block>/          a reference block under one name: xschem/ (sch, sym and gen_<block>.py, the script that
+                         wrote the schematic), cace/ (datasheet, templates/<block>_tb-<analysis>.sch),
+                         docs/ (generated datasheet and plots). Blocks: ldo_pass, ea_miller, clk_booster, clk_gen
 analysis/milestone1.py   hand analysis of every spec row → docs/milestone1.md
 tests/                   pytest: spec table, harness, student copy, Lab 1 grader and faults, datasheets
 tests/cases/ tests/fixtures/   inputs the project writes / files taken from elsewhere
@@ -52,7 +53,7 @@ build/                   everything generated (runs, CACE runs, student copy, pl
 |---|---|---|
 | 01 | sizing as code (numpy/sympy): V_B, pass-device W/L, booster level, SC settling | built |
 | 02 | error amplifier with Miller compensation, loop gain with a probe in the closed loop | built |
-| 03 | four-phase non-overlapping clock generator and booster | issue 4 |
+| 03 | four-phase non-overlapping clock generator and booster | built |
 | 04 | SC dynamic bias and the full regulator | issue 5 |
 | 05 | layout, DRC, LVS, extraction | issue 6 |
 | 06 | hand-over views: symbol, LEF, Verilog-A, datasheet | issue 7 |
@@ -80,6 +81,10 @@ build/                   everything generated (runs, CACE runs, student copy, pl
   - Monte Carlo: one ngspice process per chunk of fixed seeds (`setseed`, `reset` per sample), split over the
     cores; CACE's own `random` is time-based and cannot give fixed seeds.
   - the milestone-1 hand analysis (operating points over load and corner).
+  - Lab 3 (clk_gen, clk_booster): every figure — frequency, non-overlap, boosted levels, edges, and the
+    safe-operating-area check of every hv device's terminal pairs at every instant — is read from one start-up
+    transient per corner (`igalo/clk_benches.py`, `igalo/soa.py`); CACE would rerun the transient for each
+    figure and has no way to hold a per-device SOA over a waveform.
 
 ## Specification and milestone 1
 
