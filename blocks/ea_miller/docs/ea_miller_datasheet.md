@@ -6,11 +6,11 @@ Two-stage Miller error amplifier of the NMOS LDO, hv devices from VIN, biased fr
 
 | figure | brief target | our limit | ff -40°C | tt 27°C | ss 125°C | worst of 90 | MC mean | MC ±3σ | margin | result |
 |---|---|---|---|---|---|---|---|---|---|---|
-| loop.ugf_min (ideal regulator, 0/2/20 mA, VIN 1.35/1.65 V) | unity-gain ≥ 1 MHz, phase margin ≥ 50°, 100 pF on-chip output capacitance | ≥ 1 MHz | 2.135 MHz | 1.75 MHz | 1.279 MHz | 1.226 MHz |  |  | 226 kHz | PASS |
-| loop.pm_min (ideal regulator, 0/2/20 mA, VIN 1.35/1.65 V) | unity-gain ≥ 1 MHz, phase margin ≥ 50°, 100 pF on-chip output capacitance | ≥ 50.0deg | 64.9deg | 62.8deg | 60.2deg | 57.6deg |  |  | 7.6deg | PASS |
+| loop.ugf_min (ideal regulator, 0/2/20 mA, VIN 1.35/1.65 V) | unity-gain ≥ 1 MHz, phase margin ≥ 50°, 100 pF on-chip output capacitance | ≥ 1 MHz | 2.296 MHz | 1.882 MHz | 1.376 MHz | 1.32 MHz |  |  | 320 kHz | PASS |
+| loop.pm_min (ideal regulator, 0/2/20 mA, VIN 1.35/1.65 V) | unity-gain ≥ 1 MHz, phase margin ≥ 50°, 100 pF on-chip output capacitance | ≥ 50.0deg | 62.7deg | 60.7deg | 58.1deg | 55.4deg |  |  | 5.4deg | PASS |
 | iq.max (amplifier + divider, no clocking yet) | ≤ 200 µA | ≤ 200 uA | 127.6 uA | 128.2 uA | 131.6 uA | 141.7 uA |  |  | 58.3 uA | PASS |
-| vout.min (DC, ideal V_B) | 1.2 V ±3% | ≥ 1.164 V | 1.201 V | 1.201 V | 1.201 V | 1.201 V | 1.203  | 10.66 m | 27.87 mV | PASS |
-| vout.max (DC, ideal V_B) | 1.2 V ±3% | ≤ 1.236 V | 1.202 V | 1.202 V | 1.204 V | 1.21 V | 1.203  | 10.66 m | 22.8 mV | PASS |
+| vout.min (DC, ideal V_B) | 1.2 V ±3% | ≥ 1.164 V | 1.201 V | 1.201 V | 1.201 V | 1.201 V | 1.203 V | ±10.66 mV | 27.87 mV | PASS |
+| vout.max (DC, ideal V_B) | 1.2 V ±3% | ≤ 1.236 V | 1.202 V | 1.202 V | 1.204 V | 1.21 V | 1.203 V | ±10.66 mV | 22.8 mV | PASS |
 
 - loop.ugf_min: worst at fs 125°C
 - loop.pm_min: worst at ff 125°C
@@ -22,17 +22,17 @@ Two-stage Miller error amplifier of the NMOS LDO, hv devices from VIN, biased fr
 
 | corner | A0 | UGF | PM |
 |---|---|---|---|
-| tt (tt/27C/1.5V) | 83.3 dB | 2.92 MHz | 67.1° |
-| ss_hot_vmin (ss/125C/1.35V) | 80.7 dB | 2.14 MHz | 69.4° |
-| ff_cold_vmax (ff/-40C/1.65V) | 83.7 dB | 4.11 MHz | 65.7° |
+| tt (tt/27C/1.5V) | 83.3 dB | 3.11 MHz | 65.3° |
+| ss_hot_vmin (ss/125C/1.35V) | 80.7 dB | 2.29 MHz | 67.8° |
+| ff_cold_vmax (ff/-40C/1.65V) | 83.7 dB | 4.37 MHz | 63.8° |
 
 ## Load step (held in Lab 4: the whole regulator answers for the undershoot)
 
 | corner | undershoot | overshoot | settle (rise) | settle (fall) |
 |---|---|---|---|---|
-| tt (tt/27C/1.5V) | 74.0 mV (limit 60, margin -14.0) | 115.5 mV | 192 ns | 196 ns (limit 1000) |
-| ss_hot_vmin (ss/125C/1.35V) | 109.4 mV (limit 60, margin -49.4) | 121.7 mV | 318 ns | 354 ns (limit 1000) |
-| ff_cold_vmax (ff/-40C/1.65V) | 53.1 mV (limit 60, margin +6.9) | 80.4 mV | 136 ns | 145 ns (limit 1000) |
+| tt (tt/27C/1.5V) | 72.3 mV (limit 60, margin -12.3) | 112.7 mV | 178 ns | 181 ns (limit 1000) |
+| ss_hot_vmin (ss/125C/1.35V) | 106.2 mV (limit 60, margin -46.2) | 121.3 mV | 294 ns | 327 ns (limit 1000) |
+| ff_cold_vmax (ff/-40C/1.65V) | 52.3 mV (limit 60, margin +7.7) | 77.7 mV | 129 ns | 136 ns (limit 1000) |
 
 ![Bode](ea_miller_bode.png)
 
