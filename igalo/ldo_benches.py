@@ -53,6 +53,22 @@ IL vout 0 {load}
 """
 
 
+def double_injection(sweep: str) -> str:
+    """Control text: a voltage then a current injection at the probe (Vi, Ii), combined as Middlebrook's
+    T = (Tv*Ti - 1)/(Tv + Ti + 2); leaves vectors tdb (dB) and tph (deg) of the loop gain T."""
+    return f"""alter @Vi[acmag]=1
+alter @Ii[acmag]=0
+ac {sweep}
+alter @Vi[acmag]=0
+alter @Ii[acmag]=1
+ac {sweep}
+let tv = -ac1.v(fbd)/ac1.v(fb)
+let ti = -ac2.i(Vi)/(ac2.i(Vi)+1)
+let t = (tv*ti - 1)/(tv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)"""
+
+
 def loop(includes: str, corner, il: float, vin: float | None = None, bode: Path | None = None) -> dict:
     """DC point and loop gain at one load. Returns vout, vh, iq (current from VIN less the load), a0 (dB),
     ugf (Hz), pm (deg); ugf/pm are nan when the gain never crosses 0 dB."""
@@ -67,16 +83,7 @@ let iin = -i(VIN)
 echo IGALO vout=$&v(vout)
 echo IGALO vh=$&v(h)
 echo IGALO iin=$&iin
-alter @Vi[acmag]=1
-ac dec 40 100 1e9
-alter @Vi[acmag]=0
-alter @Ii[acmag]=1
-ac dec 40 100 1e9
-let tv = -ac1.v(fbd)/ac1.v(fb)
-let ti = -ac2.i(Vi)/(ac2.i(Vi)+1)
-let t = (tv*ti - 1)/(tv + ti + 2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
+{double_injection("dec 40 100 1e9")}
 meas ac a0 find tdb at=100
 echo IGALO a0=$&a0
 let ugf = -1
@@ -184,19 +191,7 @@ def loop_mc(includes: str, corner, seed_list: list, il: float = 0.0) -> dict:
     """UGF and phase margin of the closed loop over fixed-seed mismatch samples (same double injection)."""
     c = corner.with_mismatch()
     net = f"* loop gain over mismatch, {corner.label()}\n{includes}\n{regulator(c, c.vin, f'{il}')}"
-    analysis = """op
-alter @Vi[acmag]=1
-alter @Ii[acmag]=0
-ac dec 20 1e4 1e9
-alter @Vi[acmag]=0
-alter @Ii[acmag]=1
-ac dec 20 1e4 1e9
-let tv = -ac1.v(fbd)/ac1.v(fb)
-let ti = -ac2.i(Vi)/(ac2.i(Vi)+1)
-let t = (tv*ti - 1)/(tv + ti + 2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac ugf when tdb=0 cross=1
-meas ac phu find tph when tdb=0 cross=1"""
+    analysis = ("op\n" + double_injection("dec 20 1e4 1e9")
+                + "\nmeas ac ugf when tdb=0 cross=1\nmeas ac phu find tph when tdb=0 cross=1")
     r = mc.run(net, analysis, {"ugf": "ugf", "pm": "180+phu"}, seed_list, name="loopmc")
     return r

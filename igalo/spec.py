@@ -139,17 +139,18 @@ class SpecReport:
             unit = f.unit or unit_of(f.row, f.key)
             lim = limit(f.row, f.key)
             name = f"{r['id']}.{f.key}" + (f" ({f.label})" if f.label else "")
-            cells = [name, r["brief"], ("≤ " if f.sense() == "max" else "≥ ") + _fmt(lim, unit) + unit]
+            shown = {"deg": "°", "degC": " °C"}.get(unit, unit)
+            cells = [name, r["brief"], ("≤ " if f.sense() == "max" else "≥ ") + _fmt(lim, unit) + shown]
             cells += [_fmt(f.values[c], unit) if c in f.values else "" for c in corners]
-            cells[3:] = [c + unit if c and c != "n/a" else c for c in cells[3:]]
+            cells[3:] = [c + shown if c and c != "n/a" else c for c in cells[3:]]
             if f.mc:
                 m = statistics.fmean(f.mc)
                 s = statistics.stdev(f.mc) if len(f.mc) > 1 else 0.0
-                cells += [_fmt(m, unit) + unit, "±" + _fmt(3 * s, unit) + unit]
+                cells += [_fmt(m, unit) + shown, "±" + _fmt(3 * s, unit) + shown]
             else:
                 cells += ["", ""]
             vals = f.all_values()
-            cells += [(_fmt(f.worst_margin(), unit) + unit) if vals else "n/a", "PASS" if f.passed() else "FAIL"]
+            cells += [(_fmt(f.worst_margin(), unit) + shown) if vals else "n/a", "PASS" if f.passed() else "FAIL"]
             lines.append("| " + " | ".join(cells) + " |")
         return "\n".join(lines)
 
