@@ -7,7 +7,7 @@ Two-stage Miller error amplifier of the NMOS LDO, hv devices from VIN, biased fr
 | figure | brief target | our limit | ff -40°C | tt 27°C | ss 125°C | worst of 90 | MC mean | MC ±3σ | margin | result |
 |---|---|---|---|---|---|---|---|---|---|---|
 | loop.ugf_min (ideal regulator, 0/2/20 mA, VIN 1.35/1.65 V) | unity-gain ≥ 1 MHz, phase margin ≥ 50°, 100 pF on-chip output capacitance | ≥ 1 MHz | 2.296 MHz | 1.882 MHz | 1.376 MHz | 1.32 MHz |  |  | 320 kHz | PASS |
-| loop.pm_min (ideal regulator, 0/2/20 mA, VIN 1.35/1.65 V) | unity-gain ≥ 1 MHz, phase margin ≥ 50°, 100 pF on-chip output capacitance | ≥ 50.0deg | 62.7deg | 60.7deg | 58.1deg | 55.4deg |  |  | 5.4deg | PASS |
+| loop.pm_min (ideal regulator, 0/2/20 mA, VIN 1.35/1.65 V) | unity-gain ≥ 1 MHz, phase margin ≥ 50°, 100 pF on-chip output capacitance | ≥ 50.0° | 62.7° | 60.7° | 58.1° | 55.4° |  |  | 5.4° | PASS |
 | iq.max (amplifier + divider, no clocking yet) | ≤ 200 µA | ≤ 200 uA | 127.6 uA | 128.2 uA | 131.6 uA | 141.7 uA |  |  | 58.3 uA | PASS |
 | vout.min (DC, ideal V_B) | 1.2 V ±3% | ≥ 1.164 V | 1.201 V | 1.201 V | 1.201 V | 1.201 V | 1.203 V | ±10.66 mV | 27.87 mV | PASS |
 | vout.max (DC, ideal V_B) | 1.2 V ±3% | ≤ 1.236 V | 1.202 V | 1.202 V | 1.204 V | 1.21 V | 1.203 V | ±10.66 mV | 22.8 mV | PASS |
