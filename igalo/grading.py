@@ -145,15 +145,23 @@ def plant(lab: Path, fault: dict, dest: Path) -> Path:
     return dest
 
 
+def load_faults(nn: str) -> list:
+    return yaml.safe_load((lab_dir(nn) / "faults" / "faults.yaml").read_text())["faults"]
+
+
+def run_fault(nn: str, fault: dict, dest: Path | None = None) -> list[Check]:
+    """Plant one fault in a copy of the reference (at dest) and grade it."""
+    lab = lab_dir(nn)
+    return grade(nn, plant(lab, fault, Path(dest or env.BUILD / "faults" / lab.name / fault["name"])), quiet=True)
+
+
 def faults(nn: str) -> bool:
     lab = lab_dir(nn)
-    spec = yaml.safe_load((lab / "faults" / "faults.yaml").read_text())
     all_caught = True
     results = []
-    for fault in spec["faults"]:
-        sub = plant(lab, fault, env.BUILD / "faults" / lab.name / fault["name"])
+    for fault in load_faults(nn):
         t0 = time.time()
-        checks = grade(nn, sub, quiet=True)
+        checks = run_fault(nn, fault)
         failed = {c.id for c in checks if not c.passed}
         expected = set(fault["expect"])
         caught = expected <= failed and bool(expected)

@@ -83,7 +83,3 @@ def run(deck: str, name: str = "deck", rundir: Path | None = None, timeout: floa
                        + f" (exit {proc.returncode}, log {rundir / (name + '.log')})")
     return SimResult(values, log, rundir)
 
-
-def lib_lines(corner) -> str:
-    """The .lib lines of a corner (see corners.Corner)."""
-    return "\n".join(f".lib {lib} {sec}" for lib, sec in corner.libs())

@@ -3,12 +3,11 @@ import subprocess
 import sys
 
 import pytest
-import yaml
 
 from igalo import env, grading, student
 
 LAB = grading.lab_dir("01")
-FAULTS = yaml.safe_load((LAB / "faults" / "faults.yaml").read_text())["faults"]
+FAULTS = grading.load_faults("01")
 
 
 def test_reference_passes_every_check():
@@ -27,8 +26,7 @@ def test_untouched_template_fails(tmp_path):
 
 @pytest.mark.parametrize("fault", FAULTS, ids=[f["name"] for f in FAULTS])
 def test_planted_fault_fails_for_its_stated_reason(fault, tmp_path):
-    sub = grading.with_given(LAB, grading.plant(LAB, fault, tmp_path / fault["name"]))
-    checks = grading.grade("01", sub, quiet=True)
+    checks = grading.run_fault("01", fault, tmp_path / fault["name"])
     failed = {c.id: c.message for c in checks if not c.passed}
     for expected in fault["expect"]:
         assert expected in failed, f"{fault['name']} did not fail {expected}: {[c.line() for c in checks]}"

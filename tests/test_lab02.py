@@ -1,12 +1,11 @@
 """Lab 2 grader: passes the reference amplifier, fails the untouched template and each planted fault for its reason;
 the double-injection loop-gain formula is checked on a loop whose gain is known."""
 import pytest
-import yaml
 
 from igalo import grading, ngspice, student
 
 LAB = grading.lab_dir("02")
-FAULTS = yaml.safe_load((LAB / "faults" / "faults.yaml").read_text())["faults"]
+FAULTS = grading.load_faults("02")
 
 
 def test_double_injection_recovers_a_known_loop_gain():
@@ -49,8 +48,7 @@ def test_untouched_template_fails_on_its_todo_sizes(tmp_path):
 
 @pytest.mark.parametrize("fault", FAULTS, ids=[f["name"] for f in FAULTS])
 def test_planted_fault_fails_for_its_stated_reason(fault, tmp_path):
-    sub = grading.with_given(LAB, grading.plant(LAB, fault, tmp_path / fault["name"]))
-    checks = grading.grade("02", sub, quiet=True)
+    checks = grading.run_fault("02", fault, tmp_path / fault["name"])
     failed = {c.id: c.message for c in checks if not c.passed}
     for expected in fault["expect"]:
         assert expected in failed, f"{fault['name']} did not fail {expected}: {[c.line() for c in checks]}"

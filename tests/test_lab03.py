@@ -2,12 +2,11 @@
 fails on a device over its rating."""
 import numpy as np
 import pytest
-import yaml
 
 from igalo import grading, soa
 
 LAB = grading.lab_dir("03")
-FAULTS = yaml.safe_load((LAB / "faults" / "faults.yaml").read_text())["faults"]
+FAULTS = grading.load_faults("03")
 
 
 def test_soa_check_finds_the_worst_pair_and_can_fail():
@@ -37,8 +36,7 @@ def test_reference_passes_every_check():
 
 @pytest.mark.parametrize("fault", FAULTS, ids=[f["name"] for f in FAULTS])
 def test_planted_fault_fails_for_its_stated_reason(fault, tmp_path):
-    sub = grading.with_given(LAB, grading.plant(LAB, fault, tmp_path / fault["name"]))
-    checks = grading.grade("03", sub, quiet=True)
+    checks = grading.run_fault("03", fault, tmp_path / fault["name"])
     failed = {c.id: c.message for c in checks if not c.passed}
     for expected in fault["expect"]:
         assert expected in failed, f"{fault['name']} did not fail {expected}: {[c.line() for c in checks]}"
