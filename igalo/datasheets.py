@@ -226,6 +226,153 @@ def clk_gen_sheet() -> spec.SpecReport:
     return report
 
 
+def ldo_nmos_db_figures(res: dict, corner_list: list) -> list:
+    """The whole specification table (every row the regulator can answer at schematic level) from the results
+    of reg_benches.evaluate."""
+    A = {cn: r for cn, r in res.get("a", {}).items() if "error" not in r}
+    B = {cn: r for cn, r in res.get("b", {}).items() if "error" not in r}
+    F = {cn: {**A[cn], **B[cn]} for cn in A if cn in B}
+    dc = {cn: r for cn, r in res.get("dc", {}).items() if "error" not in r}
+    lp = {cn: r for cn, r in res.get("loop", {}).items() if "error" not in r}
+    vr = spec.row("psrr")["conditions"]["vin"]
+    g = spec.Figure
+    mcv, mcl = res.get("mc", {}).get("vout", []), res.get("mc", {}).get("loop", {})
+    figs = [
+        g("vout", "min", {cn: min(r["vout_min"], F[cn]["vout_light"], F[cn]["vout_full"]) if cn in F else
+                          r["vout_min"] for cn, r in dc.items()}, mc=mcv, label="DC 0-20 mA, 1.35-1.65 V; clocked"),
+        g("vout", "max", {cn: max(r["vout_max"], F[cn]["vout_light"], F[cn]["vout_full"]) if cn in F else
+                          r["vout_max"] for cn, r in dc.items()}, mc=mcv, label="DC 0-20 mA, 1.35-1.65 V; clocked"),
+        g("iload_max", "min", {cn: 20e-3 for cn, r in F.items() if spec.limit("vout", "min") <= r["vout_full"]},
+          label="load regulated, clocked"),
+        g("dropout", "max", {cn: r["dropout"] for cn, r in dc.items()}, label="DC sweep of VIN at 20 mA"),
+        g("iq", "max", {cn: max(r["iq_light"], r["iq_full"]) for cn, r in F.items()}, label="clocked, 0 and 20 mA"),
+        g("load_step", "undershoot_max", {cn: r["undershoot"] for cn, r in F.items()}),
+        g("load_step", "settle_max", {cn: max(r["settle_rise"], r["settle_fall"]) for cn, r in F.items()}),
+        g("loop", "ugf_min", {cn: min(x["ugf"] for x in d.values()) for cn, d in lp.items()},
+          mc=mcl.get("ugf", []), label="0/2/20 mA, quasi-static; MC at no load"),
+        g("loop", "pm_min", {cn: min(x["pm"] for x in d.values()) for cn, d in lp.items()},
+          mc=mcl.get("pm", []), label="0/2/20 mA, quasi-static; MC at no load"),
+        g("psrr", "at_10k_min", {cn: r["psrr_10k"] for cn, r in F.items() if vr[0] - 1e-9 <= r["vin"]},
+          label="20 mA, clocked, tone fit"),
+        g("psrr", "at_1M_min", {cn: r["psrr_1M"] for cn, r in F.items() if vr[0] - 1e-9 <= r["vin"]},
+          label="20 mA, clocked, tone fit"),
+        g("clock_ripple", "max", {cn: max(r["ripple_light"], r["ripple_full"]) for cn, r in F.items()},
+          label="0 and 20 mA"),
+        g("startup", "max", {cn: max(r["startup"], r["startup_full"]) for cn, r in F.items()},
+          label="0 and 20 mA, C_S discharged"),
+        g("line_reg", "max", {cn: r["line_reg"] for cn, r in dc.items()}),
+        g("load_reg", "max", {cn: r["load_reg"] for cn, r in dc.items()}),
+        g("vgate_max", "max", {cn: max(r["vmax_nodes"], r["vmax_nodes_b"]) for cn, r in F.items()},
+          label="highest boosted node or gate"),
+    ]
+    return figs
+
+
+def ldo_nmos_db_sheet(corner_list=None, n_mc: int | None = None):
+    """Datasheet of the whole regulator (Lab 4 reference): every bench of igalo/reg_benches.py at the short corner
+    set plus the Monte Carlo; plain ngspice (README: where CACE falls short)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    from . import corners, reg_benches as rb
+    block = "ldo_nmos_db"
+    docs = env.REPO / "blocks" / block / "docs"
+    docs.mkdir(parents=True, exist_ok=True)
+    corner_list = corner_list or corners.corner_set("short")
+    sub = env.REPO / "blocks" / block / "xschem"
+    # the schematic's own folder holds only the top cell; the netlister finds the others in blocks/*/xschem
+    res = rb.evaluate(sub, "datasheet", corner_list, n_mc=n_mc)
+    figs = ldo_nmos_db_figures(res, corner_list)
+    report = spec.SpecReport(figs)
+    A = {cn: r for cn, r in res["a"].items() if "error" not in r}
+    B = {cn: r for cn, r in res["b"].items() if "error" not in r}
+    F = {cn: {**A[cn], **B[cn]} for cn in A if cn in B}
+    tt = corner_list[0].name
+
+    def save(fig, name):
+        fig.tight_layout()
+        fig.savefig(docs / name, metadata={"Software": None})
+        plt.close(fig)
+
+    fig, axs = plt.subplots(1, 3, figsize=(10.5, 3.0), dpi=100)
+    for c in corner_list:
+        d = res["dc"][c.name]
+        axs[0].plot(d["load"]["il"] * 1e3, d["load"]["vout"], label=c.name)
+        axs[1].plot(d["line0"]["vin"], d["line0"]["vout"], label=f"{c.name} 0 mA")
+        axs[1].plot(d["line20"]["vin"], d["line20"]["vout"], "--", label=f"{c.name} 20 mA")
+        axs[2].plot(d["load"]["il"] * 1e3, d["load"]["vg"], label=c.name)
+    for ax, xl, yl, tl in ((axs[0], "I_L (mA)", "VOUT (V)", "VOUT vs load (Fig. 10)"),
+                           (axs[1], "VIN (V)", "VOUT (V)", "VOUT vs VIN (Fig. 11)"),
+                           (axs[2], "I_L (mA)", "V_G (V)", "gate vs load (Fig. 13)")):
+        ax.set_xlabel(xl), ax.set_ylabel(yl), ax.set_title(tl, fontsize=9), ax.grid(True, alpha=0.3)
+        ax.legend(fontsize=6)
+    axs[1].set_ylim(1.15, 1.25)
+    save(fig, f"{block}_dc.png")
+    W = A[tt]["wave"]
+    t = W["t"] * 1e6
+    fig, axs = plt.subplots(2, 1, figsize=(7.0, 4.6), dpi=100, sharex=True)
+    m = (t > 64) & (t < 75)
+    axs[0].plot(t[m], W["vout"][m] * 1e3, label="VOUT")
+    axs[0].set_ylabel("VOUT (mV)")
+    axs[0].set_title(f"load step 2 -> 20 -> 2 mA in 100 ns, {tt} (Figs. 14-16)", fontsize=9)
+    axs[1].plot(t[m], W["g"][m], label="V_G")
+    axs[1].plot(t[m], W["g"][m] - W["h"][m], label="V_GH (across C_S)")
+    axs[1].plot(t[m], W["h"][m], label="V_H")
+    axs[1].set_xlabel("time (µs)"), axs[1].set_ylabel("V"), axs[1].legend(fontsize=7)
+    for ax in axs:
+        ax.grid(True, alpha=0.3)
+    save(fig, f"{block}_load_step.png")
+    fig, ax = plt.subplots(figsize=(7.0, 3.2), dpi=100)
+    m = t < 60
+    for k, lab in (("vout", "VOUT"), ("g", "V_G"), ("h", "V_H"), ("vin", "VIN")):
+        ax.plot(t[m], W[k][m], label=lab, lw=0.9)
+    ax.plot(t[m], W["g"][m] - W["h"][m], label="V_GH", lw=0.9)
+    ax.set_xlabel("time (µs)"), ax.set_ylabel("V"), ax.legend(fontsize=7, ncol=5)
+    ax.set_title(f"start-up from VIN = 0, C_S discharged, no load, {tt}", fontsize=9), ax.grid(True, alpha=0.3)
+    save(fig, f"{block}_startup.png")
+    fig, axs = plt.subplots(1, 2, figsize=(9.0, 3.0), dpi=100)
+    m = (t > 55) & (t < 60)
+    axs[0].plot(t[m], (W["vout"][m] - W["vout"][m].mean()) * 1e3)
+    axs[0].set_title(f"ripple at no load, {tt}", fontsize=9)
+    Wb = B[tt]["wave"]
+    tb = Wb["t"] * 1e6
+    m = (tb > 115) & (tb < 120)
+    axs[1].plot(tb[m], (Wb["vout"][m] - Wb["vout"][m].mean()) * 1e3)
+    axs[1].set_title(f"VOUT at 20 mA with the 20 mV tones on VIN, {tt}", fontsize=9)
+    for ax in axs:
+        ax.set_xlabel("time (µs)"), ax.set_ylabel("VOUT - mean (mV)"), ax.grid(True, alpha=0.3)
+    save(fig, f"{block}_ripple.png")
+    rows = ["| corner | startup 0 / 20 mA | t_s (eq. 12) | T_clk | Iq 0 / 20 mA | ripple 0 / 20 mA | undershoot / "
+            "overshoot | settle up / down | line-step dev. | PSRR 10 kHz / 1 MHz |", "|" + "---|" * 10]
+    for c in corner_list:
+        r = F.get(c.name)
+        if not r:
+            err = res["a"].get(c.name, {}).get("error") or res["b"].get(c.name, {}).get("error", "")
+            rows.append(f"| {c.label()} | simulation failed: {err[:120]} |")
+            continue
+        rows.append(f"| {c.label()} | {r['startup'] * 1e6:.1f} / {r['startup_full'] * 1e6:.1f} µs | {r['ts'] * 1e6:.1f} ({r['ts_eq12'] * 1e6:.1f}) µs"
+                    f" | {r['t_clk'] * 1e9:.0f} ns | {r['iq_light'] * 1e6:.0f} / {r['iq_full'] * 1e6:.0f} µA | "
+                    f"{r['ripple_light'] * 1e3:.2f} / {r['ripple_full'] * 1e3:.2f} mV | "
+                    f"{r['undershoot'] * 1e3:.1f} / {r['overshoot'] * 1e3:.1f} mV | {r['settle_rise'] * 1e9:.0f} / "
+                    f"{r['settle_fall'] * 1e9:.0f} ns | {r['line_dev'] * 1e3:.1f} mV | {r['psrr_10k']:.1f} / "
+                    f"{r['psrr_1M']:.1f} dB |")
+    md = [f"# {block} — datasheet", "",
+          "The whole regulator (Lab 4 reference): `ea_miller` with its fast path, `clk_gen` with four boosters, "
+          "`sc_shifter` (V_B source, S1-S4, C_R, C_S), the `ldo_pass` hv NMOS and the rppd divider, all kit devices. "
+          "Generated by `make` from `igalo/reg_benches.py`: one clocked transient per corner (start-up, ripple, Iq, "
+          "load step, line step, PSRR) and quasi-static DC, loop-gain and Monte Carlo benches (the reasons are in "
+          "that module and in labs/04_regulator/README.md). 100 pF load decoupling in the bench.", "",
+          "## Clocked figures", "", *rows, "",
+          "## Against the specification table", "", report.table(), "",
+          "Rows not in this table: `area` (Lab 5, from the layout), `iload_min` (the divider's ~75 µA is the bleeder), "
+          "`vin`, `vref`, `temp` (operating conditions).", "",
+          f"![dc]({block}_dc.png)", "", f"![load step]({block}_load_step.png)", "",
+          f"![start-up]({block}_startup.png)", "", f"![ripple]({block}_ripple.png)", ""]
+    (docs / f"{block}_datasheet.md").write_text("\n".join(md))
+    return report
+
+
 def main(argv=None) -> int:
     sys.path.insert(0, str(env.REPO / "analysis"))
     importlib.import_module("milestone1").main()
@@ -241,8 +388,11 @@ def main(argv=None) -> int:
     report = clk_gen_sheet()
     print(f"\nclk_gen:\n{report.table()}\n")
     ok &= report.ok
+    report = ldo_nmos_db_sheet()
+    print(f"\nldo_nmos_db (the whole regulator):\n{report.table()}\n")
+    ok &= report.ok
     print("\nDatasheets: blocks/*/docs/*_datasheet.md; hand analysis: docs/milestone1.md")
-    print("Labs 04-10 have no reference design yet (see labs/NN_*/README.md).")
+    print("Labs 05-10 have no reference design yet (see labs/NN_*/README.md).")
     return 0 if ok else 1
 
 

@@ -95,14 +95,16 @@ def load_module(path: Path, name: str):
     return mod
 
 
-def grade(nn: str, submission: Path | None = None, quiet: bool = False) -> list[Check]:
+def grade(nn: str, submission: Path | None = None, quiet: bool = False, scope: dict | None = None) -> list[Check]:
+    """scope: passed to the grader's run_checks (a fault's `scope` in faults.yaml: the benches and corners that
+    catch it, so that the planted-fault runs fit the CI budget); graders without one ignore it."""
     lab = lab_dir(nn)
     if submission is None:
         submission = prepared_reference(nn)
     submission = with_given(lab, Path(submission).resolve())
     grader = _load_grader(lab)
     try:
-        checks = grader.run_checks(submission)
+        checks = grader.run_checks(submission, scope=scope) if scope else grader.run_checks(submission)
     except Exception as exc:  # a submission that crashes is a failing submission, with the reason
         checks = [Check("runs", False, f"the submission raised {type(exc).__name__}: {exc}\n"
                         + "".join(traceback.format_exc(limit=3)))]
@@ -152,7 +154,8 @@ def load_faults(nn: str) -> list:
 def run_fault(nn: str, fault: dict, dest: Path | None = None) -> list[Check]:
     """Plant one fault in a copy of the reference (at dest) and grade it."""
     lab = lab_dir(nn)
-    return grade(nn, plant(lab, fault, Path(dest or env.BUILD / "faults" / lab.name / fault["name"])), quiet=True)
+    return grade(nn, plant(lab, fault, Path(dest or env.BUILD / "faults" / lab.name / fault["name"])), quiet=True,
+                 scope=fault.get("scope"))
 
 
 def faults(nn: str) -> bool:

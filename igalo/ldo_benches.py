@@ -4,8 +4,10 @@ The "ideal regulator" of the paper's Fig. 2: the real pass device (blocks/ldo_pa
 divider, the error amplifier under test, and V_B as an ideal battery between H and G (bench only; Lab 4 replaces
 it with the switched-capacitor shifter). Load: 100 pF (the load's decoupling, spec row loop) and a current sink.
 
-Loop gain is measured in the closed loop by double injection at the amplifier input (Middlebrook's combination
+Loop gain is measured in the closed loop by double injection at the pass device's gate (Middlebrook's combination
 of a voltage and a current injection, T = (Tv*Ti - 1)/(Tv + Ti + 2)), so the DC operating point is the real one.
+The gate is the one point that every feedback path crosses: the divider into FB and the amplifier's fast path
+FF from VOUT both return through the pass device.
 """
 from __future__ import annotations
 
@@ -18,7 +20,7 @@ from . import corners as _corners
 from . import env, mc, ngspice, spec, xsch
 
 LDO_PASS_SCH = env.REPO / "blocks" / "ldo_pass" / "xschem" / "ldo_pass.sch"
-DIV_UNIT = "w=1e-6 l=7.5e-6"      # rppd unit of the divider: R1 = 1 unit, R2 = 5 units (VOUT = 1.2 * VREF)
+DIV_UNIT = "w=1e-6 l=10e-6"        # rppd unit of the divider: R1 = 1 unit, R2 = 5 units (VOUT = 1.2 * VREF)
 VB_TARGET = 1.581                 # V_B = min(this, VIN): Lab 1 reference sizing (eq. 3-4 with the off criterion)
 
 
@@ -34,27 +36,27 @@ def regulator(corner, vin: float, load: str, amp_name: str = "ea_miller") -> str
     vb = min(VB_TARGET, vin)
     vref = spec.limit("vref", "typ")
     cl = spec.row("loop")["conditions"]["cout"]
-    r2 = "\n".join(f"XR2{k} r{k} r{k + 1} 0 rppd {DIV_UNIT}" for k in range(5)).replace("r0 ", "fbd ", 1)
+    r2 = "\n".join(f"XR2{k} r{k} r{k + 1} 0 rppd {DIV_UNIT}" for k in range(5)).replace("r0 ", "fbt ", 1)
     r2 = r2.replace("r5 0 rppd", "0 0 rppd")
     return f"""{corner.lib_lines()}
 .temp {corner.temp}
 VIN vin 0 {vin}
 VREF vref 0 {vref}
-XEA vref fb vin h 0 {amp_name}
-* V_B: ideal battery between H and G (bench only, paper Fig. 2)
-VB g h {vb}
-XMN vin g vout 0 ldo_pass
-XR1 vout fbd 0 rppd {DIV_UNIT}
-{r2}
+XEA vref fbt vin vout h 0 {amp_name}
+* V_B: ideal battery between H and G (bench only, paper Fig. 2); probe between G (fbd) and the gate (fb)
+VB fbd h {vb}
 Vi fbd fb dc 0 ac 0
 Ii 0 fb dc 0 ac 0
+XMN vin fb vout 0 ldo_pass
+XR1 vout fbt 0 rppd {DIV_UNIT}
+{r2}
 CL vout 0 {cl}
 IL vout 0 {load}
 """
 
 
 def double_injection(sweep: str) -> str:
-    """Control text: a voltage then a current injection at the probe (Vi, Ii), combined as Middlebrook's
+    """Control text: a voltage then a current injection at the probe (Vi from fbd to fb, Ii into fb), combined as Middlebrook's
     T = (Tv*Ti - 1)/(Tv + Ti + 2); leaves vectors tdb (dB) and tph (deg) of the loop gain T."""
     return f"""alter @Vi[acmag]=1
 alter @Ii[acmag]=0
@@ -126,7 +128,7 @@ def load_step(includes: str, corner, vin: float | None = None, wave: Path | None
 {regulator(corner, vin, f"PULSE({i_lo} {i_hi} {t1} {tr} {tr} {t2 - t1 - tr} 1)")}
 .control
 tran 1n {t_end}
-wrdata {out} v(vout) v(g) v(h)
+wrdata {out} v(vout) v(fb) v(h)
 echo IGALO done=1
 .endc
 .end
@@ -162,7 +164,9 @@ def amp_open_loop(includes: str, corner, c_load: float, vin: float | None = None
 .temp {corner.temp}
 VIN vin 0 {vin}
 VREF vref 0 {spec.limit("vref", "typ")}
-XEA vref fb vin h 0 {amp_name}
+XEA vref fb vin ff h 0 {amp_name}
+* FF (the fast-path input, VOUT in the regulator) held at the nominal VOUT, AC ground
+VFF ff 0 {spec.limit("vout", "typ")}
 CH h 0 {c_load}
 VHS hs 0 {h_dc}
 ESRV fbdc vref h hs 1

@@ -51,10 +51,12 @@ def _classify(log: str) -> str:
 
 
 def run(deck: str, name: str = "deck", rundir: Path | None = None, timeout: float = 300.0,
-        expect: tuple[str, ...] = ()) -> SimResult:
+        expect: tuple[str, ...] = (), exact_op: bool = False) -> SimResult:
     """Write `deck` to its own run folder with the kit's .spiceinit and run ngspice in batch mode.
 
-    expect: names that must appear as `IGALO name=value` lines; a missing one is a SimError."""
+    expect: names that must appear as `IGALO name=value` lines; a missing one is a SimError.
+    exact_op: when gmin and source stepping fail ngspice falls back to a "transient op", a pseudo-transient that
+    may stop short of the DC solution; benches that need the true DC point refuse it."""
     env.check_kit()
     if rundir is None:
         digest = hashlib.sha1(deck.encode()).hexdigest()[:12]
@@ -81,5 +83,8 @@ def run(deck: str, name: str = "deck", rundir: Path | None = None, timeout: floa
         raise SimError(f"{name}: {_classify(log)}"
                        + (f"; missing results {missing}" if missing else "")
                        + f" (exit {proc.returncode}, log {rundir / (name + '.log')})")
+    if exact_op and "Transient op started" in log:
+        raise SimError(f"{name}: no true DC operating point (gmin and source stepping failed, ngspice fell back "
+                       f"to a transient op) (log {rundir / (name + '.log')})")
     return SimResult(values, log, rundir)
 

@@ -8,8 +8,9 @@ T {ea_miller: two-stage Miller error amplifier, hv devices from VIN (see gen_ea_
 C {devices/iopin.sym} -200 0 0 0 {name=p0 lab=VIN}
 C {devices/ipin.sym} -200 30 0 0 {name=p1 lab=VREF}
 C {devices/ipin.sym} -200 60 0 0 {name=p2 lab=FB}
-C {devices/opin.sym} -200 90 0 0 {name=p3 lab=H}
-C {devices/iopin.sym} -200 120 0 0 {name=p4 lab=VSS}
+C {devices/ipin.sym} -200 90 0 0 {name=p3 lab=FF}
+C {devices/opin.sym} -200 120 0 0 {name=p4 lab=H}
+C {devices/iopin.sym} -200 150 0 0 {name=p5 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MB
 model=sg13_hv_nmos
 spiceprefix=X
@@ -173,13 +174,22 @@ l=W_CC
 }
 C {devices/lab_pin.sym} 200 370 0 0 {name=l_CC_c0 sig_type=std_logic lab=hz}
 C {devices/lab_pin.sym} 200 430 0 0 {name=l_CC_c1 sig_type=std_logic lab=o1}
+C {sg13g2_pr/cap_cmim.sym} 400 400 0 0 {name=CF
+model=cap_cmim
+spiceprefix=X
+m=1
+w=W_CF
+l=W_CF
+}
+C {devices/lab_pin.sym} 400 370 0 0 {name=l_CF_c0 sig_type=std_logic lab=FF}
+C {devices/lab_pin.sym} 400 430 0 0 {name=l_CF_c1 sig_type=std_logic lab=o1}
 C {devices/code_shown.sym} 0 600 0 0 {name=SIZES only_toplevel=false
 value="
 * BEGIN SOLUTION
 .param W_B=2u L_B=2u L_RB=30u
-.param W_MP=4u L_MP=2u W_MN=4u L_MN=2u M_TAIL=2 M_SINK=12
+.param W_MP=4u L_MP=2u W_MN=4u L_MN=2u M_TAIL=2 M_SINK=24
 .param W_IN=10u L_IN=2u W_LD=4u L_LD=2u
-.param W_2=40u L_2=0.5u
-.param W_CC=28.3u L_RZ=30u
+.param W_2=80u L_2=0.5u
+.param W_CC=20u L_RZ=30u W_CF=44.7u
 * END SOLUTION
 "}

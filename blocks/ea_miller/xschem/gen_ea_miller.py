@@ -4,6 +4,10 @@ xschem). Two-stage Miller error amplifier on hv devices, supplied from VIN:
   stage1 NMOS pair M1 (gate FB, diode side) / M2 (gate VREF), PMOS mirror M3/M4, tail MT
   stage2 PMOS common source M6 (output H), NMOS sink M7
   comp   Miller CC (cap_cmim) from H through the nulling resistor RZ (rppd) to the first-stage output O1
+  fast   CF (cap_cmim) from FF (the regulator output VOUT) to O1: a step down of VOUT pulls O1 down at once, M6
+         lifts H by ~(CF/CC) times the step. Reason (Lab 4, spec row load_step): the pass device's V_GS must
+         rise by 0.14-0.23 V within the first ~30 ns of a 2 -> 20 mA edge (it is log-like in I at 2 mA), faster
+         than the 1-3 MHz Miller loop; the no-load loop stays as stable (the output pole is unchanged).
 Polarity: FB above VREF pulls H down, so G = H + V_B and VOUT fall: negative feedback.
 Sizes are the parameters of the SIZES block (hidden in the student template).   python gen_ea_miller.py
 """
@@ -31,14 +35,15 @@ DEVICES = [
     Dev("M7", N, {"D": "H", "G": "nb", "S": "VSS", "B": "VSS"}, {"w": "W_MN", "l": "L_MN", "m": "M_SINK"}),
     Dev("RZ", RP, {"P": "H", "M": "hz"}, {"w": "1e-6", "l": "L_RZ", "body": "VSS"}),
     Dev("CC", C, {"c0": "hz", "c1": "o1"}, {"w": "W_CC", "l": "W_CC"}),
+    Dev("CF", C, {"c0": "FF", "c1": "o1"}, {"w": "W_CF", "l": "W_CF"}),
 ]
-PINS = [("VIN", "inout"), ("VREF", "in"), ("FB", "in"), ("H", "out"), ("VSS", "inout")]
+PINS = [("VIN", "inout"), ("VREF", "in"), ("FB", "in"), ("FF", "in"), ("H", "out"), ("VSS", "inout")]
 SIZES = """* BEGIN SOLUTION
 .param W_B=2u L_B=2u L_RB=30u
-.param W_MP=4u L_MP=2u W_MN=4u L_MN=2u M_TAIL=2 M_SINK=12
+.param W_MP=4u L_MP=2u W_MN=4u L_MN=2u M_TAIL=2 M_SINK=24
 .param W_IN=10u L_IN=2u W_LD=4u L_LD=2u
-.param W_2=40u L_2=0.5u
-.param W_CC=28.3u L_RZ=30u
+.param W_2=80u L_2=0.5u
+.param W_CC=20u L_RZ=30u W_CF=44.7u
 * END SOLUTION"""
 
 if __name__ == "__main__":
@@ -46,5 +51,5 @@ if __name__ == "__main__":
     (here / "ea_miller.sch").write_text(schematic(
         DEVICES, PINS, "ea_miller: two-stage Miller error amplifier, hv devices from VIN (see gen_ea_miller.py)",
         code=SIZES))
-    (here / "ea_miller.sym").write_text(symbol([("VREF", "in"), ("FB", "in"), ("VIN", "inout")],
+    (here / "ea_miller.sym").write_text(symbol([("VREF", "in"), ("FB", "in"), ("VIN", "inout"), ("FF", "in")],
                                                [("H", "out"), ("VSS", "inout")]))

@@ -1,0 +1,27 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -20 60 -20 {}
+L 4 -60 60 60 60 {}
+L 4 -60 -20 -60 60 {}
+L 4 60 -20 60 60 {}
+L 4 -80 0 -60 0 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=VIN dir=inout}
+T {VIN} -55 -7 0 0 0.2 0.2 {}
+L 4 -80 40 -60 40 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=VREF dir=in}
+T {VREF} -55 33 0 0 0.2 0.2 {}
+L 4 60 0 80 0 {}
+B 5 77.5 -2.5 82.5 2.5 {name=VOUT dir=inout}
+T {VOUT} 55 -7 0 1 0.2 0.2 {}
+L 4 60 40 80 40 {}
+B 5 77.5 37.5 82.5 42.5 {name=VSS dir=inout}
+T {VSS} 55 33 0 1 0.2 0.2 {}
+T {@symname} 0 -45 0 0 0.25 0.25 {hcenter=true}
+T {@name} 0 65 0 0 0.2 0.2 {hcenter=true}

@@ -40,9 +40,10 @@ labs/NN_topic/           README.md (for the student), given/ (design inputs), re
                          BEGIN/END SOLUTION regions), grader/checks.py, faults/faults.yaml
 blocks/<block>/          a reference block under one name: xschem/ (sch, sym and gen_<block>.py, the script that
                          wrote the schematic), cace/ (datasheet, templates/<block>_tb-<analysis>.sch),
-                         docs/ (generated datasheet and plots). Blocks: ldo_pass, ea_miller, clk_booster, clk_gen
+                         docs/ (generated datasheet and plots). Blocks: ldo_pass, ea_miller, clk_booster, clk_gen,
+                         sc_shifter, ldo_nmos_db (the whole regulator)
 analysis/milestone1.py   hand analysis of every spec row → docs/milestone1.md
-tests/                   pytest: spec table, harness, student copy, Lab 1 grader and faults, datasheets
+tests/                   pytest: spec table, harness, student copy, each lab's grader and planted faults, datasheets
 tests/cases/ tests/fixtures/   inputs the project writes / files taken from elsewhere
 build/                   everything generated (runs, CACE runs, student copy, planted faults): ignored
 ```
@@ -54,7 +55,7 @@ build/                   everything generated (runs, CACE runs, student copy, pl
 | 01 | sizing as code (numpy/sympy): V_B, pass-device W/L, booster level, SC settling | built |
 | 02 | error amplifier with Miller compensation, loop gain with a probe in the closed loop | built |
 | 03 | four-phase non-overlapping clock generator and booster | built |
-| 04 | SC dynamic bias and the full regulator | issue 5 |
+| 04 | SC dynamic bias and the full regulator (`ldo_nmos_db`) | built |
 | 05 | layout, DRC, LVS, extraction | issue 6 |
 | 06 | hand-over views: symbol, LEF, Verilog-A, datasheet | issue 7 |
 | 07 | 16×16 SRAM macro | issue 8 |
@@ -85,6 +86,16 @@ build/                   everything generated (runs, CACE runs, student copy, pl
     safe-operating-area check of every hv device's terminal pairs at every instant — is read from one start-up
     transient per corner (`igalo/clk_benches.py`, `igalo/soa.py`); CACE would rerun the transient for each
     figure and has no way to hold a per-device SOA over a waveform.
+  - Lab 4 and the `ldo_nmos_db` datasheet (`igalo/reg_benches.py`): two clocked transients per corner read
+    internal nodes of the running block (G, H, V_GH, the boosted phases), fit tones over whole periods for PSRR
+    and remove them for the ripple; the DC sweeps, loop gain and Monte Carlo run on a quasi-static copy of the
+    netlist that the bench derives from the student's own (phase 1 held, the SC network averaged as V_B through
+    T_S/C_R, the loop broken at the pass device's gate). CACE's templates take a fixed DUT and one result line per
+    condition; neither the netlist transformation nor the waveform fits fit that model.
+  - Clocked transients of the regulator need a 1 ns maximum step: at 2–5 ns ngspice stops with "timestep too
+    small" at random instants (at the clock generator's bias node, also with clk_gen alone, also with ideal
+    resistors and capacitors in place of the kit's). The benches fall back to 0.7 ns, then gear at 0.5 ns, and
+    read figures only from a run that reached its end.
 
 ## Specification and milestone 1
 

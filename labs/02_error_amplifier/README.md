@@ -6,15 +6,18 @@ device is `sg13_hv_nmos`/`sg13_hv_pmos`; its bias comes from the reference input
 ## What you are given
 - `ea_miller.sch`: the topology (open it in xschem): bias I_B = (VREF − V_GS)/R_B (rhigh) mirrored to a tail
   and a sink; NMOS input pair with PMOS mirror load; PMOS common-source second stage driving H; Miller capacitor
-  `cap_cmim` with an `rppd` nulling resistor. Every size is a parameter of the `SIZES` block, set to `TODO`.
-- `ea_miller.sym`: the symbol the benches instantiate (pins VREF, FB, VIN, H, VSS). Do not change the pins.
+  `cap_cmim` with an `rppd` nulling resistor; a fast-path capacitor CF from the FF pin (VOUT in the regulator)
+  to the first-stage output O1. Every size is a parameter of the `SIZES` block, set to `TODO`.
+- `ea_miller.sym`: the symbol the benches instantiate (pins VREF, FB, VIN, FF, H, VSS). Do not change the pins.
 
 ## The bench it is graded in (paper Fig. 2, "ideal regulator")
 VIN → the real pass device `ldo_pass` (394 × 10 µm / 0.45 µm from Lab 1) → VOUT with 100 pF and a load;
 an `rppd` divider (1 : 5 units, VOUT = 1.2·VREF, VREF = 1.0 V) feeds FB; H drives the gate through an ideal
 battery V_B = min(1.581 V, VIN) — in Lab 4 the switched-capacitor shifter replaces it.
-The loop gain is measured **inside the closed loop** by double injection at the amplifier input (a voltage and a
-current injection; T = (Tv·Ti − 1)/(Tv + Ti + 2)), so the DC operating point is the real one.
+The loop gain is measured **inside the closed loop** by double injection at the pass device's gate (a voltage and
+a current injection; T = (Tv·Ti − 1)/(Tv + Ti + 2)), so the DC operating point is the real one. The gate is the
+one point both feedback paths cross (the divider into FB, and CF from VOUT through FF): a probe at FB would miss
+the fast path.
 
 ## Hand analysis to start from
 - f_u ≈ β·gm1/(2π·C_C) with β = 5/6; the follower passes gm/(gm + gds) of it (about 0.7 at VIN = 1.35 V, 20 mA).
@@ -22,6 +25,9 @@ current injection; T = (Tv·Ti − 1)/(Tv + Ti + 2)), so the DC operating point 
   no load where only the divider's current flows: docs/milestone1.md). Keep f_u near 1–3 MHz over the corners.
 - The RHP zero gm6/C_C: the nulling resistor R_Z ≳ 1/gm6 moves it into the left half plane.
 - H must reach about 1 V at VIN = 1.35 V, 20 mA, ss/125 °C: mind the second stage's headroom.
+- Why CF: from 2 mA the pass device's V_GS grows like n·V_T·ln(I) — most of its 0.14–0.23 V rise comes in the
+  first ~30 ns of the 100 ns edge, faster than any 1–3 MHz Miller loop. A step ΔV at VOUT pulls O1 down by
+  ~ΔV·CF/(CF + CC); the second stage then lifts H by up to (CF/CC)·ΔV. It leaves the DC point alone.
 
 ## How you are graded (`make grade-02 SUBMISSION=dir`)
 At typical, ss/125 °C/1.35 V and ff/−40 °C/1.65 V, at no load, 2 mA and 20 mA: VOUT in its ±3 % band; UGF and phase

@@ -1,4 +1,56 @@
-# Lab 04_regulator
+# Lab 4 — Switched-capacitor dynamic bias and the whole regulator
 
-Not built yet: issue 5 builds its student template, hidden reference, grader and planted faults.
-`make grade-04` and `make faults-04` exit 2 until then (nothing to grade is not a pass).
+You close the regulator: the switched-capacitor level shifter of the paper's Fig. 3 between the error amplifier's
+output H and the pass device's gate G, and the top cell `ldo_nmos_db` that holds everything — error amplifier
+(Lab 2), clock generator and boosters (Lab 3), SC shifter (this lab), hv NMOS pass device (Lab 1), rppd divider.
+No ideal element inside: the only inputs are VIN, VREF (1.0 V ± 1 %, spec row vref), VOUT and VSS.
+
+## What you are given
+- `ldo_nmos_db.sch`, `sc_shifter.sch`: the topology, every size a `TODO` parameter of its `SIZES` block.
+- `ea_miller.sch`, `clk_gen.sch`, `clk_booster.sch`, `ldo_pass.sch`: your earlier labs' cells (put your own
+  in their place); they are graded again here, inside the regulator.
+- The symbols of all six. Do not change their pins.
+
+Interface the benches rely on (keep these names): in `ldo_nmos_db`, nets `G` (gate side of C_S), `H` (amplifier
+output), `VB` (the V_B source), `FB` (divider tap), `P1N P2N P1P P2P` (boosted phases); the instances of
+`ldo_pass` and `clk_gen`; in `sc_shifter`, C_R between `crt` and `crb` and C_S between `G` and `H`.
+
+## The circuit
+- **SC integrator** (paper eqs. 8–12): in phase 1, S1 and S2 charge C_R to V_B; in phase 2, S3 and S4 put C_R
+  across C_S, which settles to V_B in t_s = 4·T_S·C_S/C_R. After that C_S is a battery: G = H + V_B.
+- **Switches**: S1, S2, S4 are NMOS with gates on boosted phases (P1N, P2N ≈ 2·VIN). S3 meets the gate node,
+  the highest node in the circuit (up to 2.34 V at ss/125 °C, 20 mA): an NMOS there would need its gate at
+  V_G + V_TH(body) ≈ 2.9–3.1 V, above the 2.62 V that the booster gives at VIN 1.35 V. So S3 is a transmission
+  gate whose PMOS half (gate P2P) does the work in steady state, with its n-well on G, the highest node of S3 in
+  both phases (C_R's top plate sits at V_B < V_G in phase 1): no junction of S3 is ever forward biased.
+- **V_B source**: eq. (4) asks V_B = min(V_OUT + V_THN − V_DSsat, VIN). Lab 1 found the first term ≥ 1.58 V over
+  the corners, so below VIN = 1.58 V eq. (4) is VIN itself. A rhigh divider V_B = 0.96·VIN meets it within 4 %
+  and gives 1.584 V at VIN 1.65 V; a replica of the pass device (VOUT + V_GS) cannot, its drain would need to be
+  above VIN.
+- **Minimum load**: the divider current (~75 µA) is the bleeder the no-load loop needs (spec row iload_min).
+- **100 pF**: the load's decoupling, in the bench (spec row area: 100 pF of MIM alone is above the area budget).
+
+## Hand analysis to start from
+- C_gg of the pass device ≈ 5.9 pF (Lab 1); C_S = 4·C_gg keeps H → G at C_S/(C_S + C_gg) = 0.8.
+- C_S/C_R = 12.5 and T_S = 1 µs give t_s ≈ 50 µs, half the start-up limit.
+- The load step: V_GS of the pass device must rise 0.14–0.23 V from 2 to 20 mA, most of it in the first 30 ns of
+  the edge (it is log-like at 2 mA); the amplifier's fast path CF (Lab 2) supplies it.
+
+## The benches (igalo/reg_benches.py) and why two kinds
+- **Clocked transients** of the block as drawn: start-up from VIN = 0 with C_S discharged (at no load and at
+  20 mA), t_s of V_GH against eq. (12), clock ripple, Iq with clocking, load step 2→20→2 mA in 100 ns, line step
+  1.35↔1.5 V in 1 µs, PSRR from a 20 mV tone on VIN at 10 kHz and 1 MHz (single-bin DFT with a Hann window over
+  whole periods; the 1 MHz figure is reported only if the clock is at least 3 DFT bins away from 1 MHz).
+- **Quasi-static** copies for the DC sweeps, the loop gain and the Monte Carlo: an AC analysis of a clocked circuit
+  means nothing and the ring oscillator has no DC point. The copy (made by the bench, never by the block) holds
+  phase 1 and replaces the SC network by its average: V_B through R_eq = T_S/C_R across C_S. The loop gain is
+  measured by double injection at the pass device's gate — the one point both feedback paths cross.
+- CACE does not carry these: they need internal nodes of a clocked block, a DFT over whole periods and a netlist
+  transformation; they are plain ngspice driven from Python (README, "Where CACE falls short").
+
+## How you are graded (`make grade-04 SUBMISSION=dir`)
+At typical, ss/125 °C/1.35 V and ff/−40 °C/1.65 V: regulation, dropout (DC and clocked at 1.35 V, 20 mA), line
+and load regulation, Iq with clocking, UGF and phase margin at 0/2/20 mA, load step, line step, PSRR (graded where
+VIN ≥ 1.5 V, the psrr row), clock ripple, start-up, t_s against eq. (12), the highest boosted node against the
+3.3 V rating, and VOUT, UGF and phase margin over the 30-run fixed-seed mismatch Monte Carlo. Every limit comes
+from spec/ldo.yaml; every message names the figure, the corner and the margin.
