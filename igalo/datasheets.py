@@ -231,46 +231,48 @@ def ldo_nmos_db_figures(res: dict, corner_list: list) -> list:
     of reg_benches.evaluate."""
     A = {cn: r for cn, r in res.get("a", {}).items() if "error" not in r}
     B = {cn: r for cn, r in res.get("b", {}).items() if "error" not in r}
-    F = {cn: {**A[cn], **B[cn]} for cn in A if cn in B}
     dc = {cn: r for cn, r in res.get("dc", {}).items() if "error" not in r}
     lp = {cn: r for cn, r in res.get("loop", {}).items() if "error" not in r}
     vr = spec.row("psrr")["conditions"]["vin"]
     g = spec.Figure
     mcv, mcl = res.get("mc", {}).get("vout", []), res.get("mc", {}).get("loop", {})
     figs = [
-        g("vout", "min", {cn: min(r["vout_min"], F[cn]["vout_light"], F[cn]["vout_full"]) if cn in F else
-                          r["vout_min"] for cn, r in dc.items()}, mc=mcv, label="DC 0-20 mA, 1.35-1.65 V; clocked"),
-        g("vout", "max", {cn: max(r["vout_max"], F[cn]["vout_light"], F[cn]["vout_full"]) if cn in F else
-                          r["vout_max"] for cn, r in dc.items()}, mc=mcv, label="DC 0-20 mA, 1.35-1.65 V; clocked"),
-        g("iload_max", "min", {cn: 20e-3 for cn, r in F.items() if spec.limit("vout", "min") <= r["vout_full"]},
-          label="load regulated, clocked"),
+        g("vout", "min", {cn: min([r["vout_min"]] + [A[cn]["vout_light"]] * (cn in A) + [B[cn]["vout_full"]] *
+                                  (cn in B)) for cn, r in dc.items()}, mc=mcv, label="DC 0-20 mA, 1.35-1.65 V; clocked"),
+        g("vout", "max", {cn: max([r["vout_max"]] + [A[cn]["vout_light"]] * (cn in A) + [B[cn]["vout_full"]] *
+                                  (cn in B)) for cn, r in dc.items()}, mc=mcv, label="DC 0-20 mA, 1.35-1.65 V; clocked"),
+        g("iload_max", "min", {cn: 20e-3 for cn, r in dc.items() if spec.limit("vout", "min") <= r["load"]["vout"][-1]},
+          label="VOUT in band at 20 mA (DC)"),
         g("dropout", "max", {cn: r["dropout"] for cn, r in dc.items()}, label="DC sweep of VIN at 20 mA"),
-        g("iq", "max", {cn: max(r["iq_light"], r["iq_full"]) for cn, r in F.items()}, label="clocked, 0 and 20 mA"),
-        g("load_step", "undershoot_max", {cn: r["undershoot"] for cn, r in F.items()}),
-        g("load_step", "settle_max", {cn: max(r["settle_rise"], r["settle_fall"]) for cn, r in F.items()}),
+        g("iq", "max", {cn: max([r["iq_light"]] + [B[cn]["iq_full"]] * (cn in B)) for cn, r in A.items()},
+          label="clocked, no load (and 20 mA where run B ran)"),
+        g("load_step", "undershoot_max", {cn: r["undershoot"] for cn, r in A.items()}),
+        g("load_step", "settle_max", {cn: max(r["settle_rise"], r["settle_fall"]) for cn, r in A.items()}),
         g("loop", "ugf_min", {cn: min(x["ugf"] for x in d.values()) for cn, d in lp.items()},
           mc=mcl.get("ugf", []), label="0/2/20 mA, quasi-static; MC at no load"),
         g("loop", "pm_min", {cn: min(x["pm"] for x in d.values()) for cn, d in lp.items()},
           mc=mcl.get("pm", []), label="0/2/20 mA, quasi-static; MC at no load"),
-        g("psrr", "at_10k_min", {cn: r["psrr_10k"] for cn, r in F.items() if vr[0] - 1e-9 <= r["vin"]},
+        g("psrr", "at_10k_min", {cn: r["psrr_10k"] for cn, r in B.items() if vr[0] - 1e-9 <= r["vin"]},
           label="20 mA, clocked, tone fit"),
-        g("psrr", "at_1M_min", {cn: r["psrr_1M"] for cn, r in F.items() if vr[0] - 1e-9 <= r["vin"]},
+        g("psrr", "at_1M_min", {cn: r["psrr_1M"] for cn, r in B.items() if vr[0] - 1e-9 <= r["vin"]},
           label="20 mA, clocked, tone fit"),
-        g("clock_ripple", "max", {cn: max(r["ripple_light"], r["ripple_full"]) for cn, r in F.items()},
-          label="0 and 20 mA"),
-        g("startup", "max", {cn: max(r["startup"], r["startup_full"]) for cn, r in F.items()},
-          label="0 and 20 mA, C_S discharged"),
+        g("clock_ripple", "max", {cn: max([r["ripple_light"]] + [B[cn]["ripple_full"]] * (cn in B))
+                                  for cn, r in A.items()}, label="no load (and 20 mA where run B ran)"),
+        g("startup", "max", {cn: max([r["startup"]] + [B[cn]["startup_full"]] * (cn in B)) for cn, r in A.items()},
+          label="C_S discharged, no load (and 20 mA)"),
         g("line_reg", "max", {cn: r["line_reg"] for cn, r in dc.items()}),
         g("load_reg", "max", {cn: r["load_reg"] for cn, r in dc.items()}),
-        g("vgate_max", "max", {cn: max(r["vmax_nodes"], r["vmax_nodes_b"]) for cn, r in F.items()},
-          label="highest boosted node or gate"),
+        g("vgate_max", "max", {cn: max([r["vmax_nodes"]] + [B[cn]["vmax_nodes_b"]] * (cn in B))
+                               for cn, r in A.items()}, label="highest boosted node or gate"),
     ]
     return figs
 
 
 def ldo_nmos_db_sheet(corner_list=None, n_mc: int | None = None):
     """Datasheet of the whole regulator (Lab 4 reference): every bench of igalo/reg_benches.py at the short corner
-    set plus the Monte Carlo; plain ngspice (README: where CACE falls short)."""
+    set plus the Monte Carlo; plain ngspice (README: where CACE falls short). The clocked runs follow the Lab 4
+    CI short form (typical and ss/125 C/1.35 V); IGALO_LONG=1 runs them at every corner of the set."""
+    import os
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -282,12 +284,14 @@ def ldo_nmos_db_sheet(corner_list=None, n_mc: int | None = None):
     corner_list = corner_list or corners.corner_set("short")
     sub = env.REPO / "blocks" / block / "xschem"
     # the schematic's own folder holds only the top cell; the netlister finds the others in blocks/*/xschem
-    res = rb.evaluate(sub, "datasheet", corner_list, n_mc=n_mc)
+    from .grading import lab_dir, load_module
+    ci = load_module(lab_dir("04") / "grader" / "checks.py", "lab04_checks_ds").CI_SCOPE
+    res = rb.evaluate(sub, "datasheet", corner_list, n_mc=n_mc,
+                      clocked_corners=None if os.environ.get("IGALO_LONG") == "1" else ci["clocked"])
     figs = ldo_nmos_db_figures(res, corner_list)
     report = spec.SpecReport(figs)
     A = {cn: r for cn, r in res["a"].items() if "error" not in r}
     B = {cn: r for cn, r in res["b"].items() if "error" not in r}
-    F = {cn: {**A[cn], **B[cn]} for cn in A if cn in B}
     tt = corner_list[0].name
 
     def save(fig, name):
@@ -345,13 +349,17 @@ def ldo_nmos_db_sheet(corner_list=None, n_mc: int | None = None):
     save(fig, f"{block}_ripple.png")
     rows = ["| corner | startup 0 / 20 mA | t_s (eq. 12) | T_clk | Iq 0 / 20 mA | ripple 0 / 20 mA | undershoot / "
             "overshoot | settle up / down | line-step dev. | PSRR 10 kHz / 1 MHz |", "|" + "---|" * 10]
+    def f(r, k, scale, fmt):
+        return fmt.format(r[k] * scale) if k in r and r[k] == r[k] else "–"
+
     for c in corner_list:
-        r = F.get(c.name)
-        if not r:
-            err = res["a"].get(c.name, {}).get("error") or res["b"].get(c.name, {}).get("error", "")
-            rows.append(f"| {c.label()} | simulation failed: {err[:120]} |")
+        if c.name not in A and c.name not in B:
+            err = res["a"].get(c.name, {}).get("error") or res["b"].get(c.name, {}).get("error") or \
+                "not run (clocked long form: IGALO_LONG=1 make)"
+            rows.append(f"| {c.label()} | {err[:140]} |")
             continue
-        rows.append(f"| {c.label()} | {r['startup'] * 1e6:.1f} / {r['startup_full'] * 1e6:.1f} µs | {r['ts'] * 1e6:.1f} ({r['ts_eq12'] * 1e6:.1f}) µs"
+        r = {**A.get(c.name, {}), **B.get(c.name, {})}
+        rows.append(f"| {c.label()} | {f(r, 'startup', 1e6, '{:.1f}')} / {f(r, 'startup_full', 1e6, '{:.1f}')} µs | {r['ts'] * 1e6:.1f} ({r['ts_eq12'] * 1e6:.1f}) µs"
                     f" | {r['t_clk'] * 1e9:.0f} ns | {r['iq_light'] * 1e6:.0f} / {r['iq_full'] * 1e6:.0f} µA | "
                     f"{r['ripple_light'] * 1e3:.2f} / {r['ripple_full'] * 1e3:.2f} mV | "
                     f"{r['undershoot'] * 1e3:.1f} / {r['overshoot'] * 1e3:.1f} mV | {r['settle_rise'] * 1e9:.0f} / "

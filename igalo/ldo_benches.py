@@ -71,6 +71,25 @@ let tdb = db(t)
 let tph = 180/pi*cph(t)"""
 
 
+def loop_measures(a0_at: float) -> str:
+    """Control text: the double injection, then a0 (dB at a0_at Hz), ugf and the phase there, echoed."""
+    return f"""{double_injection("dec 40 100 1e9")}
+meas ac a0 find tdb at={a0_at:g}
+echo IGALO a0=$&a0
+let ugf = -1
+let phu = 0
+meas ac ugf when tdb=0 cross=1
+meas ac phu find tph when tdb=0 cross=1
+echo IGALO ugf=$&ugf
+echo IGALO phu=$&phu"""
+
+
+def ugf_pm(v: dict) -> dict:
+    """ugf and phase margin from the echoed values; nan when the gain never crosses 0 dB."""
+    ugf = v["ugf"] if v["ugf"] > 0 else float("nan")
+    return {"ugf": ugf, "pm": 180.0 + v["phu"] if ugf == ugf else float("nan")}
+
+
 def loop(includes: str, corner, il: float, vin: float | None = None, bode: Path | None = None) -> dict:
     """DC point and loop gain at one load. Returns vout, vh, iq (current from VIN less the load), a0 (dB),
     ugf (Hz), pm (deg); ugf/pm are nan when the gain never crosses 0 dB."""
@@ -85,23 +104,13 @@ let iin = -i(VIN)
 echo IGALO vout=$&v(vout)
 echo IGALO vh=$&v(h)
 echo IGALO iin=$&iin
-{double_injection("dec 40 100 1e9")}
-meas ac a0 find tdb at=100
-echo IGALO a0=$&a0
-let ugf = -1
-let phu = 0
-meas ac ugf when tdb=0 cross=1
-meas ac phu find tph when tdb=0 cross=1
-echo IGALO ugf=$&ugf
-echo IGALO phu=$&phu
+{loop_measures(100.0)}
 {save}
 .endc
 .end
 """
     v = ngspice.run(deck, "loop", expect=("vout", "a0", "ugf")).values
-    ugf = v["ugf"] if v["ugf"] > 0 else float("nan")
-    pm = 180.0 + v["phu"] if ugf == ugf else float("nan")
-    return {"vout": v["vout"], "vh": v["vh"], "iq": v["iin"] - il, "a0": v["a0"], "ugf": ugf, "pm": pm}
+    return {"vout": v["vout"], "vh": v["vh"], "iq": v["iin"] - il, "a0": v["a0"], **ugf_pm(v)}
 
 
 def settle_time(t: np.ndarray, y: np.ndarray, t0: float, band: float, t_end: float) -> float:

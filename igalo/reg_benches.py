@@ -28,7 +28,7 @@ import numpy as np
 import yaml
 
 from . import env, mc, ngspice, spec, xsch
-from .ldo_benches import double_injection, settle_time
+from .ldo_benches import double_injection, loop_measures, settle_time, ugf_pm
 
 REG_SCH = env.REPO / "blocks" / "ldo_nmos_db" / "xschem" / "ldo_nmos_db.sch"
 INPUTS = env.LABS / "01_sizing" / "given" / "inputs.yaml"
@@ -120,12 +120,14 @@ def quasi_static(net: Path, out: Path) -> Path:
 def bench_head(corner, vin_src: str, load: str, inc: Path, qs: bool) -> str:
     vref = spec.limit("vref", "typ")
     cl = spec.row("loop")["conditions"]["cout"]
+    # tones (run B) are sources in series under VIN: VIN's current stays the regulator's input current
+    vneg = "vint1" if "VT1 vint1" in vin_src else "0"
     dut = "XDUT vin vref vout 0 fbd fb ldo_nmos_db\nVi fbd fb dc 0 ac 0\nIi 0 fb dc 0 ac 0" if qs \
         else "XDUT vin vref vout 0 ldo_nmos_db"
     return f""".include {inc}
 {corner.lib_lines()}
 .temp {corner.temp}
-VIN vin 0 {vin_src}
+VIN vin {vneg} {vin_src}
 VREF vref 0 {vref}
 {dut}
 CL vout 0 {cl}
@@ -196,23 +198,13 @@ op
 echo IGALO vout=$&v(vout)
 echo IGALO vg=$&v(fbd)
 echo IGALO vh=$&v(xdut.h)
-{double_injection("dec 40 100 1e9")}
-meas ac a0 find tdb at=1e3
-echo IGALO a0=$&a0
-let ugf = -1
-let phu = 0
-meas ac ugf when tdb=0 cross=1
-meas ac phu find tph when tdb=0 cross=1
-echo IGALO ugf=$&ugf
-echo IGALO phu=$&phu
+{loop_measures(1e3)}
 {save}
 .endc
 .end
 """
     v = ngspice.run(deck, "regloop", expect=("vout", "a0", "ugf"), exact_op=True).values
-    ugf = v["ugf"] if v["ugf"] > 0 else float("nan")
-    pm = 180.0 + v["phu"] if ugf == ugf else float("nan")
-    return {"vout": v["vout"], "vg": v["vg"], "vh": v["vh"], "a0": v["a0"], "ugf": ugf, "pm": pm}
+    return {"vout": v["vout"], "vg": v["vg"], "vh": v["vh"], "a0": v["a0"], **ugf_pm(v)}
 
 
 def vout_mc(qs: Path, corner, seed_list: list, il: float = 0.0) -> list:
@@ -394,36 +386,49 @@ def run_a(inc: Path, corner) -> dict:
 
 
 def run_b(inc: Path, corner) -> dict:
-    """Clocked run B, from VIN = 0 at 20 mA:
+    """Clocked run B, twice side by side, from VIN = 0 at 20 mA:
       0-1 us      VIN 0 -> corner VIN: start-up at full load
-      20-120 us   a 20 mV tone at 10 kHz and at 1 MHz on VIN: PSRR over one whole 10 kHz period and the last 50
-                  whole 1 MHz periods (tone fit, quadratic drift removed); VOUT at 20 mA (at VIN 1.35 V the clocked
-                  dropout check), Iq at 20 mA, ripple in the last 10 us with both tones removed
-      120-131 us  line step to the other end of 1.35 <-> 1.5 V in 1 us, back at 125 us
-    The 1 MHz figure is kept only when the clock is >= 3 DFT bins (60 kHz) from 1 MHz."""
+      20-120 us   a 20 mV tone at 10 kHz and at 1 MHz on VIN, the 1 MHz one in opposite phase in the two runs
+                  (the clock runs at ~1 MHz, so the tone cannot be told from it by frequency: the difference of
+                  the runs holds the tone's response and cancels the clock's own ripple, the sum holds the rest).
+                  PSRR over one whole 10 kHz period and the last 50 whole 1 MHz periods (tone fit, quadratic drift
+                  removed); VOUT and Iq at 20 mA (at VIN 1.35 V the clocked dropout check); ripple in the last
+                  10 us of the half-sum with the 10 kHz tone removed
+      120-131 us  line step to the other end of 1.35 <-> 1.5 V in 1 us, back at 125 us (run +)"""
+    from concurrent.futures import ThreadPoolExecutor
     i_hi = spec.limit("iload_max", "min")
     vin = corner.vin
     T = TB
     v2 = 1.5 if vin < 1.5 - 1e-9 else 1.35
-    src = _pwl([(0, 0), (1e-6, vin), (T["ls"], vin), (T["ls"] + 1e-6, v2), (T["ls2"], v2), (T["ls2"] + 1e-6, vin)])
-    src += (f"\nVT1 vint1 vint2 SIN(0 {TONE} {F_LOW} {T['tone']})"
-            f"\nVT2 vint2 0 SIN(0 {TONE} {F_HIGH} {T['tone']})")
-    W = transient(inc, corner, src, str(i_hi), T["end"], "b")
+
+    def one(sign):
+        src = _pwl([(0, 0), (1e-6, vin), (T["ls"], vin), (T["ls"] + 1e-6, v2), (T["ls2"], v2),
+                    (T["ls2"] + 1e-6, vin)])
+        src += (f"\nVT1 vint1 vint2 SIN(0 {TONE} {F_LOW} {T['tone']})"
+                f"\nVT2 vint2 0 SIN(0 {sign * TONE} {F_HIGH} {T['tone']})")
+        return transient(inc, corner, src, str(i_hi), T["end"] if sign > 0 else T["ls"], f"b{'p' if sign > 0 else 'm'}")
+
+    with ThreadPoolExecutor(2) as ex:
+        W, M = list(ex.map(one, (1, -1)))
     t1 = T["ls"] - 1e-9
     t10, t1m = t1 - 1 / F_LOW, t1 - N_HIGH / F_HIGH
     r = {"vin": vin, "startup_full": startup_time(W, T["tone"]), "vmax_nodes_b": W["vmax_nodes"]}
     fo, fi = fit_tones(W, "vout", t10, t1, [F_LOW, F_HIGH]), fit_tones(W, "vin", t10, t1, [F_LOW, F_HIGH])
-    go, gi = fit_tones(W, "vout", t1m, t1, [F_LOW, F_HIGH]), fit_tones(W, "vin", t1m, t1, [F_LOW, F_HIGH])
     r["psrr_10k"] = float(20 * np.log10(abs(fi[F_LOW]) / abs(fo[F_LOW])))
+    half = {}
+    for key in ("vout", "vin"):
+        tu = np.arange(t1m, t1, 1e-9)
+        a, b = np.interp(tu, W["t"], W[key]), np.interp(tu, M["t"], M[key])
+        half[key] = ({"t": tu, "v": 0.5 * (a - b)}, {"t": tu, "v": 0.5 * (a + b)})
+    go = fit_tones(half["vout"][0], "v", t1m, t1, [F_HIGH])
+    gi = fit_tones(half["vin"][0], "v", t1m, t1, [F_HIGH])
+    r["psrr_1M"] = float(20 * np.log10(abs(gi[F_HIGH]) / abs(go[F_HIGH])))
     r["t_clk_full"] = clock_period_measured(W, t1m, t1)
-    bins = abs(1 / r["t_clk_full"] - F_HIGH) * N_HIGH / F_HIGH
-    r["clock_bins_from_1M"] = float(bins)
-    r["psrr_1M"] = float(20 * np.log10(abs(gi[F_HIGH]) / abs(go[F_HIGH]))) if bins >= 3 else float("nan")
     r["vout_full"] = fo["mean"]
     r["iq_full"] = _mean(W, "iin", t10, t1) - i_hi
-    tu, res = go["resid"]
-    sel = tu >= t1 - WINDOW
-    r["ripple_full"] = ripple({"t": tu[sel], "vout": res[sel]}, tu[sel][0], tu[sel][-1])
+    so = fit_tones(half["vout"][1], "v", t1 - WINDOW, t1, [F_LOW])
+    tu, res = so["resid"]
+    r["ripple_full"] = float(np.ptp(res))
     m = _win(W, T["ls"], T["end"])
     base = float(np.interp(T["ls"] - 10e-9, W["t"], W["vout"]))
     r["line_dev"] = float(np.max(np.abs(W["vout"][m] - base)))
@@ -445,9 +450,10 @@ def expected_ts(net: Path, t_clk: float) -> float:
 
 
 def evaluate(sub: Path, tag: str, corner_list: list, parts=("dc", "loop", "a", "b", "mc"),
-             n_mc: int | None = None) -> dict:
+             n_mc: int | None = None, clocked_corners: dict | None = None) -> dict:
     """Every Lab 4 figure of one design, as {part: {corner: result}}; parts choose what to run (the planted-fault
-    tests run only the part their fault is caught by)."""
+    tests run only the part their fault is caught by); clocked_corners ({'a': [names], 'b': [names]}) narrows
+    the clocked runs to some corners of the list."""
     from concurrent.futures import ThreadPoolExecutor
     net, qs = submission_netlists(sub, tag)
     il_lo = spec.row("load_step")["conditions"]["load"][0]
@@ -458,9 +464,10 @@ def evaluate(sub: Path, tag: str, corner_list: list, parts=("dc", "loop", "a", "
             jobs.append(("dc", c.name, lambda c=c: dc_curves(qs, c, env.BUILD / "runs" / f"regdc-{tag}-{c.name}")))
         if "loop" in parts:
             jobs.append(("loop", c.name, lambda c=c: {il: loop(qs, c, il) for il in loads}))
-        if "a" in parts:
+        cc = clocked_corners or {}
+        if "a" in parts and c.name in cc.get("a", [c.name]):
             jobs.append(("a", c.name, lambda c=c: run_a(net, c)))
-        if "b" in parts:
+        if "b" in parts and c.name in cc.get("b", [c.name]):
             jobs.append(("b", c.name, lambda c=c: run_b(net, c)))
     # the long clocked runs first, so that the short ones fill the gaps
     jobs.sort(key=lambda j: {"b": 0, "a": 1}.get(j[0], 2))

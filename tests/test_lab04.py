@@ -12,11 +12,14 @@ from igalo import env, grading, reg_benches as rb, student
 FAULTS = grading.load_faults("04")
 
 
+CHECKS = grading.load_module(grading.lab_dir("04") / "grader" / "checks.py", "lab04_checks")
+
+
 @pytest.fixture(scope="module")
 def graded(tmp_path_factory):
     root = tmp_path_factory.mktemp("lab04")
     with ThreadPoolExecutor(1 + len(FAULTS)) as ex:
-        ref = ex.submit(grading.grade, "04", None, True)
+        ref = ex.submit(grading.grade, "04", None, True, CHECKS.CI_SCOPE)
         faults = {f["name"]: ex.submit(grading.run_fault, "04", f, root / f["name"]) for f in FAULTS}
         return {"reference": ref.result(), **{k: v.result() for k, v in faults.items()}}
 
@@ -48,7 +51,7 @@ def test_quasi_static_copy_breaks_the_loop_at_the_gate_and_averages_the_sc_netwo
     assert "clk_gen" not in [ln.split()[-1] for ln in qs.splitlines() if ln.startswith("XXCK") or ln.startswith("XCK")]
 
 
-def test_reference_passes_every_check(graded):
+def test_reference_passes_every_check_of_the_ci_short_form(graded):
     checks = graded["reference"]
     assert {c.id for c in checks} >= {"regulation", "dropout", "line_reg", "load_reg", "iq", "loop_ugf", "loop_pm",
                                       "load_step", "line_step", "psrr", "clock_ripple", "startup", "t_s",

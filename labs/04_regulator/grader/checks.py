@@ -32,6 +32,11 @@ from igalo import corners, reg_benches as rb, spec
 from igalo.grading import Check
 
 PARTS = ("dc", "loop", "a", "b", "mc")
+# The CI short form (tests/test_lab04.py): every quasi-static bench and the Monte Carlo at the three corners; the
+# clocked run A (start-up, t_s, ripple and Iq at no load, load step) at typical and ss/125 C/1.35 V, run B (20 mA:
+# PSRR, ripple, Iq, line step, clocked dropout) at typical. The clocked runs at ff/-40 C need 1 ns steps and
+# fallbacks (README) and take the better part of an hour on two cores: `make grade-04` runs them.
+CI_SCOPE = {"parts": list(PARTS), "clocked": {"a": ["tt", "ss_hot_vmin"], "b": ["tt"]}}
 
 
 def _err(res: dict, part: str) -> list:
@@ -179,8 +184,7 @@ def judge(res: dict, corner_list: list) -> list[Check]:
             if not r["psrr_10k"] >= l10:
                 bad.append(f"{label[cn]}: PSRR at 10 kHz {r['psrr_10k']:.1f} dB < {l10:g} dB")
             if not r["psrr_1M"] >= l1m:
-                bad.append(f"{label[cn]}: PSRR at 1 MHz {r['psrr_1M']:.1f} dB < {l1m:g} dB" +
-                           (" (clock too close to 1 MHz to separate)" if r["psrr_1M"] != r["psrr_1M"] else ""))
+                bad.append(f"{label[cn]}: PSRR at 1 MHz {r['psrr_1M']:.1f} dB < {l1m:g} dB")
         txt = ", ".join(f"{cn}: {r['psrr_10k']:.1f} / {r['psrr_1M']:.1f} dB" for cn, r in F.items())
         out.append(Check("psrr", bool(graded) and not bad, "; ".join(bad) or
                          f"PSRR 10 kHz / 1 MHz: {txt} (graded at VIN {vr[0]}-{vr[1]} V)"))
@@ -202,8 +206,8 @@ def judge(res: dict, corner_list: list) -> list[Check]:
 
 
 def run_checks(submission: Path, scope: dict | None = None) -> list[Check]:
-    """scope (planted-fault tests only): {'parts': [...], 'corners': [...]} runs a subset of the benches; part
-    'short' is the clocked run cut after the load step."""
+    """scope (tests only): {'parts': [...], 'corners': [...], 'clocked': {'a': [...], 'b': [...]}} runs a subset of
+    the benches (CI_SCOPE, or a planted fault's scope)."""
     sub = Path(submission)
     if not (sub / "ldo_nmos_db.sch").exists():
         return [Check("runs", False, f"{sub / 'ldo_nmos_db.sch'} not found")]
@@ -212,7 +216,7 @@ def run_checks(submission: Path, scope: dict | None = None) -> list[Check]:
     parts = tuple(scope.get("parts", PARTS))
     tag = f"lab04-{abs(hash(str(sub.resolve())))}"
     try:
-        res = rb.evaluate(sub, tag, cl, parts)
+        res = rb.evaluate(sub, tag, cl, parts, clocked_corners=scope.get("clocked"))
     except RuntimeError as exc:
         return [Check("runs", False, str(exc))]
     return judge(res, cl)

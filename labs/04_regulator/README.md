@@ -39,8 +39,9 @@ output), `VB` (the V_B source), `FB` (divider tap), `P1N P2N P1P P2P` (boosted p
 ## The benches (igalo/reg_benches.py) and why two kinds
 - **Clocked transients** of the block as drawn: start-up from VIN = 0 with C_S discharged (at no load and at
   20 mA), t_s of V_GH against eq. (12), clock ripple, Iq with clocking, load step 2→20→2 mA in 100 ns, line step
-  1.35↔1.5 V in 1 µs, PSRR from a 20 mV tone on VIN at 10 kHz and 1 MHz (single-bin DFT with a Hann window over
-  whole periods; the 1 MHz figure is reported only if the clock is at least 3 DFT bins away from 1 MHz).
+  1.35↔1.5 V in 1 µs, PSRR from a 20 mV tone on VIN at 10 kHz and 1 MHz (a least-squares fit of the tones over
+  whole periods — the single-bin DFT with the slow drift of C_S removed). The clock runs at ~1 MHz itself, so the
+  1 MHz run is made twice with the tone in opposite phase: the difference holds the tone, the clock cancels.
 - **Quasi-static** copies for the DC sweeps, the loop gain and the Monte Carlo: an AC analysis of a clocked circuit
   means nothing and the ring oscillator has no DC point. The copy (made by the bench, never by the block) holds
   phase 1 and replaces the SC network by its average: V_B through R_eq = T_S/C_R across C_S. The loop gain is
@@ -54,3 +55,8 @@ and load regulation, Iq with clocking, UGF and phase margin at 0/2/20 mA, load s
 VIN ≥ 1.5 V, the psrr row), clock ripple, start-up, t_s against eq. (12), the highest boosted node against the
 3.3 V rating, and VOUT, UGF and phase margin over the 30-run fixed-seed mismatch Monte Carlo. Every limit comes
 from spec/ldo.yaml; every message names the figure, the corner and the margin.
+
+`make grade-04` runs all of it (the clocked runs at ff/−40 °C need 1 ns steps and fallbacks, so budget the better
+part of an hour). CI runs the short form (`CI_SCOPE` in the grader): every quasi-static bench and the Monte Carlo
+at the three corners, clocked run A (start-up, t_s, ripple and Iq at no load, load step) at typical and
+ss/125 °C/1.35 V, clocked run B (20 mA: PSRR, ripple, Iq, line step) at typical.
