@@ -270,8 +270,8 @@ def ldo_nmos_db_figures(res: dict, corner_list: list) -> list:
 
 def ldo_nmos_db_sheet(corner_list=None, n_mc: int | None = None):
     """Datasheet of the whole regulator (Lab 4 reference): every bench of igalo/reg_benches.py at the short corner
-    set plus the Monte Carlo; plain ngspice (README: where CACE falls short). The clocked runs follow the Lab 4
-    CI short form (typical and ss/125 C/1.35 V); IGALO_LONG=1 runs them at every corner of the set."""
+    set plus the Monte Carlo; plain ngspice (README: where CACE falls short). The clocked runs: A at typical and
+    ss/125 C/1.35 V, B at typical (DATASHEET_CLOCKED in the Lab 4 grader); IGALO_LONG=1 runs both at every corner."""
     import os
     import matplotlib
     matplotlib.use("Agg")
@@ -285,9 +285,9 @@ def ldo_nmos_db_sheet(corner_list=None, n_mc: int | None = None):
     sub = env.REPO / "blocks" / block / "xschem"
     # the schematic's own folder holds only the top cell; the netlister finds the others in blocks/*/xschem
     from .grading import lab_dir, load_module
-    ci = load_module(lab_dir("04") / "grader" / "checks.py", "lab04_checks_ds").CI_SCOPE
+    cl = load_module(lab_dir("04") / "grader" / "checks.py", "lab04_checks_ds").DATASHEET_CLOCKED
     res = rb.evaluate(sub, "datasheet", corner_list, n_mc=n_mc,
-                      clocked_corners=None if os.environ.get("IGALO_LONG") == "1" else ci["clocked"])
+                      clocked_corners=None if os.environ.get("IGALO_LONG") == "1" else cl)
     figs = ldo_nmos_db_figures(res, corner_list)
     report = spec.SpecReport(figs)
     A = {cn: r for cn, r in res["a"].items() if "error" not in r}

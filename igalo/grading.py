@@ -53,10 +53,12 @@ def lab_config(lab: Path) -> dict:
     ref = (lab / cfg.get("reference", "reference")).resolve()
     # files: paths relative to the reference folder; a submission holds them flat, by file name
     files = cfg.get("files") or sorted(p.name for p in ref.iterdir() if p.is_file()) if ref.is_dir() else []
+    # carried: submission files that an earlier lab already solved (no solution region of this lab in them)
+    carried = list(cfg.get("carried", []))
     given = [(lab / g).resolve() for g in cfg.get("given", [])]
     if (lab / "given").is_dir():
         given += sorted(p for p in (lab / "given").iterdir() if p.is_file())
-    return {"reference": ref, "files": files, "given": given}
+    return {"reference": ref, "files": files + carried, "carried": carried, "given": given}
 
 
 def lab_built(lab: Path) -> bool:

@@ -53,9 +53,10 @@ def test_quasi_static_copy_breaks_the_loop_at_the_gate_and_averages_the_sc_netwo
 
 def test_reference_passes_every_check_of_the_ci_short_form(graded):
     checks = graded["reference"]
+    # run B's figures (psrr, line_step) are not in the CI short form (grader CI_SCOPE)
     assert {c.id for c in checks} >= {"regulation", "dropout", "line_reg", "load_reg", "iq", "loop_ugf", "loop_pm",
-                                      "load_step", "line_step", "psrr", "clock_ripple", "startup", "t_s",
-                                      "vgate_max", "offset_mc", "loop_mc"}
+                                      "load_step", "clock_ripple", "startup", "t_s", "vgate_max", "offset_mc",
+                                      "loop_mc"}
     assert all(c.passed for c in checks), [c.line() for c in checks if not c.passed]
 
 

@@ -38,7 +38,8 @@ def test_no_grader_fault_or_solution_text(copy):
     assert not [p for p in files if "checks.py" == p.name]
     from igalo import grading
     refs = [(lab, grading.lab_config(lab)["reference"] / f) for lab in env.LABS.iterdir()
-            if grading.lab_built(lab) for f in grading.lab_config(lab)["files"]]
+            if grading.lab_built(lab) for f in grading.lab_config(lab)["files"]
+            if f not in grading.lab_config(lab)["carried"]]
     assert len(refs) >= 2
     for lab, ref in refs:
         sol = solution_lines(ref)

@@ -32,11 +32,12 @@ from igalo import corners, reg_benches as rb, spec
 from igalo.grading import Check
 
 PARTS = ("dc", "loop", "a", "b", "mc")
-# The CI short form (tests/test_lab04.py): every quasi-static bench and the Monte Carlo at the three corners; the
-# clocked run A (start-up, t_s, ripple and Iq at no load, load step) at typical and ss/125 C/1.35 V, run B (20 mA:
-# PSRR, ripple, Iq, line step, clocked dropout) at typical. The clocked runs at ff/-40 C need 1 ns steps and
-# fallbacks (README) and take the better part of an hour on two cores: `make grade-04` runs them.
-CI_SCOPE = {"parts": list(PARTS), "clocked": {"a": ["tt", "ss_hot_vmin"], "b": ["tt"]}}
+# The CI short form (tests/test_lab04.py): every quasi-static bench and the Monte Carlo at the three corners, and
+# the clocked run A (start-up, t_s, ripple and Iq at no load, load step) at typical and ss/125 C/1.35 V. Clocked
+# run B (20 mA: PSRR, ripple, Iq, line step) and the clocked runs at ff/-40 C need 1 ns steps, fall back at random
+# instants ("timestep too small", README) and would take CI past its budget: `make grade-04` runs them.
+CI_SCOPE = {"parts": list(PARTS), "clocked": {"a": ["tt", "ss_hot_vmin"], "b": []}}
+DATASHEET_CLOCKED = {"a": ["tt", "ss_hot_vmin"], "b": ["tt"]}
 
 
 def _err(res: dict, part: str) -> list:

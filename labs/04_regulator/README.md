@@ -58,5 +58,6 @@ from spec/ldo.yaml; every message names the figure, the corner and the margin.
 
 `make grade-04` runs all of it (the clocked runs at ff/−40 °C need 1 ns steps and fallbacks, so budget the better
 part of an hour). CI runs the short form (`CI_SCOPE` in the grader): every quasi-static bench and the Monte Carlo
-at the three corners, clocked run A (start-up, t_s, ripple and Iq at no load, load step) at typical and
-ss/125 °C/1.35 V, clocked run B (20 mA: PSRR, ripple, Iq, line step) at typical.
+at the three corners, and clocked run A (start-up, t_s, ripple and Iq at no load, load step) at typical and
+ss/125 °C/1.35 V. Run B (20 mA: PSRR, ripple, Iq, line step) runs in `make` (datasheet, typical) and in
+`make grade-04`.
