@@ -6,14 +6,14 @@ Two-stage Miller error amplifier of the NMOS LDO, hv devices from VIN, biased fr
 
 | figure | brief target | our limit | ff -40°C | tt 27°C | ss 125°C | worst of 90 | MC mean | MC ±3σ | margin | result |
 |---|---|---|---|---|---|---|---|---|---|---|
-| loop.ugf_min (ideal regulator, 0/2/20 mA, VIN 1.35/1.65 V) | unity-gain ≥ 1 MHz, phase margin ≥ 50°, 100 pF on-chip output capacitance | ≥ 1 MHz | 2.296 MHz | 1.882 MHz | 1.376 MHz | 1.32 MHz |  |  | 320 kHz | PASS |
-| loop.pm_min (ideal regulator, 0/2/20 mA, VIN 1.35/1.65 V) | unity-gain ≥ 1 MHz, phase margin ≥ 50°, 100 pF on-chip output capacitance | ≥ 50.0° | 62.7° | 60.7° | 58.1° | 55.4° |  |  | 5.4° | PASS |
-| iq.max (amplifier + divider, no clocking yet) | ≤ 200 µA | ≤ 200 uA | 127.6 uA | 128.2 uA | 131.6 uA | 141.7 uA |  |  | 58.3 uA | PASS |
-| vout.min (DC, ideal V_B) | 1.2 V ±3% | ≥ 1.164 V | 1.201 V | 1.201 V | 1.201 V | 1.201 V | 1.203 V | ±10.66 mV | 27.87 mV | PASS |
-| vout.max (DC, ideal V_B) | 1.2 V ±3% | ≤ 1.236 V | 1.202 V | 1.202 V | 1.204 V | 1.21 V | 1.203 V | ±10.66 mV | 22.8 mV | PASS |
+| loop.ugf_min (ideal regulator, 0/2/20 mA, VIN 1.35/1.65 V) | unity-gain ≥ 1 MHz, phase margin ≥ 50°, 100 pF on-chip output capacitance | ≥ 1 MHz | 8.073 MHz | 6.769 MHz | 5.551 MHz | 5.302 MHz |  |  | 4.302 MHz | PASS |
+| loop.pm_min (ideal regulator, 0/2/20 mA, VIN 1.35/1.65 V) | unity-gain ≥ 1 MHz, phase margin ≥ 50°, 100 pF on-chip output capacitance | ≥ 50.0° | 52.0° | 52.7° | 53.8° | 52.0° |  |  | 2.0° | PASS |
+| iq.max (amplifier + divider, no clocking yet) | ≤ 200 µA | ≤ 200 uA | 123.2 uA | 124.9 uA | 132.3 uA | 149.8 uA |  |  | 50.2 uA | PASS |
+| vout.min (DC, ideal V_B) | 1.2 V ±3% | ≥ 1.164 V | 1.201 V | 1.201 V | 1.201 V | 1.201 V | 1.202 V | ±10.3 mV | 27.71 mV | PASS |
+| vout.max (DC, ideal V_B) | 1.2 V ±3% | ≤ 1.236 V | 1.202 V | 1.202 V | 1.204 V | 1.21 V | 1.202 V | ±10.3 mV | 23.69 mV | PASS |
 
-- loop.ugf_min: worst at fs 125°C
-- loop.pm_min: worst at ff 125°C
+- loop.ugf_min: worst at ff 125°C
+- loop.pm_min: worst at ff -40°C
 - iq.max: worst at ff 125°C
 - vout.min: worst at ss -40°C; MC: 30 fixed-seed mismatch runs at tt
 - vout.max: worst at fs 125°C; MC: 30 fixed-seed mismatch runs at tt
@@ -22,17 +22,17 @@ Two-stage Miller error amplifier of the NMOS LDO, hv devices from VIN, biased fr
 
 | corner | A0 | UGF | PM |
 |---|---|---|---|
-| tt (tt/27C/1.5V) | 83.3 dB | 3.11 MHz | 65.3° |
-| ss_hot_vmin (ss/125C/1.35V) | 80.7 dB | 2.29 MHz | 67.8° |
-| ff_cold_vmax (ff/-40C/1.65V) | 83.7 dB | 4.37 MHz | 63.8° |
+| tt (tt/27C/1.5V) | 83.3 dB | 3.33 MHz | 30.4° |
+| ss_hot_vmin (ss/125C/1.35V) | 80.7 dB | 2.54 MHz | 32.5° |
+| ff_cold_vmax (ff/-40C/1.65V) | 83.7 dB | 4.57 MHz | 28.9° |
 
 ## Load step (held in Lab 4: the whole regulator answers for the undershoot)
 
 | corner | undershoot | overshoot | settle (rise) | settle (fall) |
 |---|---|---|---|---|
-| tt (tt/27C/1.5V) | 72.3 mV (limit 60, margin -12.3) | 112.7 mV | 178 ns | 181 ns (limit 1000) |
-| ss_hot_vmin (ss/125C/1.35V) | 106.2 mV (limit 60, margin -46.2) | 121.3 mV | 294 ns | 327 ns (limit 1000) |
-| ff_cold_vmax (ff/-40C/1.65V) | 52.3 mV (limit 60, margin +7.7) | 77.7 mV | 129 ns | 136 ns (limit 1000) |
+| tt (tt/27C/1.5V) | 35.9 mV (limit 60, margin +24.1) | 54.2 mV | 124 ns | 119 ns (limit 1000) |
+| ss_hot_vmin (ss/125C/1.35V) | 48.9 mV (limit 60, margin +11.1) | 85.5 mV | 229 ns | 235 ns (limit 1000) |
+| ff_cold_vmax (ff/-40C/1.65V) | 27.6 mV (limit 60, margin +32.4) | 38.8 mV | 103 ns | 111 ns (limit 1000) |
 
 ![Bode](ea_miller_bode.png)
 
