@@ -235,16 +235,19 @@ def ldo_nmos_db_figures(res: dict, corner_list: list) -> list:
     lp = {cn: r for cn, r in res.get("loop", {}).items() if "error" not in r}
     vr = spec.row("psrr")["conditions"]["vin"]
     g = spec.Figure
+
+    def opt(d: dict, cn: str, key: str) -> list:
+        """[d[cn][key]] where that run exists, else []."""
+        return [d[cn][key]] if cn in d else []
+
     mcv, mcl = res.get("mc", {}).get("vout", []), res.get("mc", {}).get("loop", {})
     figs = [
-        g("vout", "min", {cn: min([r["vout_min"]] + [A[cn]["vout_light"]] * (cn in A) + [B[cn]["vout_full"]] *
-                                  (cn in B)) for cn, r in dc.items()}, mc=mcv, label="DC 0-20 mA, 1.35-1.65 V; clocked"),
-        g("vout", "max", {cn: max([r["vout_max"]] + [A[cn]["vout_light"]] * (cn in A) + [B[cn]["vout_full"]] *
-                                  (cn in B)) for cn, r in dc.items()}, mc=mcv, label="DC 0-20 mA, 1.35-1.65 V; clocked"),
+        g("vout", "min", {cn: min([r["vout_min"]] + opt(A, cn, "vout_light") + opt(B, cn, "vout_full")) for cn, r in dc.items()}, mc=mcv, label="DC 0-20 mA, 1.35-1.65 V; clocked"),
+        g("vout", "max", {cn: max([r["vout_max"]] + opt(A, cn, "vout_light") + opt(B, cn, "vout_full")) for cn, r in dc.items()}, mc=mcv, label="DC 0-20 mA, 1.35-1.65 V; clocked"),
         g("iload_max", "min", {cn: 20e-3 for cn, r in dc.items() if spec.limit("vout", "min") <= r["load"]["vout"][-1]},
           label="VOUT in band at 20 mA (DC)"),
         g("dropout", "max", {cn: r["dropout"] for cn, r in dc.items()}, label="DC sweep of VIN at 20 mA"),
-        g("iq", "max", {cn: max([r["iq_light"]] + [B[cn]["iq_full"]] * (cn in B)) for cn, r in A.items()},
+        g("iq", "max", {cn: max([r["iq_light"]] + opt(B, cn, "iq_full")) for cn, r in A.items()},
           label="clocked, no load (and 20 mA where run B ran)"),
         g("load_step", "undershoot_max", {cn: r["undershoot"] for cn, r in A.items()}),
         g("load_step", "settle_max", {cn: max(r["settle_rise"], r["settle_fall"]) for cn, r in A.items()}),
@@ -256,13 +259,13 @@ def ldo_nmos_db_figures(res: dict, corner_list: list) -> list:
           label="20 mA, clocked, tone fit"),
         g("psrr", "at_1M_min", {cn: r["psrr_1M"] for cn, r in B.items() if vr[0] - 1e-9 <= r["vin"]},
           label="20 mA, clocked, tone fit"),
-        g("clock_ripple", "max", {cn: max([r["ripple_light"]] + [B[cn]["ripple_full"]] * (cn in B))
+        g("clock_ripple", "max", {cn: max([r["ripple_light"]] + opt(B, cn, "ripple_full"))
                                   for cn, r in A.items()}, label="no load (and 20 mA where run B ran)"),
-        g("startup", "max", {cn: max([r["startup"]] + [B[cn]["startup_full"]] * (cn in B)) for cn, r in A.items()},
+        g("startup", "max", {cn: max([r["startup"]] + opt(B, cn, "startup_full")) for cn, r in A.items()},
           label="C_S discharged, no load (and 20 mA)"),
         g("line_reg", "max", {cn: r["line_reg"] for cn, r in dc.items()}),
         g("load_reg", "max", {cn: r["load_reg"] for cn, r in dc.items()}),
-        g("vgate_max", "max", {cn: max([r["vmax_nodes"]] + [B[cn]["vmax_nodes_b"]] * (cn in B))
+        g("vgate_max", "max", {cn: max([r["vmax_nodes"]] + opt(B, cn, "vmax_nodes_b"))
                                for cn, r in A.items()}, label="highest boosted node or gate"),
     ]
     return figs
