@@ -3,8 +3,8 @@
 Two kinds of bench, with the reason:
 - Clocked transients of the block exactly as drawn (oscillator, boosters, switches running): start-up from VIN = 0
   with C_S discharged, t_s of the voltage across C_S, clock ripple, quiescent current with clocking, load step,
-  line step and PSRR. PSRR is a transient: a small tone on VIN and its amplitude at VOUT by a single-bin DFT
-  (Hann window over whole periods). At 1 MHz the tone sits next to the clock (0.99-1.34 MHz), so each PSRR run
+  line step and PSRR. PSRR is a transient: a small tone on VIN and its amplitude at VOUT by a least-squares
+  tone fit over whole periods (the single-bin DFT with the slow drift of C_S removed). At 1 MHz the tone sits next to the clock (0.99-1.34 MHz), so each PSRR run
   is made twice with the 1 MHz tone in opposite phase: the difference holds the tone's response and cancels the
   clock's own ripple, the sum holds the 10 kHz tone and the ripple.
 - Quasi-static benches for DC curves, loop gain and Monte Carlo: an AC analysis of a clocked circuit has no
@@ -314,16 +314,6 @@ def ts_settle(w: dict, t_a: float = 15e-6, step: float = 15e-6) -> float:
     y = [_mean(vgh, "v", t - 1e-6, t + 1e-6) for t in (t_a, t_a + step, t_a + 2 * step)]
     r = (y[2] - y[1]) / (y[1] - y[0]) if y[1] != y[0] else float("nan")
     return float(4 * -step / np.log(r)) if 0 < r < 1 else float("nan")
-
-
-def tone(w: dict, key: str, f: float, t0: float, n_periods: int) -> complex:
-    """Single-bin DFT (Hann window) of w[key] at f over n whole periods from t0, resampled uniformly."""
-    t1 = t0 + n_periods / f
-    n = int((t1 - t0) / 2e-9)                # 2 ns samples: the clock and the other tone do not alias
-    tu = np.linspace(t0, t1, n, endpoint=False)
-    y = np.interp(tu, w["t"], w[key])
-    win = np.hanning(n)
-    return complex(2 * np.sum(win * y * np.exp(-2j * np.pi * f * tu)) / np.sum(win))
 
 
 def _pwl(points: list) -> str:
