@@ -1,0 +1,164 @@
+"""Lab 10 helpers (the active-filter hybrid regulator of seed 001, reported, not graded as a block).
+
+  filter_ac(design, corner)   ngspice AC run of the third-order unity-gain Sallen-Key low-pass built from the kit's
+                              rppd and cap_cmim, plus each element measured alone in the same deck
+  ldo_figures(path)           our regulator's measured load-step figures, read from the ldo_nmos_db datasheet that
+                              `make` writes (blocks/ldo_nmos_db/docs/ldo_nmos_db_datasheet.md); None where absent
+  paper_tables()              seed 001's Table I and Table II as transcribed in tests/fixtures/
+  md_table(header, rows)      a Markdown table
+
+Why the op-amp is a VCVS here: the bench checks the *filter's* response (the R-C network and the symbolic
+transfer function), not an amplifier; a unity-gain voltage-controlled voltage source stands for the op-amp in
+this bench only. No signed-off block of the project contains it.
+"""
+from __future__ import annotations
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import yaml
+
+from . import env, ngspice
+
+FIXTURE = env.REPO / "tests" / "fixtures" / "kose_hybrid_tables.yaml"
+LDO_SHEET = env.REPO / "blocks" / "ldo_nmos_db" / "docs" / "ldo_nmos_db_datasheet.md"
+
+# Kit element equations (typical section; cornerRES.lib rsh_rppd, resistors_mod.lib rppd, capacitors_mod.lib):
+#   rppd:     R = RSH_RPPD * l / (w + XW) + 2 * RZ_SPEC / w      (ohm; w, l in m)
+#   cap_cmim: C = CMIM_AREA * w * l + CMIM_PERIM * 2 * (w + l)   (F)
+RSH_RPPD, XW, RZ_SPEC = 260.0, 0.006e-6, 35e-6
+CMIM_AREA, CMIM_PERIM = 1.5e-3, 40e-12
+
+
+def rppd_r(w: float, l: float) -> float:
+    return RSH_RPPD * l / (w + XW) + 2.0 * RZ_SPEC / w
+
+
+def cmim_c(w: float, l: float) -> float:
+    return CMIM_AREA * w * l + CMIM_PERIM * 2.0 * (w + l)
+
+
+def filter_deck(geom: dict, corner, f_lo: float, f_hi: float, points: int = 40) -> str:
+    """geom: {'R1': (w, l), ..., 'C3': (w, l)}. Topology (the reference's sympy derivation uses the same):
+    in -R1- a, C1 a-gnd; a -R2- b, C2 b-out (feedback); b -R3- c, C3 c-gnd; out = c through a unity buffer."""
+    r = {k: f"w={v[0]:.4e} l={v[1]:.4e}" for k, v in geom.items()}
+    meas = []
+    for k in ("R1", "R2", "R3"):
+        meas.append(f"VM{k} m{k} 0 DC 1\nXM{k} m{k} 0 0 rppd {r[k]}")
+    for k in ("C1", "C2", "C3"):
+        meas.append(f"VM{k} m{k} 0 DC 0 AC 1\nXM{k} m{k} 0 cap_cmim {r[k]}")
+    return f"""* Lab 10 third-order Sallen-Key low-pass: kit rppd and cap_cmim; op-amp = unity VCVS (bench only)
+{corner.lib_lines()}
+.temp {corner.temp}
+VIN in 0 DC 0 AC 1
+XR1 in a 0 rppd {r['R1']}
+XC1 a 0 cap_cmim {r['C1']}
+XR2 a b 0 rppd {r['R2']}
+XC2 b out cap_cmim {r['C2']}
+XR3 b c 0 rppd {r['R3']}
+XC3 c 0 cap_cmim {r['C3']}
+* ideal unity-gain buffer standing for the op-amp (bench only; see igalo/hybrid.py)
+EBUF out 0 c 0 1
+{chr(10).join(meas)}
+.control
+op
+let r1 = 1/i(VMR1)
+let r2 = 1/i(VMR2)
+let r3 = 1/i(VMR3)
+echo IGALO R1=$&r1
+echo IGALO R2=$&r2
+echo IGALO R3=$&r3
+ac dec {points} {f_lo:g} {f_hi:g}
+wrdata lab10_ac.txt vdb(out) vp(out)
+ac lin 1 1e6 1e6
+let c1 = imag(i(VMC1))/(2*pi*1e6)
+let c2 = imag(i(VMC2))/(2*pi*1e6)
+let c3 = imag(i(VMC3))/(2*pi*1e6)
+echo IGALO C1=$&c1
+echo IGALO C2=$&c2
+echo IGALO C3=$&c3
+.endc
+.end
+"""
+
+
+def filter_ac(geom: dict, corner, f_lo: float = 1e6, f_hi: float = 1e9, points: int = 40) -> dict:
+    """Run the bench. Returns {'f': Hz, 'mag_db', 'phase_deg', 'elements': {'R1': ohm, ..., 'C3': F}}. The
+    element values are each device alone at DC (rppd: 1 V across it; the supply current is negative) and at
+    1 MHz (cap_cmim), at the same corner."""
+    res = ngspice.run(filter_deck(geom, corner, f_lo, f_hi, points), f"lab10_sk3_{corner.name}",
+                      timeout=60, expect=("R1", "C3"))
+    data = np.loadtxt(res.rundir / "lab10_ac.txt")
+    el = {k: abs(v) for k, v in res.values.items() if k[0] in "RC"}
+    return {"f": data[:, 0], "mag_db": data[:, 1], "phase_deg": np.degrees(data[:, 3]), "elements": el,
+            "rundir": res.rundir}
+
+
+def f_at_db(f: np.ndarray, mag_db: np.ndarray, level_db: float) -> float:
+    """First frequency where the response falls through level_db (log-linear interpolation); nan if never."""
+    below = np.nonzero(mag_db < level_db)[0]
+    if len(below) == 0 or below[0] == 0:
+        return float("nan")
+    i = below[0]
+    x0, x1 = math.log10(f[i - 1]), math.log10(f[i])
+    t = (level_db - mag_db[i - 1]) / (mag_db[i] - mag_db[i - 1])
+    return 10 ** (x0 + t * (x1 - x0))
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# Our regulator's measured figures
+# ---------------------------------------------------------------------------------------------------------------
+_NUM = r"([-+]?\d+(?:\.\d+)?)"
+
+
+def ldo_figures(path: Path | None = None, corner: str = "tt") -> dict:
+    """The load-step figures of our regulator at one corner, from the 'Clocked figures' table of the ldo_nmos_db
+    datasheet (written by `make`, igalo/datasheets.ldo_nmos_db_sheet). Keys (base SI): iq (no load), undershoot,
+    settle (the longer of the two edges). A figure the file does not hold is None; no file: every figure None.
+    'source' names the file read (or says it is missing)."""
+    path = Path(path or LDO_SHEET)
+    out = {"iq": None, "undershoot": None, "settle": None, "source": None}
+    if not path.exists():
+        out["source"] = f"{path.relative_to(env.REPO) if path.is_relative_to(env.REPO) else path} (not written yet)"
+        return out
+    out["source"] = str(path.relative_to(env.REPO)) if path.is_relative_to(env.REPO) else str(path)
+    header = None
+    for line in path.read_text().splitlines():
+        cells = [c.strip() for c in line.strip().strip("|").split("|")]
+        if header is None:
+            if cells and cells[0] == "corner" and any(c.startswith("Iq") for c in cells):
+                header = cells
+            continue
+        if not line.startswith("|") or set(line) <= set("|-: "):
+            if not line.startswith("|"):
+                break
+            continue
+        if not cells[0].startswith(corner + " ") and cells[0] != corner:
+            continue
+        row = dict(zip(header, cells))
+
+        def pair(col_prefix, scale):
+            col = next((h for h in header if h.startswith(col_prefix)), None)
+            m = re.match(rf"\s*{_NUM}\s*/\s*{_NUM}", row.get(col, "") or "")
+            return (float(m.group(1)) * scale, float(m.group(2)) * scale) if m else None
+
+        iq = pair("Iq", 1e-6)
+        us = pair("undershoot", 1e-3)
+        st = pair("settle", 1e-9)
+        out["iq"] = iq[0] if iq else None
+        out["undershoot"] = us[0] if us else None
+        out["settle"] = max(st) if st else None
+        break
+    return out
+
+
+def paper_tables() -> dict:
+    return yaml.safe_load(FIXTURE.read_text())
+
+
+def md_table(header: list, rows: list) -> str:
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(c) for c in r) + " |" for r in rows]
+    return "\n".join(lines)
