@@ -1,0 +1,299 @@
+"""SRAM macro harness: array assembly from leaf cells, the write-and-read pattern test, timing figures.
+
+Used by blocks/sram16x16 (the reference generator writes its top cell with `top()`), by the Lab 7 grader and by
+tests/test_lab07.py. Leaf-cell interface (pin order), shared by every submission:
+  bitcell BL BLB WL VDD VSS | colio BL BLB D Q PCHB SAE ISO WDEN VDD VSS |
+  rowdec A0 A1 A2 A3 WLEN WL0..WL15 VDD VSS | ctrl CLK WE PCHB WLEN SAE ISO WDEN VDD VSS
+Macro pins: VDD VSS CLK WE A0..A3 D0..D(n-1) Q0..Q(n-1). A cycle: A, WE, D set while CLK is low (precharge);
+CLK high: word line, then either write drivers (WE=1) or the sense amplifier (WE=0); Q holds until the next read.
+
+Why a trimmed array exists: one transistor-level transient of the full 16x16 macro (about 2000 PSP devices,
+288 cycles) takes minutes per corner, too long for CI. The short form keeps all 16 rows (the bitline load and
+the decoder are those of the macro: the read and write paths are the same) and `cols` columns; it loses the word
+line's load of the other columns, so its word-line delay is optimistic; the long form (`make sram-long`) runs
+the whole macro.
+"""
+from __future__ import annotations
+
+import re
+import time
+from dataclasses import dataclass, field
+from functools import lru_cache
+from pathlib import Path
+
+import numpy as np
+import yaml
+
+from . import corners as crn, env, ngspice
+
+ROWS = 16
+ABITS = 4
+
+
+@lru_cache(maxsize=None)
+def spec() -> dict:
+    return yaml.safe_load((env.SPEC_DIR / "sram.yaml").read_text())
+
+
+def vdd(corner: crn.Corner) -> float:
+    return float(spec()["vdd"][corner.name])
+
+
+# ---------------------------------------------------------------- assembly
+def top(cols: int, name: str, rows: int = ROWS) -> str:
+    """The array top cell from the leaf cells: control, row decoder, one colio per column, rows x cols bitcells."""
+    a = " ".join(f"A{i}" for i in range(ABITS))
+    d = " ".join(f"D{c}" for c in range(cols))
+    q = " ".join(f"Q{c}" for c in range(cols))
+    wl = " ".join(f"wl{r}" for r in range(rows))
+    lines = [f".subckt {name} VDD VSS CLK WE {a} {d} {q}",
+             "Xctl CLK WE pchb wlen sae iso wden VDD VSS ctrl",
+             f"Xdec {a} wlen {wl} VDD VSS rowdec"]
+    for c in range(cols):
+        lines.append(f"Xcol{c} bl{c} blb{c} D{c} Q{c} pchb sae iso wden VDD VSS colio")
+    for r in range(rows):
+        for c in range(cols):
+            lines.append(f"Xr{r}c{c} bl{c} blb{c} wl{r} VDD VSS bitcell")
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
+_SUBCKT = re.compile(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*\n?", re.S | re.M | re.I)
+
+
+def leaves(netlist: str, top_name: str = "sram16x16") -> str:
+    """A submission's netlist without its top cell (the bench assembles its own)."""
+    out = [m for m in _SUBCKT.finditer(netlist) if m.group(1).lower() == top_name]
+    if not out:
+        raise ValueError(f"no subcircuit {top_name} in the netlist")
+    return netlist.replace(out[0].group(0), "")
+
+
+def params(netlist: str) -> dict:
+    """.param values of a netlist (numbers with SPICE suffixes) -> floats."""
+    mult = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "": 1.0}
+    out = {}
+    for line in netlist.splitlines():
+        if line.lower().startswith(".param"):
+            for k, v in re.findall(r"(\w+)\s*=\s*([0-9.eE+-]+[a-zA-Z]?)", line):
+                m = re.match(r"([0-9.eE+-]*[0-9.])([a-zA-Z]?)$", v)
+                if m:
+                    out[k.upper()] = float(m.group(1)) * mult[m.group(2).lower()]
+    return out
+
+
+def cdl(netlist: str) -> str:
+    """The netlist for LVS: parameters substituted by numbers, kit devices as M cards with sizes in um."""
+    p = params(netlist)
+    out = []
+    for line in netlist.splitlines():
+        if line.lower().startswith((".param", "*")) or not line.strip():
+            continue
+        m = re.match(r"^X(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\s+w=\{(\w+)\}\s+l=\{(\w+)\}", line,
+                     re.I)
+        if m:
+            w, l = p[m.group(7).upper()] * 1e6, p[m.group(8).upper()] * 1e6
+            line = f"M{m.group(1)} {m.group(2)} {m.group(3)} {m.group(4)} {m.group(5)} {m.group(6)} " \
+                   f"w={w:.3f}u l={l:.3f}u ng=1 m=1"
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+# ---------------------------------------------------------------- patterns
+@dataclass
+class Op:
+    kind: str          # 'w' or 'r'
+    addr: int
+    word: int          # written word, or the expected word of a read
+    element: str       # pattern element, for the report
+
+
+def patterns(cols: int, rows: int = ROWS, which: tuple = ("zeros", "ones", "checker", "checker_inv", "march_c-")) \
+        -> list[Op]:
+    """all-0, all-1, checkerboard (alternating bits, alternating rows) and its inverse: write every address, then
+    read every address; March C- word-wise with background 0: up(w0) up(r0,w1) up(r1,w0) down(r0,w1)
+    down(r1,w0) up(r0) (it detects stuck-at, transition and most coupling faults between addresses)."""
+    ones = (1 << cols) - 1
+    alt = int("01" * cols, 2) & ones
+    bg = {"zeros": lambda r: 0, "ones": lambda r: ones,
+          "checker": lambda r: alt if r % 2 == 0 else alt ^ ones,
+          "checker_inv": lambda r: alt ^ ones if r % 2 == 0 else alt}
+    ops: list[Op] = []
+    for w in which:
+        if w in bg:
+            ops += [Op("w", r, bg[w](r), w) for r in range(rows)]
+            ops += [Op("r", r, bg[w](r), w) for r in range(rows)]
+        elif w == "march_c-":
+            up, down = list(range(rows)), list(range(rows - 1, -1, -1))
+            ops += [Op("w", r, 0, "M0 up(w0)") for r in up]
+            for name, order, rv, wv in (("M1 up(r0,w1)", up, 0, ones), ("M2 up(r1,w0)", up, ones, 0),
+                                        ("M3 down(r0,w1)", down, 0, ones), ("M4 down(r1,w0)", down, ones, 0)):
+                for r in order:
+                    ops += [Op("r", r, rv, name), Op("w", r, wv, name)]
+            ops += [Op("r", r, 0, "M5 up(r0)") for r in up]
+        else:
+            raise ValueError(f"unknown pattern {w}")
+    return ops
+
+
+# ---------------------------------------------------------------- bench
+def _pwl(points: list[tuple[float, float]]) -> str:
+    return " ".join(f"{t:.4e} {v:.4g}" for t, v in points)
+
+
+def _levels(values: list[float], t_cycle: float, t_edge: float, t0: float = 0.0) -> str:
+    """PWL of a level that takes values[k] at the start of cycle k (edge t_edge)."""
+    pts = [(0.0, values[0])]
+    for k in range(1, len(values)):
+        if values[k] != values[k - 1]:
+            t = t0 + k * t_cycle
+            pts += [(t, values[k - 1]), (t + t_edge, values[k])]
+    return _pwl(pts)
+
+
+def bench(netlist: str, corner: crn.Corner, cols: int, ops: list[Op], timing: dict, init_seed: int = 1,
+          probe_cols: tuple = (), extra: tuple = (), solver: str = "klu") -> str:
+    """One transient of the whole pattern sequence. CLK rises at rise*T into each cycle and falls at fall*T."""
+    v = vdd(corner)
+    T, te = timing["t_cycle"], timing["t_edge"]
+    name = f"sram16x{cols}"
+    body = leaves(netlist) + top(cols, name)
+    n = len(ops)
+    lines = [f"* SRAM pattern test, {cols} columns, {n} cycles, corner {corner.label()}",
+             corner.lib_lines(), body,
+             f"VDD vdd 0 {v}",
+             f"Xm vdd 0 clk we {' '.join(f'a{i}' for i in range(ABITS))} "
+             f"{' '.join(f'd{c}' for c in range(cols))} {' '.join(f'q{c}' for c in range(cols))} {name}"]
+    clk = [(0.0, 0.0)]
+    for k in range(n):
+        t = k * T
+        clk += [(t + timing["rise"] * T, 0), (t + timing["rise"] * T + te, v),
+                (t + timing["fall"] * T, v), (t + timing["fall"] * T + te, 0)]
+    lines.append(f"VCLK clk 0 PWL({_pwl(clk)})")
+    lines.append(f"VWE we 0 PWL({_levels([v if o.kind == 'w' else 0.0 for o in ops], T, te)})")
+    for i in range(ABITS):
+        lines.append(f"VA{i} a{i} 0 PWL({_levels([v * ((o.addr >> i) & 1) for o in ops], T, te)})")
+    # data inputs: the written word on write cycles, held otherwise (no needless edges)
+    words, last = [], 0
+    for o in ops:
+        last = o.word if o.kind == "w" else last
+        words.append(last)
+    for c in range(cols):
+        lines.append(f"VD{c} d{c} 0 PWL({_levels([v * ((w >> c) & 1) for w in words], T, te)})")
+        lines.append(f"CQ{c} q{c} 0 {timing['c_load']}")
+    # power-up state of the cells: a fixed pseudo-random pattern (a symmetric cell has no DC state of its own)
+    rng = np.random.default_rng(init_seed)
+    ic = []
+    for r in range(ROWS):
+        for c in range(cols):
+            b = int(rng.integers(0, 2))
+            ic.append(f"v(xm.xr{r}c{c}.q)={v * b:.3g} v(xm.xr{r}c{c}.qb)={v * (1 - b):.3g}")
+    lines += [f".ic {x}" for x in ic]
+    probes = ["v(clk)"] + [f"v(q{c})" for c in range(cols)]
+    for c in probe_cols:
+        probes += [f"v(xm.xr{r}c{c}.q)" for r in range(ROWS)]
+    probes += list(extra)
+    lines += [f".temp {corner.temp}", # KLU: half the run time of the default sparse solver on this deck (matrix factor 10x faster);
+              # gear: with trapezoidal integration ngspice stopped at ff/-40 C ("timestep too small" at the
+              # control's clock inverter); run() falls back to the sparse solver if a run still stops early
+              f".options {solver} method=gear",
+              ".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran {timing['t_step']} {n * T:.4e} 0 {timing['t_max']}",
+              f"wrdata sram.dat {' '.join(probes)}",
+              "echo IGALO done=1", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+@dataclass
+class Result:
+    corner: str
+    vdd: float
+    fails: list = field(default_factory=list)     # (element, op index, addr, bit, expected, got)
+    t_read: float = float("nan")                   # worst CLK-rise to Q (50 %) over reads that changed Q
+    t_write: float = float("nan")                  # worst CLK-rise to cell node q (50 %) over flipping writes
+    n_read_edges: int = 0
+    n_write_edges: int = 0
+    runtime: float = 0.0
+    reads: int = 0
+
+
+def _cross(t, y, level, t_from, t_to):
+    """First crossing of `level` in [t_from, t_to] (linear interpolation), or None."""
+    i0, i1 = np.searchsorted(t, t_from), np.searchsorted(t, t_to)
+    s = np.sign(y[i0:i1] - level)
+    idx = np.nonzero(np.diff(s) != 0)[0]
+    if not len(idx):
+        return None
+    k = i0 + idx[0]
+    return t[k] + (level - y[k]) * (t[k + 1] - t[k]) / (y[k + 1] - y[k])
+
+
+def evaluate(data: np.ndarray, names: list[str], ops: list[Op], cols: int, timing: dict, v: float,
+             corner: str) -> Result:
+    """Pure post-processing: sample Q at sample*T of every read (logic 1 when above VDD/2), compare with the
+    expected word; t_read = t(Q crosses VDD/2) - t(CLK crosses VDD/2), worst over reads that changed Q;
+    t_write = same for the probed cell nodes q over writes that flipped them."""
+    T = timing["t_cycle"]
+    t = data[:, 0]
+    col = {n.lower(): k for k, n in enumerate(names)}
+    res = Result(corner, v)
+    prev_q = [None] * cols
+    for k, o in enumerate(ops):
+        t0 = k * T
+        t_clk = t0 + timing["rise"] * T + timing["t_edge"] / 2
+        if o.kind == "r":
+            res.reads += 1
+            ts = t0 + timing["sample"] * T
+            i = min(np.searchsorted(t, ts), len(t) - 1)
+            for c in range(cols):
+                got = int(data[i, col[f"v(q{c})"]] > v / 2)
+                exp = (o.word >> c) & 1
+                if got != exp:
+                    res.fails.append((o.element, k, o.addr, c, exp, got))
+                y = data[:, col[f"v(q{c})"]]
+                tc = _cross(t, y, v / 2, t_clk, t0 + T)
+                if tc is not None:
+                    res.t_read = np.nanmax([res.t_read, tc - t_clk])
+                    res.n_read_edges += 1
+        else:
+            for c in range(cols):
+                key = f"v(xm.xr{o.addr}c{c}.q)"
+                if key in col:
+                    tc = _cross(t, data[:, col[key]], v / 2, t_clk, t0 + T)
+                    if tc is not None:
+                        res.t_write = np.nanmax([res.t_write, tc - t_clk])
+                        res.n_write_edges += 1
+    return res
+
+
+def run(netlist: str, corner: crn.Corner, cols: int, which: tuple | None = None, tag: str = "sram",
+        probe_cols: tuple | None = None, timeout: float = 1800.0) -> Result:
+    timing = spec()["timing"]
+    ops = patterns(cols, which=tuple(which or spec()["patterns"]))
+    probe_cols = (0, cols - 1) if probe_cols is None else probe_cols
+    t0 = time.time()
+    t_stop = len(ops) * timing["t_cycle"]
+    for solver in ("klu", "sparse"):
+        deck = bench(netlist, corner, cols, ops, timing, probe_cols=tuple(sorted(set(probe_cols))), solver=solver)
+        r = ngspice.run(deck, name=f"{tag}-{corner.name}", timeout=timeout, expect=("done",))
+        f = r.rundir / "sram.dat"
+        names = f.read_text().split("\n", 1)[0].split()
+        data = np.loadtxt(f, skiprows=1)
+        if data[-1, 0] >= 0.999 * t_stop:
+            break
+    else:
+        why = [ln for ln in r.log.splitlines() if "too small" in ln.lower()]
+        raise ngspice.SimError(f"{tag} {corner.name}: the transient stopped at {data[-1, 0] * 1e9:.1f} ns of "
+                               f"{t_stop * 1e9:.1f} ns ({why[0] if why else 'see log'}; {r.rundir})")
+    res = evaluate(data, names, ops, cols, timing, vdd(corner), corner.name)
+    res.runtime = time.time() - t0
+    return res
+
+
+def report(res: Result, limit: int = 20) -> str:
+    head = (f"{res.corner} (VDD {res.vdd:g} V): {res.reads} reads, {len(res.fails)} failing bits; "
+            f"t_read {res.t_read * 1e12:.0f} ps, t_write {res.t_write * 1e12:.0f} ps, run {res.runtime:.0f} s")
+    rows = [f"  {e} op {k}: address {a} bit {b} expected {x} read {g}" for e, k, a, b, x, g in res.fails[:limit]]
+    if len(res.fails) > limit:
+        rows.append(f"  ... {len(res.fails) - limit} more")
+    return "\n".join([head] + rows)
