@@ -288,7 +288,7 @@ def check_report(mod, sub: Path) -> Check:
     if any(ld[k] is None for k in ("iq", "undershoot", "settle")) and "not measured yet" not in text:
         miss.append("'not measured yet' for the missing LDO figures")
     return Check("report", not miss, f"report.md lacks: {', '.join(miss)}" if miss else
-                 f"report.md written ({len(text.splitlines())} lines)")
+                 f"report written: {out} ({len(text.splitlines())} lines)")
 
 
 ALL = ("transfer", "sensitivity", "table1", "chebyshev", "realizable", "ngspice", "output_stage", "fom", "report")

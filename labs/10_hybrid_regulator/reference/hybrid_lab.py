@@ -506,8 +506,8 @@ def report(out: Path | None = None, figures: dict | None = None) -> dict:
                     ["S_w0 (pair) symbolic", *[f"{sens['w0'][k]:+.2f}" for k in ELEMENTS]],
                     ["S_p (real pole) symbolic", *[f"{sens['p'][k]:+.2f}" for k in ELEMENTS]]]
             md += [hybrid.md_table(hdr, rows), "",
-                   f"Sums over the resistors: S_f3dB {sum(sens['f3db'][k] for k in ELEMENTS[:3]):+.3f}, S_Q "
-                   f"{sum(sens['q'][k] for k in ELEMENTS[:3]):+.3f} (scaling every R by k scales every time "
+                   f"Sums over the resistors: S_f3dB {round(sum(sens['f3db'][k] for k in ELEMENTS[:3]), 3) + 0.0:+.3f}, "
+                   f"S_Q {round(sum(sens['q'][k] for k in ELEMENTS[:3]), 3) + 0.0:+.3f} (scaling every R by k scales every time "
                    f"constant by k: -1 and 0 exactly); the paper's cut-off row sums to "
                    f"{sum(pap['table1']['cutoff'][k] for k in ELEMENTS[:3]):+.1f}: it is not one frequency.",
                    "", f"R2/R3 implied by the paper's Q entry for R2 (section model): {ratio:.2f}" if ratio else "",

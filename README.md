@@ -61,7 +61,7 @@ build/                   everything generated (runs, CACE runs, student copy, pl
 | 07 | 16×16 SRAM macro | issue 8 |
 | 08 | SRAM butterfly, write trip, Liberty | issue 9 |
 | 09 | top level: SRAM bursts as the regulator's load, logic aggressor on VIN | not yet filed |
-| 10 | active-filter hybrid regulator (reported, not graded) | issue 10 |
+| 10 | active-filter hybrid regulator: sympy Sallen-Key and Table I, Chebyshev on rppd/cap_cmim with an ngspice check, FOM table against our LDO (reported, not graded) | built |
 
 ## Where CACE is used, and where plain ngspice + pytest instead
 
@@ -92,6 +92,9 @@ build/                   everything generated (runs, CACE runs, student copy, pl
     netlist that the bench derives from the student's own (phase 1 held, the SC network averaged as V_B through
     T_S/C_R, the loop broken at the pass device's gate). CACE's templates take a fixed DUT and one result line per
     condition; neither the netlist transformation nor the waveform fits fit that model.
+  - Lab 10 (`igalo/hybrid.py`): the hybrid regulator's Sallen-Key filter from kit rppd and cap_cmim, one AC run
+    per corner compared with a sympy transfer function; the submission is Python that returns numbers, and
+    the op-amp is an ideal unity-gain source in that bench only (a filter-response check, not a block).
   - Clocked transients of the regulator need a 1 ns maximum step: at 2–5 ns ngspice stops with "timestep too
     small" at random instants (at the clock generator's bias node, also with clk_gen alone, also with ideal
     resistors and capacitors in place of the kit's). The benches fall back to 0.7 ns, then gear at 0.5 ns, and
