@@ -99,6 +99,15 @@ def cdl(netlist: str) -> str:
     return "\n".join(out) + "\n"
 
 
+def array_subckt(rows: int = ROWS, cols: int = 16) -> str:
+    """The bitcell array alone (the layout's sram_array cell), for LVS."""
+    pins = " ".join([f"BL{c}" for c in range(cols)] + [f"BLB{c}" for c in range(cols)]
+                    + [f"WL{r}" for r in range(rows)] + ["VDD", "VSS"])
+    lines = [f".subckt sram_array{rows}x{cols} {pins}"]
+    lines += [f"Xr{r}c{c} BL{c} BLB{c} WL{r} VDD VSS bitcell" for r in range(rows) for c in range(cols)]
+    return "\n".join(lines + [".ends"]) + "\n"
+
+
 # ---------------------------------------------------------------- patterns
 @dataclass
 class Op:
@@ -138,7 +147,8 @@ def patterns(cols: int, rows: int = ROWS, which: tuple = ("zeros", "ones", "chec
 
 # ---------------------------------------------------------------- bench
 def _pwl(points: list[tuple[float, float]]) -> str:
-    return " ".join(f"{t:.4e} {v:.4g}" for t, v in points)
+    # times in ps with 0.1 ps resolution: %.4e lost 10 ps at 250 ns and 100 ps beyond 1 us
+    return " ".join(f"{t * 1e12:.1f}p {v:.4g}" for t, v in points)
 
 
 def _levels(values: list[float], t_cycle: float, t_edge: float, t0: float = 0.0) -> str:
@@ -152,7 +162,7 @@ def _levels(values: list[float], t_cycle: float, t_edge: float, t0: float = 0.0)
 
 
 def bench(netlist: str, corner: crn.Corner, cols: int, ops: list[Op], timing: dict, init_seed: int = 1,
-          probe_cols: tuple = (), extra: tuple = (), solver: str = "klu") -> str:
+          probe_cols: tuple = (), extra: tuple = (), solver: str = "klu", t_max: float | None = None) -> str:
     """One transient of the whole pattern sequence. CLK rises at rise*T into each cycle and falls at fall*T."""
     v = vdd(corner)
     T, te = timing["t_cycle"], timing["t_edge"]
@@ -195,10 +205,10 @@ def bench(netlist: str, corner: crn.Corner, cols: int, ops: list[Op], timing: di
     probes += list(extra)
     lines += [f".temp {corner.temp}", # KLU: half the run time of the default sparse solver on this deck (matrix factor 10x faster);
               # gear: with trapezoidal integration ngspice stopped at ff/-40 C ("timestep too small" at the
-              # control's clock inverter); run() falls back to the sparse solver if a run still stops early
+              # control's clock inverter); run() retries with smaller steps if a run still stops early
               f".options {solver} method=gear",
               ".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran {timing['t_step']} {n * T:.4e} 0 {timing['t_max']}",
+              f"tran {timing['t_step']} {n * T * 1e9:.3f}n 0 {t_max or timing['t_max']}",
               f"wrdata sram.dat {' '.join(probes)}",
               "echo IGALO done=1", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -273,8 +283,11 @@ def run(netlist: str, corner: crn.Corner, cols: int, which: tuple | None = None,
     probe_cols = (0, cols - 1) if probe_cols is None else probe_cols
     t0 = time.time()
     t_stop = len(ops) * timing["t_cycle"]
-    for solver in ("klu", "sparse"):
-        deck = bench(netlist, corner, cols, ops, timing, probe_cols=tuple(sorted(set(probe_cols))), solver=solver)
+    # "timestep too small" struck at random instants (ss/125 C, 251.9 ns, the control's clock inverter, with KLU
+    # and with the sparse solver); the same deck ran through with a smaller maximum step: retry with it
+    for solver, t_max in (("klu", None), ("klu", timing["t_max"] / 2), ("sparse", timing["t_max"] / 4)):
+        deck = bench(netlist, corner, cols, ops, timing, probe_cols=tuple(sorted(set(probe_cols))), solver=solver,
+                     t_max=t_max)
         r = ngspice.run(deck, name=f"{tag}-{corner.name}", timeout=timeout, expect=("done",))
         f = r.rundir / "sram.dat"
         names = f.read_text().split("\n", 1)[0].split()

@@ -1,0 +1,60 @@
+"""Lab 7 (16x16 SRAM macro): the pattern generator and its evaluation on made-up waveforms (a wrong bit is
+reported with its address and bit), the device check, the grader on the reference (short form: 16 rows x 2
+columns, checkerboard and inverse, three corners) and each planted fault failing for its stated reason."""
+import numpy as np
+import pytest
+
+from igalo import grading, sram
+
+LAB = grading.lab_dir("07")
+FAULTS = grading.load_faults("07")
+checks_mod = grading.load_module(LAB / "grader" / "checks.py", "lab07_checks")
+
+
+def test_march_c_minus_has_ten_operations_per_address_and_reads_what_it_wrote():
+    ops = sram.patterns(4, which=("march_c-",))
+    assert len(ops) == 10 * sram.ROWS
+    state = {}
+    for o in ops:
+        if o.kind == "w":
+            state[o.addr] = o.word
+        else:
+            assert state[o.addr] == o.word
+    ck = sram.patterns(4, which=("checker",))
+    assert [o.word for o in ck[:2]] == [0b0101, 0b1010]
+
+
+def test_evaluate_reports_failing_address_and_bit():
+    timing = {"t_cycle": 1.0, "rise": 0.2, "fall": 0.7, "sample": 0.97, "t_edge": 0.0}
+    ops = [sram.Op("r", 5, 0b01, "x"), sram.Op("r", 6, 0b10, "x")]
+    t = np.linspace(0, 2, 201)
+    q0 = np.where(t < 1.0, 1.2, 0.0)            # bit 0: right in cycle 0 (1), right in cycle 1 (0)
+    q1 = np.where(t < 0.5, 0.0, 0.0)            # bit 1: stuck at 0, so cycle 1 (expects 1) fails
+    clk = np.zeros_like(t)
+    res = sram.evaluate(np.column_stack([t, clk, q0, q1]), ["time", "v(clk)", "v(q0)", "v(q1)"], ops, 2, timing,
+                        1.2, "made-up")
+    assert res.fails == [("x", 1, 6, 1, 1, 0)]
+    assert "address 6 bit 1 expected 1 read 0" in sram.report(res)
+
+
+def test_device_check_refuses_ideal_elements_and_hv_devices():
+    good = ".subckt a x y\nXM1 x y 0 0 sg13_lv_nmos w={W} l={L}\n.ends a\n"
+    assert checks_mod._device_check(good).passed
+    assert not checks_mod._device_check(good.replace(".ends", "R1 x y 1k\n.ends")).passed
+    assert not checks_mod._device_check(good.replace("sg13_lv_nmos", "sg13_hv_nmos")).passed
+
+
+def test_reference_passes_every_check():
+    checks = grading.grade("07", quiet=True)
+    assert {c.id for c in checks} == {"devices", "patterns", "t_read", "t_write"}
+    assert all(c.passed for c in checks), [c.line() for c in checks if not c.passed]
+
+
+@pytest.mark.parametrize("fault", FAULTS, ids=[f["name"] for f in FAULTS])
+def test_planted_fault_fails_for_its_stated_reason(fault, tmp_path):
+    checks = grading.run_fault("07", fault, tmp_path / fault["name"])
+    failed = {c.id: c.message for c in checks if not c.passed}
+    for expected in fault["expect"]:
+        assert expected in failed, f"{fault['name']} did not fail {expected}: {[c.line() for c in checks]}"
+    if fault["name"] == "weak_pulldown":
+        assert "address" in failed["patterns"] and "bit" in failed["patterns"]
