@@ -46,10 +46,10 @@ student: $(STAMP)
 test: $(STAMP)
 	$(PY) -m pytest -q tests
 
-grade-%: $(STAMP)
+$(addprefix grade-,$(LABS)): grade-%: $(STAMP)
 	$(PY) -m igalo.grading grade $* $(if $(SUBMISSION),--submission $(SUBMISSION))
 
-faults-%: $(STAMP)
+$(addprefix faults-,$(LABS)): faults-%: $(STAMP)
 	$(PY) -m igalo.grading faults $*
 
 mc: $(STAMP)

@@ -407,7 +407,10 @@ def main(argv=None) -> int:
         print("ldo_nmos_db FAILS: " + ", ".join(f"{f.row}.{f.key}" for f in report.failures())
               + " (issue 5 open; see blocks/ldo_nmos_db/docs/ldo_nmos_db_datasheet.md)")
     print("\nDatasheets: blocks/*/docs/*_datasheet.md; hand analysis: docs/milestone1.md")
-    print("Labs 05-10 have no reference design yet (see labs/NN_*/README.md).")
+    from .grading import lab_built
+    todo = [lab.name[:2] for lab in sorted(env.LABS.glob("[0-9][0-9]_*")) if not lab_built(lab)]
+    if todo:
+        print(f"Labs {', '.join(todo)} have no reference design yet (see labs/NN_*/README.md).")
     return 0 if ok else 1
 
 
