@@ -20,7 +20,7 @@ LABS := 01 02 03 04 05 06 07 08 09 10
 SUBMISSION ?=
 JOBS ?= $(shell nproc)
 
-.PHONY: all test venv spec datasheets student mc clean $(addprefix grade-,$(LABS)) $(addprefix faults-,$(LABS))
+.PHONY: all test venv spec datasheets student mc clean sram-layout sram-long $(addprefix grade-,$(LABS)) $(addprefix faults-,$(LABS))
 
 all: $(STAMP) datasheets spec
 
@@ -54,6 +54,14 @@ $(addprefix faults-,$(LABS)): faults-%: $(STAMP)
 
 mc: $(STAMP)
 	$(PY) -m igalo.mc --long
+
+# Lab 7: the SRAM bitcell and array layout (GDS into build/sram/layout, DRC full deck, LVS), and the long-form
+# pattern test (whole 16x16 macro, every pattern with March C-, three corners: tens of minutes per corner)
+sram-layout: $(STAMP)
+	$(PY) -m igalo.sram layout
+
+sram-long: $(STAMP)
+	$(PY) -m igalo.sram long
 
 clean:
 	rm -rf build

@@ -310,3 +310,53 @@ def report(res: Result, limit: int = 20) -> str:
     if len(res.fails) > limit:
         rows.append(f"  ... {len(res.fails) - limit} more")
     return "\n".join([head] + rows)
+
+
+# ---------------------------------------------------------------- layout flow and command line
+LAYOUT_SCRIPT = env.REPO / "blocks" / "sram16x16" / "layout" / "sram_layout.py"
+NETLIST = env.REPO / "blocks" / "sram16x16" / "netlist" / "sram16x16.spice"
+
+
+def write_layout(out: Path) -> dict:
+    """GDS of the bitcell and the array (build/ only) and the CDL they are compared with."""
+    from . import layout
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    layout.klayout_script(LAYOUT_SCRIPT, out=out)
+    cdl_file = out / "sram16x16.cdl"
+    cdl_file.write_text(cdl(NETLIST.read_text()) + array_subckt())
+    return {"bitcell": out / "bitcell.gds", "sram_array16x16": out / "sram_array16x16.gds", "cdl": cdl_file}
+
+
+def main(argv=None) -> int:
+    """python -m igalo.sram layout   GDS, DRC (full deck, no density) and LVS of the bitcell and the array
+       python -m igalo.sram long     the whole 16x16 macro, every pattern, the short corner set"""
+    import argparse
+    import sys
+    from . import layout
+    ap = argparse.ArgumentParser(prog="igalo.sram")
+    ap.add_argument("what", choices=["layout", "long"])
+    a = ap.parse_args(argv)
+    ok = True
+    if a.what == "layout":
+        out = env.BUILD / "sram" / "layout"
+        files = write_layout(out)
+        for cell in ("bitcell", "sram_array16x16"):
+            t0 = time.time()
+            d = layout.drc(files[cell], out / f"drc_{cell}")
+            t1 = time.time()
+            r = layout.lvs(files[cell], files["cdl"], out / f"lvs_{cell}", cell)
+            print(f"{cell}: DRC {'clean' if not d else d} ({t1 - t0:.0f} s); {r.summary()} ({time.time() - t1:.0f} s)")
+            ok &= not d and r.match
+    else:
+        net = NETLIST.read_text()
+        for c in crn.corner_set("short"):
+            r = run(net, c, 16, which=tuple(spec()["patterns"]), tag="sram-long", timeout=7200)
+            print(report(r), flush=True)
+            ok &= not r.fails
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    import sys
+    sys.exit(main())

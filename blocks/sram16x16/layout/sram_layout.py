@@ -113,7 +113,7 @@ def bitcell(ly):
     b("Metal1", 0.23, -0.49, 0.63, -0.26)
     for m in (False, True):
         cell.via1(0.43, -0.37, m), cell.via2(0.43, -0.37, m)
-    b("Metal2", 0.23, -0.535, 0.63, -0.165)
+    b("Metal2", 0.23, -0.50, 0.63, -0.13)
     cell.box("Metal3", X0, -0.52, X0 + W_CELL, -0.22)
     # bitline: PG outer diffusion -> Metal1 stub -> BL rail (Metal2)
     b("Metal1", -0.445, 0.02, 0.23, 0.28)
@@ -160,7 +160,7 @@ def array(ly, bc, rows=16, cols=16):
         y = 2.70 + r * H_CELL
         a.box("Metal3", xs - 0.2, y - 0.145, X0, y + 0.145)
         a.box("Via3", xs - 0.095, y - 0.095, xs + 0.095, y + 0.095)
-        a.box("Metal4", xs - 0.145, y - 0.145, xs + 0.145, y + 0.145)
+        a.box("Metal4", xs - 0.195, y - 0.195, xs + 0.195, y + 0.195)
         a.box("Via4", xs - 0.095, y - 0.095, xs + 0.095, y + 0.095)
     a.box("Metal5", xs - 0.15, Y0, xs + 0.15, Y0 + rows * H_CELL)
     a.pin("Metal5", "VDD", xs - 0.15, Y0 + 0.2, xs + 0.15, Y0 + 1.0)
