@@ -58,6 +58,71 @@ def top(cols: int, name: str, rows: int = ROWS) -> str:
     return "\n".join(lines) + "\n"
 
 
+@dataclass
+class Extracted:
+    """An array netlist extracted from the layout (LVS), converted for ngspice: `text` holds its subcircuits,
+    `pins` the array cell's pin names in order (a short merges two names into one pin, `BL0|BLB0`)."""
+    name: str
+    text: str
+    pins: list
+
+
+def from_extracted(cir: str, name: str) -> Extracted:
+    """KLayout's extracted netlist -> ngspice: devices `M$k d g s b model ...` become kit subcircuit calls
+    `XMk ...` (the kit's devices are subcircuits), `rfmode` (not a model parameter) is dropped, `$` and `\\$`
+    in names become `n`. Parasitic-free: connectivity and device sizes as drawn."""
+    lines, out = [], []
+    for ln in cir.splitlines():       # join continuation lines
+        if ln.startswith("+") and lines:
+            lines[-1] += " " + ln[1:].strip()
+        elif ln.strip() and not ln.startswith("*"):
+            lines.append(ln.strip())
+    pins = None
+    for ln in lines:
+        ln = ln.replace("\\$", "n").replace("$", "n")
+        ln = re.sub(r"\s+rfmode=\S+", "", ln)
+        tok = ln.split()
+        if tok[0].upper() == ".SUBCKT" and tok[1] == name:
+            pins = tok[2:]
+        if tok[0].startswith("Mn") or (tok[0][0] in "Mm" and tok[5].startswith("sg13")):
+            ln = "X" + ln
+        out.append(ln.replace("|", "_"))
+    if pins is None:
+        raise ValueError(f"no subcircuit {name} in the extracted netlist")
+    # the extracted cells get an `ext_` prefix: the schematic's leaf cells (same names, other pin order) stay
+    subs = {ln.split()[1] for ln in out if ln.upper().startswith(".SUBCKT")}
+    ren = []
+    for ln in out:
+        tok = ln.split()
+        if tok[0].upper() in (".SUBCKT", ".ENDS") and len(tok) > 1 and tok[1] in subs:
+            tok[1] = "ext_" + tok[1]
+        elif tok[0][0] in "Xx" and tok[-1] in subs:
+            tok[-1] = "ext_" + tok[-1]
+        ren.append(" ".join(tok))
+    return Extracted("ext_" + name, "\n".join(ren) + "\n", pins)
+
+
+def top_extracted(cols: int, name: str, arr: Extracted, rows: int = ROWS) -> str:
+    """top() with the extracted array in place of the schematic bitcells. Nets merged in the layout (a pin
+    `BL0|BLB0`) are one net here too: every name of a merged pin is renamed to the first."""
+    alias = {}
+    for p in arr.pins:
+        names = p.split("|")
+        for n in names:
+            alias[n.lower()] = names[0].lower()
+    net = lambda n: alias.get(n.lower(), n.lower())
+    a = " ".join(f"A{i}" for i in range(ABITS))
+    lines = [f".subckt {name} VDD VSS CLK WE {a} {' '.join(f'D{c}' for c in range(cols))} "
+             f"{' '.join(f'Q{c}' for c in range(cols))}",
+             "Xctl CLK WE pchb wlen sae iso wden VDD VSS ctrl",
+             f"Xdec {a} wlen {' '.join(f'wl{r}' for r in range(rows))} VDD VSS rowdec"]
+    for c in range(cols):
+        lines.append(f"Xcol{c} {net(f'bl{c}')} {net(f'blb{c}')} D{c} Q{c} pchb sae iso wden VDD VSS colio")
+    lines.append("Xarr " + " ".join(net(p.split("|")[0]) for p in arr.pins) + f" {arr.name}")
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
 _SUBCKT = re.compile(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*\n?", re.S | re.M | re.I)
 
 
@@ -162,12 +227,13 @@ def _levels(values: list[float], t_cycle: float, t_edge: float, t0: float = 0.0)
 
 
 def bench(netlist: str, corner: crn.Corner, cols: int, ops: list[Op], timing: dict, init_seed: int = 1,
-          probe_cols: tuple = (), extra: tuple = (), solver: str = "klu", t_max: float | None = None) -> str:
+          probe_cols: tuple = (), extra: tuple = (), solver: str = "klu", t_max: float | None = None,
+          array: Extracted | None = None) -> str:
     """One transient of the whole pattern sequence. CLK rises at rise*T into each cycle and falls at fall*T."""
     v = vdd(corner)
     T, te = timing["t_cycle"], timing["t_edge"]
     name = f"sram16x{cols}"
-    body = leaves(netlist) + top(cols, name)
+    body = leaves(netlist) + (top(cols, name) if array is None else array.text + top_extracted(cols, name, array))
     n = len(ops)
     lines = [f"* SRAM pattern test, {cols} columns, {n} cycles, corner {corner.label()}",
              corner.lib_lines(), body,
@@ -194,8 +260,8 @@ def bench(netlist: str, corner: crn.Corner, cols: int, ops: list[Op], timing: di
     # power-up state of the cells: a fixed pseudo-random pattern (a symmetric cell has no DC state of its own)
     rng = np.random.default_rng(init_seed)
     ic = []
-    for r in range(ROWS):
-        for c in range(cols):
+    for r in range(ROWS if array is None else 0):     # extracted cells have no named nodes: ngspice solves
+        for c in range(cols):                          # the power-up state itself
             b = int(rng.integers(0, 2))
             ic.append(f"v(xm.xr{r}c{c}.q)={v * b:.3g} v(xm.xr{r}c{c}.qb)={v * (1 - b):.3g}")
     lines += [f".ic {x}" for x in ic]
@@ -277,17 +343,17 @@ def evaluate(data: np.ndarray, names: list[str], ops: list[Op], cols: int, timin
 
 
 def run(netlist: str, corner: crn.Corner, cols: int, which: tuple | None = None, tag: str = "sram",
-        probe_cols: tuple | None = None, timeout: float = 1800.0) -> Result:
+        probe_cols: tuple | None = None, timeout: float = 1800.0, array: Extracted | None = None) -> Result:
     timing = spec()["timing"]
     ops = patterns(cols, which=tuple(which or spec()["patterns"]))
-    probe_cols = (0, cols - 1) if probe_cols is None else probe_cols
+    probe_cols = (0, cols - 1) if probe_cols is None and array is None else (probe_cols or ())
     t0 = time.time()
     t_stop = len(ops) * timing["t_cycle"]
     # "timestep too small" struck at random instants (ss/125 C, 251.9 ns, the control's clock inverter, with KLU
     # and with the sparse solver); the same deck ran through with a smaller maximum step: retry with it
     for solver, t_max in (("klu", None), ("klu", timing["t_max"] / 2), ("sparse", timing["t_max"] / 4)):
         deck = bench(netlist, corner, cols, ops, timing, probe_cols=tuple(sorted(set(probe_cols))), solver=solver,
-                     t_max=t_max)
+                     t_max=t_max, array=array)
         r = ngspice.run(deck, name=f"{tag}-{corner.name}", timeout=timeout, expect=("done",))
         f = r.rundir / "sram.dat"
         names = f.read_text().split("\n", 1)[0].split()
@@ -317,25 +383,36 @@ LAYOUT_SCRIPT = env.REPO / "blocks" / "sram16x16" / "layout" / "sram_layout.py"
 NETLIST = env.REPO / "blocks" / "sram16x16" / "netlist" / "sram16x16.spice"
 
 
-def write_layout(out: Path) -> dict:
-    """GDS of the bitcell and the array (build/ only) and the CDL they are compared with."""
+def write_layout(out: Path, cols: int = 16, fault: str = "") -> dict:
+    """GDS of the bitcell and the rows x cols array (build/ only), and the CDL they are compared with
+    (the reference schematic's, whatever fault the layout carries)."""
     from . import layout
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
-    layout.klayout_script(LAYOUT_SCRIPT, out=out)
-    cdl_file = out / "sram16x16.cdl"
-    cdl_file.write_text(cdl(NETLIST.read_text()) + array_subckt())
-    return {"bitcell": out / "bitcell.gds", "sram_array16x16": out / "sram_array16x16.gds", "cdl": cdl_file}
+    layout.klayout_script(LAYOUT_SCRIPT, out=out, cols=cols, **({"fault": fault} if fault else {}))
+    arr = f"sram_array{ROWS}x{cols}"
+    cdl_file = out / f"{arr}.cdl"
+    cdl_file.write_text(cdl(NETLIST.read_text()) + array_subckt(cols=cols))
+    return {"bitcell": out / "bitcell.gds", arr: out / (arr + (f"_{fault}" if fault else "") + ".gds"),
+            "cdl": cdl_file, "array": arr}
+
+
+def extracted_array(lvs_run_dir: Path, array_name: str) -> Extracted:
+    """The array netlist the LVS run extracted from the layout, ready for the pattern test."""
+    cir = next(Path(lvs_run_dir).glob("*_extracted.cir"))
+    return from_extracted(cir.read_text(), array_name)
 
 
 def main(argv=None) -> int:
     """python -m igalo.sram layout   GDS, DRC (full deck, no density) and LVS of the bitcell and the array
-       python -m igalo.sram long     the whole 16x16 macro, every pattern, the short corner set"""
+       python -m igalo.sram long [--extracted]   the whole 16x16 macro, every pattern, the short corner set
+                                                 (--extracted: the array extracted by `layout`)"""
     import argparse
     import sys
     from . import layout
     ap = argparse.ArgumentParser(prog="igalo.sram")
     ap.add_argument("what", choices=["layout", "long"])
+    ap.add_argument("--extracted", action="store_true", help="long: the array from the layout's LVS extraction")
     a = ap.parse_args(argv)
     ok = True
     if a.what == "layout":
@@ -350,8 +427,12 @@ def main(argv=None) -> int:
             ok &= not d and r.match
     else:
         net = NETLIST.read_text()
+        arr = None
+        if a.extracted:   # the array as extracted from the layout (LVS run of `layout`), periphery as drawn
+            arr = extracted_array(env.BUILD / "sram" / "layout" / "lvs_sram_array16x16", "sram_array16x16")
         for c in crn.corner_set("short"):
-            r = run(net, c, 16, which=tuple(spec()["patterns"]), tag="sram-long", timeout=7200)
+            r = run(net, c, 16, which=tuple(spec()["patterns"]), tag="sram-long" + ("-ext" if arr else ""),
+                    timeout=7200, array=arr)
             print(report(r), flush=True)
             ok &= not r.fails
     return 0 if ok else 1

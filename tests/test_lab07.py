@@ -58,3 +58,50 @@ def test_planted_fault_fails_for_its_stated_reason(fault, tmp_path):
         assert expected in failed, f"{fault['name']} did not fail {expected}: {[c.line() for c in checks]}"
     if fault["name"] == "weak_pulldown":
         assert "address" in failed["patterns"] and "bit" in failed["patterns"]
+
+
+# ---------------------------------------------------------------- layout (block sram16x16)
+from igalo import corners, env, layout  # noqa: E402
+
+
+@pytest.fixture(scope="module")
+def lay():
+    """The bitcell and a 16x2 array (the CI form of the 16x16 array: same cell, same rows), and the same array
+    with the planted BL0-BLB0 short."""
+    out = env.BUILD / "tests" / "lab07_layout"
+    ref = sram.write_layout(out / "ref", cols=2)
+    bad = sram.write_layout(out / "short", cols=2, fault="short_bl0")
+    return out, ref, bad
+
+
+def test_bitcell_lvs_matches_and_fails_on_a_wrong_device_size(lay):
+    out, ref, _ = lay
+    r = layout.lvs(ref["bitcell"], ref["cdl"], out / "lvs_bitcell", "bitcell")
+    assert r.match, r.summary()
+    wrong = out / "wrong.cdl"     # the schematic with the pull-down 0.40 -> 0.42 um: LVS compares sizes
+    wrong.write_text(ref["cdl"].read_text().replace("MMPD1 q qb VSS VSS sg13_lv_nmos w=0.400u",
+                                                    "MMPD1 q qb VSS VSS sg13_lv_nmos w=0.420u"))
+    assert wrong.read_text() != ref["cdl"].read_text()
+    r = layout.lvs(ref["bitcell"], wrong, out / "lvs_bitcell_wrong", "bitcell")
+    assert not r.match, r.summary()
+
+
+def test_array_drc_clean_on_the_full_deck(lay):
+    out, ref, _ = lay
+    assert layout.drc(ref[ref["array"]], out / "drc_array") == {}
+
+
+def test_array_lvs_and_extracted_pattern_test_catch_the_shorted_bitlines(lay):
+    out, ref, bad = lay
+    net = sram.NETLIST.read_text()
+    tt = corners.corner("tt")
+    good = layout.lvs(ref[ref["array"]], ref["cdl"], out / "lvs_array", ref["array"])
+    assert good.match, good.summary()
+    r = sram.run(net, tt, 2, which=("checker",), tag="lab07-ext", array=sram.extracted_array(good.run_dir,
+                                                                                              ref["array"]))
+    assert r.reads == 16 and not r.fails, sram.report(r)
+    short = layout.lvs(bad[bad["array"]], bad["cdl"], out / "lvs_array_short", bad["array"])
+    assert not short.match, "LVS missed the BL0-BLB0 short"
+    r = sram.run(net, tt, 2, which=("checker",), tag="lab07-ext-short",
+                 array=sram.extracted_array(short.run_dir, bad["array"]))
+    assert r.fails and {f[3] for f in r.fails} == {0}, sram.report(r)     # only bit 0 (column 0) fails

@@ -4,7 +4,8 @@ contacts and vias). Run from the repository root:
   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -rd out=build/sram/layout -r \
       blocks/sram16x16/layout/sram_layout.py
 
-writes OUT/sram_bitcell.gds and OUT/sram_array16x16.gds (build/ only: GDS is never committed).
+writes OUT/bitcell.gds and OUT/sram_array16x16.gds (build/ only: GDS is never committed); `-rd cols=2` draws
+a 16x2 array (the CI form), `-rd fault=short_bl0` plants a BL0-BLB0 short (file name suffix _short_bl0).
 
 Bitcell (4.2 um x 3.6 um, not compacted: ordinary logic rules, one PCell per device, every cell with its own
 taps so that it can be checked alone):
@@ -150,7 +151,9 @@ def bitcell(ly):
     return cell.c
 
 
-def array(ly, bc, rows=16, cols=16):
+def array(ly, bc, rows=16, cols=16, fault=""):
+    """fault="short_bl0": a planted Metal2 bar shorting BL0 to BLB0 above the top row (the LVS and the pattern
+    test on the extracted netlist must both catch it)."""
     a = Cell(ly, f"sram_array{rows}x{cols}")
     a.c.insert(pya.CellInstArray(bc.cell_index(), pya.Trans(0, 0), pya.Vector(snap(W_CELL), 0),
                                  pya.Vector(0, snap(H_CELL)), cols, rows))
@@ -170,6 +173,13 @@ def array(ly, bc, rows=16, cols=16):
         a.pin("Metal2", f"BLB{c}", x + 2 * XC + 0.20, Y0 + rows * H_CELL - 0.6, x + 2 * XC + 0.40,
               Y0 + rows * H_CELL - 0.2)
     a.pin("Metal2", "VSS", -0.85, Y0 + rows * H_CELL - 0.6, -0.65, Y0 + rows * H_CELL - 0.2)
+    if fault == "short_bl0":
+        top = Y0 + rows * H_CELL
+        a.box("Metal2", -0.40, top - 0.1, -0.20, top + 0.5)
+        a.box("Metal2", 2 * XC + 0.20, top - 0.1, 2 * XC + 0.40, top + 0.5)
+        a.box("Metal2", -0.40, top + 0.3, 2 * XC + 0.40, top + 0.5)
+    elif fault:
+        raise ValueError(f"unknown layout fault {fault}")
     for r in range(rows):
         y = r * H_CELL
         a.pin("Metal3", f"WL{r}", X0 + 0.6, y - 0.52, X0 + 1.0, y - 0.22)
@@ -183,14 +193,16 @@ def main():
     ly.technology_name = "sg13g2"
     ly.dbu = DBU
     bc = bitcell(ly)
-    ly.write(os.path.join(out, "sram_bitcell.gds"), pya.SaveLayoutOptions()) if False else None
-    arr = array(ly, bc)
+    cols = int(globals().get("cols") or 16)
+    fault = globals().get("fault") or ""
+    arr = array(ly, bc, cols=cols, fault=fault)
     for top in (bc, arr):
         opt = pya.SaveLayoutOptions()
         opt.clear_cells()
         opt.add_cell(top.cell_index())
-        ly.write(os.path.join(out, f"{top.name}.gds"), opt)
-        print(f"wrote {os.path.join(out, top.name + '.gds')}")
+        f = os.path.join(out, f"{top.name}{'_' + fault if fault and top is arr else ''}.gds")
+        ly.write(f, opt)
+        print(f"wrote {f}")
 
 
 main()
