@@ -25,6 +25,8 @@ PyYAML, all served by PyPI as named) and set `PDK=ihp-sg13g2`, `PDK_ROOT` (defau
 | `make grade-NN [SUBMISSION=dir]` | grade lab NN's reference, or a student's folder; exit 0 only on pass (2: lab not built yet) |
 | `make faults-NN` | plant each wrong solution of lab NN; exit 0 only if every one fails the grader for its stated reason |
 | `make student` | write the student copy of every lab to `build/student/` (solutions cut, no grader, no faults) |
+| `make sram-layout` | Lab 7: bitcell and 16×16 array GDS into `build/sram/layout`, kit DRC (full deck, no density) and LVS with the verdict read from the .lvsdb |
+| `make sram-long` | Lab 7 long form: the whole 16×16 macro, all patterns with March C-, three corners (about 20 min per corner) |
 | `make mc` | long-form mismatch Monte Carlo (200 fixed seeds instead of CI's 30) of the offset-sensitive figures |
 | `make spec` | print the specification table: brief target beside our limit, conditions, revision reasons |
 
@@ -42,6 +44,8 @@ blocks/<block>/          a reference block under one name: xschem/ (sch, sym and
                          wrote the schematic), cace/ (datasheet, templates/<block>_tb-<analysis>.sch),
                          docs/ (generated datasheet and plots). Blocks: ldo_pass, ea_miller, clk_booster, clk_gen,
                          sc_shifter, ldo_nmos_db (the whole regulator)
+                         sram16x16 (Lab 7) differs: netlist/ (gen_sram16x16.py writes the SPICE schematic), layout/
+                         (KLayout generator of bitcell and array), docs/design.md
 analysis/milestone1.py   hand analysis of every spec row → docs/milestone1.md
 tests/                   pytest: spec table, harness, student copy, each lab's grader and planted faults, datasheets
 tests/cases/ tests/fixtures/   inputs the project writes / files taken from elsewhere
@@ -58,7 +62,7 @@ build/                   everything generated (runs, CACE runs, student copy, pl
 | 04 | SC dynamic bias and the full regulator (`ldo_nmos_db`) | built |
 | 05 | layout, DRC, LVS, extraction | issue 6 |
 | 06 | hand-over views: symbol, LEF, Verilog-A, datasheet | issue 7 |
-| 07 | 16×16 SRAM macro | issue 8 |
+| 07 | 16×16 SRAM macro: schematic, pattern test (3 corners), bitcell + array layout DRC/LVS clean; periphery layout not yet (see its README) | built in part (issue 8) |
 | 08 | SRAM butterfly, write trip, Liberty | issue 9 |
 | 09 | top level: SRAM bursts as the regulator's load, logic aggressor on VIN | not yet filed |
 | 10 | active-filter hybrid regulator: sympy Sallen-Key and Table I, Chebyshev on rppd/cap_cmim with an ngspice check, FOM table against our LDO (reported, not graded) | built |

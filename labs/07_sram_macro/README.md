@@ -1,4 +1,50 @@
-# Lab 07_sram_macro
+# Lab 7 — A 16×16 SRAM macro of your own, tested at transistor level
 
-Not built yet: issue 8 builds its student template, hidden reference, grader and planted faults.
-`make grade-07` and `make faults-07` exit 2 until then (nothing to grade is not a pass).
+The regulator of Labs 1–4 supplies a 16×16 SRAM. Here you size that SRAM: sg13_lv devices at VDD = 1.2 V,
+cells of your own (no kit SRAM macro or kit bitcell), written and read back at transistor level with the
+patterns that find the usual memory faults.
+
+## What you are given
+- `sram16x16.spice`: the macro's netlist — leaf cells `bitcell` (6T), `colio` (precharge and equalize, write
+  driver, latch sense amplifier with isolation, output latch), `rowdec` (4→16 decoder, word-line drivers),
+  `ctrl` (precharge / word line / sense enable / write enable sequencing) and the top `sram16x16`. Every size
+  is a `.param` set to `TODO`. The pin order of the leaf cells is the interface the grader assembles its
+  arrays from: keep it (see `igalo/sram.py`).
+- 16 columns are one 16-bit word (no column multiplexer): why, in `blocks/sram16x16/docs/design.md`.
+
+## What you do
+1. Hand analysis first: the cell ratio that keeps a read from flipping the cell, the pull-up ratio that lets
+   the driver write it, the bitline split at sense-enable. Write the numbers down.
+2. Size the cells (`.param` lines), then simulate: `make grade-07 SUBMISSION=your_folder`.
+
+## How you are graded (`make grade-07 SUBMISSION=dir`)
+- `devices`: only sg13_lv_nmos / sg13_lv_pmos inside the macro (no ideal element, no hv device).
+- `patterns`: the checkerboard and its inverse are written to every address and read back, on all 16 rows
+  and two columns (the short form: the bitline load and the decoder are those of the macro), at typical,
+  ss/125 °C/1.08 V and ff/−40 °C/1.32 V. Every wrong bit is reported with its pattern, address and bit.
+- `t_read` (CLK rise to Q) and `t_write` (CLK rise to the written cell's node crossing VDD/2) within the
+  limits of `spec/sram.yaml` at every corner.
+The long form (`make sram-long`) runs the whole 16×16 macro with all-0, all-1, checkerboard, inverse and
+March C- (288 cycles per corner).
+
+## State (issue 8) — what is done and what is not
+Done and tested (`tests/test_lab07.py`, `make grade-07`, `make faults-07`, `make sram-layout`):
+- Transistor-level schematic of every part (generated SPICE, `blocks/sram16x16/netlist/`); pattern test at
+  three corners, grader, planted fault `weak_pulldown` (caught by `patterns`).
+- Layout of the bitcell and of the 16×16 bitcell array (SG13_dev `nmos`/`pmos` PCells): kit full DRC deck
+  (no density) 0 violations, LVS exact against the schematic. GDS only in `build/`.
+- Planted layout fault: BL0 shorted to BLB0 in the array — LVS fails, and the pattern test on the netlist
+  extracted from that layout (array extracted, periphery from the schematic) fails on bit 0.
+Not done:
+- **Periphery layout** (colio, rowdec, ctrl) and the **whole-macro layout**, so no whole-macro DRC/LVS and no
+  whole-macro post-layout pattern test; the extracted netlist has device junction areas but no wire
+  parasitics (no RC extraction yet).
+- **No column multiplexer** (a stated choice, see above).
+- CI runs the short form (16 rows × 2 columns, checkerboard and inverse; the extracted test at tt only). The
+  long form is `make sram-long` (figures below when run).
+
+Long form, whole 16×16 macro, 288 cycles (all-0, all-1, checkerboard, inverse, March C-):
+
+| corner | failing bits | t_read | t_write | run time |
+|---|---|---|---|---|
+| (filled in from `make sram-long`) | | | | |
