@@ -44,6 +44,13 @@ def test_device_check_refuses_ideal_elements_and_hv_devices():
     assert not checks_mod._device_check(good.replace("sg13_lv_nmos", "sg13_hv_nmos")).passed
 
 
+def test_student_template_is_refused_until_sized(tmp_path):
+    from igalo import student
+    (tmp_path / "sram16x16.spice").write_text(student.strip(sram.NETLIST.read_text(), "sram16x16.spice"))
+    checks = grading.grade("07", tmp_path, quiet=True)
+    assert [c.id for c in checks] == ["runs"] and not checks[0].passed and "TODO" in checks[0].message
+
+
 def test_reference_passes_every_check():
     checks = grading.grade("07", quiet=True)
     assert {c.id for c in checks} == {"devices", "patterns", "t_read", "t_write"}
