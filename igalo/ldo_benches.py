@@ -20,7 +20,7 @@ from . import corners as _corners
 from . import env, mc, ngspice, spec, xsch
 
 LDO_PASS_SCH = env.REPO / "blocks" / "ldo_pass" / "xschem" / "ldo_pass.sch"
-DIV_UNIT = "w=1e-6 l=10e-6"        # rppd unit of the divider: R1 = 1 unit, R2 = 5 units (VOUT = 1.2 * VREF)
+DIV_UNIT = "w=1e-6 l=15e-6"        # rppd unit of the divider: R1 = 1 unit, R2 = 5 units (VOUT = 1.2 * VREF)
 VB_TARGET = 1.581                 # V_B = min(this, VIN): Lab 1 reference sizing (eq. 3-4 with the off criterion)
 
 

@@ -70,7 +70,40 @@ C {devices/lab_pin.sym} 820 -30 0 1 {name=l_MN0_D sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l_MN0_G sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l_MN0_S sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l_MN0_B sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 0 0 0 {name=MT
+C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=CPB
+model=cap_cmim
+spiceprefix=X
+m=1
+w=W_CPB
+l=W_CPB
+}
+C {devices/lab_pin.sym} 1000 -30 0 0 {name=l_CPB_c0 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 1000 30 0 0 {name=l_CPB_c1 sig_type=std_logic lab=VIN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MNC
+model=sg13_hv_nmos
+spiceprefix=X
+ng=1
+m=1
+w=W_MN
+l=L_MN
+}
+C {devices/lab_pin.sym} 20 170 0 1 {name=l_MNC_D sig_type=std_logic lab=pc}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l_MNC_G sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 20 230 0 1 {name=l_MNC_S sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 200 0 1 {name=l_MNC_B sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 200 0 0 {name=MPC0
+model=sg13_hv_pmos
+spiceprefix=X
+ng=1
+m=1
+w=W_PC
+l=L_MP
+}
+C {devices/lab_pin.sym} 220 230 0 1 {name=l_MPC0_D sig_type=std_logic lab=pc}
+C {devices/lab_pin.sym} 180 200 0 0 {name=l_MPC0_G sig_type=std_logic lab=pc}
+C {devices/lab_pin.sym} 220 170 0 1 {name=l_MPC0_S sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 220 200 0 1 {name=l_MPC0_B sig_type=std_logic lab=VIN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 200 0 0 {name=MT
 model=sg13_hv_nmos
 spiceprefix=X
 ng=1
@@ -78,11 +111,11 @@ m=M_TAIL
 w=W_MN
 l=L_MN
 }
-C {devices/lab_pin.sym} 1020 -30 0 1 {name=l_MT_D sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 980 0 0 0 {name=l_MT_G sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 1020 30 0 1 {name=l_MT_S sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1020 0 0 1 {name=l_MT_B sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=M1
+C {devices/lab_pin.sym} 420 170 0 1 {name=l_MT_D sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 380 200 0 0 {name=l_MT_G sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 420 230 0 1 {name=l_MT_S sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 420 200 0 1 {name=l_MT_B sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=M1
 model=sg13_hv_nmos
 spiceprefix=X
 ng=1
@@ -90,11 +123,11 @@ m=1
 w=W_IN
 l=L_IN
 }
-C {devices/lab_pin.sym} 20 170 0 1 {name=l_M1_D sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l_M1_G sig_type=std_logic lab=FB}
-C {devices/lab_pin.sym} 20 230 0 1 {name=l_M1_S sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 20 200 0 1 {name=l_M1_B sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=M2
+C {devices/lab_pin.sym} 620 170 0 1 {name=l_M1_D sig_type=std_logic lab=fla}
+C {devices/lab_pin.sym} 580 200 0 0 {name=l_M1_G sig_type=std_logic lab=FB}
+C {devices/lab_pin.sym} 620 230 0 1 {name=l_M1_S sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 620 200 0 1 {name=l_M1_B sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 200 0 0 {name=M2
 model=sg13_hv_nmos
 spiceprefix=X
 ng=1
@@ -102,59 +135,107 @@ m=1
 w=W_IN
 l=L_IN
 }
-C {devices/lab_pin.sym} 220 170 0 1 {name=l_M2_D sig_type=std_logic lab=o1}
-C {devices/lab_pin.sym} 180 200 0 0 {name=l_M2_G sig_type=std_logic lab=VREF}
-C {devices/lab_pin.sym} 220 230 0 1 {name=l_M2_S sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 220 200 0 1 {name=l_M2_B sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 200 0 0 {name=M3
+C {devices/lab_pin.sym} 820 170 0 1 {name=l_M2_D sig_type=std_logic lab=flb}
+C {devices/lab_pin.sym} 780 200 0 0 {name=l_M2_G sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 820 230 0 1 {name=l_M2_S sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 820 200 0 1 {name=l_M2_B sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 200 0 0 {name=MPA
 model=sg13_hv_pmos
 spiceprefix=X
 ng=1
-m=1
-w=W_LD
-l=L_LD
+m=M_FOLD
+w=W_MP
+l=L_MP
 }
-C {devices/lab_pin.sym} 420 230 0 1 {name=l_M3_D sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} 380 200 0 0 {name=l_M3_G sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} 420 170 0 1 {name=l_M3_S sig_type=std_logic lab=VIN}
-C {devices/lab_pin.sym} 420 200 0 1 {name=l_M3_B sig_type=std_logic lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 200 0 0 {name=M4
+C {devices/lab_pin.sym} 1020 230 0 1 {name=l_MPA_D sig_type=std_logic lab=fla}
+C {devices/lab_pin.sym} 980 200 0 0 {name=l_MPA_G sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 1020 170 0 1 {name=l_MPA_S sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 1020 200 0 1 {name=l_MPA_B sig_type=std_logic lab=VIN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 0 {name=MPB
 model=sg13_hv_pmos
 spiceprefix=X
 ng=1
-m=1
-w=W_LD
-l=L_LD
+m=M_FOLD
+w=W_MP
+l=L_MP
 }
-C {devices/lab_pin.sym} 620 230 0 1 {name=l_M4_D sig_type=std_logic lab=o1}
-C {devices/lab_pin.sym} 580 200 0 0 {name=l_M4_G sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} 620 170 0 1 {name=l_M4_S sig_type=std_logic lab=VIN}
-C {devices/lab_pin.sym} 620 200 0 1 {name=l_M4_B sig_type=std_logic lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 200 0 0 {name=M6
+C {devices/lab_pin.sym} 20 430 0 1 {name=l_MPB_D sig_type=std_logic lab=flb}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l_MPB_G sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 20 370 0 1 {name=l_MPB_S sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 20 400 0 1 {name=l_MPB_B sig_type=std_logic lab=VIN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 400 0 0 {name=MCA
 model=sg13_hv_pmos
 spiceprefix=X
 ng=1
-m=1
-w=W_2
-l=L_2
+m=M_FOLD
+w=W_CAS
+l=L_CAS
 }
-C {devices/lab_pin.sym} 820 230 0 1 {name=l_M6_D sig_type=std_logic lab=H}
-C {devices/lab_pin.sym} 780 200 0 0 {name=l_M6_G sig_type=std_logic lab=o1}
-C {devices/lab_pin.sym} 820 170 0 1 {name=l_M6_S sig_type=std_logic lab=VIN}
-C {devices/lab_pin.sym} 820 200 0 1 {name=l_M6_B sig_type=std_logic lab=VIN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 200 0 0 {name=M7
+C {devices/lab_pin.sym} 220 430 0 1 {name=l_MCA_D sig_type=std_logic lab=da}
+C {devices/lab_pin.sym} 180 400 0 0 {name=l_MCA_G sig_type=std_logic lab=pc}
+C {devices/lab_pin.sym} 220 370 0 1 {name=l_MCA_S sig_type=std_logic lab=fla}
+C {devices/lab_pin.sym} 220 400 0 1 {name=l_MCA_B sig_type=std_logic lab=VIN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 400 0 0 {name=MCB
+model=sg13_hv_pmos
+spiceprefix=X
+ng=1
+m=M_FOLD
+w=W_CAS
+l=L_CAS
+}
+C {devices/lab_pin.sym} 420 430 0 1 {name=l_MCB_D sig_type=std_logic lab=o1}
+C {devices/lab_pin.sym} 380 400 0 0 {name=l_MCB_G sig_type=std_logic lab=pc}
+C {devices/lab_pin.sym} 420 370 0 1 {name=l_MCB_S sig_type=std_logic lab=flb}
+C {devices/lab_pin.sym} 420 400 0 1 {name=l_MCB_B sig_type=std_logic lab=VIN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 400 0 0 {name=MNA
+model=sg13_hv_nmos
+spiceprefix=X
+ng=1
+m=1
+w=W_M2
+l=L_M2
+}
+C {devices/lab_pin.sym} 620 370 0 1 {name=l_MNA_D sig_type=std_logic lab=da}
+C {devices/lab_pin.sym} 580 400 0 0 {name=l_MNA_G sig_type=std_logic lab=da}
+C {devices/lab_pin.sym} 620 430 0 1 {name=l_MNA_S sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 620 400 0 1 {name=l_MNA_B sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 400 0 0 {name=MNB
+model=sg13_hv_nmos
+spiceprefix=X
+ng=1
+m=1
+w=W_M2
+l=L_M2
+}
+C {devices/lab_pin.sym} 820 370 0 1 {name=l_MNB_D sig_type=std_logic lab=o1}
+C {devices/lab_pin.sym} 780 400 0 0 {name=l_MNB_G sig_type=std_logic lab=da}
+C {devices/lab_pin.sym} 820 430 0 1 {name=l_MNB_S sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 820 400 0 1 {name=l_MNB_B sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 400 0 0 {name=M6
+model=sg13_hv_pmos
+spiceprefix=X
+ng=1
+m=M_SRC
+w=W_MP
+l=L_MP
+}
+C {devices/lab_pin.sym} 1020 430 0 1 {name=l_M6_D sig_type=std_logic lab=H}
+C {devices/lab_pin.sym} 980 400 0 0 {name=l_M6_G sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 1020 370 0 1 {name=l_M6_S sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 1020 400 0 1 {name=l_M6_B sig_type=std_logic lab=VIN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=M7
 model=sg13_hv_nmos
 spiceprefix=X
 ng=1
 m=M_SINK
-w=W_MN
-l=L_MN
+w=W_M2
+l=L_M2
 }
-C {devices/lab_pin.sym} 1020 170 0 1 {name=l_M7_D sig_type=std_logic lab=H}
-C {devices/lab_pin.sym} 980 200 0 0 {name=l_M7_G sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 1020 230 0 1 {name=l_M7_S sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1020 200 0 1 {name=l_M7_B sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=RZ
+C {devices/lab_pin.sym} 20 570 0 1 {name=l_M7_D sig_type=std_logic lab=H}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l_M7_G sig_type=std_logic lab=o1}
+C {devices/lab_pin.sym} 20 630 0 1 {name=l_M7_S sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 600 0 1 {name=l_M7_B sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 200 600 0 0 {name=RZ
 model=rppd
 spiceprefix=X
 b=0
@@ -163,33 +244,33 @@ w=1e-6
 l=L_RZ
 body=VSS
 }
-C {devices/lab_pin.sym} 0 370 0 0 {name=l_RZ_P sig_type=std_logic lab=H}
-C {devices/lab_pin.sym} 0 430 0 0 {name=l_RZ_M sig_type=std_logic lab=hz}
-C {sg13g2_pr/cap_cmim.sym} 200 400 0 0 {name=CC
+C {devices/lab_pin.sym} 200 570 0 0 {name=l_RZ_P sig_type=std_logic lab=H}
+C {devices/lab_pin.sym} 200 630 0 0 {name=l_RZ_M sig_type=std_logic lab=hz}
+C {sg13g2_pr/cap_cmim.sym} 400 600 0 0 {name=CC
 model=cap_cmim
 spiceprefix=X
 m=1
 w=W_CC
 l=W_CC
 }
-C {devices/lab_pin.sym} 200 370 0 0 {name=l_CC_c0 sig_type=std_logic lab=hz}
-C {devices/lab_pin.sym} 200 430 0 0 {name=l_CC_c1 sig_type=std_logic lab=o1}
-C {sg13g2_pr/cap_cmim.sym} 400 400 0 0 {name=CF
+C {devices/lab_pin.sym} 400 570 0 0 {name=l_CC_c0 sig_type=std_logic lab=hz}
+C {devices/lab_pin.sym} 400 630 0 0 {name=l_CC_c1 sig_type=std_logic lab=o1}
+C {sg13g2_pr/cap_cmim.sym} 600 600 0 0 {name=CF
 model=cap_cmim
 spiceprefix=X
 m=1
 w=W_CF
 l=W_CF
 }
-C {devices/lab_pin.sym} 400 370 0 0 {name=l_CF_c0 sig_type=std_logic lab=FF}
-C {devices/lab_pin.sym} 400 430 0 0 {name=l_CF_c1 sig_type=std_logic lab=o1}
-C {devices/code_shown.sym} 0 600 0 0 {name=SIZES only_toplevel=false
+C {devices/lab_pin.sym} 600 570 0 0 {name=l_CF_c0 sig_type=std_logic lab=FF}
+C {devices/lab_pin.sym} 600 630 0 0 {name=l_CF_c1 sig_type=std_logic lab=o1}
+C {devices/code_shown.sym} 0 800 0 0 {name=SIZES only_toplevel=false
 value="
 * BEGIN SOLUTION
 .param W_B=2u L_B=2u L_RB=30u
-.param W_MP=4u L_MP=2u W_MN=4u L_MN=2u M_TAIL=2 M_SINK=24
-.param W_IN=10u L_IN=2u W_LD=4u L_LD=2u
-.param W_2=80u L_2=0.5u
-.param W_CC=20u L_RZ=30u W_CF=44.7u
+.param W_MP=4u L_MP=2u W_MN=4u L_MN=2u M_TAIL=2 M_FOLD=2 W_PC=1u
+.param W_IN=10u L_IN=2u W_CAS=4u L_CAS=1u W_M2=4u L_M2=1u
+.param M_SRC=30 M_SINK=30
+.param W_CC=20u L_RZ=30u W_CF=44.7u W_CPB=20u
 * END SOLUTION
 "}

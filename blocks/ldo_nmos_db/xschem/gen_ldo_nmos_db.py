@@ -40,7 +40,7 @@ DEVICES = [
      for k in range(5)]
 PINS = [("VIN", "inout"), ("VREF", "in"), ("VOUT", "inout"), ("VSS", "inout")]
 SIZES = """* BEGIN SOLUTION
-.param W_DIV=1u L_DIV=10u
+.param W_DIV=1u L_DIV=15u
 * END SOLUTION"""
 
 if __name__ == "__main__":

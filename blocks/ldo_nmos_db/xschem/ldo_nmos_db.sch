@@ -111,6 +111,6 @@ C {devices/lab_pin.sym} 600 230 0 0 {name=l_R24_M sig_type=std_logic lab=VSS}
 C {devices/code_shown.sym} 0 400 0 0 {name=SIZES only_toplevel=false
 value="
 * BEGIN SOLUTION
-.param W_DIV=1u L_DIV=10u
+.param W_DIV=1u L_DIV=15u
 * END SOLUTION
 "}

@@ -25,12 +25,12 @@ VIN vin 0 CACE\{vin\}
 VREF vref 0 CACE\{vref\}
 VB fbd h 'min(CACE\{vb\}, CACE\{vin\})'
 XMN vin gp vout 0 sg13_hv_nmos w=3940u l=0.45u ng=394
-XR1 vout fb 0 rppd w=1e-6 l=10e-6
-XR2a fb r1 0 rppd w=1e-6 l=10e-6
-XR2b r1 r2 0 rppd w=1e-6 l=10e-6
-XR2c r2 r3 0 rppd w=1e-6 l=10e-6
-XR2d r3 r4 0 rppd w=1e-6 l=10e-6
-XR2e r4 0 0 rppd w=1e-6 l=10e-6
+XR1 vout fb 0 rppd w=1e-6 l=15e-6
+XR2a fb r1 0 rppd w=1e-6 l=15e-6
+XR2b r1 r2 0 rppd w=1e-6 l=15e-6
+XR2c r2 r3 0 rppd w=1e-6 l=15e-6
+XR2d r3 r4 0 rppd w=1e-6 l=15e-6
+XR2e r4 0 0 rppd w=1e-6 l=15e-6
 Vi fbd gp dc 0 ac 0
 Ii 0 gp dc 0 ac 0
 CL vout 0 100p

@@ -4,10 +4,16 @@ You size the two-stage error amplifier `ea_miller` of the NMOS LDO. It runs from
 device is `sg13_hv_nmos`/`sg13_hv_pmos`; its bias comes from the reference input (no ideal current source).
 
 ## What you are given
-- `ea_miller.sch`: the topology (open it in xschem): bias I_B = (VREF − V_GS)/R_B (rhigh) mirrored to a tail
-  and a sink; NMOS input pair with PMOS mirror load; PMOS common-source second stage driving H; Miller capacitor
-  `cap_cmim` with an `rppd` nulling resistor; a fast-path capacitor CF from the FF pin (VOUT in the regulator)
-  to the first-stage output O1. Every size is a parameter of the `SIZES` block, set to `TODO`.
+- `ea_miller.sch`: the topology (open it in xschem): bias I_B = (VREF − V_GS)/R_B (rhigh) mirrored to a tail,
+  the folding current sources and the second stage's pull-up; a cascode gate bias PC = VIN − V_SG of a narrow
+  PMOS diode; NMOS input pair folded by PMOS sources and cascodes into an NMOS mirror (output O1); NMOS
+  common-source second stage driving H with a PMOS current source above it; Miller capacitor `cap_cmim` with an
+  `rppd` nulling resistor from H to O1; a fast-path capacitor CF from the FF pin (VOUT in the regulator) to O1.
+  Every size is a parameter of the `SIZES` block, set to `TODO`.
+- Why folded with an NMOS output stage: in the NMOS LDO, G = H + V_B and the follower copies G to VOUT, so any
+  VIN on H reaches VOUT divided only by the loop gain. O1 and H hang from NMOS devices to ground and see VIN only
+  through current sources, so H is ground-referred (Lab 4's PSRR row). A PMOS common-source output with its gate
+  on a PMOS-mirror node follows VIN above the dominant pole (measured in Lab 4: 39 dB at 10 kHz, 3 dB at 1 MHz).
 - `ea_miller.sym`: the symbol the benches instantiate (pins VREF, FB, VIN, FF, H, VSS). Do not change the pins.
 
 ## The bench it is graded in (paper Fig. 2, "ideal regulator")
@@ -21,13 +27,15 @@ the fast path.
 
 ## Hand analysis to start from
 - f_u ≈ β·gm1/(2π·C_C) with β = 5/6; the follower passes gm/(gm + gds) of it (about 0.7 at VIN = 1.35 V, 20 mA).
-- Non-dominant poles: H (gm6 over the pass device's C_gg, several pF) and VOUT (gm_pass/100 pF, only ~1.5–2.5 MHz at
+- Non-dominant poles: H (gm7 over the pass device's C_gg, several pF) and VOUT (gm_pass/100 pF, only ~1.5–2.5 MHz at
   no load where only the divider's current flows: docs/milestone1.md). Keep f_u near 1–3 MHz over the corners.
-- The RHP zero gm6/C_C: the nulling resistor R_Z ≳ 1/gm6 moves it into the left half plane.
+- The RHP zero gm7/C_C: the nulling resistor R_Z ≳ 1/gm7 moves it into the left half plane.
 - H must reach about 1 V at VIN = 1.35 V, 20 mA, ss/125 °C: mind the second stage's headroom.
 - Why CF: from 2 mA the pass device's V_GS grows like n·V_T·ln(I) — most of its 0.14–0.23 V rise comes in the
   first ~30 ns of the 100 ns edge, faster than any 1–3 MHz Miller loop. A step ΔV at VOUT pulls O1 down by
-  ~ΔV·CF/(CF + CC); the second stage then lifts H by up to (CF/CC)·ΔV. It leaves the DC point alone.
+  ~ΔV·CF/(CF + CC); M7 lets go of H and the PMOS source M6 lifts it, class A: the slew I_M6/C_G (C_G: the pass
+  device's gate, several pF) sets the undershoot, so M6's current is the Iq you spend on the load step. CF leaves
+  the DC point alone.
 
 ## How you are graded (`make grade-02 SUBMISSION=dir`)
 At typical, ss/125 °C/1.35 V and ff/−40 °C/1.65 V, at no load, 2 mA and 20 mA: VOUT in its ±3 % band; UGF and phase

@@ -27,7 +27,7 @@ output), `VB` (the V_B source), `FB` (divider tap), `P1N P2N P1P P2P` (boosted p
   the corners, so below VIN = 1.58 V eq. (4) is VIN itself. A rhigh divider V_B = 0.96·VIN meets it within 4 %
   and gives 1.584 V at VIN 1.65 V; a replica of the pass device (VOUT + V_GS) cannot, its drain would need to be
   above VIN.
-- **Minimum load**: the divider current (~75 µA) is the bleeder the no-load loop needs (spec row iload_min).
+- **Minimum load**: the divider current (~45-57 µA over the corners, rppd 1 µm × 15 µm units) is the bleeder the no-load loop needs (spec row iload_min).
 - **100 pF**: the load's decoupling, in the bench (spec row area: 100 pF of MIM alone is above the area budget).
 
 ## Hand analysis to start from
@@ -35,6 +35,13 @@ output), `VB` (the V_B source), `FB` (divider tap), `P1N P2N P1P P2P` (boosted p
 - C_S/C_R = 12.5 and T_S = 1 µs give t_s ≈ 50 µs, half the start-up limit.
 - The load step: V_GS of the pass device must rise 0.14–0.23 V from 2 to 20 mA, most of it in the first 30 ns of
   the edge (it is log-like at 2 mA); the amplifier's fast path CF (Lab 2) supplies it.
+- PSRR: G = H + V_CS and the follower copies G to VOUT, so VOUT/VIN ≈ (a_H + a_B)/(1 + T) with a_H what VIN
+  puts on H and a_B what it puts on V_CS (V_B = 0.96·VIN, low-passed by C_S through T_S/C_R: ~13 kHz). With a
+  ground-referred H (a_H ≈ 0) the loop gain alone sets it: T(10 kHz) ≈ 55 dB, T(1 MHz) ≈ 15 dB plus the
+  follower's own gm/gds. Measured on the quasi-static copy (AC, 20 mA, VIN 1.5 V, tt): the earlier amplifier with
+  a PMOS common-source output (a_H ≈ 1 above its dominant pole) gave 39 dB at 10 kHz and 3 dB at 1 MHz; the
+  same amplifier on an ideal supply 57 / 33 dB; the folded amplifier with an NMOS output 56 / 33 dB (Lab 2).
+  Filtering V_B instead changed nothing (39.5 / 2.7 dB): the path through the amplifier was the whole problem.
 
 ## The benches (igalo/reg_benches.py) and why two kinds
 - **Clocked transients** of the block as drawn: start-up from VIN = 0 with C_S discharged (at no load and at

@@ -6,33 +6,33 @@ Two-stage Miller error amplifier of the NMOS LDO, hv devices from VIN, biased fr
 
 | figure | brief target | our limit | ff -40°C | tt 27°C | ss 125°C | worst of 90 | MC mean | MC ±3σ | margin | result |
 |---|---|---|---|---|---|---|---|---|---|---|
-| loop.ugf_min (ideal regulator, 0/2/20 mA, VIN 1.35/1.65 V) | unity-gain ≥ 1 MHz, phase margin ≥ 50°, 100 pF on-chip output capacitance | ≥ 1 MHz | 8.073 MHz | 6.769 MHz | 5.551 MHz | 5.302 MHz |  |  | 4.302 MHz | PASS |
-| loop.pm_min (ideal regulator, 0/2/20 mA, VIN 1.35/1.65 V) | unity-gain ≥ 1 MHz, phase margin ≥ 50°, 100 pF on-chip output capacitance | ≥ 50.0° | 52.0° | 52.7° | 53.8° | 52.0° |  |  | 2.0° | PASS |
-| iq.max (amplifier + divider, no clocking yet) | ≤ 200 µA | ≤ 200 uA | 123.2 uA | 124.9 uA | 132.3 uA | 149.8 uA |  |  | 50.2 uA | PASS |
-| vout.min (DC, ideal V_B) | 1.2 V ±3% | ≥ 1.164 V | 1.201 V | 1.201 V | 1.201 V | 1.201 V | 1.202 V | ±10.3 mV | 27.71 mV | PASS |
-| vout.max (DC, ideal V_B) | 1.2 V ±3% | ≤ 1.236 V | 1.202 V | 1.202 V | 1.204 V | 1.21 V | 1.202 V | ±10.3 mV | 23.69 mV | PASS |
+| loop.ugf_min (ideal regulator, 0/2/20 mA, VIN 1.35/1.65 V) | unity-gain ≥ 1 MHz, phase margin ≥ 50°, 100 pF on-chip output capacitance | ≥ 1 MHz | 8.403 MHz | 6.912 MHz | 5.424 MHz | 4.927 MHz |  |  | 3.927 MHz | PASS |
+| loop.pm_min (ideal regulator, 0/2/20 mA, VIN 1.35/1.65 V) | unity-gain ≥ 1 MHz, phase margin ≥ 50°, 100 pF on-chip output capacitance | ≥ 50.0° | 56.1° | 57.6° | 59.8° | 54.5° |  |  | 4.5° | PASS |
+| iq.max (amplifier + divider, no clocking yet) | ≤ 200 µA | ≤ 200 uA | 113.6 uA | 116.1 uA | 126.4 uA | 150 uA |  |  | 50 uA | PASS |
+| vout.min (DC, ideal V_B) | 1.2 V ±3% | ≥ 1.164 V | 1.2 V | 1.2 V | 1.2 V | 1.2 V | 1.2 V | ±25.92 mV | 9.882 mV | PASS |
+| vout.max (DC, ideal V_B) | 1.2 V ±3% | ≤ 1.236 V | 1.2 V | 1.2 V | 1.2 V | 1.2 V | 1.2 V | ±25.92 mV | 10.28 mV | PASS |
 
 - loop.ugf_min: worst at ff 125°C
-- loop.pm_min: worst at ff -40°C
+- loop.pm_min: worst at ss -40°C
 - iq.max: worst at ff 125°C
-- vout.min: worst at ss -40°C; MC: 30 fixed-seed mismatch runs at tt
-- vout.max: worst at fs 125°C; MC: 30 fixed-seed mismatch runs at tt
+- vout.min: worst at tt -40°C; MC: 30 fixed-seed mismatch runs at tt
+- vout.max: worst at tt -40°C; MC: 30 fixed-seed mismatch runs at tt
 
 ## The amplifier alone (FB → H, H loaded with 5.9 pF, the pass device's C_gg)
 
 | corner | A0 | UGF | PM |
 |---|---|---|---|
-| tt (tt/27C/1.5V) | 83.3 dB | 3.33 MHz | 30.4° |
-| ss_hot_vmin (ss/125C/1.35V) | 80.7 dB | 2.54 MHz | 32.5° |
-| ff_cold_vmax (ff/-40C/1.65V) | 83.7 dB | 4.57 MHz | 28.9° |
+| tt (tt/27C/1.5V) | 79.5 dB | 4.09 MHz | 39.7° |
+| ss_hot_vmin (ss/125C/1.35V) | 79.4 dB | 3.13 MHz | 41.0° |
+| ff_cold_vmax (ff/-40C/1.65V) | 78.4 dB | 5.63 MHz | 38.1° |
 
 ## Load step (held in Lab 4: the whole regulator answers for the undershoot)
 
 | corner | undershoot | overshoot | settle (rise) | settle (fall) |
 |---|---|---|---|---|
-| tt (tt/27C/1.5V) | 35.9 mV (limit 60, margin +24.1) | 54.2 mV | 124 ns | 119 ns (limit 1000) |
-| ss_hot_vmin (ss/125C/1.35V) | 48.9 mV (limit 60, margin +11.1) | 85.5 mV | 229 ns | 235 ns (limit 1000) |
-| ff_cold_vmax (ff/-40C/1.65V) | 27.6 mV (limit 60, margin +32.4) | 38.8 mV | 103 ns | 111 ns (limit 1000) |
+| tt (tt/27C/1.5V) | 31.8 mV (limit 60, margin +28.2) | 39.4 mV | 148 ns | 177 ns (limit 1000) |
+| ss_hot_vmin (ss/125C/1.35V) | 45.4 mV (limit 60, margin +14.6) | 59.1 mV | 264 ns | 291 ns (limit 1000) |
+| ff_cold_vmax (ff/-40C/1.65V) | 23.4 mV (limit 60, margin +36.6) | 29.7 mV | 105 ns | 128 ns (limit 1000) |
 
 ![Bode](ea_miller_bode.png)
 

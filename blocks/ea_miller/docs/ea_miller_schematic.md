@@ -5,10 +5,10 @@
 
 |      Parameter       |         Tool         |     Result      | Min Limit  |  Min Value   | Typ Target |  Typ Value   | Max Limit  |  Max Value   |  Status  |
 | :------------------- | :------------------- | :-------------- | ---------: | -----------: | ---------: | -----------: | ---------: | -----------: | :------: |
-| Unity-gain frequency | ngspice              | ugf                  |    1000000.0 Hz | 5302270.000 Hz |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
-| Phase margin         | ngspice              | pm                   |          50.0 ° |   52.002 ° |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| Unity-gain frequency | ngspice              | ugf                  |    1000000.0 Hz | 4926910.000 Hz |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| Phase margin         | ngspice              | pm                   |          50.0 ° |   54.541 ° |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
 | Current from VIN less the load | ngspice              | iq                   |               ​ |          ​ |            ​ |          ​ |     0.0002 A |    0.000 A |   Pass ✅    |
-| VOUT                 | ngspice              | vout                 |         1.164 V |    1.201 V |            ​ |          ​ |      1.236 V |    1.210 V |   Pass ✅    |
+| VOUT                 | ngspice              | vout                 |         1.164 V |    1.200 V |            ​ |          ​ |      1.236 V |    1.200 V |   Pass ✅    |
 
 
 ## Plots
