@@ -185,7 +185,7 @@ class Op:
 def patterns(cols: int, rows: int = ROWS, which: tuple = ("zeros", "ones", "checker", "checker_inv", "march_c-")) \
         -> list[Op]:
     """all-0, all-1, checkerboard (alternating bits, alternating rows) and its inverse: write every address, then
-    read every address; March C- word-wise with background 0: up(w0) up(r0,w1) up(r1,w0) down(r0,w1)
+    read every address (checker_rr: read twice, for reads that destroy the cell after sensing); March C- word-wise with background 0: up(w0) up(r0,w1) up(r1,w0) down(r0,w1)
     down(r1,w0) up(r0) (it detects stuck-at, transition and most coupling faults between addresses)."""
     ones = (1 << cols) - 1
     alt = int("01" * cols, 2) & ones
@@ -197,6 +197,9 @@ def patterns(cols: int, rows: int = ROWS, which: tuple = ("zeros", "ones", "chec
         if w in bg:
             ops += [Op("w", r, bg[w](r), w) for r in range(rows)]
             ops += [Op("r", r, bg[w](r), w) for r in range(rows)]
+        elif w == "checker_rr":   # checkerboard read twice: a cell that a read flips after the sense amplifier
+            ops += [Op("w", r, bg["checker"](r), w) for r in range(rows)]   # latched fails the second read
+            ops += [Op("r", r, bg["checker"](r), w + f" read {k + 1}") for k in range(2) for r in range(rows)]
         elif w == "march_c-":
             up, down = list(range(rows)), list(range(rows - 1, -1, -1))
             ops += [Op("w", r, 0, "M0 up(w0)") for r in up]

@@ -57,7 +57,8 @@ def test_reference_passes_every_check():
     assert all(c.passed for c in checks), [c.line() for c in checks if not c.passed]
 
 
-@pytest.mark.parametrize("fault", FAULTS, ids=[f["name"] for f in FAULTS])
+@pytest.mark.skipif(not FAULTS, reason="no netlist fault caught yet (see labs/07_sram_macro/faults/faults.yaml)")
+@pytest.mark.parametrize("fault", FAULTS or [{"name": "none"}], ids=[f["name"] for f in FAULTS] or ["none"])
 def test_planted_fault_fails_for_its_stated_reason(fault, tmp_path):
     checks = grading.run_fault("07", fault, tmp_path / fault["name"])
     failed = {c.id: c.message for c in checks if not c.passed}

@@ -30,12 +30,16 @@ March C- (288 cycles per corner).
 ## State (issue 8) — what is done and what is not
 Done and tested (`tests/test_lab07.py`, `make grade-07`, `make faults-07`, `make sram-layout`):
 - Transistor-level schematic of every part (generated SPICE, `blocks/sram16x16/netlist/`); pattern test at
-  three corners, grader, planted fault `weak_pulldown` (caught by `patterns`).
+  three corners, grader.
 - Layout of the bitcell and of the 16×16 bitcell array (SG13_dev `nmos`/`pmos` PCells): kit full DRC deck
   (no density) 0 violations, LVS exact against the schematic. GDS only in `build/`.
 - Planted layout fault: BL0 shorted to BLB0 in the array — LVS fails, and the pattern test on the netlist
   extracted from that layout (array extracted, periphery from the schematic) fails on bit 0.
 Not done:
+- **The netlist fault "bitcell pull-down too weak to survive a read" is not caught**: with the final sense
+  timing every read returns the written value even with a pull-down of W/L 0.15/3.00 (it was caught with the
+  earlier, slower sense delay). Not understood yet; `faults.yaml` lists no fault until one is caught, and
+  `make faults-07` therefore proves nothing for this lab yet.
 - **Periphery layout** (colio, rowdec, ctrl) and the **whole-macro layout**, so no whole-macro DRC/LVS and no
   whole-macro post-layout pattern test; the extracted netlist has device junction areas but no wire
   parasitics (no RC extraction yet).
@@ -45,6 +49,11 @@ Not done:
 
 Long form, whole 16×16 macro, 288 cycles (all-0, all-1, checkerboard, inverse, March C-):
 
-| corner | failing bits | t_read | t_write | run time |
-|---|---|---|---|---|
-| (filled in from `make sram-long`) | | | | |
+| corner | VDD | reads | failing bits | t_read | t_write | run time |
+|---|---|---|---|---|---|---|
+| tt, 27 °C | 1.20 V | 144 | 0 | 811 ps | 526 ps | 1374 s |
+| ss, 125 °C | 1.08 V | 144 | 0 | 1306 ps | 847 ps | 2771 s (the first try stopped at 942 ns with "timestep too small" at the control's clock inverter; the harness reran it with half the maximum step) |
+| ff, −40 °C | 1.32 V | 144 | 0 | 536 ps | 345 ps | 1512 s |
+
+The whole-array times are longer than the short form's (tt 811 vs 724 ps read): the word line carries 16
+cells instead of 2 — the reason the short form states for being optimistic on word-line delay.

@@ -32,7 +32,9 @@ set/reset latch until the next read. Bench cycle 5 ns (200 MHz), CLK high 2.5 ns
   point (~0.5 V): reads do not disturb. Simulation: no read failure at any corner (table below).
 - **Planted weak pull-down** (W/L 0.15/0.50): CR = (0.15/0.50)/(0.20/0.13) = 0.195; (0.8 − ΔV)² = 0.31 ΔV →
   **ΔV ≈ 0.43 V**, at the trip point: predicted to flip on read. Simulation: 10 failing bits in the
-  checkerboard read at tt (the cells flip while read); the grader's `patterns` check fails.
+  checkerboard read at tt with the first control (5 slow inverters of sense delay); with the final control
+  (3 inverters) **no failure**, even at W/L 0.15/1.00 (CR 0.10, predicted ΔV 0.52 V) and 0.15/3.00. The
+  static formula does not describe a read on this short bitline; open (see the lab README).
 - **Writability (pull-up ratio).** PR = (W/L)_PU/(W/L)_PG = 0.75, with µ_p/µ_n ≈ 1/3 the PMOS is about four
   times weaker than the access device: the write driver (two 1 µm NMOS in series) pulls the 1-node below the
   trip point through PG. Simulated CLK-to-cell-flip: 439 ps (tt).
