@@ -162,9 +162,14 @@ def run_fault(nn: str, fault: dict, dest: Path | None = None) -> list[Check]:
 
 def faults(nn: str) -> bool:
     lab = lab_dir(nn)
+    planted = load_faults(nn)
+    if not planted:
+        # nothing planted proves nothing: `make faults-NN` must not pass on an empty list
+        print(f"lab {lab.name}: no planted fault in faults/faults.yaml, so nothing shows the grader can fail")
+        return False
     all_caught = True
     results = []
-    for fault in load_faults(nn):
+    for fault in planted:
         t0 = time.time()
         checks = run_fault(nn, fault)
         failed = {c.id for c in checks if not c.passed}

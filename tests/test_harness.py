@@ -61,3 +61,10 @@ def test_monte_carlo_is_repeatable_whatever_the_split_and_has_spread():
 
 def test_ci_runs_thirty_seeds():
     assert len(mc.seeds()) == 30 and len(mc.seeds(long=True)) > 30
+
+
+def test_faults_runner_refuses_an_empty_fault_list(monkeypatch):
+    # a lab with nothing planted has not shown that its grader can fail: `make faults-NN` must not pass
+    from igalo import grading
+    monkeypatch.setattr(grading, "load_faults", lambda nn: [])
+    assert grading.faults("01") is False
