@@ -90,10 +90,18 @@ class LvsResult:
     circuits: dict          # layout/schematic circuit pair -> status from the cross-reference
     log_verdict: str
     run_dir: Path
+    reasons: dict = None    # why not: {"size": devices paired with other sizes, "net": nets unpaired or
+                            # mismatched, "device": devices unpaired, "pin": pins unpaired}
+
+    @property
+    def kinds(self) -> set:
+        return {k for k, v in (self.reasons or {}).items() if v}
 
     def summary(self) -> str:
         bad = {k: v for k, v in self.circuits.items() if v != "Match"}
+        why = {k: v for k, v in (self.reasons or {}).items() if v}
         return ("LVS match" if self.match else "LVS MISMATCH") + (f": {bad}" if bad else "") + \
+            (f" {why}" if why else "") + \
             f" (log: {self.log_verdict or 'no verdict line'}; {self.run_dir})"
 
 
@@ -113,6 +121,24 @@ def lvsdb_circuits(text: str) -> dict:
     return out
 
 
+def lvsdb_reasons(text: str) -> dict:
+    """Counts of the cross-reference's unmatched entries, by kind: a device paired but with other parameters
+    (status W: a size error), a device/net/pin left unpaired or mismatched (status 0 or X, or `()` on one side:
+    connectivity). Short format of the .lvsdb (N nets, P pins, D devices, X circuits)."""
+    out = {"size": 0, "net": 0, "device": 0, "pin": 0}
+    if "\nZ(" not in text:
+        return out
+    xref = text.rsplit("\nZ(", 1)[1]
+    kind = {"N": "net", "P": "pin", "D": "device"}
+    for m in re.finditer(r"^\s+([NPD])\((\S+)\s+(\S+)\s+(\w+)\)", xref, re.M):
+        t, a, b, st = m.groups()
+        if t == "D" and st == "W":
+            out["size"] += 1
+        elif st not in ("1", "W") or "(" in a or "(" in b:
+            out[kind[t]] += 1
+    return out
+
+
 def lvs(gds: Path, netlist: Path, run_dir: Path, topcell: str, timeout: float = 1800) -> LvsResult:
     run_dir = Path(run_dir)
     if run_dir.exists():
@@ -126,8 +152,128 @@ def lvs(gds: Path, netlist: Path, run_dir: Path, topcell: str, timeout: float = 
     dbs = sorted(run_dir.glob("*.lvsdb"))
     if not dbs:
         raise LayoutError(f"LVS wrote no .lvsdb (exit {p.returncode}); log {run_dir / 'lvs.log'}")
-    circuits = lvsdb_circuits(dbs[0].read_text())
+    text = dbs[0].read_text()
+    circuits = lvsdb_circuits(text)
     verdict = next((re.sub(r"\s*\|\s*", " ", ln.split("Outcome", 1)[1]).strip() for ln in log.splitlines()
                     if "Comparison mode:" in ln), "")
     ok = bool(circuits) and all(v == "Match" for v in circuits.values()) and verdict.startswith("Comparison mode: PASS")
-    return LvsResult(ok, circuits, verdict, run_dir)
+    return LvsResult(ok, circuits, verdict, run_dir, lvsdb_reasons(text))
+
+
+# ---------------------------------------------------------------- schematic netlist -> layout inputs
+# The layout generators never copy a size: they read the schematic's netlist (xschem, parameters evaluated here),
+# so a size the lead engineer changes in gen_*.py reaches the layout and the LVS reference together.
+KINDS = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos", "rhigh": "rhigh", "rppd": "rppd", "cap_cmim": "cmim"}
+TERMS = {"nmos": ("D", "G", "S", "B"), "pmos": ("D", "G", "S", "B"), "rhigh": ("P", "M", "B"),
+         "rppd": ("P", "M", "B"), "cmim": ("top", "bot")}
+_SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "": 1.0}
+
+
+def _value(tok: str, params: dict) -> float:
+    tok = tok.strip("{}'\"")
+    if tok.upper() in params:
+        return params[tok.upper()]
+    m = re.fullmatch(r"([-+]?[0-9.]+(?:[eE][-+]?\d+)?)(meg|[fpnumk]?)", tok, re.I)
+    if not m:
+        raise ValueError(f"cannot evaluate {tok!r} (parameters: {sorted(params)})")
+    return float(m.group(1)) * (1e6 if m.group(2).lower() == "meg" else _SUFFIX[m.group(2).lower()])
+
+
+def subckts(text: str) -> dict:
+    """Every .subckt of an xschem netlist: {name: {pins, devices}}; a device is {name, kind, model, nets (by
+    terminal), w, l (um), m, ng} or an instance {name, kind: 'inst', cell, nets (by the child's pins)}.
+    Parameters are those of the subckt's own .param lines (xschem writes the SIZES block inside it)."""
+    out, cur, body = {}, None, []
+    lines = []
+    for ln in text.splitlines():   # join continuation lines
+        if ln.startswith("+") and lines:
+            lines[-1] += " " + ln[1:]
+        else:
+            lines.append(ln)
+    for ln in lines:
+        s = ln.strip()
+        if s.lower().startswith(".subckt"):
+            tok = s.split()
+            cur, body = tok[1], []
+            out[cur] = {"pins": tok[2:], "raw": body}
+        elif s.lower().startswith(".ends"):
+            cur = None
+        elif cur and s and not s.startswith("*"):
+            body.append(s)
+    for name, sc in out.items():
+        params = {}
+        for s in sc["raw"]:
+            if s.lower().startswith(".param"):
+                for k, v in re.findall(r"(\w+)\s*=\s*(\S+)", s[6:]):
+                    params[k.upper()] = _value(v, params)
+        devs = []
+        for s in sc.pop("raw"):
+            if s[0] in ".":
+                continue
+            tok = s.split()
+            pos = [t for t in tok[1:] if "=" not in t]
+            kv = {k.lower(): v for k, v in (t.split("=", 1) for t in tok[1:] if "=" in t)}
+            model = pos[-1]
+            if model in KINDS:
+                kind = KINDS[model]
+                d = {"name": tok[0][1:], "kind": kind, "model": model,
+                     "nets": dict(zip(TERMS[kind], pos[:-1])),
+                     "w": round(_value(kv["w"], params) * 1e6, 4), "l": round(_value(kv["l"], params) * 1e6, 4),
+                     "m": int(round(_value(kv.get("m", "1"), params))), "ng": int(round(_value(kv.get("ng", "1"), params)))}
+            elif model in out:
+                d = {"name": tok[0][1:], "kind": "inst", "cell": model,
+                     "nets": dict(zip(out[model]["pins"], pos[:-1]))}
+            else:
+                raise ValueError(f"{name}: device {tok[0]} of unknown model {model}")
+            devs.append(d)
+        sc["devices"] = devs
+    return out
+
+
+def cdl(cells: dict, order: list | None = None) -> str:
+    """The LVS reference (CDL) of parsed subcircuits, children before parents, sizes in um."""
+    lines = []
+    for name in order or list(cells)[::-1]:
+        sc = cells[name]
+        lines.append(f".SUBCKT {name} {' '.join(sc['pins'])}")
+        for d in sc["devices"]:
+            n = d["nets"]
+            if d["kind"] in ("nmos", "pmos"):
+                lines.append(f"M{d['name']} {n['D']} {n['G']} {n['S']} {n['B']} {d['model']} w={d['w']:g}u "
+                             f"l={d['l']:g}u ng={d['ng']} m={d['m']}")
+            elif d["kind"] in ("rhigh", "rppd"):
+                lines.append(f"R{d['name']} {n['P']} {n['M']} {n['B']} {d['model']} w={d['w']:g}u l={d['l']:g}u "
+                             f"m={d['m']} b=0")
+            elif d["kind"] == "cmim":
+                lines.append(f"C{d['name']} {n['top']} {n['bot']} cap_cmim w={d['w']:g}u l={d['l']:g}u m={d['m']}")
+            else:
+                lines.append(f"X{d['name']} {' '.join(n[p] for p in cells[d['cell']]['pins'])} {d['cell']}")
+        lines.append(".ENDS")
+    return "\n".join(lines) + "\n"
+
+
+def block_inputs(block: str, out_dir: Path) -> dict:
+    """Netlist blocks/<block>/xschem/<block>.sch and write the layout generator's input (<block>.json: every
+    subcircuit with evaluated sizes) and the LVS reference (<block>.cdl) into out_dir."""
+    import json
+    from . import xsch
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    spice = xsch.netlist(env.REPO / "blocks" / block / "xschem" / f"{block}.sch", out_dir / "netlist")
+    cells = subckts(spice.read_text())
+    js = out_dir / f"{block}.json"
+    js.write_text(json.dumps({"top": block, "cells": cells}, indent=1))
+    c = out_dir / f"{block}.cdl"
+    c.write_text(cdl(cells))
+    return {"json": js, "cdl": c, "cells": cells}
+
+
+def build_block(block: str, out_dir: Path | None = None, **vars) -> dict:
+    """Schematic -> generator input -> GDS (build/layout/<block>/): {gds, cdl, json, meta}."""
+    import json
+    out_dir = Path(out_dir or env.BUILD / "layout" / block)
+    inp = block_inputs(block, out_dir)
+    gen = env.REPO / "blocks" / block / "layout" / f"{block}_layout.py"
+    klayout_script(gen, json=inp["json"], out=out_dir, **vars)
+    return {"gds": out_dir / f"{block}.gds", "cdl": inp["cdl"], "json": inp["json"],
+            "meta": json.loads((out_dir / f"{block}.layout.json").read_text())}

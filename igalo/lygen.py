@@ -1,0 +1,532 @@
+"""Layout generator library for KLayout Python (klayout -zz -r, module pya = klayout.db): netlist-driven rows of
+kit PCells (SG13_dev nmosHV / pmosHV / rhigh / rppd / cmim) with own contacts, taps, wells, and a channel router
+that is correct by construction. Used by every blocks/<block>/layout/<block>_layout.py.
+
+Floorplan (given by each block's generator, as rows of device or instance names, bottom to top):
+  row      items side by side; an NMOS row gets a substrate tie strip under it, a PMOS row an n-well per body net
+           with a well tie strip, both tied to their net like any device terminal
+  item     one device (all its fingers / segments) or one instance of a child block. Every terminal of an item
+           rises as a vertical Metal3 stub, on its own column, to the top of the item
+  channel  above each row: horizontal Metal4 tracks (left-edge packing); a stub ends on its net's track with a
+           Via3. A net that lives in more than one row, or is a pin, also has a vertical Metal3 spine left of the
+           rows joining its tracks; a pin's spine rises to the block's top edge, where the pin is drawn
+Why this router: vertical wires are on Metal3 only, horizontal on Metal4 only, every stub has a column of its own
+and every track a y of its own, so two nets can never touch -- LVS shorts cannot arise from routing, and the
+planted-fault tests show the checks still catch the shorts and opens drawn on purpose.
+
+Devices:
+  MOS      fingers of at most WF_MAX; sources (even strips) joined by a Metal1 bar below the active area, drains
+           (odd strips) by a Metal2 bar across its middle, gates by a poly bar with contacts above it
+  resistor segments of at most the block's lmax, side by side, joined head to head in series (the kit's LVS
+           combines series segments of one width into one resistor of the summed length)
+  MIM cap  bottom plate (Metal5) reached through a plate tab and Via4; top plate (TopMetal1) through a TopMetal1
+           tab, TopVia1 onto a Metal5 landing pad, Via4
+Rules and layers: igalo/lytech.py (spec/layout_tech.yaml) only.
+"""
+from __future__ import annotations
+
+import math
+
+import pya
+
+from igalo import lytech as T
+
+P = T.choice("pitch")
+WIRE = T.choice("wire")
+PAD = T.choice("via_pad")
+C0 = 0.15            # column offset: every item has its columns at x = C0 + k * P in its own frame
+WF_MAX = 10.0        # widest finger drawn
+STACK_PAD = 0.40     # isolated via landing pad (Metal2..Metal4 minimum area: 0.40^2 > Mn area rule)
+CUT = {1: ("Via1", T.rule("V1.a")), 2: ("Via2", T.rule("Vn.a")), 3: ("Via3", T.rule("Vn.a")),
+       4: ("Via4", T.rule("Vn.a"))}
+METAL = {1: "Metal1", 2: "Metal2", 3: "Metal3", 4: "Metal4", 5: "Metal5", 6: "TopMetal1"}
+
+
+def u(v: float) -> int:
+    """um -> database units on the manufacturing grid."""
+    g = T.grid()
+    return int(round(round(v / g) * g * 1000))
+
+
+def snap(v: float) -> float:
+    g = T.grid()
+    return round(round(v / g) * g, 4)
+
+
+def col(x: float) -> float:
+    """The next column at or right of x."""
+    return C0 + math.ceil((x - C0) / P - 1e-9) * P
+
+
+class Canvas:
+    """Drawing helpers on one cell; coordinates in um."""
+
+    def __init__(self, ly: pya.Layout, cell: pya.Cell):
+        self.ly, self.cell = ly, cell
+
+    def li(self, name: str) -> int:
+        return self.ly.layer(*T.layer(name))
+
+    def box(self, name, x1, y1, x2, y2):
+        x1, x2 = min(x1, x2), max(x1, x2)
+        y1, y2 = min(y1, y2), max(y1, y2)
+        self.cell.shapes(self.li(name)).insert(pya.Box(u(x1), u(y1), u(x2), u(y2)))
+
+    def sq(self, name, cx, cy, a):
+        self.box(name, cx - a / 2, cy - a / 2, cx + a / 2, cy + a / 2)
+
+    def text(self, name, s, x, y):
+        self.cell.shapes(self.li(name)).insert(pya.Text(s, u(x), u(y)))
+
+    def cont(self, cx, cy):
+        self.sq("Cont", cx, cy, T.rule("Cnt.a"))
+
+    def via(self, k, cx, cy, pad_lo=PAD, pad_hi=PAD):
+        """Via k (between Metal k and k+1) with its landing pads."""
+        name, a = CUT[k]
+        self.sq(name, cx, cy, a)
+        if pad_lo:
+            self.sq(METAL[k], cx, cy, pad_lo)
+        if pad_hi:
+            self.sq(METAL[k + 1], cx, cy, pad_hi)
+
+    def stack(self, cx, cy, lo, hi):
+        """Vias from Metal lo up to Metal hi at one point; intermediate pads large enough for the area rule."""
+        for k in range(lo, hi):
+            self.via(k, cx, cy, pad_lo=PAD if k == lo else STACK_PAD, pad_hi=PAD if k + 1 == hi else STACK_PAD)
+
+    def vwire(self, metal, x, y1, y2, w=WIRE):
+        self.box(METAL[metal], x - w / 2, min(y1, y2) - w / 2, x + w / 2, max(y1, y2) + w / 2)
+
+    def hwire(self, metal, y, x1, x2, w=WIRE):
+        self.box(METAL[metal], min(x1, x2) - w / 2, y - w / 2, max(x1, x2) + w / 2, y + w / 2)
+
+    def pin(self, metal, name, x, y, w=WIRE, h=None):
+        h = h or w
+        self.box(f"{METAL[metal]}.pin", x - w / 2, y - h / 2, x + w / 2, y + h / 2)
+        self.text(f"{METAL[metal]}.text", name, x, y)
+
+    def place(self, child: pya.Cell, dx: float, dy: float, rot: int = 0):
+        self.cell.insert(pya.CellInstArray(child.cell_index(), pya.Trans(rot, False, u(dx), u(dy))))
+
+
+class Item:
+    """A placed unit: a cell, its bounding box in its own frame (x0, y0, x1, y1), its terminals
+    [(net, x, y)] (stubs rise from (x, y) to the top y1 on Metal3), and its kind for the row ('n', 'p', 'x')."""
+
+    def __init__(self, cell, bbox, terms, kind, body=None, name=""):
+        self.cell, self.bbox, self.terms, self.kind, self.body, self.name = cell, bbox, terms, kind, body, name
+        self.x = self.y = 0.0      # placement offset (a multiple of P in x)
+
+    @property
+    def w(self):
+        return self.bbox[2] - self.bbox[0]
+
+    @property
+    def h(self):
+        return self.bbox[3] - self.bbox[1]
+
+
+# ---------------------------------------------------------------------------------------------- devices
+def fingers(w_total: float, w_unit: float) -> tuple:
+    """(finger width, number of fingers) for a MOS of total width w_total: the fewest fingers of at most WF_MAX
+    (not narrower than the schematic's unit finger w_unit) whose width is on the grid. The kit's LVS compares
+    the summed width of parallel fingers with the schematic's w * m, so the folding is free to choose."""
+    for nf in range(max(1, math.ceil(w_total / WF_MAX - 1e-9)), 100000):
+        wf = w_total / nf
+        if abs(snap(wf) - wf) < 1e-6 and (wf <= WF_MAX or wf <= w_unit + 1e-9):
+            return snap(wf), nf
+    raise ValueError(w_total)
+
+
+def mos_item(ly, d: dict, tag: str = "") -> Item:
+    """d: parsed schematic device (kind nmos/pmos, w, l in um, m, ng, nets D G S B)."""
+    wf, nf = fingers(d["w"] * d["m"], d["w"] / d["ng"])
+    pc = ly.create_cell("nmosHV" if d["kind"] == "nmos" else "pmosHV", "SG13_dev",
+                        {"w": f"{wf * nf:.4f}u", "l": f"{d['l']:.4f}u", "ng": str(nf)})
+    cell = ly.create_cell(f"{d['name']}{tag}_dev")
+    c = Canvas(ly, cell)
+    c.place(pc, 0, 0)
+    m1 = sorted((s.bbox() for s in pc.shapes(ly.layer(*T.layer("Metal1"))).each()), key=lambda b: b.left)
+    strips = [(b.left / 1000, b.right / 1000) for b in m1]
+    pb = sorted((s.bbox() for s in pc.shapes(ly.layer(*T.layer("GatPoly"))).each()), key=lambda b: b.left)
+    polys = [(b.left / 1000, b.right / 1000) for b in pb]
+    assert len(strips) == nf + 1 and len(polys) == nf, (d["name"], len(strips), len(polys))
+    x_s, x_g, x_d = C0, C0 + P, C0 + 2 * P
+    # gate: poly bar above the active area, one contact over each finger, Metal1 on top
+    if wf < 0.45:
+        raise ValueError(f"{d['name']}: finger {wf} um: the gate pad and the drain bar need >= 0.45 um")
+    yg0 = pb[0].top / 1000                  # the fingers' end caps
+    yg1 = yg0 + 0.36
+    xa, xb = polys[0][0], max(polys[-1][1], x_g + PAD / 2)
+    c.box("GatPoly", xa, yg0, xb, yg1)
+    for p0, p1 in polys:
+        c.cont((p0 + p1) / 2, (yg0 + yg1) / 2)
+    c.box("Metal1", xa, yg0 + 0.05, xb, yg1 - 0.05)
+    ygc = (yg0 + yg1) / 2
+    c.stack(x_g, ygc, 1, 3)
+    # sources: even strips down to a Metal1 bar
+    ys0, ys1 = -0.60, -0.30
+    s_strips = strips[0::2]
+    for a, b in s_strips:
+        c.box("Metal1", a, ys0, b, 0.0 + 0.01)
+    c.box("Metal1", min(s_strips[0][0], x_s - PAD / 2), ys0, s_strips[-1][1], ys1)
+    ysc = (ys0 + ys1) / 2
+    c.stack(x_s, ysc, 1, 3)
+    # drains: odd strips, Via1 at mid-height, Metal2 bar to the drain column
+    ym = wf / 2
+    d_strips = strips[1::2]
+    for a, b in d_strips:
+        c.via(1, (a + b) / 2, ym)
+    xs = [(a + b) / 2 for a, b in d_strips]
+    c.hwire(2, ym, min(xs + [x_d]), max(xs + [x_d]))
+    c.via(2, x_d, ym)
+    top = yg1 + 0.2
+    terms = [(d["nets"]["S"], x_s, ysc), (d["nets"]["G"], x_g, ygc), (d["nets"]["D"], x_d, ym)]
+    for net, x, y in terms:
+        c.vwire(3, x, y, top - WIRE / 2)
+    x1 = max(strips[-1][1], x_d + PAD / 2, xb) + 0.3
+    bbox = (-0.3, ys0, x1, top)
+    return Item(cell, bbox, terms, "n" if d["kind"] == "nmos" else "p", body=d["nets"]["B"], name=d["name"])
+
+
+def res_item(ly, d: dict, lmax: float, tag: str = "") -> Item:
+    """Resistor in series segments of at most lmax, vertical, heads joined alternately top and bottom."""
+    n = max(1, math.ceil(d["l"] / lmax - 1e-9))
+    segs = [snap(d["l"] / n)] * (n - 1)
+    segs.append(snap(d["l"] - sum(segs)))
+    model = "rhigh" if d["kind"] == "rhigh" else "rppd"
+    w = d["w"]
+    pitch = math.ceil((w + 1.0) / P - 1e-9) * P
+    cell = ly.create_cell(f"{d['name']}{tag}_dev")
+    c = Canvas(ly, cell)
+    heads = []
+    for k, ls in enumerate(segs):
+        pc = ly.create_cell(model, "SG13_dev", {"w": f"{w}u", "l": f"{ls}u", "m": "1", "b": "0"})
+        c.place(pc, k * pitch, 0)
+        m1 = sorted((s.bbox() for s in pc.shapes(ly.layer(*T.layer("Metal1"))).each()), key=lambda b: b.bottom)
+        heads.append([(k * pitch + b.left / 1000, b.bottom / 1000, k * pitch + b.right / 1000, b.top / 1000)
+                      for b in m1])
+    for k in range(n - 1):   # join segment k to k+1: at the top after even k, at the bottom after odd k
+        j = 1 if k % 2 == 0 else 0
+        a, b = heads[k][j], heads[k + 1][j]
+        c.box("Metal1", a[0], a[1], b[2], a[3])
+    top = max(h[1][3] for h in heads) + 0.6
+    p_head = heads[0][0]
+    m_head = heads[-1][1] if n % 2 == 1 else heads[-1][0]
+    terms = []
+    for k, (net, hd) in enumerate(((d["nets"]["P"], p_head), (d["nets"]["M"], m_head))):
+        # an odd number of segments puts M above P: its stub takes the next column (both rise to the top)
+        x = col(hd[0] + 0.05) + (P if k == 1 and n % 2 == 1 else 0.0)
+        y = (hd[1] + hd[3]) / 2
+        c.box("Metal1", min(hd[0], x - PAD / 2), hd[1], max(hd[2], x + PAD / 2), hd[3])
+        c.stack(x, y, 1, 3)
+        c.vwire(3, x, y, top - WIRE / 2)
+        terms.append((net, x, y))
+    bbox = (-0.6, min(h[0][1] for h in heads) - 0.4, (n - 1) * pitch + w + 0.6, top)
+    return Item(cell, bbox, terms, "x", body=d["nets"]["B"], name=d["name"])
+
+
+def cap_item(ly, d: dict, tag: str = "") -> Item:
+    w, l = d["w"], d["l"]
+    pc = ly.create_cell("cmim", "SG13_dev", {"w": f"{w}u", "l": f"{l}u"})
+    cell = ly.create_cell(f"{d['name']}{tag}_dev")
+    c = Canvas(ly, cell)
+    c.place(pc, 0, 0)
+    xb, xt = C0, C0 + 3 * P
+    # bottom plate: Metal5 tab above the plate, Via4 down
+    c.box("Metal5", xb - 0.4, l, xb + 0.4, l + 2.0)
+    yb = l + 1.6
+    c.stack(xb, yb, 3, 5)
+    # top plate: TopMetal1 tab, TopVia1 onto a Metal5 landing pad, Via4 down
+    tw = T.rule("TM1.a")
+    c.box("TopMetal1", xt - tw / 2, l - 1.0, xt + tw / 2, l + 4.75)
+    c.box("Metal5", xt - 0.65, l + 2.9, xt + 0.65, l + 4.6)
+    c.sq("TopVia1", xt, l + 4.1, T.rule("TV1.a"))
+    yt = l + 3.3
+    c.stack(xt, yt, 3, 5)
+    top = l + 5.2
+    terms = [(d["nets"]["bot"], xb, yb), (d["nets"]["top"], xt, yt)]
+    for net, x, y in terms:
+        c.vwire(3, x, y, top - WIRE / 2)
+    return Item(cell, (-0.6, -0.6, w + 0.6, top), terms, "x", name=d["name"])
+
+
+# ---------------------------------------------------------------------------------------------- block
+class Block:
+    """A block cell built from rows of items and routed. pins: the block's pin names (its subckt's pins)."""
+
+    def __init__(self, ly, name, pins, lmax=40.0):
+        self.ly, self.name, self.pins = ly, name, list(pins)
+        self.cell = ly.create_cell(name)
+        self.c = Canvas(ly, self.cell)
+        self.rows: list = []
+        self.lmax = lmax
+        self.items: dict = {}
+        self.pin_x: dict = {}
+        self.bbox = None
+        self.extra_terms: list = []   # (net, x, y, row) added by a block generator (e.g. the sense line)
+
+    def item(self, d: dict, children: dict | None = None) -> Item:
+        k = d["kind"]
+        if k in ("nmos", "pmos"):
+            it = mos_item(self.ly, d, f"_{self.name}")
+        elif k in ("rhigh", "rppd"):
+            it = res_item(self.ly, d, self.lmax, f"_{self.name}")
+        elif k == "cmim":
+            it = cap_item(self.ly, d, f"_{self.name}")
+        elif k == "inst":
+            it = children[d["cell"]].as_item(d)
+        else:
+            raise ValueError(k)
+        if k == "nmos" and d["nets"]["B"] != "VSS":
+            raise ValueError(f"{d['name']}: NMOS body {d['nets']['B']} -- SG13G2 has only the common substrate")
+        self.items[d["name"]] = it
+        return it
+
+    # -------------------------------------------------------------- placement
+    def place_rows(self, rows: list, gap: float = 0.6):
+        """rows: lists of Items, bottom to top. Returns the row records (placed later in y by route())."""
+        for items in rows:
+            kinds = {it.kind for it in items}
+            kind = "p" if "p" in kinds else ("n" if "n" in kinds else "x")
+            if kind == "p" and "n" in kinds:
+                raise ValueError("a row holds either NMOS or PMOS devices")
+            x = 0.0
+            segs = []       # PMOS rows: one n-well per body net; NMOS rows: one tie strip
+            cur = None
+            for it in items:
+                body = it.body if kind == "p" and it.kind == "p" else None
+                if kind in ("n", "p") and (cur is None or (kind == "p" and body != cur["body"])):
+                    if cur is not None:
+                        x += T.choice("well_gap") + 2 * T.rule("NW.c1")
+                    x = math.ceil(x / P - 1e-9) * P
+                    cur = {"body": body if kind == "p" else "VSS", "x0": x, "items": []}
+                    segs.append(cur)
+                    x += 2 * P          # the tie strip's own column
+                it.x = math.ceil((x - it.bbox[0]) / P - 1e-9) * P   # keeps the item's columns on the grid
+                x = it.x + it.bbox[2] + gap
+                if cur is not None:
+                    cur["items"].append(it)
+            for s in segs:
+                s["x1"] = max(it.x + it.bbox[2] for it in s["items"]) if s["items"] else s["x0"] + 2 * P
+            self.rows.append({"items": items, "kind": kind, "segs": segs, "width": x})
+
+    # -------------------------------------------------------------- routing
+    def route(self, ring: bool = False, ring_net: str = "VSS"):
+        ly = self.ly
+        tap_h = T.choice("tap_h")
+        tie_gap = 1.0          # tie strip to device region
+        # terminals per row (x in block frame, y relative to row base)
+        row_terms = []
+        for r in self.rows:
+            ts = []
+            ybase = 0.0 if r["kind"] == "x" else tap_h + tie_gap + 0.2
+            r["ybase"] = ybase
+            for it in r["items"]:
+                for net, x, y in it.terms:
+                    ts.append((net, snap(it.x + x), ybase + (y - it.bbox[1])))
+            for s in r["segs"]:
+                ts.append((s["body"], snap(s["x0"] + C0), tap_h / 2))
+            r["height"] = ybase + max((it.h for it in r["items"]), default=1.0)
+            row_terms.append(ts)
+        for net, x, y, ri in self.extra_terms:
+            row_terms[ri].append((net, x, y))
+        nets_rows: dict = {}
+        for ri, ts in enumerate(row_terms):
+            for net, _, _ in ts:
+                nets_rows.setdefault(net, set()).add(ri)
+        glob = [n for n in sorted(nets_rows, key=lambda n: (n not in self.pins, n))
+                if len(nets_rows[n]) > 1 or n in self.pins]
+        for p in self.pins:
+            if p not in nets_rows:
+                raise ValueError(f"{self.name}: pin {p} has no device")
+        if ring and ring_net not in glob:
+            glob.append(ring_net)
+        x_left = -2.0
+        spine = {n: snap(x_left - 2 * P * (k + 1) + C0) for k, n in enumerate(glob)}
+        # track assignment per channel (left edge)
+        chans = []
+        for ri, ts in enumerate(row_terms):
+            iv = {}
+            for net, x, _ in ts:
+                a, b = iv.get(net, (x, x))
+                iv[net] = (min(a, x), max(b, x))
+            for n in iv:
+                if n in spine:
+                    iv[n] = (spine[n], iv[n][1])
+            tracks = []   # list of right ends
+            assign = {}
+            for n, (a, b) in sorted(iv.items(), key=lambda t: (t[1][0], t[0])):
+                if a == b and n not in spine and len([t for t in ts if t[0] == n]) < 2:
+                    continue   # a single terminal of a local net: nothing to join
+                for k, end in enumerate(tracks):
+                    if end + 2 * P <= a:
+                        tracks[k] = b
+                        assign[n] = k
+                        break
+                else:
+                    tracks.append(b)
+                    assign[n] = len(tracks) - 1
+            chans.append({"assign": assign, "n": len(tracks), "iv": iv})
+        # y placement
+        y = 0.0
+        if ring:
+            y = 6.0
+        for r, ch in zip(self.rows, chans):
+            r["y"] = y
+            ch["y0"] = y + r["height"] + T.choice("row_gap")
+            y = ch["y0"] + ch["n"] * P + T.choice("row_gap")
+        top = y
+        # draw rows: items, ties, wells, TGO
+        c = self.c
+        xmax = 0.0
+        for r in self.rows:
+            yb = r["y"] + r["ybase"]
+            for it in r["items"]:
+                it.y = yb - it.bbox[1]
+                c.place(it.cell, it.x, it.y)
+                xmax = max(xmax, it.x + it.bbox[2])
+            for s in r["segs"]:
+                self._tie(s, r, r["kind"])
+            hv = [it for it in r["items"] if it.kind in ("n", "p")]
+            if hv:
+                x0 = min(s["x0"] for s in r["segs"]) - 0.5
+                x1 = max(it.x + it.bbox[2] for it in hv) + 0.5
+                c.box("ThickGateOx", x0, r["y"] - 0.5, x1, r["y"] + r["height"] + 0.3)
+        # stubs to tracks, tracks, spines
+        ytr = {}
+        for ri, (r, ch, ts) in enumerate(zip(self.rows, chans, row_terms)):
+            for n, k in ch["assign"].items():
+                yt = ch["y0"] + (k + 0.5) * P
+                ytr.setdefault(n, []).append(yt)
+                a, b = ch["iv"][n]
+                c.hwire(4, yt, a, b)
+            for net, x, yrel in ts:
+                if net not in ch["assign"]:
+                    continue
+                yt = ch["y0"] + (ch["assign"][net] + 0.5) * P
+                c.vwire(3, x, r["y"] + yrel, yt)
+                c.via(3, x, yt)
+        ring_box = None
+        if ring:
+            x0 = min(spine.values(), default=0) - 3.0
+            ring_box = (x0 - 0.6, 1.0, xmax + 4.0, top + 1.0)
+        for n, x in spine.items():
+            ys = ytr.get(n, [])
+            y_lo = min(ys) if ys else top
+            y_hi = top + (7.0 if ring else 0.5) if n in self.pins else max(ys)
+            if ring and n == ring_net:
+                y_lo = ring_box[1] + 0.3
+                c.stack(x, y_lo, 1, 3)
+            c.vwire(3, x, y_lo, y_hi)
+            for yt in ys:
+                c.via(3, x, yt)
+            if n in self.pins:
+                c.pin(3, n, x, y_hi)
+                self.pin_x[n] = (x, y_hi)
+        if ring:
+            self._ring(ring_box)
+            top = ring_box[3] + 7.0
+        xl = min(spine.values(), default=0) - 1.0 - (4.0 if ring else 0)
+        self.bbox = (xl, -0.5 if not ring else 0.0, xmax + (5.0 if ring else 1.0), top + 0.5)
+        self.ring_box = ring_box
+        return self
+
+    def _tie(self, s, r, kind):
+        """Tie strip of a row segment along its bottom: p+ substrate tie (NMOS rows) or n+ well tie with the
+        n-well over the segment (PMOS rows); Metal1 over it, its stub column at the segment's left."""
+        c = self.c
+        tap_h = T.choice("tap_h")
+        y0 = r["y"]
+        x0, x1 = s["x0"], s["x1"]
+        c.box("Activ", x0, y0, x1, y0 + tap_h)
+        c.box("Metal1", x0, y0 + 0.05, x1, y0 + tap_h - 0.05)
+        nx = int((x1 - x0 - 0.3) / 0.6)
+        for k in range(nx + 1):
+            c.cont(x0 + 0.3 + k * 0.6, y0 + tap_h / 2)
+        c.stack(x0 + C0, y0 + tap_h / 2, 1, 3)
+        if kind == "n":
+            c.box("pSD", x0 - 0.1, y0 - 0.1, x1 + 0.1, y0 + tap_h + 0.1)
+        else:
+            e = 0.62
+            ytop = r["y"] + r["height"]
+            c.box("NWell", x0 - e, y0 - e, x1 + e, ytop + 0.1)
+            # one pSD over the PMOS devices (their own pSD boxes would leave notches between neighbours)
+            items = s["items"]
+            if items:
+                ya = min(it.y + it.bbox[1] for it in items) + 0.15
+                c.box("pSD", items[0].x - 0.2, ya, x1 + 0.05, ytop - 0.1)
+
+    def _ring(self, b):
+        """Closed p+ substrate ring (Activ, pSD, contacts, Metal1) inside box b, 0.6 um wide."""
+        c = self.c
+        x0, y0, x1, y1 = b
+        w = 0.6
+        for (a0, b0, a1, b1) in ((x0, y0, x1, y0 + w), (x0, y1 - w, x1, y1), (x0, y0, x0 + w, y1),
+                                 (x1 - w, y0, x1, y1)):
+            c.box("Activ", a0, b0, a1, b1)
+            c.box("Metal1", a0 + 0.05, b0 + 0.05, a1 - 0.05, b1 - 0.05)
+            c.box("pSD", a0 - 0.1, b0 - 0.1, a1 + 0.1, b1 + 0.1)
+        for k in range(int((x1 - x0 - 0.6) / 0.6)):
+            c.cont(x0 + 0.3 + (k + 0.5) * 0.6, y0 + w / 2)
+            c.cont(x0 + 0.3 + (k + 0.5) * 0.6, y1 - w / 2)
+        for k in range(int((y1 - y0 - 0.6) / 0.6)):
+            c.cont(x0 + w / 2, y0 + 0.3 + (k + 0.5) * 0.6)
+            c.cont(x1 - w / 2, y0 + 0.3 + (k + 0.5) * 0.6)
+
+    # -------------------------------------------------------------- as a child
+    def as_item(self, d: dict) -> Item:
+        terms = [(d["nets"][p], x, y) for p, (x, y) in self.pin_x.items()]
+        return Item(self.cell, self.bbox, terms, "x", name=d["name"])
+
+
+# ---------------------------------------------------------------------------------------------- driver
+def run(build, top: str):
+    """Entry of a block generator under `klayout -zz -rd json=IN -rd out=DIR -r blocks/<b>/layout/<b>_layout.py`:
+    build(ly, cells) returns {cell name: Block} (children included); every block is written to DIR/<name>.gds
+    with its children, and DIR/<name>.pins.json records the pins (for the checks)."""
+    import json
+    import os
+    cfg = json.loads(open(_var("json")).read())
+    out = _var("out")
+    os.makedirs(out, exist_ok=True)
+    ly = pya.Layout()
+    ly.technology_name = "sg13g2"
+    ly.dbu = 0.001
+    blocks = build(ly, cfg["cells"])
+    for name, b in blocks.items():
+        opt = pya.SaveLayoutOptions()
+        opt.clear_cells()
+        opt.add_cell(b.cell.cell_index())
+        ly.write(os.path.join(out, f"{name}.gds"), opt)
+        meta = {"bbox": b.bbox, "pins": b.pin_x, "ring": b.ring_box,
+                "area_um2": (b.bbox[2] - b.bbox[0]) * (b.bbox[3] - b.bbox[1])}
+        meta.update(getattr(b, "meta", {}))
+        open(os.path.join(out, f"{name}.layout.json"), "w").write(json.dumps(meta, indent=1))
+        print(f"wrote {out}/{name}.gds  {b.bbox[2] - b.bbox[0]:.1f} x {b.bbox[3] - b.bbox[1]:.1f} um")
+
+
+def _var(name):
+    """A -rd variable of the klayout command line (KLayout puts them into the script's globals)."""
+    import __main__
+    v = getattr(__main__, name, None)
+    if v is None:
+        raise SystemExit(f"missing -rd {name}=...")
+    return v
+
+
+def var(name, default=None):
+    import __main__
+    return getattr(__main__, name, default)
+
+
+def rows_of(block: Block, devs: dict, floorplan: list, children: dict | None = None) -> list:
+    """The floorplan's rows as Items; every device of the schematic must appear exactly once."""
+    names = [n for row in floorplan for n in row]
+    missing = sorted(set(devs) - set(names))
+    extra = sorted(set(names) - set(devs))
+    dup = sorted({n for n in names if names.count(n) > 1})
+    if missing or extra or dup:
+        raise ValueError(f"{block.name} floorplan: missing {missing}, not in the schematic {extra}, twice {dup}")
+    return [[block.item(devs[n], children) for n in row] for row in floorplan]
