@@ -134,7 +134,7 @@ def lvsdb_reasons(text: str) -> dict:
         t, a, b, st = m.groups()
         if t == "D" and st == "W":
             out["size"] += 1
-        elif st not in ("1", "W") or "(" in a or "(" in b:
+        elif st not in ("1", "W") or (t != "P" and ("(" in a or "(" in b)):
             out[kind[t]] += 1
     return out
 
@@ -221,7 +221,7 @@ def subckts(text: str) -> dict:
                      "w": round(_value(kv["w"], params) * 1e6, 4), "l": round(_value(kv["l"], params) * 1e6, 4),
                      "m": int(round(_value(kv.get("m", "1"), params))), "ng": int(round(_value(kv.get("ng", "1"), params)))}
             elif model in out:
-                d = {"name": tok[0][1:], "kind": "inst", "cell": model,
+                d = {"name": tok[0], "kind": "inst", "cell": model,
                      "nets": dict(zip(out[model]["pins"], pos[:-1]))}
             else:
                 raise ValueError(f"{name}: device {tok[0]} of unknown model {model}")
@@ -247,7 +247,7 @@ def cdl(cells: dict, order: list | None = None) -> str:
             elif d["kind"] == "cmim":
                 lines.append(f"C{d['name']} {n['top']} {n['bot']} cap_cmim w={d['w']:g}u l={d['l']:g}u m={d['m']}")
             else:
-                lines.append(f"X{d['name']} {' '.join(n[p] for p in cells[d['cell']]['pins'])} {d['cell']}")
+                lines.append(f"{d['name']} {' '.join(n[p] for p in cells[d['cell']]['pins'])} {d['cell']}")
         lines.append(".ENDS")
     return "\n".join(lines) + "\n"
 

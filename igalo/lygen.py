@@ -228,11 +228,23 @@ def res_item(ly, d: dict, lmax: float, tag: str = "") -> Item:
 
 
 def cap_item(ly, d: dict, tag: str = "") -> Item:
+    """m > 1: the units in a square grid on one Metal5 bottom plate and under one TopMetal1 top plate (the kit's
+    LVS adds parallel units of one w and l into m)."""
     w, l = d["w"], d["l"]
     pc = ly.create_cell("cmim", "SG13_dev", {"w": f"{w}u", "l": f"{l}u"})
     cell = ly.create_cell(f"{d['name']}{tag}_dev")
     c = Canvas(ly, cell)
-    c.place(pc, 0, 0)
+    m = d.get("m", 1)
+    nc = math.ceil(math.sqrt(m) - 1e-9)
+    nr = math.ceil(m / nc - 1e-9)
+    gap = 2.0
+    for k in range(m):
+        c.place(pc, (k % nc) * (w + gap), (k // nc) * (l + gap))
+    if m > 1:
+        W, L = nc * w + (nc - 1) * gap, nr * l + (nr - 1) * gap
+        c.box("Metal5", -0.6, -0.6, W + 0.6, L + 0.6)
+        c.box("TopMetal1", -0.02, -0.02, W + 0.02, L + 0.02)
+        w, l = W, L
     xb, xt = C0, C0 + 3 * P
     # bottom plate: Metal5 tab above the plate, Via4 down
     c.box("Metal5", xb - 0.4, l, xb + 0.4, l + 2.0)
@@ -265,7 +277,8 @@ class Block:
         self.items: dict = {}
         self.pin_x: dict = {}
         self.bbox = None
-        self.extra_terms: list = []   # (net, x, y, row) added by a block generator (e.g. the sense line)
+        self.extra_terms: list = []   # (net, x, y, band) added by a block generator
+        self.drop: set = set()         # (device, net) terminals the block generator wires itself
 
     def item(self, d: dict, children: dict | None = None) -> Item:
         k = d["kind"]
@@ -313,101 +326,126 @@ class Block:
             self.rows.append({"items": items, "kind": kind, "segs": segs, "width": x})
 
     # -------------------------------------------------------------- routing
-    def route(self, ring: bool = False, ring_net: str = "VSS"):
-        ly = self.ly
+    def route(self, ring: bool = False, ring_net: str = "VSS", own_pins: tuple = (), top_margin: float = 0.0):
+        """own_pins: pins the block generator draws itself (wide power pins): no spine to the top edge for them.
+        top_margin: free space (um) kept above the last row, below the pins (for a block's own wiring)."""
+        self.own_pins = set(own_pins)
+        self._route(ring, ring_net, top_margin)
+        return self
+
+    def _route(self, ring, ring_net, top_margin):
+        """Rows are paired into bands: row 2k faces up, row 2k+1 (mirrored) faces down, and both reach the
+        channel between them. Within a channel, a column used by a stub from below (net a) and one from above
+        (net b) needs track(a) below track(b): tracks are filled bottom up by left-edge among the nets whose
+        lower neighbours are placed; a cycle is broken by shifting the upper row one column."""
         tap_h = T.choice("tap_h")
-        tie_gap = 1.0          # tie strip to device region
-        # terminals per row (x in block frame, y relative to row base)
-        row_terms = []
-        for r in self.rows:
+        tie_gap = 1.0
+        for k, r in enumerate(self.rows):
+            r["flip"] = k % 2 == 1
+            r["ybase"] = 0.0 if r["kind"] == "x" else tap_h + tie_gap + 0.2
+            r["height"] = r["ybase"] + max((it.h for it in r["items"]), default=1.0)
+        bands = [self.rows[k:k + 2] for k in range(0, len(self.rows), 2)]
+
+        def terms_of(r, shift=0.0):
             ts = []
-            ybase = 0.0 if r["kind"] == "x" else tap_h + tie_gap + 0.2
-            r["ybase"] = ybase
             for it in r["items"]:
                 for net, x, y in it.terms:
-                    ts.append((net, snap(it.x + x), ybase + (y - it.bbox[1])))
-            for s in r["segs"]:
-                ts.append((s["body"], snap(s["x0"] + C0), tap_h / 2))
-            r["height"] = ybase + max((it.h for it in r["items"]), default=1.0)
-            row_terms.append(ts)
-        for net, x, y, ri in self.extra_terms:
-            row_terms[ri].append((net, x, y))
-        nets_rows: dict = {}
-        for ri, ts in enumerate(row_terms):
-            for net, _, _ in ts:
-                nets_rows.setdefault(net, set()).add(ri)
-        glob = [n for n in sorted(nets_rows, key=lambda n: (n not in self.pins, n))
-                if len(nets_rows[n]) > 1 or n in self.pins]
+                    if (it.name, net) in self.drop:
+                        continue
+                    ts.append((net, snap(it.x + shift + x), r["ybase"] + (y - it.bbox[1])))
+            for sg in r["segs"]:
+                ts.append((sg["body"], snap(sg["x0"] + shift + C0), tap_h / 2))
+            return ts
+
+        # nets per band decide the spines
+        band_nets = []
+        for bd in bands:
+            ns = set()
+            for r in bd:
+                ns |= {t[0] for t in terms_of(r)}
+            band_nets.append(ns)
+        for net, _x, _y, bi in self.extra_terms:
+            band_nets[bi].add(net)
+        count = {}
+        for ns in band_nets:
+            for n in ns:
+                count[n] = count.get(n, 0) + 1
         for p in self.pins:
-            if p not in nets_rows:
+            if p not in count:
                 raise ValueError(f"{self.name}: pin {p} has no device")
+        own = set(self.own_pins)
+        glob = [n for n in sorted(count, key=lambda n: (n not in self.pins, n))
+                if count[n] > 1 or (n in self.pins and n not in own)]
         if ring and ring_net not in glob:
             glob.append(ring_net)
-        x_left = -2.0
-        spine = {n: snap(x_left - 2 * P * (k + 1) + C0) for k, n in enumerate(glob)}
-        # track assignment per channel (left edge)
+        spine = {n: snap(-2.0 - P * (k + 1) + C0) for k, n in enumerate(glob)}
+
         chans = []
-        for ri, ts in enumerate(row_terms):
-            iv = {}
-            for net, x, _ in ts:
-                a, b = iv.get(net, (x, x))
-                iv[net] = (min(a, x), max(b, x))
-            for n in iv:
-                if n in spine:
-                    iv[n] = (spine[n], iv[n][1])
-            tracks = []   # list of right ends
-            assign = {}
-            for n, (a, b) in sorted(iv.items(), key=lambda t: (t[1][0], t[0])):
-                if a == b and n not in spine and len([t for t in ts if t[0] == n]) < 2:
-                    continue   # a single terminal of a local net: nothing to join
-                for k, end in enumerate(tracks):
-                    if end + 2 * P <= a:
-                        tracks[k] = b
-                        assign[n] = k
-                        break
-                else:
-                    tracks.append(b)
-                    assign[n] = len(tracks) - 1
-            chans.append({"assign": assign, "n": len(tracks), "iv": iv})
-        # y placement
-        y = 0.0
-        if ring:
-            y = 6.0
-        for r, ch in zip(self.rows, chans):
-            r["y"] = y
-            ch["y0"] = y + r["height"] + T.choice("row_gap")
-            y = ch["y0"] + ch["n"] * P + T.choice("row_gap")
-        top = y
-        # draw rows: items, ties, wells, TGO
+        for bi, bd in enumerate(bands):
+            for shift_k in range(0, 12):
+                shift = shift_k * P
+                lo = terms_of(bd[0])
+                hi = terms_of(bd[1], shift) if len(bd) > 1 else []
+                extra = [(n, x, y) for n, x, y, b in self.extra_terms if b == bi]
+                ch = self._channel(lo + extra, hi, spine)
+                if ch is not None:
+                    break
+            else:
+                raise RuntimeError(f"{self.name}: channel {bi}: vertical constraint cycle not broken")
+            if len(bd) > 1 and shift:
+                for it in bd[1]["items"]:
+                    it.x += shift
+                for sg in bd[1]["segs"]:
+                    sg["x0"] += shift
+                    sg["x1"] += shift
+            ch["lo"], ch["hi"] = lo + extra, hi
+            chans.append(ch)
+        # y placement: band = lower row, gap, channel, gap, upper row
+        y = 6.0 if ring else 0.0
+        rg = T.choice("row_gap")
+        for bd, ch in zip(bands, chans):
+            bd[0]["y"] = y
+            ch["y0"] = y + bd[0]["height"] + rg
+            y = ch["y0"] + ch["n"] * P + rg
+            if len(bd) > 1:
+                bd[1]["y"] = y
+                y += bd[1]["height"]
+            y += rg + T.rule("TGO.e")    # bands apart by more than the thick-oxide merge distance
+        self.rows_top = y
+        top = y + top_margin
         c = self.c
         xmax = 0.0
         for r in self.rows:
-            yb = r["y"] + r["ybase"]
             for it in r["items"]:
-                it.y = yb - it.bbox[1]
-                c.place(it.cell, it.x, it.y)
+                if r["flip"]:   # mirror about the x axis: the item's top lands on the row's bottom
+                    it.y = self._ry(r, r["ybase"]) + it.bbox[1]
+                    self.cell.insert(pya.CellInstArray(it.cell.cell_index(),
+                                                       pya.Trans(pya.Trans.M0, u(it.x), u(it.y))))
+                else:
+                    it.y = self._ry(r, r["ybase"]) - it.bbox[1]
+                    c.place(it.cell, it.x, it.y)
                 xmax = max(xmax, it.x + it.bbox[2])
-            for s in r["segs"]:
-                self._tie(s, r, r["kind"])
+            for sg in r["segs"]:
+                self._tie(sg, r, r["kind"])
             hv = [it for it in r["items"] if it.kind in ("n", "p")]
             if hv:
-                x0 = min(s["x0"] for s in r["segs"]) - 0.5
+                x0 = min(sg["x0"] for sg in r["segs"]) - 0.5
                 x1 = max(it.x + it.bbox[2] for it in hv) + 0.5
-                c.box("ThickGateOx", x0, r["y"] - 0.5, x1, r["y"] + r["height"] + 0.3)
-        # stubs to tracks, tracks, spines
+                self._rbox(r, "ThickGateOx", x0, -0.5, x1, r["height"] + 0.3)
         ytr = {}
-        for ri, (r, ch, ts) in enumerate(zip(self.rows, chans, row_terms)):
+        for bd, ch in zip(bands, chans):
             for n, k in ch["assign"].items():
                 yt = ch["y0"] + (k + 0.5) * P
                 ytr.setdefault(n, []).append(yt)
                 a, b = ch["iv"][n]
                 c.hwire(4, yt, a, b)
-            for net, x, yrel in ts:
-                if net not in ch["assign"]:
-                    continue
-                yt = ch["y0"] + (ch["assign"][net] + 0.5) * P
-                c.vwire(3, x, r["y"] + yrel, yt)
-                c.via(3, x, yt)
+            for r, ts in ((bd[0], ch["lo"]), (bd[1] if len(bd) > 1 else None, ch["hi"])):
+                for net, x, yrel in ts:
+                    if net not in ch["assign"]:
+                        continue
+                    yt = ch["y0"] + (ch["assign"][net] + 0.5) * P
+                    c.vwire(3, x, self._ry(r, yrel) if r is not None else yrel, yt)
+                    c.via(3, x, yt)
         ring_box = None
         if ring:
             x0 = min(spine.values(), default=0) - 3.0
@@ -415,48 +453,97 @@ class Block:
         for n, x in spine.items():
             ys = ytr.get(n, [])
             y_lo = min(ys) if ys else top
-            y_hi = top + (7.0 if ring else 0.5) if n in self.pins else max(ys)
+            is_pin = n in self.pins and n not in self.own_pins
+            y_hi = top + (7.0 if ring else 0.5) if is_pin else max(ys)
             if ring and n == ring_net:
                 y_lo = ring_box[1] + 0.3
                 c.stack(x, y_lo, 1, 3)
             c.vwire(3, x, y_lo, y_hi)
             for yt in ys:
                 c.via(3, x, yt)
-            if n in self.pins:
+            if is_pin:
                 c.pin(3, n, x, y_hi)
                 self.pin_x[n] = (x, y_hi)
+            self.spine_x = spine
         if ring:
             self._ring(ring_box)
             top = ring_box[3] + 7.0
         xl = min(spine.values(), default=0) - 1.0 - (4.0 if ring else 0)
         self.bbox = (xl, -0.5 if not ring else 0.0, xmax + (5.0 if ring else 1.0), top + 0.5)
         self.ring_box = ring_box
-        return self
+        self.top = top
+
+    def _channel(self, lo, hi, spine):
+        """Track assignment of one channel, or None when its vertical constraints form a cycle."""
+        iv, nterm = {}, {}
+        for net, x, _ in lo + hi:
+            a, b = iv.get(net, (x, x))
+            iv[net] = (min(a, x), max(b, x))
+            nterm[net] = nterm.get(net, 0) + 1
+        for n in list(iv):
+            if n in spine:
+                iv[n] = (spine[n], iv[n][1])
+            elif nterm[n] < 2:
+                del iv[n]      # a lone terminal of a local net: nothing to join
+        up = {x: n for n, x, _ in lo}
+        below = {n: set() for n in iv}     # nets that must lie on a lower track
+        for n, x, _ in hi:
+            m = up.get(x)
+            if m is not None and m != n and n in iv and m in iv:
+                below[n].add(m)
+        assign, done, t = {}, set(), 0
+        left = set(iv)
+        while left:
+            ready = sorted((n for n in left if below[n] <= done), key=lambda n: (iv[n][0], n))
+            if not ready:
+                return None
+            end = None
+            placed = []
+            for n in ready:
+                a, b = iv[n]
+                if end is None or a >= end + P:
+                    assign[n] = t
+                    placed.append(n)
+                    end = b
+            done |= set(placed)
+            left -= set(placed)
+            t += 1
+        return {"assign": assign, "n": t, "iv": iv}
+
+    def to_block(self, it: Item, x: float, y: float) -> tuple:
+        """A point of a placed item's own frame in the block frame (mirrored rows included)."""
+        flip = any(it in r["items"] and r["flip"] for r in self.rows)
+        return (it.x + x, it.y - y) if flip else (it.x + x, it.y + y)
+
+    def _ry(self, r, y):
+        """Row-frame y (ties at 0, devices from ybase up) -> block y; a mirrored row reads from its top."""
+        return r["y"] + r["height"] - y if r.get("flip") else r["y"] + y
+
+    def _rbox(self, r, layer, x0, y0, x1, y1):
+        self.c.box(layer, x0, self._ry(r, y0), x1, self._ry(r, y1))
 
     def _tie(self, s, r, kind):
-        """Tie strip of a row segment along its bottom: p+ substrate tie (NMOS rows) or n+ well tie with the
-        n-well over the segment (PMOS rows); Metal1 over it, its stub column at the segment's left."""
+        """Tie strip of a row segment (row frame: along the bottom): p+ substrate tie (NMOS rows) or n+ well tie
+        with the n-well over the segment (PMOS rows); Metal1 over it, its stub column at the segment's left."""
         c = self.c
         tap_h = T.choice("tap_h")
-        y0 = r["y"]
         x0, x1 = s["x0"], s["x1"]
-        c.box("Activ", x0, y0, x1, y0 + tap_h)
-        c.box("Metal1", x0, y0 + 0.05, x1, y0 + tap_h - 0.05)
+        self._rbox(r, "Activ", x0, 0, x1, tap_h)
+        self._rbox(r, "Metal1", x0, 0.05, x1, tap_h - 0.05)
         nx = int((x1 - x0 - 0.3) / 0.6)
         for k in range(nx + 1):
-            c.cont(x0 + 0.3 + k * 0.6, y0 + tap_h / 2)
-        c.stack(x0 + C0, y0 + tap_h / 2, 1, 3)
+            c.cont(x0 + 0.3 + k * 0.6, self._ry(r, tap_h / 2))
+        c.stack(x0 + C0, self._ry(r, tap_h / 2), 1, 3)
         if kind == "n":
-            c.box("pSD", x0 - 0.1, y0 - 0.1, x1 + 0.1, y0 + tap_h + 0.1)
+            self._rbox(r, "pSD", x0 - 0.1, -0.1, x1 + 0.1, tap_h + 0.1)
         else:
-            e = 0.62
-            ytop = r["y"] + r["height"]
-            c.box("NWell", x0 - e, y0 - e, x1 + e, ytop + 0.1)
+            e = T.rule("NW.c1")
+            self._rbox(r, "NWell", x0 - e, -e, x1 + e, r["height"] + 0.1)
             # one pSD over the PMOS devices (their own pSD boxes would leave notches between neighbours)
             items = s["items"]
             if items:
-                ya = min(it.y + it.bbox[1] for it in items) + 0.15
-                c.box("pSD", items[0].x - 0.2, ya, x1 + 0.05, ytop - 0.1)
+                ya = r["ybase"] + 0.15
+                self._rbox(r, "pSD", items[0].x - 0.2, ya, x1 + 0.05, r["height"] - 0.1)
 
     def _ring(self, b):
         """Closed p+ substrate ring (Activ, pSD, contacts, Metal1) inside box b, 0.6 um wide."""
@@ -519,6 +606,47 @@ def _var(name):
 def var(name, default=None):
     import __main__
     return getattr(__main__, name, default)
+
+
+def auto_rows(block: Block, devs: dict, width: float, order: list | None = None, children=None) -> list:
+    """A floorplan packed automatically: passives and instances (tallest first), then NMOS, then PMOS rows, each
+    filled left to right in netlist order up to `width` um. `order` may name devices to put first."""
+    names = list(order or []) + [n for n in devs if n not in (order or [])]
+    items = [block.item(devs[n], children) for n in names]
+    groups = [sorted([i for i in items if i.kind == "x"], key=lambda i: -i.h),
+              [i for i in items if i.kind == "n"], [i for i in items if i.kind == "p"]]
+    packed = []
+    for g in groups:
+        rows, row, w = [], [], 0.0
+        for it in g:
+            if row and w + it.w > width:
+                rows.append(row)
+                row, w = [], 0.0
+            row.append(it)
+            w += it.w + 1.2
+        if row:
+            rows.append(row)
+        packed.append(rows)
+    xs, ns, ps = packed
+    # NMOS and PMOS rows face each other across one channel (bands pair row 2k with row 2k+1)
+    mos = []
+    for k in range(max(len(ns), len(ps))):
+        mos += ns[k:k + 1] + ps[k:k + 1]
+    if len(xs) % 2 == 1 and mos:
+        return mos + xs
+    return xs + mos
+
+
+def generator(block: str):
+    """The layout generator module of another block (blocks/<block>/layout/<block>_layout.py), for its build()."""
+    import importlib.util
+    import os
+    here = os.path.dirname(os.path.abspath(__file__))
+    path = os.path.join(here, "..", "blocks", block, "layout", f"{block}_layout.py")
+    spec = importlib.util.spec_from_file_location(f"{block}_layout", path)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
 
 
 def rows_of(block: Block, devs: dict, floorplan: list, children: dict | None = None) -> list:

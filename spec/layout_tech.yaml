@@ -62,6 +62,8 @@ rules:
   NW.d1: NWell space to N+ Activ in ThickGateOx
   NW.e1: NWell enclosure of N+ Activ (well tie) in ThickGateOx
   TGO.c: ThickGateOx enclosure of Activ
+  TGO.e: ThickGateOx space (shapes closer are merged by the deck and flagged)
+  Mim.g: maximum area of one MIM plate (um2)
   M1.a: Metal1 minimum width
   M1.b: Metal1 space
   M1.c1: Metal1 end-of-line enclosure of Cont
@@ -89,3 +91,6 @@ choices:
   row_gap: {value: 1.30, rule: "NW.d1 + NW.c1", why: "space between a row and its channel"}
   well_gap: {value: 1.80, rule: "NW.b1", why: "space between two wells of different potential"}
   tap_pitch: {value: 15.0, rule: "LU.b", max: true, why: "every N+ Activ within 20 um of a substrate tie (one tie strip per row)"}
+  shield_space: {value: 0.30, rule: "Mn.b", why: "VOUT sense wire to its grounded Metal2 shields"}
+  shield_width: {value: 0.30, rule: "Mn.a", why: "width of each shield (the band the layer check requires covered)"}
+  sense_width: {value: 0.30, rule: "Mn.a", why: "VOUT sense wire (divider current only, ~50 uA)"}

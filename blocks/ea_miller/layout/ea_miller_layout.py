@@ -7,9 +7,10 @@
 Sizes are never written here: IN.json is the schematic's netlist with its parameters evaluated
 (igalo.layout.block_inputs), so a size changed in xschem/gen_ea_miller.py moves into the layout and the LVS
 reference together. This file only says where each device goes (FLOORPLAN, rows bottom to top):
-  capacitors and the two resistors at the bottom (the noisy VIN-side PB decoupling CPB away from the pair)
   NMOS row: bias, tail, input pair M1/M2 side by side, mirror MNA/MNB, output sink M7
-  PMOS row: bias mirror, cascode bias, folding sources and cascodes, output source M6
+  PMOS row (mirrored, facing the NMOS row across one routing channel): bias mirror, cascode bias, folding
+  sources and cascodes, output source M6
+  C_F and the two resistors above, C_C and C_PB (mirrored) facing them across the top channel
 A closed p+ guard ring on VSS surrounds the whole amplifier (ring=True): substrate current injected by the
 clock and the pass device is collected before it reaches the high-impedance nodes O1 and H.
 """
@@ -20,9 +21,10 @@ sys.path.insert(0, os.path.abspath(os.path.join(os.path.dirname(__file__), "..",
 from igalo import lygen  # noqa: E402
 
 FLOORPLAN = [
-    ["CF", "CC", "CPB", "RB", "RZ"],
     ["MB", "MN0", "MNC", "MT", "M1", "M2", "MNA", "MNB", "M7"],
     ["MP0", "MP1", "MPC0", "MPA", "MPB", "MCA", "MCB", "M6"],
+    ["CF", "RB", "RZ"],
+    ["CC", "CPB"],
 ]
 
 

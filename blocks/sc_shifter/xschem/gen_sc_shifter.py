@@ -38,14 +38,15 @@ DEVICES = [
     Dev("S3P", P, {"D": "crt", "G": "P2P", "S": "G", "B": "G"}, {"w": "W_SWP", "l": "L_SW"}),
     Dev("S4", N, {"D": "crb", "G": "P2N", "S": "H", "B": G}, SW),
     Dev("CR", C, {"c0": "crt", "c1": "crb"}, {"w": "W_CR", "l": "W_CR"}),
-    Dev("CS", C, {"c0": "G", "c1": "H"}, {"w": "W_CS", "l": "W_CS"}),
+    # C_S as M_CS equal units: one MIM plate may hold at most 5625 um^2 (kit DRC rule MIM.g, Lab 5 layout)
+    Dev("CS", C, {"c0": "G", "c1": "H"}, {"w": "W_CS", "l": "W_CS", "m": "M_CS"}),
 ]
 PINS = [("VIN", "inout"), ("P1N", "in"), ("P2N", "in"), ("P2P", "in"),
         ("H", "in"), ("G", "out"), ("VB", "out"), ("VSS", "inout")]
 SIZES = """* BEGIN SOLUTION
 .param L_TA=10u L_TB=240u W_CVB=30u
 .param W_SW=1u W_SWP=2u L_SW=0.45u
-.param W_CR=35.5u W_CS=125.4u
+.param W_CR=35.5u W_CS=62.7u M_CS=4
 * END SOLUTION"""
 
 if __name__ == "__main__":

@@ -116,7 +116,7 @@ C {devices/lab_pin.sym} 400 230 0 0 {name=l_CR_c1 sig_type=std_logic lab=crb}
 C {sg13g2_pr/cap_cmim.sym} 600 200 0 0 {name=CS
 model=cap_cmim
 spiceprefix=X
-m=1
+m=M_CS
 w=W_CS
 l=W_CS
 }
@@ -127,6 +127,6 @@ value="
 * BEGIN SOLUTION
 .param L_TA=10u L_TB=240u W_CVB=30u
 .param W_SW=1u W_SWP=2u L_SW=0.45u
-.param W_CR=35.5u W_CS=125.4u
+.param W_CR=35.5u W_CS=62.7u M_CS=4
 * END SOLUTION
 "}

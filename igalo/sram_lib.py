@@ -1,0 +1,712 @@
+"""Liberty view of the 16x16 SRAM macro from transistor-level characterization (Lab 8).
+
+   python -m igalo.sram_lib char [--corners tt,...] [--jobs N]   characterize (results JSON into build/sram_lib)
+   python -m igalo.sram_lib write                                 .lib files from those results
+   python -m igalo.sram_lib all                                   both (`make sram-lib`: tens of minutes)
+
+What is characterized (thresholds: delays at 50 % VDD, transitions 10-90 %; data and CLK edges for constraints
+100 ps; every figure at one corner per .lib: spec/sram.yaml `liberty.corners`, VDD per corner from `vdd:`):
+  clock-to-Q      CLK rise to Q (rise and fall) and Q's transition, a table over CLK transition x Q load. One
+                  transient per CLK transition: read row b, read row a, read row b; the three measured columns
+                  carry the three loads, and rows a and b hold opposite words, so every Q rises and falls.
+  setup / hold    of A, D, WE: the latest change before CLK rise (setup_rising) and the earliest change after CLK
+                  fall (hold_falling) that still give the right operation, found by bisection (20 ps). The macro
+                  has no input registers: its word line and write drivers follow A, WE and D through the whole
+                  CLK-high phase, so hold is measured from the falling edge (it may be negative: the word line
+                  closes a few gates after CLK falls). Each pin has a read and a write case (a late address
+                  writes the wrong row; a late WE fall turns a read into a write, and so on: CASES); the pin's
+                  figure is the worse of them. A trial passes when the read returns the stored word and, at the
+                  end, both rows hold what they must (a disturbed or wrongly written row fails it).
+  pin capacitance charge drawn by each input's source over a rising ramp, / VDD
+  energy          read and write, per access: the supply's energy over one cycle minus leakage x cycle, all 16
+                  outputs toggling / all 16 cells flipping (worst case), on the whole macro, no Q load
+  leakage         VDD x supply current at DC, CLK low, on the whole macro (every cell holding a checkerboard)
+
+Why a trimmed netlist for timing: one transient of the whole macro (2100 PSP devices) costs about 10 s per 5 ns
+cycle here, and the constraints need about 200 two-cycle trials per corner. The trimmed netlist keeps every path
+the measured figures go through: the control block and the row decoder whole, three full columns (colio and 16
+cells: the measured bitlines carry their real load), and on the two accessed rows a cell in every column (the
+word line's real load). The other 13 columns are reduced to the transistors whose gates hang on the control lines
+(precharge, equalize, write-enable, isolation, sense-enable: their gate load on PCHB, WDEN, ISO, SAE is the real
+one; their channels are tied to the rail), with their two accessed cells on bitlines held at VDD. What it loses:
+the other columns' bitline currents in the supply (energy and leakage are therefore taken on the whole macro) and
+the unaccessed rows' cells in the 13 reduced columns (only their bitlines see them). `validate` compares its
+clock-to-Q against the whole macro.
+"""
+from __future__ import annotations
+
+import json
+import math
+import re
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import corners as crn, env, ngspice, sram
+
+NAME = "sram16x16"
+COLS = 16
+MCOLS = 3                         # measured columns of the trimmed netlist
+ROW_A, ROW_B = 0, 15              # accessed rows: every address bit differs between them
+X = [1, 0, 1]                     # the word of row a in the measured columns (row b holds its complement)
+LIB_DIR = env.REPO / "blocks" / "sram16x16" / "lib"
+OUT = env.BUILD / "sram_lib"
+
+
+def lspec() -> dict:
+    return sram.spec()["liberty"]
+
+
+def timing() -> dict:
+    return sram.spec()["timing"]
+
+
+# ---------------------------------------------------------------- trimmed netlist
+def load_colio(netlist: str) -> str:
+    """`colio_load PCHB SAE ISO WDEN VDD VSS`: the devices of the netlist's colio whose gate is a control line,
+    channels tied to the rail of their type (PMOS to VDD, NMOS to VSS): the control lines' gate load only."""
+    m = [x for x in sram._SUBCKT.finditer(netlist) if x.group(1).lower() == "colio"]
+    if not m:
+        raise ValueError("no subcircuit colio in the netlist")
+    ctl = {"pchb", "sae", "iso", "wden"}
+    lines = [".subckt colio_load PCHB SAE ISO WDEN VDD VSS"]
+    for ln in m[0].group(0).splitlines():
+        tok = ln.split()
+        if tok and tok[0][0] in "Xx" and len(tok) > 5 and tok[2].lower() in ctl:
+            rail = "VDD" if "pmos" in tok[5] else "VSS"
+            lines.append(" ".join([tok[0], rail, tok[2], rail, rail] + tok[5:]))
+    lines.append(".ends colio_load")
+    return "\n".join(lines) + "\n"
+
+
+def trimmed_top(name: str = "sram_trim") -> str:
+    """The trimmed macro: pins VDD VSS CLK WE A0..A3 D0..D2 Q0..Q2 (see the module doc)."""
+    a = " ".join(f"A{i}" for i in range(sram.ABITS))
+    wl = " ".join(f"wl{r}" for r in range(sram.ROWS))
+    d = " ".join(f"D{c}" for c in range(MCOLS))
+    q = " ".join(f"Q{c}" for c in range(MCOLS))
+    lines = [f".subckt {name} VDD VSS CLK WE {a} {d} {q}",
+             "Xctl CLK WE pchb wlen sae iso wden VDD VSS ctrl",
+             f"Xdec {a} wlen {wl} VDD VSS rowdec"]
+    for c in range(MCOLS):
+        lines.append(f"Xcol{c} bl{c} blb{c} D{c} Q{c} pchb sae iso wden VDD VSS colio")
+        lines += [f"Xr{r}c{c} bl{c} blb{c} wl{r} VDD VSS bitcell" for r in range(sram.ROWS)]
+    for c in range(MCOLS, COLS):
+        lines.append(f"Xld{c} pchb sae iso wden VDD VSS colio_load")
+        lines += [f"Xr{r}c{c} VDD VDD wl{r} VDD VSS bitcell" for r in (ROW_A, ROW_B)]
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------- stimulus
+@dataclass
+class Level:
+    """A digital input: value v0 until each (t, v) change (times of the 50 % crossing), edges of `edge` 0-100 %."""
+    v0: int
+    changes: list
+
+    def pwl(self, vdd: float, edge: float) -> str:
+        pts, cur = [(0.0, self.v0 * vdd)], self.v0
+        for t, v in sorted(self.changes):
+            if v == cur:
+                continue
+            pts += [(t - edge / 2, cur * vdd), (t + edge / 2, v * vdd)]
+            cur = v
+        return "PWL(" + " ".join(f"{t * 1e12:.2f}p {y:.5g}" for t, y in pts) + ")"
+
+
+def clk_times(k: int, t_clk_edge: float) -> tuple[float, float]:
+    """50 % crossings of CLK rise and fall in cycle k."""
+    tm = timing()
+    T = tm["t_cycle"]
+    return k * T + tm["rise"] * T + t_clk_edge / 2, k * T + tm["fall"] * T + t_clk_edge / 2
+
+
+def clk_pwl(cycles, vdd: float, edge: float) -> str:
+    """CLK pulses in the given cycles (CLK stays low in the others)."""
+    tm = timing()
+    T = tm["t_cycle"]
+    pts = [(0.0, 0.0)]
+    for k in cycles:
+        pts += [(k * T + tm["rise"] * T, 0.0), (k * T + tm["rise"] * T + edge, vdd),
+                (k * T + tm["fall"] * T, vdd), (k * T + tm["fall"] * T + edge, 0.0)]
+    return "PWL(" + " ".join(f"{t * 1e12:.2f}p {y:.5g}" for t, y in pts) + ")"
+
+
+def edge_of(slew: float) -> float:
+    """0-100 % ramp time of a linear edge whose 10-90 % transition is `slew`."""
+    return slew / 0.8
+
+
+def _addr(row: int) -> list[int]:
+    return [(row >> i) & 1 for i in range(sram.ABITS)]
+
+
+def _ic(rows: dict, cols: int, vdd: float) -> list[str]:
+    """.ic lines: rows {row: [bit per column]}; other rows of the measured columns a fixed pattern."""
+    out = []
+    rng = np.random.default_rng(7)
+    for r in range(sram.ROWS):
+        for c in range(cols):
+            b = rows[r][c] if r in rows else int(rng.integers(0, 2))
+            out.append(f".ic v(xm.xr{r}c{c}.q)={vdd * b:.4g} v(xm.xr{r}c{c}.qb)={vdd * (1 - b):.4g}")
+    return out
+
+
+def deck(netlist: str, corner: crn.Corner, cycles: list, clk_edge: float, a: list[Level], we: Level,
+         d: list[Level], rows: dict, loads: list[float], probes: list[str], full: bool = False,
+         t_stop: float | None = None, q_init: list | None = None) -> str:
+    """A transient of the trimmed (or whole) macro: CLK pulses in `cycles`, the inputs as Levels, cells of `rows`
+    (and every other cell of the simulated columns) and the output latches (q_init) set at t = 0."""
+    v = sram.vdd(corner)
+    tm = timing()
+    cols = COLS if full else MCOLS
+    body = sram.leaves(netlist) + (sram.top(COLS, "sram_full") if full else load_colio(netlist) + trimmed_top())
+    e_data = edge_of(lspec()["data_slew"])
+    lines = [f"* {NAME} characterization, corner {corner.label()}, {'whole macro' if full else 'trimmed'}",
+             corner.lib_lines(), body, f"VDD vdd 0 {v}",
+             f"Xm vdd 0 clk we {' '.join(f'a{i}' for i in range(sram.ABITS))} "
+             f"{' '.join(f'd{c}' for c in range(cols))} {' '.join(f'q{c}' for c in range(cols))} "
+             f"{'sram_full' if full else 'sram_trim'}",
+             f"VCLK clk 0 {clk_pwl(cycles, v, clk_edge)}",
+             f"VWE we 0 {we.pwl(v, e_data)}"]
+    lines += [f"VA{i} a{i} 0 {a[i].pwl(v, e_data)}" for i in range(sram.ABITS)]
+    for c in range(cols):
+        lines.append(f"VD{c} d{c} 0 {d[c % len(d)].pwl(v, e_data)}")
+        if loads[c % len(loads)] > 0:
+            lines.append(f"CQ{c} q{c} 0 {loads[c % len(loads)]:.4g}")
+    lines += _ic(rows, cols, v)
+    if q_init is not None:
+        lines += [f".ic v(q{c})={v * q_init[c % len(q_init)]:.4g} v(xm.xcol{c}.qn)={v * (1 - q_init[c % len(q_init)]):.4g}"
+                  for c in range(cols)]
+    stop = t_stop or (max(cycles) + 1) * tm["t_cycle"]
+    lines += [f".temp {corner.temp}", ".options klu method=gear", ".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran {tm['t_step']} {stop * 1e9:.4f}n 0 {tm['t_max']}",
+              f"wrdata char.dat {' '.join(probes)}", "echo IGALO done=1", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(dk: str, name: str, timeout: float = 3600.0) -> tuple[np.ndarray, dict]:
+    r = ngspice.run(dk, name=name, timeout=timeout, expect=("done",))
+    f = r.rundir / "char.dat"
+    names = f.read_text().split("\n", 1)[0].split()
+    data = np.loadtxt(f, skiprows=1)
+    return data, {n.lower(): k for k, n in enumerate(names)}, r
+
+
+def _cross(t, y, level, t0, t1, rising=None):
+    """First crossing of `level` in [t0, t1] (optionally only rising / falling), linear interpolation."""
+    i0, i1 = np.searchsorted(t, t0), min(np.searchsorted(t, t1), len(t) - 1)
+    for k in range(i0, i1):
+        a, b = y[k] - level, y[k + 1] - level
+        if a == b or a * b > 0 or (a == 0 and k > i0):
+            continue
+        if rising is True and not b > a or rising is False and not b < a:
+            continue
+        return t[k] + (t[k + 1] - t[k]) * a / (a - b)
+    return None
+
+
+# ---------------------------------------------------------------- clock to Q
+def clk_to_q(netlist: str, corner: crn.Corner, slew: float, loads: list[float], tag: str = "lib") -> dict:
+    """One transient: read a, read b, the output latches preset to b's word (so every Q switches in both cycles).
+    Returns per load: cell_rise, cell_fall, rise_transition, fall_transition (s)."""
+    v = sram.vdd(corner)
+    e = edge_of(slew)
+    rows = {ROW_A: X, ROW_B: [1 - b for b in X]}
+    assert len(loads) == MCOLS, "one load per measured column"
+    seq = [ROW_A, ROW_B]
+    T = timing()["t_cycle"]
+    a = [Level(_addr(seq[0])[i], [(k * T, _addr(r)[i]) for k, r in enumerate(seq)]) for i in range(sram.ABITS)]
+    dk = deck(netlist, corner, [0, 1], e, a, Level(0, []), [Level(0, [])], rows, loads,
+              ["v(clk)"] + [f"v(q{c})" for c in range(MCOLS)], q_init=[1 - b for b in X])
+    data, col, _ = simulate(dk, f"{tag}-c2q-{corner.name}")
+    t = data[:, 0]
+    out = {}
+    for c in range(MCOLS):
+        y = data[:, col[f"v(q{c})"]]
+        res = {}
+        for k in (0, 1):
+            tr, _ = clk_times(k, e)
+            t50 = _cross(t, y, v / 2, tr - 0.2e-9, (k + 1) * T)
+            if t50 is None:
+                raise ngspice.SimError(f"{corner.name}: Q{c} did not switch in cycle {k} (slew {slew:g})")
+            rising = y[np.searchsorted(t, t50) + 1] > v / 2
+            lo = _cross(t, y, 0.1 * v, tr - 0.2e-9, (k + 1) * T, rising)
+            hi = _cross(t, y, 0.9 * v, tr - 0.2e-9, (k + 1) * T, rising)
+            kind = "rise" if rising else "fall"
+            res[f"cell_{kind}"] = t50 - tr
+            res[f"{kind}_transition"] = abs(hi - lo)
+        out[loads[c]] = res
+    return out
+
+
+# ---------------------------------------------------------------- setup and hold
+# case: (moving pin, constraint, operation of the cycle under test: "r" reads row a, "w" writes ~X into row a)
+CASES = {
+    "A_setup_read":   ("A", "setup", "r"),   # A b -> a late: the read shows row b
+    "A_setup_write":  ("A", "setup", "w"),   # A b -> a late: row b is written
+    "A_hold_read":    ("A", "hold", "r"),    # A a -> b early: row b opens on bitlines that are not precharged
+    "A_hold_write":   ("A", "hold", "w"),    # A a -> b early: row b is written, row a not completely
+    "WE_setup_write": ("WE", "setup", "w"),  # WE 0 -> 1 late: the write is too short
+    "WE_setup_read":  ("WE", "setup", "r"),  # WE 1 -> 0 late: the read writes D into row a
+    "WE_hold_write":  ("WE", "hold", "w"),   # WE 1 -> 0 early: the write is cut short
+    "WE_hold_read":   ("WE", "hold", "r"),   # WE 0 -> 1 early: the read ends as a write of D
+    "D_setup":        ("D", "setup", "w"),   # D X -> ~X late: row a keeps X
+    "D_hold":         ("D", "hold", "w"),    # D ~X -> X early: row a gets X back
+}
+
+
+def trial(netlist: str, corner: crn.Corner, case: str, offset: float, tag: str = "lib") -> tuple[bool, str]:
+    """One trial: CLK pulses in cycle 1 only (cycle 0 idle, bitlines precharged, output latches preset to the
+    complement of what the read must return); the moving pin changes at t_rise(1) - offset (setup) or
+    t_fall(1) + offset (hold); every other input is set half-way between cycle 0's CLK fall time and cycle 1's
+    rise. Rows at the start: a = X, and b = ~X for a read (a read of the wrong row shows on Q) or b = X for a
+    write of ~X into a (a write into the wrong row shows in b). (passed, what was wrong)."""
+    pin, kind, op = CASES[case]
+    v = sram.vdd(corner)
+    T = timing()["t_cycle"]
+    t_set = (timing()["fall"] + 1.0) / 2 * T
+    tr1, tf1 = clk_times(1, edge_of(lspec()["clk_slew"]))
+    t_move = tr1 - offset if kind == "setup" else tf1 + offset
+    nx = [1 - b for b in X]
+    rows = {ROW_A: X, ROW_B: nx if op == "r" else X}
+    want = {ROW_A: nx if op == "w" else X, ROW_B: rows[ROW_B]}
+    we_op = 1 if op == "w" else 0
+    addr_a, addr_b = _addr(ROW_A), _addr(ROW_B)
+    # defaults: the address of row a, WE for the operation, D = ~X (what a write puts, what a stray write puts)
+    a_lv = [Level(addr_a[i], []) for i in range(sram.ABITS)]
+    we = Level(we_op, [])
+    d = [Level(nx[c], []) for c in range(MCOLS)]
+    if pin == "A":
+        a_lv = [Level(addr_b[i], [(t_move, addr_a[i])]) if kind == "setup" else
+                Level(addr_a[i], [(t_move, addr_b[i])]) for i in range(sram.ABITS)]
+    elif pin == "WE":
+        we = Level(1 - we_op, [(t_move, we_op)]) if kind == "setup" else Level(we_op, [(t_move, 1 - we_op)])
+    else:
+        d = [Level(X[c], [(t_move, nx[c])]) if kind == "setup" else Level(nx[c], [(t_move, X[c])])
+             for c in range(MCOLS)]
+    probes = [f"v(q{c})" for c in range(MCOLS)] + [f"v(xm.xr{r}c{c}.q)" for r in (ROW_A, ROW_B) for c in range(MCOLS)]
+    t_stop = 2 * T + 0.15 * T                  # after the latest hold change, before a next cycle would start
+    dk = deck(netlist, corner, [1], edge_of(lspec()["clk_slew"]), a_lv, we, d, rows,
+              [lspec()["constraint_load"]], probes, t_stop=t_stop, q_init=nx)
+    data, col, _ = simulate(dk, f"{tag}-trial-{corner.name}")
+    return judge_trial(data, col, v, op, want, T + timing()["sample"] * T)
+
+
+def judge_trial(data: np.ndarray, col: dict, v: float, op: str, want: dict, t_sample: float) -> tuple[bool, str]:
+    """Pure: the rows' cells at the end against `want`, and for a read Q at t_sample against row a's word."""
+    t, end = data[:, 0], data[-1]
+    why = []
+    for r, bits in want.items():
+        for c, b in enumerate(bits):
+            if (end[col[f"v(xm.xr{r}c{c}.q)"]] > v / 2) != bool(b):
+                why.append(f"row {r} bit {c}")
+    if op == "r":
+        i = min(int(np.searchsorted(t, t_sample)), len(t) - 1)
+        for c, b in enumerate(want[ROW_A]):
+            if (data[i, col[f"v(q{c})"]] > v / 2) != bool(b):
+                why.append(f"Q{c}")
+    return not why, ", ".join(why)
+
+
+def constraint(netlist: str, corner: crn.Corner, case: str, lo: float, hi: float, tol: float = 20e-12,
+               tag: str = "lib") -> float:
+    """Smallest offset (s) in [lo, hi] that passes (setup: time before CLK rise; hold: time after CLK fall), by
+    bisection; pass/fail is assumed monotone in the offset. Raises if even hi fails; returns lo if lo passes."""
+    ok, why = trial(netlist, corner, case, hi, tag)
+    if not ok:
+        raise ngspice.SimError(f"{corner.name} {case}: fails even at offset {hi * 1e9:.2f} ns ({why})")
+    ok, _ = trial(netlist, corner, case, lo, tag)
+    if ok:
+        return lo
+    while hi - lo > tol:
+        mid = 0.5 * (lo + hi)
+        ok, _ = trial(netlist, corner, case, mid, tag)
+        lo, hi = (lo, mid) if ok else (mid, hi)
+    return hi
+
+
+# ---------------------------------------------------------------- pin capacitance, energy, leakage
+def pin_caps(netlist: str, corner: crn.Corner, tag: str = "lib") -> dict:
+    """Charge into each input over a 100 ps rising ramp (macro idle, CLK low; CLK last) / VDD, in F."""
+    v = sram.vdd(corner)
+    starts = {"a0": 1e-9, "we": 2e-9, "d0": 3e-9, "clk": 4e-9}
+    win = 0.6e-9
+    e = edge_of(lspec()["data_slew"])
+    zero = Level(0, [])
+    a = [Level(0, [(starts["a0"], 1)])] + [zero] * (sram.ABITS - 1)
+    dk = deck(netlist, corner, [], e, a, Level(0, [(starts["we"], 1)]), [Level(0, [(starts["d0"], 1)]), zero, zero],
+              {ROW_A: X, ROW_B: [1 - b for b in X]}, [0.0], ["i(va0)", "i(vwe)", "i(vd0)", "i(vclk)"],
+              t_stop=5e-9)
+    # CLK: its own source rises at starts["clk"] (override the cycle clock: one rising ramp only)
+    dk = re.sub(r"^VCLK clk 0 .*$", f"VCLK clk 0 {Level(0, [(starts['clk'], 1)]).pwl(v, e)}", dk, flags=re.M)
+    dk = dk.replace(f"tran {timing()['t_step']}", "tran 5p")
+    data, col, _ = simulate(dk, f"{tag}-cap-{corner.name}")
+    t = data[:, 0]
+    out = {}
+    for pin, t0 in starts.items():
+        m = (t >= t0 - e) & (t <= t0 - e + win)
+        out[pin] = float(-np.trapezoid(data[m, col[f"i(v{pin})"]], t[m]) / v)
+    return out
+
+
+def cell_leakage(netlist: str, corner: crn.Corner, tag: str = "lib") -> float:
+    """Leakage of one bitcell holding q = 0 in hold (WL = 0, bitlines at VDD, their current counted): the cut
+    cell of igalo.sram_char with its inputs at the stored state, an exact DC point (a closed symmetric cell has a
+    metastable DC solution too)."""
+    from . import sram_char
+    v = sram.vdd(corner)
+    params, cell = sram_char.cell_parts(netlist)
+    dk = "\n".join([f"* bitcell leakage, corner {corner.label()}", corner.lib_lines(), params, cell,
+                    sram_char.open_loop(cell), f"VDD vdd 0 {v}", f"VBL bl 0 {v}", f"VBLB blb 0 {v}", "VWL wl 0 0",
+                    "VQ x 0 0", f"VQB y 0 {v}", "XC bl blb wl vdd 0 x y bitcell_open", f".temp {corner.temp}",
+                    ".control", "op", f"let p = -(i(VDD) + i(VBL) + i(VBLB)) * {v}", "echo IGALO p=$&p", ".endc",
+                    ".end"]) + "\n"
+    return ngspice.run(dk, f"{tag}-cellleak-{corner.name}", expect=("p",)).values["p"]
+
+
+def leakage(netlist: str, corner: crn.Corner, tag: str = "lib") -> dict:
+    """Macro leakage, CLK low: 256 x the bitcell's (cell_leakage) + the periphery's. The periphery (control,
+    decoder, 16 columns, the cells left out) is a transient from initial conditions (the output latches set, 3
+    ns, the current averaged over the last 1 ns), not an `op`: the output latches are bistable and the DC solver
+    (gmin stepping) settles them at their metastable point, with crowbar current. Why not the whole macro at
+    once: the same problem with 256 cells, and 3.5 min for one op that still came out metastable (2.7 mW)."""
+    v = sram.vdd(corner)
+    empty = re.sub(r"(?ms)^(\.subckt\s+bitcell\b[^\n]*\n).*?^(\.ends\b)", r"\1\2", sram.leaves(netlist))
+    lines = [f"* {NAME} periphery leakage, corner {corner.label()}", corner.lib_lines(), empty,
+             sram.top(COLS, "sram_full"), f"VDD vdd 0 {v}",
+             f"Xm vdd 0 0 0 {' '.join(['0'] * sram.ABITS)} {' '.join(['0'] * COLS)} "
+             f"{' '.join(f'q{c}' for c in range(COLS))} sram_full"]
+    lines += [f".ic v(q{c})={v * (c % 2):.4g} v(xm.xcol{c}.qn)={v * (1 - c % 2):.4g}" for c in range(COLS)]
+    lines += [f".temp {corner.temp}", ".options klu method=gear", ".control", "tran 10p 3n",
+              "meas tran ileak avg i(VDD) from=2n to=3n", f"let pleak = -ileak * {v}",
+              "echo IGALO pleak=$&pleak", "quit", ".endc", ".end"]
+    r = ngspice.run("\n".join(lines) + "\n", name=f"{tag}-leak-{corner.name}", expect=("pleak",), timeout=600)
+    cells = sram.ROWS * COLS * cell_leakage(netlist, corner, tag)
+    return {"total": cells + r.values["pleak"], "cells": cells, "periphery": r.values["pleak"]}
+
+
+def energy(netlist: str, corner: crn.Corner, p_leak: float, tag: str = "lib") -> dict:
+    """Whole macro, three cycles: read b, read a (all 16 Q toggle), write ~a into a (all 16 cells flip).
+    E = integral of VDD x I(VDD) over the cycle - leakage x cycle (J)."""
+    v = sram.vdd(corner)
+    T = timing()["t_cycle"]
+    e = edge_of(lspec()["clk_slew"])
+    xw = [c % 2 for c in range(COLS)]
+    nx = [1 - b for b in xw]
+    seq = [ROW_B, ROW_A, ROW_A]
+    a = [Level(_addr(seq[0])[i], [(k * T, _addr(r)[i]) for k, r in enumerate(seq)]) for i in range(sram.ABITS)]
+    we = Level(0, [(2 * T, 1)])
+    d = [Level(nx[c], []) for c in range(COLS)]
+    rows = {ROW_A: xw, ROW_B: nx}
+    dk = deck(netlist, corner, [0, 1, 2], e, a, we, d, rows, [0.0], ["i(vdd)"] + [f"v(q{c})" for c in range(2)], full=True)
+    data, col, _ = simulate(dk, f"{tag}-energy-{corner.name}")
+    t = data[:, 0]
+    out = {}
+    for k, name in ((1, "read"), (2, "write")):
+        m = (t >= k * T) & (t <= (k + 1) * T)
+        out[name] = float(-np.trapezoid(data[m, col["i(vdd)"]], t[m]) * v - p_leak * T)
+    return out
+
+
+# ---------------------------------------------------------------- the whole characterization
+def constraint_ranges() -> dict:
+    """Bisection ranges (s): setup offsets from the previous CLK fall to the next one; hold offsets from just after
+    the CLK rise to just before the end of the cycle."""
+    tm = timing()
+    T = tm["t_cycle"]
+    high = (tm["fall"] - tm["rise"]) * T
+    return {"setup": (-high + 0.1e-9, T - high - 0.5e-9), "hold": (-high + 0.3e-9, 1.4e-9)}
+
+
+def characterize(netlist: str, corner: crn.Corner, short: bool = False, tag: str = "lib",
+                 cases: list | None = None) -> dict:
+    """Every figure of one corner's .lib. short: one CLK transition (the middle), no constraints, no energy."""
+    ls = lspec()
+    t0 = time.time()
+    res = {"corner": corner.name, "vdd": sram.vdd(corner), "temp": corner.temp, "mos": corner.mos,
+           "slews": ls["clk_slews"], "loads": ls["loads"], "c2q": {}, "constraints": {}}
+    slews = [ls["clk_slews"][len(ls["clk_slews"]) // 2]] if short else ls["clk_slews"]
+    for s in slews:
+        res["c2q"][f"{s:.4g}"] = {f"{k:.4g}": v for k, v in clk_to_q(netlist, corner, s, ls["loads"], tag).items()}
+    res["caps"] = pin_caps(netlist, corner, tag)
+    res["leakage"] = leakage(netlist, corner, tag)["total"]
+    if not short:
+        rng = constraint_ranges()
+        for case in (cases or CASES):
+            lo, hi = rng[CASES[case][1]]
+            res["constraints"][case] = constraint(netlist, corner, case, lo, hi, tag=tag)
+            print(f"  {corner.name} {case}: {res['constraints'][case] * 1e12:.0f} ps", flush=True)
+        res["energy"] = energy(netlist, corner, res["leakage"], tag)
+    res["runtime"] = time.time() - t0
+    return res
+
+
+def validate(netlist: str, corner: crn.Corner, tag: str = "lib") -> dict:
+    """Clock-to-Q of the trimmed netlist against the whole macro (same bench, middle slew, the loads)."""
+    ls = lspec()
+    s = ls["clk_slews"][len(ls["clk_slews"]) // 2]
+    trim = clk_to_q(netlist, corner, s, ls["loads"], tag)
+    return {"trimmed": trim, "whole": _clk_to_q_full(netlist, corner, s, ls["loads"], tag)}
+
+
+def _clk_to_q_full(netlist, corner, slew, loads, tag):
+    v = sram.vdd(corner)
+    e = edge_of(slew)
+    xw = [X[c % MCOLS] for c in range(COLS)]
+    rows = {ROW_A: xw, ROW_B: [1 - b for b in xw]}
+    seq = [ROW_B, ROW_A, ROW_B]
+    T = timing()["t_cycle"]
+    a = [Level(_addr(seq[0])[i], [(k * T, _addr(r)[i]) for k, r in enumerate(seq)]) for i in range(sram.ABITS)]
+    dk = deck(netlist, corner, [0, 1, 2], e, a, Level(0, []), [Level(0, [])], rows, loads,
+              ["v(clk)"] + [f"v(q{c})" for c in range(MCOLS)], full=True)
+    data, col, _ = simulate(dk, f"{tag}-c2qfull-{corner.name}")
+    t = data[:, 0]
+    out = {}
+    for c in range(MCOLS):
+        y = data[:, col[f"v(q{c})"]]
+        r = {}
+        for k in (1, 2):
+            tr, _ = clk_times(k, e)
+            t50 = _cross(t, y, v / 2, tr - 0.2e-9, (k + 1) * T)
+            rising = y[np.searchsorted(t, t50) + 1] > v / 2
+            r["cell_rise" if rising else "cell_fall"] = t50 - tr
+        out[loads[c]] = r
+    return out
+
+
+# ---------------------------------------------------------------- Liberty writer (pure)
+def _vals(rows: list[list[float]], scale: float) -> str:
+    return ", \\\n".join('"' + ", ".join(f"{x * scale:.4f}" for x in r) + '"' for r in rows)
+
+
+def liberty(res: dict, name: str = NAME) -> str:
+    """Liberty text of one corner from its results (units: ns, pF, V, uA, nW, fJ)."""
+    ls = lspec()
+    slews, loads = res["slews"], res["loads"]
+    lib = f"{name}_{res['corner']}"
+
+    def table(key):
+        return [[res["c2q"][f"{s:.4g}"][f"{l:.4g}"][key] for l in loads] for s in slews]
+
+    cons = res["constraints"]
+
+    def worst(pin, kind):
+        return max(v for k, v in cons.items() if k.startswith(pin + "_") and f"_{kind}" in k)
+
+    def ctiming(pin):
+        out = []
+        for kind, ttype in (("setup", "setup_rising"), ("hold", "hold_falling")):
+            v = worst(pin, kind) * 1e9
+            out.append(f"""      timing () {{
+        related_pin : "CLK" ;
+        timing_type : {ttype} ;
+        rise_constraint (scalar) {{ values ("{v:.4f}") ; }}
+        fall_constraint (scalar) {{ values ("{v:.4f}") ; }}
+      }}""")
+        return "\n".join(out)
+
+    caps = res["caps"]
+    e = res["energy"]
+    idx1 = ", ".join(f"{s * 1e9:.4f}" for s in slews)
+    idx2 = ", ".join(f"{l * 1e12:.4f}" for l in loads)
+    c2q = "\n".join(f"""        {k} (c2q) {{
+          values ( \\
+{_vals(table(k), 1e9)} ) ;
+        }}""" for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"))
+    return f"""/* {name}: 16 words x 16 bits SRAM macro (Igalo, IHP SG13G2 sg13_lv devices), corner {res['corner']}
+   ({res['mos']}, {res['temp']:g} C, VDD {res['vdd']:g} V). Generated by igalo/sram_lib.py from ngspice
+   characterization: do not edit. Clock-to-Q, setup and hold on the trimmed netlist (see igalo/sram_lib.py),
+   leakage and energy on the whole macro. Constraints at {ls['clk_slew'] * 1e12:.0f} ps CLK and
+   {ls['data_slew'] * 1e12:.0f} ps data transitions. The macro has no input registers: A, D and WE must be stable
+   from the setup time before CLK rises until the hold time after CLK falls. Energies: all 16 outputs toggling
+   (read), all 16 cells flipping (write), internal only (no output load). */
+library ({lib}) {{
+  delay_model : table_lookup ;
+  time_unit : "1ns" ;
+  voltage_unit : "1V" ;
+  current_unit : "1uA" ;
+  pulling_resistance_unit : "1kohm" ;
+  leakage_power_unit : "1nW" ;
+  capacitive_load_unit (1, pf) ;
+  slew_upper_threshold_pct_rise : 90 ;
+  slew_lower_threshold_pct_rise : 10 ;
+  slew_upper_threshold_pct_fall : 90 ;
+  slew_lower_threshold_pct_fall : 10 ;
+  input_threshold_pct_rise : 50 ;
+  input_threshold_pct_fall : 50 ;
+  output_threshold_pct_rise : 50 ;
+  output_threshold_pct_fall : 50 ;
+  nom_process : 1 ;
+  nom_temperature : {res['temp']:g} ;
+  nom_voltage : {res['vdd']:g} ;
+  operating_conditions ({res['corner']}) {{
+    process : 1 ;
+    temperature : {res['temp']:g} ;
+    voltage : {res['vdd']:g} ;
+  }}
+  default_operating_conditions : {res['corner']} ;
+  lu_table_template (c2q) {{
+    variable_1 : input_net_transition ;
+    variable_2 : total_output_net_capacitance ;
+    index_1 ("{idx1}") ;
+    index_2 ("{idx2}") ;
+  }}
+  type (bus16) {{
+    base_type : array ;
+    data_type : bit ;
+    bit_width : 16 ;
+    bit_from : 15 ;
+    bit_to : 0 ;
+    downto : true ;
+  }}
+  type (bus4) {{
+    base_type : array ;
+    data_type : bit ;
+    bit_width : 4 ;
+    bit_from : 3 ;
+    bit_to : 0 ;
+    downto : true ;
+  }}
+  cell ({name}) {{
+    area : {ls['area_um2']:.1f} ;
+    is_macro_cell : true ;
+    dont_touch : true ;
+    dont_use : true ;
+    interface_timing : true ;
+    cell_leakage_power : {res['leakage'] * 1e9:.4f} ;
+    pg_pin (VDD) {{
+      voltage_name : VDD ;
+      pg_type : primary_power ;
+    }}
+    pg_pin (VSS) {{
+      voltage_name : VSS ;
+      pg_type : primary_ground ;
+    }}
+    pin (CLK) {{
+      direction : input ;
+      clock : true ;
+      capacitance : {caps['clk'] * 1e12:.5f} ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      internal_power () {{
+        when : "!WE" ;
+        rise_power (scalar) {{ values ("{e['read'] * 1e15:.2f}") ; }}
+        fall_power (scalar) {{ values ("0.0") ; }}
+      }}
+      internal_power () {{
+        when : "WE" ;
+        rise_power (scalar) {{ values ("{e['write'] * 1e15:.2f}") ; }}
+        fall_power (scalar) {{ values ("0.0") ; }}
+      }}
+    }}
+    pin (WE) {{
+      direction : input ;
+      capacitance : {caps['we'] * 1e12:.5f} ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+{ctiming("WE")}
+    }}
+    bus (A) {{
+      bus_type : bus4 ;
+      direction : input ;
+      capacitance : {caps['a0'] * 1e12:.5f} ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+{ctiming("A")}
+    }}
+    bus (D) {{
+      bus_type : bus16 ;
+      direction : input ;
+      capacitance : {caps['d0'] * 1e12:.5f} ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+{ctiming("D")}
+    }}
+    bus (Q) {{
+      bus_type : bus16 ;
+      direction : output ;
+      max_capacitance : {max(loads) * 1e12:.4f} ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      timing () {{
+        related_pin : "CLK" ;
+        timing_type : rising_edge ;
+{c2q}
+      }}
+    }}
+  }}
+}}
+"""
+
+
+# ---------------------------------------------------------------- reading a .lib back (for the tests)
+def lib_numbers(text: str) -> dict:
+    """A few numbers of a .lib written by liberty(): leakage (W), CLK capacitance (F), the c2q tables (s),
+    the read/write energies (J), setup/hold per pin (s)."""
+    out = {"leakage": float(re.search(r"cell_leakage_power : ([\d.eE+-]+)", text).group(1)) * 1e-9}
+    out["clk_cap"] = float(re.search(r"pin \(CLK\).*?capacitance : ([\d.]+)", text, re.S).group(1)) * 1e-12
+    idx = re.search(r'lu_table_template \(c2q\).*?index_1 \("([^"]+)"\).*?index_2 \("([^"]+)"\)', text, re.S)
+    out["slews"] = [float(x) * 1e-9 for x in idx.group(1).split(",")]
+    out["loads"] = [float(x) * 1e-12 for x in idx.group(2).split(",")]
+    for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        m = re.search(rf"{k} \(c2q\) {{\s*values \( \\\s*(.*?)\) ;", text, re.S)
+        rows = re.findall(r'"([^"]+)"', m.group(1))
+        out[k] = [[float(x) * 1e-9 for x in r.split(",")] for r in rows]
+    for w in ("!WE", "WE"):
+        m = re.search(rf'when : "{re.escape(w)}" ;\s*rise_power \(scalar\) {{ values \("([\d.eE+-]+)"', text)
+        out["read_energy" if w == "!WE" else "write_energy"] = float(m.group(1)) * 1e-15
+    for pin in ("A", "D", "WE"):
+        blk = re.search(rf"(?:bus|pin) \({pin}\) {{(.*?)\n    }}", text, re.S).group(1)
+        for ttype in ("setup_rising", "hold_falling"):
+            m = re.search(rf"timing_type : {ttype} ;\s*rise_constraint \(scalar\) {{ values \(\"([-\d.]+)\"", blk)
+            out[f"{pin}_{ttype}"] = float(m.group(1)) * 1e-9
+    return out
+
+
+# ---------------------------------------------------------------- command line
+def results_file(corner: str) -> Path:
+    return OUT / f"{NAME}_{corner}.json"
+
+
+def lib_file(corner: str) -> Path:
+    return LIB_DIR / f"{NAME}_{corner}.lib"
+
+
+def main(argv=None) -> int:
+    import argparse
+    ap = argparse.ArgumentParser(prog="igalo.sram_lib")
+    ap.add_argument("what", choices=["char", "write", "all", "validate"])
+    ap.add_argument("--corners", help="comma-separated (default: spec/sram.yaml liberty.corners)")
+    ap.add_argument("--jobs", type=int, default=1, help="corners in parallel (the machine has 2 cores)")
+    a = ap.parse_args(argv)
+    names = a.corners.split(",") if a.corners else lspec()["corners"]
+    net = sram.NETLIST.read_text()
+    OUT.mkdir(parents=True, exist_ok=True)
+    if a.what == "validate":
+        for n in names:
+            r = validate(net, crn.corner(n))
+            print(n, json.dumps(r, indent=1))
+        return 0
+    if a.what in ("char", "all"):
+        def one(n):
+            r = characterize(net, crn.corner(n), tag="sram-lib")
+            results_file(n).write_text(json.dumps(r, indent=1))
+            print(f"{n}: characterized in {r['runtime']:.0f} s -> {results_file(n)}", flush=True)
+        with ThreadPoolExecutor(max(1, a.jobs)) as ex:
+            list(ex.map(one, names))
+    if a.what in ("write", "all"):
+        LIB_DIR.mkdir(parents=True, exist_ok=True)
+        for n in names:
+            lib_file(n).write_text(liberty(json.loads(results_file(n).read_text())))
+            print(f"wrote {lib_file(n)}")
+    return 0
+
+
+if __name__ == "__main__":
+    import sys
+    sys.exit(main())
