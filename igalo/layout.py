@@ -277,3 +277,13 @@ def build_block(block: str, out_dir: Path | None = None, **vars) -> dict:
     klayout_script(gen, json=inp["json"], out=out_dir, **vars)
     return {"gds": out_dir / f"{block}.gds", "cdl": inp["cdl"], "json": inp["json"],
             "meta": json.loads((out_dir / f"{block}.layout.json").read_text())}
+
+
+def layer_check(gds: Path, top: str, out: Path | None = None) -> list:
+    """The guard-ring and sense-shield layer checks (igalo/lycheck.py): [{id, passed, message, figures}]."""
+    import json
+    out = Path(out or Path(gds).with_suffix(".layercheck.json"))
+    if out.exists():
+        out.unlink()
+    klayout_script(env.REPO / "igalo" / "lycheck.py", gds=gds, top=top, out=out)
+    return json.loads(out.read_text())

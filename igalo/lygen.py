@@ -326,10 +326,13 @@ class Block:
             self.rows.append({"items": items, "kind": kind, "segs": segs, "width": x})
 
     # -------------------------------------------------------------- routing
-    def route(self, ring: bool = False, ring_net: str = "VSS", own_pins: tuple = (), top_margin: float = 0.0):
+    def route(self, ring: bool = False, ring_net: str = "VSS", own_pins: tuple = (), top_margin: float = 0.0,
+              ring_gap: float = 0.0):
         """own_pins: pins the block generator draws itself (wide power pins): no spine to the top edge for them.
-        top_margin: free space (um) kept above the last row, below the pins (for a block's own wiring)."""
+        top_margin: free space (um) kept above the last row, below the pins (for a block's own wiring).
+        ring_gap: an opening (um) in the ring's top side (0: closed; the planted-fault tests open it)."""
         self.own_pins = set(own_pins)
+        self.ring_gap = ring_gap
         self._route(ring, ring_net, top_margin)
         return self
 
@@ -550,14 +553,21 @@ class Block:
         c = self.c
         x0, y0, x1, y1 = b
         w = 0.6
-        for (a0, b0, a1, b1) in ((x0, y0, x1, y0 + w), (x0, y1 - w, x1, y1), (x0, y0, x0 + w, y1),
-                                 (x1 - w, y0, x1, y1)):
+        sides = [(x0, y0, x1, y0 + w), (x0, y0, x0 + w, y1), (x1 - w, y0, x1, y1)]
+        if self.ring_gap > 0:
+            xm = (x0 + x1) / 2
+            sides += [(x0, y1 - w, xm - self.ring_gap / 2, y1), (xm + self.ring_gap / 2, y1 - w, x1, y1)]
+        else:
+            sides.append((x0, y1 - w, x1, y1))
+        for (a0, b0, a1, b1) in sides:
             c.box("Activ", a0, b0, a1, b1)
             c.box("Metal1", a0 + 0.05, b0 + 0.05, a1 - 0.05, b1 - 0.05)
             c.box("pSD", a0 - 0.1, b0 - 0.1, a1 + 0.1, b1 + 0.1)
         for k in range(int((x1 - x0 - 0.6) / 0.6)):
-            c.cont(x0 + 0.3 + (k + 0.5) * 0.6, y0 + w / 2)
-            c.cont(x0 + 0.3 + (k + 0.5) * 0.6, y1 - w / 2)
+            xc = x0 + 0.3 + (k + 0.5) * 0.6
+            c.cont(xc, y0 + w / 2)
+            if not (self.ring_gap > 0 and abs(xc - (x0 + x1) / 2) < self.ring_gap / 2 + 0.3):
+                c.cont(xc, y1 - w / 2)
         for k in range(int((y1 - y0 - 0.6) / 0.6)):
             c.cont(x0 + w / 2, y0 + 0.3 + (k + 0.5) * 0.6)
             c.cont(x1 - w / 2, y0 + 0.3 + (k + 0.5) * 0.6)

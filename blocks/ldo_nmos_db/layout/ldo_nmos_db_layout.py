@@ -49,6 +49,8 @@ def sense_line(b, fault=""):
     for (x0, y0, x1, y1) in ((xl, yl, xl, ys), (xr, ys, xl, ys), (xr, yr, xr, ys)):
         wire.insert(pya.Box(lygen.u(min(x0, x1) - w / 2), lygen.u(min(y0, y1) - w / 2),
                             lygen.u(max(x0, x1) + w / 2), lygen.u(max(y0, y1) + w / 2)))
+    a = lygen.STACK_PAD / 2      # R1's own Metal2 landing pad is part of the wire
+    wire.insert(pya.Box(lygen.u(xr - a), lygen.u(yr - a), lygen.u(xr + a), lygen.u(yr + a)))
     wire.merge()
     m2 = c.li("Metal2")
     c.cell.shapes(m2).insert(wire)
