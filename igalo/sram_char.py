@@ -104,26 +104,30 @@ def largest_square(vin: np.ndarray, qb: np.ndarray, q: np.ndarray) -> Snm:
     u = np.linspace(lo, hi, 4001)
     d = np.interp(u, ua, va) - np.interp(u, ub, vb)
     # sign runs of d: a bistable cell has A above B (d > 0) on the q-low side of the metastable point and below it
-    # (d < 0) on the q-high side, so its lobes are a + run followed by a - run; a cell with one stable state has
-    # no such pair (near its single crossing the signs come the other way round, - then +)
+    # (d < 0) on the q-high side, so its two lobes are a + run followed by a - run; a cell with one stable state
+    # has no such pair (near its single crossing the signs come the other way round, - then +). A strongly
+    # disturbed read butterfly can cross five times (a third, middle stable point with two small lobes): the
+    # data states' lobes are then the outer ones. So: the + run with the largest square, then the - run after it
+    # with the largest square (tiny runs of numerical noise near the stable points never win).
     sgn = np.where(d >= 0.0, 1.0, -1.0)      # an exact zero (the metastable point of a symmetric cell) joins +
     cuts = np.nonzero(sgn[1:] != sgn[:-1])[0] + 1
     runs = np.split(np.arange(len(u)), cuts)
-    best = Snm(0.0, (0.0, 0.0))
-    for r0, r1 in zip(runs[:-1], runs[1:]):
-        if not (sgn[r0[0]] > 0 > sgn[r1[0]]):
-            continue
-        k0, k1 = r0[np.argmax(d[r0])], r1[np.argmax(-d[r1])]
-        s0, s1 = d[k0] / SQ2, -d[k1] / SQ2
-        if min(s0, s1) <= best.snm:
-            continue
-        squares = []
-        for k, side in ((k0, s0), (k1, s1)):
-            # the square's lower-left corner lies on the lower of the two curves (in v) at that u
-            v0 = min(float(np.interp(u[k], ua, va)), float(np.interp(u[k], ub, vb)))
-            squares.append(((v0 + u[k]) / SQ2, (v0 - u[k]) / SQ2, float(side)))
-        best = Snm(float(min(s0, s1)), (float(s0), float(s1)), squares)
-    return best
+    pos = [(float(d[r].max()), r) for r in runs if sgn[r[0]] > 0]
+    if not pos:
+        return Snm(0.0, (0.0, 0.0))
+    s0, r0 = max(pos, key=lambda x: x[0])
+    neg = [(float(-d[r].min()), r) for r in runs if sgn[r[0]] < 0 and r[0] > r0[-1]]
+    if not neg:
+        return Snm(0.0, (s0 / SQ2, 0.0))
+    s1, r1 = max(neg, key=lambda x: x[0])
+    k0, k1 = r0[np.argmax(d[r0])], r1[np.argmax(-d[r1])]
+    s0, s1 = s0 / SQ2, s1 / SQ2
+    squares = []
+    for k, side in ((k0, s0), (k1, s1)):
+        # the square's lower-left corner lies on the lower of the two curves (in v) at that u
+        v0 = min(float(np.interp(u[k], ua, va)), float(np.interp(u[k], ub, vb)))
+        squares.append(((v0 + u[k]) / SQ2, (v0 - u[k]) / SQ2, float(side)))
+    return Snm(float(min(s0, s1)), (float(s0), float(s1)), squares)
 
 
 def crossing_level(t: np.ndarray, drive: np.ndarray, q: np.ndarray, qb: np.ndarray, t0: float, t1: float) -> float:

@@ -440,6 +440,8 @@ def characterize(netlist: str, corner: crn.Corner, short: bool = False, tag: str
         for case in (cases or CASES):
             lo, hi = rng[CASES[case][1]]
             res["constraints"][case] = constraint(netlist, corner, case, lo, hi, tag=tag)
+            if res["constraints"][case] == lo:      # passes over the whole range: the figure is a bound
+                res.setdefault("at_range_edge", []).append(case)
             print(f"  {corner.name} {case}: {res['constraints'][case] * 1e12:.0f} ps", flush=True)
         res["energy"] = energy(netlist, corner, res["leakage"], tag)
     res["runtime"] = time.time() - t0
@@ -495,8 +497,16 @@ def liberty(res: dict, name: str = NAME) -> str:
 
     cons = res["constraints"]
 
+    def binding(pin, kind):
+        return max((k for k in cons if k.startswith(pin + "_") and f"_{kind}" in k), key=lambda k: cons[k])
+
     def worst(pin, kind):
-        return max(v for k, v in cons.items() if k.startswith(pin + "_") and f"_{kind}" in k)
+        # rounded up to the next ps: the bisection's passing end lies at or below it
+        return math.ceil(cons[binding(pin, kind)] * 1e12 - 1e-6) * 1e-12
+
+    bind = " ".join(f"{p}_{t}={binding(p, k)}" for p in ("A", "D", "WE")
+                    for k, t in (("setup", "setup_rising"), ("hold", "hold_falling")))
+    edge = ", ".join(res.get("at_range_edge", [])) or "none"
 
     def ctiming(pin):
         out = []
@@ -524,7 +534,9 @@ def liberty(res: dict, name: str = NAME) -> str:
    leakage and energy on the whole macro. Constraints at {ls['clk_slew'] * 1e12:.0f} ps CLK and
    {ls['data_slew'] * 1e12:.0f} ps data transitions. The macro has no input registers: A, D and WE must be stable
    from the setup time before CLK rises until the hold time after CLK falls. Energies: all 16 outputs toggling
-   (read), all 16 cells flipping (write), internal only (no output load). */
+   (read), all 16 cells flipping (write), internal only (no output load).
+   binding cases: {bind}
+   cases that pass over the whole search range (their figure is a bound): {edge} */
 library ({lib}) {{
   delay_model : table_lookup ;
   time_unit : "1ns" ;
@@ -647,8 +659,9 @@ library ({lib}) {{
 # ---------------------------------------------------------------- reading a .lib back (for the tests)
 def lib_numbers(text: str) -> dict:
     """A few numbers of a .lib written by liberty(): leakage (W), CLK capacitance (F), the c2q tables (s),
-    the read/write energies (J), setup/hold per pin (s)."""
-    out = {"leakage": float(re.search(r"cell_leakage_power : ([\d.eE+-]+)", text).group(1)) * 1e-9}
+    the read/write energies (J), setup/hold per pin (s), the case that binds each (`binding`)."""
+    out = {"binding": dict(re.findall(r"(\w+_(?:setup_rising|hold_falling))=(\w+)", text.split("*/")[0])),
+           "leakage": float(re.search(r"cell_leakage_power : ([\d.eE+-]+)", text).group(1)) * 1e-9}
     out["clk_cap"] = float(re.search(r"pin \(CLK\).*?capacitance : ([\d.]+)", text, re.S).group(1)) * 1e-12
     idx = re.search(r'lu_table_template \(c2q\).*?index_1 \("([^"]+)"\).*?index_2 \("([^"]+)"\)', text, re.S)
     out["slews"] = [float(x) * 1e-9 for x in idx.group(1).split(",")]
@@ -666,6 +679,61 @@ def lib_numbers(text: str) -> dict:
             m = re.search(rf"timing_type : {ttype} ;\s*rise_constraint \(scalar\) {{ values \(\"([-\d.]+)\"", blk)
             out[f"{pin}_{ttype}"] = float(m.group(1)) * 1e-9
     return out
+
+
+# ---------------------------------------------------------------- OpenSTA
+STA_PERIOD = 5.0e-9            # the characterization cycle (spec timing.t_cycle), CLK high half of it
+STA_IN_DELAY = 1.0e-9
+STA_SLEW = 0.2e-9              # the middle CLK transition index: the table value comes out unchanged
+STA_LOAD = 10.0e-15            # the middle load index
+TOP_V = """module sram_top (clk, we, a, d, q);
+  input clk, we;
+  input [3:0] a;
+  input [15:0] d;
+  output [15:0] q;
+  sram16x16 u_mem (.CLK(clk), .WE(we), .A(a), .D(d), .Q(q));
+endmodule
+"""
+
+
+def sta_check(lib: Path, out: Path) -> dict:
+    """OpenSTA reads the .lib (read_liberty), links a netlist that instantiates the macro between ports and
+    reports the clock-to-Q path to q[0] and the address setup path into A[0]. ok: no error or warning, both
+    paths found. Returns ok, log, q_rise (s), a_setup_slack (s)."""
+    import subprocess
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "sram_top.v").write_text(TOP_V)
+    tcl = f"""read_liberty {Path(lib).resolve()}
+read_verilog sram_top.v
+link_design sram_top
+create_clock -name clk -period {STA_PERIOD * 1e9:g} [get_ports clk]
+set_clock_transition {STA_SLEW * 1e9:g} [get_clocks clk]
+set_input_transition 0.1 [get_ports {{a[*] d[*] we}}]
+set_input_delay {STA_IN_DELAY * 1e9:g} -clock clk [get_ports {{a[*] d[*] we}}]
+set_output_delay 0.5 -clock clk [get_ports {{q[*]}}]
+set_load {STA_LOAD * 1e12:g} [get_ports {{q[*]}}]
+puts "IGALO_Q"
+report_checks -path_delay max -rise_to [get_ports {{q[0]}}] -digits 4
+puts "IGALO_A"
+report_checks -path_delay max -to [get_pins {{u_mem/A[0]}}] -digits 4
+puts "IGALO_HOLD"
+report_checks -path_delay min -to [get_pins {{u_mem/A[0]}}] -digits 4
+"""
+    (out / "check.tcl").write_text(tcl)
+    p = subprocess.run(["sta", "-no_init", "-exit", "check.tcl"], cwd=out, capture_output=True, text=True,
+                       timeout=120)
+    log = p.stdout + p.stderr
+    (out / "sta.log").write_text(log)
+    res = {"ok": p.returncode == 0 and not re.search(r"^(Error|Warning)", log, re.M), "log": log}
+    sec = dict(zip(("q", "a", "hold"), re.split(r"IGALO_Q|IGALO_A|IGALO_HOLD", log)[1:]))
+    m = re.search(r"([-\d.]+)\s+data arrival time", sec.get("q", ""))
+    res["q_rise"] = float(m.group(1)) * 1e-9 if m else float("nan")
+    m = re.search(r"([-\d.]+)\s+slack", sec.get("a", ""))
+    res["a_setup_slack"] = float(m.group(1)) * 1e-9 if m else float("nan")
+    res["ok"] &= not math.isnan(res["q_rise"]) and not math.isnan(res["a_setup_slack"]) and "slack" in \
+        sec.get("hold", "")
+    return res
 
 
 # ---------------------------------------------------------------- command line
