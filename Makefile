@@ -20,7 +20,7 @@ LABS := 01 02 03 04 05 06 07 08 09 10
 SUBMISSION ?=
 JOBS ?= $(shell nproc)
 
-.PHONY: all test venv spec datasheets student mc clean sram-layout sram-long $(addprefix grade-,$(LABS)) $(addprefix faults-,$(LABS))
+.PHONY: all test venv spec datasheets student mc clean sram-layout sram-long layout layout-png sram-char sram-lib $(addprefix grade-,$(LABS)) $(addprefix faults-,$(LABS))
 
 all: $(STAMP) datasheets spec
 
@@ -62,6 +62,24 @@ sram-layout: $(STAMP)
 
 sram-long: $(STAMP)
 	$(PY) -m igalo.sram long
+
+# Lab 8: the bitcell's butterfly / write-trip / retention figures, datasheet and plots (short form, about 2 min;
+# `make mc` runs the long Monte Carlo), and the macro's Liberty views (ngspice characterization of the three
+# corners, then one .lib each into blocks/sram16x16/lib: about an hour on this machine, one corner at a time)
+sram-char: $(STAMP)
+	$(PY) -m igalo.sram_char --datasheet
+
+sram-lib: $(STAMP)
+	nice -n 5 $(PY) -m igalo.sram_lib all
+
+# Lab 5 / issue 6: every regulator block and the whole regulator generated (GDS into build/layout, never
+# committed), kit DRC (full deck, no density), kit LVS (verdict read from the lvsdb), guard-ring and sense-shield
+# layer checks; about 10 min on 2 cores (the whole regulator's DRC alone takes ~4 min). layout-png: docs PNGs.
+layout: $(STAMP)
+	$(PY) -m igalo.layout signoff
+
+layout-png: $(STAMP)
+	$(PY) -m igalo.layout png
 
 clean:
 	rm -rf build

@@ -38,6 +38,8 @@ def _python() -> str:
 def _env() -> dict:
     e = env.sim_env()
     e["KLAYOUT_PATH"] = str(KLAYOUT_TECH)
+    # generators import igalo (lygen, lytech) wherever they live: a student's copy is not under blocks/
+    e["IGALO_REPO"] = str(env.REPO)
     return e
 
 
@@ -268,12 +270,17 @@ def block_inputs(block: str, out_dir: Path) -> dict:
     return {"json": js, "cdl": c, "cells": cells}
 
 
-def build_block(block: str, out_dir: Path | None = None, **vars) -> dict:
-    """Schematic -> generator input -> GDS (build/layout/<block>/): {gds, cdl, json, meta}."""
+def build_block(block: str, out_dir: Path | None = None, gen_dir: Path | None = None, **vars) -> dict:
+    """Schematic -> generator input -> GDS (build/layout/<block>/): {gds, cdl, json, meta}. gen_dir: a folder
+    of generators (<block>_layout.py, a student's) used before blocks/*/layout/ for this block and its children."""
     import json
     out_dir = Path(out_dir or env.BUILD / "layout" / block)
     inp = block_inputs(block, out_dir)
     gen = env.REPO / "blocks" / block / "layout" / f"{block}_layout.py"
+    if gen_dir:
+        vars["gen_dir"] = Path(gen_dir).resolve()
+        if (Path(gen_dir) / gen.name).exists():
+            gen = Path(gen_dir).resolve() / gen.name
     klayout_script(gen, json=inp["json"], out=out_dir, **vars)
     return {"gds": out_dir / f"{block}.gds", "cdl": inp["cdl"], "json": inp["json"],
             "meta": json.loads((out_dir / f"{block}.layout.json").read_text())}
@@ -287,3 +294,62 @@ def layer_check(gds: Path, top: str, out: Path | None = None) -> list:
         out.unlink()
     klayout_script(env.REPO / "igalo" / "lycheck.py", gds=gds, top=top, out=out)
     return json.loads(out.read_text())
+
+
+# ---------------------------------------------------------------- command line (make layout, make layout-png)
+BLOCKS = ["clk_booster", "clk_gen", "ea_miller", "sc_shifter", "ldo_pass", "ldo_nmos_db"]
+
+
+def signoff(blocks: list | None = None) -> list:
+    """Build, DRC, LVS and layer-check every block (the whole regulator last): rows of a report, with times."""
+    import time
+    rows = []
+    for b in blocks or BLOCKS:
+        t0 = time.time()
+        r = build_block(b)
+        t1 = time.time()
+        counts = drc(r["gds"], r["gds"].parent / "drc")
+        t2 = time.time()
+        lv = lvs(r["gds"], r["cdl"], r["gds"].parent / "lvs", b)
+        t3 = time.time()
+        lc = layer_check(r["gds"], b) if b in ("ea_miller", "ldo_nmos_db") else []
+        bb = r["meta"]["bbox"]
+        rows.append({"block": b, "w_um": bb[2] - bb[0], "h_um": bb[3] - bb[1], "area_mm2": r["meta"]["area_um2"] * 1e-6,
+                     "drc": counts, "lvs": lv.match, "lvs_reasons": lv.reasons, "layer": lc,
+                     "t_build": t1 - t0, "t_drc": t2 - t1, "t_lvs": t3 - t2})
+        print(f"{b}: {rows[-1]['w_um']:.1f} x {rows[-1]['h_um']:.1f} um = {rows[-1]['area_mm2']:.4f} mm2, "
+              f"DRC {sum(counts.values())} errors ({t2 - t1:.0f} s), {lv.summary()} ({t3 - t2:.0f} s)"
+              + "".join(f"; {c['id']} {'PASS' if c['passed'] else 'FAIL'}" for c in lc))
+    return rows
+
+
+def main(argv=None) -> int:
+    import argparse
+    import json
+    ap = argparse.ArgumentParser(prog="igalo.layout", description="layout generators, DRC, LVS, layer checks")
+    ap.add_argument("what", choices=["build", "signoff", "png"])
+    ap.add_argument("blocks", nargs="*")
+    a = ap.parse_args(argv)
+    if a.what == "build":
+        for b in a.blocks or BLOCKS:
+            print(b, build_block(b)["gds"])
+        return 0
+    if a.what == "png":   # small PNGs of each layout for the docs (committed; GDS never is)
+        for b in a.blocks or BLOCKS:
+            r = build_block(b)
+            png = env.REPO / "blocks" / b / "docs" / f"{b}_layout.png"
+            png.parent.mkdir(parents=True, exist_ok=True)
+            klayout_script(env.REPO / "igalo" / "lyrender.py", gds=r["gds"], png=png, width=700)
+            print(png)
+        return 0
+    rows = signoff(a.blocks or None)
+    out = env.BUILD / "layout" / "signoff.json"
+    out.write_text(json.dumps(rows, indent=1, default=str))
+    ok = all(not r["drc"] and r["lvs"] and all(c["passed"] for c in r["layer"]) for r in rows)
+    print(f"layout sign-off: {'PASS' if ok else 'FAIL'} ({out})")
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    import sys
+    sys.exit(main())

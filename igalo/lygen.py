@@ -647,12 +647,25 @@ def auto_rows(block: Block, devs: dict, width: float, order: list | None = None,
     return xs + mos
 
 
+def join(block: Block, net_a: str, net_b: str):
+    """A Metal4 strap across the spines of two nets above the rows (what a stray strap drawn by hand does: the
+    planted short of the layout tests)."""
+    y = (block.ring_box[3] + 3.0) if block.ring_box else block.top - 0.2
+    xa, xb = block.spine_x[net_a], block.spine_x[net_b]
+    block.c.hwire(4, y, xa, xb)
+    block.c.via(3, xa, y)
+    block.c.via(3, xb, y)
+
+
 def generator(block: str):
     """The layout generator module of another block (blocks/<block>/layout/<block>_layout.py), for its build()."""
     import importlib.util
     import os
     here = os.path.dirname(os.path.abspath(__file__))
     path = os.path.join(here, "..", "blocks", block, "layout", f"{block}_layout.py")
+    own = var("gen_dir")
+    if own and os.path.exists(os.path.join(own, f"{block}_layout.py")):
+        path = os.path.join(own, f"{block}_layout.py")
     spec = importlib.util.spec_from_file_location(f"{block}_layout", path)
     mod = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(mod)

@@ -94,3 +94,11 @@ choices:
   shield_space: {value: 0.30, rule: "Mn.b", why: "VOUT sense wire to its grounded Metal2 shields"}
   shield_width: {value: 0.30, rule: "Mn.a", why: "width of each shield (the band the layer check requires covered)"}
   sense_width: {value: 0.30, rule: "Mn.a", why: "VOUT sense wire (divider current only, ~50 uA)"}
+
+# Sign-off limits the layout graders hold (Lab 5 and `make layout`): the kit's full DRC deck without density
+# (density and fill apply to a finished tile only), LVS exact (pins and device sizes compared), and the
+# layer checks of igalo/lycheck.py. The area row of the regulator is in spec/ldo.yaml (row `area`).
+signoff:
+  drc_errors_max: 0
+  lvs_size_errors_max: 0
+  lvs_connectivity_errors_max: 0

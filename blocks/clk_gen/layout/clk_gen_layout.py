@@ -9,7 +9,8 @@ mirrored, facing the first across one channel), the capacitors, then the logic p
 import os
 import sys
 
-sys.path.insert(0, os.path.abspath(os.path.join(os.path.dirname(__file__), "..", "..", "..")))
+# the repository (igalo.lygen); IGALO_REPO when the file is a copy outside it (a student's submission)
+sys.path.insert(0, os.environ.get("IGALO_REPO") or os.path.join(os.path.dirname(os.path.abspath(__file__)), "../../.."))
 from igalo import lygen  # noqa: E402
 
 WIDTH = 145.0   # two boosters side by side

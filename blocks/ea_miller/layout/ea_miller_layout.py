@@ -1,4 +1,6 @@
-"""Layout generator of ea_miller (KLayout Python, kit SG13_dev PCells through igalo/lygen.py).
+"""Layout generator of ea_miller (KLayout Python, kit SG13_dev PCells through igalo/lygen.py). Lab 5 asks the
+student for this file (FLOORPLAN and the guard ring); the grader builds it, runs the kit's DRC and LVS on it and
+the layer check of its guard ring.
 
   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -rd json=IN.json -rd out=DIR \
       -r blocks/ea_miller/layout/ea_miller_layout.py
@@ -17,22 +19,29 @@ clock and the pass device is collected before it reaches the high-impedance node
 import os
 import sys
 
-sys.path.insert(0, os.path.abspath(os.path.join(os.path.dirname(__file__), "..", "..", "..")))
+# the repository (igalo.lygen); IGALO_REPO when the file is a copy outside it (a student's submission)
+sys.path.insert(0, os.environ.get("IGALO_REPO") or os.path.join(os.path.dirname(os.path.abspath(__file__)), "../../.."))
 from igalo import lygen  # noqa: E402
 
+# BEGIN SOLUTION
 FLOORPLAN = [
     ["MB", "MN0", "MNC", "MT", "M1", "M2", "MNA", "MNB", "M7"],
     ["MP0", "MP1", "MPC0", "MPA", "MPB", "MCA", "MCB", "M6"],
     ["CF", "RB", "RZ"],
     ["CC", "CPB"],
 ]
+RING = True          # the guard ring around the amplifier
+RING_GAP = 0.0       # closed
+ITEM_GAP = 0.6       # um between neighbouring devices of a row
+# END SOLUTION
 
 
-def build(ly, cells, ring=True):
+def build(ly, cells):
     sc = cells["ea_miller"]
     b = lygen.Block(ly, "ea_miller", sc["pins"], lmax=32.0)
-    b.place_rows(lygen.rows_of(b, {d["name"]: d for d in sc["devices"]}, FLOORPLAN))
-    b.route(ring=ring)
+    devs = {d["name"]: d for d in sc["devices"]}
+    b.place_rows(lygen.rows_of(b, devs, FLOORPLAN), gap=ITEM_GAP)
+    b.route(ring=RING, ring_gap=RING_GAP)
     return {"ea_miller": b}
 
 

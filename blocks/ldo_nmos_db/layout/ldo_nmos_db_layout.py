@@ -18,7 +18,8 @@ Faults (-rd fault=..., the planted-fault tests): see FAULTS.
 import os
 import sys
 
-sys.path.insert(0, os.path.abspath(os.path.join(os.path.dirname(__file__), "..", "..", "..")))
+# the repository (igalo.lygen); IGALO_REPO when the file is a copy outside it (a student's submission)
+sys.path.insert(0, os.environ.get("IGALO_REPO") or os.path.join(os.path.dirname(os.path.abspath(__file__)), "../../.."))
 from igalo import lygen  # noqa: E402
 from igalo import lytech as T  # noqa: E402
 
@@ -54,10 +55,12 @@ def sense_line(b, fault=""):
     wire.merge()
     m2 = c.li("Metal2")
     c.cell.shapes(m2).insert(wire)
+    # BEGIN SOLUTION
     band = wire.sized(lygen.u(sp + sh), lygen.u(sp + sh), 2) - wire.sized(lygen.u(sp), lygen.u(sp), 2)
     if fault == "no_shield":    # cut away the shield on the upper side of the horizontal run
         band -= pya.Region(pya.Box(lygen.u(xr + 1.0), lygen.u(ys + w / 2), lygen.u(xl - 1.0), lygen.u(ys + 2.0)))
     c.cell.shapes(m2).insert(band)
+    # END SOLUTION
     # ground: the band's upper side above R1's drop, stacked to Metal4, over to the VSS spine
     xg, yg = xr, ys + w / 2 + sp + sh / 2
     c.stack(xg, yg, 2, 4)
