@@ -26,6 +26,8 @@ PyYAML, all served by PyPI as named) and set `PDK=ihp-sg13g2`, `PDK_ROOT` (defau
 | `make faults-NN` | plant each wrong solution of lab NN; exit 0 only if every one fails the grader for its stated reason |
 | `make student` | write the student copy of every lab to `build/student/` (solutions cut, no grader, no faults) |
 | `make sram-layout` | Lab 7: bitcell and 16×16 array GDS into `build/sram/layout`, kit DRC (full deck, no density) and LVS with the verdict read from the .lvsdb |
+| `make layout` | Lab 5: every regulator block and the whole `ldo_nmos_db` generated into `build/layout`, kit DRC (full deck, no density), kit LVS (verdict from the .lvsdb), guard-ring and sense-shield layer checks (about 10 min) |
+| `make layout-png` | the layout PNGs in `blocks/*/docs/*_layout.png` |
 | `make sram-long` | Lab 7 long form: the whole 16×16 macro, all patterns with March C-, three corners (about 20 min per corner) |
 | `make mc` | long-form mismatch Monte Carlo (200 fixed seeds instead of CI's 30) of the offset-sensitive figures |
 | `make spec` | print the specification table: brief target beside our limit, conditions, revision reasons |
@@ -60,7 +62,7 @@ build/                   everything generated (runs, CACE runs, student copy, pl
 | 02 | error amplifier with Miller compensation, loop gain with a probe in the closed loop | built |
 | 03 | four-phase non-overlapping clock generator and booster | built |
 | 04 | SC dynamic bias and the full regulator (`ldo_nmos_db`) | built |
-| 05 | layout, DRC, LVS, extraction | issue 6 |
+| 05 | regulator layout (KLayout Python, SG13_dev PCells): every block and the whole regulator DRC 0 / LVS match, guard ring and VOUT sense-shield layer checks, 7 planted faults; area over the row, extraction not yet (see its README) | built in part (issue 6) |
 | 06 | hand-over views: symbol, LEF, Verilog-A, datasheet | issue 7 |
 | 07 | 16×16 SRAM macro: schematic, pattern test (3 corners), bitcell + array layout DRC/LVS clean; periphery layout not yet (see its README) | built in part (issue 8) |
 | 08 | SRAM butterfly, write trip, Liberty | issue 9 |
