@@ -489,11 +489,20 @@ l=W_C2
 }
 C {devices/lab_pin.sym} 0 970 0 0 {name=l_C2_c0 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 0 1030 0 0 {name=l_C2_c1 sig_type=std_logic lab=phi_lift}
+C {sg13g2_pr/cap_cmim.sym} 200 1000 0 0 {name=CL
+model=cap_cmim
+spiceprefix=X
+m=1
+w=W_CL
+l=W_CL
+}
+C {devices/lab_pin.sym} 200 970 0 0 {name=l_CL_c0 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 200 1030 0 0 {name=l_CL_c1 sig_type=std_logic lab=VSS}
 C {devices/code_shown.sym} 0 1200 0 0 {name=SIZES only_toplevel=false
 value="
 * BEGIN SOLUTION
 .param W_LN=0.5u W_LP=1u L_L=0.45u W_AN=2u W_AP=4u
-.param W_CD=10u W_C1=8u W_C2=12u
+.param W_CD=10u W_C1=8u W_C2=12u W_CL=3.5u
 .param W_PRE=1u W_M0=4u L_SW=0.45u
 * END SOLUTION
 "}

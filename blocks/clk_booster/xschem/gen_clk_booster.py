@@ -12,6 +12,12 @@ paper's Figs. 5-6, all hv devices from VIN:
   M0        gate n1 (2 VIN while phiB is high), between OUT and phiA: precharges C2 to VIN, then isolates OUT
             (V_GS = 0) while phiC lifts it, and discharges OUT into phiA = 0 at the end of the phase
   C2        OUT to phiC: OUT high = (1 + C2/(C2 + Cpar)) VIN, eq. (13)
+  CL        OUT to VSS, 18 fF: a floor under Cpar, so that the lift stays below 2 VIN whatever the output drives.
+            Reason (Lab 4, ff/-40 C/1.65 V): the regulator leaves P1P unused and loads the other phases with two
+            switch gates; with Cpar of its own junctions alone (~2 fF) the lift was 0.99-1.0 VIN and P1P peaked
+            at 3.3005 V, over the 3.3 V hv rating. With CL: C2/(C2 + CL + Cpar) = 216/(216 + 18 + 0..19 fF)
+            = 0.92-0.85, so the unused phase settles near 1.92 VIN = 3.17 V and a phase with the Lab 1 switch
+            load near 1.85 VIN (>= 1.8 VIN, inputs.yaml)
    python gen_clk_booster.py
 """
 import sys
@@ -43,12 +49,13 @@ DEVICES = (
        Dev("MD0", N, {"D": V, "G": V, "S": "n1", "B": G}, {"w": "W_PRE", "l": "L_SW"}),
        Dev("MPRE", N, {"D": V, "G": "OUT", "S": "n1", "B": G}, {"w": "W_PRE", "l": "L_SW"}),
        Dev("M0", N, {"D": "OUT", "G": "n1", "S": "phi_dis", "B": G}, {"w": "W_M0", "l": "L_SW"}),
-       Dev("C2", C, {"c0": "OUT", "c1": "phi_lift"}, {"w": "W_C2", "l": "W_C2"})]
+       Dev("C2", C, {"c0": "OUT", "c1": "phi_lift"}, {"w": "W_C2", "l": "W_C2"}),
+       Dev("CL", C, {"c0": "OUT", "c1": G}, {"w": "W_CL", "l": "W_CL"})]
 )
 PINS = [("VIN", "inout"), ("PHI", "in"), ("OUT", "out"), ("VSS", "inout")]
 SIZES = """* BEGIN SOLUTION
 .param W_LN=0.5u W_LP=1u L_L=0.45u W_AN=2u W_AP=4u
-.param W_CD=10u W_C1=8u W_C2=12u
+.param W_CD=10u W_C1=8u W_C2=12u W_CL=3.5u
 .param W_PRE=1u W_M0=4u L_SW=0.45u
 * END SOLUTION"""
 

@@ -6,7 +6,8 @@ Checks (id: physics):
   frequency   the master clock keeps the SC settling t_s = 4 (C_S/C_R) / f inside the start-up limit
   nonoverlap  P1N/P2N never high together and P1P/P2P never low together, with at least the required gap
   boost       boosted high >= the required share of VIN, and within tolerance of eq. (13) with C2 from the
-              student's booster and C_par from the gate capacitance of the switches it drives
+              student's booster and C_par from the gate capacitance of the switches it drives (plus a load
+              capacitor CL on OUT, W_CL, where the booster draws one)
   low         an inactive phase returns to ground (its switches are off)
   soa         no hv device sees more than its rating across any terminal pair at any time
   current     the clocking's average current from VIN fits its share of the Iq row
@@ -43,6 +44,13 @@ def run_checks(submission: Path) -> list[Check]:
     except (RuntimeError, ValueError) as exc:
         return [Check("runs", False, str(exc))]
     c2 = 1.5e-3 * w_c2 * w_c2
+    # a load capacitor of the booster's own on OUT (the reference's CL) adds to C_par; a booster without one
+    # is graded on its switch load alone
+    try:
+        w_cl = _param((sub / "clk_booster.sch").read_text(), "W_CL")
+    except ValueError:
+        w_cl = 0.0
+    c_l = 1.5e-3 * w_cl * w_cl
     res = {}
     for c in corners.corner_set("short"):
         try:
@@ -72,7 +80,7 @@ def run_checks(submission: Path) -> list[Check]:
         + f" (minimum {nmin * 1e9:.0f} ns)"))
     msgs, info = [], []
     for c, r in res.values():
-        cp = cb.cpar(c, r["high"])
+        cp = cb.cpar(c, r["high"]) + c_l
         pred = (1 + c2 / (c2 + cp)) * c.vin
         err = (r["high"] - pred) / pred
         info.append(f"{c.name}: {r['high']:.3f} V vs eq. (13) {pred:.3f} V ({err * 100:+.1f} %), "
