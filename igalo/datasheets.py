@@ -406,6 +406,10 @@ def main(argv=None) -> int:
     if not report.ok:
         print("ldo_nmos_db FAILS: " + ", ".join(f"{f.row}.{f.key}" for f in report.failures())
               + " (issue 5 open; see blocks/ldo_nmos_db/docs/ldo_nmos_db_datasheet.md)")
+    from . import sram_char   # Lab 8: the SRAM bitcell's noise margins, write-trip and retention (with plots)
+    cell_ok = sram_char.datasheet()
+    print(f"\nsram16x16 bitcell: {'PASS' if cell_ok else 'FAIL'} (blocks/sram16x16/docs/sram16x16_cell_datasheet.md)")
+    ok &= cell_ok
     print("\nDatasheets: blocks/*/docs/*_datasheet.md; hand analysis: docs/milestone1.md")
     from .grading import lab_built
     todo = [lab.name[:2] for lab in sorted(env.LABS.glob("[0-9][0-9]_*")) if not lab_built(lab)]

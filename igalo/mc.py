@@ -66,7 +66,14 @@ def main(argv=None) -> int:
         print(f"hv NMOS pair 10/2 um offset, {cn.label()}: {len(v)} runs, seeds {sl[0]}..{sl[-1]}: "
               f"mean {statistics.fmean(v) * 1e3:+.3f} mV, sigma {statistics.stdev(v) * 1e3:.3f} mV, "
               f"worst {max(v, key=abs) * 1e3:+.3f} mV")
-    return 0
+    # the SRAM bitcell (Lab 8): hold/read SNM, write-trip and retention voltage over the same seeds
+    from . import sram, sram_char
+    ch = sram_char.characterize(sram.NETLIST.read_text(), long=a.long, seeds=sl, tag="mc-sram")
+    print(sram_char.report(ch))
+    vs = sram_char.judge(ch)
+    for v in vs:
+        print(f"[{'PASS' if v.passed else 'FAIL'}] SRAM bitcell {v.id}: {v.message}")
+    return 0 if all(v.passed for v in vs) else 1
 
 
 if __name__ == "__main__":

@@ -7,13 +7,15 @@
 What is characterized (thresholds: delays at 50 % VDD, transitions 10-90 %; data and CLK edges for constraints
 100 ps; every figure at one corner per .lib: spec/sram.yaml `liberty.corners`, VDD per corner from `vdd:`):
   clock-to-Q      CLK rise to Q (rise and fall) and Q's transition, a table over CLK transition x Q load. One
-                  transient per CLK transition: read row b, read row a, read row b; the three measured columns
-                  carry the three loads, and rows a and b hold opposite words, so every Q rises and falls.
+                  transient per CLK transition: read row a, read row b, the output latches preset to b's word;
+                  the three measured columns carry the three loads, rows a and b hold opposite words, so every
+                  Q rises and falls.
   setup / hold    of A, D, WE: the latest change before CLK rise (setup_rising) and the earliest change after CLK
-                  fall (hold_falling) that still give the right operation, found by bisection (20 ps). The macro
-                  has no input registers: its word line and write drivers follow A, WE and D through the whole
-                  CLK-high phase, so hold is measured from the falling edge (it may be negative: the word line
-                  closes a few gates after CLK falls). Each pin has a read and a write case (a late address
+                  fall (hold_falling) that still give the right operation, found by a 0.5 ns scan down from the
+                  safe end and a 20 ps bisection (`constraint`). The macro has no input registers: its word
+                  line and write drivers follow A, WE and D through the whole CLK-high phase, so hold is
+                  measured from the falling edge (it may be negative: a row's bitlines are already split or
+                  written by then). Each pin has a read and a write case (a late address
                   writes the wrong row; a late WE fall turns a read into a write, and so on: CASES); the pin's
                   figure is the worse of them. A trial passes when the read returns the stored word and, at the
                   end, both rows hold what they must (a disturbed or wrongly written row fails it).
@@ -211,19 +213,22 @@ def _cross(t, y, level, t0, t1, rising=None):
 
 
 # ---------------------------------------------------------------- clock to Q
-def clk_to_q(netlist: str, corner: crn.Corner, slew: float, loads: list[float], tag: str = "lib") -> dict:
+def clk_to_q(netlist: str, corner: crn.Corner, slew: float, loads: list[float], tag: str = "lib",
+             full: bool = False) -> dict:
     """One transient: read a, read b, the output latches preset to b's word (so every Q switches in both cycles).
-    Returns per load: cell_rise, cell_fall, rise_transition, fall_transition (s)."""
+    Returns per load (one measured column each): cell_rise, cell_fall, rise_transition, fall_transition (s).
+    full: the whole macro instead of the trimmed netlist (every column holds the pattern, the loads repeat)."""
     v = sram.vdd(corner)
     e = edge_of(slew)
-    rows = {ROW_A: X, ROW_B: [1 - b for b in X]}
     assert len(loads) == MCOLS, "one load per measured column"
+    word = [X[c % MCOLS] for c in range(COLS if full else MCOLS)]
+    rows = {ROW_A: word, ROW_B: [1 - b for b in word]}
     seq = [ROW_A, ROW_B]
     T = timing()["t_cycle"]
     a = [Level(_addr(seq[0])[i], [(k * T, _addr(r)[i]) for k, r in enumerate(seq)]) for i in range(sram.ABITS)]
     dk = deck(netlist, corner, [0, 1], e, a, Level(0, []), [Level(0, [])], rows, loads,
-              ["v(clk)"] + [f"v(q{c})" for c in range(MCOLS)], q_init=[1 - b for b in X])
-    data, col, _ = simulate(dk, f"{tag}-c2q-{corner.name}")
+              ["v(clk)"] + [f"v(q{c})" for c in range(MCOLS)], q_init=[1 - b for b in X], full=full)
+    data, col, _ = simulate(dk, f"{tag}-c2q{'full' if full else ''}-{corner.name}")
     t = data[:, 0]
     out = {}
     for c in range(MCOLS):
@@ -314,20 +319,32 @@ def judge_trial(data: np.ndarray, col: dict, v: float, op: str, want: dict, t_sa
 
 
 def constraint(netlist: str, corner: crn.Corner, case: str, lo: float, hi: float, tol: float = 20e-12,
-               tag: str = "lib") -> float:
-    """Smallest offset (s) in [lo, hi] that passes (setup: time before CLK rise; hold: time after CLK fall), by
-    bisection; pass/fail is assumed monotone in the offset. Raises if even hi fails; returns lo if lo passes."""
+               step: float = 0.5e-9, tag: str = "lib") -> float:
+    """The smallest offset (s) in [lo, hi] from which every larger offset passes (setup: time before CLK rise;
+    hold: time after CLK fall). Pass/fail need not be monotone (an early address change can open the next row
+    on bitlines that the read has already pulled apart, and that may fail at one offset and pass at another):
+    so a scan down from hi in `step`s finds the first failure, then bisection narrows [fail, pass] to `tol`.
+    Raises if hi itself fails; returns lo when no scanned offset fails (the figure is then a bound)."""
     ok, why = trial(netlist, corner, case, hi, tag)
     if not ok:
         raise ngspice.SimError(f"{corner.name} {case}: fails even at offset {hi * 1e9:.2f} ns ({why})")
-    ok, _ = trial(netlist, corner, case, lo, tag)
-    if ok:
+    good, bad = hi, None
+    for x in np.arange(hi - step, lo - step / 2, -step):
+        x = max(float(x), lo)
+        if trial(netlist, corner, case, x, tag)[0]:
+            good = x
+        else:
+            bad = x
+            break
+    if bad is None:
         return lo
-    while hi - lo > tol:
-        mid = 0.5 * (lo + hi)
-        ok, _ = trial(netlist, corner, case, mid, tag)
-        lo, hi = (lo, mid) if ok else (mid, hi)
-    return hi
+    while good - bad > tol:
+        mid = 0.5 * (good + bad)
+        if trial(netlist, corner, case, mid, tag)[0]:
+            good = mid
+        else:
+            bad = mid
+    return good
 
 
 # ---------------------------------------------------------------- pin capacitance, energy, leakage
@@ -440,7 +457,7 @@ def characterize(netlist: str, corner: crn.Corner, short: bool = False, tag: str
         for case in (cases or CASES):
             lo, hi = rng[CASES[case][1]]
             res["constraints"][case] = constraint(netlist, corner, case, lo, hi, tag=tag)
-            if res["constraints"][case] == lo:      # passes over the whole range: the figure is a bound
+            if res["constraints"][case] == lo:      # no scanned offset failed: the figure is a bound
                 res.setdefault("at_range_edge", []).append(case)
             print(f"  {corner.name} {case}: {res['constraints'][case] * 1e12:.0f} ps", flush=True)
         res["energy"] = energy(netlist, corner, res["leakage"], tag)
@@ -452,33 +469,8 @@ def validate(netlist: str, corner: crn.Corner, tag: str = "lib") -> dict:
     """Clock-to-Q of the trimmed netlist against the whole macro (same bench, middle slew, the loads)."""
     ls = lspec()
     s = ls["clk_slews"][len(ls["clk_slews"]) // 2]
-    trim = clk_to_q(netlist, corner, s, ls["loads"], tag)
-    return {"trimmed": trim, "whole": _clk_to_q_full(netlist, corner, s, ls["loads"], tag)}
-
-
-def _clk_to_q_full(netlist, corner, slew, loads, tag):
-    v = sram.vdd(corner)
-    e = edge_of(slew)
-    xw = [X[c % MCOLS] for c in range(COLS)]
-    rows = {ROW_A: xw, ROW_B: [1 - b for b in xw]}
-    seq = [ROW_B, ROW_A, ROW_B]
-    T = timing()["t_cycle"]
-    a = [Level(_addr(seq[0])[i], [(k * T, _addr(r)[i]) for k, r in enumerate(seq)]) for i in range(sram.ABITS)]
-    dk = deck(netlist, corner, [0, 1, 2], e, a, Level(0, []), [Level(0, [])], rows, loads,
-              ["v(clk)"] + [f"v(q{c})" for c in range(MCOLS)], full=True)
-    data, col, _ = simulate(dk, f"{tag}-c2qfull-{corner.name}")
-    t = data[:, 0]
-    out = {}
-    for c in range(MCOLS):
-        y = data[:, col[f"v(q{c})"]]
-        r = {}
-        for k in (1, 2):
-            tr, _ = clk_times(k, e)
-            t50 = _cross(t, y, v / 2, tr - 0.2e-9, (k + 1) * T)
-            rising = y[np.searchsorted(t, t50) + 1] > v / 2
-            r["cell_rise" if rising else "cell_fall"] = t50 - tr
-        out[loads[c]] = r
-    return out
+    return {"trimmed": clk_to_q(netlist, corner, s, ls["loads"], tag),
+            "whole": clk_to_q(netlist, corner, s, ls["loads"], tag, full=True)}
 
 
 # ---------------------------------------------------------------- Liberty writer (pure)
@@ -745,6 +737,40 @@ def lib_file(corner: str) -> Path:
     return LIB_DIR / f"{NAME}_{corner}.lib"
 
 
+def summary(results: list[dict]) -> str:
+    """Markdown table of the characterized figures of every corner (blocks/sram16x16/docs/sram16x16_liberty.md)."""
+    ls = lspec()
+    mid_s, mid_l = f"{ls['clk_slews'][1]:.4g}", f"{ls['loads'][1]:.4g}"
+    cols = [r["corner"] for r in results]
+    rows = [("VDD, temperature", lambda r: f"{r['vdd']:g} V, {r['temp']:g} °C"),
+            (f"CLK→Q rise / fall ({ls['clk_slews'][1] * 1e12:.0f} ps CLK, {ls['loads'][1] * 1e15:.0f} fF)",
+             lambda r: f"{r['c2q'][mid_s][mid_l]['cell_rise'] * 1e12:.0f} / "
+                       f"{r['c2q'][mid_s][mid_l]['cell_fall'] * 1e12:.0f} ps"),
+            ("Q transition rise / fall (same point)",
+             lambda r: f"{r['c2q'][mid_s][mid_l]['rise_transition'] * 1e12:.0f} / "
+                       f"{r['c2q'][mid_s][mid_l]['fall_transition'] * 1e12:.0f} ps")]
+    for case in CASES:
+        rows.append((f"{case.replace('_', ' ')} ({'before CLK rise' if 'setup' in case else 'after CLK fall'})",
+                     lambda r, c=case: f"{r['constraints'][c] * 1e12:.0f} ps"
+                     + (" (bound)" if c in r.get("at_range_edge", []) else "")))
+    rows += [("pin capacitance CLK / A / D / WE", lambda r: " / ".join(f"{r['caps'][p] * 1e15:.2f}"
+                                                                      for p in ("clk", "a0", "d0", "we")) + " fF"),
+             ("read / write energy per access", lambda r: f"{r['energy']['read'] * 1e15:.0f} / "
+                                                          f"{r['energy']['write'] * 1e15:.0f} fJ"),
+             ("leakage", lambda r: f"{r['leakage'] * 1e9:.1f} nW"),
+             ("characterization run time", lambda r: f"{r['runtime'] / 60:.0f} min")]
+    md = ["# sram16x16 Liberty views: characterized figures", "",
+          "Generated by `python -m igalo.sram_lib write` (`make sram-lib`) from the ngspice characterization "
+          "results; the `.lib` files are `../lib/sram16x16_<corner>.lib`. Setup is the latest change before CLK "
+          "rises, hold the earliest change after CLK falls, that still give the right operation (negative: the "
+          "pin may change after the rising edge / before the falling edge); each pin's .lib figure is the worse "
+          "of its read and write case. `(bound)`: the trial passed over the whole search range, so the figure is "
+          "a bound, not the edge.", "",
+          "| figure | " + " | ".join(cols) + " |", "|---|" + "---|" * len(cols)]
+    md += [f"| {name} | " + " | ".join(f(r) for r in results) + " |" for name, f in rows]
+    return "\n".join(md) + "\n"
+
+
 def main(argv=None) -> int:
     import argparse
     ap = argparse.ArgumentParser(prog="igalo.sram_lib")
@@ -769,9 +795,19 @@ def main(argv=None) -> int:
             list(ex.map(one, names))
     if a.what in ("write", "all"):
         LIB_DIR.mkdir(parents=True, exist_ok=True)
-        for n in names:
-            lib_file(n).write_text(liberty(json.loads(results_file(n).read_text())))
+        results = [json.loads(results_file(n).read_text()) for n in names]
+        for n, r in zip(names, results):
+            lib_file(n).write_text(liberty(r))
             print(f"wrote {lib_file(n)}")
+            chk = sta_check(lib_file(n), OUT / f"sta_{n}")
+            print(f"  OpenSTA: {'accepted' if chk['ok'] else 'REFUSED'}; CLK->Q[0] rise {chk['q_rise'] * 1e12:.0f} ps, "
+                  f"A setup slack {chk['a_setup_slack'] * 1e9:.3f} ns")
+            if not chk["ok"]:
+                print(chk["log"])
+                return 1
+        doc = env.REPO / "blocks" / "sram16x16" / "docs" / "sram16x16_liberty.md"
+        doc.write_text(summary(results))
+        print(f"wrote {doc}")
     return 0
 
 

@@ -76,7 +76,8 @@ characterization:    # Lab 8: the bitcell's static benches (igalo/sram_char.py) 
       brief: "none (the issue asks for the retention voltage beside the regulator's VOUT lower limit)"
       max: 0.30
       reason: >-
-        Data-retention voltage: the VDD at which the hold SNM reaches 0. Hand analysis: a subthreshold inverter
+        Data-retention voltage: the lowest VDD of drv_grid (20 mV steps, so conservative by up to 20 mV) above
+        which the hold SNM stays positive. Hand analysis: a subthreshold inverter
         pair is bistable while its gain exceeds 1, down to a few n kT/q (~0.1 V); mismatch and a skewed corner
         raise it. 0.30 V (nominal devices at every corner, and the worst MC sample) leaves more than 0.85 V to the
         regulator's VOUT lower limit of 1.164 V (spec/ldo.yaml), which the report prints beside it.

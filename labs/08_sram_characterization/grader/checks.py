@@ -21,15 +21,13 @@ CI runs the short form (spec corners, the 30-run MC at spec mc_corners); a fault
 """
 from __future__ import annotations
 
-import importlib.util
 import math
 import re
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from igalo import env, grading, ngspice, sram_char
+from igalo import grading, ngspice, sram_char
 from igalo.grading import Check
 
 EXTRACT_TOL = 3e-3   # V: the harness (rotated-axis difference, 4001 points) and an independent corner search
@@ -41,12 +39,7 @@ def load_submission(sub: Path):
     path = Path(sub) / "cellchar.py"
     if not path.exists():
         raise FileNotFoundError(f"{path} not found: the submission must contain cellchar.py")
-    name = f"lab08_submission_{abs(hash(str(path.resolve())))}"
-    s = importlib.util.spec_from_file_location(name, path)
-    mod = importlib.util.module_from_spec(s)
-    sys.modules[name] = mod
-    s.loader.exec_module(mod)
-    return mod
+    return grading.load_module(path, f"lab08_submission_{abs(hash(str(path.resolve())))}")
 
 
 def made_up_butterflies(vdd: float = 1.2) -> dict:
@@ -64,7 +57,8 @@ def check_extract(mod, ch: sram_char.Characterization) -> Check:
 
     def cmp(name, got, want):
         figs[name] = {"student": got, "harness": want}
-        if math.isnan(want) != math.isnan(got) or (not math.isnan(want) and abs(got - want) > EXTRACT_TOL):
+        if math.isnan(want) != math.isnan(got) or (math.isfinite(want) and not abs(got - want) <= EXTRACT_TOL) \
+                or (math.isinf(want) and got != want):
             msgs.append(f"{name}: {got!r} V, harness {want:.4f} V (tolerance {EXTRACT_TOL * 1e3:.0f} mV)")
 
     for name, (x, qb, q) in made_up_butterflies().items():
@@ -82,7 +76,8 @@ def check_extract(mod, ch: sram_char.Characterization) -> Check:
     t = np.linspace(0, 1, 101)
     cmp("trip_level no flip", float(mod.trip_level(t, 1 - t, 0 * t + 1, 0 * t, 0.1, 0.9)), float("nan"))
     grid = np.arange(0.04, 0.305, 0.02)
-    for name, hold in (("crossing", np.clip(grid - 0.113, -0.02, None)), ("positive", grid + 0.01)):
+    for name, hold in (("crossing", np.clip(grid - 0.113, 0.0, None)), ("positive", grid + 0.01),
+                       ("reopens", np.where(np.abs(grid - 0.1) < 0.015, 0.0, grid - 0.05)), ("never", 0 * grid)):
         cmp(f"retention_voltage {name}", float(mod.retention_voltage(grid, hold)),
             sram_char.retention_voltage(grid, hold))
     return Check("extract", not msgs, "; ".join(msgs) or

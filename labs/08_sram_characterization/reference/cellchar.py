@@ -64,18 +64,14 @@ def trip_level(t, drive, q, qb, t0, t1):
 
 
 def retention_voltage(vdd, hold):
-    """The data-retention voltage: the lowest VDD of the grid above which the hold SNM stays positive, linearly
-    interpolated to SNM = 0 between the last positive point and the first non-positive one below it. NaN when
-    the SNM is positive down to the bottom of the grid."""
+    """The data-retention voltage on a VDD grid: going down from the highest VDD, the last grid point before the
+    hold SNM first reaches 0. NaN when the SNM is positive down to the bottom of the grid; inf when it is not
+    positive even at the top."""
     vdd, hold = np.asarray(vdd, dtype=float), np.asarray(hold, dtype=float)
     # BEGIN SOLUTION
-    order = np.argsort(-vdd)
-    v, s = vdd[order], hold[order]
-    bad = np.nonzero(s <= 0.0)[0]
-    if not len(bad):
-        return float("nan")
-    k = bad[0]
-    if k == 0:
-        return float(v[0])
-    return float(v[k] + (v[k - 1] - v[k]) * (-s[k]) / (s[k - 1] - s[k]))
+    holds = sorted(zip(vdd, hold), reverse=True)
+    for k, (v, snm) in enumerate(holds):
+        if snm <= 0.0:
+            return float(holds[k - 1][0]) if k else float("inf")
+    return float("nan")
     # END SOLUTION
