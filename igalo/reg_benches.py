@@ -20,7 +20,9 @@ instances of ldo_pass and clk_gen.
 """
 from __future__ import annotations
 
+import hashlib
 import math
+import os
 import re
 from pathlib import Path
 
@@ -236,6 +238,12 @@ def transient(inc: Path, corner, vin_src: str, il_src: str, t_stop: float, tag: 
     t, vout, g, h, vb, iin, vin, p1n."""
     wave = env.BUILD / "runs" / f"reg-{tag}-{corner.name}.txt"
     wave.parent.mkdir(parents=True, exist_ok=True)
+    # A clocked run costs 10-30 min: its waveform is kept in build/cache under a digest of what decides it (the
+    # netlist's circuit lines, the bench and the corner), so that the grader, the datasheet and the tests share
+    # one run of the same circuit. Any change to the circuit or the bench gives a new digest.
+    cache = env.BUILD / "cache" / "reg" / f"{_digest(inc, bench_head(corner, vin_src, il_src, inc, False), tag, t_stop)}.npy"
+    if cache.exists():
+        return _waves(np.load(cache))
     last = None
     for opts, step in INTEGRATION:
         deck = f"""* ldo_nmos_db clocked transient {tag}, {corner.label()}
@@ -256,6 +264,20 @@ echo IGALO done=1
     else:
         raise last
     d = np.loadtxt(wave)
+    cache.parent.mkdir(parents=True, exist_ok=True)
+    part = cache.with_suffix(f".{os.getpid()}.part.npy")
+    np.save(part, d)
+    part.replace(cache)
+    return _waves(d)
+
+
+def _digest(inc: Path, head: str, *rest) -> str:
+    circuit = "\n".join(ln for ln in Path(inc).read_text().splitlines() if not ln.lstrip().startswith("*"))
+    text = "\n".join([circuit, head.replace(str(inc), "NETLIST"), SIGNALS, repr(INTEGRATION), *map(repr, rest)])
+    return hashlib.sha256(text.encode()).hexdigest()[:24]
+
+
+def _waves(d: np.ndarray) -> dict:
     keys = ["vout", "g", "h", "vb", "iin", "vin", "p1n", "p2n", "p1p", "p2p"]
     out = {"t": d[:, 0]}
     for k, name in enumerate(keys):

@@ -76,3 +76,18 @@ def test_untouched_template_fails(tmp_path):
     assert "L_TB=TODO" in (sub / "sc_shifter.sch").read_text()
     checks = grading.grade("04", sub, quiet=True, scope={"parts": ["dc", "loop"], "corners": ["tt"]})
     assert checks and not any(c.passed for c in checks)
+
+
+def test_clocked_run_cache_key_follows_the_circuit_not_its_path(tmp_path):
+    # the cache (reg_benches.transient) may share a run only between identical circuits and benches
+    from igalo import corners
+    net = rb.netlist(rb.REG_SCH, "test-digest")
+    a, b = tmp_path / "a.spice", tmp_path / "b.spice"
+    a.write_text(net.read_text())
+    b.write_text("** sch_path: elsewhere\n" + net.read_text())
+    c = corners.corner("tt")
+    key = lambda p, corner=c, vin="1.5": rb._digest(p, rb.bench_head(corner, vin, "0", p, False), "a", 75e-6)  # noqa: E731
+    assert key(a) == key(b)
+    assert key(a) != key(a, vin="1.35") and key(a) != key(a, corner=corners.corner("ff_cold_vmax"))
+    b.write_text(net.read_text().replace("W_C2=12u", "W_C2=11u"))
+    assert "W_C2=11u" in b.read_text() and key(a) != key(b)

@@ -8,7 +8,8 @@ device a kit device, no ideal element inside:
                      (~45-60 uA over the corners) is the minimum load the no-load loop needs (spec row iload_min),
                      so no separate bleeder is drawn
 The 100 pF of the loop row is the load's decoupling and sits in the benches (spec row area, docs/milestone1.md).
-P1P (the boosted complement of phase 1) has no switch to drive in this design; its booster runs unloaded.
+P1P (the boosted complement of phase 1) has no switch to drive in this design; its booster runs unloaded, and
+the booster's own CL keeps that phase below the hv rating (3.17 V at 1.65 V, not 3.30 V: blocks/clk_booster).
    python gen_ldo_nmos_db.py
 """
 import sys
