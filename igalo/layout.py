@@ -126,7 +126,8 @@ def lvsdb_circuits(text: str) -> dict:
 def lvsdb_reasons(text: str) -> dict:
     """Counts of the cross-reference's unmatched entries, by kind: a device paired but with other parameters
     (status W: a size error), a device/net/pin left unpaired or mismatched (status 0 or X, or `()` on one side:
-    connectivity). Short format of the .lvsdb (N nets, P pins, D devices, X circuits)."""
+    connectivity; a pin with `()` on one side counts even under status 1). Short format of the .lvsdb (N nets,
+    P pins, D devices, X circuits)."""
     out = {"size": 0, "net": 0, "device": 0, "pin": 0}
     if "\nZ(" not in text:
         return out
@@ -136,7 +137,9 @@ def lvsdb_reasons(text: str) -> dict:
         t, a, b, st = m.groups()
         if t == "D" and st == "W":
             out["size"] += 1
-        elif st not in ("1", "W") or (t != "P" and ("(" in a or "(" in b)):
+        elif st not in ("1", "W") or "(" in a or "(" in b:
+            # `()` on one side is unpaired even where the status says 1: KLayout calls a circuit a match with
+            # a pin of the schematic that the extracted child lost (its net reached by no parent shape)
             out[kind[t]] += 1
     return out
 
@@ -345,7 +348,8 @@ def main(argv=None) -> int:
     rows = signoff(a.blocks or None)
     out = env.BUILD / "layout" / "signoff.json"
     out.write_text(json.dumps(rows, indent=1, default=str))
-    ok = all(not r["drc"] and r["lvs"] and all(c["passed"] for c in r["layer"]) for r in rows)
+    ok = all(not r["drc"] and r["lvs"] and not any(r["lvs_reasons"].values()) and all(c["passed"] for c in r["layer"])
+             for r in rows)
     print(f"layout sign-off: {'PASS' if ok else 'FAIL'} ({out})")
     return 0 if ok else 1
 

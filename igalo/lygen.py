@@ -116,6 +116,7 @@ class Item:
 
     def __init__(self, cell, bbox, terms, kind, body=None, name=""):
         self.cell, self.bbox, self.terms, self.kind, self.body, self.name = cell, bbox, terms, kind, body, name
+        self.inst = False          # an instance of a child block (its terms are the child's pins)
         self.x = self.y = 0.0      # placement offset (a multiple of P in x)
 
     @property
@@ -443,8 +444,15 @@ class Block:
                 a, b = ch["iv"][n]
                 c.hwire(4, yt, a, b)
             for r, ts in ((bd[0], ch["lo"]), (bd[1] if len(bd) > 1 else None, ch["hi"])):
+                inst = set() if r is None else {(n, snap(it.x + x)) for it in r["items"] if it.inst
+                                                 for n, x, _ in it.terms}
                 for net, x, yrel in ts:
                     if net not in ch["assign"]:
+                        if (net, x) in inst:
+                            # a child's pin whose net goes nowhere else here (an unused output): a parent pad
+                            # on it all the same, so the child's netlist keeps the pin and LVS pairs it (a pin
+                            # reached by no parent shape drops out of the extracted child: an unpaired pin)
+                            c.sq("Metal3", x, self._ry(r, yrel), PAD)
                         continue
                     yt = ch["y0"] + (ch["assign"][net] + 0.5) * P
                     c.vwire(3, x, self._ry(r, yrel) if r is not None else yrel, yt)
@@ -575,7 +583,9 @@ class Block:
     # -------------------------------------------------------------- as a child
     def as_item(self, d: dict) -> Item:
         terms = [(d["nets"][p], x, y) for p, (x, y) in self.pin_x.items()]
-        return Item(self.cell, self.bbox, terms, "x", name=d["name"])
+        it = Item(self.cell, self.bbox, terms, "x", name=d["name"])
+        it.inst = True
+        return it
 
 
 # ---------------------------------------------------------------------------------------------- driver

@@ -20,6 +20,9 @@ def test_tech_choices_meet_the_kit_rules():
 def test_lvsdb_reasons_tell_size_from_connectivity():
     xref = "\nZ(\n X(a A X\n  Z(\n   N(1 1 1)\n   N(2 2 0)\n   P(1 1 1)\n   D(1 1 W)\n   D(2 () 0)\n  )\n )\n)\n"
     assert layout.lvsdb_reasons(xref) == {"size": 1, "net": 1, "device": 1, "pin": 0}
+    # a child circuit the kit calls a match (status 1) with a schematic pin the layout's child lost
+    child = "\nZ(\n X(b B 1\n  Z(\n   N(1 1 1)\n   P(1 1 1)\n   P(() 5 1)\n  )\n )\n)\n"
+    assert layout.lvsdb_reasons(child) == {"size": 0, "net": 0, "device": 0, "pin": 1}
 
 
 def test_reference_passes():
