@@ -186,7 +186,7 @@ def deck(netlist: str, corner: crn.Corner, cycles: list, clk_edge: float, a: lis
                   for c in range(cols)]
     stop = t_stop or (max(cycles) + 1) * tm["t_cycle"]
     lines += [f".temp {corner.temp}", ".options klu method=gear", ".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran {tm['t_step']} {stop * 1e9:.4f}n 0 {tm['t_max']}",
+              f"tran {tm['t_step']} {stop * 1e9:.4f}n 0 {lspec()['t_max']}",
               f"wrdata char.dat {' '.join(probes)}", "echo IGALO done=1", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -88,4 +88,8 @@ liberty:             # Lab 8: the macro's Liberty view (igalo/sram_lib.py, `make
   clk_slew: 0.1e-9                            # CLK and data transitions of the setup/hold trials
   data_slew: 0.1e-9
   constraint_load: 10.0e-15
+  # largest internal step of the characterization transients. Lab 7's 200 ps let a cell on an idle row flip
+  # within one 90-160 ps step during a slow (500 ps) CLK ramp at ff/-40 C (word line off, bitlines at VDD: a
+  # wrong Newton solution of a bistable node, not physics); with 50 ps the same deck is right and no slower
+  t_max: 50.0e-12
   area_um2: 3871.0   # the bitcell array's core as drawn (design.md); the periphery is not laid out yet

@@ -29,6 +29,8 @@ PyYAML, all served by PyPI as named) and set `PDK=ihp-sg13g2`, `PDK_ROOT` (defau
 | `make layout` | Lab 5: every regulator block and the whole `ldo_nmos_db` generated into `build/layout`, kit DRC (full deck, no density), kit LVS (verdict from the .lvsdb), guard-ring and sense-shield layer checks (about 10 min) |
 | `make layout-png` | the layout PNGs in `blocks/*/docs/*_layout.png` |
 | `make sram-long` | Lab 7 long form: the whole 16×16 macro, all patterns with March C-, three corners (about 20 min per corner) |
+| `make sram-char` | Lab 8: the bitcell's hold/read SNM, write-trip and retention voltage at 5 corners × 5 VDD and a 30-run mismatch MC, datasheet and plots into `blocks/sram16x16/docs` (about 1 min) |
+| `make sram-lib` | Lab 8: transistor-level characterization of the macro (ngspice, trimmed netlist for timing) and one Liberty view per corner into `blocks/sram16x16/lib`, each read by OpenSTA (about 45 min) |
 | `make mc` | long-form mismatch Monte Carlo (200 fixed seeds instead of CI's 30) of the offset-sensitive figures |
 | `make spec` | print the specification table: brief target beside our limit, conditions, revision reasons |
 
@@ -47,7 +49,8 @@ blocks/<block>/          a reference block under one name: xschem/ (sch, sym and
                          docs/ (generated datasheet and plots). Blocks: ldo_pass, ea_miller, clk_booster, clk_gen,
                          sc_shifter, ldo_nmos_db (the whole regulator)
                          sram16x16 (Lab 7) differs: netlist/ (gen_sram16x16.py writes the SPICE schematic), layout/
-                         (KLayout generator of bitcell and array), docs/design.md
+                         (KLayout generator of bitcell and array), lib/ (Liberty views, Lab 8), docs/design.md,
+                         docs/characterization.md
 analysis/milestone1.py   hand analysis of every spec row → docs/milestone1.md
 tests/                   pytest: spec table, harness, student copy, each lab's grader and planted faults, datasheets
 tests/cases/ tests/fixtures/   inputs the project writes / files taken from elsewhere
@@ -65,7 +68,7 @@ build/                   everything generated (runs, CACE runs, student copy, pl
 | 05 | regulator layout (KLayout Python, SG13_dev PCells): every block and the whole regulator DRC 0 / LVS match, guard ring and VOUT sense-shield layer checks, 7 planted faults; area over the row, extraction not yet (see its README) | built in part (issue 6) |
 | 06 | hand-over views: symbol, LEF, Verilog-A, datasheet | issue 7 |
 | 07 | 16×16 SRAM macro: schematic, pattern test (3 corners), bitcell + array layout DRC/LVS clean; periphery layout not yet (see its README) | built in part (issue 8) |
-| 08 | SRAM butterfly, write trip, Liberty | issue 9 |
+| 08 | SRAM characterization: butterfly (hold/read SNM), write-trip, retention voltage with corners and fixed-seed MC; Liberty views (tt, ss/125 °C, ff/−40 °C) checked by OpenSTA | built (issue 9) |
 | 09 | top level: SRAM bursts as the regulator's load, logic aggressor on VIN | not yet filed |
 | 10 | active-filter hybrid regulator: sympy Sallen-Key and Table I, Chebyshev on rppd/cap_cmim with an ngspice check, FOM table against our LDO (reported, not graded) | built |
 
@@ -104,7 +107,14 @@ build/                   everything generated (runs, CACE runs, student copy, pl
   - Clocked transients of the regulator need a 1 ns maximum step: at 2–5 ns ngspice stops with "timestep too
     small" at random instants (at the clock generator's bias node, also with clk_gen alone, also with ideal
     resistors and capacitors in place of the kit's). The benches fall back to 0.7 ns, then gear at 0.5 ns, and
-    read figures only from a run that reached its end.
+    read figures only from a run that reached its end. What is known (clk_gen alone, 30 us, 5 ns step, 7 corners):
+    it fails at ff and at tt with the bcs resistor/capacitor corner, at a different instant for every small change
+    of VIN or temperature, and never with a 0.2 ns maximum step (40 times slower); it goes away when the PMOS
+    current sources of the non-overlap delay cells leave the shared bias node PB, but comes back with the boosters
+    in place. itl4, gear (maxord 1 or 2), trtol, reltol, abstol, vntol, chgtol, xmu, gmin, rshunt, cshunt, a
+    larger cap on PB and sparse/klu change the instant, never the outcome. A clocked waveform is cached in
+    `build/cache/reg` under a digest of the circuit and the bench, so the grader, the datasheet and the tests
+    run each circuit once.
 
 ## Specification and milestone 1
 
