@@ -382,7 +382,14 @@ class Block:
                 if count[n] > 1 or (n in self.pins and n not in own)]
         if ring and ring_net not in glob:
             glob.append(ring_net)
-        spine = {n: snap(-2.0 - P * (k + 1) + C0) for k, n in enumerate(glob)}
+        # spines on the column grid too (x = C0 + k P): a child's pins are its spines' tops, and the parent's
+        # channel joins them with its own stubs, which must never sit closer than one pitch to another column
+        spine = {n: snap(-3 * P - P * (k + 1) + C0) for k, n in enumerate(glob)}
+        off = [(n, x) for bd in bands for r in bd for n, x, _ in terms_of(r)
+               if abs((x - C0) / P - round((x - C0) / P)) > 1e-6]
+        off += [(n, x) for n, x, _y, _b in self.extra_terms if abs((x - C0) / P - round((x - C0) / P)) > 1e-6]
+        if off:
+            raise ValueError(f"{self.name}: terminals off the column grid C0 + k*{P}: {off[:6]}")
 
         chans = []
         for bi, bd in enumerate(bands):

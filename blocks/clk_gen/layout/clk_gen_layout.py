@@ -19,7 +19,7 @@ WIDTH = 145.0   # two boosters side by side
 def build(ly, cells):
     out = lygen.generator("clk_booster").build(ly, cells)
     sc = cells["clk_gen"]
-    b = lygen.Block(ly, "clk_gen", sc["pins"], lmax=35.0)
+    b = lygen.Block(ly, "clk_gen", sc["pins"], lmax=14.0)   # RB in 5 segments: no taller than CPB, CNB
     devs = {d["name"]: d for d in sc["devices"]}
     b.place_rows(lygen.auto_rows(b, devs, WIDTH, order=["XB1", "XB2", "XB3", "XB4"], children=out))
     b.route()

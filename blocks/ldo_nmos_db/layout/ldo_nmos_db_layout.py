@@ -6,8 +6,10 @@ also the regulator's bleeder (gen_ldo_nmos_db.py: no separate bleeder, no on-chi
   klayout -zz -rd json=IN.json -rd out=DIR [-rd fault=NAME] -r blocks/ldo_nmos_db/layout/ldo_nmos_db_layout.py
   (python -m igalo.layout build ldo_nmos_db writes IN.json from the schematic first)
 
-Floorplan: clock generator and SC network in the lower row; amplifier, divider and pass device in the upper
-row (mirrored), facing them across one routing channel. VIN and VOUT carry 20 mA: their pins sit on the pass
+Floorplan: clock generator, SC network and amplifier (in its ring) side by side in the lower row, the tall
+blocks of about one height; the divider and the pass device in the upper row (mirrored), facing them across one
+routing channel. (The earlier plan, amplifier + divider + pass device above clock generator + SC network, left
+the 97 um under the 41 um pass device empty: 0.112 mm2 against 0.091 mm2 now.) VIN and VOUT carry 20 mA: their pins sit on the pass
 device's 4 um VIN bus and on its 3 um VOUT strap (the load point), not on a thin spine.
 VOUT sense line: the divider's top R1 is not wired by the router; a Metal2 wire runs from the load point over
 the top of the row to R1, inside a closed grounded Metal2 shield band (spacing and width from the tech table),
@@ -25,10 +27,7 @@ from igalo import lytech as T  # noqa: E402
 
 pya = lygen.pya
 
-FLOORPLAN = [
-    ["XCK", "XSC"],
-    ["XEA", "R1", "R20", "R21", "R22", "R23", "R24", "XMN"],
-]
+FLOORPLAN = [["XCK", "XSC", "XEA"], ["R1", "R20", "R21", "R22", "R23", "R24", "XMN"]]
 FAULTS = {
     "no_shield": "one side of the VOUT sense shield removed",
 }

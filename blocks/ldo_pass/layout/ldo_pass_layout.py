@@ -114,7 +114,7 @@ class Pass:
         c.stack(x_vg, g1, 1, 3)
         c.vwire(3, x_vg, g1, top - 0.15)
         c.vwire(3, x_vin, ym - BUS / 2 + 0.2, top - 0.15)
-        x_vout = xs0 + 1.65
+        x_vout = xs0 + 1.35     # on the parent's column grid (C0 + k P), inside the 3 um strap
         c.vwire(3, x_vout, 2 * ym + 1.0 + BUS - 0.5, top - 0.15)
         self.terms = [(d["nets"]["B"], x_vss, (y_lo + y_lo + 0.6) / 2), (d["nets"]["D"], x_vin, ym),
                       (d["nets"]["G"], x_vg, g1), (d["nets"]["S"], x_vout, 2 * ym + 1.0 + BUS - 0.5)]
