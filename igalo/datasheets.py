@@ -273,8 +273,8 @@ def ldo_nmos_db_figures(res: dict, corner_list: list) -> list:
 
 def ldo_nmos_db_sheet(corner_list=None, n_mc: int | None = None):
     """Datasheet of the whole regulator (Lab 4 reference): every bench of igalo/reg_benches.py at the short corner
-    set plus the Monte Carlo; plain ngspice (README: where CACE falls short). The clocked runs: A at typical and
-    ss/125 C/1.35 V, B at typical (DATASHEET_CLOCKED in the Lab 4 grader); IGALO_LONG=1 runs both at every corner."""
+    set plus the Monte Carlo; plain ngspice (README: where CACE falls short). The clocked runs: A and B at every
+    corner of the short set (DATASHEET_CLOCKED in the Lab 4 grader, cached waveforms reused)."""
     import os
     import matplotlib
     matplotlib.use("Agg")

@@ -90,13 +90,14 @@ def capacitor(net: Path, cell: str, nodes: tuple[str, str]) -> float:
     return total
 
 
-def quasi_static(net: Path, out: Path) -> Path:
+def quasi_static(net: Path, out: Path, caps: Path | None = None) -> Path:
     """The bench-side quasi-static copy of the regulator netlist (see the module text): ports G and GP added
-    (the SC side and the pass device's gate, for the probe), phase 1 held, SC averaged by V_B + R_eq."""
+    (the SC side and the pass device's gate, for the probe), phase 1 held, SC averaged by V_B + R_eq.
+    caps: the netlist C_R is read from (default net; a post-layout netlist names its plates otherwise)."""
     text = Path(net).read_text()
     lines = text.splitlines()
     s, e = _subckt(text, "ldo_nmos_db")
-    c_r = capacitor(net, "sc_shifter", ("crt", "crb"))
+    c_r = capacitor(caps or net, "sc_shifter", ("crt", "crb"))
     r_eq = clock_period() / c_r
     body = []
     for ln in lines[s + 1:e]:
@@ -226,7 +227,8 @@ def loop_mc(qs: Path, corner, seed_list: list, il: float = 0.0) -> dict:
 # --------------------------------------------------------------------------------------------- clocked benches
 # Integration fallbacks, tried in order when ngspice stops with "timestep too small" (see the README: the
 # clocked regulator at -40 C needs them; the figures are read only from a run that reached its end).
-INTEGRATION = [("", "1n"), ("", "0.7n"), (".option method=gear", "0.5n")]
+# The last, 0.25 ns, is four times slower than 1 ns and has never stopped (README); it is reached at ff/-40 C.
+INTEGRATION = [("", "1n"), ("", "0.7n"), (".option method=gear", "0.5n"), ("", "0.25n")]
 T_SETTLE = 80e-6          # start-up and C_S settling before the steady-state windows
 WINDOW = 10e-6            # steady-state window (ripple, Iq) before the first disturbance
 SIGNALS = ("v(vout) v(xdut.g) v(xdut.h) v(xdut.vb) i(VIN) v(vin) v(xdut.p1n) v(xdut.p2n) v(xdut.p1p) "
@@ -273,7 +275,9 @@ echo IGALO done=1
 
 def _digest(inc: Path, head: str, *rest) -> str:
     circuit = "\n".join(ln for ln in Path(inc).read_text().splitlines() if not ln.lstrip().startswith("*"))
-    text = "\n".join([circuit, head.replace(str(inc), "NETLIST"), SIGNALS, repr(INTEGRATION), *map(repr, rest)])
+    # the integration settings are not part of the key: they choose how the simulator gets through the run, and
+    # a run is kept only if it reached its end
+    text = "\n".join([circuit, head.replace(str(inc), "NETLIST"), SIGNALS, *map(repr, rest)])
     return hashlib.sha256(text.encode()).hexdigest()[:24]
 
 
@@ -367,7 +371,7 @@ def fit_tones(w: dict, key: str, t0: float, t1: float, freqs: list) -> dict:
     return out
 
 
-def run_a(inc: Path, corner) -> dict:
+def run_a(inc: Path, corner, caps: Path | None = None) -> dict:
     """Clocked run A, the block as drawn, from VIN = 0 (uic: C_S discharged), no load:
       0-1 us     VIN 0 -> corner VIN: start-up; t_s from V_GH's settling
       50-60 us   steady state at no load: clock ripple, Iq, VOUT
@@ -384,7 +388,7 @@ def run_a(inc: Path, corner) -> dict:
          "ripple_light": ripple(W, ss0, ss1), "iq_light": _mean(W, "iin", ss0, ss1),
          "vout_light": _mean(W, "vout", ss0, ss1), "vmax_nodes": W["vmax_nodes"]}
     r["ts"] = ts_settle(W)
-    r["ts_eq12"] = expected_ts(inc, r["t_clk"])
+    r["ts_eq12"] = expected_ts(caps or inc, r["t_clk"])
     band = 0.01 * spec.limit("vout", "typ")
     v0 = float(np.interp(T["up"] - 10e-9, W["t"], W["vout"]))
     v1 = float(np.interp(T["dn"] - 10e-9, W["t"], W["vout"]))

@@ -37,7 +37,9 @@ PARTS = ("dc", "loop", "a", "b", "mc")
 # run B (20 mA: PSRR, ripple, Iq, line step) and the clocked runs at ff/-40 C need 1 ns steps, fall back at random
 # instants ("timestep too small", README) and would take CI past its budget: `make grade-04` runs them.
 CI_SCOPE = {"parts": list(PARTS), "clocked": {"a": ["tt", "ss_hot_vmin"], "b": []}}
-DATASHEET_CLOCKED = {"a": ["tt", "ss_hot_vmin"], "b": ["tt"]}
+# The datasheet shows both clocked runs at all three corners (an hour or more on two cores from nothing; the
+# waveforms are cached, so after `make grade-04` it costs nothing more).
+DATASHEET_CLOCKED = {"a": ["tt", "ss_hot_vmin", "ff_cold_vmax"], "b": ["tt", "ss_hot_vmin", "ff_cold_vmax"]}
 
 
 def _err(res: dict, part: str) -> list:
