@@ -238,12 +238,14 @@ SIGNALS = ("v(vout) v(xdut.g) v(xdut.h) v(xdut.vb) i(VIN) v(vin) v(xdut.p1n) v(x
 def transient(inc: Path, corner, vin_src: str, il_src: str, t_stop: float, tag: str) -> dict:
     """One clocked transient from VIN = 0 (uic: every node, C_S included, starts discharged). Returns arrays
     t, vout, g, h, vb, iin, vin, p1n."""
-    wave = env.BUILD / "runs" / f"reg-{tag}-{corner.name}.txt"
-    wave.parent.mkdir(parents=True, exist_ok=True)
     # A clocked run costs 10-30 min: its waveform is kept in build/cache under a digest of what decides it (the
     # netlist's circuit lines, the bench and the corner), so that the grader, the datasheet and the tests share
-    # one run of the same circuit. Any change to the circuit or the bench gives a new digest.
-    cache = env.BUILD / "cache" / "reg" / f"{_digest(inc, bench_head(corner, vin_src, il_src, inc, False), tag, t_stop)}.npy"
+    # one run of the same circuit. Any change to the circuit or the bench gives a new digest. The digest also
+    # names the raw output, so runs of other circuits at the same corner never write the same file.
+    key = _digest(inc, bench_head(corner, vin_src, il_src, inc, False), tag, t_stop)
+    cache = env.BUILD / "cache" / "reg" / f"{key}.npy"
+    wave = env.BUILD / "runs" / f"reg-{tag}-{corner.name}-{key}.txt"
+    wave.parent.mkdir(parents=True, exist_ok=True)
     if cache.exists():
         return _waves(np.load(cache))
     last = None
