@@ -272,6 +272,7 @@ echo IGALO done=1
     part = cache.with_suffix(f".{os.getpid()}.part.npy")
     np.save(part, d)
     part.replace(cache)
+    wave.unlink()                               # the cache holds it now (50 MB of text per run)
     return _waves(d)
 
 
