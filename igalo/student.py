@@ -15,8 +15,8 @@ from pathlib import Path
 
 from . import env, grading
 
-BEGIN = re.compile(r"^(\s*)[#*] BEGIN SOLUTION\s*$")
-END = re.compile(r"^\s*[#*] END SOLUTION\s*$")
+BEGIN = re.compile(r"^(\s*)(?:[#*]|//) BEGIN SOLUTION\s*$")   # // : Verilog-A (Lab 6)
+END = re.compile(r"^\s*(?:[#*]|//) END SOLUTION\s*$")
 PARAM = re.compile(r"^\s*\.param\s+(.*)$", re.I)
 
 
@@ -35,8 +35,11 @@ def strip(text: str, name: str = "<text>") -> str:
             if inside:
                 raise MarkerError(f"{name}:{n}: BEGIN SOLUTION inside a solution region")
             inside, indent = True, b.group(1)
-            out.append(f"{indent}* TODO: give every parameter a value\n" if spice
-                       else f'{indent}raise NotImplementedError("your code here")\n')
+            if name.endswith((".va", ".yaml")):        # Lab 6: Verilog-A and YAML keep their comment style
+                out.append(f"{indent}{'//' if name.endswith('.va') else '#'} TODO: your part here\n")
+            else:
+                out.append(f"{indent}* TODO: give every parameter a value\n" if spice
+                           else f'{indent}raise NotImplementedError("your code here")\n')
         elif e:
             if not inside:
                 raise MarkerError(f"{name}:{n}: END SOLUTION without BEGIN")
@@ -66,7 +69,7 @@ def build(out: Path) -> list[Path]:
             cfg = grading.lab_config(lab)
             for name in cfg["files"]:
                 f = cfg["reference"] / name
-                if f.suffix in (".py", ".sp", ".spice", ".sch", ".tcl"):
+                if f.suffix in (".py", ".sp", ".spice", ".sch", ".tcl", ".va", ".yaml"):
                     (dest / f.name).write_text(strip(f.read_text(), str(f)))
                 else:
                     shutil.copy(f, dest / f.name)

@@ -41,6 +41,6 @@ def test_plant_refuses_an_edit_that_does_not_match_once(tmp_path):
 
 
 def test_unbuilt_lab_exits_2():
-    r = subprocess.run([sys.executable, "-m", "igalo.grading", "grade", "06"], capture_output=True, text=True,
+    r = subprocess.run([sys.executable, "-m", "igalo.grading", "grade", "09"], capture_output=True, text=True,
                        cwd=env.REPO)
     assert r.returncode == 2 and "not built yet" in r.stdout

@@ -1,0 +1,303 @@
+"""Lab 6 / issue 7: the regulator's hand-over views other than the model (igalo/ldo_model.py): pins of the
+symbol, the schematic and the layout, the LEF written from the layout by Magic, and their agreement.
+
+  python -m igalo.views lef [--gds X.gds]   layout (generated into build/views/layout unless given) -> Magic
+                                            `lef write` -> blocks/ldo_nmos_db/views/ldo_nmos_db.lef, then the check
+  python -m igalo.views check [--lef X]     read the LEF back and hold it against the layout, the symbol and the
+                                            schematic; exit 1 on any difference
+
+Why Magic and not an own writer: Magic reads the GDS with the kit's tech file and writes the pin geometry and the
+obstructions per metal layer itself; what it cannot know is set before `lef write`: the macro's extent (the
+layout's own bounding box from KLayout, as FIXED_BBOX: Magic's box covers only the layers it reads), the class
+BLOCK, and each pin's direction (from the symbol) and use (views/pins.yaml).
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import yaml
+
+from . import env, lytech
+
+BLOCK = "ldo_nmos_db"
+BLOCK_DIR = env.REPO / "blocks" / BLOCK
+SYM = BLOCK_DIR / "xschem" / f"{BLOCK}.sym"
+SCH = BLOCK_DIR / "xschem" / f"{BLOCK}.sch"
+PINS = BLOCK_DIR / "views" / "pins.yaml"
+LEF = BLOCK_DIR / "views" / f"{BLOCK}.lef"
+MAGICRC = env.KIT / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+LEF_DIRECTION = {"in": "INPUT", "out": "OUTPUT", "inout": "INOUT"}
+MAGIC_CLASS = {"in": "input", "out": "output", "inout": "inout"}
+GRID = 0.005          # um: the layout grid; LEF numbers are compared to it
+
+
+# ------------------------------------------------------------------------------------------------ sources
+def pin_table(path: Path = PINS) -> dict:
+    return yaml.safe_load(Path(path).read_text()).get("pins") or {}
+
+
+def symbol_pins(sym: Path = SYM) -> dict:
+    """{name: dir} of an xschem symbol's pins (B 5 boxes), in the symbol's order."""
+    out = {}
+    for m in re.finditer(r"^B 5 [^{]*\{([^}]*)\}", Path(sym).read_text(), re.M):
+        attrs = dict(re.findall(r"(\w+)=(\S+)", m.group(1)))
+        out[attrs["name"]] = attrs.get("dir", "inout")
+    return out
+
+
+def schematic_ports(sch: Path = SCH) -> list:
+    """Port names of the schematic (ipin/opin/iopin labels)."""
+    return re.findall(r"^C \{devices/i?o?pin\.sym\}.*\blab=(\S+?)\}", Path(sch).read_text(), re.M)
+
+
+def layout_info(gds: Path, top: str = BLOCK) -> dict:
+    """Top cell extent and pins from the GDS (igalo/lypins.py in KLayout)."""
+    from .layout import klayout_script
+    t = lytech.table()["layers"]
+    metals = [k for k in t if "." not in k and f"{k}.text" in t]
+    layers = {m: [t[f"{m}.text"], t.get(f"{m}.pin", t[f"{m}.text"])] for m in metals}
+    out = Path(gds).with_suffix(".pins.json")
+    klayout_script(env.REPO / "igalo" / "lypins.py", gds=gds, top=top, out=out, layers=json.dumps(layers))
+    return json.loads(out.read_text())
+
+
+def build_layout() -> Path:
+    """The regulator's GDS from its generator, into build/views/layout (about 5 s; never committed)."""
+    from .layout import build_block
+    return build_block(BLOCK, env.BUILD / "views" / "layout")["gds"]
+
+
+# ------------------------------------------------------------------------------------------------ LEF
+def magic_script(gds: Path, top: str, bbox: list, pins: dict, out: Path) -> str:
+    sym = symbol_pins()
+    pins = {n: r for n, r in pins.items() if n in sym}     # (a pin the symbol lacks is the checker's to report)
+    lines = [f"gds read {gds}", f"load {top}", "select top cell",
+             "# the layout's own extent (KLayout), not Magic's: Magic's box covers only the layers it reads",
+             "box values " + " ".join(f"{v:.4f}um" for v in bbox),
+             "property FIXED_BBOX [box values]", "property LEFclass BLOCK"]
+    for name, row in pins.items():
+        lines += [f"port {name} class {MAGIC_CLASS[sym[name]]}", f"port {name} use {row['use']}"]
+    lines += [f"lef write {out} -hide", "quit -noprompt"]
+    return "\n".join(lines) + "\n"
+
+
+def write_lef(gds: Path, out: Path = LEF, top: str = BLOCK, pins: Path = PINS, info: dict | None = None) -> Path:
+    info = info or layout_info(gds, top)
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    work = env.BUILD / "views" / "magic" / f"{abs(hash(str(Path(out).resolve()))) % 10**8}"
+    work.mkdir(parents=True, exist_ok=True)
+    tmp = work / f"{top}.lef"
+    script = work / "lef.tcl"
+    script.write_text(magic_script(Path(gds).resolve(), top, info["bbox"], pin_table(pins), tmp))
+    if tmp.exists():
+        tmp.unlink()
+    p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(script)], cwd=work,
+                       env=env.sim_env(), capture_output=True, text=True, timeout=600)
+    if not tmp.exists():
+        raise RuntimeError(f"magic wrote no LEF (exit {p.returncode}): {(p.stdout + p.stderr)[-1500:]}")
+    # Magic's header carries no date; the file is committed as written
+    out.write_text(tmp.read_text())
+    return out
+
+
+def read_lef(path: Path) -> dict:
+    """A small LEF reader: {macro, class, origin, size, pins: {name: {direction, use, ports: [(layer, rect)]}},
+    obs: {layer: [rect]}}."""
+    text = Path(path).read_text()
+    m = re.search(r"^MACRO (\S+)(.*?)^END \1", text, re.M | re.S)
+    if not m:
+        raise ValueError(f"{path}: no MACRO")
+    body = m.group(2)
+    out = {"macro": m.group(1), "class": (re.search(r"^\s*CLASS (\w+)", body, re.M) or [None, None])[1],
+           "origin": [float(x) for x in re.search(r"ORIGIN ([-\d.]+) ([-\d.]+)", body).groups()],
+           "size": [float(x) for x in re.search(r"SIZE ([-\d.]+) BY ([-\d.]+)", body).groups()], "pins": {},
+           "obs": {}}
+    for pm in re.finditer(r"^\s*PIN (\S+)(.*?)^\s*END \1", body, re.M | re.S):
+        pb = pm.group(2)
+        ports, layer = [], None
+        for ln in pb.splitlines():
+            t = ln.split()
+            if t[:1] == ["LAYER"]:
+                layer = t[1]
+            elif t[:1] == ["RECT"]:
+                ports.append((layer, [float(v) for v in t[1:5]]))
+        d = re.search(r"DIRECTION (\w+)", pb)
+        u = re.search(r"USE (\w+)", pb)
+        out["pins"][pm.group(1)] = {"direction": d.group(1) if d else None, "use": u.group(1) if u else None,
+                                    "ports": ports}
+    om = re.search(r"^\s*OBS(.*?)^\s*END\s*$", body, re.M | re.S)
+    if om:
+        layer = None
+        for ln in om.group(1).splitlines():
+            t = ln.split()
+            if t[:1] == ["LAYER"]:
+                layer = t[1]
+            elif t[:1] == ["RECT"]:
+                out["obs"].setdefault(layer, []).append([float(v) for v in t[1:5]])
+    return out
+
+
+def check(lef: Path, info: dict, pins: Path = PINS) -> list:
+    """Differences between a LEF and the layout (extent, pins, layers, positions), the symbol (names,
+    directions), the schematic (port names) and the pin table (use). [] when they agree."""
+    lf = read_lef(lef)
+    bad = []
+    sym, table, ports = symbol_pins(), pin_table(pins), schematic_ports()
+    names = {"LEF": set(lf["pins"]), "layout": set(info["pins"]), "symbol": set(sym), "schematic": set(ports),
+             "pins.yaml": set(table)}
+    ref = names["symbol"]
+    for k, v in names.items():
+        if v != ref:
+            bad.append(f"pin names of the {k} {sorted(v)} differ from the symbol's {sorted(ref)}")
+    if lf["macro"] != info["top"]:
+        bad.append(f"LEF macro {lf['macro']} is not the layout's top cell {info['top']}")
+    if lf["class"] != "BLOCK":
+        bad.append(f"LEF class {lf['class']}, not BLOCK")
+    x0, y0, x1, y1 = info["bbox"]
+    want = {"origin": [-x0, -y0], "size": [x1 - x0, y1 - y0]}
+    for k, v in want.items():
+        if any(abs(a - b) > GRID / 2 for a, b in zip(lf[k], v)):
+            bad.append(f"LEF {k.upper()} {lf[k]} differs from the layout's {[round(a, 3) for a in v]} "
+                       f"(bounding box {info['bbox']})")
+    for name in sorted(ref & set(lf["pins"]) & set(info["pins"])):
+        p = lf["pins"][name]
+        if p["direction"] != LEF_DIRECTION[sym[name]]:
+            bad.append(f"{name}: LEF DIRECTION {p['direction']}, the symbol says {sym[name]} "
+                       f"({LEF_DIRECTION[sym[name]]})")
+        use = table.get(name, {}).get("use", "").upper()
+        if p["use"] != use:
+            bad.append(f"{name}: LEF USE {p['use']}, pins.yaml says {use}")
+        for lab in info["pins"][name]:
+            hit = [r for layer, r in p["ports"] if layer == lab["layer"] and
+                   r[0] - GRID / 2 <= lab["x"] <= r[2] + GRID / 2 and r[1] - GRID / 2 <= lab["y"] <= r[3] + GRID / 2]
+            if not hit:
+                bad.append(f"{name}: no LEF port rectangle on {lab['layer']} holds the layout's pin at "
+                           f"({lab['x']:.3f}, {lab['y']:.3f})")
+            for bx in lab["boxes"]:     # the layout's pin box must lie inside a LEF port rectangle
+                if not any(layer == lab["layer"] and r[0] - GRID / 2 <= bx[0] and bx[2] <= r[2] + GRID / 2 and
+                           r[1] - GRID / 2 <= bx[1] and bx[3] <= r[3] + GRID / 2 for layer, r in p["ports"]):
+                    bad.append(f"{name}: the layout's pin box {bx} on {lab['layer']} is not inside its LEF port")
+        for layer, r in p["ports"]:
+            if not (x0 - GRID / 2 <= r[0] and r[2] <= x1 + GRID / 2 and y0 - GRID / 2 <= r[1] and
+                    r[3] <= y1 + GRID / 2):
+                bad.append(f"{name}: LEF port {r} on {layer} reaches outside the macro")
+    return bad
+
+
+def lef_summary(lef: Path = LEF) -> dict:
+    lf = read_lef(lef)
+    return {"size_um": lf["size"], "pins": {n: (p["direction"], p["use"], sorted({l for l, _ in p["ports"]}))
+                                            for n, p in lf["pins"].items()}}
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="igalo.views")
+    ap.add_argument("what", choices=["lef", "check"])
+    ap.add_argument("--gds", type=Path)
+    ap.add_argument("--lef", type=Path, default=LEF)
+    a = ap.parse_args(argv)
+    gds = a.gds or build_layout()
+    if a.what == "lef":
+        write_lef(gds, a.lef)
+        print(f"wrote {a.lef}")
+    bad = check(a.lef, layout_info(gds))
+    for b in bad:
+        print("MISMATCH", b)
+    print(f"{a.lef}: {'agrees with the layout, the symbol and the schematic' if not bad else 'FAIL'}")
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
+
+
+# ------------------------------------------------------------------------------------------------ datasheet
+def area_figure(info: dict | None = None):
+    """The area row from the layout's bounding box (the GDS is generated when none is given)."""
+    from . import spec
+    info = info or layout_info(build_layout())
+    x0, y0, x1, y1 = info["bbox"]
+    return spec.Figure("area", "max", {"layout": (x1 - x0) * (y1 - y0) * 1e-12},
+                       label=f"layout bounding box {x1 - x0:.1f} x {y1 - y0:.1f} um")
+
+
+def postlayout_figures(path: Path | None = None) -> dict:
+    """{(row, key): {corner: value}} of the post-layout results (igalo/postlayout.py, Lab 5) when they exist."""
+    path = Path(path or env.BUILD / "pex" / "postlayout.json")
+    if not path.exists():
+        return {}
+    data = json.loads(path.read_text())
+    out = {}
+    for f in (data.get("fig_post") or {}).values():
+        if isinstance(f, dict) and f.get("values"):
+            out[(f["row"], f["key"])] = {k: v for k, v in f["values"].items() if v is not None}
+    return out
+
+
+def datasheet_sections(report, info: dict | None = None, model_rows: dict | None = None) -> list:
+    """Markdown sections of the regulator's datasheet that the Lab 4 sheet lacks: pins (symbol, LEF, layout),
+    operating conditions (spec rows), the post-layout column, the behavioural model's error per figure."""
+    from . import spec
+    info = info or layout_info(build_layout())
+    sym, table = symbol_pins(), pin_table()
+    lef = read_lef(LEF) if LEF.exists() else {"pins": {}, "size": [float("nan")] * 2}
+    md = ["## Pins", "",
+          f"From the symbol (`xschem/{BLOCK}.sym`), the LEF (`views/{BLOCK}.lef`, `make views`: "
+          f"{lef['size'][0]:.2f} × {lef['size'][1]:.2f} µm) and the layout.", "",
+          "| pin | direction | LEF use | layer | position (µm) | role |", "|---|---|---|---|---|---|"]
+    for name, d in sym.items():
+        lab = (info["pins"].get(name) or [{}])[0]
+        pos = f"({lab['x']:.2f}, {lab['y']:.2f})" if lab else "–"
+        md.append(f"| {name} | {d} | {lef['pins'].get(name, {}).get('use') or '–'} | {lab.get('layer', '–')} | "
+                  f"{pos} | {table.get(name, {}).get('role', '')} |")
+    md += ["", "## Operating conditions", "", "From `spec/ldo.yaml` (the table's own rows).", "",
+           "| condition | min | typ | max | unit | brief |", "|---|---|---|---|---|---|"]
+    for rid in ("vin", "vref", "temp", "iload_max"):
+        r = spec.row(rid)
+        lim = r["limit"]
+        cell = lambda k: f"{lim[k]:g}" if k in lim else "–"  # noqa: E731
+        md.append(f"| {r['figure']} | {cell('min')} | {cell('typ')} | {cell('max')} | {r['unit']} | {r['brief']} |")
+    c = spec.row("loop")["conditions"]
+    md += [f"| Output capacitance at the load (the load's decoupling, not in the block) | {c['cout'] * 1e12:g} "
+           f"| | | pF | {spec.row('loop')['brief']} |",
+           f"| Minimum load (the internal divider is the bleeder, ≥ {spec.limit('iload_min', 'bleeder_min') * 1e6:g} µA) "
+           f"| {spec.limit('iload_min', 'min'):g} | | | A | {spec.row('iload_min')['brief']} |", ""]
+    post = postlayout_figures()
+    md += ["## Post-layout values", ""]
+    if not post:
+        md += ["No post-layout results in this build (`make postlayout`, Lab 5, writes build/pex/postlayout.json); "
+               "the column comes back when they exist.", ""]
+    else:
+        md += ["Worst value over the corners, schematic against extracted layout (`make postlayout`).", "",
+               "| figure | our limit | schematic | post-layout |", "|---|---|---|---|"]
+        for f in report.figures:
+            unit = f.unit or spec.unit_of(f.row, f.key)
+            pick = max if f.sense() == "max" else min
+            pv = post.get((f.row, f.key))
+            pre = pick(f.values.values()) if f.values else float("nan")
+            md.append(f"| {f.row}.{f.key} | {spec._fmt(spec.limit(f.row, f.key), unit)}{unit} | "
+                      f"{spec._fmt(pre, unit)}{unit} | "
+                      f"{(spec._fmt(pick(pv.values()), unit) + unit) if pv else '–'} |")
+        md.append("")
+    if model_rows:
+        from .ldo_model import TOLERANCE
+        md += ["## Behavioural model (system simulation only)", "",
+               "`model/ldo_nmos_db.va` (OpenVAF → ngspice OSDI), parameters fitted by `make model`; largest "
+               "model-vs-transistor error per figure over the corners, same benches (detail: "
+               "`docs/ldo_nmos_db_model.md`).", "", "| figure | kind | largest error | tolerance held |",
+               "|---|---|---|---|"]
+        for key in TOLERANCE:
+            rr = [r for rows in model_rows.values() for r in rows if r[0] == key]
+            if not rr:
+                continue
+            worst = max(rr, key=lambda r: abs(r[3]) if r[3] == r[3] else float("inf"))
+            md.append(f"| {key}: {TOLERANCE[key][3]} | {TOLERANCE[key][2]} | {worst[5]} | "
+                      f"{'yes' if all(r[4] for r in rr) else '**no**'} |")
+        md.append("")
+    return md
