@@ -1,0 +1,129 @@
+# sram16x16 — characterization (Lab 8)
+
+Generated figures: `sram16x16_cell_datasheet.md` (bitcell: SNM, write-trip, retention, with the plots) and
+`sram16x16_liberty.md` (the macro's Liberty figures per corner); views: `../lib/sram16x16_<corner>.lib`.
+Benches: `igalo/sram_char.py` (cell) and `igalo/sram_lib.py` (macro). Limits with their reasons:
+`spec/sram.yaml` (`characterization:`, `liberty:`). The brief names these benches but gives no figure for
+them, so every limit is ours, with its reason beside it.
+
+Commands: `make sram-char` (cell, short form, about 1 min), `make mc` (cell Monte Carlo with 200 seeds at all
+seven corners), `make sram-lib` (characterization and .lib files, about 45 min: one corner at a time),
+`python -m igalo.sram_lib validate` (trimmed against whole macro). CI (`tests/test_lab08.py`) runs the short
+forms: the grader on the reference cell (5 corners × 5 VDD, 30-run MC at three corners), the planted faults at
+tt, OpenSTA on the committed .lib files, and a re-simulation of a few .lib numbers at tt.
+
+## Bitcell: hand analysis beside simulation (tt, 1.2 V unless named)
+
+Cell (Lab 7): PD 0.40/0.13, PG 0.20/0.13, PU 0.15/0.13 µm. Cell ratio β = 2.0, pull-up ratio 0.75.
+Square law with V_T ≈ 0.4 V, µ_p/µ_n ≈ 0.3, in units of k_PG = µ_n C_ox (W/L)_PG:
+
+| figure | hand analysis | simulated |
+|---|---|---|
+| hold SNM | two ideal inverters: VDD/2 = 0.60 V; finite gain and the knees take about a fifth: ≈ 0.4 VDD = **0.48 V** | **481 mV** (0.40 VDD) |
+| read disturb of the stored 0 | (k_PG/2)(VDD − ΔV − V_T)² = k_PD (VDD − V_T) ΔV, k_PD = 2 k_PG: **ΔV ≈ 0.14 V** (design.md) | the read curve's low level 0.11–0.13 V (butterfly plot) |
+| read SNM | the lobe between the low level ΔV and the other inverter's trip V_M ≈ 0.5 V, less the knees: ≈ (0.5 − 0.14) − 0.1 ≈ **0.26 V** | **252 mV** |
+| bitline write-trip | PU saturated, I = 0.225/2 · (1.2 − 0.4)² = 0.072 k_PG (k_PU/k_PG = 0.75 × 0.3); PG in triode pulls q to V_M = 0.5 V: (0.8 − V_BL)(0.5 − V_BL) − (0.5 − V_BL)²/2 = 0.072 → **V_BL ≈ 0.32 V** | **351 mV** |
+| word-line write-trip (BL = 0) | PG saturated against the same 0.072 k_PG: ½(V_WL − 0.4)² = 0.072 → **V_WL ≈ 0.78 V** | **867 mV** |
+| retention voltage | a subthreshold inverter's gain at mid-supply ≈ VDD/(2 n φ_t); bistable while > 1: VDD > 2 n φ_t ≈ 2 · 1.3 · 26 mV ≈ **67 mV** (nominal devices) | **80 mV** (tt; conservative by ≤ 20 mV: grid); 160 mV worst (fs/−40 °C, and the ss/125 °C MC) |
+| read-SNM sigma | σV_T = A_VT/√(WL) from the kit's mismatch file: PD 17 mV, PG 24 mV, PU 16 mV; six devices, each moving the read SNM by about 0.3 of its V_T shift (assumed sensitivity): σ ≈ 0.3 · √(2 (17² + 24² + 16²)) ≈ **14 mV** | **12–13 mV** (30 runs, 1.08 V) |
+
+The two largest-square implementations (the harness's rotated-axis difference in `igalo/sram_char.py` and the
+reference's corner search in `labs/08_sram_characterization/reference/cellchar.py`) agree within 1 mV on every
+simulated curve; the grader holds a student's against the harness at 3 mV.
+
+### Findings
+- **Read stability is set by the access device, not the pull-up.** Read SNM against the access width (tt,
+  1.2 V): W_PG 0.2 µm 252 mV, 0.6 µm 165 mV, 1.2 µm 94 mV, 2.0 µm 43 mV, 3.0 µm 5 mV (cell ratio 0.13: the
+  planted `strong_access` fault). A *stronger pull-up* (W_PU 1.0 µm) **raises** the read SNM (252 → 294 mV)
+  — it raises the other inverter's trip point — and instead breaks the write (bitline write-trip 351 → 37 mV,
+  word-line trip above VDD). The issue's planted fault "pull-up stronger than the ratio allows, read SNM
+  collapses" is therefore planted twice, each with the check it really fails: `strong_access` (`read_snm`)
+  and `strong_pullup` (`bl_trip`, `wl_trip`).
+- **Lab 7's open item explained.** Lab 7 could not catch a weak pull-down (W/L 0.15/0.50 up to 0.15/3.00) in
+  its pattern test. The read butterfly says why: read SNM 134 mV (0.15/0.50), 112 mV (0.15/1.00), 91 mV
+  (0.15/3.00) — smaller, but the eyes stay open, so a static read does not flip the cell. The hand formula of
+  design.md held the other inverter's trip point at 0.5 V; with the weak pull-down in *both* inverters that
+  trip point rises too, and the lobe survives. A planted read-flip fault needs a much stronger access device
+  (above), not a weaker pull-down.
+- A strongly disturbed read butterfly crosses five times (a third, intermediate stable point with two tiny
+  lobes, seen at W_PG = 1.2 µm). The SNM is taken from the outer lobes (the data states'); an earlier version of
+  the harness paired adjacent lobes and reported 2 mV for a cell whose data states hold 105 mV.
+
+## Liberty views
+
+What the .lib holds, how it is measured and why (details in the module docstring of `igalo/sram_lib.py`):
+- **clock-to-Q** (cell_rise/fall, rise/fall_transition), a 3 × 3 table over CLK transition (50, 200, 500 ps)
+  × Q load (2, 10, 40 fF);
+- **setup_rising and hold_falling** of A, D, WE (scalar, at 100 ps CLK and data transitions; each pin's figure
+  the worse of a read and a write case, found by a 0.5 ns scan and a 20 ps bisection, rounded up to the ps).
+  The macro has no input registers: the word line and the write drivers follow A, WE and D during the whole
+  CLK-high phase. Hold is therefore given against the falling edge;
+- **pin capacitances** of CLK, A, D, WE; **read and write energy** per access (internal power on CLK, `when
+  !WE` / `WE`), all 16 outputs toggling / all 16 cells flipping; **leakage** (`cell_leakage_power`);
+- area: the bitcell array's core as drawn (3871 µm²); the periphery is not laid out yet (Lab 7's README).
+
+**Why a trimmed netlist for timing, and what it keeps.** One transient of the whole macro costs about 10 s per
+5 ns cycle here; the constraints take about 100 two-cycle trials per corner. The trimmed netlist keeps the
+control block and the row decoder whole, three full columns (colio and 16 cells: the measured bitlines carry
+their real load), a cell in every column on the two accessed rows (the word line's real load), and of the other
+13 columns the transistors whose gates hang on PCHB, SAE, ISO and WDEN (the control lines' real gate load).
+Energy and leakage are taken on the whole macro (the other columns' bitline currents are what the trim drops).
+Check (`python -m igalo.sram_lib validate`, tt, 200 ps CLK): see the table at the end.
+
+**Leakage** is the sum of 256 × the cell's (an exact DC point of the cut cell holding its state) and the
+periphery's (a 3 ns transient from initial conditions, the cells left out). Why not one DC point of the
+whole macro: the symmetric cells and the output latches have metastable DC solutions, and gmin stepping found
+them in spite of nodesets (3.5 min, 2.7 mW of crowbar current instead of ~13 nW).
+
+Per-corner figures: `sram16x16_liberty.md`. OpenSTA (`sta` 3.1.0) reads each .lib without an error or warning,
+links a netlist that instantiates the macro between ports and reports the clock-to-Q path to `q[0]` and the
+address setup path into `A[0]` (`tests/test_lab08.py`); a .lib with one index value missing is refused.
+
+### Liberty figures (`sram16x16_liberty.md` has every one)
+
+| figure | tt, 1.2 V, 27 °C | ss, 1.08 V, 125 °C | ff, 1.32 V, −40 °C |
+|---|---|---|---|
+| CLK→Q rise / fall, 200 ps CLK, 10 fF | 797 / 861 ps | 1229 / 1336 ps | 522 / 561 ps |
+| A setup (before CLK rise) / hold (after CLK fall; the .lib rounds each up to the next ps) | −266 / −38 ps | −422 / −53 ps | −187 / −22 ps |
+| WE setup / hold | −203 / −116 ps | −328 / −194 ps | −141 / −84 ps |
+| D setup / hold | ≤ −2400 (bound) / +197 ps | ≤ −2400 (bound) / +322 ps | ≤ −2400 (bound) / +134 ps |
+| read / write energy | 1.00 / 1.06 pJ | 0.78 / 0.84 pJ | 1.26 / 1.34 pJ |
+| leakage | 13.3 nW | 63.2 nW | 21.3 nW |
+
+Reading them: every setup is negative — the address may still be moving up to 190–420 ps after CLK rises,
+because the word line opens only after the CLK→WLEN path (four gates, ~350 ps at tt), and D may change until
+~100 ps before CLK falls (a bound: the search range ends there). The binding holds are the write of the wrong
+row (A changes before the word line closes) and the read turned write (WE rises while the word line is still
+open); D must stay 134–322 ps after CLK falls, until the word line has closed. A *read*'s address hold passes
+over the whole range: a row opened after the sense amplifier has latched does not change Q, and the tested
+row b survived the half-discharged bitlines — a bound, and not the binding case.
+
+Hand check of clock-to-Q against Lab 7: Lab 7's pattern test measured 724 ps (tt, 50 ps edges, 10 fF, 16 rows
+× 2 columns, 200 ps largest step); the .lib gives 739 ps at 50 ps / 10 fF with all 16 columns' control load
+(trimmed netlist) and 50 ps largest step. Energy: 16 bitlines of ~8 fF swinging ~1.1 V (16 × 8 fF × 1.2 V ×
+1.1 V ≈ 0.17 pJ), 16 sense amplifiers and output latches (~20 fF each, ~0.46 pJ), control lines and decoder
+(~0.15 pJ): ≈ 0.8 pJ estimated, 1.0 pJ simulated (the estimate leaves out crowbar current). Leakage:
+256 cells × 18 pW = 4.7 nW (the cut cell's DC point) + 8.6 nW periphery at tt.
+
+### Trimmed against whole macro (`python -m igalo.sram_lib validate --corners tt`, 200 ps CLK)
+
+| Q load | cell_rise trimmed / whole | cell_fall | rise_transition | fall_transition |
+|---|---|---|---|---|
+| 2 fF | 758.0 / 762.8 ps | 802.0 / 803.7 ps | 128.0 / 131.3 ps | 110.4 / 111.3 ps |
+| 10 fF | 796.8 / 799.7 ps | 860.8 / 866.3 ps | 187.1 / 189.8 ps | 170.3 / 172.2 ps |
+| 40 fF | 960.4 / 966.5 ps | 1005.8 / 1008.3 ps | 417.3 / 419.9 ps | 447.5 / 447.5 ps |
+
+The trimmed netlist is 0–6 ps (≤ 0.7 %) fast: the unaccessed cells it leaves out of the 13 reduced columns are
+bitline load of columns whose output is not timed, and their absence shows only through the shared supply.
+
+## Not done / open
+- The .lib's setup and hold are scalars at 100 ps CLK and data transitions (no table over transitions), one
+  binding case per pin measured with all four address bits (and three data bits) switching together.
+- Clock-to-Q, setup and hold on the trimmed netlist at the three corners only; the long corner set (sf, fs,
+  ss/−40 °C, ff/125 °C) has cell figures (`make mc`) but no .lib.
+- No min_period / min_pulse_width: the characterization runs at the bench's 5 ns cycle, 2.5 ns high, and does
+  not search the shortest.
+- Area in the .lib is the bitcell array's core only: the periphery is not laid out (Lab 7).
+- Lab 7's pattern test runs with a 200 ps largest step; at ff/−40 °C with a slow CLK edge that step let an idle
+  cell flip numerically in this lab's benches (seen, then fixed here with 50 ps). Lab 7's own benches use
+  50 ps edges and showed no failing bit, but its owner may want the smaller step too.
