@@ -352,7 +352,11 @@ def _pwl(points: list) -> str:
 # Two clocked runs per corner (times in s), run side by side: A at no load with the load step (also the
 # planted-fault tests' short form), B at 20 mA with the tones and the line step.
 TA = {"ss": 50e-6, "l2": 60e-6, "up": 65e-6, "dn": 70e-6, "end": 75e-6}
-TB = {"tone": 20e-6, "ls": 120e-6, "ls2": 125e-6, "end": 131e-6}
+# Run B: the tones start at 20 us, the PSRR window is the last whole 10 kHz period before the line step, 40-140 us.
+# A start-up at 20 mA may take more than 20 us (ss/125 C/1.35 V: 23 us, the gate waits for C_S), and a window
+# that holds its tail reads the start-up as a 10 kHz response (2 dB measured that way), so the window opens 20 us
+# after the tones and the PSRR is withheld (nan, a failure where graded) if VOUT was still outside its band then.
+TB = {"tone": 20e-6, "ls": 140e-6, "ls2": 145e-6, "end": 151e-6}
 F_LOW, F_HIGH, N_HIGH, TONE = 10e3, 1e6, 50, 0.02
 
 
@@ -407,13 +411,13 @@ def run_a(inc: Path, corner, caps: Path | None = None) -> dict:
 def run_b(inc: Path, corner) -> dict:
     """Clocked run B, twice side by side, from VIN = 0 at 20 mA:
       0-1 us      VIN 0 -> corner VIN: start-up at full load
-      20-120 us   a 20 mV tone at 10 kHz and at 1 MHz on VIN, the 1 MHz one in opposite phase in the two runs
+      20-140 us   a 20 mV tone at 10 kHz and at 1 MHz on VIN, the 1 MHz one in opposite phase in the two runs
                   (the clock runs at ~1 MHz, so the tone cannot be told from it by frequency: the difference of
                   the runs holds the tone's response and cancels the clock's own ripple, the sum holds the rest).
                   PSRR over one whole 10 kHz period and the last 50 whole 1 MHz periods (tone fit, quadratic drift
                   removed); VOUT and Iq at 20 mA (at VIN 1.35 V the clocked dropout check); ripple in the last
                   10 us of the half-sum with the 10 kHz tone removed
-      120-131 us  line step to the other end of 1.35 <-> 1.5 V in 1 us, back at 125 us (run +)"""
+      140-151 us  line step to the other end of 1.35 <-> 1.5 V in 1 us, back at 145 us (run +)"""
     from concurrent.futures import ThreadPoolExecutor
     i_hi = spec.limit("iload_max", "min")
     vin = corner.vin
@@ -431,9 +435,10 @@ def run_b(inc: Path, corner) -> dict:
         W, M = list(ex.map(one, (1, -1)))
     t1 = T["ls"] - 1e-9
     t10, t1m = t1 - 1 / F_LOW, t1 - N_HIGH / F_HIGH
-    r = {"vin": vin, "startup_full": startup_time(W, T["tone"]), "vmax_nodes_b": W["vmax_nodes"]}
+    r = {"vin": vin, "startup_full": startup_time(W, T["ls"]), "vmax_nodes_b": W["vmax_nodes"]}
     fo, fi = fit_tones(W, "vout", t10, t1, [F_LOW, F_HIGH]), fit_tones(W, "vin", t10, t1, [F_LOW, F_HIGH])
-    r["psrr_10k"] = float(20 * np.log10(abs(fi[F_LOW]) / abs(fo[F_LOW])))
+    steady = r["startup_full"] <= t10
+    r["psrr_10k"] = float(20 * np.log10(abs(fi[F_LOW]) / abs(fo[F_LOW]))) if steady else float("nan")
     half = {}
     for key in ("vout", "vin"):
         tu = np.arange(t1m, t1, 1e-9)
@@ -441,7 +446,7 @@ def run_b(inc: Path, corner) -> dict:
         half[key] = ({"t": tu, "v": 0.5 * (a - b)}, {"t": tu, "v": 0.5 * (a + b)})
     go = fit_tones(half["vout"][0], "v", t1m, t1, [F_HIGH])
     gi = fit_tones(half["vin"][0], "v", t1m, t1, [F_HIGH])
-    r["psrr_1M"] = float(20 * np.log10(abs(gi[F_HIGH]) / abs(go[F_HIGH])))
+    r["psrr_1M"] = float(20 * np.log10(abs(gi[F_HIGH]) / abs(go[F_HIGH]))) if steady else float("nan")
     r["t_clk_full"] = clock_period_measured(W, t1m, t1)
     r["vout_full"] = fo["mean"]
     r["iq_full"] = _mean(W, "iin", t10, t1) - i_hi

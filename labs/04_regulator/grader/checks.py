@@ -184,6 +184,10 @@ def judge(res: dict, corner_list: list) -> list[Check]:
         graded = {cn: r for cn, r in F.items() if vr[0] - 1e-9 <= r["vin"] <= vr[1] + 1e-9}
         bad = []
         for cn, r in graded.items():
+            if math.isnan(r["psrr_10k"]):
+                bad.append(f"{label[cn]}: PSRR not measurable: VOUT still outside its band "
+                           f"{r['startup_full'] * 1e6:.1f} us after start, when the tone window opens")
+                continue
             if not r["psrr_10k"] >= l10:
                 bad.append(f"{label[cn]}: PSRR at 10 kHz {r['psrr_10k']:.1f} dB < {l10:g} dB")
             if not r["psrr_1M"] >= l1m:
