@@ -49,6 +49,10 @@ output), `VB` (the V_B source), `FB` (divider tap), `P1N P2N P1P P2P` (boosted p
   1.35↔1.5 V in 1 µs, PSRR from a 20 mV tone on VIN at 10 kHz and 1 MHz (a least-squares fit of the tones over
   whole periods — the single-bin DFT with the slow drift of C_S removed). The clock runs at ~1 MHz itself, so the
   1 MHz run is made twice with the tone in opposite phase: the difference holds the tone, the clock cancels.
+  The fit window is the last whole 10 kHz period before the line step (40–140 µs), opening 20 µs after the tones
+  start: at ss/125 °C/1.35 V the start-up at 20 mA takes 23 µs (the gate waits for C_S), and a window holding that
+  tail reads the start-up as a 10 kHz response (2 dB, where 27–48 dB is measured past it). If VOUT is still
+  outside its band when the window opens, the PSRR is not measured and the check fails with that reason.
 - **Quasi-static** copies for the DC sweeps, the loop gain and the Monte Carlo: an AC analysis of a clocked circuit
   means nothing and the ring oscillator has no DC point. The copy (made by the bench, never by the block) holds
   phase 1 and replaces the SC network by its average: V_B through R_eq = T_S/C_R across C_S. The loop gain is
