@@ -31,6 +31,19 @@ The two largest-square implementations (the harness's rotated-axis difference in
 reference's corner search in `labs/08_sram_characterization/reference/cellchar.py`) agree within 1 mV on every
 simulated curve; the grader holds a student's against the harness at 3 mV.
 
+### Long form (`make mc`: 7 corners × 5 VDD, 200 fixed seeds at 1.08 V per corner; all pass)
+
+| figure | worst corner value (limit) | worst MC mean ∓ 3σ (limit) | worst of 1400 samples |
+|---|---|---|---|
+| hold SNM | 387 mV, ff/125 °C 1.08 V (≥ 300) | 357 mV, ff/125 °C (≥ 250) | 361 mV |
+| read SNM | 188 mV, ff/125 °C 1.08 V (≥ 150) | 149 mV, ff/125 °C (≥ 100) | 148 mV |
+| BL write-trip | 252 mV, ss/−40 °C 1.08 V (≥ 150) | 174 mV, ss/−40 °C (≥ 100) | 179 mV |
+| WL write-trip | 853 mV, ss/−40 °C 1.08 V (≤ 918) | 922 mV, ss/−40 °C (≤ 972) | 918 mV |
+| retention voltage | 160 mV, fs/−40 °C (≤ 300) | mean 172 mV, σ 20 mV, fs/−40 °C | 220 mV: 944 mV below VOUT min |
+
+The short form (CI: 5 corners, 30 runs at tt, ss/125 °C, ff/−40 °C) misses the two corners that bind here
+(ff/125 °C for the read, ss/−40 °C for the write); their margins are 38–74 mV at the corners.
+
 ### Findings
 - **Read stability is set by the access device, not the pull-up.** Read SNM against the access width (tt,
   1.2 V): W_PG 0.2 µm 252 mV, 0.6 µm 165 mV, 1.2 µm 94 mV, 2.0 µm 43 mV, 3.0 µm 5 mV (cell ratio 0.13: the
