@@ -27,13 +27,15 @@ characterization:    # Lab 8: the bitcell's static benches (igalo/sram_char.py) 
   # corners x VDD for the cell benches. VDD runs from the regulator's VOUT lower limit (1.164 V, spec/ldo.yaml)
   # upwards to the macro's highest supply, with 1.08 V added below it: Lab 7 times the slow corner at 1.08 V
   # (VDD -10 %), so the cell is shown to hold there too. The sf/fs corners are the ones that move the cell's
-  # ratios (weak n / strong p: hardest write; strong n / weak p: highest retention voltage).
-  corners: [tt, ss_hot_vmin, ff_cold_vmax, sf_hot_vmin, fs_cold_vmax]
+  # ratios (weak n / strong p: hardest write; strong n / weak p: highest retention voltage). All seven corners
+  # in CI too (a few seconds each with nominal devices): the long MC found the read binding at ff/125 C and the
+  # write at ss/-40 C, which the short set of the regulator does not hold.
+  corners: [tt, ss_hot_vmin, ff_cold_vmax, ss_cold_vmin, ff_hot_vmax, sf_hot_vmin, fs_cold_vmax]
   corners_long: [tt, ss_hot_vmin, ff_cold_vmax, ss_cold_vmin, ff_hot_vmax, sf_hot_vmin, fs_cold_vmax]
   vdd: [1.08, 1.164, 1.2, 1.236, 1.32]
   # mismatch Monte Carlo (seeds: spec/corners.yaml monte_carlo) at the lowest VDD of the list, where every
   # margin is smallest; CI: these corners; `make mc`: every corner of corners_long with runs_long samples
-  mc_corners: [tt, ss_hot_vmin, ff_cold_vmax]
+  mc_corners: [tt, ss_hot_vmin, ff_cold_vmax, ss_cold_vmin, ff_hot_vmax]   # the last two bind (long MC)
   drv_grid: [0.04, 0.30, 0.02]     # hold-SNM VDD grid for the retention voltage (V: from, to, step)
   limits:
     # None of these figures has a target in the brief (it asks for the benches, not for numbers), so each

@@ -21,7 +21,7 @@ held against `spec/sram.yaml`.
 - **Write-trip.** The closed cell, quasi-static ramps: BL falls from VDD with WL = VDD — the BL level at which
   the cell flips; then WL rises with BL = 0 — the WL level at which it flips. Both sides; the worse counts.
 - **Retention.** Hold SNM over a falling VDD grid; the data-retention voltage (DRV) is where it reaches zero.
-- **Corners and Monte Carlo.** tt, ss/125 °C, ff/−40 °C, sf/125 °C, fs/−40 °C, each at VDD from 1.08 V up
+- **Corners and Monte Carlo.** tt, ss and ff at both −40 °C and 125 °C, sf/125 °C, fs/−40 °C, each at VDD from 1.08 V up
   to 1.32 V (the regulator's VOUT lower limit is 1.164 V); a 30-run fixed-seed mismatch Monte Carlo (the kit's
   `_mismatch` sections) at the lowest VDD; `make mc` runs 200.
 

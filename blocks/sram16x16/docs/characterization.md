@@ -9,7 +9,7 @@ them, so every limit is ours, with its reason beside it.
 Commands: `make sram-char` (cell, short form, about 1 min), `make mc` (cell Monte Carlo with 200 seeds at all
 seven corners), `make sram-lib` (characterization and .lib files, about 45 min: one corner at a time),
 `python -m igalo.sram_lib validate` (trimmed against whole macro). CI (`tests/test_lab08.py`) runs the short
-forms: the grader on the reference cell (5 corners × 5 VDD, 30-run MC at three corners), the planted faults at
+forms: the grader on the reference cell (7 corners × 5 VDD, 30-run MC at five corners), the planted faults at
 tt, OpenSTA on the committed .lib files, and a re-simulation of a few .lib numbers at tt.
 
 ## Bitcell: hand analysis beside simulation (tt, 1.2 V unless named)
@@ -41,8 +41,9 @@ simulated curve; the grader holds a student's against the harness at 3 mV.
 | WL write-trip | 853 mV, ss/−40 °C 1.08 V (≤ 918) | 922 mV, ss/−40 °C (≤ 972) | 918 mV |
 | retention voltage | 160 mV, fs/−40 °C (≤ 300) | mean 172 mV, σ 20 mV, fs/−40 °C | 220 mV: 944 mV below VOUT min |
 
-The short form (CI: 5 corners, 30 runs at tt, ss/125 °C, ff/−40 °C) misses the two corners that bind here
-(ff/125 °C for the read, ss/−40 °C for the write); their margins are 38–74 mV at the corners.
+The corners that bind here (ff/125 °C for the read, ss/−40 °C for the write) are in the short form too (CI: all
+seven corners with nominal devices, 30-run MC at tt and ss/ff at both temperatures); their margins are
+38–102 mV.
 
 ### Findings
 - **Read stability is set by the access device, not the pull-up.** Read SNM against the access width (tt,
