@@ -20,7 +20,7 @@ LABS := 01 02 03 04 05 06 07 08 09 10
 SUBMISSION ?=
 JOBS ?= $(shell nproc)
 
-.PHONY: all test venv spec datasheets student mc clean sram-layout sram-long layout layout-png sram-char sram-lib $(addprefix grade-,$(LABS)) $(addprefix faults-,$(LABS))
+.PHONY: all test venv spec datasheets student mc clean sram-layout sram-long layout layout-png pex postlayout postlayout-long sram-char sram-lib $(addprefix grade-,$(LABS)) $(addprefix faults-,$(LABS))
 
 all: $(STAMP) datasheets spec
 
@@ -80,6 +80,23 @@ layout: $(STAMP)
 
 layout-png: $(STAMP)
 	$(PY) -m igalo.layout png
+
+# Lab 5 / issue 6: RC extraction of the whole regulator with Magic and netgen (both on the machine's PATH, as
+# KLayout and ngspice are: nothing to install; labs/05_layout/README.md says why not klayout-pex), output in
+# build/pex (never committed). pex: extraction + netgen check, ~2 min. postlayout: the spec table before and after
+# layout, quasi-static benches on the full extracted netlist at the short corner set (~15 min), written to
+# blocks/ldo_nmos_db/docs/postlayout.md; postlayout-long adds the clocked runs A and B (hours: one at a time).
+pex: $(STAMP)
+	@command -v magic >/dev/null && command -v netgen >/dev/null || { echo "magic and netgen must be on PATH"; exit 1; }
+	$(PY) -m igalo.layout build ldo_nmos_db
+	$(PY) -m igalo.pex extract
+	$(PY) -m igalo.pex lvs
+
+postlayout: $(STAMP)
+	nice -n 5 $(PY) -m igalo.postlayout --net full
+
+postlayout-long: $(STAMP)
+	nice -n 5 $(PY) -m igalo.postlayout --net full --clocked ab
 
 clean:
 	rm -rf build

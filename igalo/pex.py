@@ -1,0 +1,489 @@
+"""RC extraction of a block's layout with Magic, and its post-layout netlist in the schematic's form (for the
+benches of igalo/reg_benches.py). Output in build/pex/<block>/ (never committed).
+
+  python -m igalo.pex extract [BLOCK]     GDS (igalo.layout) -> Magic RC extraction -> <block>_pex.spice
+  python -m igalo.pex lvs [BLOCK]         the extracted netlist (devices and nets, no parasitics) against the
+                                          schematic with netgen: the extraction saw the circuit KLayout's LVS saw
+
+Why Magic and not klayout-pex (labs/05_layout/README.md, section Extraction, has the numbers): kpex's 2.5D engine
+took 45 s on ea_miller alone and had not finished the pass device (394 fingers) after 20 min on one core; Magic
+extracts the whole regulator, R and C, in about a minute, and keeps the block hierarchy, which the quasi-static
+benches need (they replace the clock generator and cut the pass device's gate, by instance).
+
+Steps:
+  1. a copy of the GDS in which every cell that is not a block (device wrappers, kit PCells, the pass device's
+     half arrays) is flattened into its block: each block is then one Magic cell, and extresist sees the wiring of
+     the device terminals with the block's own
+  2. Magic: extract all (coupling and area/fringe capacitance, cthresh 0), extresist (resistor networks on every
+     net whose wire resistance is not negligible, tolerance 10), ext2spice with the resistors
+  3. the netlist in the schematic's form: every block's ports in the schematic's pin order (extra ports Magic needs
+     for coupling to internal nets follow), the top cell's nets named as in the schematic (G, H, VB, P1N, ... at
+     the pins of the instances), so that a bench written for the schematic runs on it unchanged
+The devices keep the layout's form: one transistor per finger with its drawn junction areas (as/ad/ps/pd), one
+capacitor per MIM plate.
+"""
+from __future__ import annotations
+
+import json
+import re
+import shutil
+import subprocess
+import time
+from pathlib import Path
+
+from . import env, layout
+
+MAGICRC = env.KIT / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+NETGEN_SETUP = env.KIT / "libs.tech" / "netgen" / "ihp-sg13g2_setup.tcl"
+TOLERANCE = 10          # extresist: nets whose resistance matters at this ratio of driver to wire resistance
+
+_FLATTEN = """
+import sys
+import klayout.db as pya
+src, dst, keep = sys.argv[1], sys.argv[2], set(sys.argv[3].split(","))
+ly = pya.Layout()
+ly.read(src)
+for c in list(ly.each_cell()):
+    if c.name in keep:
+        for inst in list(c.each_inst()):
+            if ly.cell(inst.cell_index).name not in keep:
+                inst.flatten()
+for ci in [c.cell_index() for c in ly.each_cell() if c.name not in keep]:
+    ly.delete_cell(ci)
+ly.write(dst)
+"""
+
+
+def pex_dir(block: str) -> Path:
+    return env.BUILD / "pex" / block
+
+
+def prepare(gds: Path, out: Path, keep: list) -> Path:
+    """The GDS with every non-block cell flattened into its block (step 1)."""
+    out.parent.mkdir(parents=True, exist_ok=True)
+    script = out.parent / "flatten.py"
+    script.write_text(_FLATTEN)
+    p = subprocess.run([layout._python(), str(script), str(gds), str(out), ",".join(keep)],
+                       capture_output=True, text=True)
+    if p.returncode != 0 or not out.exists():
+        raise layout.LayoutError(f"flattening the device cells failed: {p.stderr[-800:]}")
+    return out
+
+
+def magic(gds: Path, top: str, run_dir: Path, spice: str, rc: bool = True, timeout: float = 1800) -> Path:
+    """Magic extraction of the top cell of gds into run_dir/spice; rc=False: devices and nets only (for LVS)."""
+    run_dir.mkdir(parents=True, exist_ok=True)
+    for f in run_dir.glob("*.ext"):
+        f.unlink()
+    lines = [f"gds read {gds}", f"load {top}", "select top cell"]
+    if rc:
+        lines += ["extract do resistance", "extract all", "ext2sim labels on", "ext2sim",
+                  f"extresist tolerance {TOLERANCE}", "extresist all", "ext2spice lvs", "ext2spice cthresh 0",
+                  "ext2spice rthresh 0", "ext2spice extresist on"]
+    else:
+        lines += ["extract all", "ext2spice lvs", "ext2spice cthresh infinite"]
+    lines += [f"ext2spice -o {spice}", "quit -noprompt"]
+    tcl = run_dir / f"{Path(spice).stem}.tcl"
+    tcl.write_text("\n".join(lines) + "\n")
+    e = layout._env()
+    p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(tcl)], cwd=run_dir, env=e,
+                       capture_output=True, text=True, timeout=timeout)
+    log = p.stdout + p.stderr
+    (run_dir / f"{Path(spice).stem}.log").write_text(log)
+    out = run_dir / spice
+    if not out.exists():
+        raise layout.LayoutError(f"Magic wrote no {spice}; log {run_dir}")
+    errs = [ln for ln in log.splitlines() if re.search(r"\d+ errors?\b", ln) or "Total of" in ln]
+    if errs:
+        raise layout.LayoutError(f"Magic extraction errors: {errs[:4]}; log {run_dir}")
+    return out
+
+
+# ------------------------------------------------------------------------------------------ netlist rewriting
+def _cards(text: str) -> list:
+    """SPICE cards with continuation lines joined."""
+    out = []
+    for ln in text.splitlines():
+        if ln.startswith("+") and out:
+            out[-1] += " " + ln[1:].strip()
+        else:
+            out.append(ln.rstrip())
+    return out
+
+
+def _nodes_of(card: str) -> tuple:
+    """(first node index, last node index + 1) of an element card: R/C two nodes, X nodes up to the model."""
+    tok = card.split()
+    if tok[0][0] in "RrCc":
+        return 1, 3
+    pos = [k for k, t in enumerate(tok) if "=" not in t]
+    return 1, pos[-1]
+
+
+def _rename(card: str, names: dict) -> str:
+    tok = card.split()
+    a, b = _nodes_of(card)
+    for k in range(a, b):
+        tok[k] = names.get(tok[k], tok[k])
+    return " ".join(tok)
+
+
+def schematic_form(spice: Path, cells: dict, top: str, out: Path) -> dict:
+    """Rewrite Magic's netlist (step 3): block ports in the schematic's pin order, the top cell's nets at the
+    instances' pins named as in the schematic. cells: the schematic's subcircuits (igalo.layout.subckts).
+    Returns {node counts, element counts} for the report."""
+    cards = _cards(spice.read_text())
+    sub, cur = {}, None
+    order = []
+    for c in cards:
+        s = c.strip()
+        if s.lower().startswith(".subckt"):
+            tok = s.split()
+            cur = tok[1]
+            sub[cur] = {"ports": tok[2:], "body": []}
+            order.append(cur)
+        elif s.lower().startswith(".ends"):
+            cur = None
+        elif cur and s and not s.startswith("*"):
+            sub[cur]["body"].append(s)
+    # extresist renames an unlabelled net's nodes NET.nK / NET.tK but leaves the port NET#: join the port to
+    # its network again (else the couplings the parent books on that port end on a floating node)
+    for name in order:
+        used = {n for c in sub[name]["body"] for n in c.split()[_nodes_of(c)[0]:_nodes_of(c)[1]]}
+        fix = {}
+        for p in sub[name]["ports"]:
+            if p not in used and p.endswith("#"):
+                net = sorted((n for n in used if _base(n) == p[:-1]), key=lambda n: (not n.endswith(".n0"), n))
+                if net:
+                    fix[p] = net[0]
+        sub[name]["ports"] = [fix.get(p, p) for p in sub[name]["ports"]]
+    perm = {}
+    for name in order:
+        if name not in cells:
+            continue
+        ports = sub[name]["ports"]
+        pins = cells[name]["pins"]
+        missing = [p for p in pins if p not in ports]
+        if missing:
+            raise layout.LayoutError(f"{name}: the extracted cell has no port for the pins {missing} (ports {ports})")
+        new = pins + [p for p in ports if p not in pins]
+        perm[name] = [ports.index(p) for p in new]
+        sub[name]["ports"] = new
+    # instances of blocks: nodes in the new port order
+    for name in order:
+        body = []
+        for c in sub[name]["body"]:
+            tok = c.split()
+            if tok[0][0] in "Xx" and tok[-1] in perm:
+                nodes = tok[1:-1]
+                tok = [tok[0]] + [nodes[k] for k in perm[tok[-1]]] + [tok[-1]]
+                c = " ".join(tok)
+            body.append(c)
+        sub[name]["body"] = body
+    # the top cell's nets at the instances' pins get the schematic's names
+    insts = {d["cell"]: d for d in cells[top]["devices"] if d["kind"] == "inst"}
+    names, taken = {}, set(sub[top]["ports"])
+    prio = ["sc_shifter", "clk_gen", "ea_miller", "ldo_pass"]
+    lines = sorted((c for c in sub[top]["body"] if c.split()[-1] in insts),
+                   key=lambda c: prio.index(c.split()[-1]) if c.split()[-1] in prio else 99)
+    for c in lines:
+        tok = c.split()
+        d = insts[tok[-1]]
+        for pin, node in zip(cells[tok[-1]]["pins"], tok[1:]):
+            want = d["nets"][pin]
+            if node in names or node == want:
+                continue
+            if want in taken:
+                continue        # the net already has its name at another instance (the node is a piece of its RC)
+            names[node] = want
+            taken.add(want)
+    clash = {v for k, v in names.items()} & {n for c in sub[top]["body"] for n in
+                                             c.split()[_nodes_of(c)[0]:_nodes_of(c)[1]] if n not in names}
+    if clash:
+        raise layout.LayoutError(f"{top}: schematic net names already used by other extracted nodes: {sorted(clash)}")
+    sub[top]["body"] = [_rename(c, names) for c in sub[top]["body"]]
+    # the top's ports in the schematic's order
+    ports = [names.get(p, p) for p in sub[top]["ports"]]
+    if set(cells[top]["pins"]) - set(ports):
+        raise layout.LayoutError(f"{top}: pins {set(cells[top]['pins']) - set(ports)} not extracted as ports")
+    sub[top]["ports"] = cells[top]["pins"] + [p for p in ports if p not in cells[top]["pins"]]
+    if sub[top]["ports"] != cells[top]["pins"]:
+        raise layout.LayoutError(f"{top}: extra ports {sub[top]['ports'][len(cells[top]['pins']):]}")
+    text = [f"* post-layout netlist of {top}: Magic RC extraction (igalo/pex.py), schematic port order and net names",
+            "* every node 1 Tohm to ground: Magic gives the bodies of resistors and some coupled wire stubs nodes with",
+            "* capacitors only (no DC path: a singular operating point); 1 pA/V is below any current the benches read",
+            ".option rshunt=1e12"]
+    stats = {"devices": 0, "R": 0, "C": 0}
+    for name in order:
+        text.append(f".subckt {name} {' '.join(sub[name]['ports'])}")
+        for c in sub[name]["body"]:
+            text.append(c)
+            k = c[0].upper()
+            if k == "R":
+                stats["R"] += 1
+            elif k == "C":
+                stats["C"] += 1
+            elif k == "X" and c.split()[-1] not in sub:
+                stats["devices"] += 1
+        text.append(".ends")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(text) + "\n")
+    return stats
+
+
+def _base(node: str) -> str:
+    """The net a node of an extresist network belongs to (Magic names them NET.nK / NET.tK)."""
+    return re.sub(r"\.[nt]\d+$", "", node)
+
+
+def reduce(text: str, collapse: dict) -> str:
+    """A reduced copy of a post-layout netlist: in subcircuit S, every net named in collapse[S] (or `*` for all
+    subcircuits) loses its resistor network (its nodes become the net; capacitors stay, summed on the net), and
+    devices left in parallel with the same nodes and sizes become one instance with m = their count.
+    A net's network is found from its resistors: extresist networks join nodes of one net only (the resistors
+    of the kit, rppd and rhigh, are devices, not R cards), so the component that holds the named net is the net."""
+    lines = text.splitlines()
+    out, cur, body = [], None, []
+
+    def flush(name, head, body):
+        nets = set(collapse.get(name, ())) | set(collapse.get("*", ()))
+        parent = {}
+
+        def find(a):
+            while parent.get(a, a) != a:
+                parent[a] = parent.get(parent[a], parent[a])
+                a = parent[a]
+            return a
+        for c in body:
+            if c[:1] in "Rr":
+                a, b = find(c.split()[1]), find(c.split()[2])
+                if a != b:
+                    parent[a] = b
+        comp_net = {}
+        rank = {n: k for k, n in enumerate(list(collapse.get(name, ())) + list(collapse.get("*", ())))}
+        for c in body:
+            if c[:1] in "Rr":
+                for n in c.split()[1:3]:
+                    b = _base(n)
+                    if b in nets and rank[b] < rank.get(comp_net.get(find(n)), len(rank)):
+                        comp_net[find(n)] = b       # the first name the caller lists (the port) wins
+        names = {}
+        for c in body:
+            if c[:1] in "Rr":
+                for n in c.split()[1:3]:
+                    if find(n) in comp_net:
+                        names[n] = comp_net[find(n)]
+        new, devs = [], {}
+        for c in body:
+            c = _rename(c, names)
+            tok = c.split()
+            if tok[0][0] in "Rr" and tok[1] == tok[2] and tok[1] in nets:
+                continue
+            if tok[0][0] in "Cc" and tok[1] == tok[2]:
+                continue
+            if tok[0][0] in "Xx" and not any(t.startswith("m=") for t in tok):
+                key = " ".join(tok[1:])
+                if key in devs:
+                    devs[key][1] += 1
+                    continue
+                devs[key] = [len(new), 1]
+            new.append(c)
+        for key, (k, m) in devs.items():
+            if m > 1:
+                new[k] = f"{new[k]} m={m}"
+        head = head.split()
+        return [" ".join(head[:2] + [names.get(p, p) for p in head[2:]])] + new
+
+    for ln in _cards("\n".join(lines)):
+        s = ln.strip()
+        if s.lower().startswith(".subckt"):
+            cur, head, body = s.split()[1], s, []
+        elif s.lower().startswith(".ends") and cur:
+            out += flush(cur, head, body)
+            out.append(s)
+            cur = None
+        elif cur:
+            if s and not s.startswith("*"):
+                body.append(s)
+        else:
+            out.append(ln)
+    return "\n".join(out) + "\n"
+
+
+def subckt_text(text: str, name: str) -> str:
+    lines = text.splitlines()
+    s = next(i for i, ln in enumerate(lines) if ln.lower().startswith(f".subckt {name.lower()} "))
+    e = next(i for i in range(s, len(lines)) if lines[i].lower().startswith(".ends"))
+    return "\n".join(lines[s:e + 1]) + "\n"
+
+
+def lump_pass(text: str, rd: float, rs: float, cell: str = "ldo_pass") -> str:
+    """The pass device cell (its nets already collapsed) with its fingers behind one drain resistor rd (VIN side)
+    and one source resistor rs (VOUT side); capacitors stay on the cell's pins."""
+    out, inside = [], False
+    for ln in text.splitlines():
+        tok = ln.split()
+        if tok[:2] == [".subckt", cell]:
+            inside = True
+        elif inside and tok and tok[0].lower() == ".ends":
+            out += [f"RPD VIN VINi {rd:.6g}", f"RPS VOUTi VOUT {rs:.6g}"]
+            inside = False
+        elif inside and tok and tok[0][0] in "Xx":
+            a, b = _nodes_of(ln)
+            tok[a:b] = [{"VIN": "VINi", "VOUT": "VOUTi"}.get(n, n) for n in tok[a:b]]
+            ln = " ".join(tok)
+        out.append(ln)
+    return "\n".join(out) + "\n"
+
+
+def _pass_iv(cell_text: str, corner, tag: str, lump: tuple | None = None, vg: tuple = (1.4, 2.6, 0.01)) -> dict:
+    """I(VIN) of the pass device cell: over VG at VIN 1.5 / VOUT 1.2 (saturation) and over VIN at VG 2.9 V,
+    VOUT 1.2 (triode, the dropout region)."""
+    import numpy as np
+    from . import ngspice
+    d = env.BUILD / "runs" / f"pexfit-{tag}"
+    d.mkdir(parents=True, exist_ok=True)
+    inc = d / "pass.spice"
+    inc.write_text(".option rshunt=1e12\n" + (lump_pass(cell_text, *lump) if lump else cell_text))
+    vg_lo, vg_hi, vg_step = vg
+    deck = f"""* pass device I-V, {tag}
+.include {inc}
+{corner.lib_lines()}
+.temp {corner.temp}
+XP vin vg vout 0 ldo_pass
+VIN vin 0 1.5
+VG vg 0 2.0
+VOUT vout 0 1.2
+.control
+dc VG {vg_lo} {vg_hi} {vg_step}
+wrdata {d}/sat.txt -i(VIN)
+alter VG dc = 2.9
+dc VIN 1.24 1.26 0.005
+wrdata {d}/tri.txt -i(VIN)
+echo IGALO done=1
+.endc
+.end
+"""
+    ngspice.run(deck, "pexfit", expect=("done",), timeout=1800)
+    sat, tri = np.loadtxt(d / "sat.txt"), np.loadtxt(d / "tri.txt")
+    return {"vg": sat[:, 0], "i_sat": sat[:, 1], "vin": tri[:, 0], "i_tri": tri[:, 1]}
+
+
+def fit_pass(full_text: str, lumped_text: str, corner, i_load: float = 20e-3) -> dict:
+    """rd, rs of lump_pass (applied to lumped_text, the cell with its nets collapsed) from the extracted network
+    (full_text): rs so that the lumped cell needs the same gate voltage for i_load at VDS 0.3 V (saturation: the
+    source resistor degenerates V_GS), then rd so that it carries the same current at VDS 50 mV in triode (the
+    dropout region: rd + rs + the channel); two rounds of secant steps."""
+    import numpy as np
+    full = _pass_iv(full_text, corner, "full", vg=(1.8, 2.8, 0.02))   # the full network: few points (~1 s each)
+    vg_full = float(np.interp(i_load, full["i_sat"], full["vg"]))
+    i_tri_full = float(np.interp(1.25, full["vin"], full["i_tri"]))
+
+    def err(which, x, rd, rs):
+        iv = _pass_iv(lumped_text, corner, "lump", (rd, x) if which == "rs" else (x, rs))
+        if which == "rs":
+            return float(np.interp(vg_full, iv["vg"], iv["i_sat"])) - i_load
+        return float(np.interp(1.25, iv["vin"], iv["i_tri"])) - i_tri_full
+
+    def secant(which, rd, rs):
+        """The current error is monotonic in the resistor; a few secant steps from 0 and 1 ohm."""
+        x0, x1 = 0.0, 1.0
+        f0, f1 = err(which, x0, rd, rs), err(which, x1, rd, rs)
+        for _k in range(6):
+            if f1 == f0:
+                break
+            x0, x1, f0 = x1, max(0.0, x1 - f1 * (x1 - x0) / (f1 - f0)), f1
+            f1 = err(which, x1, rd, rs)
+            if abs(f1) < 1e-5 * i_load:
+                break
+        return x1
+
+    rd = rs = 0.0
+    for _ in range(2):
+        rs = secant("rs", rd, rs)
+        rd = secant("rd", rd, rs)
+    iv = _pass_iv(lumped_text, corner, "lump", (rd, rs))
+    return {"rd": rd, "rs": rs, "vg_full": vg_full, "i_tri_full": i_tri_full,
+            "vg_lump": float(np.interp(i_load, iv["i_sat"], iv["vg"])),
+            "i_tri_lump": float(np.interp(1.25, iv["vin"], iv["i_tri"]))}
+
+
+# nets whose resistor networks the reduced netlist drops: VSS everywhere (it carries the quiescent current only:
+# microamps through ohms), the pass device's four nets (their resistance comes back as the fitted rd and rs)
+COLLAPSE = {"*": ["VSS"], "ldo_pass": ["VIN", "VOUT", "VG", "VSS"]}
+
+
+def reduced(full: Path, out: Path, corner) -> dict:
+    """The reduced post-layout netlist for the clocked transients (the full one costs ~40x the schematic's time per
+    step: 394 finger devices and ~10,000 resistors): COLLAPSE, then the pass device lumped with rd, rs fitted on
+    the full network at the given corner. Returns the fit."""
+    text = full.read_text()
+    vss = reduce(text, {"*": ["VSS"]})
+    red = reduce(text, COLLAPSE)
+    fit = fit_pass(subckt_text(vss, "ldo_pass"), subckt_text(red, "ldo_pass"), corner)
+    out.write_text(lump_pass(red, fit["rd"], fit["rs"]))
+    return fit
+
+
+# ------------------------------------------------------------------------------------------------ flows
+def extract(block: str = "ldo_nmos_db", gds: Path | None = None) -> dict:
+    """Steps 1-3 for a block whose GDS igalo.layout built (build/layout/<block>/); returns paths, times, counts."""
+    src = Path(gds or env.BUILD / "layout" / block / f"{block}.gds")
+    cells = json.loads((src.parent / f"{block}.json").read_text())["cells"]
+    d = pex_dir(block)
+    if d.exists():
+        shutil.rmtree(d)
+    d.mkdir(parents=True)
+    t0 = time.time()
+    flat = prepare(src, d / f"{block}_blocks.gds", list(cells))
+    raw = magic(flat, block, d / "magic", f"{block}_magic.spice", rc=True)
+    t1 = time.time()
+    out = d / f"{block}_pex.spice"
+    stats = schematic_form(raw, cells, block, out)
+    res = {"block": block, "netlist": str(out), "t_extract": t1 - t0, **stats}
+    (d / "pex.json").write_text(json.dumps(res, indent=1))
+    return res
+
+
+def lvs(block: str = "ldo_nmos_db") -> dict:
+    """netgen: Magic's devices-and-nets extraction of the same cells against the schematic (LVS reference CDL)."""
+    d = pex_dir(block)
+    src = env.BUILD / "layout" / block
+    flat = d / f"{block}_blocks.gds"
+    if not flat.exists():
+        cells = json.loads((src / f"{block}.json").read_text())["cells"]
+        prepare(src / f"{block}.gds", flat, list(cells))
+    t0 = time.time()
+    net = magic(flat, block, d / "magic_lvs", f"{block}_lvs.spice", rc=False)
+    # the LVS reference (CDL) with the kit devices as subcircuit calls, as Magic writes them (netgen would read an
+    # M/R/C card as a primitive of another class than Magic's X card)
+    ref = d / f"{block}_ref.spice"
+    ref.write_text("\n".join(("X" + ln) if ln[:1] in "MRC" else ln
+                             for ln in (src / f"{block}.cdl").read_text().splitlines()) + "\n")
+    report = d / "netgen.out"
+    p = subprocess.run(["netgen", "-batch", "lvs", f"{net} {block}", f"{ref} {block}", str(NETGEN_SETUP), str(report)],
+                       cwd=d, capture_output=True, text=True, timeout=900)
+    (d / "netgen.log").write_text(p.stdout + p.stderr)
+    txt = report.read_text() if report.exists() else ""
+    ok = "Circuits match uniquely." in txt and "Netlists do not match" not in txt
+    return {"match": ok, "t_lvs": time.time() - t0, "report": str(report)}
+
+
+def main(argv=None) -> int:
+    import argparse
+    ap = argparse.ArgumentParser(prog="igalo.pex", description="Magic RC extraction and post-layout netlists")
+    ap.add_argument("what", choices=["extract", "lvs"])
+    ap.add_argument("block", nargs="?", default="ldo_nmos_db")
+    a = ap.parse_args(argv)
+    if a.what == "extract":
+        r = extract(a.block)
+        print(f"{a.block}: {r['devices']} devices, {r['R']} R, {r['C']} C in {r['t_extract']:.0f} s -> {r['netlist']}")
+        return 0
+    r = lvs(a.block)
+    print(f"{a.block}: netgen {'match' if r['match'] else 'MISMATCH'} ({r['t_lvs']:.0f} s; {r['report']})")
+    return 0 if r["match"] else 1
+
+
+if __name__ == "__main__":
+    import sys
+    sys.exit(main())

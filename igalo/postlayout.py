@@ -1,0 +1,231 @@
+"""The whole regulator before and after layout (Lab 5, RC extraction and re-simulation): the specification table
+at the short corner set with the schematic and the extracted netlist side by side, what the layout cost in each
+figure, and the area row measured from the layout.
+
+  python -m igalo.postlayout [--clocked a|ab] [--net full|reduced] [--report FILE]
+
+Netlists (igalo/pex.py): `pre` the schematic; `full` Magic's RC extraction as it comes (one device per finger,
+~9,600 resistors, ~5,100 capacitors); `reduced` the same with the resistor networks of VSS and of the pass
+device's nets dropped and the pass device's wiring lumped into one drain and one source resistor fitted on the
+full network (used for the clocked transients, which the full netlist would make ~40x slower, and for the CI
+short form). The report states what the reduction changes (full vs reduced at the same benches).
+Benches: igalo/reg_benches.py unchanged (quasi-static DC curves and loop gain at 0 / 2 / 20 mA; clocked run A: start-up,
+t_s, ripple and Iq at no load, load step; run B: PSRR, ripple and Iq at 20 mA, line step), judged by the Lab 4
+checks (labs/04_regulator/grader/checks.py: judge), limits from spec/ldo.yaml.
+"""
+from __future__ import annotations
+
+import json
+import math
+import time
+from pathlib import Path
+
+from . import corners, env, layout, pex, spec
+from . import reg_benches as rb
+
+TOP = "ldo_nmos_db"
+REPORT = env.REPO / "blocks" / TOP / "docs" / "postlayout.md"
+
+
+def _lab04_judge():
+    import importlib.util
+    path = env.LABS / "04_regulator" / "grader" / "checks.py"
+    s = importlib.util.spec_from_file_location("lab04_checks", path)
+    m = importlib.util.module_from_spec(s)
+    s.loader.exec_module(m)
+    return m.judge
+
+
+def prepare(fresh: bool = False) -> dict:
+    """Layout (igalo.layout), extraction and the reduced netlist; returns paths, area and times. Reuses what
+    build/ holds unless fresh (`make pex` extracts anew; the reduced netlist follows a newer extraction). Not the
+    GDS's date: every build rewrites it, and a new reduced netlist would void the cached clocked waveforms."""
+    t = {}
+    gds = env.BUILD / "layout" / TOP / f"{TOP}.gds"
+    t0 = time.time()
+    if fresh or not gds.exists():
+        layout.build_block(TOP)
+    t["t_build"] = time.time() - t0
+    meta = json.loads((gds.parent / f"{TOP}.layout.json").read_text())
+    d = pex.pex_dir(TOP)
+    full, red = d / f"{TOP}_pex.spice", d / f"{TOP}_pex_red.spice"
+    info = d / "pex.json"
+    if fresh or not (full.exists() and info.exists()):
+        pex.extract(TOP)
+    x = json.loads(info.read_text())
+    t["t_extract"] = x["t_extract"]
+    fit_f = d / "fit.json"
+    if fresh or not (red.exists() and fit_f.exists()) or red.stat().st_mtime < full.stat().st_mtime:
+        t0 = time.time()
+        fit = pex.reduced(full, red, corners.corner("tt"))
+        fit["t_fit"] = time.time() - t0
+        fit_f.write_text(json.dumps(fit, indent=1))
+    fit = json.loads(fit_f.read_text())
+    pre, pre_qs = rb.submission_netlists(env.REPO / "blocks" / TOP / "xschem", "postlayout-pre")
+    out = {"pre": pre, "pre_qs": pre_qs, "full": full, "reduced": red, "fit": fit, "extract": x,
+           "area_m2": meta["area_um2"] * 1e-12, "bbox": meta["bbox"], **t}
+    for k in ("full", "reduced"):
+        out[f"{k}_qs"] = rb.quasi_static(out[k], d / f"{TOP}_pex_{k}_qs.spice", caps=pre)
+    return out
+
+
+def quasi(qs: Path, tag: str, cl: list) -> dict:
+    """Quasi-static DC curves and loop gain (0, 2, 20 mA) at each corner, in the form of reg_benches.evaluate."""
+    il_lo = spec.row("load_step")["conditions"]["load"][0]
+    loads = [0.0, il_lo, spec.limit("iload_max", "min")]
+    res = {"dc": {}, "loop": {}}
+    for c in cl:
+        for part, fn in (("dc", lambda: rb.dc_curves(qs, c, env.BUILD / "runs" / f"regdc-{tag}-{c.name}")),
+                         ("loop", lambda: {il: rb.loop(qs, c, il) for il in loads})):
+            try:
+                res[part][c.name] = fn()
+            except Exception as exc:   # a failed run is reported (and fails the checks), not hidden
+                res[part][c.name] = {"error": str(exc)}
+    return res
+
+
+def clocked(inc: Path, caps: Path, cl: list, runs: str) -> dict:
+    """Clocked run A (and B) at each corner, one at a time (the waveforms are cached by reg_benches)."""
+    res = {}
+    for part in runs:
+        res[part] = {}
+        for c in cl:
+            try:
+                r = rb.run_a(inc, c, caps=caps) if part == "a" else rb.run_b(inc, c)
+                r.pop("wave", None)
+                res[part][c.name] = r
+            except Exception as exc:
+                res[part][c.name] = {"error": str(exc)}
+    return res
+
+
+def figures(res: dict, cl: list, area: float | None = None) -> dict:
+    """{(row, key): Figure} of the specification table (datasheets.ldo_nmos_db_figures), plus the area row."""
+    from .datasheets import ldo_nmos_db_figures
+    figs = {(f.row, f.key): f for f in ldo_nmos_db_figures(res, cl) if f.values}
+    if area is not None:
+        figs[("area", "max")] = spec.Figure("area", "max", {c.name: area for c in cl}, label="layout bounding box")
+    return figs
+
+
+def _v(v: float, unit: str) -> str:
+    return spec._fmt(v, unit) if v is not None else "-"
+
+
+def table(pre: dict, post: dict, cl: list) -> str:
+    """Markdown: per row and corner the schematic value, the post-layout value and the difference, then the
+    post-layout worst margin and verdict."""
+    head = "| row | limit | " + " | ".join(f"{c.name} pre | post | layout" for c in cl) + " | post margin | post |"
+    lines = [head, "|" + "---|" * (2 + 3 * len(cl) + 2)]
+    for key, f in post.items():
+        row, k = key
+        unit = spec.unit_of(row, k)
+        lim = spec.limit(row, k)
+        p = pre.get(key)
+        cells = []
+        for c in cl:
+            a = p.values.get(c.name) if p else None
+            b = f.values.get(c.name)
+            d = (b - a) if (a is not None and b is not None) else None
+            cells += [_v(a, unit), _v(b, unit), ("+" if d is not None and d > 0 else "") + _v(d, unit)
+                      if d is not None else "-"]
+        m = f.worst_margin()
+        lines.append(f"| {row} {k} | {'<=' if f.sense() == 'max' else '>='} {_v(lim, unit)} | " + " | ".join(cells)
+                     + f" | {_v(m, unit)} | {'PASS' if f.passed() else 'FAIL'} |")
+    return "\n".join(lines)
+
+
+def run(net: str = "full", runs: str = "", cl: list | None = None, fresh: bool = False) -> dict:
+    cl = cl or corners.corner_set("short")
+    t0 = time.time()
+    P = prepare(fresh)
+    out = {"prep": {k: (str(v) if isinstance(v, Path) else v) for k, v in P.items()}}
+    t1 = time.time()
+    res_pre = quasi(P["pre_qs"], "postlayout-pre", cl)
+    res_post = quasi(P[f"{net}_qs"], f"postlayout-{net}", cl)
+    t2 = time.time()
+    if runs:
+        res_pre.update(clocked(P["pre"], P["pre"], cl, runs))
+        res_post.update(clocked(P["reduced"], P["pre"], cl, runs))
+    t3 = time.time()
+    judge = _lab04_judge()
+    out.update({"net": net, "runs": runs, "corners": [c.name for c in cl], "pre": res_pre, "post": res_post,
+                "checks_pre": [(c.id, c.passed, c.message) for c in judge(res_pre, cl)],
+                "checks_post": [(c.id, c.passed, c.message) for c in judge(res_post, cl)],
+                "t_prepare": t1 - t0, "t_quasi": t2 - t1, "t_clocked": t3 - t2})
+    out["fig_pre"] = figures(res_pre, cl)
+    out["fig_post"] = figures(res_post, cl, P["area_m2"])
+    return out
+
+
+def report(out: dict, cl: list) -> str:
+    P = out["prep"]
+    fit, x = P["fit"], P["extract"]
+    bb = P["bbox"]
+    area = P["area_m2"]
+    lim = spec.limit("area", "max")
+    txt = [f"# {TOP}: specification table before and after layout (generated)",
+           "",
+           "Generated by `python -m igalo.postlayout` (`make postlayout`; the CI short form is "
+           "tests/test_postlayout.py). Do not edit by hand.",
+           "",
+           f"- Layout: {bb[2] - bb[0]:.1f} x {bb[3] - bb[1]:.1f} um = **{area * 1e12 / 1e6:.4f} mm²** "
+           f"(limit {lim * 1e6:.3f} mm², {'PASS' if area <= lim else 'FAIL'}: over by "
+           f"{max(0.0, area - lim) * 1e6:.4f} mm²); DRC 0 and LVS exact (`make layout`).",
+           f"- Extraction: Magic, R and C ({x['devices']} devices, {x['R']} resistors, {x['C']} capacitors) "
+           f"in {x['t_extract']:.0f} s; quasi-static benches on the **{out['net']}** netlist.",
+           f"- Reduced netlist (clocked runs): pass device wiring lumped as rd = {fit['rd']:.3f} ohm (VIN side) and "
+           f"rs = {fit['rs']:.3f} ohm (VOUT side), fitted at tt (gate voltage for 20 mA {fit['vg_full']:.4f} V full vs "
+           f"{fit['vg_lump']:.4f} V lumped; triode current at VDS 50 mV {fit['i_tri_full'] * 1e3:.3f} vs "
+           f"{fit['i_tri_lump'] * 1e3:.3f} mA).",
+           f"- Clocked runs: {', '.join(out['runs']) or 'none'} (pre: schematic; post: reduced netlist).",
+           "",
+           "`layout` = post - pre. Margins and verdicts are the post-layout ones.",
+           "",
+           table(out["fig_pre"], out["fig_post"], cl),
+           "",
+           "## Checks (Lab 4 grader's judge) on the post-layout results",
+           ""]
+    for cid, ok, msg in out["checks_post"]:
+        txt.append(f"- {'PASS' if ok else 'FAIL'} {cid}: {msg}")
+    txt += ["", f"Run times: prepare {out['t_prepare']:.0f} s, quasi-static {out['t_quasi']:.0f} s, clocked "
+            f"{out['t_clocked']:.0f} s."]
+    return "\n".join(txt) + "\n"
+
+
+def _jsonable(o):
+    if isinstance(o, dict):
+        return {str(k): _jsonable(v) for k, v in o.items()}
+    if isinstance(o, (list, tuple)):
+        return [_jsonable(v) for v in o]
+    if isinstance(o, spec.Figure):
+        return {"row": o.row, "key": o.key, "values": o.values}
+    if hasattr(o, "tolist"):
+        return None           # curves stay out of the json
+    if isinstance(o, float) and math.isnan(o):
+        return None
+    return o
+
+
+def main(argv=None) -> int:
+    import argparse
+    ap = argparse.ArgumentParser(prog="igalo.postlayout", description=__doc__.split("\n")[0])
+    ap.add_argument("--net", choices=["full", "reduced"], default="full")
+    ap.add_argument("--clocked", default="", help="'a', 'b' or 'ab': clocked runs (long)")
+    ap.add_argument("--corners", default="short")
+    ap.add_argument("--fresh", action="store_true")
+    ap.add_argument("--report", default=str(REPORT))
+    a = ap.parse_args(argv)
+    cl = corners.corner_set(a.corners)
+    out = run(a.net, a.clocked, cl, a.fresh)
+    (env.BUILD / "pex" / "postlayout.json").write_text(json.dumps(_jsonable(out), indent=1))
+    text = report(out, cl)
+    Path(a.report).parent.mkdir(parents=True, exist_ok=True)
+    Path(a.report).write_text(text)
+    print(text)
+    return 0 if all(ok for _, ok, _ in out["checks_post"]) else 1
+
+
+if __name__ == "__main__":
+    import sys
+    sys.exit(main())

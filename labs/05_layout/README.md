@@ -47,12 +47,63 @@ Every block and the whole `ldo_nmos_db` built, DRC, LVS and the layer checks; th
 with four boosters, SC network, pass device (two half-arrays of 197 fingers on a shared VIN bus), divider (also
 the bleeder; the block has no decap: the 100 pF is the load's, spec row `area`).
 
+## Area (spec row `area`, 0.06 mm²)
+Hand count first (sizes from the schematic, `build/layout/ldo_nmos_db/ldo_nmos_db.json`):
+
+| part | area |
+|---|---|
+| MIM plates, every cap_cmim (C_S 4 x 62.7² = 15,725 µm², C_R 1,260, C_VB 900, C_F 1,998, C_C 400, C_PB 400, clk_gen 469, four boosters 1,681) | 22,834 µm² = 0.0228 mm² |
+| the same with the 0.6 µm Metal5 enclosure of each plate (MIM.c) | 0.0244 mm² |
+| pass device as drawn (394 fingers of 10 µm / 0.45 µm, two half arrays on a shared VIN bus): 173.0 x 41.4 µm | 0.0072 mm² |
+| sum: the capacitors and the pass device alone | **0.0316 mm²** |
+
+So 0.06 mm² is not out of reach physically: 0.028 mm² would be left for the ~190 other devices, the divider,
+the ring and the wiring. The layout measures **0.0914 mm²** (377.3 x 242.2 µm; it was 0.112 mm²). What changed:
+the clock generator, SC network and amplifier now share one row of about one height with the divider and the pass
+device facing them (the pass device had 97 µm of empty height under it); the SC network's four switches sit in a
+cell of their own beside C_R instead of a full-width row pair (sc_shifter 0.0304 -> 0.0255 mm²); the clock
+generator's bias resistor is folded into five segments no taller than its capacitors (0.0309 -> 0.0275 mm²).
+MIM over active devices was not used: the kit's rule table (SG13G2 layout rules rev 0.4, section 6.11) has no
+rule that allows it, it only no longer lists the former MIM.i. What still costs area is the router itself: one
+Metal3 column per device terminal and one Metal4 track per net in every channel, and spines left of every block
+(about a third of each block), plus the white space of rows of unequal height. Getting to 0.06 mm² needs a
+denser router (shared columns, two-sided channels, abutted devices), not a new floorplan.
+
+## Extraction and re-simulation (`make pex`, `make postlayout`, `make postlayout-long`)
+Tool: **Magic** (`extract`, `extresist`, `ext2spice`; igalo/pex.py), checked by **netgen** against the LVS
+reference. klayout-pex 0.6.12 (2.5D engine, Python 3.12 venv) was tried first: 45 s for the amplifier alone, and
+the pass device (394 fingers) had not finished after 20 minutes on one core, so the whole regulator was out of
+reach of CI and of a working day's iterations; Magic extracts the whole regulator, R and C, in about a minute and
+keeps the block hierarchy, which the quasi-static benches need (they replace the clock generator and cut the pass
+device's gate by instance). Magic and netgen are on the machine's PATH like KLayout and ngspice, so there is
+nothing to install; `make pex` stops with a message where they are missing.
+
+Flow: the GDS with the device cells flattened into their blocks -> Magic (coupling, area and fringe capacitance,
+resistor networks on every net whose wiring resistance matters) -> the netlist rewritten to the schematic's port
+order and net names (G, H, VB, P1N, ...), so every bench of igalo/reg_benches.py runs on it unchanged. netgen
+must find the schematic in Magic's extraction (`python -m igalo.pex lvs`): the parasitics hang on the right
+circuit. A Magic pitfall found on the way: a child's pin 0.2 µm off the parent's column grid sat beside a parent
+stub at less than the Metal3 space; KLayout kept them apart (and its DRC would have flagged the space), Magic merged
+them (the divider's taps shorted to a clock phase). All columns, spines included, are on the grid now, and the
+router refuses a terminal off it.
+
+Two post-layout netlists (build/pex/ldo_nmos_db/, never committed):
+- `full`: as extracted (587 devices, one per finger; ~9,600 resistors, ~5,100 capacitors). The quasi-static
+  benches take ~40 s per run on it (0.6 s on the schematic).
+- `reduced`: the resistor networks of VSS (it carries microamps) and of the pass device's four nets dropped, and
+  the pass device's wiring put back as one drain resistor rd and one source resistor rs fitted on the full network
+  (same gate voltage for 20 mA in saturation, same current at 50 mV in triode). Used for the clocked transients
+  (the full netlist would multiply their 15-30 minutes by ~40) and the CI short form.
+
+Results: `blocks/ldo_nmos_db/docs/postlayout.md` (generated: pre, post and what the layout cost, per figure and
+corner, and the area row from the layout). CI short form: tests/test_postlayout.py (netgen check; reduced
+netlist, quasi-static figures at tt and the two extreme corners against the spec; the dropout must rise after
+layout; a planted 10 ohm in the pass device's source wiring must fail the dropout check).
+
 ## State (honest)
-- Done: generators for every block and the whole regulator; DRC 0 and LVS match for every block; the guard
-  ring and shield layer checks; the grader and its seven faults.
-- Area: the whole regulator measures about 0.11 mm² (`make layout` prints it), above the 0.06 mm² row. Where
-  it goes: C_S alone is 0.016 mm² of MIM (split into four 62.7 um units: one MIM plate may not exceed 5625 um²,
-  rule MIM.g), the router's spines and channels take about a third of every block, and the floorplan leaves
-  white space beside the pass device. Not yet compacted.
-- Not done: RC extraction (klayout-pex) and the re-simulation of the regulator benches on the extracted
-  netlist; the pre/post-layout spec table does not exist yet.
+- Done: generators for every block and the whole regulator; DRC 0 and LVS exact (no unpaired pin or net left)
+  for every block; the guard ring and shield layer checks; the grader and its seven faults; RC extraction and the
+  pre/post-layout table.
+- Area: 0.0914 mm², above the 0.06 mm² row (see Area above); the row is not changed.
+- See postlayout.md for which clocked runs (start-up, ripple, Iq, load step, PSRR, line step) were re-run on the
+  extracted netlist and at which corners.
