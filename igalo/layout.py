@@ -168,7 +168,8 @@ def lvs(gds: Path, netlist: Path, run_dir: Path, topcell: str, timeout: float = 
 # ---------------------------------------------------------------- schematic netlist -> layout inputs
 # The layout generators never copy a size: they read the schematic's netlist (xschem, parameters evaluated here),
 # so a size the lead engineer changes in gen_*.py reaches the layout and the LVS reference together.
-KINDS = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos", "rhigh": "rhigh", "rppd": "rppd", "cap_cmim": "cmim"}
+KINDS = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos", "rhigh": "rhigh", "rppd": "rppd", "cap_cmim": "cmim",
+         "sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}   # lv: the SRAM macro (Lab 7)
 TERMS = {"nmos": ("D", "G", "S", "B"), "pmos": ("D", "G", "S", "B"), "rhigh": ("P", "M", "B"),
          "rppd": ("P", "M", "B"), "cmim": ("top", "bot")}
 _SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "": 1.0}

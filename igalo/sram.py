@@ -400,6 +400,27 @@ def write_layout(out: Path, cols: int = 16, fault: str = "") -> dict:
             "cdl": cdl_file, "array": arr}
 
 
+MACRO_SCRIPT = env.REPO / "blocks" / "sram16x16" / "layout" / "sram_macro_layout.py"
+
+
+def write_macro(out: Path, cols: int = 16, fault: str = "") -> dict:
+    """GDS of the whole macro sram16x<cols> (array and periphery, build/ only) and the CDL it is compared with
+    (the reference schematic's top(cols) with its leaf cells, whatever fault the layout carries)."""
+    import json
+    from . import layout
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    name = f"sram16x{cols}"
+    text = cdl(leaves(NETLIST.read_text()) + top(cols, name))
+    (out / f"{name}.cdl").write_text(text)
+    js = out / f"{name}.json"
+    js.write_text(json.dumps({"top": name, "cells": layout.subckts(text)}))
+    layout.klayout_script(MACRO_SCRIPT, json=js, out=out, cols=cols, **({"fault": fault} if fault else {}))
+    stem = name + (f"_{fault}" if fault else "")
+    return {"gds": out / f"{stem}.gds", "cdl": out / f"{name}.cdl", "top": name,
+            "meta": json.loads((out / f"{stem}.layout.json").read_text())}
+
+
 def extracted_array(lvs_run_dir: Path, array_name: str) -> Extracted:
     """The array netlist the LVS run extracted from the layout, ready for the pattern test."""
     cir = next(Path(lvs_run_dir).glob("*_extracted.cir"))

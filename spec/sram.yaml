@@ -10,7 +10,10 @@ timing:
   sample: 0.97        # Q read at 0.97 T (the output latch holds it through precharge)
   t_edge: 50.0e-12
   t_step: 50.0e-12   # print step
-  t_max: 200.0e-12   # largest internal step (ngspice otherwise caps it at t_step: 17000 points for 64 cycles)
+  # largest internal step (ngspice otherwise caps it at t_step). Was 200 ps: Lab 8 found a cell on an idle row
+  # flipping within one step during a slow CLK ramp at ff/-40 C (a wrong Newton solution, not physics); 50 ps
+  # is right there and costs no run time on these benches (the clock edges already force small steps)
+  t_max: 50.0e-12
   c_load: 10.0e-15    # on each Q
 patterns: [zeros, ones, checker, checker_inv, march_c-]
 short:               # CI form: every row, two columns, the short corner set (see igalo/sram.py for the reason)

@@ -64,7 +64,7 @@ def test_planted_fault_fails_for_its_stated_reason(fault, tmp_path):
     failed = {c.id: c.message for c in checks if not c.passed}
     for expected in fault["expect"]:
         assert expected in failed, f"{fault['name']} did not fail {expected}: {[c.line() for c in checks]}"
-    if fault["name"] == "weak_pulldown":
+    if "patterns" in fault["expect"]:     # the report names the failing address and bit
         assert "address" in failed["patterns"] and "bit" in failed["patterns"]
 
 

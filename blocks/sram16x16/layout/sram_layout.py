@@ -205,4 +205,5 @@ def main():
         print(f"wrote {f}")
 
 
-main()
+if __name__ == "__main__":   # imported by sram_macro_layout.py for bitcell() and array()
+    main()

@@ -1,0 +1,193 @@
+"""KLayout generator of the whole SRAM macro sram16x<cols>: the bitcell array of sram_layout.py and the periphery
+(ctrl, rowdec, one colio per column) drawn from the schematic by igalo/lygen.py with the kit's core PCells
+`nmos` / `pmos` (sg13_lv devices, no ThickGateOx). Run from the repository root (igalo.sram.write_macro does):
+
+  klayout -zz -rd json=IN.json -rd out=DIR -rd cols=16 [-rd fault=short_bl0] -r sram_macro_layout.py
+
+IN.json: the macro's subcircuits with evaluated sizes (igalo.layout.subckts of the CDL). Writes
+DIR/sram16x<cols>[_fault].gds and its .layout.json (bbox, area).
+
+Floorplan: row 0 holds ctrl, rowdec and the array core; row 1 (mirrored, facing down) the colio cells side by
+side; the lygen channel between them joins bitlines, word lines and the control nets (Metal3 stubs, Metal4
+tracks: no two nets can touch by construction), the macro pins rise on spines at the left edge.
+Array core: the array with a Metal3 stub on the column grid for every BL / BLB (Metal2 rails jogged onto the
+grid above the top row), one for VSS (column 0's left rail), one for VDD (the Metal5 strap, stacked down), and
+one per word line (the row's Metal3 line run left to its own column, row 0 outermost, so no stub crosses a line).
+Why the colio cells are not on the bitcell pitch: each is drawn by the generic row generator (~26 devices, a few
+tens of um wide) instead of a hand-drawn 4.2 um slice; the channel fans the bitlines out to them. Area is the
+price (see docs/design.md), correctness by construction the gain.
+"""
+import json as jsonlib
+import os
+import sys
+
+sys.path.insert(0, os.environ.get("IGALO_REPO") or os.path.join(os.path.dirname(os.path.abspath(__file__)), "../../.."))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import pya  # noqa: E402
+
+from igalo import lygen  # noqa: E402
+from igalo.lygen import C0, P, PAD, WIRE, Canvas, Item  # noqa: E402
+import sram_layout as sl  # noqa: E402
+
+WIDTH = {"colio": 28.0, "rowdec": 70.0, "ctrl": 40.0}   # row width of each periphery block's auto floorplan
+
+
+def lv_mos_item(ly, d: dict, tag: str = "") -> Item:
+    """lygen.mos_item for a core (lv) device: PCell nmos / pmos, and fingers down to 0.30 um (the drain's Metal2
+    bar then runs low, at y 0.08, to keep the Metal2 space to the gate's via stack above the active area)."""
+    wf, nf = lygen.fingers(d["w"] * d["m"], d["w"] / d["ng"])
+    pc = ly.create_cell(d["kind"], "SG13_dev", {"w": f"{wf * nf:.4f}u", "l": f"{d['l']:.4f}u", "ng": str(nf)})
+    cell = ly.create_cell(f"{d['name']}{tag}_dev")
+    c = Canvas(ly, cell)
+    c.place(pc, 0, 0)
+    uniq = lambda layer: sorted({(b.left, b.bottom, b.right, b.top) for b in
+                                 (s.bbox() for s in pc.shapes(ly.layer(*lygen.T.layer(layer))).each())})
+    strips = [(b[0] / 1000, b[2] / 1000) for b in uniq("Metal1")]
+    polys = [(b[0] / 1000, b[2] / 1000) for b in uniq("GatPoly")]
+    assert len(strips) == nf + 1 and len(polys) == nf, (d["name"], len(strips), len(polys))
+    if wf < 0.30:
+        raise ValueError(f"{d['name']}: finger {wf} um < 0.30 um")
+    x_s, x_g, x_d = C0, C0 + P, C0 + 2 * P
+    yg0 = max(b[3] for b in uniq("GatPoly")) / 1000
+    yg1 = yg0 + 0.36
+    # the bar reaches 0.12 um left of the first finger: a 0.13 um gate cannot enclose its contact (Cnt.d)
+    xa, xb = polys[0][0] - 0.12, max(polys[-1][1], x_g + PAD / 2)
+    c.box("GatPoly", xa, yg0, xb, yg1)
+    for p0, p1 in polys:
+        c.cont((p0 + p1) / 2, (yg0 + yg1) / 2)
+    c.box("Metal1", xa, yg0 + 0.05, xb, yg1 - 0.05)
+    ygc = (yg0 + yg1) / 2
+    c.stack(x_g, ygc, 1, 3)
+    ys0, ys1 = -0.60, -0.30
+    s_strips = strips[0::2]
+    for a, b in s_strips:
+        c.box("Metal1", a, ys0, b, 0.01)
+    c.box("Metal1", min(s_strips[0][0], x_s - PAD / 2), ys0, s_strips[-1][1], ys1)
+    ysc = (ys0 + ys1) / 2
+    c.stack(x_s, ysc, 1, 3)
+    ym = wf / 2 if wf >= 0.45 else 0.08
+    d_strips = strips[1::2]
+    for a, b in d_strips:
+        c.via(1, (a + b) / 2, ym)
+    xs = [(a + b) / 2 for a, b in d_strips]
+    c.hwire(2, ym, min(xs + [x_d]), max(xs + [x_d]))
+    c.via(2, x_d, ym)
+    top = yg1 + 0.2
+    terms = [(d["nets"]["S"], x_s, ysc), (d["nets"]["G"], x_g, ygc), (d["nets"]["D"], x_d, ym)]
+    for net, x, y in terms:
+        c.vwire(3, x, y, top - WIRE / 2)
+    x1 = max(strips[-1][1], x_d + PAD / 2, xb) + 0.3
+    return Item(cell, (-0.3, ys0, x1, top), terms, "n" if d["kind"] == "nmos" else "p", body=d["nets"]["B"],
+                name=d["name"])
+
+
+class LvBlock(lygen.Block):
+    """lygen.Block for core devices: lv items, and no ThickGateOx over the rows (the NWell and spacing choices of
+    the thick-oxide table are larger than the core rules need: conservative, never below them)."""
+
+    def item(self, d, children=None):
+        if d["kind"] in ("nmos", "pmos") and "_lv_" in d.get("model", ""):
+            it = lv_mos_item(self.ly, d, f"_{self.name}")
+            self.items[d["name"]] = it
+            return it
+        return super().item(d, children)
+
+    def _rbox(self, r, layer, x0, y0, x1, y1):
+        if layer != "ThickGateOx":
+            super()._rbox(r, layer, x0, y0, x1, y1)
+
+
+def periphery(ly, cells, name):
+    sc = cells[name]
+    b = LvBlock(ly, name, sc["pins"])
+    devs = {d["name"]: d for d in sc["devices"]}
+    b.place_rows(lygen.auto_rows(b, devs, WIDTH[name]))
+    b.route()
+    return b
+
+
+def core(ly, rows, cols, fault):
+    """The array with its stubs (see the module text) as a row item of the macro; terms carry the macro's nets."""
+    bc = sl.bitcell(ly)
+    arr = sl.array(ly, bc, rows=rows, cols=cols, fault=fault)
+    cell = ly.create_cell(f"sram_core{rows}x{cols}")
+    c = Canvas(ly, cell)
+    ox, oy = 0.45, -sl.Y0                       # BL rails on the column grid, the array's bottom at y = 0
+    c.place(arr, ox, oy)
+    yt = rows * sl.H_CELL                        # top of the array
+    yv = yt + 1.0                                # the stubs' feet
+    top = yv + 0.8
+    terms = []
+
+    def rail_to_grid(x_rail, x_grid, net, y=yv):
+        c.box("Metal2", x_rail - 0.1, yt - 0.2, x_rail + 0.1, y + 0.15)
+        c.box("Metal2", min(x_rail - 0.1, x_grid - 0.15), y - 0.15, max(x_rail + 0.1, x_grid + 0.15), y + 0.15)
+        c.via(2, x_grid, y)
+        terms.append((net, x_grid, y))
+
+    for k in range(cols):
+        x = k * sl.W_CELL + ox
+        rail_to_grid(x - 0.30, x - 0.30, f"bl{k}")                  # BL on the grid already
+        rail_to_grid(x + 2 * sl.XC + 0.30, x + 2 * sl.XC + 0.10, f"blb{k}")
+    rail_to_grid(-0.75 + ox, -0.45, "VSS", yt + 0.4)     # lower foot: its rail stays clear of BL0's via pad
+    # VDD: the Metal5 strap up and right onto the grid, stacked down to Metal3
+    xs = sl.X0 - 0.6 + ox
+    xg = -1.05
+    c.box("Metal5", xs - 0.15, 0.0, xs + 0.15, yv + 0.15)
+    c.box("Metal5", xs - 0.15, yv - 0.15, xg + 0.15, yv + 0.15)
+    c.stack(xg, yv, 3, 5)
+    terms.append(("VDD", xg, yv))
+    # word lines: row r's Metal3 line runs left to column x_r (row 0 outermost)
+    for r in range(rows):
+        y = r * sl.H_CELL + 0.25
+        x_r = -2.25 - (rows - 1 - r) * P
+        c.box("Metal3", x_r - WIRE / 2, y - 0.15, sl.X0 + ox + 0.1, y + 0.15)
+        terms.append((f"wl{r}", x_r, y))
+    for net, x, y in terms:
+        c.vwire(3, x, y, top - WIRE / 2)
+    x0 = -2.25 - (rows - 1) * P - 0.6
+    x1 = cols * sl.W_CELL + sl.X0 + ox + 0.6
+    it = Item(cell, (x0, -0.4, x1, top), terms, "x", name="Xcore")
+    it.inst = True
+    return it
+
+
+def build(ly, cells, cols, fault):
+    name = f"sram16x{cols}"
+    kids = {n: periphery(ly, cells, n) for n in ("ctrl", "rowdec", "colio")}
+    sc = cells[name]
+    top = lygen.Block(ly, name, sc["pins"])
+    inst = {d["name"]: d for d in sc["devices"] if d["kind"] == "inst"}
+    row0 = [kids["ctrl"].as_item(inst["Xctl"]), kids["rowdec"].as_item(inst["Xdec"]),
+            core(ly, 16, cols, fault)]
+    row1 = [kids["colio"].as_item(inst[f"Xcol{k}"]) for k in range(cols)]
+    top.place_rows([row0, row1])
+    top.route()
+    top.meta = {"blocks": {n: [round(k.bbox[2] - k.bbox[0], 2), round(k.bbox[3] - k.bbox[1], 2)]
+                           for n, k in kids.items()}}
+    return top
+
+
+def main():
+    cfg = jsonlib.loads(open(lygen.var("json")).read())
+    out = lygen.var("out")
+    cols = int(lygen.var("cols", 16))
+    fault = lygen.var("fault", "") or ""
+    os.makedirs(out, exist_ok=True)
+    ly = pya.Layout()
+    ly.technology_name = "sg13g2"
+    ly.dbu = 0.001
+    b = build(ly, cfg["cells"], cols, fault)
+    opt = pya.SaveLayoutOptions()
+    opt.clear_cells()
+    opt.add_cell(b.cell.cell_index())
+    stem = b.name + (f"_{fault}" if fault else "")
+    ly.write(os.path.join(out, f"{stem}.gds"), opt)
+    w, h = b.bbox[2] - b.bbox[0], b.bbox[3] - b.bbox[1]
+    meta = dict(b.meta, bbox=b.bbox, area_um2=w * h)
+    open(os.path.join(out, f"{stem}.layout.json"), "w").write(jsonlib.dumps(meta, indent=1))
+    print(f"wrote {out}/{stem}.gds  {w:.1f} x {h:.1f} um")
+
+
+if __name__ == "__main__":
+    main()
