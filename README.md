@@ -28,6 +28,7 @@ PyYAML, all served by PyPI as named) and set `PDK=ihp-sg13g2`, `PDK_ROOT` (defau
 | `make sram-layout` | Lab 7: bitcell and 16×16 array GDS into `build/sram/layout`, kit DRC (full deck, no density) and LVS with the verdict read from the .lvsdb |
 | `make layout` | Lab 5: every regulator block and the whole `ldo_nmos_db` generated into `build/layout`, kit DRC (full deck, no density), kit LVS (verdict from the .lvsdb), guard-ring and sense-shield layer checks (about 10 min) |
 | `make layout-png` | the layout PNGs in `blocks/*/docs/*_layout.png` |
+| `make pex` / `make postlayout` / `make postlayout-long` | Lab 5: RC extraction of the whole regulator with Magic into `build/pex`, checked by netgen (about 2 min); the specification table before and after layout on the quasi-static benches (about 15 min) into `blocks/ldo_nmos_db/docs/postlayout.md`; `-long` adds the clocked runs (hours) |
 | `make views` | Lab 6: the regulator's LEF written by Magic from its layout into `blocks/ldo_nmos_db/views/`, read back and checked against layout, symbol and schematic (about 20 s) |
 | `make model-ref [RUN=1]` | Lab 6: transistor-level figures of the regulator at the short corner set into `blocks/ldo_nmos_db/model/transistor_results.json` (clocked runs from `build/cache/reg`; `RUN=1` starts missing ones, 15–40 min each) |
 | `make model` | Lab 6: fit the Verilog-A model's parameters from the transistor level (`blocks/ldo_nmos_db/model/ldo_nmos_db_params.yaml`) and compare both on the same benches (`blocks/ldo_nmos_db/docs/ldo_nmos_db_model.md`, about 15 min per corner); `make model-compare`: the comparison only |
@@ -68,7 +69,7 @@ build/                   everything generated (runs, CACE runs, student copy, pl
 | 02 | error amplifier with Miller compensation, loop gain with a probe in the closed loop | built |
 | 03 | four-phase non-overlapping clock generator and booster | built |
 | 04 | SC dynamic bias and the full regulator (`ldo_nmos_db`) | built |
-| 05 | regulator layout (KLayout Python, SG13_dev PCells): every block and the whole regulator DRC 0 / LVS match, guard ring and VOUT sense-shield layer checks, 7 planted faults; area over the row, extraction not yet (see its README) | built in part (issue 6) |
+| 05 | regulator layout (KLayout Python, SG13_dev PCells): every block and the whole regulator DRC 0 / LVS exact, guard ring and VOUT sense-shield layer checks, 7 planted faults; Magic RC extraction (netgen-checked) and the pre/post-layout table (`blocks/ldo_nmos_db/docs/postlayout.md`): quasi-static figures pass after layout, clocked ones fail (clock-generator wiring); area 0.0914 mm² over the row (see its README) | built in part (issue 6) |
 | 06 | hand-over views of the regulator: symbol (from `gen_ldo_nmos_db.py`), LEF (Magic, `make views`), Verilog-A behavioural model (OpenVAF → ngspice OSDI, parameters fitted by `make model`, held against the transistor level per figure), datasheet (`make`); each checked by `tests/test_lab06.py`; 3 planted faults | built (issue 7) |
 | 07 | 16×16 SRAM macro: schematic, pattern test (3 corners), bitcell + array layout DRC/LVS clean; periphery layout not yet (see its README) | built in part (issue 8) |
 | 08 | SRAM characterization: butterfly (hold/read SNM), write-trip, retention voltage with corners and fixed-seed MC; Liberty views (tt, ss/125 °C, ff/−40 °C) checked by OpenSTA | built (issue 9) |

@@ -100,10 +100,45 @@ corner, and the area row from the layout). CI short form: tests/test_postlayout.
 netlist, quasi-static figures at tt and the two extreme corners against the spec; the dropout must rise after
 layout; a planted 10 ohm in the pass device's source wiring must fail the dropout check).
 
+## What the layout costs (details and every number: blocks/ldo_nmos_db/docs/postlayout.md)
+Quasi-static benches, full extracted netlist, worst of tt / ss 125 °C 1.35 V / ff −40 °C 1.65 V:
+- dropout +19 to +21 mV (43 -> 63 mV at tt, 65 -> 83 mV at ss): the pass device's wiring, fitted as 0.69 ohm on
+  the VIN side and 0.49 ohm on the VOUT side (20 mA x 1.2 ohm = 24 mV); still 67 mV inside the row.
+- loop: phase margin −8° (worst 54.4°, 4.4° above the row), UGF −25 % (worst 3.5 MHz). Putting one block back to
+  its schematic at a time (reduced netlist, tt, no load: 56.5° as extracted) gives back 2.8° for the pass device,
+  1.5° for the amplifier, 1.2° for the SC network, 0.1° for the top-level wiring, nothing for the clock generator.
+- VOUT +1.6 to +2.0 mV; line and load regulation unchanged within 0.3 mV/A.
+
+Clocked run A (reduced netlist) **fails after layout**, at tt and ss/125 °C/1.35 V (ff: see postlayout.md):
+
+| tt | schematic | extracted |
+|---|---|---|
+| clock period | 1.00 µs | 3.09 µs |
+| highest boosted node | 2.94 V | 2.50 V |
+| t_s (V_GH settling) | 52 µs | 261 µs |
+| start-up | 9.4 µs | 49 µs |
+| ripple at no load (50-60 µs) | 0.77 mV | 29 mV (VOUT still settling) |
+| load step undershoot | 32 mV | 173 mV |
+| VOUT after 5 µs at 20 mA | 1.2000 V | 0.992 V |
+
+At ss/125 °C/1.35 V the extracted regulator has not started by 60 µs (VOUT 1.008 V, boosted node 2.27 V). Cause,
+from the extraction: each ring-oscillator node of clk_gen carries 89-103 fF of routing beside its 37.5 fF timing
+capacitor (the ring nets live in the logic rows and in the capacitor row, so each gets a block-high spine and
+block-wide tracks), which makes the clock 3.1x slower; each booster output carries 41 fF of its own wiring beside
+the 218 fF boost capacitor C2, plus its pin route through clk_gen and the top level (P1N 29 fF, P2N 54 fF), so the
+boosted phases lose 0.3-0.8 V. With a 3x slower clock and weaker switches, C_S charges 5x slower and the bench's
+disturbances (from 50 µs) hit a regulator that has not settled.
+Tried and not adopted: the MIM capacitors of clk_gen and the boosters in the NMOS rows (no spines for their nets):
+the ring period came back to 1.64 µs only, the boosted level stayed at 2.48 V, and clk_gen grew from 0.0276 to
+0.039 mm². What it needs (follow-up): the ring oscillator and each booster laid out as compact local cells
+(abutted stages, no block-level routing of internal nets), and C2 / CO sized against the extracted wiring; then the
+clocked runs again (`make postlayout-long`).
+
 ## State (honest)
 - Done: generators for every block and the whole regulator; DRC 0 and LVS exact (no unpaired pin or net left)
   for every block; the guard ring and shield layer checks; the grader and its seven faults; RC extraction and the
   pre/post-layout table.
 - Area: 0.0914 mm², above the 0.06 mm² row (see Area above); the row is not changed.
-- See postlayout.md for which clocked runs (start-up, ripple, Iq, load step, PSRR, line step) were re-run on the
-  extracted netlist and at which corners.
+- Post-layout: quasi-static figures meet the table at three corners (CI checks them); the clocked figures fail
+  (clock generator and booster wiring, above). Run B (PSRR, 20 mA ripple, line step) was not re-run on the
+  extracted netlist: it would show a regulator that has not started.
