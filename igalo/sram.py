@@ -231,18 +231,26 @@ def _levels(values: list[float], t_cycle: float, t_edge: float, t0: float = 0.0)
 
 def bench(netlist: str, corner: crn.Corner, cols: int, ops: list[Op], timing: dict, init_seed: int = 1,
           probe_cols: tuple = (), extra: tuple = (), solver: str = "klu", t_max: float | None = None,
-          array: Extracted | None = None) -> str:
-    """One transient of the whole pattern sequence. CLK rises at rise*T into each cycle and falls at fall*T."""
+          array: Extracted | None = None, macro: Extracted | None = None) -> str:
+    """One transient of the whole pattern sequence. CLK rises at rise*T into each cycle and falls at fall*T.
+    array: the extracted bitcell array inside the schematic periphery; macro: the whole extracted macro (its
+    pins joined to the bench by name, in whatever order the extraction wrote them)."""
     v = vdd(corner)
     T, te = timing["t_cycle"], timing["t_edge"]
     name = f"sram16x{cols}"
-    body = leaves(netlist) + (top(cols, name) if array is None else array.text + top_extracted(cols, name, array))
     n = len(ops)
+    if macro is not None:
+        bench_net = {"VDD": "vdd", "VSS": "0", "CLK": "clk", "WE": "we"}
+        nets = [bench_net.get(p.upper(), p.lower()) for p in macro.pins]
+        if any("|" in p for p in macro.pins):      # two pins merged by a short: both bench nets on one node
+            raise ValueError(f"merged macro pins {[p for p in macro.pins if '|' in p]}")
+        body, dut = macro.text, f"Xm {' '.join(nets)} {macro.name}"
+    else:
+        body = leaves(netlist) + (top(cols, name) if array is None else array.text + top_extracted(cols, name, array))
+        dut = (f"Xm vdd 0 clk we {' '.join(f'a{i}' for i in range(ABITS))} "
+               f"{' '.join(f'd{c}' for c in range(cols))} {' '.join(f'q{c}' for c in range(cols))} {name}")
     lines = [f"* SRAM pattern test, {cols} columns, {n} cycles, corner {corner.label()}",
-             corner.lib_lines(), body,
-             f"VDD vdd 0 {v}",
-             f"Xm vdd 0 clk we {' '.join(f'a{i}' for i in range(ABITS))} "
-             f"{' '.join(f'd{c}' for c in range(cols))} {' '.join(f'q{c}' for c in range(cols))} {name}"]
+             corner.lib_lines(), body, f"VDD vdd 0 {v}", dut]
     clk = [(0.0, 0.0)]
     for k in range(n):
         t = k * T
@@ -263,7 +271,7 @@ def bench(netlist: str, corner: crn.Corner, cols: int, ops: list[Op], timing: di
     # power-up state of the cells: a fixed pseudo-random pattern (a symmetric cell has no DC state of its own)
     rng = np.random.default_rng(init_seed)
     ic = []
-    for r in range(ROWS if array is None else 0):     # extracted cells have no named nodes: ngspice solves
+    for r in range(ROWS if array is None and macro is None else 0):     # extracted cells have no named nodes: ngspice solves
         for c in range(cols):                          # the power-up state itself
             b = int(rng.integers(0, 2))
             ic.append(f"v(xm.xr{r}c{c}.q)={v * b:.3g} v(xm.xr{r}c{c}.qb)={v * (1 - b):.3g}")
@@ -346,17 +354,19 @@ def evaluate(data: np.ndarray, names: list[str], ops: list[Op], cols: int, timin
 
 
 def run(netlist: str, corner: crn.Corner, cols: int, which: tuple | None = None, tag: str = "sram",
-        probe_cols: tuple | None = None, timeout: float = 1800.0, array: Extracted | None = None) -> Result:
+        probe_cols: tuple | None = None, timeout: float = 1800.0, array: Extracted | None = None,
+        macro: Extracted | None = None) -> Result:
     timing = spec()["timing"]
     ops = patterns(cols, which=tuple(which or spec()["patterns"]))
-    probe_cols = (0, cols - 1) if probe_cols is None and array is None else (probe_cols or ())
+    ext = array is not None or macro is not None      # extracted cells have no named nodes to probe
+    probe_cols = (0, cols - 1) if probe_cols is None and not ext else (probe_cols or ())
     t0 = time.time()
     t_stop = len(ops) * timing["t_cycle"]
     # "timestep too small" struck at random instants (ss/125 C, 251.9 ns, the control's clock inverter, with KLU
     # and with the sparse solver); the same deck ran through with a smaller maximum step: retry with it
     for solver, t_max in (("klu", None), ("klu", timing["t_max"] / 2), ("sparse", timing["t_max"] / 4)):
         deck = bench(netlist, corner, cols, ops, timing, probe_cols=tuple(sorted(set(probe_cols))), solver=solver,
-                     t_max=t_max, array=array)
+                     t_max=t_max, array=array, macro=macro)
         r = ngspice.run(deck, name=f"{tag}-{corner.name}", timeout=timeout, expect=("done",))
         f = r.rundir / "sram.dat"
         names = f.read_text().split("\n", 1)[0].split()
@@ -422,41 +432,51 @@ def write_macro(out: Path, cols: int = 16, fault: str = "") -> dict:
 
 
 def extracted_array(lvs_run_dir: Path, array_name: str) -> Extracted:
-    """The array netlist the LVS run extracted from the layout, ready for the pattern test."""
+    """The array (or whole macro) netlist the LVS run extracted from the layout, ready for the pattern test."""
     cir = next(Path(lvs_run_dir).glob("*_extracted.cir"))
     return from_extracted(cir.read_text(), array_name)
 
 
 def main(argv=None) -> int:
-    """python -m igalo.sram layout   GDS, DRC (full deck, no density) and LVS of the bitcell and the array
+    """python -m igalo.sram layout   GDS, DRC (full deck, no density) and LVS of the bitcell, the array and the
+                                     whole 16x16 macro (array and periphery)
        python -m igalo.sram long [--extracted]   the whole 16x16 macro, every pattern, the short corner set
-                                                 (--extracted: the array extracted by `layout`)"""
+                                                 (--extracted: the whole macro as extracted by `layout`)"""
     import argparse
-    import sys
+    import json
     from . import layout
     ap = argparse.ArgumentParser(prog="igalo.sram")
     ap.add_argument("what", choices=["layout", "long"])
-    ap.add_argument("--extracted", action="store_true", help="long: the array from the layout's LVS extraction")
+    ap.add_argument("--extracted", action="store_true", help="long: the macro from the layout's LVS extraction")
     a = ap.parse_args(argv)
     ok = True
+    out = env.BUILD / "sram" / "layout"
     if a.what == "layout":
-        out = env.BUILD / "sram" / "layout"
         files = write_layout(out)
-        for cell in ("bitcell", "sram_array16x16"):
+        t0 = time.time()
+        mac = write_macro(out, cols=16)
+        files["sram16x16"] = mac["gds"]
+        rows = {"build_macro_s": time.time() - t0, "macro": mac["meta"]}
+        for cell in ("bitcell", "sram_array16x16", "sram16x16"):
+            cdl_file = mac["cdl"] if cell == "sram16x16" else files["cdl"]
             t0 = time.time()
             d = layout.drc(files[cell], out / f"drc_{cell}")
             t1 = time.time()
-            r = layout.lvs(files[cell], files["cdl"], out / f"lvs_{cell}", cell)
-            print(f"{cell}: DRC {'clean' if not d else d} ({t1 - t0:.0f} s); {r.summary()} ({time.time() - t1:.0f} s)")
-            ok &= not d and r.match
+            r = layout.lvs(files[cell], cdl_file, out / f"lvs_{cell}", cell)
+            t2 = time.time()
+            print(f"{cell}: DRC {'clean' if not d else d} ({t1 - t0:.0f} s); {r.summary()} ({t2 - t1:.0f} s)",
+                  flush=True)
+            rows[cell] = {"drc": d, "lvs": r.match, "reasons": r.reasons, "t_drc_s": t1 - t0, "t_lvs_s": t2 - t1}
+            ok &= not d and r.match and not any(r.reasons.values())
+        bb = mac["meta"]["bbox"]
+        print(f"sram16x16 macro: {bb[2] - bb[0]:.1f} x {bb[3] - bb[1]:.1f} um = {mac['meta']['area_um2'] * 1e-6:.4f} mm2")
+        (out / "signoff.json").write_text(json.dumps(rows, indent=1, default=str))
     else:
         net = NETLIST.read_text()
-        arr = None
-        if a.extracted:   # the array as extracted from the layout (LVS run of `layout`), periphery as drawn
-            arr = extracted_array(env.BUILD / "sram" / "layout" / "lvs_sram_array16x16", "sram_array16x16")
+        mac = extracted_array(out / "lvs_sram16x16", "sram16x16") if a.extracted else None
         for c in crn.corner_set("short"):
-            r = run(net, c, 16, which=tuple(spec()["patterns"]), tag="sram-long" + ("-ext" if arr else ""),
-                    timeout=7200, array=arr)
+            r = run(net, c, 16, which=tuple(spec()["patterns"]), tag="sram-long" + ("-ext" if mac else ""),
+                    timeout=7200, macro=mac)
             print(report(r), flush=True)
             ok &= not r.fails
     return 0 if ok else 1

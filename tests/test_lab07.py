@@ -74,16 +74,17 @@ from igalo import corners, env, layout  # noqa: E402
 
 @pytest.fixture(scope="module")
 def lay():
-    """The bitcell and a 16x2 array (the CI form of the 16x16 array: same cell, same rows), and the same array
-    with the planted BL0-BLB0 short."""
+    """The bitcell; the whole macro in its CI form sram16x2 (every row, the periphery of the 16x16 -- ctrl,
+    rowdec, colio -- with two columns); and the same macro with the planted BL0-BLB0 short."""
     out = env.BUILD / "tests" / "lab07_layout"
     ref = sram.write_layout(out / "ref", cols=2)
-    bad = sram.write_layout(out / "short", cols=2, fault="short_bl0")
-    return out, ref, bad
+    macro = sram.write_macro(out / "macro", cols=2)
+    bad = sram.write_macro(out / "macro_short", cols=2, fault="short_bl0")
+    return out, ref, macro, bad
 
 
 def test_bitcell_lvs_matches_and_fails_on_a_wrong_device_size(lay):
-    out, ref, _ = lay
+    out, ref, _, _ = lay
     r = layout.lvs(ref["bitcell"], ref["cdl"], out / "lvs_bitcell", "bitcell")
     assert r.match, r.summary()
     wrong = out / "wrong.cdl"     # the schematic with the pull-down 0.40 -> 0.42 um: LVS compares sizes
@@ -94,22 +95,25 @@ def test_bitcell_lvs_matches_and_fails_on_a_wrong_device_size(lay):
     assert not r.match, r.summary()
 
 
-def test_array_drc_clean_on_the_full_deck(lay):
-    out, ref, _ = lay
-    assert layout.drc(ref[ref["array"]], out / "drc_array") == {}
+def test_macro_drc_clean_on_the_full_deck(lay):
+    out, _, macro, _ = lay
+    assert layout.drc(macro["gds"], out / "drc_macro") == {}
 
 
-def test_array_lvs_and_extracted_pattern_test_catch_the_shorted_bitlines(lay):
-    out, ref, bad = lay
+def test_macro_lvs_and_extracted_pattern_test_catch_the_shorted_bitlines(lay):
+    """LVS exact (pins, devices, sizes) on the whole macro; the pattern test on its extracted netlist reads every
+    row right; the BL0-BLB0 short fails LVS and fails the extracted pattern test in column 0 only."""
+    out, _, macro, bad = lay
     net = sram.NETLIST.read_text()
     tt = corners.corner("tt")
-    good = layout.lvs(ref[ref["array"]], ref["cdl"], out / "lvs_array", ref["array"])
-    assert good.match, good.summary()
-    r = sram.run(net, tt, 2, which=("checker",), tag="lab07-ext", array=sram.extracted_array(good.run_dir,
-                                                                                              ref["array"]))
+    good = layout.lvs(macro["gds"], macro["cdl"], out / "lvs_macro", macro["top"])
+    assert good.match and not any(good.reasons.values()), good.summary()
+    ext = sram.extracted_array(good.run_dir, macro["top"])
+    assert sorted(ext.pins) == sorted(sram.top(2, "x").split("\n")[0].split()[2:])     # every pin, no merge
+    r = sram.run(net, tt, 2, which=("checker",), tag="lab07-ext", macro=ext)
     assert r.reads == 16 and not r.fails, sram.report(r)
-    short = layout.lvs(bad[bad["array"]], bad["cdl"], out / "lvs_array_short", bad["array"])
+    short = layout.lvs(bad["gds"], bad["cdl"], out / "lvs_macro_short", bad["top"])
     assert not short.match, "LVS missed the BL0-BLB0 short"
     r = sram.run(net, tt, 2, which=("checker",), tag="lab07-ext-short",
-                 array=sram.extracted_array(short.run_dir, bad["array"]))
+                 macro=sram.extracted_array(short.run_dir, bad["top"]))
     assert r.fails and {f[3] for f in r.fails} == {0}, sram.report(r)     # only bit 0 (column 0) fails
