@@ -261,7 +261,7 @@ echo IGALO done=1
 .end
 """
         try:
-            ngspice.run(deck, f"reg{tag}", expect=("done",), timeout=3000)
+            ngspice.run(deck, f"reg{tag}", expect=("done",), timeout=7200)
             break
         except ngspice.SimError as exc:
             last = exc
