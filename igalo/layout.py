@@ -64,7 +64,10 @@ def lyrdb_counts(path: Path) -> dict:
     return counts
 
 
-def drc(gds: Path, run_dir: Path, topcell: str | None = None, timeout: float = 1800) -> dict:
+def drc(gds: Path, run_dir: Path, topcell: str | None = None, timeout: float = 1800, run_mode: str | None = None) \
+        -> dict:
+    """run_mode: the deck's engine, `deep` (its default) or `flat` (same rules; on the SRAM macro, a regular
+    array of small cells, flat takes 23 s where deep takes 140 s)."""
     run_dir = Path(run_dir)
     if run_dir.exists():
         shutil.rmtree(run_dir)
@@ -72,6 +75,8 @@ def drc(gds: Path, run_dir: Path, topcell: str | None = None, timeout: float = 1
     cmd = [_python(), str(DRC_PY), f"--path={gds}", f"--run_dir={run_dir}", "--no_density"]
     if topcell:
         cmd.append(f"--topcell={topcell}")
+    if run_mode:
+        cmd.append(f"--run_mode={run_mode}")
     p = subprocess.run(cmd, env=_env(), capture_output=True, text=True, timeout=timeout)
     (run_dir / "drc.log").write_text(p.stdout + p.stderr)
     dbs = sorted(run_dir.glob("*.lyrdb"))

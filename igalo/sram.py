@@ -460,7 +460,7 @@ def main(argv=None) -> int:
         for cell in ("bitcell", "sram_array16x16", "sram16x16"):
             cdl_file = mac["cdl"] if cell == "sram16x16" else files["cdl"]
             t0 = time.time()
-            d = layout.drc(files[cell], out / f"drc_{cell}")
+            d = layout.drc(files[cell], out / f"drc_{cell}", run_mode="flat")   # same deck, 6x faster here
             t1 = time.time()
             r = layout.lvs(files[cell], cdl_file, out / f"lvs_{cell}", cell)
             t2 = time.time()

@@ -95,9 +95,12 @@ def test_bitcell_lvs_matches_and_fails_on_a_wrong_device_size(lay):
     assert not r.match, r.summary()
 
 
-def test_macro_drc_clean_on_the_full_deck(lay):
+def test_macro_drc_clean_on_the_full_deck_and_a_spacing_cut_is_counted(lay):
     out, _, macro, _ = lay
-    assert layout.drc(macro["gds"], out / "drc_macro") == {}
+    assert layout.drc(macro["gds"], out / "drc_macro", run_mode="flat") == {}
+    squeezed = sram.write_macro(out / "macro_squeeze", cols=2, fault="squeeze_colio")
+    d = layout.drc(squeezed["gds"], out / "drc_macro_squeeze", run_mode="flat")
+    assert d and any(k.endswith(".b") for k in d), d     # X.b: the space rules of the deck (M2.b: Metal2)
 
 
 def test_macro_lvs_and_extracted_pattern_test_catch_the_shorted_bitlines(lay):

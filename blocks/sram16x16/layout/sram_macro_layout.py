@@ -29,7 +29,12 @@ from igalo import lygen  # noqa: E402
 from igalo.lygen import C0, P, PAD, WIRE, Canvas, Item  # noqa: E402
 import sram_layout as sl  # noqa: E402
 
-WIDTH = {"colio": 28.0, "rowdec": 70.0, "ctrl": 40.0}   # row width of each periphery block's auto floorplan
+WIDTH = {"colio": 14.0, "rowdec": 200.0, "ctrl": 40.0}   # row width of each periphery block's auto floorplan
+# space between neighbouring devices' boxes in a row. Negative on purpose: each item's box carries 0.3 um of
+# margin on both sides and its columns are rounded up onto the 0.6 um grid, so -0.5 still leaves every layer
+# at or above its space rule (the full deck says 0 on the whole macro); -1.2 does not (the planted fault).
+# The colio row sets the macro's width: 0.6 -> -0.5 took colio from 36.1 to 27.7 um (row width 28 um).
+ITEM_GAP = -0.5
 
 
 def lv_mos_item(ly, d: dict, tag: str = "") -> Item:
@@ -97,11 +102,12 @@ class LvBlock(lygen.Block):
             super()._rbox(r, layer, x0, y0, x1, y1)
 
 
-def periphery(ly, cells, name):
+def periphery(ly, cells, name, gap=ITEM_GAP):
+    """gap: space between neighbouring devices of a row (the planted fault `squeeze_colio` makes it negative)."""
     sc = cells[name]
     b = LvBlock(ly, name, sc["pins"])
     devs = {d["name"]: d for d in sc["devices"]}
-    b.place_rows(lygen.auto_rows(b, devs, WIDTH[name]))
+    b.place_rows(lygen.auto_rows(b, devs, WIDTH[name]), gap=gap)
     b.route()
     return b
 
@@ -154,12 +160,17 @@ def core(ly, rows, cols, fault):
 
 def build(ly, cells, cols, fault):
     name = f"sram16x{cols}"
-    kids = {n: periphery(ly, cells, n) for n in ("ctrl", "rowdec", "colio")}
+    # planted faults: short_bl0 (a Metal2 bar across BL0 and BLB0, in the array) and squeeze_colio (the colio
+    # devices pushed 1.2 um into each other's margins: Metal2 below its space, which the DRC must count)
+    if fault not in ("", "short_bl0", "squeeze_colio"):
+        raise ValueError(f"unknown layout fault {fault}")
+    kids = {n: periphery(ly, cells, n, gap=-1.2 if fault == "squeeze_colio" and n == "colio" else ITEM_GAP)
+            for n in ("ctrl", "rowdec", "colio")}
     sc = cells[name]
     top = lygen.Block(ly, name, sc["pins"])
     inst = {d["name"]: d for d in sc["devices"] if d["kind"] == "inst"}
     row0 = [kids["ctrl"].as_item(inst["Xctl"]), kids["rowdec"].as_item(inst["Xdec"]),
-            core(ly, 16, cols, fault)]
+            core(ly, 16, cols, fault if fault == "short_bl0" else "")]
     row1 = [kids["colio"].as_item(inst[f"Xcol{k}"]) for k in range(cols)]
     top.place_rows([row0, row1])
     top.route()
