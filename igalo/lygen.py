@@ -141,25 +141,33 @@ def fingers(w_total: float, w_unit: float) -> tuple:
 
 
 def mos_item(ly, d: dict, tag: str = "") -> Item:
-    """d: parsed schematic device (kind nmos/pmos, w, l in um, m, ng, nets D G S B)."""
+    """d: parsed schematic device (kind nmos/pmos, w, l in um, m, ng, nets D G S B; model sg13_hv_* or
+    sg13_lv_*: PCells nmosHV/pmosHV, or nmos/pmos for the core devices of the SRAM, which get no ThickGateOx)."""
+    lv = "_lv_" in d.get("model", "")
     wf, nf = fingers(d["w"] * d["m"], d["w"] / d["ng"])
-    pc = ly.create_cell("nmosHV" if d["kind"] == "nmos" else "pmosHV", "SG13_dev",
-                        {"w": f"{wf * nf:.4f}u", "l": f"{d['l']:.4f}u", "ng": str(nf)})
+    pcell = d["kind"] if lv else ("nmosHV" if d["kind"] == "nmos" else "pmosHV")
+    pc = ly.create_cell(pcell, "SG13_dev", {"w": f"{wf * nf:.4f}u", "l": f"{d['l']:.4f}u", "ng": str(nf)})
     cell = ly.create_cell(f"{d['name']}{tag}_dev")
     c = Canvas(ly, cell)
     c.place(pc, 0, 0)
-    m1 = sorted((s.bbox() for s in pc.shapes(ly.layer(*T.layer("Metal1"))).each()), key=lambda b: b.left)
-    strips = [(b.left / 1000, b.right / 1000) for b in m1]
-    pb = sorted((s.bbox() for s in pc.shapes(ly.layer(*T.layer("GatPoly"))).each()), key=lambda b: b.left)
-    polys = [(b.left / 1000, b.right / 1000) for b in pb]
+    # one box per shape (the core pmos PCell draws some of its Metal1 and GatPoly twice)
+    uniq = lambda layer: sorted({(b.left, b.bottom, b.right, b.top) for b in
+                                 (s.bbox() for s in pc.shapes(ly.layer(*T.layer(layer))).each())})
+    strips = [(b[0] / 1000, b[2] / 1000) for b in uniq("Metal1")]
+    pb = uniq("GatPoly")
+    polys = [(b[0] / 1000, b[2] / 1000) for b in pb]
     assert len(strips) == nf + 1 and len(polys) == nf, (d["name"], len(strips), len(polys))
     x_s, x_g, x_d = C0, C0 + P, C0 + 2 * P
-    # gate: poly bar above the active area, one contact over each finger, Metal1 on top
-    if wf < 0.45:
-        raise ValueError(f"{d['name']}: finger {wf} um: the gate pad and the drain bar need >= 0.45 um")
-    yg0 = pb[0].top / 1000                  # the fingers' end caps
+    # gate: poly bar above the active area, one contact over each finger, Metal1 on top. Below 0.45 um the
+    # drain bar runs low (y 0.08) to keep its Metal2 space to the gate's via stack; 0.30 um is the floor
+    if wf < (0.30 if lv else 0.45):
+        raise ValueError(f"{d['name']}: finger {wf} um: the gate pad and the drain bar need >= 0.45 um "
+                         "(0.30 um for core devices)")
+    yg0 = pb[0][3] / 1000                   # the fingers' end caps
     yg1 = yg0 + 0.36
-    xa, xb = polys[0][0], max(polys[-1][1], x_g + PAD / 2)
+    # the bar reaches left of the first finger when the gate is too short to enclose its contact (Cnt.d)
+    short = max(0.0, (T.rule("Cnt.a") + 2 * T.rule("Cnt.d") - (polys[0][1] - polys[0][0])) / 2)
+    xa, xb = snap(polys[0][0] - math.ceil(short / T.grid() - 1e-9) * T.grid()), max(polys[-1][1], x_g + PAD / 2)
     c.box("GatPoly", xa, yg0, xb, yg1)
     for p0, p1 in polys:
         c.cont((p0 + p1) / 2, (yg0 + yg1) / 2)
@@ -175,7 +183,7 @@ def mos_item(ly, d: dict, tag: str = "") -> Item:
     ysc = (ys0 + ys1) / 2
     c.stack(x_s, ysc, 1, 3)
     # drains: odd strips, Via1 at mid-height, Metal2 bar to the drain column
-    ym = wf / 2
+    ym = wf / 2 if wf >= 0.45 else 0.08
     d_strips = strips[1::2]
     for a, b in d_strips:
         c.via(1, (a + b) / 2, ym)
@@ -188,7 +196,9 @@ def mos_item(ly, d: dict, tag: str = "") -> Item:
         c.vwire(3, x, y, top - WIRE / 2)
     x1 = max(strips[-1][1], x_d + PAD / 2, xb) + 0.3
     bbox = (-0.3, ys0, x1, top)
-    return Item(cell, bbox, terms, "n" if d["kind"] == "nmos" else "p", body=d["nets"]["B"], name=d["name"])
+    it = Item(cell, bbox, terms, "n" if d["kind"] == "nmos" else "p", body=d["nets"]["B"], name=d["name"])
+    it.thick = not lv
+    return it
 
 
 def res_item(ly, d: dict, lmax: float, tag: str = "") -> Item:
@@ -438,7 +448,7 @@ class Block:
                 xmax = max(xmax, it.x + it.bbox[2])
             for sg in r["segs"]:
                 self._tie(sg, r, r["kind"])
-            hv = [it for it in r["items"] if it.kind in ("n", "p")]
+            hv = [it for it in r["items"] if it.kind in ("n", "p") and getattr(it, "thick", True)]
             if hv:
                 x0 = min(sg["x0"] for sg in r["segs"]) - 0.5
                 x1 = max(it.x + it.bbox[2] for it in hv) + 0.5

@@ -440,14 +440,17 @@ def extracted_array(lvs_run_dir: Path, array_name: str) -> Extracted:
 def main(argv=None) -> int:
     """python -m igalo.sram layout   GDS, DRC (full deck, no density) and LVS of the bitcell, the array and the
                                      whole 16x16 macro (array and periphery)
-       python -m igalo.sram long [--extracted]   the whole 16x16 macro, every pattern, the short corner set
-                                                 (--extracted: the whole macro as extracted by `layout`)"""
+       python -m igalo.sram long [--extracted] [--patterns P,..] [--corners C,..]   the whole 16x16 macro, every
+                                     pattern, the short corner set (--extracted: the whole macro as extracted by
+                                     `layout`; connectivity and drawn device sizes, no wire parasitics)"""
     import argparse
     import json
     from . import layout
     ap = argparse.ArgumentParser(prog="igalo.sram")
     ap.add_argument("what", choices=["layout", "long"])
     ap.add_argument("--extracted", action="store_true", help="long: the macro from the layout's LVS extraction")
+    ap.add_argument("--patterns", default="", help="long: comma-separated patterns (default: all of spec/sram.yaml)")
+    ap.add_argument("--corners", default="", help="long: comma-separated corners (default: the short set)")
     a = ap.parse_args(argv)
     ok = True
     out = env.BUILD / "sram" / "layout"
@@ -474,8 +477,10 @@ def main(argv=None) -> int:
     else:
         net = NETLIST.read_text()
         mac = extracted_array(out / "lvs_sram16x16", "sram16x16") if a.extracted else None
-        for c in crn.corner_set("short"):
-            r = run(net, c, 16, which=tuple(spec()["patterns"]), tag="sram-long" + ("-ext" if mac else ""),
+        which = tuple(a.patterns.split(",")) if a.patterns else tuple(spec()["patterns"])
+        cs = [crn.corner(c) for c in a.corners.split(",")] if a.corners else crn.corner_set("short")
+        for c in cs:
+            r = run(net, c, 16, which=which, tag="sram-long" + ("-ext" if mac else ""),
                     timeout=7200, macro=mac)
             print(report(r), flush=True)
             ok &= not r.fails

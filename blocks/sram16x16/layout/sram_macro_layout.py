@@ -1,6 +1,6 @@
 """KLayout generator of the whole SRAM macro sram16x<cols>: the bitcell array of sram_layout.py and the periphery
-(ctrl, rowdec, one colio per column) drawn from the schematic by igalo/lygen.py with the kit's core PCells
-`nmos` / `pmos` (sg13_lv devices, no ThickGateOx). Run from the repository root (igalo.sram.write_macro does):
+(ctrl, rowdec, one colio per column) drawn from the schematic by igalo/lygen.py, whose MOS item takes the kit's
+core PCells `nmos` / `pmos` for sg13_lv devices (fingers down to 0.30 um, no ThickGateOx). Run from the repository root (igalo.sram.write_macro does):
 
   klayout -zz -rd json=IN.json -rd out=DIR -rd cols=16 [-rd fault=short_bl0] -r sram_macro_layout.py
 
@@ -26,7 +26,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import pya  # noqa: E402
 
 from igalo import lygen  # noqa: E402
-from igalo.lygen import C0, P, PAD, WIRE, Canvas, Item  # noqa: E402
+from igalo.lygen import P, WIRE, Canvas, Item  # noqa: E402
 import sram_layout as sl  # noqa: E402
 
 WIDTH = {"colio": 14.0, "rowdec": 200.0, "ctrl": 40.0}   # row width of each periphery block's auto floorplan
@@ -37,75 +37,10 @@ WIDTH = {"colio": 14.0, "rowdec": 200.0, "ctrl": 40.0}   # row width of each per
 ITEM_GAP = -0.5
 
 
-def lv_mos_item(ly, d: dict, tag: str = "") -> Item:
-    """lygen.mos_item for a core (lv) device: PCell nmos / pmos, and fingers down to 0.30 um (the drain's Metal2
-    bar then runs low, at y 0.08, to keep the Metal2 space to the gate's via stack above the active area)."""
-    wf, nf = lygen.fingers(d["w"] * d["m"], d["w"] / d["ng"])
-    pc = ly.create_cell(d["kind"], "SG13_dev", {"w": f"{wf * nf:.4f}u", "l": f"{d['l']:.4f}u", "ng": str(nf)})
-    cell = ly.create_cell(f"{d['name']}{tag}_dev")
-    c = Canvas(ly, cell)
-    c.place(pc, 0, 0)
-    uniq = lambda layer: sorted({(b.left, b.bottom, b.right, b.top) for b in
-                                 (s.bbox() for s in pc.shapes(ly.layer(*lygen.T.layer(layer))).each())})
-    strips = [(b[0] / 1000, b[2] / 1000) for b in uniq("Metal1")]
-    polys = [(b[0] / 1000, b[2] / 1000) for b in uniq("GatPoly")]
-    assert len(strips) == nf + 1 and len(polys) == nf, (d["name"], len(strips), len(polys))
-    if wf < 0.30:
-        raise ValueError(f"{d['name']}: finger {wf} um < 0.30 um")
-    x_s, x_g, x_d = C0, C0 + P, C0 + 2 * P
-    yg0 = max(b[3] for b in uniq("GatPoly")) / 1000
-    yg1 = yg0 + 0.36
-    # the bar reaches 0.12 um left of the first finger: a 0.13 um gate cannot enclose its contact (Cnt.d)
-    xa, xb = polys[0][0] - 0.12, max(polys[-1][1], x_g + PAD / 2)
-    c.box("GatPoly", xa, yg0, xb, yg1)
-    for p0, p1 in polys:
-        c.cont((p0 + p1) / 2, (yg0 + yg1) / 2)
-    c.box("Metal1", xa, yg0 + 0.05, xb, yg1 - 0.05)
-    ygc = (yg0 + yg1) / 2
-    c.stack(x_g, ygc, 1, 3)
-    ys0, ys1 = -0.60, -0.30
-    s_strips = strips[0::2]
-    for a, b in s_strips:
-        c.box("Metal1", a, ys0, b, 0.01)
-    c.box("Metal1", min(s_strips[0][0], x_s - PAD / 2), ys0, s_strips[-1][1], ys1)
-    ysc = (ys0 + ys1) / 2
-    c.stack(x_s, ysc, 1, 3)
-    ym = wf / 2 if wf >= 0.45 else 0.08
-    d_strips = strips[1::2]
-    for a, b in d_strips:
-        c.via(1, (a + b) / 2, ym)
-    xs = [(a + b) / 2 for a, b in d_strips]
-    c.hwire(2, ym, min(xs + [x_d]), max(xs + [x_d]))
-    c.via(2, x_d, ym)
-    top = yg1 + 0.2
-    terms = [(d["nets"]["S"], x_s, ysc), (d["nets"]["G"], x_g, ygc), (d["nets"]["D"], x_d, ym)]
-    for net, x, y in terms:
-        c.vwire(3, x, y, top - WIRE / 2)
-    x1 = max(strips[-1][1], x_d + PAD / 2, xb) + 0.3
-    return Item(cell, (-0.3, ys0, x1, top), terms, "n" if d["kind"] == "nmos" else "p", body=d["nets"]["B"],
-                name=d["name"])
-
-
-class LvBlock(lygen.Block):
-    """lygen.Block for core devices: lv items, and no ThickGateOx over the rows (the NWell and spacing choices of
-    the thick-oxide table are larger than the core rules need: conservative, never below them)."""
-
-    def item(self, d, children=None):
-        if d["kind"] in ("nmos", "pmos") and "_lv_" in d.get("model", ""):
-            it = lv_mos_item(self.ly, d, f"_{self.name}")
-            self.items[d["name"]] = it
-            return it
-        return super().item(d, children)
-
-    def _rbox(self, r, layer, x0, y0, x1, y1):
-        if layer != "ThickGateOx":
-            super()._rbox(r, layer, x0, y0, x1, y1)
-
-
 def periphery(ly, cells, name, gap=ITEM_GAP):
     """gap: space between neighbouring devices of a row (the planted fault `squeeze_colio` makes it negative)."""
     sc = cells[name]
-    b = LvBlock(ly, name, sc["pins"])
+    b = lygen.Block(ly, name, sc["pins"])
     devs = {d["name"]: d for d in sc["devices"]}
     b.place_rows(lygen.auto_rows(b, devs, WIDTH[name]), gap=gap)
     b.route()

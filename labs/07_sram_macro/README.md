@@ -31,21 +31,24 @@ March C- (288 cycles per corner).
 Done and tested (`tests/test_lab07.py`, `make grade-07`, `make faults-07`, `make sram-layout`):
 - Transistor-level schematic of every part (generated SPICE, `blocks/sram16x16/netlist/`); pattern test at
   three corners, grader.
-- Layout of the bitcell and of the 16×16 bitcell array (SG13_dev `nmos`/`pmos` PCells): kit full DRC deck
-  (no density) 0 violations, LVS exact against the schematic. GDS only in `build/`.
-- Planted layout fault: BL0 shorted to BLB0 in the array — LVS fails, and the pattern test on the netlist
-  extracted from that layout (array extracted, periphery from the schematic) fails on bit 0.
+- Layout of the whole macro: bitcell and 16×16 array (hand-placed PCells) and the periphery — `ctrl`,
+  `rowdec`, `colio` — generated from the schematic by `igalo/lygen.py` with the kit's core PCells
+  (`blocks/sram16x16/layout/sram_macro_layout.py`). Kit full DRC deck (no density) **0 violations** and LVS
+  **exact** (pins, devices, sizes) on the bitcell, the array and the whole 16×16 macro, 382.7 × 155.6 µm =
+  0.0595 mm² (`make sram-layout`; times in `blocks/sram16x16/docs/design.md`). GDS only in `build/`.
+- Pattern test on the netlist extracted from the whole macro's layout (every device and connection as drawn;
+  no wire parasitics): CI on the 16 × 2 macro at tt; the 16 × 16 macro at three corners below.
+- Planted faults: BL0 shorted to BLB0 in the layout — LVS fails, and the pattern test on the extracted macro
+  fails on bit 0 only; the colio devices squeezed into each other — DRC counts Metal2 space violations;
+  `strong_pullup` in `faults/faults.yaml` (pull-up W 1.00 µm: no write flips the cell) — the pattern test
+  reports the failing addresses and bits and finds no write time (`make faults-07`). Why the weak pull-down
+  and the strong access device are not planted: measured, in `faults/faults.yaml`.
 Not done:
-- **The netlist fault "bitcell pull-down too weak to survive a read" is not caught**: with the final sense
-  timing every read returns the written value even with a pull-down of W/L 0.15/3.00 (it was caught with the
-  earlier, slower sense delay). Not understood yet; `faults.yaml` lists no fault until one is caught, and
-  `make faults-07` therefore proves nothing for this lab yet.
-- **Periphery layout** (colio, rowdec, ctrl) and the **whole-macro layout**, so no whole-macro DRC/LVS and no
-  whole-macro post-layout pattern test; the extracted netlist has device junction areas but no wire
-  parasitics (no RC extraction yet).
-- **No column multiplexer** (a stated choice, see above).
+- **No column multiplexer**: a stated choice with its costs counted, in `blocks/sram16x16/docs/design.md`.
+- No RC extraction of the macro (the extracted netlist carries device junctions, not wire R and C).
 - CI runs the short form (16 rows × 2 columns, checkerboard and inverse; the extracted test at tt only). The
-  long form is `make sram-long` (figures below when run).
+  long form is `make sram-long` (schematic) and `python -m igalo.sram long --extracted` after
+  `make sram-layout` (the extracted whole macro).
 
 Long form, whole 16×16 macro, 288 cycles (all-0, all-1, checkerboard, inverse, March C-):
 

@@ -7,12 +7,21 @@ the `nmos`/`pmos` PCells. Sources: `../netlist/gen_sram16x16.py` (writes `sram16
 
 ## Organisation and pins
 
-16 rows × 16 columns, one 16-bit word per row, **no column multiplexer**: one sense amplifier and one write
-driver per column. Why: the pattern test is a transistor-level transient over every address; with a 4:1 mux
-(64 words × 4 bits) March C- takes 640 cycles instead of 160 for the same 256 cells, and the 12 sense
-amplifiers it saves are small next to that cost. The price is a sense amplifier per column pitch (4.2 µm with
-this bitcell: enough). The issue asked for a column multiplexer; this macro has none, by this choice.
-
+16 rows × 16 columns, one 16-bit word per row, **no column multiplexer**: one sense amplifier, write driver
+and output latch (`colio`) per column. The brief and the issue list a column mux; this macro leaves it out, for
+these reasons, each measured or counted:
+- **Interface.** 16-bit words at 4 address bits are the interface Lab 8 characterizes (three Liberty views,
+  `make sram-lib`, ~48 min) and Lab 9 loads the regulator with. A 2:1 mux makes the macro 32 × 8 bits (5 address
+  bits), a 4:1 mux 64 × 4: other pins, other views, another load.
+- **Test cost.** The pattern test is a transistor-level transient over every word: March C- is 10 operations
+  per word, 160 cycles now, 320 with 2:1, 640 with 4:1 for the same 256 cells; the long form already takes
+  23–46 min per corner (lab README).
+- **What a mux would buy here.** Its usual purposes are a square array for a given word count and sense
+  amplifiers pitch-matched to the columns. The array is square already (16 words of 16 bits), and the periphery
+  is not pitch-matched anyway: each `colio` is drawn by the generic row generator, 21.1 µm wide against the
+  4.2 µm column, and the 16 of them set the macro's width (337 of 383 µm, see Layout). A 2:1 mux would remove 8
+  `colio` (8 × 21.1 × 54.6 µm ≈ 9200 µm², ~15 % of the macro) for 32 transmission gates and a select decoder:
+  the one real gain, area, is below the interface and test costs above. A revisable choice, not a limit.
 Pins: `VDD VSS CLK WE A0..A3 D0..D15 Q0..Q15`. A cycle: A, WE, D set while CLK is low (bitlines precharged);
 CLK high: word line on, then either the write drivers (WE = 1) or the sense amplifier (WE = 0). Q is held by a
 set/reset latch until the next read. Bench cycle 5 ns (200 MHz), CLK high 2.5 ns.
@@ -30,14 +39,21 @@ set/reset latch until the next read. Bench cycle 5 ns (200 MHz), CLK high 2.5 ns
   and PD in triode, the 0-node rises by ΔV from (k_PG/2)(V_DD − ΔV − V_T)² = k_PD (V_DD − V_T) ΔV; with
   V_DD = 1.2 V, V_T ≈ 0.4 V: (0.8 − ΔV)² = 3.2 ΔV → **ΔV ≈ 0.14 V**, well below the other inverter's trip
   point (~0.5 V): reads do not disturb. Simulation: no read failure at any corner (table below).
-- **Planted weak pull-down** (W/L 0.15/0.50): CR = (0.15/0.50)/(0.20/0.13) = 0.195; (0.8 − ΔV)² = 0.31 ΔV →
-  **ΔV ≈ 0.43 V**, at the trip point: predicted to flip on read. Simulation: 10 failing bits in the
-  checkerboard read at tt with the first control (5 slow inverters of sense delay); with the final control
-  (3 inverters) **no failure**, even at W/L 0.15/1.00 (CR 0.10, predicted ΔV 0.52 V) and 0.15/3.00. The
-  static formula does not describe a read on this short bitline; open (see the lab README).
+- **Weak pull-down, not planted** (W/L 0.15/0.50): CR = (0.15/0.50)/(0.20/0.13) = 0.195; (0.8 − ΔV)² = 0.31 ΔV
+  → ΔV ≈ 0.43 V, at the trip point, so the static formula predicts a flip on read. It does not happen: Lab 8's
+  butterflies give this cell 91–134 mV of read SNM (the formula ignores that the 0-node's rise lowers the
+  other inverter's input drive and that PD is the stronger device at its own Vgs), and every read of the
+  pattern test is right, also at 0.15/3.00. An access device of W 3.0 µm (read SNM ~5 mV in Lab 8) still reads
+  right in the transient: the 8 fF bitline falls through the cell before the 0-node reaches the trip point.
 - **Writability (pull-up ratio).** PR = (W/L)_PU/(W/L)_PG = 0.75, with µ_p/µ_n ≈ 1/3 the PMOS is about four
   times weaker than the access device: the write driver (two 1 µm NMOS in series) pulls the 1-node below the
-  trip point through PG. Simulated CLK-to-cell-flip: 439 ps (tt).
+  trip point through PG. Simulated CLK-to-cell-flip: 439 ps (tt). Where the 1-node settles with BL at 0: PU in
+  triode against PG saturated, k_PU (V_DD − |V_TP|)(V_DD − V) = (k_PG/2)(V_DD − V_T)², k_PU ≈ PR/3 · k_PG:
+  PR 0.75 gives V_DD − V = 0.32/(0.25 · 0.8) = 1.6 V > V_DD, so the node is pulled to ground (write succeeds).
+- **Planted strong pull-up** (`strong_pullup`, W_PU 1.00 µm, PR = 5): k_PU ≈ 1.7 k_PG, V_DD − V =
+  0.32/(1.7 · 0.8) = 0.24 V: the node stays near 0.96 V, far above the ~0.5 V trip point, so no write flips the
+  cell. Simulation (tt, 16 × 2, checkerboard and inverse): 32 of 64 read bits wrong — a write never
+  changes a cell, so half the reads find the other value — and no written node crosses VDD/2 (no t_write); `make faults-07` catches it.
 - **Bitline.** C_BL ≈ 16 PG drains (~0.3 fF each) + precharge, isolation, driver drains (~3 fF) ≈ 8 fF; read
   current ~30 µA → 100 mV in ~30 ps. The sense delay (WL → SAE ≈ 6 gate delays ≈ 220 ps at tt) therefore lets
   the bitline fall by more than 1 V (simulated: 1.13 V split at SAE, tt; 1.05 V at ss/125 °C/1.08 V): the latch
@@ -58,8 +74,8 @@ Limits (spec/sram.yaml): 0 failing bits, t_read and t_write ≤ 1.5 ns (60 % of 
 Long form (`make sram-long`: the whole 16×16 macro, all-0, all-1, checkerboard, inverse, March C-, 288
 cycles): see the table in `../../../labs/07_sram_macro/README.md` (State).
 
-Post-layout (array extracted by the LVS run, devices with drawn junction areas, no wire parasitics; periphery
-from the schematic): 16×2 array, checkerboard at tt: 0 failing bits, t_read 745 ps.
+Post-layout (the whole macro extracted by the LVS run: connectivity and drawn device sizes with junction
+areas, **no wire parasitics**): see the table under Layout.
 
 ## Layout
 
@@ -67,7 +83,21 @@ from the schematic): 16×2 array, checkerboard at tt: 0 failing bits, t_read 745
   device, its own taps, both cross-couplings routed on metal). BL/BLB/VSS on Metal2 (vertical), WL/VDD on
   Metal3 (horizontal), VSS rails tied on Metal4 inside the cell, the rows' VDD lines tied by a Metal5 strap.
 - Array core 16 × 16 cells: 67.2 µm × 57.6 µm = **3871 µm²** (+ the VDD strap, 0.6 µm).
-- Kit full DRC deck (no density): **0 violations** on the bitcell and the 16×16 array. LVS (deep): **match**
-  on the bitcell and on the 16×16 array against the schematic's CDL (device sizes compared). Run times on this
-  machine: DRC 24–25 s each, LVS 5 s each (`make sram-layout`).
-- **Not drawn yet:** the periphery (colio, rowdec, ctrl) and the whole-macro layout; see the lab README.
+- Periphery (`../layout/sram_macro_layout.py`): `ctrl`, `rowdec` and `colio` drawn from the schematic's
+  subcircuits by `igalo/lygen.py` (netlist-driven rows of the kit's `nmos`/`pmos` PCells, Metal3 stubs and
+  Metal4 channel tracks, so two nets cannot touch by construction), with a core-device variant of its MOS item
+  (fingers down to 0.30 µm, no ThickGateOx). Sizes: ctrl 34.9 × 40.5 µm, rowdec 130.9 × 55.9 µm, colio
+  21.1 × 54.6 µm (each × 16).
+- Macro `sram16x16`: row 0 ctrl, rowdec and the array (its bitlines jogged onto the 0.6 µm routing grid above
+  the top row, each word line run left to a column of its own), row 1 the 16 colio facing it across one
+  routing channel; pins on Metal3 at the top edge. **382.7 µm × 155.6 µm = 0.0595 mm²** — the array is 6.5 % of
+  it: the periphery, drawn by a generic generator and not on the column pitch, is the cost of correctness by
+  construction (a hand-drawn pitch-matched colio, ~4.2 × 30 µm, would bring the macro near 0.015 mm²).
+- Kit full DRC deck (no density; `--run_mode=flat`, the same rules as deep mode, 35 s instead of ~140 s here):
+  **0 violations** on the bitcell, the 16×16 array and the whole 16×16 macro. LVS (deep): **match** on each
+  against the schematic's CDL (pins, devices, sizes; no unpaired net, pin or device). `make sram-layout`, on this
+  machine under a load average of ~12 on 2 cores: bitcell DRC 17 s / LVS 6 s, array 29 s / 7 s, macro
+  35 s / 15 s, macro GDS written in 5 s.
+- Planted layout faults (tests/test_lab07.py, on the 16 × 2 macro): BL0 shorted to BLB0 (Metal2 bar above the
+  array) — LVS fails and the pattern test on the extracted macro fails on bit 0 only; the colio devices pushed
+  1.2 µm into each other's margins (`squeeze_colio`) — DRC counts Metal2 space violations (M2.b).
