@@ -97,4 +97,4 @@ liberty:             # Lab 8: the macro's Liberty view (igalo/sram_lib.py, `make
   # within one 90-160 ps step during a slow (500 ps) CLK ramp at ff/-40 C (word line off, bitlines at VDD: a
   # wrong Newton solution of a bistable node, not physics); with 50 ps the same deck is right and no slower
   t_max: 50.0e-12
-  area_um2: 3871.0   # the bitcell array's core as drawn (design.md); the periphery is not laid out yet
+  area_um2: 59533.0  # the whole macro as drawn, 382.7 x 155.6 um (make sram-layout; the array alone is 3871)

@@ -3,10 +3,8 @@ design source here: 2000 devices in a regular array are clearer as generated sub
 All devices are sg13_lv_nmos / sg13_lv_pmos at VDD = 1.2 V; nothing from the kit but the device models.
 
 Organisation: 16 rows x 16 columns, one 16-bit word per row, no column multiplexer (one sense amplifier and one
-write driver per column). Why no mux: the lab's pattern test is a transistor-level transient of every address;
-with a 4:1 mux (64 words of 4 bits) a march over all addresses takes 4x the cycles (640 instead of 160 for
-March C-) for the same 256 cells, and the periphery it saves (12 sense amplifiers) is small next to that cost.
-The price is one sense amplifier per column, which the layout must fit in the column pitch (see docs).
+write driver per column). Why no mux, with its costs counted (interface of Labs 8 and 9, pattern-test cycles,
+the area a mux would save in this layout): ../docs/design.md, "Organisation and pins".
 
 Leaf cells (their pin order is the interface igalo/sram.py assembles the array from):
   bitcell  BL BLB WL VDD VSS                6T: PD (MN1/MN2), PG (MN3/MN4), PU (MP1/MP2); storage nodes q, qb

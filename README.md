@@ -25,7 +25,7 @@ PyYAML, all served by PyPI as named) and set `PDK=ihp-sg13g2`, `PDK_ROOT` (defau
 | `make grade-NN [SUBMISSION=dir]` | grade lab NN's reference, or a student's folder; exit 0 only on pass (2: lab not built yet) |
 | `make faults-NN` | plant each wrong solution of lab NN; exit 0 only if every one fails the grader for its stated reason |
 | `make student` | write the student copy of every lab to `build/student/` (solutions cut, no grader, no faults) |
-| `make sram-layout` | Lab 7: bitcell and 16×16 array GDS into `build/sram/layout`, kit DRC (full deck, no density) and LVS with the verdict read from the .lvsdb |
+| `make sram-layout` | Lab 7: bitcell, 16×16 array and whole 16×16 macro (array and periphery) GDS into `build/sram/layout`, kit DRC (full deck, no density) and LVS with the verdict read from the .lvsdb; then `python -m igalo.sram long --extracted` runs the pattern test on the extracted macro |
 | `make layout` | Lab 5: every regulator block and the whole `ldo_nmos_db` generated into `build/layout`, kit DRC (full deck, no density), kit LVS (verdict from the .lvsdb), guard-ring and sense-shield layer checks (about 10 min) |
 | `make layout-png` | the layout PNGs in `blocks/*/docs/*_layout.png` |
 | `make pex` / `make postlayout` / `make postlayout-long` | Lab 5: RC extraction of the whole regulator with Magic into `build/pex`, checked by netgen (about 2 min); the specification table before and after layout on the quasi-static benches (about 15 min) into `blocks/ldo_nmos_db/docs/postlayout.md`; `-long` adds the clocked runs (hours) |
