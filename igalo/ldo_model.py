@@ -252,7 +252,16 @@ def reference(corner_names: list | None = None, run: bool = False) -> dict:
     for c in (_corners.corner(n) for n in (corner_names or [c.name for c in _corners.corner_set("short")])):
         f = qs_figures(qs, c, "ref")
         with cached_only(run):
-            f.update(clocked_figures(net, c, net))
+            try:
+                ra = rb.run_a(net, c, caps=net)
+                f.update({k: float(ra[k]) for k in CLOCKED_KEYS["a"]})
+            except LookupError as exc:
+                print(f"{c.name}: {exc}", flush=True)
+            try:
+                r = rb.run_b(net, c)
+                f.update({k: float(r[k]) for k in CLOCKED_KEYS["b"]})
+            except LookupError as exc:
+                print(f"{c.name}: {exc}", flush=True)
         out["corners"][c.name] = f
         print(c.name, json.dumps({k: round(v, 9) for k, v in f.items()}), flush=True)
     return out
@@ -311,14 +320,25 @@ def compare(model: dict, ref: dict, corner=None) -> list:
     """[(key, ref, model, err, ok, text)] over the figures both have."""
     rows = []
     for key in TOLERANCE:
-        if key in model and key in ref and not (math.isnan(model[key]) or math.isnan(ref[key])):
+        if key in ref and math.isnan(ref[key]):
+            rows.append((key, ref[key], model.get(key, float("nan")), float("nan"), True,
+                         "not measured at transistor level (its bench withheld it)"))
+        elif key in model and key in ref and not math.isnan(model[key]):
             e, ok, txt = error(key, model[key], ref[key])
             if key.startswith("psrr") and corner is not None and not psrr_in_range(corner):
                 ok, txt = True, txt.split(" (tol")[0] + " (reported: VIN below the psrr row's range)"
             rows.append((key, ref[key], model[key], e, ok, txt))
         elif key in ref:
             rows.append((key, ref[key], float("nan"), float("nan"), TOLERANCE[key][0] == "report", "missing"))
+        elif key in model:
+            rows.append((key, float("nan"), model[key], float("nan"), True,
+                         "no transistor-level result yet (its clocked run is not cached: make model-ref RUN=1)"))
     return rows
+
+
+def compared(rows: list) -> list:
+    """The rows that held a model figure against a transistor-level one."""
+    return [r for r in rows if not (math.isnan(r[1]) or math.isnan(r[2]))]
 
 
 # ------------------------------------------------------------------------------------------------ fitting
@@ -491,10 +511,13 @@ def initial_params(net: Path, qs: Path, corner, ref: dict) -> dict:
     idiv = ref["vout_light"] / p["rdiv"]
     i20 = spec.limit("iload_max", "min")
     scale = corner.vin / (corner.vin + 0.05)        # the model's Iq fades below 50 mV of VIN (start-up)
-    p["kq"] = (ref["iq_full"] - ref["iq_light"]) / i20
+    # without run B (not cached yet) the 20 mA values are the no-load ones, and the report says so
+    p["kq"] = (ref["iq_full"] - ref["iq_light"]) / i20 if "iq_full" in ref else 0.0
     p["iq0"] = (ref["iq_light"] - idiv - p["kq"] * idiv) / scale
-    p["fck0"], p["fck20"] = 1 / ref["t_clk"], 1 / ref["t_clk_full"]
-    p["rip0"], p["rip20"], p["i20"] = ref["ripple_light"], ref["ripple_full"], i20
+    p["fck0"] = 1 / ref["t_clk"]
+    p["fck20"] = 1 / ref["t_clk_full"] if "t_clk_full" in ref else p["fck0"]
+    p["rip0"], p["i20"] = ref["ripple_light"], i20
+    p["rip20"] = ref.get("ripple_full", ref["ripple_light"])
     p["tau_sc"] = ref["ts_eq12"] / 4
     p["islew"], p["kline"], p["rload"], p["vos"], p["kac"], p["tau_ps"] = 1e-3, 0.0, 0.0, 0.0, 0.0, 10e-6
     p["_pass_fit_rms_log"] = f["fit_rms_log"]
@@ -660,8 +683,9 @@ def fit_corner(corner, ref: dict, log=print) -> dict:
         p["rload"] += (ref["load_reg"] - m["load_reg"]) * p["fbr"]
         p["kline"] -= (ref["line_reg"] - m["line_reg"]) * p["fbr"]
     # PSRR: input-referred supply coupling above 1/(2 pi tau_ps), to the clocked PSRR at 10 kHz and 1 MHz
-    if not psrr_in_range(corner):
-        p["kac"] = 0.0               # outside the psrr row's VIN range: nothing to calibrate on (reported only)
+    if not psrr_in_range(corner) or math.isnan(ref.get("psrr_10k", math.nan)) or \
+            math.isnan(ref.get("psrr_1M", math.nan)):
+        p["kac"] = 0.0     # outside the psrr row's VIN range, or not measured: nothing to calibrate on
     else:
         p = _fit_psrr(p, ref, corner)
     p = _fit_slew(p, ref, corner, net)
@@ -728,7 +752,31 @@ def report(rows_by_corner: dict, params: dict) -> str:
             md.append(f"| {key}: {TOLERANCE[key][3]} | {TOLERANCE[key][2]} | {ref:.5g} | {mod:.5g} | {txt} | "
                       f"{'yes' if ok else '**NO**'} |")
         md.append("")
-    md += ["## Parameters", "", "From `model/ldo_nmos_db_params.yaml` (`make model`):", "",
+    md += ["## What the parameters say (formulas beside the numbers)", "",
+           "| corner | I_div = VOUT/rdiv | gm at 0 / 20 mA (EKV fit) | output pole gm/(2π(C_L+C_gs)) at 0 / 20 mA | "
+           "t_s = 4·tau_sc (eq. 12) | dropout: gate ceiling VIN − hhd + vb0 + vb1·VIN |", "|---|---|---|---|---|---|"]
+    cl = spec.row("loop")["conditions"]["cout"]
+    for cn, p in params.items():
+        c = _corners.corner(cn)
+        ut = 1.380649e-23 * (c.temp + 273.15) / 1.602176634e-19
+        pp = (p["ispec"], p["vt0"], p["nslope"], p["lam"])
+        vo = spec.limit("vout", "typ")
+        idiv = vo / p["rdiv"]
+        gms = []
+        for il in (0.0, spec.limit("iload_max", "min")):
+            lo, hi = 0.5, 3.5
+            for _ in range(80):
+                mid = 0.5 * (lo + hi)
+                lo, hi = (mid, hi) if ekv(pp, mid, c.vin, vo, ut) < il + idiv else (lo, mid)
+            gms.append((ekv(pp, lo + 1e-5, c.vin, vo, ut) - ekv(pp, lo - 1e-5, c.vin, vo, ut)) / 2e-5)
+        fo = [g / (2 * math.pi * (cl + p["cgs"])) for g in gms]
+        gate = c.vin - p["hhd"] + p["vb0"] + p["vb1"] * c.vin
+        md.append(f"| {cn} | {idiv * 1e6:.1f} µA | {gms[0] * 1e3:.2f} / {gms[1] * 1e3:.1f} mS | "
+                  f"{fo[0] / 1e6:.2f} / {fo[1] / 1e6:.0f} MHz | {4 * p['tau_sc'] * 1e6:.1f} µs | {gate:.3f} V |")
+    md += ["", "The no-load output pole is the one docs/milestone1.md's hand analysis put at 1.5-2.4 MHz over the "
+           "corners (section Loop and stability at no load); t_s is the transistor level's eq. (12) value the SC "
+           "battery's time constant was set from.", "",
+           "## Parameters", "", "From `model/ldo_nmos_db_params.yaml` (`make model`):", "",
            "| parameter | " + " | ".join(params) + " |", "|---|" + "---|" * len(params)]
     keys = sorted({k for p in params.values() for k in p})
     for k in keys:
