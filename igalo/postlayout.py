@@ -47,6 +47,12 @@ def prepare(fresh: bool = False) -> dict:
         layout.build_block(TOP)
     t["t_build"] = time.time() - t0
     meta = json.loads((gds.parent / f"{TOP}.layout.json").read_text())
+    so = env.BUILD / "layout" / "signoff.json"      # `make layout`: DRC and LVS of the same generators
+    if so.exists():
+        row = next((r for r in json.loads(so.read_text()) if r["block"] == TOP), None)
+        if row:
+            t["signoff"] = {"drc_errors": sum(row["drc"].values()), "lvs": row["lvs"],
+                            "lvs_reasons": row["lvs_reasons"], "t_drc": row["t_drc"], "t_lvs": row["t_lvs"]}
     d = pex.pex_dir(TOP)
     full, red = d / f"{TOP}_pex.spice", d / f"{TOP}_pex_red.spice"
     info = d / "pex.json"
@@ -109,7 +115,11 @@ def figures(res: dict, cl: list, area: float | None = None) -> dict:
 
 
 def _v(v: float, unit: str) -> str:
-    return spec._fmt(v, unit) if v is not None else "-"
+    if v is None:
+        return "-"
+    if isinstance(v, float) and math.isinf(v):
+        return "never" if v > 0 else "-never"
+    return spec._fmt(v, unit)
 
 
 def table(pre: dict, post: dict, cl: list) -> str:
@@ -135,7 +145,8 @@ def table(pre: dict, post: dict, cl: list) -> str:
     return "\n".join(lines)
 
 
-def run(net: str = "full", runs: str = "", cl: list | None = None, fresh: bool = False) -> dict:
+def run(net: str = "full", runs: str = "", cl: list | None = None, fresh: bool = False,
+        clocked_corners: list | None = None) -> dict:
     cl = cl or corners.corner_set("short")
     t0 = time.time()
     P = prepare(fresh)
@@ -145,11 +156,13 @@ def run(net: str = "full", runs: str = "", cl: list | None = None, fresh: bool =
     res_post = quasi(P[f"{net}_qs"], f"postlayout-{net}", cl)
     t2 = time.time()
     if runs:
-        res_pre.update(clocked(P["pre"], P["pre"], cl, runs))
-        res_post.update(clocked(P["reduced"], P["pre"], cl, runs))
+        ccl = [c for c in cl if not clocked_corners or c.name in clocked_corners]
+        res_pre.update(clocked(P["pre"], P["pre"], ccl, runs))
+        res_post.update(clocked(P["reduced"], P["pre"], ccl, runs))
     t3 = time.time()
     judge = _lab04_judge()
     out.update({"net": net, "runs": runs, "corners": [c.name for c in cl], "pre": res_pre, "post": res_post,
+                "clocked_corners": [c.name for c in cl if not clocked_corners or c.name in clocked_corners],
                 "checks_pre": [(c.id, c.passed, c.message) for c in judge(res_pre, cl)],
                 "checks_post": [(c.id, c.passed, c.message) for c in judge(res_post, cl)],
                 "t_prepare": t1 - t0, "t_quasi": t2 - t1, "t_clocked": t3 - t2})
@@ -171,16 +184,25 @@ def report(out: dict, cl: list) -> str:
            "",
            f"- Layout: {bb[2] - bb[0]:.1f} x {bb[3] - bb[1]:.1f} um = **{area * 1e12 / 1e6:.4f} mm²** "
            f"(limit {lim * 1e6:.3f} mm², {'PASS' if area <= lim else 'FAIL'}: over by "
-           f"{max(0.0, area - lim) * 1e6:.4f} mm²); DRC 0 and LVS exact (`make layout`).",
+           f"{max(0.0, area - lim) * 1e6:.4f} mm²)." + (
+               f" `make layout`: DRC {P['signoff']['drc_errors']} errors ({P['signoff']['t_drc']:.0f} s), LVS "
+               f"{'exact' if P['signoff']['lvs'] and not any(P['signoff']['lvs_reasons'].values()) else 'NOT exact'}"
+               f" ({P['signoff']['t_lvs']:.0f} s)." if P.get("signoff") else ""),
            f"- Extraction: Magic, R and C ({x['devices']} devices, {x['R']} resistors, {x['C']} capacitors) "
-           f"in {x['t_extract']:.0f} s; quasi-static benches on the **{out['net']}** netlist.",
+           f"in {x['t_extract']:.0f} s; netgen finds the schematic in it (tests/test_postlayout.py); quasi-static "
+           f"benches on the **{out['net']}** netlist.",
            f"- Reduced netlist (clocked runs): pass device wiring lumped as rd = {fit['rd']:.3f} ohm (VIN side) and "
            f"rs = {fit['rs']:.3f} ohm (VOUT side), fitted at tt (gate voltage for 20 mA {fit['vg_full']:.4f} V full vs "
            f"{fit['vg_lump']:.4f} V lumped; triode current at VDS 50 mV {fit['i_tri_full'] * 1e3:.3f} vs "
            f"{fit['i_tri_lump'] * 1e3:.3f} mA).",
-           f"- Clocked runs: {', '.join(out['runs']) or 'none'} (pre: schematic; post: reduced netlist).",
+           f"- Clocked runs: {', '.join(out['runs']) or 'none'}"
+           + (f" at {', '.join(out['clocked_corners'])}" if out["runs"] else "")
+           + " (pre: schematic; post: reduced netlist). Run A: start-up, t_s, ripple and Iq at no load, load step; "
+           "run B (PSRR, 20 mA ripple and Iq, line step) "
+           + ("included." if "b" in out["runs"] else "not run after layout."),
            "",
-           "`layout` = post - pre. Margins and verdicts are the post-layout ones.",
+           "`layout` = post - pre. Margins and verdicts are the post-layout ones. Why each figure moved, and what the "
+           "clocked failures come from: labs/05_layout/README.md, section 'What the layout costs'.",
            "",
            table(out["fig_pre"], out["fig_post"], cl),
            "",
@@ -213,11 +235,12 @@ def main(argv=None) -> int:
     ap.add_argument("--net", choices=["full", "reduced"], default="full")
     ap.add_argument("--clocked", default="", help="'a', 'b' or 'ab': clocked runs (long)")
     ap.add_argument("--corners", default="short")
+    ap.add_argument("--clocked-corners", default="", help="comma list: the clocked runs at these corners only")
     ap.add_argument("--fresh", action="store_true")
     ap.add_argument("--report", default=str(REPORT))
     a = ap.parse_args(argv)
     cl = corners.corner_set(a.corners)
-    out = run(a.net, a.clocked, cl, a.fresh)
+    out = run(a.net, a.clocked, cl, a.fresh, [x for x in a.clocked_corners.split(",") if x])
     (env.BUILD / "pex" / "postlayout.json").write_text(json.dumps(_jsonable(out), indent=1))
     text = report(out, cl)
     Path(a.report).parent.mkdir(parents=True, exist_ok=True)

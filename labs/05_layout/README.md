@@ -109,7 +109,8 @@ Quasi-static benches, full extracted netlist, worst of tt / ss 125 °C 1.35 V / 
   1.5° for the amplifier, 1.2° for the SC network, 0.1° for the top-level wiring, nothing for the clock generator.
 - VOUT +1.6 to +2.0 mV; line and load regulation unchanged within 0.3 mV/A.
 
-Clocked run A (reduced netlist) **fails after layout**, at tt and ss/125 °C/1.35 V (ff: see postlayout.md):
+Clocked run A (reduced netlist) **fails after layout** at all three corners (ripple, load-step settling; at tt and
+ss also undershoot, at ss start-up):
 
 | tt | schematic | extracted |
 |---|---|---|
@@ -121,7 +122,10 @@ Clocked run A (reduced netlist) **fails after layout**, at tt and ss/125 °C/1.3
 | load step undershoot | 32 mV | 173 mV |
 | VOUT after 5 µs at 20 mA | 1.2000 V | 0.992 V |
 
-At ss/125 °C/1.35 V the extracted regulator has not started by 60 µs (VOUT 1.008 V, boosted node 2.27 V). Cause,
+At ss/125 °C/1.35 V the extracted regulator has not started by 60 µs (VOUT 1.008 V, boosted node 2.27 V); at
+ff/−40 °C/1.65 V it starts (26 µs) and the undershoot passes (33 mV) but ripple (10.9 mV) and settling (4.1 µs)
+fail. Iq falls after layout (125 -> 71 µA at tt), most likely because the clock switches three times less often.
+Cause,
 from the extraction: each ring-oscillator node of clk_gen carries 89-103 fF of routing beside its 37.5 fF timing
 capacitor (the ring nets live in the logic rows and in the capacitor row, so each gets a block-high spine and
 block-wide tracks), which makes the clock 3.1x slower; each booster output carries 41 fF of its own wiring beside
