@@ -227,8 +227,9 @@ def loop_mc(qs: Path, corner, seed_list: list, il: float = 0.0) -> dict:
 # --------------------------------------------------------------------------------------------- clocked benches
 # Integration fallbacks, tried in order when ngspice stops with "timestep too small" (see the README: the
 # clocked regulator at -40 C needs them; the figures are read only from a run that reached its end).
-# The last, 0.25 ns, is four times slower than 1 ns and has never stopped (README); it is reached at ff/-40 C.
-INTEGRATION = [("", "1n"), ("", "0.7n"), (".option method=gear", "0.5n"), ("", "0.25n")]
+# 1 ns, then 0.25 ns: four times slower, and it has never stopped (README). 0.7 ns and gear at 0.5 ns, tried in
+# between before, stopped as often as 1 ns at ff/-40 C (run B, both halves) and only cost the time of a failed run.
+INTEGRATION = [("", "1n"), ("", "0.25n")]
 T_SETTLE = 80e-6          # start-up and C_S settling before the steady-state windows
 WINDOW = 10e-6            # steady-state window (ripple, Iq) before the first disturbance
 SIGNALS = ("v(vout) v(xdut.g) v(xdut.h) v(xdut.vb) i(VIN) v(vin) v(xdut.p1n) v(xdut.p2n) v(xdut.p1p) "

@@ -110,7 +110,7 @@ build/                   everything generated (runs, CACE runs, student copy, pl
     the op-amp is an ideal unity-gain source in that bench only (a filter-response check, not a block).
   - Clocked transients of the regulator need a 1 ns maximum step: at 2–5 ns ngspice stops with "timestep too
     small" at random instants (at the clock generator's bias node, also with clk_gen alone, also with ideal
-    resistors and capacitors in place of the kit's). The benches fall back to 0.7 ns, then gear at 0.5 ns, and
+    resistors and capacitors in place of the kit's). The benches fall back to 0.25 ns (0.7 ns and gear at 0.5 ns stopped as often), and
     read figures only from a run that reached its end. What is known (clk_gen alone, 30 us, 5 ns step, 7 corners):
     it fails at ff and at tt with the bcs resistor/capacitor corner, at a different instant for every small change
     of VIN or temperature, and never with a 0.2 ns maximum step (40 times slower); it goes away when the PMOS
