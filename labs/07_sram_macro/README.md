@@ -37,7 +37,12 @@ Done and tested (`tests/test_lab07.py`, `make grade-07`, `make faults-07`, `make
   **exact** (pins, devices, sizes) on the bitcell, the array and the whole 16×16 macro, 382.7 × 155.6 µm =
   0.0595 mm² (`make sram-layout`; times in `blocks/sram16x16/docs/design.md`). GDS only in `build/`.
 - Pattern test on the netlist extracted from the whole macro's layout (every device and connection as drawn;
-  no wire parasitics): CI on the 16 × 2 macro at tt; the 16 × 16 macro at three corners below.
+  no wire parasitics): CI on the 16 × 2 macro at tt; the whole 16 × 16 macro at tt, ss/125 °C/1.08 V and
+  ff/−40 °C/1.32 V, checkerboard and inverse on every address: 0 failing bits, t_read 810 / 1277 / 535 ps
+  (limit 1500 ps; table in `blocks/sram16x16/docs/design.md`).
+- Benches at a 50 ps largest step (was 200 ps; Lab 8 saw an idle cell flip numerically with 200 ps during a
+  slow CLK ramp at ff/−40 °C). Not free here: the 16 × 2 short form at ff/−40 °C took 189 s instead of 105 s
+  (same results: 491/494 ps read, 293 ps write), measured one after the other under the same machine load.
 - Planted faults: BL0 shorted to BLB0 in the layout — LVS fails, and the pattern test on the extracted macro
   fails on bit 0 only; the colio devices squeezed into each other — DRC counts Metal2 space violations;
   `strong_pullup` in `faults/faults.yaml` (pull-up W 1.00 µm: no write flips the cell) — the pattern test

@@ -98,6 +98,19 @@ areas, **no wire parasitics**): see the table under Layout.
   against the schematic's CDL (pins, devices, sizes; no unpaired net, pin or device). `make sram-layout`, on this
   machine under a load average of ~12 on 2 cores: bitcell DRC 17 s / LVS 6 s, array 29 s / 7 s, macro
   35 s / 15 s, macro GDS written in 5 s.
+- Pattern test on the **whole 16×16 macro extracted** from this layout (`python -m igalo.sram long --extracted
+  --patterns checker,checker_inv` after `make sram-layout`: 64 cycles, every address, all 16 bits; extracted
+  cells have no named nodes, so no write time):
+
+  | corner | VDD | reads | failing bits | t_read (CLK→Q) | limit | run time |
+  |---|---|---|---|---|---|---|
+  | tt, 27 °C | 1.20 V | 32 × 16 bits | 0 | 810 ps | 1500 ps | 777 s |
+  | ss, 125 °C | 1.08 V | 32 × 16 bits | 0 | 1277 ps | 1500 ps | 386 s |
+  | ff, −40 °C | 1.32 V | 32 × 16 bits | 0 | 535 ps | 1500 ps | 460 s |
+
+  Against the schematic's whole-macro long form (811 / 1306 / 536 ps, lab README) the extracted netlist reads
+  within 1–29 ps: without wire parasitics it adds only the drawn junction areas, which is what it can show.
+  CI runs the 16 × 2 macro extracted at tt (checkerboard).
 - Planted layout faults (tests/test_lab07.py, on the 16 × 2 macro): BL0 shorted to BLB0 (Metal2 bar above the
   array) — LVS fails and the pattern test on the extracted macro fails on bit 0 only; the colio devices pushed
   1.2 µm into each other's margins (`squeeze_colio`) — DRC counts Metal2 space violations (M2.b).
