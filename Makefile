@@ -98,5 +98,25 @@ postlayout: $(STAMP)
 postlayout-long: $(STAMP)
 	nice -n 5 $(PY) -m igalo.postlayout --net full --clocked ab
 
+# Lab 6 / issue 7: the regulator's hand-over views. views: LEF from the layout (Magic) into
+# blocks/ldo_nmos_db/views/, read back and checked against layout, symbol and schematic (about 20 s).
+# model-ref: transistor-level figures at the short corner set into blocks/ldo_nmos_db/model/transistor_results.json
+# (quasi-static benches, and the clocked runs A and B read from build/cache/reg; RUN=1 starts the missing ones,
+# 15-40 min each). model: fit the Verilog-A model's parameters from the transistor level and compare the two on
+# the same benches (blocks/ldo_nmos_db/docs/ldo_nmos_db_model.md; about 15 min); model-compare: the comparison only.
+.PHONY: views model model-ref model-compare
+views: $(STAMP)
+	$(PY) -m igalo.views lef
+
+model-ref: $(STAMP)
+	nice -n 5 $(PY) -m igalo.ldo_model reference $(if $(RUN),--run)
+
+model: $(STAMP)
+	nice -n 5 $(PY) -m igalo.ldo_model fit
+	$(PY) -m igalo.ldo_model compare
+
+model-compare: $(STAMP)
+	$(PY) -m igalo.ldo_model compare
+
 clean:
 	rm -rf build

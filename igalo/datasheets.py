@@ -292,6 +292,9 @@ def ldo_nmos_db_sheet(corner_list=None, n_mc: int | None = None):
     res = rb.evaluate(sub, "datasheet", corner_list, n_mc=n_mc,
                       clocked_corners=None if os.environ.get("IGALO_LONG") == "1" else cl)
     figs = ldo_nmos_db_figures(res, corner_list)
+    from . import ldo_model, views      # issue 7: area from the layout, pins, conditions, post-layout, model
+    info = views.layout_info(views.build_layout())
+    figs.append(views.area_figure(info))
     report = spec.SpecReport(figs)
     A = {cn: r for cn, r in res["a"].items() if "error" not in r}
     B = {cn: r for cn, r in res["b"].items() if "error" not in r}
@@ -376,8 +379,9 @@ def ldo_nmos_db_sheet(corner_list=None, n_mc: int | None = None):
           "that module and in labs/04_regulator/README.md). 100 pF load decoupling in the bench.", "",
           "## Clocked figures", "", *rows, "",
           "## Against the specification table", "", report.table(), "",
-          "Rows not in this table: `area` (Lab 5, from the layout), `iload_min` (the divider's ~75 µA is the bleeder), "
-          "`vin`, `vref`, `temp` (operating conditions).", "",
+          "Rows not in this table: `iload_min` (the divider current is the bleeder), `vin`, `vref`, `temp` "
+          "(operating conditions, below).", "",
+          *views.datasheet_sections(report, info, ldo_model.run_compare() if ldo_model.PARAMS.exists() else None),
           f"![dc]({block}_dc.png)", "", f"![load step]({block}_load_step.png)", "",
           f"![start-up]({block}_startup.png)", "", f"![ripple]({block}_ripple.png)", ""]
     (docs / f"{block}_datasheet.md").write_text("\n".join(md))

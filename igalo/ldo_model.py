@@ -176,8 +176,10 @@ VAP2P P2P P1N 0
 
 
 # ------------------------------------------------------------------------------------------------ figures
-def qs_figures(qs: Path, corner, tag: str) -> dict:
-    """The quasi-static figures: DC (VOUT, dropout, load and line regulation) and the loop at 0/2/20 mA."""
+def qs_figures(qs: Path, corner, tag: str, strict: bool = True) -> dict:
+    """The quasi-static figures: DC (VOUT, dropout, load and line regulation) and the loop at 0/2/20 mA.
+    strict=False (a model under test): a loop bench that fails leaves its figures out (the comparison then
+    reports them missing) instead of losing the DC figures too."""
     d = rb.dc_curves(qs, corner, env.BUILD / "runs" / f"model-{tag}-dc-{corner.name}")
     ld = d["load"]
     vnom = spec.limit("vin", "typ")
@@ -188,7 +190,12 @@ def qs_figures(qs: Path, corner, tag: str) -> dict:
            "line_reg": float(_slope(d["line20"], spec.limit("vin", "min"), spec.limit("vin", "max"))),
            "vnom": vnom}
     for il, key in ((0.0, "0"), (2e-3, "2m"), (20e-3, "20m")):
-        r = rb.loop(qs, corner, il)
+        try:
+            r = rb.loop(qs, corner, il)
+        except ngspice.SimError:
+            if strict:
+                raise
+            continue
         out[f"ugf_{key}"], out[f"pm_{key}"], out[f"a0_{key}"] = r["ugf"], r["pm"], r["a0"]
     return out
 
@@ -275,7 +282,7 @@ def model_figures(params: dict, corner, tag: str = "model", parts=("qs", "a", "b
     f = {}
     with model_bench():
         if "qs" in parts:
-            f.update(qs_figures(model_netlist(params, True, f"{tag}-{corner.name}", va), corner, tag))
+            f.update(qs_figures(model_netlist(params, True, f"{tag}-{corner.name}", va), corner, tag, strict=False))
         net = model_netlist(params, False, f"{tag}-{corner.name}", va)
         if "a" in parts:
             ra = rb.run_a(net, corner, caps=caps)
@@ -304,8 +311,10 @@ def error(key: str, model: float, ref: float) -> tuple[float, bool, str]:
 
 def _eng(v: float) -> str:
     a = abs(v)
-    for s, p in ((1, ""), (1e-3, "m"), (1e-6, "µ"), (1e-9, "n")):
-        if a >= s or s == 1e-9:
+    if a < 1e-12:
+        return "0"
+    for s, p in ((1, ""), (1e-3, "m"), (1e-6, "µ"), (1e-9, "n"), (1e-12, "p")):
+        if a >= s or s == 1e-12:
             return f"{v / s:+.3g} {p}"
     return f"{v:+.3g}"
 

@@ -240,7 +240,8 @@ def postlayout_figures(path: Path | None = None) -> dict:
     return out
 
 
-def datasheet_sections(report, info: dict | None = None, model_rows: dict | None = None) -> list:
+def datasheet_sections(report, info: dict | None = None, model_rows: dict | None = None,
+                       post_path: Path | None = None) -> list:
     """Markdown sections of the regulator's datasheet that the Lab 4 sheet lacks: pins (symbol, LEF, layout),
     operating conditions (spec rows), the post-layout column, the behavioural model's error per figure."""
     from . import spec
@@ -268,7 +269,7 @@ def datasheet_sections(report, info: dict | None = None, model_rows: dict | None
            f"| | | pF | {spec.row('loop')['brief']} |",
            f"| Minimum load (the internal divider is the bleeder, ≥ {spec.limit('iload_min', 'bleeder_min') * 1e6:g} µA) "
            f"| {spec.limit('iload_min', 'min'):g} | | | A | {spec.row('iload_min')['brief']} |", ""]
-    post = postlayout_figures()
+    post = postlayout_figures(post_path)
     md += ["## Post-layout values", ""]
     if not post:
         md += ["No post-layout results in this build (`make postlayout`, Lab 5, writes build/pex/postlayout.json); "
