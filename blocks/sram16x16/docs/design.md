@@ -93,6 +93,8 @@ areas, **no wire parasitics**): see the table under Layout.
   routing channel; pins on Metal3 at the top edge. **382.7 µm × 155.6 µm = 0.0595 mm²** — the array is 6.5 % of
   it: the periphery, drawn by a generic generator and not on the column pitch, is the cost of correctness by
   construction (a hand-drawn pitch-matched colio, ~4.2 × 30 µm, would bring the macro near 0.015 mm²).
+- ![sram16x16 layout](sram16x16_layout.png) (bottom: ctrl, rowdec, the array; top: the 16 colio; between them
+  the Metal4 channel; `python -m igalo.layout png` style render of `build/sram/layout/sram16x16.gds`)
 - Kit full DRC deck (no density; `--run_mode=flat`, the same rules as deep mode, 35 s instead of ~140 s here):
   **0 violations** on the bitcell, the 16×16 array and the whole 16×16 macro. LVS (deep): **match** on each
   against the schematic's CDL (pins, devices, sizes; no unpaired net, pin or device). `make sram-layout`, on this
