@@ -132,6 +132,12 @@ block-wide tracks), which makes the clock 3.1x slower; each booster output carri
 the 218 fF boost capacitor C2, plus its pin route through clk_gen and the top level (P1N 29 fF, P2N 54 fF), so the
 boosted phases lose 0.3-0.8 V. With a 3x slower clock and weaker switches, C_S charges 5x slower and the bench's
 disturbances (from 50 µs) hit a regulator that has not settled.
+Confirmed by swapping: the extracted regulator with only the clock generator and its boosters put back to their
+schematics (tt, run A) has the clock back (0.95 µs), the boosted node at 2.94 V, start-up 12 µs, t_s 53.5 µs,
+undershoot 37 mV and VOUT 1.2022 V at 20 mA -- but ripple (7.6 mV p-p) and load-step settling (4.1 / 4.8 µs)
+still fail: the rest of the layout also costs, most likely the gate net G running beside the phase wires at the top
+level (23.6 fF to P1N and 23.3 fF to P2N in the extraction: every clock edge kicks the pass device's gate), which
+wants a grounded shield like the sense line's or another track order.
 Tried and not adopted: the MIM capacitors of clk_gen and the boosters in the NMOS rows (no spines for their nets):
 the ring period came back to 1.64 µs only, the boosted level stayed at 2.48 V, and clk_gen grew from 0.0276 to
 0.039 mm². What it needs (follow-up): the ring oscillator and each booster laid out as compact local cells
