@@ -758,8 +758,9 @@ def report(rows_by_corner: dict, params: dict) -> str:
         md += [f"## {_corners.corner(cn).label()}", "",
                "| figure | kind | transistor | model | error | within |", "|---|---|---|---|---|---|"]
         for key, ref, mod, e, ok, txt in rows:
+            held = "–" if ref != ref else ("yes" if ok else "**NO**")      # nothing to hold without a reference
             md.append(f"| {key}: {TOLERANCE[key][3]} | {TOLERANCE[key][2]} | {ref:.5g} | {mod:.5g} | {txt} | "
-                      f"{'yes' if ok else '**NO**'} |")
+                      f"{held} |")
         md.append("")
     md += ["## What the parameters say (formulas beside the numbers)", "",
            "| corner | I_div = VOUT/rdiv | gm at 0 / 20 mA (EKV fit) | output pole gm/(2π(C_L+C_gs)) at 0 / 20 mA | "
