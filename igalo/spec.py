@@ -139,7 +139,7 @@ class SpecReport:
             unit = f.unit or unit_of(f.row, f.key)
             lim = limit(f.row, f.key)
             name = f"{r['id']}.{f.key}" + (f" ({f.label})" if f.label else "")
-            shown = {"deg": "°", "degC": " °C"}.get(unit, unit)
+            shown = {"deg": "°", "degC": " °C", "m^2": ""}.get(unit, unit)      # m^2: _fmt writes mm2 itself
             cells = [name, r["brief"], ("≤ " if f.sense() == "max" else "≥ ") + _fmt(lim, unit) + shown]
             cells += [_fmt(f.values[c], unit) if c in f.values else "" for c in corners]
             cells[3:] = [c + shown if c and c != "n/a" else c for c in cells[3:]]

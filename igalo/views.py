@@ -282,9 +282,10 @@ def datasheet_sections(report, info: dict | None = None, model_rows: dict | None
             pick = max if f.sense() == "max" else min
             pv = post.get((f.row, f.key))
             pre = pick(f.values.values()) if f.values else float("nan")
-            md.append(f"| {f.row}.{f.key} | {spec._fmt(spec.limit(f.row, f.key), unit)}{unit} | "
-                      f"{spec._fmt(pre, unit)}{unit} | "
-                      f"{(spec._fmt(pick(pv.values()), unit) + unit) if pv else '–'} |")
+            sfx = "" if unit == "m^2" else unit          # spec._fmt writes mm2 itself
+            md.append(f"| {f.row}.{f.key} | {spec._fmt(spec.limit(f.row, f.key), unit)}{sfx} | "
+                      f"{spec._fmt(pre, unit)}{sfx} | "
+                      f"{(spec._fmt(pick(pv.values()), unit) + sfx) if pv else '–'} |")
         md.append("")
     if model_rows:
         from .ldo_model import TOLERANCE
