@@ -118,6 +118,8 @@ class Item:
         self.cell, self.bbox, self.terms, self.kind, self.body, self.name = cell, bbox, terms, kind, body, name
         self.inst = False          # an instance of a child block (its terms are the child's pins)
         self.x = self.y = 0.0      # placement offset (a multiple of P in x)
+        self.oy = 0.0              # its bottom's height above the row's base (an overlay item; else 0)
+        self.host = None           # overlay: (host item, dx) -- drawn inside the host's footprint, see overlay()
 
     @property
     def w(self):
@@ -320,6 +322,10 @@ class Block:
             segs = []       # PMOS rows: one n-well per body net; NMOS rows: one tie strip
             cur = None
             for it in items:
+                if it.host is not None:       # an overlay: x from its host, no room of its own in the row
+                    host, dx = it.host
+                    it.x = host.x + math.ceil(dx / P - 1e-9) * P
+                    continue
                 body = it.body if kind == "p" and it.kind == "p" else None
                 if kind in ("n", "p") and (cur is None or (kind == "p" and body != cur["body"])):
                     if cur is not None:
@@ -338,12 +344,18 @@ class Block:
 
     # -------------------------------------------------------------- routing
     def route(self, ring: bool = False, ring_net: str = "VSS", own_pins: tuple = (), top_margin: float = 0.0,
-              ring_gap: float = 0.0):
+              ring_gap: float = 0.0, shield: dict | None = None, spine_order: list | None = None):
         """own_pins: pins the block generator draws itself (wide power pins): no spine to the top edge for them.
         top_margin: free space (um) kept above the last row, below the pins (for a block's own wiring).
-        ring_gap: an opening (um) in the ring's top side (0: closed; the planted-fault tests open it)."""
+        ring_gap: an opening (um) in the ring's top side (0: closed; the planted-fault tests open it).
+        shield: {net: ground net}: in every channel the net's track is alone on its track and has a track of the
+        ground net on each side, drawn over the net's whole run and tied to the ground net's spine (the pass
+        device's gate G beside the clock phases). spine_order: nets whose spines come first (nearest the rows),
+        in this order; the rest as before (pins first, by name)."""
         self.own_pins = set(own_pins)
         self.ring_gap = ring_gap
+        self.shield = dict(shield or {})
+        self.spine_order = list(spine_order or [])
         self._route(ring, ring_net, top_margin)
         return self
 
@@ -357,7 +369,7 @@ class Block:
         for k, r in enumerate(self.rows):
             r["flip"] = k % 2 == 1
             r["ybase"] = 0.0 if r["kind"] == "x" else tap_h + tie_gap + 0.2
-            r["height"] = r["ybase"] + max((it.h for it in r["items"]), default=1.0)
+            r["height"] = r["ybase"] + max((it.oy + it.h for it in r["items"]), default=1.0)
         bands = [self.rows[k:k + 2] for k in range(0, len(self.rows), 2)]
 
         def terms_of(r, shift=0.0):
@@ -366,7 +378,7 @@ class Block:
                 for net, x, y in it.terms:
                     if (it.name, net) in self.drop:
                         continue
-                    ts.append((net, snap(it.x + shift + x), r["ybase"] + (y - it.bbox[1])))
+                    ts.append((net, snap(it.x + shift + x), r["ybase"] + it.oy + (y - it.bbox[1])))
             for sg in r["segs"]:
                 ts.append((sg["body"], snap(sg["x0"] + shift + C0), tap_h / 2))
             return ts
@@ -390,8 +402,13 @@ class Block:
         own = set(self.own_pins)
         glob = [n for n in sorted(count, key=lambda n: (n not in self.pins, n))
                 if count[n] > 1 or (n in self.pins and n not in own)]
+        for g in self.shield.values():
+            if g not in glob:
+                glob.append(g)
         if ring and ring_net not in glob:
             glob.append(ring_net)
+        first = [n for n in self.spine_order if n in glob]
+        glob = first + [n for n in glob if n not in first]
         # spines on the column grid too (x = C0 + k P): a child's pins are its spines' tops, and the parent's
         # channel joins them with its own stubs, which must never sit closer than one pitch to another column
         spine = {n: snap(-3 * P - P * (k + 1) + C0) for k, n in enumerate(glob)}
@@ -410,6 +427,7 @@ class Block:
                 extra = [(n, x, y) for n, x, y, b in self.extra_terms if b == bi]
                 ch = self._channel(lo + extra, hi, spine)
                 if ch is not None:
+                    self._shield_tracks(ch, spine)
                     break
             else:
                 raise RuntimeError(f"{self.name}: channel {bi}: vertical constraint cycle not broken")
@@ -438,13 +456,19 @@ class Block:
         xmax = 0.0
         for r in self.rows:
             for it in r["items"]:
+                mx = getattr(it, "mx", False)    # mirrored in x (mirror_x): drawn x -> 2 C0 - x
                 if r["flip"]:   # mirror about the x axis: the item's top lands on the row's bottom
-                    it.y = self._ry(r, r["ybase"]) + it.bbox[1]
-                    self.cell.insert(pya.CellInstArray(it.cell.cell_index(),
-                                                       pya.Trans(pya.Trans.M0, u(it.x), u(it.y))))
+                    it.y = self._ry(r, r["ybase"] + it.oy) + it.bbox[1]
+                    t = pya.Trans(pya.Trans.R180, u(it.x + 2 * C0), u(it.y)) if mx else \
+                        pya.Trans(pya.Trans.M0, u(it.x), u(it.y))
+                    self.cell.insert(pya.CellInstArray(it.cell.cell_index(), t))
                 else:
-                    it.y = self._ry(r, r["ybase"]) - it.bbox[1]
-                    c.place(it.cell, it.x, it.y)
+                    it.y = self._ry(r, r["ybase"] + it.oy) - it.bbox[1]
+                    if mx:
+                        self.cell.insert(pya.CellInstArray(it.cell.cell_index(), pya.Trans(
+                            pya.Trans.M90, u(it.x + 2 * C0), u(it.y))))
+                    else:
+                        c.place(it.cell, it.x, it.y)
                 xmax = max(xmax, it.x + it.bbox[2])
             for sg in r["segs"]:
                 self._tie(sg, r, r["kind"])
@@ -459,6 +483,10 @@ class Block:
                 yt = ch["y0"] + (k + 0.5) * P
                 ytr.setdefault(n, []).append(yt)
                 a, b = ch["iv"][n]
+                c.hwire(4, yt, a, b)
+            for g, k, a, b in ch.get("shields", []):     # grounded tracks beside a shielded net, to g's spine
+                yt = ch["y0"] + (k + 0.5) * P
+                ytr.setdefault(g, []).append(yt)
                 c.hwire(4, yt, a, b)
             for r, ts in ((bd[0], ch["lo"]), (bd[1] if len(bd) > 1 else None, ch["hi"])):
                 inst = set() if r is None else {(n, snap(it.x + x)) for it in r["items"] if it.inst
@@ -501,6 +529,29 @@ class Block:
         self.ring_box = ring_box
         self.top = top
 
+    def _shield_tracks(self, ch, spine):
+        """Give each shielded net of the channel a track of its own with a ground track below and above it (the
+        other tracks move up; their order, hence the vertical constraints, is kept). A shield runs from its ground
+        spine to one pitch past the shielded net's last column."""
+        ch["shields"] = []
+        for n, g in self.shield.items():
+            if n not in ch["assign"]:
+                continue
+            k = ch["assign"][n]
+            others = [m for m, t in ch["assign"].items() if t == k and m != n]
+            # the shielded net alone on its track: its track-mates go to a new track just above the upper shield
+            up = 3 if others else 2
+            new = {m: (t if t < k else (k + 3 if t == k else t + up)) for m, t in ch["assign"].items()}
+            new[n] = k + 1
+            ch["assign"] = new
+            for s in ch["shields"]:
+                if s[1] >= k:
+                    s[1] += up
+            a, b = ch["iv"][n]
+            ch["shields"] += [[g, k, spine[g], b + P], [g, k + 2, spine[g], b + P]]
+            ch["n"] += up
+        ch["shields"] = [tuple(s) for s in ch["shields"]]
+
     def _channel(self, lo, hi, spine):
         """Track assignment of one channel, or None when its vertical constraints form a cycle."""
         iv, nterm = {}, {}
@@ -541,6 +592,8 @@ class Block:
     def to_block(self, it: Item, x: float, y: float) -> tuple:
         """A point of a placed item's own frame in the block frame (mirrored rows included)."""
         flip = any(it in r["items"] and r["flip"] for r in self.rows)
+        if getattr(it, "mx", False):
+            x = 2 * C0 - x
         return (it.x + x, it.y - y) if flip else (it.x + x, it.y + y)
 
     def _ry(self, r, y):
@@ -672,6 +725,27 @@ def auto_rows(block: Block, devs: dict, width: float, order: list | None = None,
     if len(xs) % 2 == 1 and mos:
         return mos + xs
     return xs + mos
+
+
+def mirror_x(item: Item) -> Item:
+    """The item mirrored left to right (a child block whose pins should face its right neighbour: the clock
+    generator's phases towards the SC network). Drawn x becomes 2 C0 - x, which keeps the column grid."""
+    x0, y0, x1, y1 = item.bbox
+    item.bbox = (2 * C0 - x1, y0, 2 * C0 - x0, y1)
+    item.terms = [(n, snap(2 * C0 - x), y) for n, x, y in item.terms]
+    item.mx = True
+    return item
+
+
+def overlay(item: Item, host: Item, dx: float, oy: float):
+    """Draw item inside host's footprint (host placed earlier in the same row): its left edge dx right of the
+    host's left edge (rounded up to the column grid), its bottom oy above the row's base. The caller owns the
+    claim that the two do not interact: only the host's MIM plates (Metal5, TopMetal1) lie over that area, and
+    the item's terminals rise through it on Metal3 to the channel (ldo_nmos_db: the pass device and the divider
+    under C_S). Its terms join the row's channel like any item's."""
+    item.host = (host, dx + host.bbox[0] - item.bbox[0])
+    item.oy = oy
+    return item
 
 
 def join(block: Block, net_a: str, net_b: str):

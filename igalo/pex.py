@@ -469,12 +469,50 @@ def lvs(block: str = "ldo_nmos_db") -> dict:
     return {"match": ok, "t_lvs": time.time() - t0, "report": str(report)}
 
 
+def coupling(spice: Path, net: str, others: list) -> dict:
+    """Coupling capacitance (F) of a post-layout netlist between `net` and each of `others`, per subcircuit, from
+    the C cards whose two nodes belong to the two nets (extresist nodes NET.nK count as NET; a child's node as
+    the parent sees it, XSC/NET, too)."""
+    out = {}
+    sub = None
+    for c in _cards(Path(spice).read_text()):
+        tok = c.split()
+        if not tok:
+            continue
+        if tok[0].lower() == ".subckt":
+            sub = tok[1]
+        elif tok[0][0] in "Cc" and sub and len(tok) >= 4:
+            a, b = (_base(t.split("/")[-1]) for t in tok[1:3])
+            for o in others:
+                if {a, b} == {net, o}:
+                    v = _value(tok[3])
+                    out.setdefault(sub, {}).setdefault(o, 0.0)
+                    out[sub][o] += v
+    return out
+
+
+def _value(tok: str) -> float:
+    m = re.match(r"([-+0-9.eE]+)([a-zA-Z]*)", tok)
+    mult = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+    return float(m.group(1)) * mult.get(m.group(2)[:1].lower(), 1.0)
+
+
 def main(argv=None) -> int:
     import argparse
     ap = argparse.ArgumentParser(prog="igalo.pex", description="Magic RC extraction and post-layout netlists")
-    ap.add_argument("what", choices=["extract", "lvs"])
+    ap.add_argument("what", choices=["extract", "lvs", "coupling"])
     ap.add_argument("block", nargs="?", default="ldo_nmos_db")
+    ap.add_argument("--net", default="G", help="coupling: the victim net (default the pass device's gate G)")
+    ap.add_argument("--others", default="P1N,P2N,P1P,P2P", help="coupling: comma list (default the clock phases)")
     a = ap.parse_args(argv)
+    if a.what == "coupling":    # coupling capacitance between two nets of the extraction, per subcircuit
+        ph = a.others.split(",")
+        r = coupling(pex_dir(a.block) / f"{a.block}_pex.spice", a.net, ph)
+        for sub, d in r.items():
+            print(f"{sub}: " + ", ".join(f"{a.net}-{o} {v * 1e15:.2f} fF" for o, v in d.items()))
+        tot = {o: sum(d.get(o, 0.0) for d in r.values()) for o in ph}
+        print("total: " + ", ".join(f"{a.net}-{o} {v * 1e15:.2f} fF" for o, v in tot.items()))
+        return 0
     if a.what == "extract":
         r = extract(a.block)
         print(f"{a.block}: {r['devices']} devices, {r['R']} R, {r['C']} C in {r['t_extract']:.0f} s -> {r['netlist']}")

@@ -6,14 +6,20 @@ also the regulator's bleeder (gen_ldo_nmos_db.py: no separate bleeder, no on-chi
   klayout -zz -rd json=IN.json -rd out=DIR [-rd fault=NAME] -r blocks/ldo_nmos_db/layout/ldo_nmos_db_layout.py
   (python -m igalo.layout build ldo_nmos_db writes IN.json from the schematic first)
 
-Floorplan: clock generator, SC network and amplifier (in its ring) side by side in the lower row, the tall
-blocks of about one height; the divider and the pass device in the upper row (mirrored), facing them across one
-routing channel. (The earlier plan, amplifier + divider + pass device above clock generator + SC network, left
-the 97 um under the 41 um pass device empty: 0.112 mm2 against 0.091 mm2 now.) VIN and VOUT carry 20 mA: their pins sit on the pass
-device's 4 um VIN bus and on its 3 um VOUT strap (the load point), not on a thin spine.
-VOUT sense line: the divider's top R1 is not wired by the router; a Metal2 wire runs from the load point over
-the top of the row to R1, inside a closed grounded Metal2 shield band (spacing and width from the tech table),
-tied to the VSS spine on Metal4. TEXT markers SENSE_LOAD and SENSE_DIV mark its two ends for the layer check.
+Floorplan: one row -- clock generator (mirrored: its phase pins on its right edge, next to the SC network's), SC
+network, amplifier in its ring -- under one routing channel. The pass device (two pairs of half-arrays) and the
+divider are drawn under C_S, inside the SC network's footprint: its top ~128 um hold nothing but C_S's plates
+(Metal5 bottom plate on H, TopMetal1 top plate on G), and the kit's deck has no rule on what lies under a MIM
+(labs/05_layout/README.md, Area: why, and what the plates couple to). Earlier plans: amplifier + divider + pass
+device above clock generator + SC network (0.112 mm2), then the pass device and divider in a row of their own
+facing the blocks (0.091 mm2). VIN and VOUT carry 20 mA: their pins sit on the pass device's 4 um VIN bus and on
+its 3 um VOUT strap (the load point), not on a thin spine.
+The pass device's gate G shares the channel with the clock phases: its track has a grounded Metal4 track on each
+side (SHIELD; the extraction found 23.6 / 23.3 fF from G to P1N / P2N without them).
+VOUT sense line: the divider's top R1 is not wired by the router; a Metal2 wire runs from the load point under the
+pass device to R1, inside a closed grounded Metal2 shield band (spacing and width from the tech table), tied to
+the pass device's lower substrate-tie strip (VSS) on Metal1. TEXT markers SENSE_LOAD and SENSE_DIV mark its two
+ends for the layer check.
 
 Faults (-rd fault=..., the planted-fault tests): see FAULTS.
 """
@@ -27,7 +33,14 @@ from igalo import lytech as T  # noqa: E402
 
 pya = lygen.pya
 
-FLOORPLAN = [["XCK", "XSC", "XEA"], ["R1", "R20", "R21", "R22", "R23", "R24", "XMN"]]
+FLOORPLAN = [["XCK", "XSC", "R24", "R23", "R22", "R21", "R20", "R1", "XMN", "XEA"]]
+# drawn under C_S's plates inside the SC network's footprint (sc_shifter meta `under_cs`), left to right, bottoms
+# level: the divider, then the pass device at the right edge, top-aligned (its terminals rise to the channel)
+UNDER_CS = ["R24", "R23", "R22", "R21", "R20", "R1", "XMN"]
+MIRROR = ["XCK"]        # pins (spines) on its right edge, facing the SC network's phase pins
+# the pass device's gate G between grounded Metal4 tracks in the channel it shares with the clock phases (every
+# clock edge kicked the gate through the tracks beside it)
+SHIELD = {"G": "VSS"}
 FAULTS = {
     "no_shield": "one side of the VOUT sense shield removed",
 }
@@ -41,8 +54,8 @@ def sense_line(b, fault=""):
     xl, yl = b.to_block(mn, *lp)
     p_term = next(t for t in r1.terms if t[0] == "VOUT")
     xr, yr = b.to_block(r1, p_term[1], p_term[2])
-    row = b.rows[1]
-    ys = row["y"] + row["height"] + 1.5
+    # the horizontal run 1.5 um below the pass device and the divider (all under C_S), right to left
+    ys = min(mn.y + mn.bbox[1], min(b.items[n].y + b.items[n].bbox[1] for n in UNDER_CS)) - 1.5
     w, sp, sh = T.choice("sense_width"), T.choice("shield_space"), T.choice("shield_width")
     c.via(2, xl, yl)          # Metal3 strap -> Metal2 sense wire
     wire = pya.Region()
@@ -60,12 +73,11 @@ def sense_line(b, fault=""):
         band -= pya.Region(pya.Box(lygen.u(xr + 1.0), lygen.u(ys + w / 2), lygen.u(xl - 1.0), lygen.u(ys + 2.0)))
     c.cell.shapes(m2).insert(band)
     # END SOLUTION
-    # ground: the band's upper side above R1's drop, stacked to Metal4, over to the VSS spine
-    xg, yg = xr, ys + w / 2 + sp + sh / 2
-    c.stack(xg, yg, 2, 4)
-    xv = b.spine_x["VSS"]
-    c.hwire(4, yg, xv, xg)
-    c.via(3, xv, yg)
+    # ground: the band's upper side, under the pass device, up on Metal1 to the pass device's lower tie strip (VSS)
+    xg, yg = mn.x + 10.0, ys + w / 2 + sp + sh / 2
+    y_tie = b.to_block(mn, 0.0, b.children["ldo_pass"].tie_y)[1]
+    c.via(1, xg, yg, pad_lo=0.4, pad_hi=0)
+    c.box("Metal1", xg - 0.25, yg, xg + 0.25, y_tie)
     c.text("TEXT", "SENSE_LOAD", xl, yl)
     c.text("TEXT", "SENSE_DIV", xr, yr)
     return {"load": [xl, yl], "div": [xr, yr], "ys": ys}
@@ -85,8 +97,25 @@ def build(ly, cells):
     b.children = out
     b.drop.add(("R1", "VOUT"))
     devs = {d["name"]: d for d in sc["devices"]}
-    b.place_rows(lygen.rows_of(b, devs, FLOORPLAN, children=out))
-    b.route(own_pins=("VIN", "VOUT"), top_margin=4.0)
+    rows = lygen.rows_of(b, devs, FLOORPLAN, children=out)
+    for n in MIRROR:
+        lygen.mirror_x(b.items[n])
+    # under C_S: the region's frame is the SC network's; its bottom-left in the host's terms (dx from the host's
+    # left edge, oy above the row base, where the host's bottom sits)
+    host = b.items["XSC"]
+    x0, y0, x1, y1 = out["sc_shifter"].meta["under_cs"]
+    mn = b.items["XMN"]
+    oy_mn = y1 - 1.0 - mn.h - host.bbox[1]
+    dx = x0 + 1.0 - host.bbox[0]
+    for n in UNDER_CS[:-1]:
+        it = b.items[n]
+        lygen.overlay(it, host, dx, oy_mn + 2.0)
+        dx += it.w + 0.6
+    if dx + mn.w + 1.0 > x1 - host.bbox[0]:
+        raise ValueError("ldo_nmos_db: the divider and the pass device do not fit under C_S")
+    lygen.overlay(mn, host, x1 - 1.0 - mn.w - host.bbox[0] - lygen.P, oy_mn)
+    b.place_rows(rows)
+    b.route(own_pins=("VIN", "VOUT"), shield=SHIELD)
     b.meta = {"sense": sense_line(b, fault)}
     # wide power pins on the pass device
     mn = b.items["XMN"]

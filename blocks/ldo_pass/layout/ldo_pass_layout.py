@@ -2,13 +2,16 @@
 
   klayout -zz -rd json=IN.json -rd out=DIR -r blocks/ldo_pass/layout/ldo_pass_layout.py
 
-Sizes come from the schematic (IN.json: total W, L, fingers). Drawn as two half-arrays of fingers mirrored about
-a shared drain bus, because 20 mA must not flow through a thin bar:
+Sizes come from the schematic (IN.json: total W, L, fingers). Drawn as PAIRS pairs of half-arrays of fingers, each
+pair mirrored about a shared drain bus, because 20 mA must not flow through a thin bar; the pairs are stacked on a
+shared substrate-tie strip (two pairs: 91 x 80 um, which fits under the 127 um square of C_S, where the whole
+regulator draws it; one pair was 173 x 41 um):
   VIN   drains: every drain strip widened to carry Via1 along its length, a Metal2 strap over it up to the
-        shared VIN bus (Metal2 + Metal3, 4 um) between the two halves
+        shared VIN bus (Metal2 + Metal3, 4 um) between the two halves; the pairs' VIN buses joined by Metal4 straps
   VOUT  sources: every source strip down (up, in the mirrored half) into an outer VOUT bus (Metal1-3, 4 um);
-        the two VOUT buses are joined by a 3 um Metal3 strap on the right -- the load point of the regulator
-  VG    gate fingers joined by a poly bar with contacts; the two halves' gate bars meet on a Metal1 strap left
+        the VOUT buses are joined by a 3 um Metal3 strap on the right -- the load point of the regulator
+  VG    gate fingers joined by a poly bar with contacts; a pair's gate bars meet on a Metal1 strap left, the
+        pairs' straps are joined on Metal4
   VSS   p+ tie strips along both outer edges (every N+ Activ within LU.b of a tie)
 Terminals (for the parent's router) rise on Metal3 at the left (VSS, VIN, VG) and along the VOUT strap.
 """
@@ -22,6 +25,9 @@ from igalo import lygen  # noqa: E402
 from igalo import lytech as T  # noqa: E402
 
 BUS = 4.0       # width of the VIN and VOUT buses (um)
+PAIRS = 2       # pairs of half-arrays stacked (on a shared tie strip): 2 make it 95 x 80 um, to fit under C_S
+VSTRAP, VSTRAP_GAP = 4.0, 12.0  # Metal4 straps joining the pairs' VIN buses (width, gap; um): ~25 % of the width
+# under C_S, whose Metal5 plate (H) couples to what lies under it (labs/05_layout/README.md, Area)
 
 
 class Pass:
@@ -36,14 +42,17 @@ class Pass:
         wf = lygen.snap(w_total / nf_total)
         if wf > 10.0 + 1e-9:
             raise ValueError(f"{name}: fingers of {wf} um; the generator draws at most 10 um")
-        half = nf_total // 2
-        halves = [half, nf_total - half]
+        n = 2 * PAIRS
+        parts = [nf_total // n + (1 if i < nf_total % n else 0) for i in range(n)]
         P, C0 = lygen.P, lygen.C0
-        ym = wf + 0.18 + 0.36 + 0.66 + BUS / 2        # mirror axis: centre of the VIN bus
+        ym = wf + 0.18 + 0.36 + 0.66 + BUS / 2        # mirror axis of a pair: centre of its VIN bus
         strip_w = 0.30
+        y_lo = -1.0 - BUS - 1.4                       # a pair's outer tie strips: y_lo .. y_lo + 0.6 and mirrored
+        pitch_y = lygen.snap(2 * ym - 2 * y_lo - 0.6)  # pairs stacked on a shared tie strip
         width = 0.0
         gate_y = []
-        for k, nf in enumerate(halves):
+        x_ends = []
+        for k, nf in enumerate(parts):
             pc = ly.create_cell("nmosHV", "SG13_dev", {"w": f"{wf * nf:.4f}u", "l": f"{d['l']:.4f}u",
                                                        "ng": str(nf)})
             sub = ly.create_cell(f"{name}_half{k}")
@@ -53,6 +62,7 @@ class Pass:
             strips = [(b.left / 1000, b.right / 1000) for b in m1]
             pb = sorted((b.bbox() for b in pc.shapes(ly.layer(*T.layer("GatPoly"))).each()), key=lambda b: b.left)
             x_end = strips[-1][1]
+            x_ends.append(x_end)
             width = max(width, x_end)
             # sources (even strips) into the outer VOUT bus below
             for a, b in strips[0::2]:
@@ -89,38 +99,63 @@ class Pass:
             for j in range(int((x_end + 4.6) / 0.6)):
                 s.cont(-3.6 + j * 0.6, (yt0 + yt1) / 2)
             s.box("ThickGateOx", -4.4, yt0 - 0.5, x_end + 4.0, yv1)
-            if k == 0:
-                c.place(sub, 0, 0)
-            else:   # mirrored about the VIN bus axis
+            oy = (k // 2) * pitch_y
+            if k % 2 == 0:
+                c.place(sub, 0, oy)
+            else:   # mirrored about the pair's VIN bus axis
                 self.cell.insert(lygen.pya.CellInstArray(sub.cell_index(),
-                                                         lygen.pya.Trans(lygen.pya.Trans.M0, 0, lygen.u(2 * ym))))
+                                                         lygen.pya.Trans(lygen.pya.Trans.M0, 0,
+                                                                         lygen.u(oy + 2 * ym))))
         self.ym = ym
-        y_lo = -1.0 - BUS - 1.4
-        y_hi = 2 * ym - y_lo
-        # gate bars joined on Metal1 at the left
-        g0, g1 = gate_y[0], 2 * ym - gate_y[1]
-        c.box("Metal1", -1.3, g0 - 0.13, -0.8, g1 + 0.13)
-        # VOUT strap on the right joining the two VOUT buses (Metal3, 3 um): the load point
+        y_hi = (PAIRS - 1) * pitch_y + 2 * ym - y_lo
+        # each pair's gate bars joined on Metal1 at the left; the pairs' gates joined on Metal4 (x_vg)
+        x_vss, x_vin, x_vg = C0 - 6 * P, C0 - 4 * P, C0 - 2 * P
+        g_up = []
+        for p in range(PAIRS):
+            oy = p * pitch_y
+            g0, g1 = oy + gate_y[2 * p], oy + 2 * ym - gate_y[2 * p + 1]
+            c.box("Metal1", -1.3, g0 - 0.13, -0.8, g1 + 0.13)
+            g_up.append(g1)
+        if PAIRS > 1:
+            for g in g_up:
+                c.stack(x_vg, g, 1, 4)
+            c.vwire(4, x_vg, g_up[0], g_up[-1])
+            # the pairs' VIN buses joined by Metal4 straps across the pairs (Via3 arrays on each bus's Metal3)
+            xe = min(x_ends)
+            k0 = 0
+            xs = -0.2
+            while xs + VSTRAP <= xe + 0.3:
+                c.box("Metal4", xs, ym - BUS / 2, xs + VSTRAP, (PAIRS - 1) * pitch_y + ym + BUS / 2)
+                for p in range(PAIRS):
+                    self._via_array(c, 3, xs + 0.2, p * pitch_y + ym - BUS / 2 + 0.3, xs + VSTRAP - 0.45,
+                                    p * pitch_y + ym + BUS / 2 - 0.5)
+                xs += VSTRAP + VSTRAP_GAP
+                k0 += 1
+        # VOUT strap on the right joining every VOUT bus (Metal3, 3 um): the load point
         xs0 = math.ceil((width + 0.8) / P) * P + C0 - 0.15
         self.vout_x = (xs0, xs0 + 3.0)
-        c.box("Metal3", xs0, -7.0, xs0 + 3.0, 2 * ym + 1.0 + BUS)
+        y_top_bus = (PAIRS - 1) * pitch_y + 2 * ym + 1.0 + BUS
+        c.box("Metal3", xs0, -7.0, xs0 + 3.0, y_top_bus)
         self.load_point = (xs0 + 1.5, -6.6)     # below the tie strip: no Metal2 of the device near it
-        # terminals: VSS (left, both tie strips), VIN (left end of the VIN bus), VG (upper gate bar), VOUT
-        x_vss, x_vin, x_vg = C0 - 6 * P, C0 - 4 * P, C0 - 2 * P
+        self.tie_y = y_lo + 0.3                 # the lowest tie strip's centre line (Metal1 on VSS)
+        # terminals: VSS (left, every tie strip), VIN (left end of the top VIN bus), VG (top gate bar), VOUT
         top = y_hi + 1.0
-        c.stack(x_vss, (y_lo + y_lo + 0.6) / 2, 1, 3)
-        c.stack(x_vss, (y_hi + y_hi - 0.6) / 2, 1, 3)
-        c.vwire(3, x_vss, (y_lo + y_lo + 0.6) / 2, top - 0.15)
+        ty = [(y_lo + y_lo + 0.6) / 2] + [p * pitch_y + (2 * ym - y_lo) - 0.3 for p in range(PAIRS)]
+        for y in ty:
+            c.stack(x_vss, y, 1, 3)
+        c.vwire(3, x_vss, ty[0], top - 0.15)
+        g1 = g_up[-1]
         c.stack(x_vg, g1, 1, 3)
         c.vwire(3, x_vg, g1, top - 0.15)
-        c.vwire(3, x_vin, ym - BUS / 2 + 0.2, top - 0.15)
+        ymt = (PAIRS - 1) * pitch_y + ym
+        c.vwire(3, x_vin, ymt - BUS / 2 + 0.2, top - 0.15)
         x_vout = xs0 + 1.35     # on the parent's column grid (C0 + k P), inside the 3 um strap
-        c.vwire(3, x_vout, 2 * ym + 1.0 + BUS - 0.5, top - 0.15)
-        self.terms = [(d["nets"]["B"], x_vss, (y_lo + y_lo + 0.6) / 2), (d["nets"]["D"], x_vin, ym),
-                      (d["nets"]["G"], x_vg, g1), (d["nets"]["S"], x_vout, 2 * ym + 1.0 + BUS - 0.5)]
+        c.vwire(3, x_vout, y_top_bus - 0.5, top - 0.15)
+        self.terms = [(d["nets"]["B"], x_vss, ty[0]), (d["nets"]["D"], x_vin, ymt),
+                      (d["nets"]["G"], x_vg, g1), (d["nets"]["S"], x_vout, y_top_bus - 0.5)]
         self.bbox = (-4.5, -7.6, xs0 + 3.5, top)
-        self.meta = {"vin_bus": [-2.55, ym - BUS / 2, width + 0.5, ym + BUS / 2],
-                     "vout_strap": [xs0, -7.0, xs0 + 3.0, 2 * ym + 1.0 + BUS]}
+        self.meta = {"vin_bus": [-2.55, ymt - BUS / 2, width + 0.5, ymt + BUS / 2],
+                     "vout_strap": [xs0, -7.0, xs0 + 3.0, y_top_bus]}
         self.pin_x = {}
         self.ring_box = None
 

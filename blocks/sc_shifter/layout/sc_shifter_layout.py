@@ -3,8 +3,10 @@
   klayout -zz -rd json=IN.json -rd out=DIR -r blocks/sc_shifter/layout/sc_shifter_layout.py
 
 Sizes come from the schematic's netlist (IN.json). Floorplan: two rows facing each other across one routing
-channel: C_S (four MIM units in a square) below; above it (mirrored) C_R, C_VB, the V_B divider RTA/RTB (RTB in
-segments no taller than C_R) and a cell of the switches (sc_shifter_sw: S1-S4 with S3's NMOS half, facing S3's
+channel: C_R, C_VB, the V_B divider RTA/RTB (RTB in segments no taller than C_R) and a cell of the switches below;
+C_S (four MIM units in a square) above it (mirrored: its plate tabs face the channel, so the block's top ~128 um
+hold nothing but C_S's plates on Metal5 / TopMetal1: meta `under_cs`, where the parent draws the pass device and
+the divider, labs/05_layout/README.md, Area); the switches are sc_shifter_sw (S1-S4 with S3's NMOS half, facing S3's
 PMOS half in its own n-well on G, its body). The switch cell is routed like a block; the schematic has no such
 level, so the kit's LVS flattens it into sc_shifter (its `align` step).
 Why: the earlier floorplan gave the four small switches a full-width row pair of their own above C_S and C_R
@@ -21,7 +23,11 @@ SWITCHES = [
     ["S1", "S2", "S3N", "S4"],
     ["S3P"],
 ]
-FLOORPLAN = [["CS"], ["CR", "CVB", "RTB", "RTA", "XSW"]]
+FLOORPLAN = [["CR", "CVB", "RTB", "RTA", "XSW"], ["CS"]]
+# spines nearest the rows first: G and H (tied to G through C_S) and the quiet nets, then VSS, then the clock
+# phases outermost, so that the phases' pins face the clock generator on the left (short phase wires at the top
+# level) and a grounded spine lies between them and G
+SPINES = ["G", "H", "VB", "VIN", "VSS", "P2P", "P2N", "P1N"]
 
 
 def build(ly, cells):
@@ -39,7 +45,14 @@ def build(ly, cells):
     top = {n: d for n, d in devs.items() if n not in inner}
     top["XSW"] = {"name": "XSW", "kind": "inst", "cell": "sc_shifter_sw", "nets": {p: p for p in pins}}
     b.place_rows(lygen.rows_of(b, top, FLOORPLAN, children={"sc_shifter_sw": sw}))
-    b.route()
+    b.route(spine_order=SPINES)
+    # the area under C_S's plates (block frame): nothing of this block but the plates (Metal5 on H, TopMetal1 on
+    # G) above Metal4 there: the parent may draw devices under it (ldo_nmos_db: the pass device and the divider)
+    cs = b.items["CS"]
+    w = cs.bbox[2] - 0.6
+    x0, y1 = b.to_block(cs, 0.0, 0.0)
+    x1, y0 = b.to_block(cs, w, w)
+    b.meta = {"under_cs": [x0, min(y0, y1), x1, max(y0, y1)]}
     return {"sc_shifter": b}
 
 
