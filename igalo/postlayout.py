@@ -90,19 +90,29 @@ def quasi(qs: Path, tag: str, cl: list) -> dict:
     return res
 
 
-def clocked(inc: Path, caps: Path, cl: list, runs: str) -> dict:
-    """Clocked run A (and B) at each corner, one at a time (the waveforms are cached by reg_benches)."""
+def _clocked_one(inc: Path, caps: Path, c, part: str) -> dict:
+    try:
+        r = rb.run_a(inc, c, caps=caps) if part == "a" else rb.run_b(inc, c)
+        r.pop("wave", None)
+        return r
+    except Exception as exc:
+        return {"error": str(exc)}
+
+
+def clocked(inc: Path, caps: Path, cl: list, runs: str, pool=None) -> dict:
+    """Clocked run A (and B) at each corner, one at a time, or in the processes of `pool` (then the values are
+    futures: collect()). The waveforms are cached by reg_benches, so a second call reads them back."""
     res = {}
     for part in runs:
         res[part] = {}
         for c in cl:
-            try:
-                r = rb.run_a(inc, c, caps=caps) if part == "a" else rb.run_b(inc, c)
-                r.pop("wave", None)
-                res[part][c.name] = r
-            except Exception as exc:
-                res[part][c.name] = {"error": str(exc)}
+            res[part][c.name] = (pool.submit(_clocked_one, inc, caps, c, part) if pool is not None
+                                 else _clocked_one(inc, caps, c, part))
     return res
+
+
+def collect(res: dict) -> dict:
+    return {p: {k: (v.result() if hasattr(v, "result") else v) for k, v in d.items()} for p, d in res.items()}
 
 
 def figures(res: dict, cl: list, area: float | None = None) -> dict:
@@ -146,26 +156,38 @@ def table(pre: dict, post: dict, cl: list) -> str:
 
 
 def run(net: str = "full", runs: str = "", cl: list | None = None, fresh: bool = False,
-        clocked_corners: list | None = None) -> dict:
+        clocked_corners: list | None = None, jobs: int = 1) -> dict:
+    """jobs > 1: the clocked runs in that many processes, started before the quasi-static benches."""
+    import concurrent.futures as cf
     cl = cl or corners.corner_set("short")
     t0 = time.time()
     P = prepare(fresh)
     out = {"prep": {k: (str(v) if isinstance(v, Path) else v) for k, v in P.items()}}
     t1 = time.time()
+    pool = cf.ProcessPoolExecutor(max_workers=jobs) if runs and jobs > 1 else None
+    ccl = [c for c in cl if not clocked_corners or c.name in clocked_corners]
+    if pool is not None:      # the long runs first (post-layout ones first: the schematic's are often cached)
+        c_post = clocked(P["reduced"], P["pre"], ccl, runs, pool)
+        c_pre = clocked(P["pre"], P["pre"], ccl, runs, pool)
     res_pre = quasi(P["pre_qs"], "postlayout-pre", cl)
     res_post = quasi(P[f"{net}_qs"], f"postlayout-{net}", cl)
     t2 = time.time()
     if runs:
-        ccl = [c for c in cl if not clocked_corners or c.name in clocked_corners]
-        res_pre.update(clocked(P["pre"], P["pre"], ccl, runs))
-        res_post.update(clocked(P["reduced"], P["pre"], ccl, runs))
+        if pool is not None:
+            res_pre.update(collect(c_pre))
+            res_post.update(collect(c_post))
+            pool.shutdown()
+        else:
+            res_pre.update(clocked(P["pre"], P["pre"], ccl, runs))
+            res_post.update(clocked(P["reduced"], P["pre"], ccl, runs))
     t3 = time.time()
     judge = _lab04_judge()
     out.update({"net": net, "runs": runs, "corners": [c.name for c in cl], "pre": res_pre, "post": res_post,
                 "clocked_corners": [c.name for c in cl if not clocked_corners or c.name in clocked_corners],
                 "checks_pre": [(c.id, c.passed, c.message) for c in judge(res_pre, cl)],
                 "checks_post": [(c.id, c.passed, c.message) for c in judge(res_post, cl)],
-                "t_prepare": t1 - t0, "t_quasi": t2 - t1, "t_clocked": t3 - t2})
+                "t_prepare": t1 - t0, "t_quasi": t2 - t1, "t_clocked": (t3 - t1) if pool is not None else (t3 - t2),
+                "jobs": jobs if pool is not None else 1})
     out["fig_pre"] = figures(res_pre, cl)
     out["fig_post"] = figures(res_post, cl, P["area_m2"])
     return out
@@ -211,7 +233,8 @@ def report(out: dict, cl: list) -> str:
     for cid, ok, msg in out["checks_post"]:
         txt.append(f"- {'PASS' if ok else 'FAIL'} {cid}: {msg}")
     txt += ["", f"Run times: prepare {out['t_prepare']:.0f} s, quasi-static {out['t_quasi']:.0f} s, clocked "
-            f"{out['t_clocked']:.0f} s."]
+            f"{out['t_clocked']:.0f} s" + (f" ({out['jobs']} processes, beside the quasi-static benches)."
+                                            if out.get("jobs", 1) > 1 else ".")]
     return "\n".join(txt) + "\n"
 
 
@@ -237,10 +260,11 @@ def main(argv=None) -> int:
     ap.add_argument("--corners", default="short")
     ap.add_argument("--clocked-corners", default="", help="comma list: the clocked runs at these corners only")
     ap.add_argument("--fresh", action="store_true")
+    ap.add_argument("--jobs", type=int, default=1, help="clocked runs in this many processes (each 15-40 min)")
     ap.add_argument("--report", default=str(REPORT))
     a = ap.parse_args(argv)
     cl = corners.corner_set(a.corners)
-    out = run(a.net, a.clocked, cl, a.fresh, [x for x in a.clocked_corners.split(",") if x])
+    out = run(a.net, a.clocked, cl, a.fresh, [x for x in a.clocked_corners.split(",") if x], a.jobs)
     (env.BUILD / "pex" / "postlayout.json").write_text(json.dumps(_jsonable(out), indent=1))
     text = report(out, cl)
     Path(a.report).parent.mkdir(parents=True, exist_ok=True)

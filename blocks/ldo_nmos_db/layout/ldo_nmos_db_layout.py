@@ -6,8 +6,10 @@ also the regulator's bleeder (gen_ldo_nmos_db.py: no separate bleeder, no on-chi
   klayout -zz -rd json=IN.json -rd out=DIR [-rd fault=NAME] -r blocks/ldo_nmos_db/layout/ldo_nmos_db_layout.py
   (python -m igalo.layout build ldo_nmos_db writes IN.json from the schematic first)
 
-Floorplan: one row -- clock generator (mirrored: its phase pins on its right edge, next to the SC network's), SC
-network, amplifier in its ring -- under one routing channel. The pass device (two pairs of half-arrays) and the
+Floorplan (FLOORPLANS): the clock generator, the SC network and the amplifier in its ring in one row under one
+routing channel (clock generator mirrored: its phase pins on its right edge, next to the SC network's), or, for a
+wide and low clock generator, the clock generator in a second row facing the first (the smaller box is drawn).
+The pass device (two pairs of half-arrays) and the
 divider are drawn under C_S, inside the SC network's footprint: its top ~128 um hold nothing but C_S's plates
 (Metal5 bottom plate on H, TopMetal1 top plate on G), and the kit's deck has no rule on what lies under a MIM
 (labs/05_layout/README.md, Area: why, and what the plates couple to). Earlier plans: amplifier + divider + pass
@@ -33,11 +35,27 @@ from igalo import lytech as T  # noqa: E402
 
 pya = lygen.pya
 
-FLOORPLAN = [["XCK", "XSC", "R24", "R23", "R22", "R21", "R20", "R1", "XMN", "XEA"]]
 # drawn under C_S's plates inside the SC network's footprint (sc_shifter meta `under_cs`), left to right, bottoms
 # level: the divider, then the pass device at the right edge, top-aligned (its terminals rise to the channel)
 UNDER_CS = ["R24", "R23", "R22", "R21", "R20", "R1", "XMN"]
-MIRROR = ["XCK"]        # pins (spines) on its right edge, facing the SC network's phase pins
+# two floorplans; the one with the smaller bounding box (estimated from the blocks' own boxes) is drawn:
+#  row    clock generator, SC network, amplifier side by side (a tall, narrow clock generator); the clock
+#         generator mirrored (MIRROR): its pins (spines) on its right edge, facing the SC network's phase pins
+#  stack  SC network and amplifier, and above them, facing down across the channel, the clock generator (a wide,
+#         low one); its phase pins (left) then sit above the SC network's (left)
+FLOORPLANS = {"row": [["XCK", "XSC"] + UNDER_CS + ["XEA"]],
+              "stack": [["XSC"] + UNDER_CS + ["XEA"], ["XCK"]]}
+MIRROR = {"row": ["XCK"], "stack": []}
+
+
+def floorplan(out):
+    """'row' or 'stack' (FLOORPLANS), whichever box is smaller, from the blocks' own boxes."""
+    w = {k: out[k].bbox[2] - out[k].bbox[0] for k in ("clk_gen", "sc_shifter", "ea_miller")}
+    h = {k: out[k].bbox[3] - out[k].bbox[1] for k in w}
+    row = (w["clk_gen"] + w["sc_shifter"] + w["ea_miller"]) * max(h.values())
+    stack = max(w["sc_shifter"] + w["ea_miller"], w["clk_gen"]) * (max(h["sc_shifter"], h["ea_miller"]) +
+                                                                   h["clk_gen"])
+    return "row" if row <= stack else "stack"
 # the pass device's gate G between grounded Metal4 tracks in the channel it shares with the clock phases (every
 # clock edge kicked the gate through the tracks beside it)
 SHIELD = {"G": "VSS"}
@@ -97,8 +115,9 @@ def build(ly, cells):
     b.children = out
     b.drop.add(("R1", "VOUT"))
     devs = {d["name"]: d for d in sc["devices"]}
-    rows = lygen.rows_of(b, devs, FLOORPLAN, children=out)
-    for n in MIRROR:
+    plan = floorplan(out)
+    rows = lygen.rows_of(b, devs, FLOORPLANS[plan], children=out)
+    for n in MIRROR[plan]:
         lygen.mirror_x(b.items[n])
     # under C_S: the region's frame is the SC network's; its bottom-left in the host's terms (dx from the host's
     # left edge, oy above the row base, where the host's bottom sits)
@@ -116,7 +135,7 @@ def build(ly, cells):
     lygen.overlay(mn, host, x1 - 1.0 - mn.w - host.bbox[0] - lygen.P, oy_mn)
     b.place_rows(rows)
     b.route(own_pins=("VIN", "VOUT"), shield=SHIELD)
-    b.meta = {"sense": sense_line(b, fault)}
+    b.meta = {"sense": sense_line(b, fault), "floorplan": plan}
     # wide power pins on the pass device
     mn = b.items["XMN"]
     vb, vs = out["ldo_pass"].meta["vin_bus"], out["ldo_pass"].meta["vout_strap"]
