@@ -471,21 +471,49 @@ def lvs(block: str = "ldo_nmos_db") -> dict:
 
 def coupling(spice: Path, net: str, others: list) -> dict:
     """Coupling capacitance (F) of a post-layout netlist between `net` and each of `others`, per subcircuit, from
-    the C cards whose two nodes belong to the two nets (extresist nodes NET.nK count as NET; a child's node as
-    the parent sees it, XSC/NET, too)."""
-    out = {}
-    sub = None
+    the C cards whose two nodes belong to the two nets. A node belongs to a net when the net's name is reached
+    from it through the subcircuit's R cards (extresist networks join nodes of one net only; the kit's resistors
+    are X devices), or when its name is the net's (NET.nK, or a child's node XSC/NET as the parent sees it)."""
+    subs, sub = {}, None
     for c in _cards(Path(spice).read_text()):
         tok = c.split()
         if not tok:
             continue
         if tok[0].lower() == ".subckt":
             sub = tok[1]
-        elif tok[0][0] in "Cc" and sub and len(tok) >= 4:
-            a, b = (_base(t.split("/")[-1]) for t in tok[1:3])
+            subs[sub] = {"R": [], "C": []}
+        elif tok[0].lower() == ".ends":
+            sub = None
+        elif sub and tok[0][0] in "Rr" and len(tok) >= 4:
+            subs[sub]["R"].append((tok[1], tok[2]))
+        elif sub and tok[0][0] in "Cc" and len(tok) >= 4:
+            subs[sub]["C"].append((tok[1], tok[2], _value(tok[3])))
+    out = {}
+    for sub, d in subs.items():
+        parent = {}
+
+        def find(x):
+            parent.setdefault(x, x)
+            while parent[x] != x:
+                parent[x] = parent[parent[x]]
+                x = parent[x]
+            return x
+        for a, b in d["R"]:
+            parent[find(a)] = find(b)
+        names = {}
+        for x in list(parent):
+            base = _base(x.split("/")[-1])
+            if not base.startswith(("a_", "w_")) and base != "0":
+                names.setdefault(find(x), set()).add(base)
+
+        def net_of(x):
+            base = _base(x.split("/")[-1])
+            got = names.get(find(x), set()) if x in parent else set()
+            return got or {base}
+        for a, b, v in d["C"]:
+            na, nb = net_of(a), net_of(b)
             for o in others:
-                if {a, b} == {net, o}:
-                    v = _value(tok[3])
+                if (net in na and o in nb) or (o in na and net in nb):
                     out.setdefault(sub, {}).setdefault(o, 0.0)
                     out[sub][o] += v
     return out
