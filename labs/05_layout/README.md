@@ -44,8 +44,19 @@ the spacing rules (DRC), ring removed, ring with a 2 um gap, shield removed (lay
 ## The whole regulator (`make layout`, about 10 minutes; not part of `make test`)
 Every block and the whole `ldo_nmos_db` built, DRC, LVS and the layer checks; the report is
 `build/layout/signoff.json`. The whole regulator is laid out as one cell: amplifier in its ring, clock generator
-with four boosters, SC network, pass device (two half-arrays of 197 fingers on a shared VIN bus), divider (also
-the bleeder; the block has no decap: the 100 pF is the load's, spec row `area`).
+with four boosters, SC network, pass device (two stacked pairs of half-arrays of 98-99 fingers, each pair on a
+shared VIN bus) and divider (also the bleeder; the block has no decap: the 100 pF is the load's, spec row
+`area`), the last two drawn under C_S (section Area). In the top channel the pass device's gate G and the
+reference VREF each run between two grounded Metal4 tracks (`SHIELD` in ldo_nmos_db_layout.py, drawn by the
+router's `shield` option), and the clock phases go straight from the clock generator's pins to the SC network's
+next to them. Measured on the extraction (`python -m igalo.pex coupling`, all levels):
+
+| coupling | before (0.0914 mm² layout) | now |
+|---|---|---|
+| G to P1N / P2N / P2P, top level | 23.56 / 23.33 / 0.00 fF | 0.00 / 0.00 / 0.00 fF |
+| G to P1N / P2N / P2P, all levels (sc_shifter's switches included) | 23.64 / 24.17 / 0.73 fF | 0.08 / 0.85 / 0.75 fF |
+| H to P1N (sc_shifter: H's spine was next to P1N's) | 28.13 fF | 4.98 fF |
+| VREF to H (their tracks side by side in the new channel, before VREF's shield) | 0.03 fF | 23.40 -> 0.06 fF |
 
 ## Area (spec row `area`, 0.06 mm²)
 Hand count first (sizes from the schematic, `build/layout/ldo_nmos_db/ldo_nmos_db.json`):
@@ -54,20 +65,46 @@ Hand count first (sizes from the schematic, `build/layout/ldo_nmos_db/ldo_nmos_d
 |---|---|
 | MIM plates, every cap_cmim (C_S 4 x 62.7² = 15,725 µm², C_R 1,260, C_VB 900, C_F 1,998, C_C 400, C_PB 400, clk_gen 469, four boosters 1,681) | 22,834 µm² = 0.0228 mm² |
 | the same with the 0.6 µm Metal5 enclosure of each plate (MIM.c) | 0.0244 mm² |
-| pass device as drawn (394 fingers of 10 µm / 0.45 µm, two half arrays on a shared VIN bus): 173.0 x 41.4 µm | 0.0072 mm² |
-| sum: the capacitors and the pass device alone | **0.0316 mm²** |
+| pass device as drawn now (394 fingers of 10 µm / 0.45 µm, two stacked pairs of half arrays): 91.4 x 80.0 µm | 0.0073 mm² |
+| sum: the capacitors and the pass device alone | **0.0317 mm²** |
 
-So 0.06 mm² is not out of reach physically: 0.028 mm² would be left for the ~190 other devices, the divider,
-the ring and the wiring. The layout measures **0.0914 mm²** (377.3 x 242.2 µm; it was 0.112 mm²). What changed:
-the clock generator, SC network and amplifier now share one row of about one height with the divider and the pass
-device facing them (the pass device had 97 µm of empty height under it); the SC network's four switches sit in a
-cell of their own beside C_R instead of a full-width row pair (sc_shifter 0.0304 -> 0.0255 mm²); the clock
-generator's bias resistor is folded into five segments no taller than its capacitors (0.0309 -> 0.0275 mm²).
-MIM over active devices was not used: the kit's rule table (SG13G2 layout rules rev 0.4, section 6.11) has no
-rule that allows it, it only no longer lists the former MIM.i. What still costs area is the router itself: one
-Metal3 column per device terminal and one Metal4 track per net in every channel, and spines left of every block
-(about a third of each block), plus the white space of rows of unequal height. Getting to 0.06 mm² needs a
-denser router (shared columns, two-sided channels, abutted devices), not a new floorplan.
+The pass device no longer adds to it: it is drawn under C_S (below). The layout measures **0.0752 mm²** (377.3 x
+199.2 µm, `make layout`) with the clock generator of this branch (0.0275 mm²).
+History: 0.112 mm² (first plan), 0.0914 mm² (one row of blocks facing the pass device and divider), then this round:
+
+| step | bounding box |
+|---|---|
+| G shielded in the top channel only (floorplan as before) | 377.3 x 244.0 µm = 0.0921 mm² |
+| pass device (two stacked pairs) and divider under C_S, one row of blocks, no sense-line margin above it | 377.3 x 198.0 µm = 0.0747 mm² |
+| VREF shielded as well (two more tracks) | 377.3 x 199.2 µm = 0.0752 mm² |
+| trial build with the clock generator being redrawn on branch wt-clk (commit c9bb298: 182.4 x 84.9 µm, 0.0155 mm², not yet READY): the `stack` floorplan is chosen | 218.3 x 284.2 µm = 0.0620 mm² |
+
+Per block (bounding boxes, `make layout`): clk_gen 158.2 x 174.0 µm = 0.0275 mm² (its clk_booster 69.6 x 53.4 µm), sc_shifter 137.0 x 186.3 µm = 0.0255 mm² (C_S on top now, the pass device and divider under it), ea_miller 74.9 x 138.6 µm = 0.0104 mm², ldo_pass 91.4 x 80.0 µm = 0.0073 mm² (under C_S), divider R1, R20-R24 (under C_S).
+
+**MIM over devices, decided from the deck.** The kit's full DRC deck (`run_drc.py` runs the rule tables of
+`libs.tech/klayout/tech/drc/rule_decks/` and `sg13g2_maximal.drc`) has these MIM rules: MIM.a width, MIM.b space,
+MIM.c Metal5 enclosure, MIM.d MIM enclosure of TopVia1, MIM.e TopMetal1 space to MIM, MIM.f / MIM.g minimum and
+maximum area of one plate, MIM.h TopVia1 only over MIM, MIM.gR the recommended total per chip, and Slt.e1 (no metal
+slits on MIM). None of them says anything about what lies under a MIM, and the layout with the pass device and the
+divider under C_S is DRC 0 on that deck. So it is legal; whether it is wise is a circuit question, answered per
+plate net from the extraction (`python -m igalo.pex coupling --net H --others VIN,VOUT,FB,...`):
+- C_S's bottom plate (Metal5) is **H**, the amplifier's output, and its top plate (TopMetal1) is **G**, the pass
+  device's gate; under the plates: the pass device (G, VIN, VOUT, VSS on Metal1-Metal4) and the divider (VOUT, FB,
+  d1-d4) with the VOUT sense line and its VSS shield (Metal1-Metal2). No clock phase, no switch node.
+- H is tied to G through C_S itself (23.6 pF), so what H sees from VIN and VOUT adds to the pass device's own
+  gate-drain and gate-source capacitance (its gate is 3940 µm x 0.45 µm = 1773 µm² of thick oxide, pF).
+  Measured: H-VIN 162 fF in all (62 fF before), 132 fF of it at the top level (31 fF before): the Metal4 straps
+  joining the two pairs' VIN buses lie under the plate, so they are 4 µm wide at a 16 µm pitch (~25 % cover;
+  6 µm at 8 µm gave 244 fF); H-VOUT below Magic's resolution (the VOUT buses are Metal3, under the straps' level);
+  H-FB 7.0 fF, the amplifier's own and unchanged (the divider under the plate adds < 1 fF to its resistor
+  bodies). No clock phase under C_S: H-P1N fell from 28.1 to 5.0 fF with the reordered spines of sc_shifter.
+- Why not the other way: no MIM over the clock generator or the switches (a phase under H or G is the kick this
+  issue removes), and none over the amplifier (O1 is a high-impedance node; the amplifier has its own MIMs).
+
+What still costs area: the router (one Metal3 column per terminal, one Metal4 track per net and channel, spines
+left of each block), the SC network's lower row (C_R, C_VB, RTA/RTB, switches: 137 x 55 µm with its channel, MIMs
+that cannot sit under C_S), and the white space of a row set by the tallest block (the amplifier is 139 µm tall in a
+186 µm row).
 
 ## Extraction and re-simulation (`make pex`, `make postlayout`, `make postlayout-long`)
 Tool: **Magic** (`extract`, `extresist`, `ext2spice`; igalo/pex.py), checked by **netgen** against the LVS
