@@ -21,7 +21,9 @@ Rules: igalo/lytech.py (spec/layout_tech.yaml) only.
   caps = lycells.CapsOver(block)
   caps.add(row_index, device, x_hint)      before Block.route(); row_index: a lower (even) row, no instances
   block.route(...)
-  caps.draw()                              after: places the plates, grows block.bbox over them
+  caps.draw()                              after: places the plates, grows block.bbox over them, and records
+                                           block.meta['probes']: a Metal3 pad on every net of the block's own
+                                           devices (igalo/clk_post.py labels them to name the extracted nets)
 """
 from __future__ import annotations
 
@@ -70,6 +72,7 @@ class CapsOver:
                     ks.add(round((lygen.snap(it.x + x) - C0) / P))
             for sg in r["segs"]:
                 ks.add(round((sg["x0"] + C0 - C0) / P))
+            ks |= getattr(self.b, "busy_cols", {}).get(ri, set())     # lycells.Jumpers (add them first)
             self.used[ri] = ks
         return self.used[ri]
 
@@ -141,5 +144,54 @@ class CapsOver:
             y0s.append(y_tab_lo)
             y1s.append(ym + l + 0.6)
         b.bbox = (min(x0s), min(y0s), max(x1s), max(y1s))
+        # and one terminal of every other net of the block's own devices (not of child instances)
+        for it in b.items.values():
+            if it.inst:
+                continue
+            for net, x, y in it.terms:
+                if net not in self.probes:
+                    self.probes[net] = list(b.to_block(it, x, y))
         b.meta = dict(getattr(b, "meta", {}), probes=self.probes)
+        return self
+
+
+class Jumpers:
+    """Nets joined inside a row instead of through the channel: the drain of one device to the source of its
+    right-hand neighbour (a starving device and the inverter device it feeds: net O_ns / O_ps), by a Metal3 L
+    from the drain's pad down (or, in a mirrored row, up) to the source's level and across. The drain is the
+    left device's rightmost column and the source the right device's leftmost, so no other Metal3 lies between.
+    Why: through the channel each such net adds two stubs beside the ring nodes' stubs and a track among them
+    (2-3 fF of coupling on each ring node in the extraction)."""
+
+    def __init__(self, block: lygen.Block):
+        self.b = block
+        self.pairs = []
+
+    def add(self, left: str, right: str):
+        b = self.b
+        a, c = b.items[left], b.items[right]
+        net = a.terms[2][0]
+        if c.terms[0][0] != net:
+            raise ValueError(f"{left} drain {net} is not {right}'s source {c.terms[0][0]}")
+        row = [r for r in b.rows if a in r["items"]]
+        if not row or c not in row[0]["items"] or row[0]["items"].index(c) != row[0]["items"].index(a) + 1:
+            raise ValueError(f"{left}, {right}: not neighbours in one row")
+        b.drop.update({(left, net), (right, net)})
+        self.pairs.append((a, c))
+        # the columns the jumper crosses are no free columns for a capacitor's stub (CapsOver)
+        ri = b.rows.index(row[0])
+        ka = round((lygen.snap(a.x + a.terms[2][1]) - C0) / P)
+        kc = round((lygen.snap(c.x + c.terms[0][1]) - C0) / P)
+        if not hasattr(b, "busy_cols"):
+            b.busy_cols = {}
+        b.busy_cols.setdefault(ri, set()).update(range(ka, kc + 1))
+
+    def draw(self):
+        for a, c in self.pairs:
+            _n, xd, yd = a.terms[2]
+            _n, xs, ys = c.terms[0]
+            x0, y0 = self.b.to_block(a, xd, yd)
+            x1, y1 = self.b.to_block(c, xs, ys)
+            self.b.c.vwire(3, x0, y0, y1)
+            self.b.c.hwire(3, y1, x0, x1)
         return self

@@ -181,7 +181,13 @@ def schematic_form(spice: Path, cells: dict, top: str, out: Path) -> dict:
             body.append(c)
         sub[name]["body"] = body
     # the top cell's nets at the instances' pins get the schematic's names
-    insts = {d["cell"]: d for d in cells[top]["devices"] if d["kind"] == "inst"}
+    # (a cell placed more than once, as the four boosters of clk_gen, cannot say which instance is which: its
+    # nets keep the names the layout gives them)
+    n_inst = {}
+    for d in cells[top]["devices"]:
+        if d["kind"] == "inst":
+            n_inst[d["cell"]] = n_inst.get(d["cell"], 0) + 1
+    insts = {d["cell"]: d for d in cells[top]["devices"] if d["kind"] == "inst" and n_inst[d["cell"]] == 1}
     names, taken = {}, set(sub[top]["ports"])
     prio = ["sc_shifter", "clk_gen", "ea_miller", "ldo_pass"]
     lines = sorted((c for c in sub[top]["body"] if c.split()[-1] in insts),
@@ -191,7 +197,7 @@ def schematic_form(spice: Path, cells: dict, top: str, out: Path) -> dict:
         d = insts[tok[-1]]
         for pin, node in zip(cells[tok[-1]]["pins"], tok[1:]):
             want = d["nets"][pin]
-            if node in names or node == want:
+            if node in names or node == want or _base(node) == want:
                 continue
             if want in taken:
                 continue        # the net already has its name at another instance (the node is a piece of its RC)

@@ -27,8 +27,10 @@ from igalo import lycells, lygen  # noqa: E402
 
 RING = lycells.ring_order(5)
 LOGIC_N = ["MNCKI", "MNAN1", "MNBN1", "MNAN2", "MNBN2",
-           "MNq1A", "MNSq1A", "MNq1B", "MNSq1B", "MNB1a", "MNB1b", "MNB1c",
-           "MNq2A", "MNSq2A", "MNq2B", "MNSq2B", "MNB2a", "MNB2b", "MNB2c"]
+           "MNSq1A", "MNq1A", "MNSq1B", "MNq1B", "MNB1a", "MNB1b", "MNB1c",
+           "MNSq2A", "MNq2A", "MNSq2B", "MNq2B", "MNB2a", "MNB2b", "MNB2c"]
+# starved stages: the starving device's drain joins the inverter device's source inside the row (lycells.Jumpers)
+STARVED = [f"O{k}" for k in range(5)] + ["q1A", "q1B", "q2A", "q2B"]
 FLOORPLAN = [
     ["MNOB2", "MNOB1"] + [n for k in RING for n in (f"MNSO{k}", f"MNO{k}")] + ["MN0", "MB", "RB"],
     ["MPOB2", "MPOB1"] + [n for k in RING for n in (f"MPSO{k}", f"MPO{k}")] + ["MP1", "MP0"],
@@ -50,11 +52,16 @@ def build(ly, cells):
     devs = {d["name"]: d for d in sc["devices"]}
     rest = {n: d for n, d in devs.items() if n not in CAPS}
     b.place_rows(lygen.rows_of(b, rest, FLOORPLAN, children=out))
+    jump = lycells.Jumpers(b)
+    for s in STARVED:
+        jump.add(f"MNS{s}", f"MN{s}")
+        jump.add(f"MPS{s}", f"MP{s}")
     caps = lycells.CapsOver(b)
     for name, (ri, over) in CAPS.items():
         caps.add(ri, devs[name], b.items[over].x if over else 0.0)
     b.route()
     caps.draw()
+    jump.draw()
     out["clk_gen"] = b
     return out
 
