@@ -16,8 +16,9 @@ Steps:
      netlist, which the benches see. extresist adds capacitance on the nodes of a resistor network beside the
      .ext figure (a lone 12 x 12 um MIM plate: its bottom plate 2.1 fF to substrate in the .ext, 12.5 fF after
      extresist), so the netlist figure is the pessimistic one
-  4. the Lab 3 bench on the schematic netlist and on the extracted one, per corner: period, non-overlap,
-     boosted high levels, and the safe-operating-area check over every device of the extracted netlist
+  4. the Lab 3 bench on the schematic netlist and on the extracted one (the resistor networks of VSS and VIN
+     dropped, their capacitance kept: COLLAPSE), per corner: period, non-overlap, boosted high levels, and the
+     safe-operating-area check over every device of the extracted netlist
 
 Output: build/clk_post/ and the report blocks/clk_gen/docs/clk_gen_postlayout.md (generated).
 """
@@ -38,6 +39,7 @@ OUT = env.BUILD / "clk_post"
 RING = [f"r{k}" for k in range(5)]
 BOOSTER_NETS = ["OUT", "n1", "phi_lift", "phi_pre", "phi_dis"]
 TARGET = 15e-15          # issue 6: wiring of a ring node and of a booster output
+COLLAPSE = ["VSS", "VIN"]
 
 _LABEL = """
 import json, sys
@@ -138,8 +140,14 @@ def extract() -> dict:
         n = netlist_caps(text, c)
         caps[c] = {k: (e.get(k, float("nan")), n.get(k, float("nan"))) for k in sorted(set(e) | set(n))
                    if not k.startswith("a_") and not k.startswith("w_")}
+    # the bench's netlist: the resistor networks of VSS and VIN dropped (their capacitance stays, summed on the
+    # net), as the whole regulator's reduced netlist drops VSS's (igalo/pex.py, COLLAPSE): the supplies carry
+    # the logic's switching current through a few ohms of wiring (millivolts), and their ~1,500 resistors
+    # slow the transient several times
+    red = OUT / f"{BLOCK}_pex_red.spice"
+    red.write_text(pex.reduce(text, {"*": COLLAPSE}))
     meta = r["meta"]
-    return {"netlist": net, "caps": caps, "bbox": meta["bbox"], "area_um2": meta["area_um2"],
+    return {"netlist": net, "reduced": red, "caps": caps, "bbox": meta["bbox"], "area_um2": meta["area_um2"],
             "t": time.time() - t0, "pex": x}
 
 
@@ -206,7 +214,7 @@ def run(cl: list | None = None, report_file: Path | None = REPORT) -> dict:
     x = extract()
     pre_net = cb.netlist(env.REPO / "blocks" / BLOCK / "xschem" / f"{BLOCK}.sch", "clk-post-pre")
     pre = bench(pre_net, "pre", cl)
-    post = bench(x["netlist"], "post", cl)
+    post = bench(x["reduced"], "post", cl)
     text = report(x, pre, post, cl)
     if report_file:
         Path(report_file).write_text(text)

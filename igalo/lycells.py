@@ -151,7 +151,8 @@ class CapsOver:
             for net, x, y in it.terms:
                 if net not in self.probes:
                     self.probes[net] = list(b.to_block(it, x, y))
-        b.meta = dict(getattr(b, "meta", {}), probes=self.probes)
+        b.meta = dict(getattr(b, "meta", {}), probes=self.probes, spines=sorted(getattr(b, "spine_x", {})),
+                      caps_over={cp["d"]["name"]: [cp["x0"], b.rows[cp["row"]]["y"] + Y0] for cp in self.caps})
         return self
 
 
@@ -195,3 +196,38 @@ class Jumpers:
             self.b.c.vwire(3, x0, y0, y1)
             self.b.c.hwire(3, y1, x0, x1)
         return self
+
+
+def pin_up(block: lygen.Block, net: str, row: int):
+    """After Block.route(own_pins=(net, ...)): the pin of `net` drawn at the block's top edge straight above
+    one of the net's terminals in row `row` (the lower row of the top band; a device terminal or a terminal of a
+    capacitor over the row, lycells.CapsOver): a Metal3 wire from the terminal's
+    pad up through the channel and the upper row to the top edge. The column chosen carries no terminal of the
+    upper row and no other terminal of the band (so no other Metal3 lies on it above the terminal) and no
+    tie. Why: a pin on a spine runs block-high beside the other spines and joins its net by a track from the
+    block's left edge; here the pin is the net's own terminal column."""
+    b = block
+    bands = [b.rows[k:k + 2] for k in range(0, len(b.rows), 2)]
+    band = next(bd for bd in bands if bd[0] is b.rows[row])
+    taken = {}
+    for r in band:
+        for it in r["items"]:
+            for n, x, _y in it.terms:
+                taken.setdefault(round((lygen.snap(it.x + x) - C0) / P), set()).add(n)
+        for sg in r["segs"]:
+            taken.setdefault(round((sg["x0"] + C0 - C0) / P), set()).add(sg["body"])
+    for n, x, _y, bi in b.extra_terms:
+        if bi == bands.index(band):
+            taken.setdefault(round((x - C0) / P), set()).add(n)
+    cands = [b.to_block(it, x, y) for it in b.rows[row]["items"] for n, x, y in it.terms
+             if n == net and (it.name, net) not in b.drop]
+    cands += [(x, b.rows[row]["y"] + y) for n, x, y, bi in b.extra_terms if n == net and bi == bands.index(band)]
+    for xb, yb in cands:
+        k = round((xb - C0) / P)
+        if taken.get(k) == {net}:
+            y_top = b.top + 0.5
+            b.c.vwire(3, xb, yb, y_top)
+            b.c.pin(3, net, xb, y_top)
+            b.pin_x[net] = (xb, y_top)
+            return xb
+    raise RuntimeError(f"{b.name}: no terminal column of {net} in row {row} free up to the top edge")

@@ -39,8 +39,9 @@ def build(ly, cells):
     for name, (ri, over) in CAPS.items():
         x = b.items[over].x if over else 0.0
         caps.add(ri, devs[name], x)
-    b.route()
+    b.route(own_pins=("OUT",))
     caps.draw()
+    lycells.pin_up(b, "OUT", 2)
     return {"clk_booster": b}
 
 

@@ -4,19 +4,22 @@ instances).
 
   klayout -zz -rd json=IN.json -rd out=DIR -r blocks/clk_gen/layout/clk_gen_layout.py
 
-Sizes come from the schematic's netlist (IN.json). Floorplan, three bands of two rows facing across a channel:
-  band 0  the ring oscillator: the squaring inverters OB2, OB1, then the five starved stages side by side in
-          the order 0, 4, 1, 3, 2 (lycells.ring_order), so that every ring node joins neighbouring stages (at
-          most two stage slots apart) on a short track of this band's channel, each stage's timing capacitor CO
-          over its own NMOS pair; then the bias (MN0, MB, RB / MP1, MP0, with CNB and CPB over them). RB last
-          in its row: the row's ThickGateOx box ends at the last MOS, and the kit's LVS finds no rhigh under it
-  band 1  phase generator (CKI, the NORs N1 and N2, the starved delay cells with their capacitors over them, the
-          phase buffers), in signal order
-  band 2  the four boosters, XB1 XB2 below and XB3 XB4 mirrored above, their outputs facing the channel between
-          them, which carries them to the pins
+Sizes come from the schematic's netlist (IN.json). Floorplan, two bands:
+  band 0  an NMOS row facing a PMOS row across one channel, left to right: the squaring inverters OB2, OB1;
+          the ring oscillator, its five starved stages side by side in the order 0, 4, 1, 3, 2
+          (lycells.ring_order) so that every ring node joins neighbouring stages (at most two stage slots
+          apart) on a short track, each stage's timing capacitor CO over its own NMOS pair; the phase generator
+          (CKI, the NORs, the starved delay cells with their capacitors over them, the phase buffers); the bias
+          (MN0, MB, RB / MP1, MP0, with CNB and CPB over them; RB last in its row: the row's ThickGateOx box
+          ends at the last MOS, and the kit's LVS finds no rhigh under it). Starving device and inverter device
+          are joined inside the row (lycells.Jumpers), not through the channel
+  band 1  the four boosters in one row facing up; each boosted phase leaves its booster's pin straight up to
+          the block's top edge, where it is clk_gen's pin (P1N, P2N, P1P, P2P above XB1..XB4)
 Why: the ring nodes and the capacitor nets of the earlier floorplan (auto_rows) lived in several bands and got
 block-high spines and block-wide tracks: 89-103 fF per ring node beside a 37.5 fF timing capacitor, a clock 3.1x
-slower after extraction (labs/05_layout/README.md, What the layout costs). Here no ring node leaves band 0.
+slower after extraction (labs/05_layout/README.md, What the layout costs); and each boosted phase ran from its
+booster to a spine at the block's left edge and up (14-35 fF in the extraction of the first compact version).
+Here no ring node leaves band 0 and no phase has a route of its own in clk_gen.
 """
 import os
 import sys
@@ -32,16 +35,16 @@ LOGIC_N = ["MNCKI", "MNAN1", "MNBN1", "MNAN2", "MNBN2",
 # starved stages: the starving device's drain joins the inverter device's source inside the row (lycells.Jumpers)
 STARVED = [f"O{k}" for k in range(5)] + ["q1A", "q1B", "q2A", "q2B"]
 FLOORPLAN = [
-    ["MNOB2", "MNOB1"] + [n for k in RING for n in (f"MNSO{k}", f"MNO{k}")] + ["MN0", "MB", "RB"],
-    ["MPOB2", "MPOB1"] + [n for k in RING for n in (f"MPSO{k}", f"MPO{k}")] + ["MP1", "MP0"],
-    LOGIC_N,
-    [n.replace("MN", "MP", 1) for n in LOGIC_N],
-    ["XB1", "XB2"],
-    ["XB3", "XB4"],
+    ["MNOB2", "MNOB1"] + [n for k in RING for n in (f"MNSO{k}", f"MNO{k}")] + LOGIC_N + ["MN0", "MB", "RB"],
+    ["MPOB2", "MPOB1"] + [n for k in RING for n in (f"MPSO{k}", f"MPO{k}")]
+    + [n.replace("MN", "MP", 1) for n in LOGIC_N] + ["MP1", "MP0"],
+    ["XB1", "XB2", "XB3", "XB4"],
 ]
+# the boosted phases: each clk_gen pin straight above its booster's output (own pins, no spine and no track)
+OUTS = {"XB1": "P1N", "XB2": "P2N", "XB3": "P1P", "XB4": "P2P"}
 # capacitor -> (row, device it sits above)
 CAPS = {**{f"CO{k}": (0, f"MNSO{k}") for k in RING}, "CNB": (0, "MN0"), "CPB": (0, None),
-        "Cq1A": (2, "MNq1A"), "Cq1B": (2, "MNq1B"), "Cq2A": (2, "MNq2A"), "Cq2B": (2, "MNq2B")}
+        "Cq1A": (0, "MNq1A"), "Cq1B": (0, "MNq1B"), "Cq2A": (0, "MNq2A"), "Cq2B": (0, "MNq2B")}
 LMAX_RB = 7.0    # RB (rhigh) in segments of at most this length: about as tall as the NMOS row with CNB over it
 
 
@@ -59,9 +62,19 @@ def build(ly, cells):
     caps = lycells.CapsOver(b)
     for name, (ri, over) in CAPS.items():
         caps.add(ri, devs[name], b.items[over].x if over else 0.0)
-    b.route()
+    b.route(own_pins=tuple(OUTS.values()))
     caps.draw()
     jump.draw()
+    for inst, pin in OUTS.items():
+        it = b.items[inst]
+        x, y = out["clk_booster"].pin_x["OUT"]
+        xb, yb = b.to_block(it, x, y)
+        # Metal3 from the booster's pin straight up through the last channel (its column carries no other
+        # stub: the booster's OUT spine is the only terminal on it) to the block's top edge
+        y_top = b.top + 0.5        # where the spines put the other pins: the block's top edge
+        b.c.vwire(3, xb, yb, y_top)
+        b.c.pin(3, pin, xb, y_top)
+        b.pin_x[pin] = (xb, y_top)
     out["clk_gen"] = b
     return out
 
