@@ -7,9 +7,10 @@ igalo/lycells.py).
 Sizes come from the schematic's netlist (IN.json), never from this file. Floorplan: two bands of an NMOS row
 facing a PMOS row across one channel, in signal order. Lower band: the input inverter, the phi_dis buffer chain,
 the delay line (ID1-ID5 with CD1 and CD2 over it). Upper band: the output stage at the left -- M0, MPRE, MD0
-with the boost capacitor C2 and CL over them, so OUT is one short track joined to the pin spine beside it --
-then the phi_lift and phi_pre gates and drivers, C1 over the phi_pre driver. The capacitors sit over the NMOS rows
-(lycells.CapsOver): no row of their own, no long track to reach them.
+with the boost capacitor C2 and CL over them, so OUT is one short track; its pin sits at the top edge straight
+above C2's top-plate terminal (lycells.pin_up), not on a block-high spine -- then the phi_lift and phi_pre gates
+and drivers, C1 over the phi_pre driver. The capacitors sit over the NMOS rows (lycells.CapsOver): no row of
+their own, no long track to reach them.
 Also imported by clk_gen_layout.py, which places four of these cells.
 """
 import os
