@@ -5,16 +5,18 @@ instances).
   klayout -zz -rd json=IN.json -rd out=DIR -r blocks/clk_gen/layout/clk_gen_layout.py
 
 Sizes come from the schematic's netlist (IN.json). Floorplan, two bands:
-  band 0  an NMOS row facing a PMOS row across one channel, left to right: the squaring inverters OB2, OB1;
-          the ring oscillator, its five starved stages side by side in the order 0, 4, 1, 3, 2
-          (lycells.ring_order) so that every ring node joins neighbouring stages (at most two stage slots
-          apart) on a short track, each stage's timing capacitor CO over its own NMOS pair; the phase generator
+  band 0  an NMOS row facing a PMOS row across one channel, left to right: the ring oscillator, its five
+          starved stages side by side in the order 2, 3, 1, 4, 0 (lycells.ring_order reversed) so that every ring
+          node joins neighbouring stages (at most two stage slots apart) on a short track, each stage's timing
+          capacitor CO over its own NMOS pair; the squaring inverters OB1, OB2 right of stage 0 (r0 stays short,
+          and the master clock ck leaves towards the phase generator without crossing the ring); the phase generator
           (CKI, the NORs, the starved delay cells with their capacitors over them, the phase buffers); the bias
-          (MN0, MB, RB / MP1, MP0, with CNB and CPB over them; RB last in its row: the row's ThickGateOx box
-          ends at the last MOS, and the kit's LVS finds no rhigh under it). Starving device and inverter device
-          are joined inside the row (lycells.Jumpers), not through the channel
-  band 1  the four boosters in one row facing up; each boosted phase leaves its booster's pin straight up to
-          the block's top edge, where it is clk_gen's pin (P1N, P2N, P1P, P2P above XB1..XB4)
+          (MN0, MB / MP1, MP0, with CNB and CPB over them). Starving device and inverter device are joined
+          inside the row (lycells.Jumpers), not through the channel
+  band 1  the four boosters in one row facing up, and the bias resistor RB beside them (in the device row it
+          would sit under that row's ThickGateOx box, where the kit's LVS finds no rhigh, and make the row
+          twice as tall); each boosted phase leaves its booster's pin straight up to the block's top edge, where
+          it is clk_gen's pin (P1N, P2N, P1P, P2P above XB1..XB4)
 Why: the ring nodes and the capacitor nets of the earlier floorplan (auto_rows) lived in several bands and got
 block-high spines and block-wide tracks: 89-103 fF per ring node beside a 37.5 fF timing capacitor, a clock 3.1x
 slower after extraction (labs/05_layout/README.md, What the layout costs); and each boosted phase ran from its
@@ -28,24 +30,25 @@ import sys
 sys.path.insert(0, os.environ.get("IGALO_REPO") or os.path.join(os.path.dirname(os.path.abspath(__file__)), "../../.."))
 from igalo import lycells, lygen  # noqa: E402
 
-RING = lycells.ring_order(5)
+RING = lycells.ring_order(5)[::-1]     # 2, 3, 1, 4, 0: stage 0 next to OB1, which it shares r0 with
 LOGIC_N = ["MNCKI", "MNAN1", "MNBN1", "MNAN2", "MNBN2",
            "MNSq1A", "MNq1A", "MNSq1B", "MNq1B", "MNB1a", "MNB1b", "MNB1c",
            "MNSq2A", "MNq2A", "MNSq2B", "MNq2B", "MNB2a", "MNB2b", "MNB2c"]
 # starved stages: the starving device's drain joins the inverter device's source inside the row (lycells.Jumpers)
 STARVED = [f"O{k}" for k in range(5)] + ["q1A", "q1B", "q2A", "q2B"]
 FLOORPLAN = [
-    ["MNOB2", "MNOB1"] + [n for k in RING for n in (f"MNSO{k}", f"MNO{k}")] + LOGIC_N + ["MN0", "MB", "RB"],
-    ["MPOB2", "MPOB1"] + [n for k in RING for n in (f"MPSO{k}", f"MPO{k}")]
+    [n for k in RING for n in (f"MNSO{k}", f"MNO{k}")] + ["MNOB1", "MNOB2"] + LOGIC_N + ["MN0", "MB"],
+    [n for k in RING for n in (f"MPSO{k}", f"MPO{k}")] + ["MPOB1", "MPOB2"]
     + [n.replace("MN", "MP", 1) for n in LOGIC_N] + ["MP1", "MP0"],
-    ["XB1", "XB2", "XB3", "XB4"],
+    ["XB1", "XB2", "XB3", "XB4", "RB"],
 ]
 # the boosted phases: each clk_gen pin straight above its booster's output (own pins, no spine and no track)
 OUTS = {"XB1": "P1N", "XB2": "P2N", "XB3": "P1P", "XB4": "P2P"}
 # capacitor -> (row, device it sits above)
 CAPS = {**{f"CO{k}": (0, f"MNSO{k}") for k in RING}, "CNB": (0, "MN0"), "CPB": (0, None),
         "Cq1A": (0, "MNq1A"), "Cq1B": (0, "MNq1B"), "Cq2A": (0, "MNq2A"), "Cq2B": (0, "MNq2B")}
-LMAX_RB = 7.0    # RB (rhigh) in segments of at most this length: about as tall as the NMOS row with CNB over it
+LMAX_RB = 36.0   # RB (rhigh) in two segments beside the boosters, no taller than they are: in the device row it
+                 # made the NMOS row twice as tall, and every ring-node stub as much longer
 
 
 def build(ly, cells):
