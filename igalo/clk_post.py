@@ -2,7 +2,7 @@
 boosters) run on the Lab 3 bench (igalo/clk_benches.py) beside the schematic, and the wiring capacitance of
 every node the layout was drawn for.
 
-  python -m igalo.clk_post [--corners tt,ss_hot_vmin,ff_cold_vmax] [--report FILE]
+  python -m igalo.clk_post [--corners tt,ss_hot_vmin,ff_cold_vmax] [--report FILE] [--no-c-only] [--caps-only]
 
 Steps:
   1. the layout (igalo.layout.build_block), then a copy of its GDS with a Metal3 label on one pad of every
@@ -19,6 +19,9 @@ Steps:
   4. the Lab 3 bench on the schematic netlist and on the extracted one (the resistor networks of VSS and VIN
      dropped, their capacitance kept: COLLAPSE), per corner: period, non-overlap, boosted high levels, and the
      safe-operating-area check over every device of the extracted netlist
+  5. the same bench on Magic's extraction without extresist (capacitance only, extract_c): the figures with the
+     .ext capacitances, beside those with the netlist's (skip with --no-c-only)
+Each bench result is cached under a digest of its netlist (bench_one): a rerun only simulates what changed.
 
 Output: build/clk_post/ and the report blocks/clk_gen/docs/clk_gen_postlayout.md (generated).
 """
@@ -102,6 +105,16 @@ def ext_caps(ext: Path) -> dict:
     return caps
 
 
+def ext_pair(ext: Path, a: str, b: str) -> float:
+    """The coupling capacitance (F) between nets a and b of one cell in Magic's .ext."""
+    tot = 0.0
+    for ln in ext.read_text().splitlines():
+        m = re.match(r'cap "([^"]+)" "([^"]+)" (\S+)', ln)
+        if m and {m.group(1), m.group(2)} == {a, b}:
+            tot += float(m.group(3)) * 1e-18
+    return tot
+
+
 def netlist_caps(text: str, cell: str) -> dict:
     """{net: F}: every C card of the cell on a node of the net (extresist nodes NET.nK / NET.tK belong to NET),
     couplings between two nodes of one net left out."""
@@ -146,17 +159,61 @@ def extract() -> dict:
     # slow the transient several times
     red = OUT / f"{BLOCK}_pex_red.spice"
     red.write_text(pex.reduce(text, {"*": COLLAPSE}))
+    # OUT's coupling to phi_lift (C2's own bottom plate: the edges of its top plate) adds to C2, not to C_par
+    out_lift = ext_pair(mdir / "clk_booster.ext", "OUT", "phi_lift")
     meta = r["meta"]
-    return {"netlist": net, "reduced": red, "caps": caps, "bbox": meta["bbox"], "area_um2": meta["area_um2"],
+    return {"netlist": net, "reduced": red, "caps": caps, "out_lift": out_lift, "bbox": meta["bbox"], "area_um2": meta["area_um2"],
             "t": time.time() - t0, "pex": x}
+
+
+def extract_c() -> Path:
+    """The same cells (after extract()) extracted with capacitance only, no extresist: Magic's plain parasitic
+    extraction, whose node capacitances are the .ext figures; the benches' reduced netlist form. A comparison
+    netlist: how much of the change after layout comes from the capacitance extresist adds (step 3)."""
+    d = pex.pex_dir(BLOCK)
+    run = d / "magic_c"
+    run.mkdir(parents=True, exist_ok=True)
+    for f in run.glob("*.ext"):
+        f.unlink()
+    tcl = run / "c.tcl"
+    tcl.write_text("\n".join([f"gds read {d / f'{BLOCK}_blocks.gds'}", f"load {BLOCK}", "select top cell",
+                              "extract all", "ext2spice lvs", "ext2spice cthresh 0",
+                              f"ext2spice -o {BLOCK}_c.spice", "quit -noprompt"]) + "\n")
+    p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(pex.MAGICRC), str(tcl)], cwd=run,
+                       env=layout._env(), capture_output=True, text=True, timeout=1800)
+    (run / "c.log").write_text(p.stdout + p.stderr)
+    raw = run / f"{BLOCK}_c.spice"
+    if not raw.exists():
+        raise layout.LayoutError(f"Magic wrote no {raw.name}; log {run}")
+    cells = json.loads((env.BUILD / "layout" / BLOCK / f"{BLOCK}.json").read_text())["cells"]
+    form = run / f"{BLOCK}_c_form.spice"
+    pex.schematic_form(raw, cells, BLOCK, form)
+    out = top_first(form, BLOCK, OUT / f"{BLOCK}_pex_c.spice")
+    return out
+
+
+def bench_one(net: Path, tag: str, c) -> dict:
+    """The Lab 3 bench on one netlist at one corner; the result is kept in build/clk_post/res-TAG-CORNER.json under
+    a digest of the netlist, the corner and the bench, and reused while they are unchanged (a run on the
+    extracted netlist takes about 5 minutes)."""
+    import hashlib
+    OUT.mkdir(parents=True, exist_ok=True)
+    key = hashlib.sha1((Path(net).read_text() + repr(c) + Path(cb.__file__).read_text()).encode()).hexdigest()
+    f = OUT / f"res-{tag}-{c.name}.json"
+    if f.exists():
+        old = json.loads(f.read_text())
+        if old.get("digest") == key:
+            return old["res"]
+    t0 = time.time()
+    res = cb.run(net, c, wave=OUT / f"wave-{tag}-{c.name}.txt")
+    res["t_run"] = time.time() - t0
+    f.write_text(json.dumps({"digest": key, "res": res}, indent=1, default=str))
+    return res
 
 
 def bench(net: Path, tag: str, cl: list) -> dict:
     """Step 4 on one netlist: {corner: clk_benches.run result}."""
-    res = {}
-    for c in cl:
-        res[c.name] = cb.run(net, c, wave=OUT / f"wave-{tag}-{c.name}.txt")
-    return res
+    return {c.name: bench_one(net, tag, c) for c in cl}
 
 
 FIGS = [("period", "clock period", "us", lambda r: 1e6 / r["freq"]),
@@ -168,7 +225,7 @@ FIGS = [("period", "clock period", "us", lambda r: 1e6 / r["freq"]),
         ("soa", "worst hv terminal pair", "V", lambda r: r["soa_worst"][2])]
 
 
-def report(x: dict, pre: dict, post: dict, cl: list) -> str:
+def report(x: dict, pre: dict, post: dict, cl: list, postc: dict | None = None) -> str:
     vmax = spec.limit("vgate_max", "max")
     bb = x["bbox"]
     w, h = bb[2] - bb[0], bb[3] - bb[1]
@@ -195,13 +252,27 @@ def report(x: dict, pre: dict, post: dict, cl: list) -> str:
         e, v = x["caps"].get(cell, {}).get(n, (float("nan"), float("nan")))
         tgt = f"{(TARGET - v) * 1e15:+.1f} fF" if n in RING + ["OUT"] else "-"
         lines.append(f"| {cell} | {n} | {what.get(n, '')} | {e * 1e15:.1f} | {v * 1e15:.1f} | {tgt} |")
+    e_out = x["caps"].get("clk_booster", {}).get("OUT", (float("nan"),))[0]
+    lines += ["", f"Of OUT's {e_out * 1e15:.1f} fF (.ext), {x['out_lift'] * 1e15:.1f} fF couple it to phi_lift, C2's "
+              "own bottom plate (the edges of the top plate over the bottom plate's margin): in parallel with C2, it "
+              "lifts OUT with C2. The wiring that loads the boost (C_par) is the rest: "
+              f"{(e_out - x['out_lift']) * 1e15:.1f} fF ({(TARGET - e_out + x['out_lift']) * 1e15:+.1f} fF to the "
+              "15 fF target)."]
     lines += ["", "## Lab 3 figures, schematic and extracted", "",
-              "| corner | figure | schematic | extracted | change |", "|---|---|---|---|---|"]
+              "`extracted`: the netlist of steps 2-3 (VSS and VIN networks dropped), the one whose capacitances are "
+              "the `netlist` column above; `C only`: Magic's extraction without extresist (its capacitances are the "
+              "`.ext` column), to show how much of the change the capacitance extresist adds accounts for.", "",
+              "| corner | figure | schematic | extracted | change | C only | change |", "|---|---|---|---|---|---|---|"]
     for c in cl:
         for _k, name, unit, f in FIGS:
             a, b = f(pre[c.name]), f(post[c.name])
             ch = f"{(b - a) / a * 100:+.1f} %" if a else "-"
-            lines.append(f"| {c.name} | {name} | {a:.3g} {unit} | {b:.3g} {unit} | {ch} |")
+            if postc and c.name in postc:
+                d = f(postc[c.name])
+                cc = f"{d:.3g} {unit} | " + (f"{(d - a) / a * 100:+.1f} %" if a else "-")
+            else:
+                cc = "not run | -"
+            lines.append(f"| {c.name} | {name} | {a:.3g} {unit} | {b:.3g} {unit} | {ch} | {cc} |")
     lines += ["", f"Safe operating area, extracted: worst terminal pair "
               + "; ".join(f"{c.name} {post[c.name]['soa_worst'][2]:.3f} V ({post[c.name]['soa_worst'][0]} "
                           f"{post[c.name]['soa_worst'][1]})" for c in cl)
@@ -209,18 +280,19 @@ def report(x: dict, pre: dict, post: dict, cl: list) -> str:
     return "\n".join(lines) + "\n"
 
 
-def run(cl: list | None = None, report_file: Path | None = REPORT) -> dict:
+def run(cl: list | None = None, report_file: Path | None = REPORT, c_only: bool = True) -> dict:
     cl = cl or corners.corner_set("short")
     x = extract()
     pre_net = cb.netlist(env.REPO / "blocks" / BLOCK / "xschem" / f"{BLOCK}.sch", "clk-post-pre")
     pre = bench(pre_net, "pre", cl)
     post = bench(x["reduced"], "post", cl)
-    text = report(x, pre, post, cl)
+    postc = bench(extract_c(), "postc", cl) if c_only else None
+    text = report(x, pre, post, cl, postc)
     if report_file:
         Path(report_file).write_text(text)
-    (OUT / "clk_post.json").write_text(json.dumps({"pre": pre, "post": post,
+    (OUT / "clk_post.json").write_text(json.dumps({"pre": pre, "post": post, "postc": postc,
                                                    "caps": x["caps"]}, indent=1, default=str))
-    return {"x": x, "pre": pre, "post": post, "report": text}
+    return {"x": x, "pre": pre, "post": post, "postc": postc, "report": text}
 
 
 def main(argv=None) -> int:
@@ -229,6 +301,7 @@ def main(argv=None) -> int:
     ap.add_argument("--corners", default="")
     ap.add_argument("--report", default=str(REPORT))
     ap.add_argument("--caps-only", action="store_true", help="extraction and node capacitances, no benches")
+    ap.add_argument("--no-c-only", action="store_true", help="skip the runs on the C-only extraction")
     a = ap.parse_args(argv)
     if a.caps_only:
         x = extract()
@@ -237,7 +310,7 @@ def main(argv=None) -> int:
                 print(f"{cell:12s} {n:10s} ext {e * 1e15:7.2f} fF  netlist {v * 1e15:7.2f} fF")
         return 0
     cl = [corners.corner(c) for c in a.corners.split(",")] if a.corners else None
-    r = run(cl, Path(a.report))
+    r = run(cl, Path(a.report), c_only=not a.no_c_only)
     print(r["report"])
     return 0
 

@@ -69,6 +69,16 @@ Metal3 column per device terminal and one Metal4 track per net in every channel,
 (about a third of each block), plus the white space of rows of unequal height. Getting to 0.06 mm² needs a
 denser router (shared columns, two-sided channels, abutted devices), not a new floorplan.
 
+Clock generator (issue 6, part 1): clk_gen with its four boosters measures 182.4 × 84.9 µm = 0.0155 mm² (was
+155.9 × 174.1 µm = 0.0271 mm²; issue 6's target 0.010 mm² is missed by 55 %), clk_booster 41.4 × 50.3 µm (was
+68.3 × 53.6). Its capacitors, 2,150 µm² of MIM plates, lie over its devices now; what is left is the router's
+cost (one Metal3 column per terminal, a channel between every NMOS and PMOS row, each booster's spines: 8 µm of
+its 41 µm width) and the white space beside the device band (112 µm wide under a 174 µm row of boosters).
+0.010 mm² would take denser device cells than lygen's (abutted inverters wired on Metal1, no channel per row
+pair). In the present top-level floorplan (clock generator, SC network and amplifier side by side) the wide,
+low clk_gen makes the regulator 401.3 × 242.2 µm = 0.0972 mm² (DRC 0, LVS match): the lower row is the widest;
+under or over the SC network (137 µm wide), with its phase pins facing it, it would add height, not width.
+
 ## Extraction and re-simulation (`make pex`, `make postlayout`, `make postlayout-long`)
 Tool: **Magic** (`extract`, `extresist`, `ext2spice`; igalo/pex.py), checked by **netgen** against the LVS
 reference. klayout-pex 0.6.12 (2.5D engine, Python 3.12 venv) was tried first: 45 s for the amplifier alone, and
@@ -144,6 +154,46 @@ the ring period came back to 1.64 µs only, the boosted level stayed at 2.48 V, 
 (abutted stages, no block-level routing of internal nets), and C2 / CO sized against the extracted wiring; then the
 clocked runs again (`make postlayout-long`).
 
+**Clock generator redrawn (issue 6, part 1).** clk_gen and clk_booster are compact blocks now
+(`blocks/clk_gen/layout`, `blocks/clk_booster/layout`, helpers in `igalo/lycells.py`): every MIM capacitor sits
+over the NMOS row of its own devices instead of in a row of its own (the kit's deck has no rule against MIM over
+devices: its section 6.11 checks MIM.c, MIM.d and the total area only), so a ring node or a booster output is one
+short track in one channel, with no spine; the ring stages stand in the order 2, 3, 1, 4, 0, so each node joins
+stages at most two slots apart; each starving device joins its inverter inside the row; each booster's OUT pin
+is straight above C2's terminal and each clk_gen phase pin straight above its booster (P1N, P2N, P1P, P2P on the
+top edge: 0.7-0.9 fF of route in clk_gen, against 14-35 fF with the pins on spines at the left edge).
+Hand estimate of a ring node first: five Metal3 stubs of 8-11 µm (43 µm) and a Metal4 track of ~10 µm; with
+Magic's coefficients for the kit (ihp-sg13g2-extract.tech: Metal3 12.0 aF/µm² and 31.4 aF/µm of edge to
+substrate, Metal4 8.9 and 29.1; sidewall to a neighbour 0.3 µm away 37.7/(0.3 − 0.045) = 148 aF/µm on Metal3,
+163 on Metal4): to substrate 43 × (0.3·12.0 + 2·31.4) + 10 × (0.3·8.9 + 2·29.1) aF = 3.5 fF, plus ~1 fF at the
+devices; coupling, half of every stub beside a neighbour and the track between two, 43 × 148 + 10 × 2 × 163 aF
+= 9.6 fF; about 14 fF in all. Extracted (Magic, per net, before extresist): r0..r4 = 19.0 / 13.7 / 16.8 / 12.7 /
+14.8 fF (was 89-103 fF; target 15 fF: r1, r3, r4 meet it, r2 misses by 1.8 fF, r0 by 4.0 fF -- r0 also drives
+the squaring inverter OB1); booster OUT 21.5 fF, of which 7.5 fF couple it to C2's own bottom plate phi_lift (in
+parallel with C2: it lifts OUT with C2), so 14.0 fF load the boost (target 15 fF). Magic's extresist adds
+capacitance beside these figures on every net it gives a resistor network (a lone 12 × 12 µm MIM plate: bottom
+plate 2.1 fF to substrate without extresist, 12.5 fF with it), and igalo/pex.py writes its netlists with
+extresist: there the same nodes carry 21-33 fF (ring) and 38.7 fF (OUT). Block level, the Lab 3 bench on that
+netlist (`python -m igalo.clk_post`; every figure in `blocks/clk_gen/docs/clk_gen_postlayout.md`), schematic ->
+extracted:
+
+| corner | clock period | non-overlap | boosted high (lowest phase) | worst hv terminal pair (3.3 V) |
+|---|---|---|---|---|
+| tt | 0.952 -> 1.564 µs (+64 %) | 186 -> 380 ns | 2.795 -> 2.629 V (−5.9 %) = 1.75 VIN | 2.93 -> 2.65 V |
+| ss 125 °C 1.35 V | 1.007 -> 1.618 µs (+61 %) | 184 -> 376 ns | 2.527 -> 2.386 V (−5.6 %) = 1.77 VIN | 2.64 -> 2.39 V |
+| ff −40 °C 1.65 V | 0.747 -> 1.265 µs (+69 %) | 157 -> 315 ns | 3.052 -> 2.857 V (−6.4 %) = 1.73 VIN | 3.18 -> 2.89 V |
+
+(before: 1.00 -> 3.09 µs and 2.94 -> 2.50 V in the whole regulator at tt). On Magic's extraction without
+extresist the change is about 60 % of that: tt 1.312 µs (+38 %), 2.699 V (−3.4 %) = 1.80 VIN; ss 1.373 µs
+(+36 %), 2.449 V (−3.1 %); ff 1.046 µs (+40 %), 2.941 V (−3.6 %). The extracted clock still meets Lab 3's frequency check (t_s = 4 (C_S/C_R)/f = 78 µs at
+tt, 81 µs at ss, inside the 100 µs start-up), the non-overlap and the safe operating area; the boosted level
+misses Lab 3's 1.8 VIN by 0.03-0.07 VIN, before the top level's route to the SC switches is added. Layout alone
+does not close that within these sizes. Proposed (not made: the schematic-level results depend on the sizes):
+W_C2 12 -> 13.5 µm and no CL, whose 18 fF floor under C_par is now the booster's own wiring (the 3.3 V check at
+ff to be rerun): with C_par as extracted (C2 (1 − k)/k = 71 fF at tt for k = 2.629/1.5 − 1, 53 fF without CL),
+C2/(C2 + C_par) = 273/(273 + 53) = 0.84, 1.84 VIN; and, if the clock should keep its schematic period, CO 5 ->
+about 4 µm square (37.5 -> 24 fF beside ~15 fF of wiring).
+
 ## State (honest)
 - Done: generators for every block and the whole regulator; DRC 0 and LVS exact (no unpaired pin or net left)
   for every block; the guard ring and shield layer checks; the grader and its seven faults; RC extraction and the
@@ -152,3 +202,6 @@ clocked runs again (`make postlayout-long`).
 - Post-layout: quasi-static figures meet the table at three corners (CI checks them); the clocked figures fail
   (clock generator and booster wiring, above). Run B (PSRR, 20 mA ripple, line step) was not re-run on the
   extracted netlist: it would show a regulator that has not started.
+- Clock generator (issue 6, part 1): clk_gen and clk_booster redrawn compact (DRC 0, LVS match, the whole regulator
+  DRC 0 / LVS match with them); at block level after extraction the clock meets Lab 3's checks but the boosted
+  level is 1.73-1.77 VIN against 1.8 VIN (see What the layout costs: a size change is proposed, not made).
