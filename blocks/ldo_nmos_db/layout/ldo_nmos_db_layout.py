@@ -17,7 +17,8 @@ device above clock generator + SC network (0.112 mm2), then the pass device and 
 facing the blocks (0.091 mm2). VIN and VOUT carry 20 mA: their pins sit on the pass device's 4 um VIN bus and on
 its 3 um VOUT strap (the load point), not on a thin spine.
 The pass device's gate G shares the channel with the clock phases: its track has a grounded Metal4 track on each
-side (SHIELD; the extraction found 23.6 / 23.3 fF from G to P1N / P2N without them); so has VREF (23 fF to H).
+side (SHIELD; the extraction found 23.6 / 23.3 fF from G to P1N / P2N without them); so have H (tied to G through
+C_S) and VREF (23 fF to H).
 VOUT sense line: the divider's top R1 is not wired by the router; a Metal2 wire runs from the load point under the
 pass device to R1, inside a closed grounded Metal2 shield band (spacing and width from the tech table), tied to
 the pass device's lower substrate-tie strip (VSS) on Metal1. TEXT markers SENSE_LOAD and SENSE_DIV mark its two
@@ -57,9 +58,10 @@ def floorplan(out):
                                                                    h["clk_gen"])
     return "row" if row <= stack else "stack"
 # between grounded Metal4 tracks in the top channel: the pass device's gate G (it shares the channel with the clock
-# phases: every clock edge kicked the gate through the tracks beside it) and the amplifier's reference input VREF
-# (its track ran beside H, the amplifier's output, for the channel's whole width: 23 fF)
-SHIELD = {"G": "VSS", "VREF": "VSS"}
+# phases: every clock edge kicked the gate through the tracks beside it), H (tied to G through C_S: a kick on H is
+# one on G; 9.4 fF to P2N in the stacked floorplan) and the amplifier's reference input VREF (its track ran beside
+# H for the channel's whole width: 23 fF)
+SHIELD = {"G": "VSS", "H": "VSS", "VREF": "VSS"}
 FAULTS = {
     "no_shield": "one side of the VOUT sense shield removed",
 }
