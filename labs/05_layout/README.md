@@ -51,12 +51,16 @@ reference VREF each run between two grounded Metal4 tracks (`SHIELD` in ldo_nmos
 router's `shield` option), and the clock phases go straight from the clock generator's pins to the SC network's
 next to them. Measured on the extraction (`python -m igalo.pex coupling`, all levels):
 
-| coupling | before (0.0914 mm² layout) | now |
+| coupling (fF) | before (0.0914 mm² layout) | now (0.0626 mm², merged clock generator) |
 |---|---|---|
-| G to P1N / P2N / P2P, top level | 23.56 / 23.33 / 0.00 fF | 0.00 / 0.00 / 0.00 fF |
-| G to P1N / P2N / P2P, all levels (sc_shifter's switches included) | 23.64 / 24.17 / 0.73 fF | 0.08 / 0.85 / 0.75 fF |
-| H to P1N (sc_shifter: H's spine was next to P1N's) | 28.13 fF | 4.98 fF |
-| VREF to H (their tracks side by side in the new channel, before VREF's shield) | 0.03 fF | 23.40 -> 0.06 fF |
+| G to P1N / P2N / P2P, top level | 23.56 / 23.33 / 0.00 | 0.00 / 0.10 / 0.00 |
+| G to P1N / P2N / P2P, all levels (sc_shifter's switches included) | 23.64 / 24.17 / 0.73 | 0.08 / 0.95 / 0.75 |
+| H to P1N / P2N, all levels (H is tied to G by C_S; in sc_shifter H's spine was next to P1N's) | 28.13 / 0.99 | 4.97 / 1.09 |
+| H to P2N, top level, stacked floorplan before H's shield | - | 9.43 -> 0.07 |
+| VREF to H (side by side in the new channel before VREF's shield) | 0.03 | 23.40 -> 0.06 |
+
+The phases P1N/P2N/P1P/P2P now run from the clock generator's pins straight down across the channel to the SC
+network's (its phase spines are the outermost, next to the clock generator's pins).
 
 ## Area (spec row `area`, 0.06 mm²)
 Hand count first (sizes from the schematic, `build/layout/ldo_nmos_db/ldo_nmos_db.json`):
@@ -68,8 +72,9 @@ Hand count first (sizes from the schematic, `build/layout/ldo_nmos_db/ldo_nmos_d
 | pass device as drawn now (394 fingers of 10 µm / 0.45 µm, two stacked pairs of half arrays): 91.4 x 80.0 µm | 0.0073 mm² |
 | sum: the capacitors and the pass device alone | **0.0317 mm²** |
 
-The pass device no longer adds to it: it is drawn under C_S (below). The layout measures **0.0752 mm²** (377.3 x
-199.2 µm, `make layout`) with the clock generator of this branch (0.0275 mm²).
+The pass device no longer adds to it: it is drawn under C_S (below). The layout measures **0.0626 mm²** (218.3 x
+286.6 µm, `make layout`), **over the row by 0.0026 mm²**, with the clock generator redrawn on branch wt-clk
+(0.0155 mm², merged; its target 0.010 mm² was missed).
 History: 0.112 mm² (first plan), 0.0914 mm² (one row of blocks facing the pass device and divider), then this round:
 
 | step | bounding box |
@@ -77,9 +82,9 @@ History: 0.112 mm² (first plan), 0.0914 mm² (one row of blocks facing the pass
 | G shielded in the top channel only (floorplan as before) | 377.3 x 244.0 µm = 0.0921 mm² |
 | pass device (two stacked pairs) and divider under C_S, one row of blocks, no sense-line margin above it | 377.3 x 198.0 µm = 0.0747 mm² |
 | VREF shielded as well (two more tracks) | 377.3 x 199.2 µm = 0.0752 mm² |
-| trial build with the clock generator being redrawn on branch wt-clk (commit c9bb298: 182.4 x 84.9 µm, 0.0155 mm², not yet READY): the `stack` floorplan is chosen | 218.3 x 284.2 µm = 0.0620 mm² |
+| clock generator of wt-clk merged (182.4 x 84.9 µm): the `stack` floorplan (clock generator above SC network and amplifier, facing them) is the smaller box; H shielded too | 218.3 x 286.6 µm = **0.0626 mm²** |
 
-Per block (bounding boxes, `make layout`): clk_gen 158.2 x 174.0 µm = 0.0275 mm² (its clk_booster 69.6 x 53.4 µm), sc_shifter 137.0 x 186.3 µm = 0.0255 mm² (C_S on top now, the pass device and divider under it), ea_miller 74.9 x 138.6 µm = 0.0104 mm², ldo_pass 91.4 x 80.0 µm = 0.0073 mm² (under C_S), divider R1, R20-R24 (under C_S).
+Per block (bounding boxes, `make layout`): clk_gen 182.4 x 84.9 µm = 0.0155 mm² (its clk_booster 41.4 x 50.3 µm), sc_shifter 137.0 x 186.3 µm = 0.0255 mm² (C_S on top now, the pass device and divider under it), ea_miller 74.9 x 138.6 µm = 0.0104 mm², ldo_pass 91.4 x 80.0 µm = 0.0073 mm² (under C_S), divider R1, R20-R24 (under C_S).
 
 **MIM over devices, decided from the deck.** The kit's full DRC deck (`run_drc.py` runs the rule tables of
 `libs.tech/klayout/tech/drc/rule_decks/` and `sg13g2_maximal.drc`) has these MIM rules: MIM.a width, MIM.b space,
@@ -101,10 +106,16 @@ plate net from the extraction (`python -m igalo.pex coupling --net H --others VI
 - Why not the other way: no MIM over the clock generator or the switches (a phase under H or G is the kick this
   issue removes), and none over the amplifier (O1 is a high-impedance node; the amplifier has its own MIMs).
 
-What still costs area: the router (one Metal3 column per terminal, one Metal4 track per net and channel, spines
-left of each block), the SC network's lower row (C_R, C_VB, RTA/RTB, switches: 137 x 55 µm with its channel, MIMs
-that cannot sit under C_S), and the white space of a row set by the tallest block (the amplifier is 139 µm tall in a
-186 µm row).
+Where the box comes from: width = SC network 137.0 + amplifier 74.9 + top-level spines and gaps 6.4 µm; height
+= SC network 186.3 + channel 15.4 (G, H and VREF with their shields, phases, VIN, VSS, FB, VOUT, divider taps) +
+clock generator 84.9 µm. The 0.0026 mm² over the row is 12 µm of that height (or 9 µm of width). What still costs
+area: the router (one Metal3 column per terminal, one Metal4 track per net and channel, spines left of each block),
+the SC network's lower row (C_R, C_VB, RTA/RTB, switches: 137 x 55 µm with its channel; C_R and C_VB are MIMs and
+cannot sit under C_S), the white space beside the amplifier (139 µm tall in a 186 µm row: 75 x 47 µm) and the
+clock generator's height. Within reach, not done in this round: the clock generator at the same width but ~12 µm
+lower (its 0.010 mm² target would make it ~55 µm high: 0.055 mm² for the regulator), or the amplifier's rows split
+to make it ~12 µm narrower and taller (it has 47 µm of free height in the row; FLOORPLAN of ea_miller_layout.py, the
+lab's solution, so the grader and faults would be re-run).
 
 Clock generator (issue 6, part 1): clk_gen with its four boosters measures 182.4 × 84.9 µm = 0.0155 mm² (was
 155.9 × 174.1 µm = 0.0271 mm²; issue 6's target 0.010 mm² is missed by 55 %), clk_booster 41.4 × 50.3 µm (was
@@ -113,8 +124,9 @@ cost (one Metal3 column per terminal, a channel between every NMOS and PMOS row,
 its 41 µm width) and the white space beside the device band (112 µm wide under a 174 µm row of boosters).
 0.010 mm² would take denser device cells than lygen's (abutted inverters wired on Metal1, no channel per row
 pair). In the present top-level floorplan (clock generator, SC network and amplifier side by side) the wide,
-low clk_gen makes the regulator 401.3 × 242.2 µm = 0.0972 mm² (DRC 0, LVS match): the lower row is the widest;
-under or over the SC network (137 µm wide), with its phase pins facing it, it would add height, not width.
+low clk_gen made the regulator 401.3 × 242.2 µm = 0.0972 mm² (DRC 0, LVS match): the lower row is the widest;
+over the SC network and the amplifier, with its phase pins facing the SC network's, it adds height, not width --
+the `stack` floorplan of ldo_nmos_db_layout.py now does that (0.0626 mm², Area above).
 
 ## Extraction and re-simulation (`make pex`, `make postlayout`, `make postlayout-long`)
 Tool: **Magic** (`extract`, `extresist`, `ext2spice`; igalo/pex.py), checked by **netgen** against the LVS
