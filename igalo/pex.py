@@ -16,6 +16,11 @@ Steps:
      the device terminals with the block's own
   2. Magic: extract all (coupling and area/fringe capacitance, cthresh 0), extresist (resistor networks on every
      net whose wire resistance is not negligible, tolerance 10), ext2spice with the resistors
+  2b. the coupling capacitors extresist drops put back (igalo/pexcouple.py): Magic's extresist moves a coupling
+     capacitor that touches a net it turns into a network onto that net's capacitance to ground and drops the
+     card (clk_gen lost 391 of its 421 fF of net-to-net coupling that way, the top level a clock phase's 21 fF to
+     FB); a second, C-only extraction of the same GDS (~20 s) gives them back, and each is taken off the ground
+     capacitance extresist had put it on
   3. the netlist in the schematic's form: every block's ports in the schematic's pin order (extra ports Magic needs
      for coupling to internal nets follow), the top cell's nets named as in the schematic (G, H, VB, P1N, ... at
      the pins of the instances), so that a bench written for the schematic runs on it unchanged
@@ -31,7 +36,7 @@ import subprocess
 import time
 from pathlib import Path
 
-from . import env, layout
+from . import env, layout, pexcouple
 
 MAGICRC = env.KIT / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
 NETGEN_SETUP = env.KIT / "libs.tech" / "netgen" / "ihp-sg13g2_setup.tcl"
@@ -70,13 +75,16 @@ def prepare(gds: Path, out: Path, keep: list) -> Path:
     return out
 
 
-def magic(gds: Path, top: str, run_dir: Path, spice: str, rc: bool = True, timeout: float = 1800) -> Path:
-    """Magic extraction of the top cell of gds into run_dir/spice; rc=False: devices and nets only (for LVS)."""
+def magic(gds: Path, top: str, run_dir: Path, spice: str, rc: bool | str = True, timeout: float = 1800) -> Path:
+    """Magic extraction of the top cell of gds into run_dir/spice; rc=False: devices and nets only (for LVS);
+    rc="c": capacitance with every coupling capacitor, no resistance (igalo/pexcouple.py, step 2b)."""
     run_dir.mkdir(parents=True, exist_ok=True)
     for f in run_dir.glob("*.ext"):
         f.unlink()
     lines = [f"gds read {gds}", f"load {top}", "select top cell"]
-    if rc:
+    if rc == "c":
+        lines += ["extract all", "ext2spice lvs", "ext2spice cthresh 0", "ext2spice rthresh 0"]
+    elif rc:
         lines += ["extract do resistance", "extract all", "ext2sim labels on", "ext2sim",
                   f"extresist tolerance {TOLERANCE}", "extresist all", "ext2spice lvs", "ext2spice cthresh 0",
                   "ext2spice rthresh 0", "ext2spice extresist on"]
@@ -436,11 +444,17 @@ def extract(block: str = "ldo_nmos_db", gds: Path | None = None) -> dict:
     d.mkdir(parents=True)
     t0 = time.time()
     flat = prepare(src, d / f"{block}_blocks.gds", list(cells))
-    raw = magic(flat, block, d / "magic", f"{block}_magic.spice", rc=True)
+    rc = magic(flat, block, d / "magic", f"{block}_magic.spice", rc=True)
+    # step 2b: the coupling capacitors extresist dropped, put back from a C-only extraction (igalo/pexcouple.py)
+    conly = magic(flat, block, d / "magic_c", f"{block}_c.spice", rc="c")
+    raw = d / "magic" / f"{block}_magic_coupled.spice"
+    cpl = pexcouple.restore(rc, conly, raw)
     t1 = time.time()
     out = d / f"{block}_pex.spice"
     stats = schematic_form(raw, cells, block, out)
-    res = {"block": block, "netlist": str(out), "t_extract": t1 - t0, **stats}
+    res = {"block": block, "netlist": str(out), "t_extract": t1 - t0, **stats,
+           "coupling_restored_fF": round(sum(v["restored"] for v in cpl.values()) * 1e15, 1),
+           "coupling_unmapped_fF": round(sum(v["unmapped"] for v in cpl.values()) * 1e15, 1)}
     (d / "pex.json").write_text(json.dumps(res, indent=1))
     return res
 

@@ -1,0 +1,167 @@
+"""Coupling capacitance put back into Magic's RC extraction (used by igalo/pex.py, step 2b).
+
+Why: Magic's `extresist` (8.3.629 here) does not keep a coupling capacitor that touches a net it turns into a
+resistor network. It adds the coupling value to that net's capacitance to substrate instead and drops the
+coupling card (Magic's resis/ResReadExt.c says so; upstream issue RTimothyEdwards/magic#550). Measured on this
+regulator: 420 fF of the clock generator's 421 fF of net-to-net coupling disappear that way, and at the top level
+a clock phase's 20.8 fF to the feedback node FB and VOUT's 72 fF to H -- the paths by which the clock reaches
+the loop are exactly the ones lost. A post-layout ripple figure from such a netlist is optimistic.
+
+What this does: a second extraction of the same GDS without resistance (ext2spice, cthresh 0, same hierarchy, so
+the same subcircuits and net names) gives every coupling capacitor. For each pair of nets (A, B), neither of them
+ground, the coupling that the RC netlist lacks,
+    C_missing = C_AB(C-only) - C_AB(RC netlist),
+is added back as one capacitor between a node of A and a node of B, and taken off the capacitance to ground of
+each side that Magic turned into a network (that is where extresist put it), spread over the net's ground cards
+in proportion to their values. A net's total capacitance is therefore unchanged; only its split between ground and
+its neighbours is restored. Anonymous nets whose names differ between the two extractions are left as they are
+and counted in the returned statistics.
+"""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+GROUND = {"0", "VSS", "VSUBS", "GND"}
+_MULT = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def _val(tok: str) -> float:
+    m = re.match(r"([-+0-9.eE]+)([a-zA-Z]*)", tok)
+    return float(m.group(1)) * _MULT.get(m.group(2)[:1].lower(), 1.0)
+
+
+def _cards(text: str) -> list:
+    out = []
+    for ln in text.splitlines():
+        if ln.startswith("+") and out:
+            out[-1] += " " + ln[1:].strip()
+        else:
+            out.append(ln.rstrip())
+    return out
+
+
+def _net(node: str) -> str:
+    """A node's net: Magic names the nodes of a network NET.tK / NET.nK, anonymous nets a_X_Y# (a_X_Y.nK)."""
+    return re.sub(r"\.[nt]\d+$", "", node).rstrip("#")
+
+
+def _is_ground(net: str) -> bool:
+    return net in GROUND or net.split("/")[-1] in GROUND
+
+
+def _subckts(cards: list) -> dict:
+    """{name: [card indices inside it]} of a netlist's cards."""
+    subs, cur = {}, None
+    for k, c in enumerate(cards):
+        tok = c.split()
+        if not tok:
+            continue
+        if tok[0].lower() == ".subckt":
+            cur = tok[1]
+            subs[cur] = []
+        elif tok[0].lower() == ".ends":
+            cur = None
+        elif cur is not None:
+            subs[cur].append(k)
+    return subs
+
+
+def _coupling(cards: list, idx: list) -> dict:
+    """{(netA, netB): C} of the C cards between two different non-ground nets."""
+    out = {}
+    for k in idx:
+        tok = cards[k].split()
+        if tok[0][0] not in "Cc" or len(tok) < 4:
+            continue
+        a, b = _net(tok[1]), _net(tok[2])
+        if a == b or _is_ground(a) or _is_ground(b):
+            continue
+        key = tuple(sorted((a, b)))
+        out[key] = out.get(key, 0.0) + _val(tok[3])
+    return out
+
+
+def restore(rc_spice: Path, c_spice: Path, out: Path, floor: float = 1e-17) -> dict:
+    """Write `out`: the RC netlist with the coupling capacitors it lost (see the module text) put back.
+    Returns statistics per subcircuit: restored (F), pairs, unmapped (F of coupling whose nets the RC netlist
+    does not name), moved off ground (F)."""
+    rc = _cards(Path(rc_spice).read_text())
+    cc = _cards(Path(c_spice).read_text())
+    rc_subs, c_subs = _subckts(rc), _subckts(cc)
+    stats, extra = {}, {}
+    for sub, idx in rc_subs.items():
+        want = _coupling(cc, c_subs.get(sub, []))
+        have = _coupling(rc, idx)
+        nodes, ground_cards, networked = {}, {}, set()
+        for k in idx:
+            tok = rc[k].split()
+            if tok[0][0] in "Rr" and len(tok) >= 4:
+                networked.add(_net(tok[1]))
+                networked.add(_net(tok[2]))
+            if tok[0][0] in "Cc" and len(tok) >= 4:
+                a, b = tok[1], tok[2]
+                if _is_ground(_net(b)) and not _is_ground(_net(a)):
+                    ground_cards.setdefault(_net(a), []).append(k)
+                elif _is_ground(_net(a)) and not _is_ground(_net(b)):
+                    ground_cards.setdefault(_net(b), []).append(k)
+            for node in tok[1:3] if tok[0][0] in "RrCc" else []:
+                n = _net(node)
+                # prefer the node that carries the net's own name (a port, or the network's main node)
+                if n not in nodes or node == n or node == n + "#":
+                    nodes[n] = node
+        off = {}
+        st = {"restored": 0.0, "pairs": 0, "unmapped": 0.0, "moved_off_ground": 0.0}
+        for (a, b), c in want.items():
+            miss = c - have.get((a, b), 0.0)
+            if miss <= floor:
+                continue
+            if a not in nodes or b not in nodes:
+                st["unmapped"] += miss
+                continue
+            extra.setdefault(sub, []).append((nodes[a], nodes[b], miss))
+            st["restored"] += miss
+            st["pairs"] += 1
+            for n in (a, b):
+                if n in networked:
+                    off[n] = off.get(n, 0.0) + miss
+        # take the restored coupling off the ground capacitance of the networked side(s)
+        for n, c in off.items():
+            ks = ground_cards.get(n, [])
+            tot = sum(_val(rc[k].split()[3]) for k in ks)
+            if tot <= 0:
+                continue
+            scale = max(0.0, (tot - c) / tot)
+            st["moved_off_ground"] += tot - tot * scale
+            for k in ks:
+                tok = rc[k].split()
+                tok[3] = f"{_val(tok[3]) * scale * 1e15:.6g}f"
+                rc[k] = " ".join(tok)
+        stats[sub] = st
+    lines, cur = [], None
+    for c in rc:
+        tok = c.split()
+        if tok and tok[0].lower() == ".subckt":
+            cur = tok[1]
+        if tok and tok[0].lower() == ".ends" and cur in extra:
+            for j, (a, b, v) in enumerate(extra[cur]):
+                lines.append(f"Ccpl{j} {a} {b} {v * 1e15:.6g}f")
+            cur = None
+        lines.append(c)
+    Path(out).write_text("\n".join(lines) + "\n")
+    return stats
+
+
+def net_totals(spice: Path) -> dict:
+    """{subckt: {net: total capacitance (F) of every C card touching it}} (a check that restore() keeps totals)."""
+    cards = _cards(Path(spice).read_text())
+    out = {}
+    for sub, idx in _subckts(cards).items():
+        d = out.setdefault(sub, {})
+        for k in idx:
+            tok = cards[k].split()
+            if tok[0][0] in "Cc" and len(tok) >= 4:
+                v = _val(tok[3])
+                for n in {_net(tok[1]), _net(tok[2])}:
+                    d[n] = d.get(n, 0.0) + v
+    return out
