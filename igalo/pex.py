@@ -16,11 +16,12 @@ Steps:
      the device terminals with the block's own
   2. Magic: extract all (coupling and area/fringe capacitance, cthresh 0), extresist (resistor networks on every
      net whose wire resistance is not negligible, tolerance 10), ext2spice with the resistors
-  2b. the coupling capacitors extresist drops put back (igalo/pexcouple.py): Magic's extresist moves a coupling
-     capacitor that touches a net it turns into a network onto that net's capacitance to ground and drops the
-     card (clk_gen lost 391 of its 421 fF of net-to-net coupling that way, the top level a clock phase's 21 fF to
-     FB); a second, C-only extraction of the same GDS (~20 s) gives them back, and each is taken off the ground
-     capacitance extresist had put it on
+  2b. the capacitance of a C-only extraction put into the RC netlist (igalo/pexcouple.py): Magic's extresist moves a
+     coupling capacitor that touches a net it turns into a network onto that net's capacitance to ground, and
+     either drops the card (clk_gen lost 391 of its 421 fF of net-to-net coupling, the top level a clock phase's
+     21 fF to FB) or keeps it as well (counted twice: P2N in sc_shifter 127 fF in all against 64.5 fF); a second
+     extraction without resistance (~20 s) gives each networked net its ground capacitance and the lost
+     couplings back, so the netlist carries Magic's capacitance rules as they are, with extresist's resistors
   3. the netlist in the schematic's form: every block's ports in the schematic's pin order (extra ports Magic needs
      for coupling to internal nets follow), the top cell's nets named as in the schematic (G, H, VB, P1N, ... at
      the pins of the instances), so that a bench written for the schematic runs on it unchanged

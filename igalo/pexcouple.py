@@ -7,15 +7,19 @@ regulator: 420 fF of the clock generator's 421 fF of net-to-net coupling disappe
 a clock phase's 20.8 fF to the feedback node FB and VOUT's 72 fF to H -- the paths by which the clock reaches
 the loop are exactly the ones lost. A post-layout ripple figure from such a netlist is optimistic.
 
+It can also count a coupling twice: where one node of the network keeps the net's name, the coupling card stays
+and its value is added to ground as well (the same issue; measured here on the boosted phase P2N in sc_shifter:
+55 fF to ground in the RC netlist against 2 fF in a C-only extraction, beside its 62 fF of kept coupling).
+
 What this does: a second extraction of the same GDS without resistance (ext2spice, cthresh 0, same hierarchy, so
-the same subcircuits and net names) gives every coupling capacitor. For each pair of nets (A, B), neither of them
+the same subcircuits and net names) gives every capacitor as Magic's capacitance rules compute it. For every net
+that extresist turned into a network, its capacitance to ground is set to the C-only value (its ground cards
+scaled in proportion, so the network keeps its distribution), and for each pair of nets (A, B), neither of them
 ground, the coupling that the RC netlist lacks,
     C_missing = C_AB(C-only) - C_AB(RC netlist),
-is added back as one capacitor between a node of A and a node of B, and taken off the capacitance to ground of
-each side that Magic turned into a network (that is where extresist put it), spread over the net's ground cards
-in proportion to their values. A net's total capacitance is therefore unchanged; only its split between ground and
-its neighbours is restored. Anonymous nets whose names differ between the two extractions are left as they are
-and counted in the returned statistics.
+is added back as one capacitor between a node of A and a node of B. The capacitance of the result is the C-only
+extraction's, the resistance extresist's. Anonymous nets whose names differ between the two extractions are
+left as they are and counted in the returned statistics.
 """
 from __future__ import annotations
 
@@ -82,10 +86,28 @@ def _coupling(cards: list, idx: list) -> dict:
     return out
 
 
+def _ground(cards: list, idx: list) -> tuple:
+    """({net: [indices of its C cards to ground]}, {net: total capacitance to ground (F)})."""
+    where, tot = {}, {}
+    for k in idx:
+        tok = cards[k].split()
+        if tok[0][0] not in "Cc" or len(tok) < 4:
+            continue
+        a, b = _net(tok[1]), _net(tok[2])
+        if _is_ground(a) == _is_ground(b):
+            continue
+        n = b if _is_ground(a) else a
+        where.setdefault(n, []).append(k)
+        tot[n] = tot.get(n, 0.0) + _val(tok[3])
+    return where, tot
+
+
 def restore(rc_spice: Path, c_spice: Path, out: Path, floor: float = 1e-17) -> dict:
-    """Write `out`: the RC netlist with the coupling capacitors it lost (see the module text) put back.
-    Returns statistics per subcircuit: restored (F), pairs, unmapped (F of coupling whose nets the RC netlist
-    does not name), moved off ground (F)."""
+    """Write `out`: the RC netlist with the capacitance of the C-only extraction (see the module text): for every
+    net extresist made a network, its capacitance to ground set to the C-only value (spread over its ground cards
+    in proportion, so the network keeps its distribution), and every coupling the RC netlist lacks added between
+    a node of each net. Returns statistics per subcircuit: restored (F of coupling added), pairs, unmapped (F of
+    coupling whose nets the RC netlist does not name), ground_before / ground_after (F, networked nets)."""
     rc = _cards(Path(rc_spice).read_text())
     cc = _cards(Path(c_spice).read_text())
     rc_subs, c_subs = _subckts(rc), _subckts(cc)
@@ -93,25 +115,19 @@ def restore(rc_spice: Path, c_spice: Path, out: Path, floor: float = 1e-17) -> d
     for sub, idx in rc_subs.items():
         want = _coupling(cc, c_subs.get(sub, []))
         have = _coupling(rc, idx)
-        nodes, ground_cards, networked = {}, {}, set()
+        _, want_gnd = _ground(cc, c_subs.get(sub, []))
+        gnd_cards, have_gnd = _ground(rc, idx)
+        nodes, networked = {}, set()
         for k in idx:
             tok = rc[k].split()
             if tok[0][0] in "Rr" and len(tok) >= 4:
-                networked.add(_net(tok[1]))
-                networked.add(_net(tok[2]))
-            if tok[0][0] in "Cc" and len(tok) >= 4:
-                a, b = tok[1], tok[2]
-                if _is_ground(_net(b)) and not _is_ground(_net(a)):
-                    ground_cards.setdefault(_net(a), []).append(k)
-                elif _is_ground(_net(a)) and not _is_ground(_net(b)):
-                    ground_cards.setdefault(_net(b), []).append(k)
+                networked.update((_net(tok[1]), _net(tok[2])))
             for node in tok[1:3] if tok[0][0] in "RrCc" else []:
                 n = _net(node)
                 # prefer the node that carries the net's own name (a port, or the network's main node)
                 if n not in nodes or node == n or node == n + "#":
                     nodes[n] = node
-        off = {}
-        st = {"restored": 0.0, "pairs": 0, "unmapped": 0.0, "moved_off_ground": 0.0}
+        st = {"restored": 0.0, "pairs": 0, "unmapped": 0.0, "ground_before": 0.0, "ground_after": 0.0}
         for (a, b), c in want.items():
             miss = c - have.get((a, b), 0.0)
             if miss <= floor:
@@ -122,18 +138,15 @@ def restore(rc_spice: Path, c_spice: Path, out: Path, floor: float = 1e-17) -> d
             extra.setdefault(sub, []).append((nodes[a], nodes[b], miss))
             st["restored"] += miss
             st["pairs"] += 1
-            for n in (a, b):
-                if n in networked:
-                    off[n] = off.get(n, 0.0) + miss
-        # take the restored coupling off the ground capacitance of the networked side(s)
-        for n, c in off.items():
-            ks = ground_cards.get(n, [])
-            tot = sum(_val(rc[k].split()[3]) for k in ks)
-            if tot <= 0:
+        # a networked net's capacitance to ground: extresist's (own + every coupling moved or copied onto it)
+        # replaced by the C-only extraction's, in the network's proportions
+        for n in sorted(networked):
+            if _is_ground(n) or n not in want_gnd or have_gnd.get(n, 0.0) <= 0:
                 continue
-            scale = max(0.0, (tot - c) / tot)
-            st["moved_off_ground"] += tot - tot * scale
-            for k in ks:
+            scale = want_gnd[n] / have_gnd[n]
+            st["ground_before"] += have_gnd[n]
+            st["ground_after"] += want_gnd[n]
+            for k in gnd_cards[n]:
                 tok = rc[k].split()
                 tok[3] = f"{_val(tok[3]) * scale * 1e15:.6g}f"
                 rc[k] = " ".join(tok)

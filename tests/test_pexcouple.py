@@ -24,8 +24,9 @@ def test_lost_coupling_is_put_back_and_taken_off_the_networked_side(tmp_path):
     c = _caps(out)
     # A-B: 2 fF restored between a node of A and B
     assert c[frozenset(("A", "B"))] == pytest.approx(2e-15)
-    # A was the network: its ground capacitance goes back from 3 fF to its own 1 fF
-    assert c[frozenset(("A.n0", "VSS"))] == pytest.approx(1e-15)
+    # A was the network: its ground capacitance goes back from 3.5 fF to its own 1 fF, in the network's proportions
+    assert c[frozenset(("A.n0", "VSS"))] == pytest.approx(0.8e-15)
+    assert c[frozenset(("A", "VSS"))] == pytest.approx(0.2e-15)
     # B had no network: its ground capacitance is untouched, its coupling comes back on top
     assert c[frozenset(("B", "VSS"))] == pytest.approx(4e-15)
     # A-D was kept by Magic: not added twice
