@@ -2,8 +2,11 @@
 
   filter_ac(design, corner)   ngspice AC run of the third-order unity-gain Sallen-Key low-pass built from the kit's
                               rppd and cap_cmim, plus each element measured alone in the same deck
-  ldo_figures(path)           our regulator's measured load-step figures, read from the ldo_nmos_db datasheet that
-                              `make` writes (blocks/ldo_nmos_db/docs/ldo_nmos_db_datasheet.md); None where absent
+  ldo_figures(path)           our regulator's measured load-step figures and its layout area, read from the
+                              ldo_nmos_db datasheet that `make` writes (blocks/ldo_nmos_db/docs/
+                              ldo_nmos_db_datasheet.md); None where absent
+  ldo_postlayout(path)        the same figures after layout (tt), from blocks/ldo_nmos_db/docs/postlayout.md
+                              (`make postlayout`); None where absent
   paper_tables()              seed 001's Table I and Table II as transcribed in tests/fixtures/
   md_table(header, rows)      a Markdown table
 
@@ -24,6 +27,7 @@ from . import env, ngspice
 
 FIXTURE = env.REPO / "tests" / "fixtures" / "kose_hybrid_tables.yaml"
 LDO_SHEET = env.REPO / "blocks" / "ldo_nmos_db" / "docs" / "ldo_nmos_db_datasheet.md"
+LDO_POST = env.REPO / "blocks" / "ldo_nmos_db" / "docs" / "postlayout.md"
 
 # Kit element equations (typical section; cornerRES.lib rsh_rppd, resistors_mod.lib rppd, capacitors_mod.lib):
 #   rppd:     R = RSH_RPPD * l / (w + XW) + 2 * RZ_SPEC / w      (ohm; w, l in m)
@@ -113,20 +117,47 @@ def f_at_db(f: np.ndarray, mag_db: np.ndarray, level_db: float) -> float:
 _NUM = r"([-+]?\d+(?:\.\d+)?)"
 
 
+def _rel(path: Path) -> str:
+    return str(path.relative_to(env.REPO)) if path.is_relative_to(env.REPO) else str(path)
+
+
+def _cells(line: str) -> list:
+    return [c.strip() for c in line.strip().strip("|").split("|")]
+
+
+_PREFIX = {"p": 1e-12, "n": 1e-9, "u": 1e-6, "µ": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "M": 1e6}
+_AREA_UNIT = {"mm2": 1e-6, "mm²": 1e-6, "um2": 1e-12, "µm²": 1e-12, "µm2": 1e-12, "m2": 1.0, "m²": 1.0}
+
+
+def _area(text: str) -> float | None:
+    """'0.0906 mm2' -> 9.06e-8 (m^2); None when the cell holds no area."""
+    m = re.match(rf"\s*{_NUM}\s*(mm2|mm²|um2|µm²|µm2|m2|m²)\b", text or "")
+    return float(m.group(1)) * _AREA_UNIT[m.group(2)] if m else None
+
+
+def _si(text: str) -> float | None:
+    """'173.4 m' -> 0.1734, '4.083 u' -> 4.083e-6 (the postlayout table's engineering form); None otherwise."""
+    m = re.match(rf"\s*{_NUM}\s*([pnuµmkM]?)\s*$", text or "")
+    return float(m.group(1)) * _PREFIX[m.group(2)] if m else None
+
+
 def ldo_figures(path: Path | None = None, corner: str = "tt") -> dict:
     """The load-step figures of our regulator at one corner, from the 'Clocked figures' table of the ldo_nmos_db
-    datasheet (written by `make`, igalo/datasheets.ldo_nmos_db_sheet). Keys (base SI): iq (no load), undershoot,
-    settle (the longer of the two edges). A figure the file does not hold is None; no file: every figure None.
-    'source' names the file read (or says it is missing)."""
+    datasheet (written by `make`, igalo/datasheets.ldo_nmos_db_sheet), and its area from the same file's spec
+    table (the 'area' row's layout column: the layout's bounding box, igalo/views.area_figure). Keys (base SI):
+    iq (no load), undershoot, settle (the longer of the two edges), area (m^2) with area_label (what the row
+    says it measured, e.g. 'layout bounding box 374.6 x 241.9 um'). A figure the file does not hold is None; no
+    file: every figure None. 'source' names the file read (or says it is missing)."""
     path = Path(path or LDO_SHEET)
-    out = {"iq": None, "undershoot": None, "settle": None, "source": None}
+    out = {"iq": None, "undershoot": None, "settle": None, "area": None, "area_label": None, "source": None}
     if not path.exists():
-        out["source"] = f"{path.relative_to(env.REPO) if path.is_relative_to(env.REPO) else path} (not written yet)"
+        out["source"] = f"{_rel(path)} (not written yet)"
         return out
-    out["source"] = str(path.relative_to(env.REPO)) if path.is_relative_to(env.REPO) else str(path)
+    out["source"] = _rel(path)
+    lines = path.read_text().splitlines()
     header = None
-    for line in path.read_text().splitlines():
-        cells = [c.strip() for c in line.strip().strip("|").split("|")]
+    for line in lines:
+        cells = _cells(line)
         if header is None:
             if cells and cells[0] == "corner" and any(c.startswith("Iq") for c in cells):
                 header = cells
@@ -151,6 +182,55 @@ def ldo_figures(path: Path | None = None, corner: str = "tt") -> dict:
         out["undershoot"] = us[0] if us else None
         out["settle"] = max(st) if st else None
         break
+    # the spec table: '| figure | ... | layout | ... |' and the row 'area.max (layout bounding box W x H um)'
+    header = None
+    for line in lines:
+        cells = _cells(line)
+        if not line.startswith("|"):
+            header = None
+            continue
+        if cells and cells[0] == "figure" and "layout" in cells:
+            header = cells
+            continue
+        if header and cells[0].startswith("area") and len(cells) == len(header):
+            out["area"] = _area(cells[header.index("layout")])
+            m = re.search(r"\((.*)\)", cells[0])
+            out["area_label"] = m.group(1) if m else cells[0]
+            break
+    return out
+
+
+def ldo_postlayout(path: Path | None = None, corner: str = "tt") -> dict:
+    """Our regulator's load-step figures after layout at one corner (the 'post' column of the table in
+    blocks/ldo_nmos_db/docs/postlayout.md, `make postlayout`: extracted netlist, clocked run A on its reduced
+    form) and the layout area the same file states. Keys as ldo_figures (settle: the load_step settle_max row,
+    the longer edge; iq: no load); None where the file or a figure is missing ('never' settles: None)."""
+    path = Path(path or LDO_POST)
+    out = {"iq": None, "undershoot": None, "settle": None, "area": None, "area_label": None, "source": None}
+    if not path.exists():
+        out["source"] = f"{_rel(path)} (not written yet)"
+        return out
+    out["source"] = _rel(path)
+    header = None
+    for line in path.read_text().splitlines():
+        cells = _cells(line)
+        if header is None:
+            if cells and cells[0] == "row" and f"{corner} pre" in cells:
+                header = cells
+            continue
+        if not line.startswith("|"):
+            break
+        if set(line) <= set("|-: ") or len(cells) != len(header):
+            continue
+        post = cells[header.index(f"{corner} pre") + 1]
+        key = {"iq max": "iq", "load_step undershoot_max": "undershoot", "load_step settle_max": "settle"}.get(cells[0])
+        if key:
+            out[key] = _si(post)
+        elif cells[0].startswith("area"):
+            out["area"] = _area(post)
+    m = re.search(r"Layout: ([\d.]+ x [\d.]+ um)", path.read_text())
+    if m and out["area"] is not None:
+        out["area_label"] = f"layout bounding box {m.group(1)}"
     return out
 
 

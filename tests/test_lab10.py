@@ -89,3 +89,50 @@ def test_missing_results_say_not_measured(ref, tmp_path):
     hyb = res["this work"]["foms"]
     assert hyb["fom1"] == pytest.approx(0.518, rel=0.01) and hyb["fom2"] == pytest.approx(42.8, rel=0.01)
     assert math.isfinite(res["ours_bound"]["foms"]["fom2"])
+
+
+SPEC_TABLE = """
+## Against the specification table
+
+| figure | brief target | our limit | tt | ss_hot_vmin | ff_cold_vmax | layout | MC mean | MC ±3σ | margin | result |
+|---|---|---|---|---|---|---|---|---|---|---|
+| iq.max (clocked) | ≤ 200 µA | ≤ 200 uA | 111 uA | 150 uA | 150 uA |  |  |  | 50 uA | PASS |
+| area.max (layout bounding box 300.0 x 200.0 um) | ≤ 0.06 mm² | ≤ 0.0600 mm2 |  |  |  | 0.0600 mm2 |  |  | 0 mm2 | PASS |
+"""
+
+POST_TABLE = """# made-up numbers for the parser test
+- Layout: 300.0 x 200.0 um = **0.0600 mm²**
+
+| row | limit | tt pre | post | layout | ss_hot_vmin pre | post | layout | post margin | post |
+|---|---|---|---|---|---|---|---|---|---|
+| iq max | <= 200 u | 111 u | 77.5 u | -33.5 u | 150 u | 99 u | -51 u | 101 u | PASS |
+| load_step undershoot_max | <= 60 m | 33.3 m | 44.4 m | +11.1 m | 40 m | 50 m | +10 m | 10 m | PASS |
+| load_step settle_max | <= 1 u | 555 n | 1.5 u | +945 n | 600 n | never | +never | -never | FAIL |
+| area max | <= 0.0600 mm2 | - | 0.0600 mm2 | - | - | 0.0600 mm2 | - | 0 mm2 | PASS |
+"""
+
+
+def test_layout_area_read_and_every_fom_computed(ref, tmp_path):
+    """The area row of the datasheet's spec table (layout column) and the post-layout file's tt column; the FOMs
+    follow eq. (3)-(4) in the printed units, and the report names the area it used."""
+    sheet = tmp_path / "sheet.md"
+    sheet.write_text(CASE_SHEET.read_text() + SPEC_TABLE)
+    fig = hybrid.ldo_figures(sheet)
+    assert fig["area"] == pytest.approx(0.06e-6) and fig["area_label"] == "layout bounding box 300.0 x 200.0 um"
+    post = tmp_path / "post.md"
+    post.write_text(POST_TABLE)
+    pf = hybrid.ldo_postlayout(post)
+    assert pf["iq"] == pytest.approx(77.5e-6) and pf["undershoot"] == pytest.approx(44.4e-3)
+    assert pf["settle"] == pytest.approx(1.5e-6) and pf["area"] == pytest.approx(0.06e-6)
+    assert hybrid.ldo_postlayout(post, "ss_hot_vmin")["settle"] is None          # 'never' settled
+    md, res = ref.fom_table(fig, pf)
+    k = 100e-9 / 0.1e-9
+    guo = k * 33.3e-3 * 111e-6 / 18e-3
+    assert res["ours"]["foms"]["fom1"] == pytest.approx(guo * 555 * 0.06)
+    assert res["ours"]["foms"]["fom2"] == pytest.approx(guo * 555 * 0.06 / 0.13 ** 2)
+    assert res["ours_post"]["foms"]["fom2"] == pytest.approx(k * 44.4e-3 * 77.5e-6 / 18e-3 * 1500 * 0.06 / 0.13 ** 2)
+    assert "layout bounding box 300.0 x 200.0 um" in md and str(sheet) in md
+    v = ref.verdict(res)
+    fac = ref.term_factors(res["ours"]["inputs"], res["this work"]["inputs"])
+    assert math.prod(fac.values()) == pytest.approx(res["ours"]["foms"]["fom2"] / res["this work"]["foms"]["fom2"])
+    assert "wins" in v and "area" in v

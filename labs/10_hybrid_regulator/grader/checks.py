@@ -268,10 +268,13 @@ def check_fom(mod, inp: dict, pap: dict) -> Check:
                             f"({'missing' if got is None else f'{100 * (got / want - 1):+.1f} %'})")
     ld = hybrid.ldo_figures()
     ours = res["ours"]["inputs"]
-    for k in ("iq", "dv", "rt"):
-        src = {"iq": "iq", "dv": "undershoot", "rt": "settle"}[k]
+    for k in ("iq", "dv", "rt", "area"):
+        src = {"iq": "iq", "dv": "undershoot", "rt": "settle", "area": "area"}[k]
         if ours[k] != ld[src]:
             msgs.append(f"our LDO's {k} {ours[k]} is not the results file's {ld[src]} ({ld['source']})")
+    f = res["ours"]["foms"]
+    if ld["area"] is not None and None not in (ld["iq"], ld["undershoot"], ld["settle"]) and f["fom2"] is None:
+        msgs.append(f"our LDO's FOM2 not computed although {ld['source']} holds every input (area {ld['area']})")
     return Check("fom", not msgs, "; ".join(msgs) or f"{n} printed FOMs reproduced within {100 * FOM_TOL:g} % "
                  f"(explained: {', '.join(expl) or 'none'}); our LDO read from {ld['source']}")
 
@@ -285,8 +288,10 @@ def check_report(mod, sub: Path) -> Check:
     need = ["Table I", "cut-off, paper", "cap_cmim", "FOM2", "hybrid (seed 001)", "our LDO"]
     miss = [w for w in need if w not in text] + (["TODO"] if "TODO" in text else [])
     ld = hybrid.ldo_figures()
-    if any(ld[k] is None for k in ("iq", "undershoot", "settle")) and "not measured yet" not in text:
+    if any(ld[k] is None for k in ("iq", "undershoot", "settle", "area")) and "not measured yet" not in text:
         miss.append("'not measured yet' for the missing LDO figures")
+    if ld["area"] is not None and not (ld["area_label"] in text and ld["source"] in text):
+        miss.append(f"which area our LDO's FOMs used ('{ld['area_label']}' from {ld['source']})")
     return Check("report", not miss, f"report.md lacks: {', '.join(miss)}" if miss else
                  f"report written: {out} ({len(text.splitlines())} lines)")
 

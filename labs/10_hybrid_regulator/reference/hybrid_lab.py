@@ -376,14 +376,21 @@ def table2_inputs(col: dict, load_step_ma=None) -> dict | None:
 
 def ldo_inputs(inp: dict | None = None, figures: dict | None = None) -> dict:
     """Our regulator's FOM inputs: measured figures (igalo.hybrid.ldo_figures, read from the datasheet `make`
-    writes) where they exist, None where not; area None until Lab 5 measures it on the layout."""
+    writes: the schematic's clocked load step and the layout's bounding-box area) where they exist, None where
+    not. area_label / area_source say which area was used."""
     inp = inp or inputs()
     fig = figures if figures is not None else hybrid.ldo_figures()
     t_min = min(c["transition_ns"] for c in paper()["table2"]["columns"] if c.get("transition_ns")) * 1e-9
     ls = inp["fom"]["load_step"]
     return {"k": inp["fom"]["transition_ours"] / t_min, "dv": fig["undershoot"], "iq": fig["iq"],
-            "di": ls[1] - ls[0], "rt": fig["settle"], "area": None, "tech": inp["fom"]["tech_nm_ours"] * 1e-9,
-            "source": fig["source"]}
+            "di": ls[1] - ls[0], "rt": fig["settle"], "area": fig.get("area"),
+            "tech": inp["fom"]["tech_nm_ours"] * 1e-9, "source": fig["source"],
+            "area_label": fig.get("area_label"), "area_source": fig["source"] if fig.get("area") else None}
+
+
+def ldo_post_inputs(inp: dict | None = None, post: dict | None = None) -> dict:
+    """The same inputs after layout (igalo.hybrid.ldo_postlayout: extracted netlist at tt, its area)."""
+    return ldo_inputs(inp, post if post is not None else hybrid.ldo_postlayout())
 
 
 def ldo_bound_inputs(inp: dict | None = None) -> dict:
@@ -407,9 +414,10 @@ def foms(x: dict) -> dict:
     return {"guo": g, "fom1": f1, "fom2": f2}
 
 
-def fom_table(figures: dict | None = None) -> tuple[str, dict]:
+def fom_table(figures: dict | None = None, post_figures: dict | None = None) -> tuple[str, dict]:
     """One Markdown table: every Table II column (printed FOMs and ours recomputed), the hybrid regulator, our LDO
-    from its measured figures ("not measured yet" where a figure is missing) and our LDO at its spec limits."""
+    from its measured figures ("not measured yet" where a figure is missing), after layout where that was run,
+    and at its spec limits."""
     inp, pap = inputs(), paper()
     nm = "not measured yet"
     fmt = lambda v, f="{:.3g}": f.format(v) if isinstance(v, (int, float)) and v is not None else (v or "N/A")
@@ -426,11 +434,21 @@ def fom_table(figures: dict | None = None) -> tuple[str, dict]:
     ours = ldo_inputs(inp, figures)
     f = foms(ours)
     res["ours"] = {"inputs": ours, "foms": f}
-    v = lambda key, scale, form: form.format(ours[key] * scale) if ours[key] is not None else nm
-    rows.append(["**our LDO** (measured)", "LDO+SC", inp["fom"]["tech_nm_ours"], v("rt", 1e9, "{:.0f}"),
-                 "not measured yet (Lab 5)", v("dv", 1e3, "{:.1f}"), v("iq", 1e3, "{:.3f}"), f"{ours['k']:.0f}",
-                 fmt(f["guo"]) if f["guo"] is not None else nm, "–", fmt(f["fom1"]) if f["fom1"] else nm, "–",
-                 fmt(f["fom2"]) if f["fom2"] else nm])
+    post = ldo_post_inputs(inp, post_figures)
+    fp = foms(post)
+    res["ours_post"] = {"inputs": post, "foms": fp}
+
+    def measured_row(name, x, fx, no_area):
+        v = lambda key, scale, form: form.format(x[key] * scale) if x[key] is not None else nm
+        return [name, "LDO+SC", inp["fom"]["tech_nm_ours"], v("rt", 1e9, "{:.0f}"),
+                v("area", 1e6, "{:.4g}") if x["area"] is not None else no_area, v("dv", 1e3, "{:.1f}"),
+                v("iq", 1e3, "{:.3f}"), f"{x['k']:.0f}", fmt(fx["guo"]) if fx["guo"] is not None else nm, "–",
+                fmt(fx["fom1"]) if fx["fom1"] is not None else nm, "–",
+                fmt(fx["fom2"]) if fx["fom2"] is not None else nm]
+    rows.append(measured_row("**our LDO** (measured: schematic load step, layout area)", ours, f,
+                             "not measured yet (Lab 5)"))
+    if post["source"] and "not written yet" not in post["source"]:
+        rows.append(measured_row("our LDO after layout (extracted, tt)", post, fp, nm))
     b = ldo_bound_inputs(inp)
     fb = foms(b)
     res["ours_bound"] = {"inputs": b, "foms": fb}
@@ -443,21 +461,57 @@ def fom_table(figures: dict | None = None) -> tuple[str, dict]:
     md = hybrid.md_table(header, rows)
     md += (f"\n\nOur LDO's figures come from `{ours['source']}` (corner tt; undershoot and the longer settling of "
            f"the {inp['fom']['load_step'][0] * 1e3:g} → {inp['fom']['load_step'][1] * 1e3:g} mA step, I_Q at no "
-           "load). FOM1 in V·ns·mm² and FOM2 in V·ns (FOM1 / T² with T in µm): the units that reproduce the "
-           "printed numbers (the paper labels them V·µs·mm² and V·µs, and eq. 4 divides by T once).")
+           "load: the schematic's clocked run A). FOM1 in V·ns·mm² and FOM2 in V·ns (FOM1 / T² with T in µm): the "
+           "units that reproduce the printed numbers (the paper labels them V·µs·mm² and V·µs, and eq. 4 divides "
+           "by T once).")
+    if ours["area"] is not None:
+        md += (f"\n\nArea used for our LDO: {ours['area'] * 1e6:.4g} mm², the {ours['area_label']} (the 'area' row, "
+               f"layout column, of `{ours['area_source']}`; generated from the GDS by igalo/views.area_figure). It "
+               "is the whole block's drawn outline, every sub-block and the routing between them, not the sum of "
+               "device areas; the 100 pF output capacitor is the load's and is not in it.")
+    else:
+        md += f"\n\nOur LDO's area: not measured yet (no 'area' row with a layout value in `{ours['source']}`)."
+    if post["source"] and "not written yet" not in post["source"]:
+        same = post["area"] is not None and ours["area"] is not None and abs(post["area"] / ours["area"] - 1) < 1e-3
+        md += (f"\n\nAfter layout: `{post['source']}` (tt, the extracted netlist's clocked run A; area "
+               + (f"{post['area'] * 1e6:.4g} mm², {post['area_label']}" if post["area"] is not None else nm)
+               + ("" if same or post["area"] is None or ours["area"] is None else
+                  ": not the datasheet's; the two files were generated from different versions of the layout")
+               + ").")
     return md, res
 
 
+def term_factors(ours: dict, hyb: dict) -> dict:
+    """FOM2 = K dV I_Q / dI * R_t * A / T^2: each term's factor ours / hybrid (a factor > 1 costs us); their
+    product is the FOM2 ratio."""
+    return {"K": ours["k"] / hyb["k"], "ΔV_out": ours["dv"] / hyb["dv"], "I_Q": ours["iq"] / hyb["iq"],
+            "1/ΔI_out": hyb["di"] / ours["di"], "R_t": ours["rt"] / hyb["rt"], "area": ours["area"] / hyb["area"],
+            "1/T²": (hyb["tech"] / ours["tech"]) ** 2}
+
+
 def verdict(res: dict) -> str:
-    """Which regulator wins on FOM2 (the paper's node-normalised figure), and the factor."""
+    """Which regulator wins on FOM2 (the paper's node-normalised figure), the factor and each term's share."""
     hyb = res["this work"]["foms"]["fom2"]
     ours = res["ours"]["foms"]["fom2"]
     if ours is not None:
         w = "the hybrid regulator" if hyb < ours else "our LDO"
-        return f"On FOM2 {w} wins: {hyb:.3g} (hybrid) vs {ours:.3g} V·ns (ours, measured)."
+        fac = term_factors(res["ours"]["inputs"], res["this work"]["inputs"])
+        worst = max(fac, key=fac.get)
+        text = (f"On FOM2 {w} wins: {hyb:.3g} (hybrid) vs {ours:.3g} V·ns (ours, measured), a factor "
+                f"{max(ours, hyb) / min(ours, hyb):.2f}. Per term, ours / hybrid (> 1 costs us): "
+                + ", ".join(f"{k} {v:.2f}" for k, v in fac.items())
+                + f"; the largest is {worst}. For FOM2 to tie, our area would have to be "
+                f"{res['ours']['inputs']['area'] * hyb / ours * 1e6:.3g} mm² with the other terms as they are.")
+        post = res.get("ours_post", {}).get("foms", {}).get("fom2")
+        if post is not None:
+            text += (f" After layout (extracted, tt) our FOM2 is {post:.3g} V·ns, {post / hyb:.3g}x the hybrid's "
+                     f"({'worse' if post > ours else 'better'} than the schematic's by {max(post, ours) / min(post, ours):.3g}x; "
+                     "Lab 5's README says why the laid-out block's load step moved).")
+        return text
     bound = res["ours_bound"]["foms"]["fom2"]
-    return (f"Our LDO's FOM2 is not measured yet (no area before Lab 5"
-            f"{'' if res['ours']['foms']['guo'] is not None else ', no Lab 4 results file'}). At its spec limits it "
+    why = [w for w, miss in (("no layout area", res["ours"]["inputs"]["area"] is None),
+                             ("no clocked results", res["ours"]["foms"]["guo"] is None)) if miss]
+    return (f"Our LDO's FOM2 is not measured yet ({', '.join(why)}). At its spec limits it "
             f"would be ≤ {bound:.3g} V·ns against the hybrid's {hyb:.3g}: the bound alone does not decide, the "
             f"hybrid wins unless ours is {bound / hyb:.0f}x better than its limits.")
 

@@ -96,23 +96,33 @@ FOM_guo = K·ΔV_out·I_Q/ΔI_out (V), FOM1 = FOM_guo·R_t·A, FOM2 = FOM1/T², 
   needs K·R_t = 54 µs).
 
 The generated table (in `report.md`; the reference's copy is in `docs/lab10_hybrid_report.md`) holds every Table II
-column, the hybrid regulator, **our LDO from its measured figures** and our LDO at its specification limits (a
-bound, labelled as such). Our figures are read from the ldo_nmos_db datasheet that `make` writes
-(`blocks/ldo_nmos_db/docs/ldo_nmos_db_datasheet.md`, "Clocked figures", corner tt: I_Q at no load, the undershoot
-and the longer settling of the 2 → 20 mA step in 100 ns, so K = 1000). Until that file exists every such cell reads
-"not measured yet"; the area is "not measured yet" until Lab 5 measures the layout, so our FOM1 and FOM2 cannot be
-computed yet, only FOM_guo once the datasheet exists.
+column, the hybrid regulator, **our LDO from its measured figures**, our LDO after layout (where `make postlayout`
+has run) and our LDO at its specification limits (a bound, labelled as such). Our figures are read from the
+ldo_nmos_db datasheet that `make` writes (`blocks/ldo_nmos_db/docs/ldo_nmos_db_datasheet.md`): from its "Clocked
+figures", corner tt, I_Q at no load, the undershoot and the longer settling of the 2 → 20 mA step in 100 ns (so
+K = 1000), all from the schematic; from its specification table, the `area` row's layout column, **the bounding box
+of the whole laid-out block** (every sub-block and the routing between them, measured on the GDS by
+`igalo/views.area_figure`; the 100 pF output capacitor is the load's and is not in it). The report prints that area
+with the box's size and the file it came from. The after-layout row reads the tt post-layout column of
+`blocks/ldo_nmos_db/docs/postlayout.md` (the extracted netlist's load step). A figure or file that is missing reads
+"not measured yet", and a FOM that needs it is not computed.
 
-**Which wins.** On the paper's FOM1/FOM2 the hybrid regulator wins: 0.52 V·ns·mm² and 42.9 V·ns, against our
-bound of ≤ 40 V·ns·mm² and ≤ 2.4·10³ V·ns. The bound alone does not decide — our measured figures would have to be
-55× better than the limits — but every term favours the hybrid: its response time is set by a 50 MHz filter and a
-wide-band op-amp (72–192 ns), ours by a loop whose unity-gain frequency is specified at ≥ 1 MHz (settling ≤ 1 µs); its area is
-0.015 mm² at 110 nm while our block has up to 0.06 mm² at 130 nm (T² helps the older node); and K penalises our
-100 ns load edge 1.4× more than its 70 ns one. What the FOMs leave out is where ours is stronger: our regulator
-is *regulated* (an undershoot of ≤ 60 mV on a 100 pF decoupled load, and DC load regulation from a high-gain loop),
-while the hybrid's ΔV_out = 44 mV is a DC shift of 0.67 mV/mA that stays; and the hybrid needs a switching
-signal, a ring oscillator and a filter whose cut-off moves ±20 % over the kit's corners (above). Both are linear
-regulators in efficiency (V_OUT/V_IN).
+**Which wins.** With the measured figures the hybrid regulator wins on FOM1 and FOM2. The report (end of section 3)
+prints the factor, each term's ratio ours / hybrid (a ratio above 1 costs us), and the area at which FOM2 would
+tie if every other term stayed as measured: that area is far below the 0.06 mm² the specification allows, so no
+layout that meets the area limit changes the verdict. The terms that cost us are the area (the whole block's
+bounding box against the hybrid's 0.015 mm²: 4× even at our 0.06 mm² limit), ΔI_out (our 18 mA step against its
+5 → 70 mA one, 3.6×, because FOM_guo divides by it), and K (our 100 ns edge against its 70 ns one, 1.4×). Our
+settling is of the same order as its 72–192 ns, although the specification asks only ≥ 1 MHz unity gain at no
+load: the loop's unity-gain frequency rises with the load current (the loop rows of
+`blocks/ldo_nmos_db/docs/ldo_nmos_db_model.md`). The terms in our favour are I_Q (below the hybrid's 0.38 mA),
+the undershoot and the older node's larger T². The after-layout row is far worse
+than the schematic row for as long as the extracted block misses the load-step limits (Lab 5's README, "What the
+layout costs"); the comparison with the hybrid is then not close. What the FOMs leave out is where ours is
+stronger: our regulator is *regulated* (an undershoot of ≤ 60 mV on a 100 pF decoupled load, and DC load
+regulation from a high-gain loop), while the hybrid's ΔV_out = 44 mV is a DC shift of 0.67 mV/mA that stays; and
+the hybrid needs a switching signal, a ring oscillator and a filter whose cut-off moves ±20 % over the kit's
+corners (above). Both are linear regulators in efficiency (V_OUT/V_IN).
 
 ## How it is checked
 `make grade-10 [SUBMISSION=dir]` runs your `hybrid_lab.py`, writes the report and checks (ids as printed):
