@@ -49,7 +49,7 @@ SCH_DIR = env.REPO / "blocks" / "ldo_nmos_db" / "xschem"
 # Figure -> (tolerance kind, value, what it is). abs: |model - transistor| <= value (figure units);
 # rel: <= value * |transistor|; db/deg: absolute in dB/degrees; 'report': shown, not held (with the reason).
 # 'fitted' marks figures a parameter was calibrated on (their error shows the fit closed), the rest are
-# predictions of the model.
+# predictions of the model. The loop fit (fit_loop) targets a0, UGF and phase margin at 0, 2 and 20 mA: all fitted.
 TOLERANCE = {
     "vout_nl":      ("abs", 1.0e-3, "fitted", "VOUT, DC, no load, nominal VIN (V)"),
     "vout_min":     ("abs", 2.0e-3, "pred", "lowest VOUT over 0-20 mA, VIN 1.35-1.65 V, DC (V)"),
@@ -62,19 +62,28 @@ TOLERANCE = {
     "iq_light":     ("rel", 0.05, "fitted", "Iq, clocked, no load (A)"),
     "iq_full":      ("rel", 0.05, "fitted", "Iq, clocked, 20 mA (A)"),
     "ugf_0":        ("rel", 0.15, "fitted", "loop UGF at 0 mA (Hz)"),
-    "ugf_2m":       ("rel", 0.30, "pred", "loop UGF at 2 mA (Hz)"),
+    "ugf_2m":       ("rel", 0.30, "fitted", "loop UGF at 2 mA (Hz)"),
     "ugf_20m":      ("rel", 0.15, "fitted", "loop UGF at 20 mA (Hz)"),
-    "pm_0":         ("deg", 10.0, "pred", "phase margin at 0 mA (deg)"),
-    # at 2 mA the model's adaptive bias (one smooth function of the load) leaves the phase margin higher than the
-    # amplifier's (most at ss/125 C/1.35 V), hence the wider band of this predicted figure
-    "pm_2m":        ("deg", 20.0, "pred", "phase margin at 2 mA (deg)"),
-    "pm_20m":       ("deg", 10.0, "pred", "phase margin at 20 mA (deg)"),
+    "pm_0":         ("deg", 10.0, "fitted", "phase margin at 0 mA (deg)"),
+    # wider band for this predicted figure: at 2 mA the loop crosses 0 dB at 20-35 MHz, where the transistor-level
+    # loop's phase falls faster than the two-pole amplifier's (fp2 and the follower); measured on both Bodes at
+    # ss/125 C/1.35 V, the model's phase at the transistor's own 2 mA UGF was 13 degrees high and its UGF 27 % low
+    # (another 6 degrees). The third pole fp3 (fit_loop) closes that where it lowers the fit's cost; the band is
+    # not widened for it
+    "pm_2m":        ("deg", 20.0, "fitted", "phase margin at 2 mA (deg)"),
+    "pm_20m":       ("deg", 10.0, "fitted", "phase margin at 20 mA (deg)"),
     "undershoot":   ("rel", 0.15, "fitted", "load step 2->20 mA undershoot, clocked (V)"),
     "overshoot":    ("rel", 0.30, "pred", "load step 20->2 mA overshoot, clocked (V)"),
     "settle_rise":  ("abs", 0.3e-6, "pred", "settling to 1 % after the up step (s)"),
     "settle_fall":  ("abs", 0.3e-6, "pred", "settling to 1 % after the down step (s)"),
     "psrr_10k":     ("db", 3.0, "fitted", "PSRR at 10 kHz, 20 mA, clocked (dB)"),
     "psrr_1M":      ("db", 3.0, "fitted", "PSRR at 1 MHz, 20 mA, clocked (dB)"),
+    # run B's line step (VIN 1.35 <-> 1.5 V in 1 us at 20 mA): largest VOUT deviation. Held against the overshoot's
+    # +-30 % it failed at tt and ss (the doc prints by how much): the supply coupling is a first-order high-pass
+    # calibrated on the two PSRR tones only (and not at all below the psrr row's VIN range), so the step's shape
+    # is not in the model. Shown with its error, not held, until a fit on the step itself exists.
+    "line_dev":     ("report", 0.0, "pred", "line step 1.35 <-> 1.5 V in 1 us, 20 mA: largest VOUT deviation, clocked "
+                     "(V): the supply coupling is fitted to the PSRR tones, not to the step; shown, not held"),
     "ripple_light": ("rel", 0.25, "fitted", "clock ripple p-p, no load (V)"),
     "ripple_full":  ("rel", 0.25, "fitted", "clock ripple p-p, 20 mA (V)"),
     "t_clk":        ("rel", 0.05, "fitted", "clock period, no load (s)"),
@@ -341,7 +350,8 @@ def compare(model: dict, ref: dict, corner=None) -> list:
             rows.append((key, ref[key], float("nan"), float("nan"), TOLERANCE[key][0] == "report", "missing"))
         elif key in model:
             rows.append((key, float("nan"), model[key], float("nan"), True,
-                         "no transistor-level result yet (its clocked run is not cached: make model-ref RUN=1)"))
+                         "no transistor-level result yet: its clocked run was not cached when the results file was "
+                         "written (run B at ff/-40 C needs the 0.25 ns step, about 2 x 70 min: make model-ref RUN=1)"))
     return rows
 
 
@@ -593,8 +603,16 @@ echo IGALO p1m=$&p1m
     return -v["p10k"], -v["p1m"]
 
 
-BOUNDS = {"a0": (100.0, 1e5), "fp1": (100.0, 1e6), "iad": (20e-6, 5e-3), "fp2": (1e6, 2e9), "kaff": (-0.95, 100.0)}
+BOUNDS = {"a0": (100.0, 1e5), "fp1": (100.0, 1e6), "iad": (20e-6, 5e-3), "fp2": (1e6, 2e9), "kaff": (-0.95, 100.0),
+          "fp3": (1e6, 2e9)}
 LOOP_KEYS = ("a0", "fp1", "aff", "fp2", "kf", "kaff", "iad")
+# fp3: a third pole of the amplifier's drive, tried as a second fit. The transistor-level loop loses more phase
+# above 10 MHz than the two-pole amplifier (fp2 and the follower) gives it; at 2 mA, where the loop crosses
+# 0 dB at 20-35 MHz, that left the model's phase margin 9-20 degrees high (ss/125 C/1.35 V worst). It is kept
+# only where it cuts the fit's cost to below FP3_GAIN of the two-pole fit's; elsewhere the module's default
+# (1 THz) leaves it out of the band.
+FP3_START = (30e6, 60e6, 120e6)
+FP3_GAIN = 0.5
 F_GRID = np.logspace(2, 9, 1401)
 
 
@@ -618,6 +636,7 @@ def analytic_loop(p: dict, vin: float, il: float, temp: float, vout: float = 1.2
     x = il / (il + p["iad"])
     fp1e, affe = p["fp1"] * (1 + p["kf"] * x), p["aff"] * (1 + p["kaff"] * x)
     amp = (p["a0"] / (1 + s / (2 * np.pi * fp1e)) + affe) / (1 + s / (2 * np.pi * p["fp2"]))
+    amp = amp / (1 + s / (2 * np.pi * p.get("fp3", 1e12)))
     t = p["fbr"] * amp * fol
     tdb, tph = 20 * np.log10(np.abs(t)), np.degrees(np.unwrap(np.angle(t)))
     k = np.nonzero((tdb[:-1] >= 0) & (tdb[1:] < 0))[0]
@@ -630,11 +649,24 @@ def analytic_loop(p: dict, vin: float, il: float, temp: float, vout: float = 1.2
     return {"a0": float(np.interp(1e3, F_GRID, tdb)), "ugf": ugf, "pm": 180.0 + ph}
 
 
-def fit_loop(p: dict, ref: dict, corner) -> dict:
+def fit_loop(p: dict, ref: dict, corner, log=print) -> dict:
     """Levenberg-Marquardt on the amplifier's parameters (log space) so that the analytic loop matches the
-    transistor-level a0, UGF and phase margin at 0, 2 and 20 mA."""
+    transistor-level a0, UGF and phase margin at 0, 2 and 20 mA; then the same with the third pole fp3 free
+    (from FP3_START), kept only where it cuts the cost below FP3_GAIN of the two-pole fit's."""
+    p = {k: v for k, v in p.items() if k != "fp3"}
+    q, cost = _fit_loop_names(p, ref, corner, list(LOOP_KEYS))
+    best3 = None
+    for f3 in FP3_START:
+        q3, c3 = _fit_loop_names(dict(q, fp3=f3), ref, corner, list(LOOP_KEYS) + ["fp3"], starts=3)
+        if best3 is None or c3 < best3[1]:
+            best3 = (q3, c3)
+    log(f"{corner.name}: loop fit cost {cost:.4g} (two poles), {best3[1]:.4g} with fp3 = {best3[0]['fp3']:.4g} Hz: "
+        f"{'fp3 kept' if best3[1] < FP3_GAIN * cost else 'fp3 left out'}")
+    return best3[0] if best3[1] < FP3_GAIN * cost else q
+
+
+def _fit_loop_names(p: dict, ref: dict, corner, names: list, starts: int = 10) -> tuple:
     loads = ((0.0, "0"), (2e-3, "2m"), (20e-3, "20m"))
-    names = list(LOOP_KEYS)
     signed = ("kaff",)
 
     def unpack(x):
@@ -658,7 +690,7 @@ def fit_loop(p: dict, ref: dict, corner) -> dict:
         return np.array(out)
     x = np.array([math.log(p[n]) if n not in signed else math.log(1 + p[n]) for n in names])
     best = None
-    for start in range(10):    # several starting points: the phase targets make the cost non-convex
+    for start in range(starts):    # several starting points: the phase targets make the cost non-convex
         xs = x + (0 if start == 0 else np.random.default_rng(start).normal(0, 1.0, len(x)))
         lam_, r = 1e-2, res(xs)
         for _ in range(150):
@@ -676,7 +708,7 @@ def fit_loop(p: dict, ref: dict, corner) -> dict:
                     break
         if best is None or r @ r < best[1]:
             best = (xs, float(r @ r))
-    return unpack(best[0])
+    return unpack(best[0]), best[1]
 
 
 def fit_corner(corner, ref: dict, log=print) -> dict:
@@ -684,7 +716,7 @@ def fit_corner(corner, ref: dict, log=print) -> dict:
     p = initial_params(net, qs, corner, ref)
     log(f"{corner.name}: initial {json.dumps({k: float(f'{v:.4g}') for k, v in p.items()})}")
     # amplifier: main-path gain, dominant pole and fast path to the loop's a0 and UGF at 0 and 20 mA
-    p = fit_loop(p, ref, corner)
+    p = fit_loop(p, ref, corner, log)
     # DC: offset, load and line sensitivity (linear in the model: two secant passes)
     for _ in range(3):
         m = _model_dc(p, corner)
@@ -790,27 +822,34 @@ def report(rows_by_corner: dict, params: dict) -> str:
            "| parameter | " + " | ".join(params) + " |", "|---|" + "---|" * len(params)]
     keys = sorted({k for p in params.values() for k in p})
     for k in keys:
-        md.append(f"| {k} | " + " | ".join(f"{params[c].get(k, float('nan')):.4g}" for c in params) + " |")
+        md.append(f"| {k} | " + " | ".join(f"{params[c][k]:.4g}" if k in params[c] else "– (module default)"
+                                            for c in params) + " |")
     return "\n".join(md) + "\n"
 
 
 def plot_step(params: dict, out: Path) -> Path | None:
-    """VOUT through the 2 -> 20 -> 2 mA load step, transistor level (cached run A) and model, per corner; None when
-    a transistor-level run is not in the cache."""
+    """VOUT through the 2 -> 20 -> 2 mA load step, transistor level (cached run A) and model, at the corners whose
+    transistor-level run A is in the cache (plot_step.corners lists them); None when none is."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     net, _ = reference_netlists()
+    waves = {}
+    for cn in params:
+        try:
+            with cached_only(False):
+                waves[cn] = rb.run_a(net, _corners.corner(cn), caps=net)["wave"]
+        except LookupError:
+            pass
+    plot_step.corners = list(waves)
+    if not waves:
+        return None
+    params = {cn: p for cn, p in params.items() if cn in waves}
     fig, axs = plt.subplots(1, len(params), figsize=(3.3 * len(params), 2.8), dpi=100, squeeze=False)
     T = rb.TA
     for ax, (cn, p) in zip(axs[0], params.items()):
         c = _corners.corner(cn)
-        try:
-            with cached_only(False):
-                W = rb.run_a(net, c, caps=net)["wave"]
-        except LookupError:
-            plt.close(fig)
-            return None
+        W = waves[cn]
         with model_bench():
             M = rb.run_a(model_netlist(_clean(p), False, f"plot-{cn}"), c, caps=net)["wave"]
         clear_model_cache()
@@ -867,9 +906,16 @@ def main(argv=None) -> int:
         rows = run_compare(a.corners)
         params = load_params()
         text = report(rows, {cn: params[cn] for cn in rows})
-        png = plot_step({cn: params[cn] for cn in rows}, REPORT.with_name("ldo_nmos_db_model_step.png"))
+        png_name = "ldo_nmos_db_model_step.png"
+        png = plot_step({cn: params[cn] for cn in rows}, REPORT.with_name(png_name))
         if png:
-            text += f"\n![load step, transistor level and model]({png.name})\n"
+            missing = [cn for cn in rows if cn not in plot_step.corners]
+            text += (f"\n![load step, transistor level and model]({png.name})\n"
+                     + (f"\nThe plot omits {', '.join(missing)}: its transistor-level run A is not in build/cache/reg "
+                        "(the figures above come from model/transistor_results.json).\n" if missing else ""))
+        else:
+            text += ("\nNo load-step plot in this generation: no transistor-level run A was in build/cache/reg "
+                     f"({png_name}, where present, is from an earlier one).\n")
         REPORT.write_text(text)
         bad = [(cn, r[0], r[5]) for cn, rr in rows.items() for r in rr if not r[4]]
         for cn, rr in rows.items():

@@ -6,8 +6,10 @@
 //
 //   error amplifier   e = VREF + vos - fbr*V(vi); dominant stage n1 = a0*e / (1 + s/wp1), clamped;
 //                     fast path aff*e (the FF input from VOUT); load-adaptive bias: wp1 and aff scale with
-//                     x = il/(il + iad) as (1 + kf*x) and (1 + kaff*x); output H follows its target through a
-//                     first-order stage (second pole wp2) whose current is limited to +-islew (slew)
+//                     x = il/(il + iad) as (1 + kf*x) and (1 + kaff*x); the drive passes a third pole fp3 (the
+//                     gate path's lag above 10 MHz; 1 THz, i.e. absent, where the fit does not need it); output H
+//                     follows its target through a first-order stage (second pole wp2) whose current is limited
+//                     to +-islew (slew)
 //   SC level shifter  C_S as a battery: V(cs) charges to vb0 + vb1*VIN with tau_sc = R_eq*C_S (eq. 12), from 0
 //                     at start-up; gate G = H + V(cs); H is clamped to [hmin, VIN - hhd] (the amplifier's
 //                     output range), so the gate tops out at VIN - hhd + V(cs): dropout
@@ -27,7 +29,7 @@
 module ldo_nmos_db_va(vin, vref, vout, vss, g, gp, h, cs, ck);
     inout vin, vref, vout, vss, g, gp, h, cs, ck;
     electrical vin, vref, vout, vss, g, gp, h, cs, ck;
-    electrical vi, n1, ph, lp, gi;
+    electrical vi, n1, n3, ph, lp, gi;
 
     // amplifier and loop
     parameter real fbr = 0.8333;        // divider ratio R2/(R1+R2)
@@ -36,6 +38,7 @@ module ldo_nmos_db_va(vin, vref, vout, vss, g, gp, h, cs, ck);
     parameter real fp1 = 2.0e3;         // dominant pole of the main path (Hz)
     parameter real aff = 0.1;           // fast-path gain (V/V)
     parameter real fp2 = 50.0e6;        // output stage pole (Hz)
+    parameter real fp3 = 1.0e12;        // third pole of the drive (Hz); the default leaves it out of the band
     parameter real iad = 1.0e-3;        // adaptive bias: x = il/(il + iad) rises from 0 (no load) towards 1
     parameter real kf = 0.0;            // main-path bandwidth grows as fp1*(1 + kf*x)
     parameter real kaff = 0.0;          // fast path grows as aff*(1 + kaff*x) (kaff > -1)
@@ -110,7 +113,9 @@ module ldo_nmos_db_va(vin, vref, vout, vss, g, gp, h, cs, ck);
         clb = (-V(n1, vss) - 2.0) / 0.05;
         icl = 1000.0 * (`SP(cla) - `SP(clb)) * 0.05;
         I(n1, vss) <+ (-a0 * e + V(n1, vss)) * fp1e / fp1 + icl + ddt(V(n1, vss)) / (2.0 * `M_PI * fp1);
-        vdrv = hq + V(n1, vss) + affe * e;
+        // the drive through the third pole (node n3 follows hq + n1 + affe*e at fp3)
+        I(n3, vss) <+ V(n3, vss) - (hq + V(n1, vss) + affe * e) + ddt(V(n3, vss)) / (2.0 * `M_PI * fp3);
+        vdrv = V(n3, vss);
         hmx = V(vin, vss) - hhd;
         // smooth clamp of the target to [hmin, hmx] (10 mV corners)
         ht = hmin + 0.01 * `SP((vdrv - hmin) / 0.01);

@@ -26,8 +26,8 @@ that can fail: a view typed by hand drifts from the block the first time the blo
      `F(x) = ln²(1 + e^(x/2))`, `if = (vp − VS)/UT`, `ir = (vp − VD)/UT`, `vp = (VG − vt0)/nslope` (source at the
      internal output `vi`, drain at VIN). It gives dropout (triode at the gate's ceiling), the output pole
      `gm/C_L` that moves with the load, and the output conductance;
-   - the amplifier's output stage: H follows its target through a first-order stage at `fp2` whose current is
-     limited to `islew`. Why: the load-step undershoot is set by how fast the gate can move, not by the
+   - the amplifier's output stage: H follows its target (the drive, after the given third pole `fp3`) through
+     a first-order stage at `fp2` whose current is limited to `islew`. Why: the load-step undershoot is set by how fast the gate can move, not by the
      small-signal loop alone;
    - the SC level shifter: C_S as a battery charging to `vb0 + vb1·VIN` with `tau_sc` (eq. 12: t_s = 4 tau),
      and the gate `G = H + V(C_S)` driven through `rg`. Without it the gate cannot rise above VIN.
@@ -67,8 +67,11 @@ Planted wrong solutions the grader must fail (`make faults-06`): the output stag
 
 ## What is fitted and what is predicted
 The model-vs-transistor report marks each figure: *fitted* (a parameter was calibrated on it: VOUT at no load,
-load and line regulation, Iq, loop UGF at 0 and 20 mA, undershoot, PSRR, ripple, clock) or *pred* (the model
-predicts it: VOUT range, dropout, UGF at 2 mA, every phase margin, overshoot, settling). A fitted figure's error
+load and line regulation, Iq, loop gain, UGF and phase margin at 0, 2 and 20 mA, undershoot, PSRR, ripple,
+clock) or *pred* (the model predicts it: VOUT range, dropout, overshoot, settling). The loop fit weighs each
+figure by its tolerance; where two amplifier poles cannot follow the transistor-level loop's phase above 10 MHz
+(at 2 mA the loop crosses 0 dB there), a third pole `fp3` is fitted as well and kept only where it halves the
+fit's cost (the parameter table shows at which corners). A fitted figure's error
 shows the fit closed; a predicted one's shows the model's physics is right. PSRR at VIN 1.35 V is reported, not
 held: the psrr row applies from 1.5 V (spec/ldo.yaml), and at 1.35 V and 20 mA the regulator sits at the edge
 of dropout.
