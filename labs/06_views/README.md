@@ -71,7 +71,9 @@ load and line regulation, Iq, loop gain, UGF and phase margin at 0, 2 and 20 mA,
 clock) or *pred* (the model predicts it: VOUT range, dropout, overshoot, settling). The loop fit weighs each
 figure by its tolerance; where two amplifier poles cannot follow the transistor-level loop's phase above 10 MHz
 (at 2 mA the loop crosses 0 dB there), a third pole `fp3` is fitted as well and kept only where it halves the
-fit's cost (the parameter table shows at which corners). A fitted figure's error
+fit's cost (the parameter table shows at which corners). Run B's line step (VIN 1.35 ↔ 1.5 V in 1 µs at 20 mA)
+is shown beside the transistor level with its error but not held: the supply coupling is a first-order high-pass
+calibrated on the two PSRR tones, which does not give the step's shape. A fitted figure's error
 shows the fit closed; a predicted one's shows the model's physics is right. PSRR at VIN 1.35 V is reported, not
 held: the psrr row applies from 1.5 V (spec/ldo.yaml), and at 1.35 V and 20 mA the regulator sits at the edge
 of dropout.
