@@ -459,6 +459,12 @@ class Block:
                 yt = ch["y0"] + (k + 0.5) * P
                 ytr.setdefault(n, []).append(yt)
                 a, b = ch["iv"][n]
+                # two stubs of one net facing each other on one column: a track of no length, its via pad
+                # alone below the area rule; lengthened on both sides (a neighbour on the track lies a pitch
+                # away, so the space left is P - WIRE - the extension = Mn.b at the most)
+                short = T.rule("Mn.d") / WIRE - WIRE - (b - a)
+                if short > 0:
+                    a, b = a - short / 2, b + short / 2
                 c.hwire(4, yt, a, b)
             for r, ts in ((bd[0], ch["lo"]), (bd[1] if len(bd) > 1 else None, ch["hi"])):
                 inst = set() if r is None else {(n, snap(it.x + x)) for it in r["items"] if it.inst

@@ -3,15 +3,20 @@
 Used by blocks/sram16x16 (the reference generator writes its top cell with `top()`), by the Lab 7 grader and by
 tests/test_lab07.py. Leaf-cell interface (pin order), shared by every submission:
   bitcell BL BLB WL VDD VSS | colio BL BLB D Q PCHB SAE ISO WDEN VDD VSS |
+  colmux BL0 BLB0 BL1 BLB1 DL DLB SEL SELB PCHB VDD VSS | coldec A4 SEL SELB VDD VSS |
   rowdec A0 A1 A2 A3 WLEN WL0..WL15 VDD VSS | ctrl CLK WE PCHB WLEN SAE ISO WDEN VDD VSS
-Macro pins: VDD VSS CLK WE A0..A3 D0..D(n-1) Q0..Q(n-1). A cycle: A, WE, D set while CLK is low (precharge);
-CLK high: word line, then either write drivers (WE=1) or the sense amplifier (WE=0); Q holds until the next read.
+Organisation: a 2:1 column multiplexer (MUX = 2): bit b of a word lives in physical columns 2b (A4 = 0) and
+2b+1 (A4 = 1), which share one colio through a colmux; A0..A3 select the row. An array of `cols` physical columns
+has cols/2 data bits and 32 addresses: address a is row a % 16, column select a // 16.
+Macro pins: VDD VSS CLK WE A0..A4 D0..D(n-1) Q0..Q(n-1), n = cols/2. A cycle: A, WE, D set while CLK is low
+(precharge); CLK high: word line, then either write drivers (WE=1) or the sense amplifier (WE=0); Q holds until
+the next read.
 
 Why a trimmed array exists: one transistor-level transient of the full 16x16 macro (about 2000 PSP devices,
-288 cycles) takes minutes per corner, too long for CI. The short form keeps all 16 rows (the bitline load and
-the decoder are those of the macro: the read and write paths are the same) and `cols` columns; it loses the word
-line's load of the other columns, so its word-line delay is optimistic; the long form (`make sram-long`) runs
-the whole macro.
+576 cycles with the 2:1 mux) takes tens of minutes per corner, too long for CI. The short form keeps all 16 rows
+(the bitline load and the decoder are those of the macro: the read and write paths are the same) and `cols`
+columns (2: one column pair, one data bit, both mux inputs, every one of the 32 addresses); it loses the word
+line's load of the other columns, so its word-line delay is optimistic.
 """
 from __future__ import annotations
 
@@ -27,7 +32,21 @@ import yaml
 from . import corners as crn, env, ngspice
 
 ROWS = 16
-ABITS = 4
+MUX = 2                 # physical columns per data bit (2:1 column multiplexer)
+WORDS = ROWS * MUX      # 32 addresses
+ABITS = 5               # A0..A3 row, A4 column select
+
+
+def bits(cols: int) -> int:
+    """Data bits of an array of `cols` physical columns."""
+    if cols % MUX:
+        raise ValueError(f"{cols} columns: the 2:1 mux needs column pairs")
+    return cols // MUX
+
+
+def cell_of(addr: int, bit: int) -> tuple[int, int]:
+    """(row, physical column) of bit `bit` of address `addr`."""
+    return addr % ROWS, MUX * bit + addr // ROWS
 
 
 @lru_cache(maxsize=None)
@@ -40,17 +59,29 @@ def vdd(corner: crn.Corner) -> float:
 
 
 # ---------------------------------------------------------------- assembly
-def top(cols: int, name: str, rows: int = ROWS) -> str:
-    """The array top cell from the leaf cells: control, row decoder, one colio per column, rows x cols bitcells."""
+def _periphery(cols: int, name: str, rows: int, net=lambda n: n) -> list[str]:
+    """Top pins, control, row and column decoders, per bit a colmux and a colio (net: renames bitline nets)."""
+    nb = bits(cols)
     a = " ".join(f"A{i}" for i in range(ABITS))
-    d = " ".join(f"D{c}" for c in range(cols))
-    q = " ".join(f"Q{c}" for c in range(cols))
+    d = " ".join(f"D{b}" for b in range(nb))
+    q = " ".join(f"Q{b}" for b in range(nb))
     wl = " ".join(f"wl{r}" for r in range(rows))
     lines = [f".subckt {name} VDD VSS CLK WE {a} {d} {q}",
              "Xctl CLK WE pchb wlen sae iso wden VDD VSS ctrl",
-             f"Xdec {a} wlen {wl} VDD VSS rowdec"]
-    for c in range(cols):
-        lines.append(f"Xcol{c} bl{c} blb{c} D{c} Q{c} pchb sae iso wden VDD VSS colio")
+             f"Xdec {' '.join(f'A{i}' for i in range(4))} wlen {wl} VDD VSS rowdec",
+             "Xcdec A4 sel selb VDD VSS coldec"]
+    for b in range(nb):
+        c0, c1 = MUX * b, MUX * b + 1
+        lines.append(f"Xmux{b} {net(f'bl{c0}')} {net(f'blb{c0}')} {net(f'bl{c1}')} {net(f'blb{c1}')} dl{b} dlb{b} "
+                     "sel selb pchb VDD VSS colmux")
+        lines.append(f"Xcol{b} dl{b} dlb{b} D{b} Q{b} pchb sae iso wden VDD VSS colio")
+    return lines
+
+
+def top(cols: int, name: str, rows: int = ROWS) -> str:
+    """The array top cell from the leaf cells: control, row and column decoders, per column pair a colmux and a
+    colio, rows x cols bitcells."""
+    lines = _periphery(cols, name, rows)
     for r in range(rows):
         for c in range(cols):
             lines.append(f"Xr{r}c{c} bl{c} blb{c} wl{r} VDD VSS bitcell")
@@ -111,13 +142,7 @@ def top_extracted(cols: int, name: str, arr: Extracted, rows: int = ROWS) -> str
         for n in names:
             alias[n.lower()] = names[0].lower()
     net = lambda n: alias.get(n.lower(), n.lower())
-    a = " ".join(f"A{i}" for i in range(ABITS))
-    lines = [f".subckt {name} VDD VSS CLK WE {a} {' '.join(f'D{c}' for c in range(cols))} "
-             f"{' '.join(f'Q{c}' for c in range(cols))}",
-             "Xctl CLK WE pchb wlen sae iso wden VDD VSS ctrl",
-             f"Xdec {a} wlen {' '.join(f'wl{r}' for r in range(rows))} VDD VSS rowdec"]
-    for c in range(cols):
-        lines.append(f"Xcol{c} {net(f'bl{c}')} {net(f'blb{c}')} D{c} Q{c} pchb sae iso wden VDD VSS colio")
+    lines = _periphery(cols, name, rows, net)
     lines.append("Xarr " + " ".join(net(p.split("|")[0]) for p in arr.pins) + f" {arr.name}")
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
@@ -184,30 +209,33 @@ class Op:
 
 def patterns(cols: int, rows: int = ROWS, which: tuple = ("zeros", "ones", "checker", "checker_inv", "march_c-")) \
         -> list[Op]:
-    """all-0, all-1, checkerboard (alternating bits, alternating rows) and its inverse: write every address, then
-    read every address (checker_rr: read twice, for reads that destroy the cell after sensing); March C- word-wise with background 0: up(w0) up(r0,w1) up(r1,w0) down(r0,w1)
-    down(r1,w0) up(r0) (it detects stuck-at, transition and most coupling faults between addresses)."""
-    ones = (1 << cols) - 1
-    alt = int("01" * cols, 2) & ones
-    bg = {"zeros": lambda r: 0, "ones": lambda r: ones,
-          "checker": lambda r: alt if r % 2 == 0 else alt ^ ones,
-          "checker_inv": lambda r: alt ^ ones if r % 2 == 0 else alt}
+    """Over every address (rows x MUX words of cols/MUX bits): all-0, all-1, a physical checkerboard (cell (row r,
+    column p) holds 1 when r + p is even: with bit b in column 2b + s, every bit of the word of row r, select s
+    is (r + s + 1) % 2) and its inverse, each written to every address and then read from every address
+    (checker_rr: read twice, for reads that destroy the cell after sensing); March C- word-wise with background
+    0 over addresses 0..31: up(w0) up(r0,w1) up(r1,w0) down(r0,w1) down(r1,w0) up(r0) (it detects stuck-at,
+    transition and most coupling faults between addresses)."""
+    nb = bits(cols)
+    words = rows * MUX
+    ones = (1 << nb) - 1
+    chk = lambda a: ones if (a % rows + a // rows) % 2 == 0 else 0
+    bg = {"zeros": lambda a: 0, "ones": lambda a: ones, "checker": chk, "checker_inv": lambda a: chk(a) ^ ones}
     ops: list[Op] = []
     for w in which:
         if w in bg:
-            ops += [Op("w", r, bg[w](r), w) for r in range(rows)]
-            ops += [Op("r", r, bg[w](r), w) for r in range(rows)]
+            ops += [Op("w", a, bg[w](a), w) for a in range(words)]
+            ops += [Op("r", a, bg[w](a), w) for a in range(words)]
         elif w == "checker_rr":   # checkerboard read twice: a cell that a read flips after the sense amplifier
-            ops += [Op("w", r, bg["checker"](r), w) for r in range(rows)]   # latched fails the second read
-            ops += [Op("r", r, bg["checker"](r), w + f" read {k + 1}") for k in range(2) for r in range(rows)]
+            ops += [Op("w", a, chk(a), w) for a in range(words)]     # latched fails the second read
+            ops += [Op("r", a, chk(a), w + f" read {k + 1}") for k in range(2) for a in range(words)]
         elif w == "march_c-":
-            up, down = list(range(rows)), list(range(rows - 1, -1, -1))
-            ops += [Op("w", r, 0, "M0 up(w0)") for r in up]
+            up, down = list(range(words)), list(range(words - 1, -1, -1))
+            ops += [Op("w", a, 0, "M0 up(w0)") for a in up]
             for name, order, rv, wv in (("M1 up(r0,w1)", up, 0, ones), ("M2 up(r1,w0)", up, ones, 0),
                                         ("M3 down(r0,w1)", down, 0, ones), ("M4 down(r1,w0)", down, ones, 0)):
-                for r in order:
-                    ops += [Op("r", r, rv, name), Op("w", r, wv, name)]
-            ops += [Op("r", r, 0, "M5 up(r0)") for r in up]
+                for a in order:
+                    ops += [Op("r", a, rv, name), Op("w", a, wv, name)]
+            ops += [Op("r", a, 0, "M5 up(r0)") for a in up]
         else:
             raise ValueError(f"unknown pattern {w}")
     return ops
@@ -238,6 +266,7 @@ def bench(netlist: str, corner: crn.Corner, cols: int, ops: list[Op], timing: di
     v = vdd(corner)
     T, te = timing["t_cycle"], timing["t_edge"]
     name = f"sram16x{cols}"
+    nb = bits(cols)
     n = len(ops)
     if macro is not None:
         bench_net = {"VDD": "vdd", "VSS": "0", "CLK": "clk", "WE": "we"}
@@ -248,7 +277,7 @@ def bench(netlist: str, corner: crn.Corner, cols: int, ops: list[Op], timing: di
     else:
         body = leaves(netlist) + (top(cols, name) if array is None else array.text + top_extracted(cols, name, array))
         dut = (f"Xm vdd 0 clk we {' '.join(f'a{i}' for i in range(ABITS))} "
-               f"{' '.join(f'd{c}' for c in range(cols))} {' '.join(f'q{c}' for c in range(cols))} {name}")
+               f"{' '.join(f'd{b}' for b in range(nb))} {' '.join(f'q{b}' for b in range(nb))} {name}")
     lines = [f"* SRAM pattern test, {cols} columns, {n} cycles, corner {corner.label()}",
              corner.lib_lines(), body, f"VDD vdd 0 {v}", dut]
     clk = [(0.0, 0.0)]
@@ -265,9 +294,9 @@ def bench(netlist: str, corner: crn.Corner, cols: int, ops: list[Op], timing: di
     for o in ops:
         last = o.word if o.kind == "w" else last
         words.append(last)
-    for c in range(cols):
-        lines.append(f"VD{c} d{c} 0 PWL({_levels([v * ((w >> c) & 1) for w in words], T, te)})")
-        lines.append(f"CQ{c} q{c} 0 {timing['c_load']}")
+    for b in range(nb):
+        lines.append(f"VD{b} d{b} 0 PWL({_levels([v * ((w >> b) & 1) for w in words], T, te)})")
+        lines.append(f"CQ{b} q{b} 0 {timing['c_load']}")
     # power-up state of the cells: a fixed pseudo-random pattern (a symmetric cell has no DC state of its own)
     rng = np.random.default_rng(init_seed)
     ic = []
@@ -276,7 +305,7 @@ def bench(netlist: str, corner: crn.Corner, cols: int, ops: list[Op], timing: di
             b = int(rng.integers(0, 2))
             ic.append(f"v(xm.xr{r}c{c}.q)={v * b:.3g} v(xm.xr{r}c{c}.qb)={v * (1 - b):.3g}")
     lines += [f".ic {x}" for x in ic]
-    probes = ["v(clk)"] + [f"v(q{c})" for c in range(cols)]
+    probes = ["v(clk)"] + [f"v(q{b})" for b in range(nb)]
     for c in probe_cols:
         probes += [f"v(xm.xr{r}c{c}.q)" for r in range(ROWS)]
     probes += list(extra)
@@ -319,12 +348,13 @@ def evaluate(data: np.ndarray, names: list[str], ops: list[Op], cols: int, timin
              corner: str) -> Result:
     """Pure post-processing: sample Q at sample*T of every read (logic 1 when above VDD/2), compare with the
     expected word; t_read = t(Q crosses VDD/2) - t(CLK crosses VDD/2), worst over reads that changed Q;
-    t_write = same for the probed cell nodes q over writes that flipped them."""
+    t_write = same for the probed cell nodes q over writes that flipped them. cols: physical columns (bits =
+    cols / MUX); a failing bit is reported with its address, bit, and (in `cell_of`) its row and column."""
     T = timing["t_cycle"]
+    nb = bits(cols)
     t = data[:, 0]
     col = {n.lower(): k for k, n in enumerate(names)}
     res = Result(corner, v)
-    prev_q = [None] * cols
     for k, o in enumerate(ops):
         t0 = k * T
         t_clk = t0 + timing["rise"] * T + timing["t_edge"] / 2
@@ -332,7 +362,7 @@ def evaluate(data: np.ndarray, names: list[str], ops: list[Op], cols: int, timin
             res.reads += 1
             ts = t0 + timing["sample"] * T
             i = min(np.searchsorted(t, ts), len(t) - 1)
-            for c in range(cols):
+            for c in range(nb):
                 got = int(data[i, col[f"v(q{c})"]] > v / 2)
                 exp = (o.word >> c) & 1
                 if got != exp:
@@ -343,8 +373,9 @@ def evaluate(data: np.ndarray, names: list[str], ops: list[Op], cols: int, timin
                     res.t_read = np.nanmax([res.t_read, tc - t_clk])
                     res.n_read_edges += 1
         else:
-            for c in range(cols):
-                key = f"v(xm.xr{o.addr}c{c}.q)"
+            for b in range(nb):
+                r, c = cell_of(o.addr, b)
+                key = f"v(xm.xr{r}c{c}.q)"
                 if key in col:
                     tc = _cross(t, data[:, col[key]], v / 2, t_clk, t0 + T)
                     if tc is not None:
@@ -359,7 +390,8 @@ def run(netlist: str, corner: crn.Corner, cols: int, which: tuple | None = None,
     timing = spec()["timing"]
     ops = patterns(cols, which=tuple(which or spec()["patterns"]))
     ext = array is not None or macro is not None      # extracted cells have no named nodes to probe
-    probe_cols = (0, cols - 1) if probe_cols is None and not ext else (probe_cols or ())
+    # both mux inputs of the first and the last bit
+    probe_cols = (0, 1, cols - 2, cols - 1) if probe_cols is None and not ext else (probe_cols or ())
     t0 = time.time()
     t_stop = len(ops) * timing["t_cycle"]
     # "timestep too small" struck at random instants (ss/125 C, 251.9 ns, the control's clock inverter, with KLU
@@ -385,7 +417,8 @@ def run(netlist: str, corner: crn.Corner, cols: int, which: tuple | None = None,
 def report(res: Result, limit: int = 20) -> str:
     head = (f"{res.corner} (VDD {res.vdd:g} V): {res.reads} reads, {len(res.fails)} failing bits; "
             f"t_read {res.t_read * 1e12:.0f} ps, t_write {res.t_write * 1e12:.0f} ps, run {res.runtime:.0f} s")
-    rows = [f"  {e} op {k}: address {a} bit {b} expected {x} read {g}" for e, k, a, b, x, g in res.fails[:limit]]
+    rows = [f"  {e} op {k}: address {a} bit {b} (row {cell_of(a, b)[0]}, column {cell_of(a, b)[1]}) expected {x} "
+            f"read {g}" for e, k, a, b, x, g in res.fails[:limit]]
     if len(res.fails) > limit:
         rows.append(f"  ... {len(res.fails) - limit} more")
     return "\n".join([head] + rows)
@@ -440,9 +473,10 @@ def extracted_array(lvs_run_dir: Path, array_name: str) -> Extracted:
 def main(argv=None) -> int:
     """python -m igalo.sram layout   GDS, DRC (full deck, no density) and LVS of the bitcell, the array and the
                                      whole 16x16 macro (array and periphery)
-       python -m igalo.sram long [--extracted] [--patterns P,..] [--corners C,..]   the whole 16x16 macro, every
-                                     pattern, the short corner set (--extracted: the whole macro as extracted by
-                                     `layout`; connectivity and drawn device sizes, no wire parasitics)"""
+       python -m igalo.sram long [--extracted] [--patterns P,..] [--corners C,..] [--cols N]   the whole 16x16
+                                     macro (or 16 x N, N even), every pattern, the short corner set (--extracted:
+                                     the whole macro as extracted by `layout`; connectivity and drawn device
+                                     sizes, no wire parasitics)"""
     import argparse
     import json
     from . import layout
@@ -451,6 +485,8 @@ def main(argv=None) -> int:
     ap.add_argument("--extracted", action="store_true", help="long: the macro from the layout's LVS extraction")
     ap.add_argument("--patterns", default="", help="long: comma-separated patterns (default: all of spec/sram.yaml)")
     ap.add_argument("--corners", default="", help="long: comma-separated corners (default: the short set)")
+    ap.add_argument("--cols", type=int, default=16, help="long: physical columns (default 16: the whole macro)")
+    ap.add_argument("--jobs", type=int, default=1, help="long: corners in parallel")
     a = ap.parse_args(argv)
     ok = True
     out = env.BUILD / "sram" / "layout"
@@ -479,11 +515,16 @@ def main(argv=None) -> int:
         mac = extracted_array(out / "lvs_sram16x16", "sram16x16") if a.extracted else None
         which = tuple(a.patterns.split(",")) if a.patterns else tuple(spec()["patterns"])
         cs = [crn.corner(c) for c in a.corners.split(",")] if a.corners else crn.corner_set("short")
-        for c in cs:
-            r = run(net, c, 16, which=which, tag="sram-long" + ("-ext" if mac else ""),
+        from concurrent.futures import ThreadPoolExecutor
+
+        def one(c):
+            r = run(net, c, a.cols, which=which, tag=f"sram-long{a.cols}" + ("-ext" if mac else ""),
                     timeout=7200, macro=mac)
-            print(report(r), flush=True)
-            ok &= not r.fails
+            print(report(r, limit=1000), flush=True)
+            return r
+        with ThreadPoolExecutor(max(1, a.jobs)) as ex:
+            for r in ex.map(one, cs):
+                ok &= not r.fails
     return 0 if ok else 1
 
 

@@ -21,18 +21,20 @@ What is characterized (thresholds: delays at 50 % VDD, transitions 10-90 %; data
                   end, both rows hold what they must (a disturbed or wrongly written row fails it).
   pin capacitance charge drawn by each input's source over a rising ramp, / VDD
   energy          read and write, per access: the supply's energy over one cycle minus leakage x cycle, all 16
-                  outputs toggling / all 16 cells flipping (worst case), on the whole macro, no Q load
+                  outputs toggling / all 8 written cells flipping (worst case), on the whole macro, no Q load
   leakage         VDD x supply current at DC, CLK low, on the whole macro (every cell holding a checkerboard)
 
 Why a trimmed netlist for timing: one transient of the whole macro (2100 PSP devices) costs about 10 s per 5 ns
 cycle here, and the constraints need about 200 two-cycle trials per corner. The trimmed netlist keeps every path
-the measured figures go through: the control block and the row decoder whole, three full columns (colio and 16
-cells: the measured bitlines carry their real load), and on the two accessed rows a cell in every column (the
-word line's real load). The other 13 columns are reduced to the transistors whose gates hang on the control lines
-(precharge, equalize, write-enable, isolation, sense-enable: their gate load on PCHB, WDEN, ISO, SAE is the real
-one; their channels are tied to the rail), with their two accessed cells on bitlines held at VDD. What it loses:
-the other columns' bitline currents in the supply (energy and leakage are therefore taken on the whole macro) and
-the unaccessed rows' cells in the 13 reduced columns (only their bitlines see them). `validate` compares its
+the measured figures go through: the control block and the row and column decoders whole, three full data bits
+(colio, colmux and both columns of 16 cells: the measured bitlines carry their real load), and on the two
+accessed rows a cell in every column (the word line's real load). The other 5 bits are reduced to the
+transistors whose gates hang on the control lines (precharge, equalize, write-enable, isolation, sense-enable,
+column select: their gate load on PCHB, WDEN, ISO, SAE, SEL, SELB is the real one; their channels are tied to
+the rail), with their accessed cells on bitlines held at VDD. What it loses: the other columns' bitline currents
+in the supply (energy and leakage are therefore taken on the whole macro) and the unaccessed rows' cells in the
+10 reduced columns (only their bitlines see them). The accessed addresses 0 and 31 differ in every address bit:
+row 0 / column 0 of each pair against row 15 / column 1, so the column select switches between them. `validate` compares its
 clock-to-Q against the whole macro.
 """
 from __future__ import annotations
@@ -50,10 +52,12 @@ import numpy as np
 from . import corners as crn, env, ngspice, sram
 
 NAME = "sram16x16"
-COLS = 16
-MCOLS = 3                         # measured columns of the trimmed netlist
-ROW_A, ROW_B = 0, 15              # accessed rows: every address bit differs between them
-X = [1, 0, 1]                     # the word of row a in the measured columns (row b holds its complement)
+COLS = 16                         # physical columns
+BITS = COLS // sram.MUX           # data bits (2:1 column mux: 32 words x 8 bits)
+MCOLS = 3                         # measured bits of the trimmed netlist (each a colio, a colmux, both columns)
+ADDR_A, ADDR_B = 0, sram.WORDS - 1   # accessed addresses: every address bit differs (row 0 / column 0 of each
+                                     # pair against row 15 / column 1: the column select switches too)
+X = [1, 0, 1]                     # the word of address a in the measured bits (address b holds its complement)
 LIB_DIR = env.REPO / "blocks" / "sram16x16" / "lib"
 OUT = env.BUILD / "sram_lib"
 
@@ -67,38 +71,37 @@ def timing() -> dict:
 
 
 # ---------------------------------------------------------------- trimmed netlist
-def load_colio(netlist: str) -> str:
-    """`colio_load PCHB SAE ISO WDEN VDD VSS`: the devices of the netlist's colio whose gate is a control line,
+def load_colio(netlist: str, cell: str = "colio", ctl: tuple = ("PCHB", "SAE", "ISO", "WDEN")) -> str:
+    """`<cell>_load <ctl> VDD VSS`: the devices of the netlist's colio (or colmux) whose gate is a control line,
     channels tied to the rail of their type (PMOS to VDD, NMOS to VSS): the control lines' gate load only."""
-    m = [x for x in sram._SUBCKT.finditer(netlist) if x.group(1).lower() == "colio"]
+    m = [x for x in sram._SUBCKT.finditer(netlist) if x.group(1).lower() == cell]
     if not m:
-        raise ValueError("no subcircuit colio in the netlist")
-    ctl = {"pchb", "sae", "iso", "wden"}
-    lines = [".subckt colio_load PCHB SAE ISO WDEN VDD VSS"]
+        raise ValueError(f"no subcircuit {cell} in the netlist")
+    lines = [f".subckt {cell}_load {' '.join(ctl)} VDD VSS"]
+    ctl = {c.lower() for c in ctl}
     for ln in m[0].group(0).splitlines():
         tok = ln.split()
         if tok and tok[0][0] in "Xx" and len(tok) > 5 and tok[2].lower() in ctl:
             rail = "VDD" if "pmos" in tok[5] else "VSS"
             lines.append(" ".join([tok[0], rail, tok[2], rail, rail] + tok[5:]))
-    lines.append(".ends colio_load")
+    lines.append(f".ends {cell}_load")
     return "\n".join(lines) + "\n"
 
 
+def load_cells(netlist: str) -> str:
+    return load_colio(netlist) + load_colio(netlist, "colmux", ("SEL", "SELB", "PCHB"))
+
+
 def trimmed_top(name: str = "sram_trim") -> str:
-    """The trimmed macro: pins VDD VSS CLK WE A0..A3 D0..D2 Q0..Q2 (see the module doc)."""
-    a = " ".join(f"A{i}" for i in range(sram.ABITS))
-    wl = " ".join(f"wl{r}" for r in range(sram.ROWS))
-    d = " ".join(f"D{c}" for c in range(MCOLS))
-    q = " ".join(f"Q{c}" for c in range(MCOLS))
-    lines = [f".subckt {name} VDD VSS CLK WE {a} {d} {q}",
-             "Xctl CLK WE pchb wlen sae iso wden VDD VSS ctrl",
-             f"Xdec {a} wlen {wl} VDD VSS rowdec"]
-    for c in range(MCOLS):
-        lines.append(f"Xcol{c} bl{c} blb{c} D{c} Q{c} pchb sae iso wden VDD VSS colio")
+    """The trimmed macro: pins VDD VSS CLK WE A0..A4 D0..D2 Q0..Q2 (see the module doc)."""
+    lines = sram._periphery(sram.MUX * MCOLS, name, sram.ROWS)
+    for c in range(sram.MUX * MCOLS):
         lines += [f"Xr{r}c{c} bl{c} blb{c} wl{r} VDD VSS bitcell" for r in range(sram.ROWS)]
-    for c in range(MCOLS, COLS):
-        lines.append(f"Xld{c} pchb sae iso wden VDD VSS colio_load")
-        lines += [f"Xr{r}c{c} VDD VDD wl{r} VDD VSS bitcell" for r in (ROW_A, ROW_B)]
+    rows = sorted({sram.cell_of(a, 0)[0] for a in (ADDR_A, ADDR_B)})
+    for b in range(MCOLS, BITS):
+        lines.append(f"Xld{b} pchb sae iso wden VDD VSS colio_load")
+        lines.append(f"Xlm{b} sel selb pchb VDD VSS colmux_load")
+        lines += [f"Xr{r}c{c} VDD VDD wl{r} VDD VSS bitcell" for r in rows for c in (2 * b, 2 * b + 1)]
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 
@@ -143,17 +146,20 @@ def edge_of(slew: float) -> float:
     return slew / 0.8
 
 
-def _addr(row: int) -> list[int]:
-    return [(row >> i) & 1 for i in range(sram.ABITS)]
+def _addr(addr: int) -> list[int]:
+    return [(addr >> i) & 1 for i in range(sram.ABITS)]
 
 
-def _ic(rows: dict, cols: int, vdd: float) -> list[str]:
-    """.ic lines: rows {row: [bit per column]}; other rows of the measured columns a fixed pattern."""
+def _ic(words: dict, nbits: int, vdd: float) -> list[str]:
+    """.ic lines: words {address: [bit per data bit]}; every other cell of the simulated columns a fixed
+    pattern."""
     out = []
     rng = np.random.default_rng(7)
+    given = {sram.cell_of(a, k): bits[k] for a, bits in words.items() for k in range(nbits)}
     for r in range(sram.ROWS):
-        for c in range(cols):
-            b = rows[r][c] if r in rows else int(rng.integers(0, 2))
+        for c in range(sram.MUX * nbits):
+            rnd = int(rng.integers(0, 2))
+            b = given.get((r, c), rnd)
             out.append(f".ic v(xm.xr{r}c{c}.q)={vdd * b:.4g} v(xm.xr{r}c{c}.qb)={vdd * (1 - b):.4g}")
     return out
 
@@ -165,8 +171,8 @@ def deck(netlist: str, corner: crn.Corner, cycles: list, clk_edge: float, a: lis
     (and every other cell of the simulated columns) and the output latches (q_init) set at t = 0."""
     v = sram.vdd(corner)
     tm = timing()
-    cols = COLS if full else MCOLS
-    body = sram.leaves(netlist) + (sram.top(COLS, "sram_full") if full else load_colio(netlist) + trimmed_top())
+    cols = BITS if full else MCOLS
+    body = sram.leaves(netlist) + (sram.top(COLS, "sram_full") if full else load_cells(netlist) + trimmed_top())
     e_data = edge_of(lspec()["data_slew"])
     lines = [f"* {NAME} characterization, corner {corner.label()}, {'whole macro' if full else 'trimmed'}",
              corner.lib_lines(), body, f"VDD vdd 0 {v}",
@@ -221,9 +227,9 @@ def clk_to_q(netlist: str, corner: crn.Corner, slew: float, loads: list[float], 
     v = sram.vdd(corner)
     e = edge_of(slew)
     assert len(loads) == MCOLS, "one load per measured column"
-    word = [X[c % MCOLS] for c in range(COLS if full else MCOLS)]
-    rows = {ROW_A: word, ROW_B: [1 - b for b in word]}
-    seq = [ROW_A, ROW_B]
+    word = [X[c % MCOLS] for c in range(BITS if full else MCOLS)]
+    rows = {ADDR_A: word, ADDR_B: [1 - b for b in word]}
+    seq = [ADDR_A, ADDR_B]
     T = timing()["t_cycle"]
     a = [Level(_addr(seq[0])[i], [(k * T, _addr(r)[i]) for k, r in enumerate(seq)]) for i in range(sram.ABITS)]
     dk = deck(netlist, corner, [0, 1], e, a, Level(0, []), [Level(0, [])], rows, loads,
@@ -278,10 +284,10 @@ def trial(netlist: str, corner: crn.Corner, case: str, offset: float, tag: str =
     tr1, tf1 = clk_times(1, edge_of(lspec()["clk_slew"]))
     t_move = tr1 - offset if kind == "setup" else tf1 + offset
     nx = [1 - b for b in X]
-    rows = {ROW_A: X, ROW_B: nx if op == "r" else X}
-    want = {ROW_A: nx if op == "w" else X, ROW_B: rows[ROW_B]}
+    rows = {ADDR_A: X, ADDR_B: nx if op == "r" else X}
+    want = {ADDR_A: nx if op == "w" else X, ADDR_B: rows[ADDR_B]}
     we_op = 1 if op == "w" else 0
-    addr_a, addr_b = _addr(ROW_A), _addr(ROW_B)
+    addr_a, addr_b = _addr(ADDR_A), _addr(ADDR_B)
     # defaults: the address of row a, WE for the operation, D = ~X (what a write puts, what a stray write puts)
     a_lv = [Level(addr_a[i], []) for i in range(sram.ABITS)]
     we = Level(we_op, [])
@@ -294,7 +300,8 @@ def trial(netlist: str, corner: crn.Corner, case: str, offset: float, tag: str =
     else:
         d = [Level(X[c], [(t_move, nx[c])]) if kind == "setup" else Level(nx[c], [(t_move, X[c])])
              for c in range(MCOLS)]
-    probes = [f"v(q{c})" for c in range(MCOLS)] + [f"v(xm.xr{r}c{c}.q)" for r in (ROW_A, ROW_B) for c in range(MCOLS)]
+    probes = [f"v(q{c})" for c in range(MCOLS)] + ["v(xm.xr{}c{}.q)".format(*sram.cell_of(a, b))
+                                                   for a in (ADDR_A, ADDR_B) for b in range(MCOLS)]
     t_stop = 2 * T + 0.15 * T                  # after the latest hold change, before a next cycle would start
     dk = deck(netlist, corner, [1], edge_of(lspec()["clk_slew"]), a_lv, we, d, rows,
               [lspec()["constraint_load"]], probes, t_stop=t_stop, q_init=nx)
@@ -306,13 +313,13 @@ def judge_trial(data: np.ndarray, col: dict, v: float, op: str, want: dict, t_sa
     """Pure: the rows' cells at the end against `want`, and for a read Q at t_sample against row a's word."""
     t, end = data[:, 0], data[-1]
     why = []
-    for r, bits in want.items():
-        for c, b in enumerate(bits):
-            if (end[col[f"v(xm.xr{r}c{c}.q)"]] > v / 2) != bool(b):
-                why.append(f"row {r} bit {c}")
+    for a, bits in want.items():
+        for k, b in enumerate(bits):
+            if (end[col["v(xm.xr{}c{}.q)".format(*sram.cell_of(a, k))]] > v / 2) != bool(b):
+                why.append(f"address {a} bit {k}")
     if op == "r":
         i = min(int(np.searchsorted(t, t_sample)), len(t) - 1)
-        for c, b in enumerate(want[ROW_A]):
+        for c, b in enumerate(want[ADDR_A]):
             if (data[i, col[f"v(q{c})"]] > v / 2) != bool(b):
                 why.append(f"Q{c}")
     return not why, ", ".join(why)
@@ -351,13 +358,13 @@ def constraint(netlist: str, corner: crn.Corner, case: str, lo: float, hi: float
 def pin_caps(netlist: str, corner: crn.Corner, tag: str = "lib") -> dict:
     """Charge into each input over a 100 ps rising ramp (macro idle, CLK low; CLK last) / VDD, in F."""
     v = sram.vdd(corner)
-    starts = {"a0": 1e-9, "we": 2e-9, "d0": 3e-9, "clk": 4e-9}
+    starts = {"a0": 1e-9, "a4": 1.7e-9, "we": 2.4e-9, "d0": 3.1e-9, "clk": 4e-9}
     win = 0.6e-9
     e = edge_of(lspec()["data_slew"])
     zero = Level(0, [])
-    a = [Level(0, [(starts["a0"], 1)])] + [zero] * (sram.ABITS - 1)
+    a = [Level(0, [(starts["a0"], 1)])] + [zero] * (sram.ABITS - 2) + [Level(0, [(starts["a4"], 1)])]
     dk = deck(netlist, corner, [], e, a, Level(0, [(starts["we"], 1)]), [Level(0, [(starts["d0"], 1)]), zero, zero],
-              {ROW_A: X, ROW_B: [1 - b for b in X]}, [0.0], ["i(va0)", "i(vwe)", "i(vd0)", "i(vclk)"],
+              {ADDR_A: X, ADDR_B: [1 - b for b in X]}, [0.0], ["i(va0)", "i(va4)", "i(vwe)", "i(vd0)", "i(vclk)"],
               t_stop=5e-9)
     # CLK: its own source rises at starts["clk"] (override the cycle clock: one rising ramp only)
     dk = re.sub(r"^VCLK clk 0 .*$", f"VCLK clk 0 {Level(0, [(starts['clk'], 1)]).pwl(v, e)}", dk, flags=re.M)
@@ -396,9 +403,9 @@ def leakage(netlist: str, corner: crn.Corner, tag: str = "lib") -> dict:
     empty = re.sub(r"(?ms)^(\.subckt\s+bitcell\b[^\n]*\n).*?^(\.ends\b)", r"\1\2", sram.leaves(netlist))
     lines = [f"* {NAME} periphery leakage, corner {corner.label()}", corner.lib_lines(), empty,
              sram.top(COLS, "sram_full"), f"VDD vdd 0 {v}",
-             f"Xm vdd 0 0 0 {' '.join(['0'] * sram.ABITS)} {' '.join(['0'] * COLS)} "
-             f"{' '.join(f'q{c}' for c in range(COLS))} sram_full"]
-    lines += [f".ic v(q{c})={v * (c % 2):.4g} v(xm.xcol{c}.qn)={v * (1 - c % 2):.4g}" for c in range(COLS)]
+             f"Xm vdd 0 0 0 {' '.join(['0'] * sram.ABITS)} {' '.join(['0'] * BITS)} "
+             f"{' '.join(f'q{c}' for c in range(BITS))} sram_full"]
+    lines += [f".ic v(q{c})={v * (c % 2):.4g} v(xm.xcol{c}.qn)={v * (1 - c % 2):.4g}" for c in range(BITS)]
     lines += [f".temp {corner.temp}", ".options klu method=gear", ".control", "tran 10p 3n",
               "meas tran ileak avg i(VDD) from=2n to=3n", f"let pleak = -ileak * {v}",
               "echo IGALO pleak=$&pleak", "quit", ".endc", ".end"]
@@ -408,18 +415,18 @@ def leakage(netlist: str, corner: crn.Corner, tag: str = "lib") -> dict:
 
 
 def energy(netlist: str, corner: crn.Corner, p_leak: float, tag: str = "lib") -> dict:
-    """Whole macro, three cycles: read b, read a (all 16 Q toggle), write ~a into a (all 16 cells flip).
+    """Whole macro, three cycles: read b, read a (all 8 Q toggle), write ~a into a (all 8 cells flip).
     E = integral of VDD x I(VDD) over the cycle - leakage x cycle (J)."""
     v = sram.vdd(corner)
     T = timing()["t_cycle"]
     e = edge_of(lspec()["clk_slew"])
-    xw = [c % 2 for c in range(COLS)]
+    xw = [c % 2 for c in range(BITS)]
     nx = [1 - b for b in xw]
-    seq = [ROW_B, ROW_A, ROW_A]
+    seq = [ADDR_B, ADDR_A, ADDR_A]
     a = [Level(_addr(seq[0])[i], [(k * T, _addr(r)[i]) for k, r in enumerate(seq)]) for i in range(sram.ABITS)]
     we = Level(0, [(2 * T, 1)])
-    d = [Level(nx[c], []) for c in range(COLS)]
-    rows = {ROW_A: xw, ROW_B: nx}
+    d = [Level(nx[c], []) for c in range(BITS)]
+    rows = {ADDR_A: xw, ADDR_B: nx}
     dk = deck(netlist, corner, [0, 1, 2], e, a, we, d, rows, [0.0], ["i(vdd)"] + [f"v(q{c})" for c in range(2)], full=True)
     data, col, _ = simulate(dk, f"{tag}-energy-{corner.name}")
     t = data[:, 0]
@@ -520,13 +527,13 @@ def liberty(res: dict, name: str = NAME) -> str:
           values ( \\
 {_vals(table(k), 1e9)} ) ;
         }}""" for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"))
-    return f"""/* {name}: 16 words x 16 bits SRAM macro (Igalo, IHP SG13G2 sg13_lv devices), corner {res['corner']}
-   ({res['mos']}, {res['temp']:g} C, VDD {res['vdd']:g} V). Generated by igalo/sram_lib.py from ngspice
+    return f"""/* {name}: 32 words x 8 bits SRAM macro, 16 x 16 cells on a 2:1 column mux (Igalo, IHP SG13G2 sg13_lv
+   devices), corner {res['corner']} ({res['mos']}, {res['temp']:g} C, VDD {res['vdd']:g} V). Generated by igalo/sram_lib.py from ngspice
    characterization: do not edit. Clock-to-Q, setup and hold on the trimmed netlist (see igalo/sram_lib.py),
    leakage and energy on the whole macro. Constraints at {ls['clk_slew'] * 1e12:.0f} ps CLK and
    {ls['data_slew'] * 1e12:.0f} ps data transitions. The macro has no input registers: A, D and WE must be stable
-   from the setup time before CLK rises until the hold time after CLK falls. Energies: all 16 outputs toggling
-   (read), all 16 cells flipping (write), internal only (no output load).
+   from the setup time before CLK rises until the hold time after CLK falls. Energies: all 8 outputs toggling
+   (read), all 8 cells flipping (write), internal only (no output load).
    binding cases: {bind}
    cases that pass over the whole search range (their figure is a bound): {edge} */
 library ({lib}) {{
@@ -560,19 +567,19 @@ library ({lib}) {{
     index_1 ("{idx1}") ;
     index_2 ("{idx2}") ;
   }}
-  type (bus16) {{
+  type (bus8) {{
     base_type : array ;
     data_type : bit ;
-    bit_width : 16 ;
-    bit_from : 15 ;
+    bit_width : 8 ;
+    bit_from : 7 ;
     bit_to : 0 ;
     downto : true ;
   }}
-  type (bus4) {{
+  type (bus5) {{
     base_type : array ;
     data_type : bit ;
-    bit_width : 4 ;
-    bit_from : 3 ;
+    bit_width : 5 ;
+    bit_from : 4 ;
     bit_to : 0 ;
     downto : true ;
   }}
@@ -616,15 +623,15 @@ library ({lib}) {{
 {ctiming("WE")}
     }}
     bus (A) {{
-      bus_type : bus4 ;
+      bus_type : bus5 ;
       direction : input ;
-      capacitance : {caps['a0'] * 1e12:.5f} ;
+      capacitance : {max(caps['a0'], caps.get('a4', 0.0)) * 1e12:.5f} ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
 {ctiming("A")}
     }}
     bus (D) {{
-      bus_type : bus16 ;
+      bus_type : bus8 ;
       direction : input ;
       capacitance : {caps['d0'] * 1e12:.5f} ;
       related_power_pin : VDD ;
@@ -632,7 +639,7 @@ library ({lib}) {{
 {ctiming("D")}
     }}
     bus (Q) {{
-      bus_type : bus16 ;
+      bus_type : bus8 ;
       direction : output ;
       max_capacitance : {max(loads) * 1e12:.4f} ;
       related_power_pin : VDD ;
@@ -680,9 +687,9 @@ STA_SLEW = 0.2e-9              # the middle CLK transition index: the table valu
 STA_LOAD = 10.0e-15            # the middle load index
 TOP_V = """module sram_top (clk, we, a, d, q);
   input clk, we;
-  input [3:0] a;
-  input [15:0] d;
-  output [15:0] q;
+  input [4:0] a;
+  input [7:0] d;
+  output [7:0] q;
   sram16x16 u_mem (.CLK(clk), .WE(we), .A(a), .D(d), .Q(q));
 endmodule
 """
@@ -753,8 +760,8 @@ def summary(results: list[dict]) -> str:
         rows.append((f"{case.replace('_', ' ')} ({'before CLK rise' if 'setup' in case else 'after CLK fall'})",
                      lambda r, c=case: f"{r['constraints'][c] * 1e12:.0f} ps"
                      + (" (bound)" if c in r.get("at_range_edge", []) else "")))
-    rows += [("pin capacitance CLK / A / D / WE", lambda r: " / ".join(f"{r['caps'][p] * 1e15:.2f}"
-                                                                      for p in ("clk", "a0", "d0", "we")) + " fF"),
+    rows += [("pin capacitance CLK / A0 / A4 / D / WE", lambda r: " / ".join(
+                 f"{r['caps'][p] * 1e15:.2f}" for p in ("clk", "a0", "a4", "d0", "we")) + " fF"),
              ("read / write energy per access", lambda r: f"{r['energy']['read'] * 1e15:.0f} / "
                                                           f"{r['energy']['write'] * 1e15:.0f} fJ"),
              ("leakage", lambda r: f"{r['leakage'] * 1e9:.1f} nW"),

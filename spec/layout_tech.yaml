@@ -73,6 +73,7 @@ rules:
   Vn.c1: Metaln end enclosure of Vian
   Mn.a: Metal2-Metal5 minimum width
   Mn.b: Metal2-Metal5 space
+  Mn.d: Metal2-Metal5 minimum area (um2)
   TV1.a: TopVia1 size
   TV1.c: Metal5 enclosure of TopVia1
   TV1.d: TopMetal1 enclosure of TopVia1

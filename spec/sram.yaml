@@ -1,4 +1,5 @@
-# 16x16 SRAM macro (Lab 7): supply per corner, bench timing, pattern set and limits. Graders read every limit here.
+# 16x16 SRAM macro (Lab 7; 32 words x 8 bits on a 2:1 column mux): supply per corner, bench timing, pattern set
+# and limits. Graders read every limit here.
 # VDD is the regulator's output domain: 1.2 V nominal, +/-10 % at the extreme corners (the slow corner gets the
 # low supply, the fast corner the high one, as the LDO corners pair VIN with the device corner).
 vdd: {tt: 1.20, ss_hot_vmin: 1.08, ff_cold_vmax: 1.32, ss_cold_vmin: 1.08, ff_hot_vmax: 1.32,
@@ -16,11 +17,11 @@ timing:
   t_max: 50.0e-12
   c_load: 10.0e-15    # on each Q
 patterns: [zeros, ones, checker, checker_inv, march_c-]
-short:               # CI form: every row, two columns, the short corner set (see igalo/sram.py for the reason)
-  cols: 2
+short:               # CI form: every row, one column pair (both mux inputs, all 32 addresses, one data bit), the
+  cols: 2            # short corner set (see igalo/sram.py for the reason)
   # checkerboard and its inverse read every cell as 0 and as 1 next to neighbours holding the opposite value
-  # (stuck-at, read disturb, row decoding); March C- (160 cycles) runs in the long form only: 64 cycles take
-  # about 1 min per corner with two columns
+  # (stuck-at, read disturb, row and column decoding); March C- (320 cycles over the 32 addresses) runs in the
+  # long form only: the 128 short cycles take about 2 min per corner with two columns
   patterns: [checker, checker_inv]
 limits:
   failing_bits: {max: 0}
@@ -97,4 +98,4 @@ liberty:             # Lab 8: the macro's Liberty view (igalo/sram_lib.py, `make
   # within one 90-160 ps step during a slow (500 ps) CLK ramp at ff/-40 C (word line off, bitlines at VDD: a
   # wrong Newton solution of a bistable node, not physics); with 50 ps the same deck is right and no slower
   t_max: 50.0e-12
-  area_um2: 59533.0  # the whole macro as drawn, 382.7 x 155.6 um (make sram-layout; the array alone is 3871)
+  area_um2: 48836.0  # the whole macro as drawn, 319.7 x 152.8 um (make sram-layout; the array alone is 3871)

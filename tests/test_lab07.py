@@ -1,6 +1,7 @@
-"""Lab 7 (16x16 SRAM macro): the pattern generator and its evaluation on made-up waveforms (a wrong bit is
-reported with its address and bit), the device check, the grader on the reference (short form: 16 rows x 2
-columns, checkerboard and inverse, three corners) and each planted fault failing for its stated reason."""
+"""Lab 7 (16x16 SRAM macro, 32 words x 8 bits on a 2:1 column mux): the pattern generator and its evaluation
+on made-up waveforms (a wrong bit is reported with its address, bit, row and column), the device check, the
+grader on the reference (short form: 16 rows x 2 columns -- one column pair, all 32 addresses --, checkerboard
+and inverse, three corners) and each planted fault failing for its stated reason."""
 import numpy as np
 import pytest
 
@@ -13,15 +14,28 @@ checks_mod = grading.load_module(LAB / "grader" / "checks.py", "lab07_checks")
 
 def test_march_c_minus_has_ten_operations_per_address_and_reads_what_it_wrote():
     ops = sram.patterns(4, which=("march_c-",))
-    assert len(ops) == 10 * sram.ROWS
+    assert len(ops) == 10 * sram.WORDS == 320 and {o.addr for o in ops} == set(range(32))
     state = {}
     for o in ops:
         if o.kind == "w":
             state[o.addr] = o.word
         else:
             assert state[o.addr] == o.word
-    ck = sram.patterns(4, which=("checker",))
-    assert [o.word for o in ck[:2]] == [0b0101, 0b1010]
+
+
+def test_address_map_and_checkerboard_are_physical():
+    """A4 selects the column of a pair (A4 = 0: even column), A0..A3 the row; the checkerboard is one in the
+    cells of the array (every cell differs from its four neighbours), whatever the words look like."""
+    assert sram.cell_of(0, 0) == (0, 0) and sram.cell_of(16, 0) == (0, 1) and sram.cell_of(31, 3) == (15, 7)
+    for which in ("checker", "checker_inv"):
+        cells = {}
+        for o in sram.patterns(16, which=(which,)):
+            if o.kind == "w":
+                for b in range(8):
+                    cells[sram.cell_of(o.addr, b)] = (o.word >> b) & 1
+        assert len(cells) == 256
+        assert all(cells[(r, c)] != cells[(r + 1, c)] and cells[(r, c)] != cells[(r, c + 1)]
+                   for r in range(15) for c in range(15))
 
 
 def test_evaluate_reports_failing_address_and_bit():
@@ -31,10 +45,10 @@ def test_evaluate_reports_failing_address_and_bit():
     q0 = np.where(t < 1.0, 1.2, 0.0)            # bit 0: right in cycle 0 (1), right in cycle 1 (0)
     q1 = np.where(t < 0.5, 0.0, 0.0)            # bit 1: stuck at 0, so cycle 1 (expects 1) fails
     clk = np.zeros_like(t)
-    res = sram.evaluate(np.column_stack([t, clk, q0, q1]), ["time", "v(clk)", "v(q0)", "v(q1)"], ops, 2, timing,
+    res = sram.evaluate(np.column_stack([t, clk, q0, q1]), ["time", "v(clk)", "v(q0)", "v(q1)"], ops, 4, timing,
                         1.2, "made-up")
     assert res.fails == [("x", 1, 6, 1, 1, 0)]
-    assert "address 6 bit 1 expected 1 read 0" in sram.report(res)
+    assert "address 6 bit 1 (row 6, column 2) expected 1 read 0" in sram.report(res)
 
 
 def test_device_check_refuses_ideal_elements_and_hv_devices():
@@ -75,7 +89,8 @@ from igalo import corners, env, layout  # noqa: E402
 @pytest.fixture(scope="module")
 def lay():
     """The bitcell; the whole macro in its CI form sram16x2 (every row, the periphery of the 16x16 -- ctrl,
-    rowdec, colio -- with two columns); and the same macro with the planted BL0-BLB0 short."""
+    rowdec, coldec, one colmux and colio -- with one column pair); and the same macro with the planted BL0-BLB0
+    short."""
     out = env.BUILD / "tests" / "lab07_layout"
     ref = sram.write_layout(out / "ref", cols=2)
     macro = sram.write_macro(out / "macro", cols=2)
@@ -105,7 +120,8 @@ def test_macro_drc_clean_on_the_full_deck_and_a_spacing_cut_is_counted(lay):
 
 def test_macro_lvs_and_extracted_pattern_test_catch_the_shorted_bitlines(lay):
     """LVS exact (pins, devices, sizes) on the whole macro; the pattern test on its extracted netlist reads every
-    row right; the BL0-BLB0 short fails LVS and fails the extracted pattern test in column 0 only."""
+    address right; the BL0-BLB0 short fails LVS and fails the extracted pattern test in column 0 only (addresses
+    0..15, A4 = 0): column 1 reads right through the same mux and sense amplifier."""
     out, _, macro, bad = lay
     net = sram.NETLIST.read_text()
     tt = corners.corner("tt")
@@ -114,9 +130,9 @@ def test_macro_lvs_and_extracted_pattern_test_catch_the_shorted_bitlines(lay):
     ext = sram.extracted_array(good.run_dir, macro["top"])
     assert sorted(ext.pins) == sorted(sram.top(2, "x").split("\n")[0].split()[2:])     # every pin, no merge
     r = sram.run(net, tt, 2, which=("checker",), tag="lab07-ext", macro=ext)
-    assert r.reads == 16 and not r.fails, sram.report(r)
+    assert r.reads == 32 and not r.fails, sram.report(r)
     short = layout.lvs(bad["gds"], bad["cdl"], out / "lvs_macro_short", bad["top"])
     assert not short.match, "LVS missed the BL0-BLB0 short"
     r = sram.run(net, tt, 2, which=("checker",), tag="lab07-ext-short",
                  macro=sram.extracted_array(short.run_dir, bad["top"]))
-    assert r.fails and {f[3] for f in r.fails} == {0}, sram.report(r)     # only bit 0 (column 0) fails
+    assert r.fails and {sram.cell_of(f[2], f[3])[1] for f in r.fails} == {0}, sram.report(r)   # column 0 only

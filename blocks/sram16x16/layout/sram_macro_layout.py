@@ -1,5 +1,5 @@
 """KLayout generator of the whole SRAM macro sram16x<cols>: the bitcell array of sram_layout.py and the periphery
-(ctrl, rowdec, one colio per column) drawn from the schematic by igalo/lygen.py, whose MOS item takes the kit's
+(ctrl, rowdec, coldec, per column pair one colmux and one colio) drawn from the schematic by igalo/lygen.py, whose MOS item takes the kit's
 core PCells `nmos` / `pmos` for sg13_lv devices (fingers down to 0.30 um, no ThickGateOx). Run from the repository root (igalo.sram.write_macro does):
 
   klayout -zz -rd json=IN.json -rd out=DIR -rd cols=16 [-rd fault=short_bl0] -r sram_macro_layout.py
@@ -7,9 +7,10 @@ core PCells `nmos` / `pmos` for sg13_lv devices (fingers down to 0.30 um, no Thi
 IN.json: the macro's subcircuits with evaluated sizes (igalo.layout.subckts of the CDL). Writes
 DIR/sram16x<cols>[_fault].gds and its .layout.json (bbox, area).
 
-Floorplan: row 0 holds ctrl, rowdec and the array core; row 1 (mirrored, facing down) the colio cells side by
-side; the lygen channel between them joins bitlines, word lines and the control nets (Metal3 stubs, Metal4
-tracks: no two nets can touch by construction), the macro pins rise on spines at the left edge.
+Floorplan: row 0 holds ctrl, coldec, rowdec and the array core; row 1 (mirrored, facing down) a colmux and a
+colio per column pair, side by side; the lygen channel between them joins bitlines, data lines, word lines and
+the control nets (Metal3 stubs, Metal4 tracks: no two nets can touch by construction), the macro pins rise on
+spines at the left edge.
 Array core: the array with a Metal3 stub on the column grid for every BL / BLB (Metal2 rails jogged onto the
 grid above the top row), one for VSS (column 0's left rail), one for VDD (the Metal5 strap, stacked down), and
 one per word line (the row's Metal3 line run left to its own column, row 0 outermost, so no stub crosses a line).
@@ -29,12 +30,13 @@ from igalo import lygen  # noqa: E402
 from igalo.lygen import P, WIRE, Canvas, Item  # noqa: E402
 import sram_layout as sl  # noqa: E402
 
-WIDTH = {"colio": 14.0, "rowdec": 200.0, "ctrl": 40.0}   # row width of each periphery block's auto floorplan
+WIDTH = {"colio": 14.0, "rowdec": 200.0, "ctrl": 40.0, "colmux": 10.0, "coldec": 8.0}   # row width of each periphery block's auto floorplan
 # space between neighbouring devices' boxes in a row. Negative on purpose: each item's box carries 0.3 um of
 # margin on both sides and its columns are rounded up onto the 0.6 um grid, so -0.5 still leaves every layer
 # at or above its space rule (the full deck says 0 on the whole macro); -1.2 does not (the planted fault).
 # The colio row sets the macro's width: 0.6 -> -0.5 took colio from 36.1 to 27.7 um (row width 28 um).
 ITEM_GAP = -0.5
+MOVE_UP = 1
 
 
 def periphery(ly, cells, name, gap=ITEM_GAP):
@@ -100,13 +102,18 @@ def build(ly, cells, cols, fault):
     if fault not in ("", "short_bl0", "squeeze_colio"):
         raise ValueError(f"unknown layout fault {fault}")
     kids = {n: periphery(ly, cells, n, gap=-1.2 if fault == "squeeze_colio" and n == "colio" else ITEM_GAP)
-            for n in ("ctrl", "rowdec", "colio")}
+            for n in ("ctrl", "rowdec", "colio", "colmux", "coldec")}
     sc = cells[name]
     top = lygen.Block(ly, name, sc["pins"])
     inst = {d["name"]: d for d in sc["devices"] if d["kind"] == "inst"}
-    row0 = [kids["ctrl"].as_item(inst["Xctl"]), kids["rowdec"].as_item(inst["Xdec"]),
-            core(ly, 16, cols, fault if fault == "short_bl0" else "")]
-    row1 = [kids["colio"].as_item(inst[f"Xcol{k}"]) for k in range(cols)]
+    row0 = [kids["ctrl"].as_item(inst["Xctl"]), kids["coldec"].as_item(inst["Xcdec"]),
+            kids["rowdec"].as_item(inst["Xdec"]), core(ly, 16, cols, fault if fault == "short_bl0" else "")]
+    pairs = [[kids[kind].as_item(inst[f"{x}{k}"]) for kind, x in (("colmux", "Xmux"), ("colio", "Xcol"))]
+             for k in range(cols // 2)]
+    # the last MOVE_UP column pairs sit right of the array core in row 0 (balances the two rows' widths)
+    n_up = int(os.environ.get("MOVE_UP", MOVE_UP)) if cols >= 8 else 0
+    row0 += [it for pr in pairs[len(pairs) - n_up:] for it in pr]
+    row1 = [it for pr in pairs[:len(pairs) - n_up] for it in pr]
     top.place_rows([row0, row1])
     top.route()
     top.meta = {"blocks": {n: [round(k.bbox[2] - k.bbox[0], 2), round(k.bbox[3] - k.bbox[1], 2)]

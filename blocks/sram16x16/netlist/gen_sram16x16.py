@@ -2,9 +2,10 @@
 design source here: 2000 devices in a regular array are clearer as generated subcircuits than as a drawing).
 All devices are sg13_lv_nmos / sg13_lv_pmos at VDD = 1.2 V; nothing from the kit but the device models.
 
-Organisation: 16 rows x 16 columns, one 16-bit word per row, no column multiplexer (one sense amplifier and one
-write driver per column). Why no mux, with its costs counted (interface of Labs 8 and 9, pattern-test cycles,
-the area a mux would save in this layout): ../docs/design.md, "Organisation and pins".
+Organisation: 16 rows x 16 columns, 32 words x 8 bits: a 2:1 column multiplexer puts the two columns of each
+pair (2b, 2b+1) on one sense amplifier, write driver and output latch (colio). A4 selects the column (A4 = 0:
+even column), A0..A3 the row. Why A4, why transmission gates, hand estimates and measured cost/benefit:
+../docs/design.md, "Organisation and pins" and "Column multiplexer".
 
 Leaf cells (their pin order is the interface igalo/sram.py assembles the array from):
   bitcell  BL BLB WL VDD VSS                6T: PD (MN1/MN2), PG (MN3/MN4), PU (MP1/MP2); storage nodes q, qb
@@ -13,6 +14,13 @@ Leaf cells (their pin order is the interface igalo/sram.py assembles the array f
                                             NMOS stacks pull BL low for D=0 / BLB low for D=1 while WDEN),
                                             latch sense amplifier (isolation PMOS off while SAE, cross-coupled
                                             pair with an SAE tail), NAND set/reset latch holding Q between reads
+  colmux   BL0 BLB0 BL1 BLB1 DL DLB SEL SELB PCHB VDD VSS
+                                            per column precharge + equalize (3 PMOS each: every column of the
+                                            row is opened by the word line, so each needs its own precharge);
+                                            a transmission gate per bitline joins column 0 (SEL low) or
+                                            column 1 (SEL high) to the data lines DL/DLB (the colio's BL/BLB)
+  coldec   A4 SEL SELB VDD VSS              column select: two inverters (SELB = not A4, SEL = A4), static
+                                            (set with the address while CLK is low, like the row address)
   rowdec   A0 A1 A2 A3 WLEN WL0..WL15 VDD VSS  two 2->4 predecoders (NAND2 + INV), per row NAND3(P0,P1,WLEN)
                                             and a word-line driver inverter
   ctrl     CLK WE PCHB WLEN SAE WDEN VDD VSS  CLK low: precharge; CLK high: precharge off, WLEN after two
@@ -30,6 +38,7 @@ from igalo import sram  # noqa: E402
 SIZES = """* BEGIN SOLUTION
 .param W_PD=0.40u L_PD=0.13u W_PG=0.20u L_PG=0.13u W_PU=0.15u L_PU=0.13u
 .param W_PRE=0.50u W_EQ=0.30u W_WD=1.00u W_SAN=0.50u W_SAP=0.30u W_SAT=1.00u W_ISO=0.50u
+.param W_MN=0.50u W_MP=1.00u
 .param W_LN=0.30u W_LP=0.60u W_WLN=0.50u W_WLP=1.00u W_BN=1.00u W_BP=2.00u L_L=0.13u L_DLY=0.20u
 * END SOLUTION"""
 
@@ -88,6 +97,24 @@ def colio():
         *nand("LQ", ["sab", "qn"], "Q", wn="W_LP"), *nand("LN", ["sa", "Q"], "qn", wn="W_LP")])
 
 
+def colmux():
+    devs = []
+    for k, (bl, blb) in enumerate((("BL0", "BLB0"), ("BL1", "BLB1"))):
+        devs += [m(f"PRE{k}a", bl, "PCHB", "VDD", "VDD", P, "W_PRE", "L_L"),
+                 m(f"PRE{k}b", blb, "PCHB", "VDD", "VDD", P, "W_PRE", "L_L"),
+                 m(f"EQ{k}", bl, "PCHB", blb, "VDD", P, "W_EQ", "L_L")]
+        on, off = ("SELB", "SEL") if k == 0 else ("SEL", "SELB")     # NMOS gate, PMOS gate of column k's gates
+        devs += [m(f"TN{k}a", bl, on, "DL", "VSS", N, "W_MN", "L_L"), m(f"TP{k}a", bl, off, "DL", "VDD", P, "W_MP", "L_L"),
+                 m(f"TN{k}b", blb, on, "DLB", "VSS", N, "W_MN", "L_L"),
+                 m(f"TP{k}b", blb, off, "DLB", "VDD", P, "W_MP", "L_L")]
+    return sub("colmux", "BL0 BLB0 BL1 BLB1 DL DLB SEL SELB PCHB VDD VSS", devs)
+
+
+def coldec():
+    return sub("coldec", "A4 SEL SELB VDD VSS", inv("S0", "A4", "SELB", wn="W_BN", wp="W_BP")
+               + inv("S1", "SELB", "SEL", wn="W_BN", wp="W_BP"))
+
+
 def rowdec():
     wl = " ".join(f"WL{r}" for r in range(16))
     devs = []
@@ -122,7 +149,7 @@ def ctrl():
 def main() -> None:
     out = Path(__file__).resolve().parent / "sram16x16.spice"
     out.write_text("* sram16x16: 16x16 SRAM macro, sg13_lv devices at 1.2 V (written by gen_sram16x16.py)\n"
-                   + SIZES + "\n" + bitcell() + colio() + rowdec() + ctrl() + sram.top(16, "sram16x16"))
+                   + SIZES + "\n" + bitcell() + colio() + colmux() + coldec() + rowdec() + ctrl() + sram.top(16, "sram16x16"))
     print(f"wrote {out}")
 
 

@@ -2,6 +2,7 @@
 * BEGIN SOLUTION
 .param W_PD=0.40u L_PD=0.13u W_PG=0.20u L_PG=0.13u W_PU=0.15u L_PU=0.13u
 .param W_PRE=0.50u W_EQ=0.30u W_WD=1.00u W_SAN=0.50u W_SAP=0.30u W_SAT=1.00u W_ISO=0.50u
+.param W_MN=0.50u W_MP=1.00u
 .param W_LN=0.30u W_LP=0.60u W_WLN=0.50u W_WLP=1.00u W_BN=1.00u W_BP=2.00u L_L=0.13u L_DLY=0.20u
 * END SOLUTION
 .subckt bitcell BL BLB WL VDD VSS
@@ -38,6 +39,28 @@ XMPLN1 qn Q VDD VDD sg13_lv_pmos w={W_LP} l={L_L}
 XMNLN0 qn sa LN_s0 VSS sg13_lv_nmos w={W_LP} l={L_L}
 XMNLN1 LN_s0 Q VSS VSS sg13_lv_nmos w={W_LP} l={L_L}
 .ends colio
+.subckt colmux BL0 BLB0 BL1 BLB1 DL DLB SEL SELB PCHB VDD VSS
+XMPRE0a BL0 PCHB VDD VDD sg13_lv_pmos w={W_PRE} l={L_L}
+XMPRE0b BLB0 PCHB VDD VDD sg13_lv_pmos w={W_PRE} l={L_L}
+XMEQ0 BL0 PCHB BLB0 VDD sg13_lv_pmos w={W_EQ} l={L_L}
+XMTN0a BL0 SELB DL VSS sg13_lv_nmos w={W_MN} l={L_L}
+XMTP0a BL0 SEL DL VDD sg13_lv_pmos w={W_MP} l={L_L}
+XMTN0b BLB0 SELB DLB VSS sg13_lv_nmos w={W_MN} l={L_L}
+XMTP0b BLB0 SEL DLB VDD sg13_lv_pmos w={W_MP} l={L_L}
+XMPRE1a BL1 PCHB VDD VDD sg13_lv_pmos w={W_PRE} l={L_L}
+XMPRE1b BLB1 PCHB VDD VDD sg13_lv_pmos w={W_PRE} l={L_L}
+XMEQ1 BL1 PCHB BLB1 VDD sg13_lv_pmos w={W_EQ} l={L_L}
+XMTN1a BL1 SEL DL VSS sg13_lv_nmos w={W_MN} l={L_L}
+XMTP1a BL1 SELB DL VDD sg13_lv_pmos w={W_MP} l={L_L}
+XMTN1b BLB1 SEL DLB VSS sg13_lv_nmos w={W_MN} l={L_L}
+XMTP1b BLB1 SELB DLB VDD sg13_lv_pmos w={W_MP} l={L_L}
+.ends colmux
+.subckt coldec A4 SEL SELB VDD VSS
+XMPS0 SELB A4 VDD VDD sg13_lv_pmos w={W_BP} l={L_L}
+XMNS0 SELB A4 VSS VSS sg13_lv_nmos w={W_BN} l={L_L}
+XMPS1 SEL SELB VDD VDD sg13_lv_pmos w={W_BP} l={L_L}
+XMNS1 SEL SELB VSS VSS sg13_lv_nmos w={W_BN} l={L_L}
+.ends coldec
 .subckt rowdec A0 A1 A2 A3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS
 XMPA0 a0b A0 VDD VDD sg13_lv_pmos w={W_LP} l={L_L}
 XMNA0 a0b A0 VSS VSS sg13_lv_nmos w={W_LN} l={L_L}
@@ -266,25 +289,26 @@ XMNISb ison wdenb_n VSS VSS sg13_lv_nmos w={W_LN} l={L_L}
 XMPI1 ISO ison VDD VDD sg13_lv_pmos w={W_BP} l={L_L}
 XMNI1 ISO ison VSS VSS sg13_lv_nmos w={W_BN} l={L_L}
 .ends ctrl
-.subckt sram16x16 VDD VSS CLK WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
+.subckt sram16x16 VDD VSS CLK WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7
 Xctl CLK WE pchb wlen sae iso wden VDD VSS ctrl
 Xdec A0 A1 A2 A3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 VDD VSS rowdec
-Xcol0 bl0 blb0 D0 Q0 pchb sae iso wden VDD VSS colio
-Xcol1 bl1 blb1 D1 Q1 pchb sae iso wden VDD VSS colio
-Xcol2 bl2 blb2 D2 Q2 pchb sae iso wden VDD VSS colio
-Xcol3 bl3 blb3 D3 Q3 pchb sae iso wden VDD VSS colio
-Xcol4 bl4 blb4 D4 Q4 pchb sae iso wden VDD VSS colio
-Xcol5 bl5 blb5 D5 Q5 pchb sae iso wden VDD VSS colio
-Xcol6 bl6 blb6 D6 Q6 pchb sae iso wden VDD VSS colio
-Xcol7 bl7 blb7 D7 Q7 pchb sae iso wden VDD VSS colio
-Xcol8 bl8 blb8 D8 Q8 pchb sae iso wden VDD VSS colio
-Xcol9 bl9 blb9 D9 Q9 pchb sae iso wden VDD VSS colio
-Xcol10 bl10 blb10 D10 Q10 pchb sae iso wden VDD VSS colio
-Xcol11 bl11 blb11 D11 Q11 pchb sae iso wden VDD VSS colio
-Xcol12 bl12 blb12 D12 Q12 pchb sae iso wden VDD VSS colio
-Xcol13 bl13 blb13 D13 Q13 pchb sae iso wden VDD VSS colio
-Xcol14 bl14 blb14 D14 Q14 pchb sae iso wden VDD VSS colio
-Xcol15 bl15 blb15 D15 Q15 pchb sae iso wden VDD VSS colio
+Xcdec A4 sel selb VDD VSS coldec
+Xmux0 bl0 blb0 bl1 blb1 dl0 dlb0 sel selb pchb VDD VSS colmux
+Xcol0 dl0 dlb0 D0 Q0 pchb sae iso wden VDD VSS colio
+Xmux1 bl2 blb2 bl3 blb3 dl1 dlb1 sel selb pchb VDD VSS colmux
+Xcol1 dl1 dlb1 D1 Q1 pchb sae iso wden VDD VSS colio
+Xmux2 bl4 blb4 bl5 blb5 dl2 dlb2 sel selb pchb VDD VSS colmux
+Xcol2 dl2 dlb2 D2 Q2 pchb sae iso wden VDD VSS colio
+Xmux3 bl6 blb6 bl7 blb7 dl3 dlb3 sel selb pchb VDD VSS colmux
+Xcol3 dl3 dlb3 D3 Q3 pchb sae iso wden VDD VSS colio
+Xmux4 bl8 blb8 bl9 blb9 dl4 dlb4 sel selb pchb VDD VSS colmux
+Xcol4 dl4 dlb4 D4 Q4 pchb sae iso wden VDD VSS colio
+Xmux5 bl10 blb10 bl11 blb11 dl5 dlb5 sel selb pchb VDD VSS colmux
+Xcol5 dl5 dlb5 D5 Q5 pchb sae iso wden VDD VSS colio
+Xmux6 bl12 blb12 bl13 blb13 dl6 dlb6 sel selb pchb VDD VSS colmux
+Xcol6 dl6 dlb6 D6 Q6 pchb sae iso wden VDD VSS colio
+Xmux7 bl14 blb14 bl15 blb15 dl7 dlb7 sel selb pchb VDD VSS colmux
+Xcol7 dl7 dlb7 D7 Q7 pchb sae iso wden VDD VSS colio
 Xr0c0 bl0 blb0 wl0 VDD VSS bitcell
 Xr0c1 bl1 blb1 wl0 VDD VSS bitcell
 Xr0c2 bl2 blb2 wl0 VDD VSS bitcell

@@ -1,16 +1,18 @@
-"""Lab 7 grader: the student's 16x16 SRAM netlist (sram16x16.spice: leaf cells and top), written and read back
-at transistor level with the patterns of spec/sram.yaml at the short corner set. Limits: spec/sram.yaml.
+"""Lab 7 grader: the student's 16x16 SRAM netlist (sram16x16.spice: leaf cells and top; 32 words x 8 bits on a
+2:1 column mux, A4 the column select), written and read back at transistor level with the patterns of
+spec/sram.yaml at the short corner set. Limits: spec/sram.yaml.
 
 Checks (id: physics):
   devices   only the kit's sg13_lv_nmos / sg13_lv_pmos inside the macro (no ideal element, no hv device)
-  patterns  every read returns what was written (a failing read lists its pattern element, address and bit):
-            stuck cells, a decoder that selects the wrong row, a write that does not flip the cell, a cell that
-            flips when read (cell ratio too low), a sense amplifier that resolves the wrong way
+  patterns  every read returns what was written (a failing read lists its pattern element, address, bit, row
+            and column): stuck cells, a decoder that selects the wrong row or column, a write that does not
+            flip the cell, a cell that flips when read (cell ratio too low), a sense amplifier that resolves the
+            wrong way
   t_read    CLK rise to Q at VDD/2, worst over the reads that changed Q, within the limit at every corner
   t_write   CLK rise to the written cell's node at VDD/2, worst over the writes that flipped it
 
-CI (short form): all 16 rows, spec short.cols columns, spec short.patterns (see igalo/sram.py for why); with
-IGALO_SRAM_LONG=1 the whole 16x16 macro with every pattern (March C- included).
+CI (short form): all 16 rows, spec short.cols columns (one column pair: every address), spec short.patterns
+(see igalo/sram.py for why); with IGALO_SRAM_LONG=1 the whole 16x16 macro with every pattern (March C- included).
 """
 from __future__ import annotations
 
@@ -69,7 +71,7 @@ def run_checks(submission: Path, scope: dict | None = None) -> list[Check]:
     for r in res:
         print(sram.report(r))
     fails = [r for r in res if r.fails]
-    form = f"{cols} columns x 16 rows, {'+'.join(which)}"
+    form = f"{cols} columns x 16 rows ({sram.WORDS} addresses x {sram.bits(cols)} bits), {'+'.join(which)}"
     out.append(Check("patterns", not fails, "; ".join(sram.report(r, limit=8) for r in fails) if fails else
                      f"{form}: every read correct at " + ", ".join(f"{r.corner} ({r.reads} reads)" for r in res),
                      {r.corner: len(r.fails) for r in res}))

@@ -5,27 +5,32 @@ cells of your own (no kit SRAM macro or kit bitcell), written and read back at t
 patterns that find the usual memory faults.
 
 ## What you are given
-- `sram16x16.spice`: the macro's netlist — leaf cells `bitcell` (6T), `colio` (precharge and equalize, write
-  driver, latch sense amplifier with isolation, output latch), `rowdec` (4→16 decoder, word-line drivers),
-  `ctrl` (precharge / word line / sense enable / write enable sequencing) and the top `sram16x16`. Every size
-  is a `.param` set to `TODO`. The pin order of the leaf cells is the interface the grader assembles its
-  arrays from: keep it (see `igalo/sram.py`).
-- 16 columns are one 16-bit word (no column multiplexer): why, in `blocks/sram16x16/docs/design.md`.
+- `sram16x16.spice`: the macro's netlist — leaf cells `bitcell` (6T), `colmux` (per column precharge and
+  equalize, a transmission gate per bitline onto the data lines), `coldec` (column select from A4), `colio`
+  (data-line precharge, write driver, latch sense amplifier with isolation, output latch), `rowdec` (4→16
+  decoder, word-line drivers), `ctrl` (precharge / word line / sense enable / write enable sequencing) and the
+  top `sram16x16`. Every size is a `.param` set to `TODO`. The pin order of the leaf cells is the interface
+  the grader assembles its arrays from: keep it (see `igalo/sram.py`).
+- 16 × 16 cells are 32 words × 8 bits: a 2:1 column multiplexer puts columns 2b and 2b+1 on data bit b;
+  A0..A3 select the row, A4 the column of each pair. Why A4, why transmission gates, and what the mux costs
+  and saves: `blocks/sram16x16/docs/design.md`.
 
 ## What you do
 1. Hand analysis first: the cell ratio that keeps a read from flipping the cell, the pull-up ratio that lets
-   the driver write it, the bitline split at sense-enable. Write the numbers down.
+   the driver write it through the mux, the transmission gate's resistance at the start of a read and near
+   0 V, the bitline split at sense-enable. Write the numbers down.
 2. Size the cells (`.param` lines), then simulate: `make grade-07 SUBMISSION=your_folder`.
 
 ## How you are graded (`make grade-07 SUBMISSION=dir`)
 - `devices`: only sg13_lv_nmos / sg13_lv_pmos inside the macro (no ideal element, no hv device).
-- `patterns`: the checkerboard and its inverse are written to every address and read back, on all 16 rows
-  and two columns (the short form: the bitline load and the decoder are those of the macro), at typical,
-  ss/125 °C/1.08 V and ff/−40 °C/1.32 V. Every wrong bit is reported with its pattern, address and bit.
+- `patterns`: the checkerboard (a physical one: every cell differs from its four neighbours) and its inverse
+  are written to every one of the 32 addresses and read back, on all 16 rows and one column pair (the short
+  form: the bitline load, the row and column decoders are those of the macro), at typical, ss/125 °C/1.08 V
+  and ff/−40 °C/1.32 V. Every wrong bit is reported with its pattern, address, bit, row and column.
 - `t_read` (CLK rise to Q) and `t_write` (CLK rise to the written cell's node crossing VDD/2) within the
   limits of `spec/sram.yaml` at every corner.
-The long form (`make sram-long`) runs the whole 16×16 macro with all-0, all-1, checkerboard, inverse and
-March C- (288 cycles per corner).
+The long form (`make sram-long`) runs all-0, all-1, checkerboard, inverse and March C- over the 32
+addresses (576 cycles per corner).
 
 ## State (issue 8) — what is done and what is not
 Done and tested (`tests/test_lab07.py`, `make grade-07`, `make faults-07`, `make sram-layout`):

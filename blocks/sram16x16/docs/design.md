@@ -7,29 +7,59 @@ the `nmos`/`pmos` PCells. Sources: `../netlist/gen_sram16x16.py` (writes `sram16
 
 ## Organisation and pins
 
-16 rows × 16 columns, one 16-bit word per row, **no column multiplexer**: one sense amplifier, write driver
-and output latch (`colio`) per column. The brief and the issue list a column mux; this macro leaves it out, for
-these reasons, each measured or counted:
-- **Interface.** 16-bit words at 4 address bits are the interface Lab 8 characterizes (three Liberty views,
-  `make sram-lib`, ~48 min) and Lab 9 loads the regulator with. A 2:1 mux makes the macro 32 × 8 bits (5 address
-  bits), a 4:1 mux 64 × 4: other pins, other views, another load.
-- **Test cost.** The pattern test is a transistor-level transient over every word: March C- is 10 operations
-  per word, 160 cycles now, 320 with 2:1, 640 with 4:1 for the same 256 cells; the long form already takes
-  23–46 min per corner (lab README).
-- **What a mux would buy here.** Its usual purposes are a square array for a given word count and sense
-  amplifiers pitch-matched to the columns. The array is square already (16 words of 16 bits), and the periphery
-  is not pitch-matched anyway: each `colio` is drawn by the generic row generator, 21.1 µm wide against the
-  4.2 µm column, and the 16 of them set the macro's width (337 of 383 µm, see Layout). A 2:1 mux would remove 8
-  `colio` (8 × 21.1 × 54.6 µm ≈ 9200 µm², ~15 % of the macro) for 32 transmission gates and a select decoder:
-  the one real gain, area, is below the interface and test costs above. A revisable choice, not a limit.
-Pins: `VDD VSS CLK WE A0..A3 D0..D15 Q0..Q15`. A cycle: A, WE, D set while CLK is low (bitlines precharged);
+16 rows × 16 columns of cells, **32 words × 8 bits** through a **2:1 column multiplexer**: bit b of a word lives
+in columns 2b and 2b+1, which share one sense amplifier, write driver and output latch (`colio`) through a
+`colmux`. A0..A3 select the row (the 4→16 `rowdec`), **A4 selects the column** of every pair (A4 = 0: the even
+column), through the `coldec`. Address a is row a mod 16, column select a div 16.
+
+Why A4 and not A0 for the column: electrically any address bit would do — the select is static, set with the
+rest of the address while CLK is low and the bitlines precharge, so it adds no gate to the CLK → word line →
+sense path (the read-time path). A4 keeps the row decoder exactly as it was (its four inputs, its cell, its
+layout, its DRC/LVS), and keeps the address map plain: the low four bits are the row, as before the mux. What
+A0 would buy — consecutive addresses on one open row (a page) — needs a page mode this macro does not have.
+
+Pins: `VDD VSS CLK WE A0..A4 D0..D7 Q0..Q7`. A cycle: A, WE, D set while CLK is low (bitlines precharged);
 CLK high: word line on, then either the write drivers (WE = 1) or the sense amplifier (WE = 0). Q is held by a
 set/reset latch until the next read. Bench cycle 5 ns (200 MHz), CLK high 2.5 ns.
+
+### Column multiplexer
+
+- **Precharge moves to the columns.** The word line opens a cell in both columns of a pair, the selected one
+  and the other (half-selected: it is read, one of its bitlines discharges). Without its own precharge, a
+  column would keep that low bitline into the next access, and the cell the next word line opens there would
+  see 0 V on one side with its access device on — a write. So every column keeps its own precharge and equalize (2 × PMOS 0.5 + 0.3 µm, gate PCHB) in the `colmux`. The `colio` keeps
+  its precharge on the data lines DL/DLB: its sense-amplifier inputs are at VDD whatever the mux does, and
+  after a write both ends of the selected pair pull up.
+- **Transmission gates** (NMOS 0.5 µm ∥ PMOS 1.0 µm, L 0.13 µm) per bitline, one path for read and write. Why
+  not one device type: a read starts with the bitline at VDD and moves it down by a few hundred mV before the
+  sense amplifier fires; an NMOS passes nothing there (V_GS = VDD − V_BL < V_T until the bitline is ~0.6 V
+  down, body effect included), a PMOS passes it well. A write must pull the bitline to ~0 V; a PMOS stops at
+  |V_TP| ≈ 0.4–0.5 V, above the cell's bitline write-trip level (Lab 8: 351 mV at tt / 1.2 V, 252 mV worst, at
+  ss/−40 °C/1.08 V), so a PMOS-only write would fail; an NMOS goes to 0. Separate read (PMOS) and write (NMOS) muxes would need two data-line pairs and a
+  second input pair on the `colio`; the transmission gate serves both on one pair and leaves the `colio`
+  unchanged.
+- **Resistance, hand estimate.** R_on ≈ 1/(k′ (W/L)(V_GS − V_T)). At the start of a read (BL ≈ VDD) only the
+  PMOS conducts: V_SG = 1.2 V, |V_TP| ≈ 0.45 V, k′_p ≈ 90 µA/V², W/L = 7.7 → **R ≈ 1.9 kΩ**. Near mid-rail
+  both devices are weak (V_GS − V_T ≈ 0.1–0.15 V each, with the NMOS's body effect): ~10 kΩ. Near 0 V the NMOS
+  carries (V_GS = 1.2 V, W/L = 3.85, k′_n ≈ 300 µA/V²): ~1.1 kΩ. Simulated (one gate, tt, 10 mV across it):
+  1.9 kΩ at 1.2 V, 2.7 kΩ at 1.0 V, 4.9 kΩ at 0.8 V, **11 kΩ at 0.6 V**, 4.7 kΩ at 0.4 V, 1.5 kΩ at 0.02 V.
+- **Its effect on read time, hand estimate.** The sense amplifier sees the bitline through R·C_DL ≈ 2.5 kΩ ×
+  ~5 fF (data line: the colio's precharge, equalize, driver and isolation drains, the gates' own junctions)
+  ≈ 12 ps, and the cell now discharges C_BL + C_DL ≈ 8 + 5 fF instead of ~8 fF: the split at SAE falls from
+  ~1.1 V to ~0.7 V at tt, still an order above any latch offset. Read time: +10–30 ps (the latch fires at the
+  same instant; its inputs start ~12 ps behind and a little less apart). Write: the driver's two 1 µm NMOS
+  (~0.9 kΩ) now pull the bitline through the gate as well, slowest around mid-rail (τ ≈ 11 kΩ × 8 fF ≈ 90 ps
+  at the worst instant, a few tens of ps over the whole swing).
+- **Column decode** (`coldec`): SELB = not A4, SEL = not SELB (N 1.0 / P 2.0 µm each), driving 16 gates of 0.5
+  and 1.0 µm per line across the 8 pairs (~35 fF with wiring). Static, so its delay (~60 ps) counts in the A
+  setup time, not in the clock-to-Q.
 
 | cell | content |
 |---|---|
 | `bitcell` | 6T: PD 0.40/0.13, PG 0.20/0.13, PU 0.15/0.13 (µm) |
-| `colio` | precharge 2× PMOS 0.5 + equalize 0.3 (PCHB); write driver two NMOS stacks 1.0/1.0 (D=0 pulls BL, D=1 pulls BLB); isolation PMOS 0.5 (off while ISO); cross-coupled latch N 0.5 / P 0.3 with SAE tail 1.0; NAND set/reset output latch |
+| `colmux` | per column: precharge 2× PMOS 0.5 + equalize 0.3 (PCHB); transmission gate per bitline N 0.5 ∥ P 1.0 (column 0 on while SEL low, column 1 while SEL high) onto DL/DLB |
+| `coldec` | two inverters (N 1.0 / P 2.0): SELB = not A4, SEL = A4 |
+| `colio` | on the data lines DL/DLB: precharge 2× PMOS 0.5 + equalize 0.3 (PCHB); write driver two NMOS stacks 1.0/1.0 (D=0 pulls BL, D=1 pulls BLB); isolation PMOS 0.5 (off while ISO); cross-coupled latch N 0.5 / P 0.3 with SAE tail 1.0; NAND set/reset output latch |
 | `rowdec` | two 2→4 predecoders (NAND2 + INV), per row NAND3(WLEN, P0, P1) + WL driver (N 0.5 / P 1.0) |
 | `ctrl` | CLK → PCHB (precharge off), WLEN after 3 more gates; SAE = WLEN delayed by 3 inverters (L 0.2 µm) and not WE; WDEN = CLK and WE; ISO = SAE or WDEN |
 
