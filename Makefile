@@ -56,12 +56,14 @@ mc: $(STAMP)
 	$(PY) -m igalo.mc --long
 
 # Lab 7: the SRAM bitcell and array layout (GDS into build/sram/layout, DRC full deck, LVS), and the long-form
-# pattern test (whole 16x16 macro, every pattern with March C-, three corners: tens of minutes per corner)
+# pattern test (every pattern with March C- over the 32 addresses, three corners, two at a time; SRAM_COLS=16:
+# the whole macro, about an hour per corner; SRAM_COLS=2: one column pair, every address, about 20 min)
+SRAM_COLS ?= 16
 sram-layout: $(STAMP)
 	$(PY) -m igalo.sram layout
 
 sram-long: $(STAMP)
-	$(PY) -m igalo.sram long
+	nice -n 5 $(PY) -m igalo.sram long --cols $(SRAM_COLS) --jobs 2
 
 # Lab 8: the bitcell's butterfly / write-trip / retention figures, datasheet and plots (short form, about 2 min;
 # `make mc` runs the long Monte Carlo), and the macro's Liberty views (ngspice characterization of the three

@@ -25,14 +25,14 @@ PyYAML, all served by PyPI as named) and set `PDK=ihp-sg13g2`, `PDK_ROOT` (defau
 | `make grade-NN [SUBMISSION=dir]` | grade lab NN's reference, or a student's folder; exit 0 only on pass (2: lab not built yet) |
 | `make faults-NN` | plant each wrong solution of lab NN; exit 0 only if every one fails the grader for its stated reason |
 | `make student` | write the student copy of every lab to `build/student/` (solutions cut, no grader, no faults) |
-| `make sram-layout` | Lab 7: bitcell, 16×16 array and whole 16×16 macro (array and periphery) GDS into `build/sram/layout`, kit DRC (full deck, no density) and LVS with the verdict read from the .lvsdb; then `python -m igalo.sram long --extracted` runs the pattern test on the extracted macro |
+| `make sram-layout` | Lab 7: bitcell, 16×16 array and whole 16×16 macro (array, column mux and periphery) GDS into `build/sram/layout`, kit DRC (full deck, no density) and LVS with the verdict read from the .lvsdb; then `python -m igalo.sram long --extracted` runs the pattern test on the extracted macro |
 | `make layout` | Lab 5: every regulator block and the whole `ldo_nmos_db` generated into `build/layout`, kit DRC (full deck, no density), kit LVS (verdict from the .lvsdb), guard-ring and sense-shield layer checks (about 10 min) |
 | `make layout-png` | the layout PNGs in `blocks/*/docs/*_layout.png` |
 | `make pex` / `make postlayout` / `make postlayout-long` | Lab 5: RC extraction of the whole regulator with Magic into `build/pex`, checked by netgen (about 2 min); the specification table before and after layout on the quasi-static benches (about 15 min) into `blocks/ldo_nmos_db/docs/postlayout.md`; `-long` adds the clocked runs (hours) |
 | `make views` | Lab 6: the regulator's LEF written by Magic from its layout into `blocks/ldo_nmos_db/views/`, read back and checked against layout, symbol and schematic (about 20 s) |
 | `make model-ref [RUN=1]` | Lab 6: transistor-level figures of the regulator at the short corner set into `blocks/ldo_nmos_db/model/transistor_results.json` (clocked runs from `build/cache/reg`; `RUN=1` starts missing ones, 15–40 min each) |
 | `make model` | Lab 6: fit the Verilog-A model's parameters from the transistor level (`blocks/ldo_nmos_db/model/ldo_nmos_db_params.yaml`) and compare both on the same benches (`blocks/ldo_nmos_db/docs/ldo_nmos_db_model.md`, about 15 min per corner); `make model-compare`: the comparison only |
-| `make sram-long` | Lab 7 long form: the whole 16×16 macro, all patterns with March C-, three corners (about 20 min per corner) |
+| `make sram-long [SRAM_COLS=2]` | Lab 7 long form: all patterns with March C- over the 32 addresses, three corners, two at a time; the whole 16×16 macro (about an hour per corner), or `SRAM_COLS=2` one column pair (every address, about 20 min per corner) |
 | `make sram-char` | Lab 8: the bitcell's hold/read SNM, write-trip and retention voltage at 7 corners × 5 VDD and a 30-run mismatch MC, datasheet and plots into `blocks/sram16x16/docs` (about 1 min) |
 | `make sram-lib` | Lab 8: transistor-level characterization of the macro (ngspice, trimmed netlist for timing) and one Liberty view per corner into `blocks/sram16x16/lib`, each read by OpenSTA (about 45 min) |
 | `make mc` | long-form mismatch Monte Carlo (200 fixed seeds instead of CI's 30) of the offset-sensitive figures |
@@ -71,7 +71,7 @@ build/                   everything generated (runs, CACE runs, student copy, pl
 | 04 | SC dynamic bias and the full regulator (`ldo_nmos_db`) | built |
 | 05 | regulator layout (KLayout Python, SG13_dev PCells): every block and the whole regulator DRC 0 / LVS exact, guard ring and VOUT sense-shield layer checks, 7 planted faults; Magic RC extraction (netgen-checked) and the pre/post-layout table (`blocks/ldo_nmos_db/docs/postlayout.md`): quasi-static figures pass after layout, clocked ones fail (clock-generator wiring); area 0.0914 mm² over the row (see its README) | built in part (issue 6) |
 | 06 | hand-over views of the regulator: symbol (from `gen_ldo_nmos_db.py`), LEF (Magic, `make views`), Verilog-A behavioural model (OpenVAF → ngspice OSDI, parameters fitted by `make model`, held against the transistor level per figure), datasheet (`make`); each checked by `tests/test_lab06.py`; 3 planted faults | built (issue 7) |
-| 07 | 16×16 SRAM macro: schematic, pattern test (3 corners), bitcell + array layout DRC/LVS clean; periphery layout not yet (see its README) | built in part (issue 8) |
+| 07 | 16×16 SRAM macro, 32 words × 8 bits on a 2:1 column mux: schematic, pattern test over the 32 addresses (3 corners), whole-macro layout DRC 0 / LVS exact, pattern test on the extracted macro (see its README) | built (issue 8) |
 | 08 | SRAM characterization: butterfly (hold/read SNM), write-trip, retention voltage with corners and fixed-seed MC; Liberty views (tt, ss/125 °C, ff/−40 °C) checked by OpenSTA | built (issue 9) |
 | 09 | top level: SRAM bursts as the regulator's load, logic aggressor on VIN | not yet filed |
 | 10 | active-filter hybrid regulator: sympy Sallen-Key and Table I, Chebyshev on rppd/cap_cmim with an ngspice check, FOM table against our LDO (reported, not graded) | built |
