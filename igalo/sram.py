@@ -207,29 +207,30 @@ class Op:
     element: str       # pattern element, for the report
 
 
-def patterns(cols: int, rows: int = ROWS, which: tuple = ("zeros", "ones", "checker", "checker_inv", "march_c-")) \
-        -> list[Op]:
+def patterns(cols: int, rows: int = ROWS, which: tuple = ("zeros", "ones", "checker", "checker_inv", "march_c-"),
+             addrs: tuple | None = None) -> list[Op]:
     """Over every address (rows x MUX words of cols/MUX bits): all-0, all-1, a physical checkerboard (cell (row r,
     column p) holds 1 when r + p is even: with bit b in column 2b + s, every bit of the word of row r, select s
     is (r + s + 1) % 2) and its inverse, each written to every address and then read from every address
     (checker_rr: read twice, for reads that destroy the cell after sensing); March C- word-wise with background
     0 over addresses 0..31: up(w0) up(r0,w1) up(r1,w0) down(r0,w1) down(r1,w0) up(r0) (it detects stuck-at,
-    transition and most coupling faults between addresses)."""
+    transition and most coupling faults between addresses). addrs: only these addresses, in this order (a fault
+    test that needs a few; None: every address)."""
     nb = bits(cols)
-    words = rows * MUX
+    words = list(addrs) if addrs is not None else list(range(rows * MUX))
     ones = (1 << nb) - 1
     chk = lambda a: ones if (a % rows + a // rows) % 2 == 0 else 0
     bg = {"zeros": lambda a: 0, "ones": lambda a: ones, "checker": chk, "checker_inv": lambda a: chk(a) ^ ones}
     ops: list[Op] = []
     for w in which:
         if w in bg:
-            ops += [Op("w", a, bg[w](a), w) for a in range(words)]
-            ops += [Op("r", a, bg[w](a), w) for a in range(words)]
+            ops += [Op("w", a, bg[w](a), w) for a in words]
+            ops += [Op("r", a, bg[w](a), w) for a in words]
         elif w == "checker_rr":   # checkerboard read twice: a cell that a read flips after the sense amplifier
-            ops += [Op("w", a, chk(a), w) for a in range(words)]     # latched fails the second read
-            ops += [Op("r", a, chk(a), w + f" read {k + 1}") for k in range(2) for a in range(words)]
+            ops += [Op("w", a, chk(a), w) for a in words]     # latched fails the second read
+            ops += [Op("r", a, chk(a), w + f" read {k + 1}") for k in range(2) for a in words]
         elif w == "march_c-":
-            up, down = list(range(words)), list(range(words - 1, -1, -1))
+            up, down = words, words[::-1]
             ops += [Op("w", a, 0, "M0 up(w0)") for a in up]
             for name, order, rv, wv in (("M1 up(r0,w1)", up, 0, ones), ("M2 up(r1,w0)", up, ones, 0),
                                         ("M3 down(r0,w1)", down, 0, ones), ("M4 down(r1,w0)", down, ones, 0)):
@@ -386,9 +387,9 @@ def evaluate(data: np.ndarray, names: list[str], ops: list[Op], cols: int, timin
 
 def run(netlist: str, corner: crn.Corner, cols: int, which: tuple | None = None, tag: str = "sram",
         probe_cols: tuple | None = None, timeout: float = 1800.0, array: Extracted | None = None,
-        macro: Extracted | None = None) -> Result:
+        macro: Extracted | None = None, addrs: tuple | None = None) -> Result:
     timing = spec()["timing"]
-    ops = patterns(cols, which=tuple(which or spec()["patterns"]))
+    ops = patterns(cols, which=tuple(which or spec()["patterns"]), addrs=addrs)
     ext = array is not None or macro is not None      # extracted cells have no named nodes to probe
     # both mux inputs of the first and the last bit
     probe_cols = (0, 1, cols - 2, cols - 1) if probe_cols is None and not ext else (probe_cols or ())

@@ -325,16 +325,59 @@ def judge_trial(data: np.ndarray, col: dict, v: float, op: str, want: dict, t_sa
     return not why, ", ".join(why)
 
 
+def previous_constraints(doc: Path | None = None) -> dict:
+    """{corner: {case: offset (s)}} from the committed table of the last characterization
+    (docs/sram16x16_liberty.md): the seeds of `constraint(guess=...)`."""
+    doc = doc or env.REPO / "blocks" / "sram16x16" / "docs" / "sram16x16_liberty.md"
+    out: dict = {}
+    if not Path(doc).exists():
+        return out
+    corners = None
+    for ln in Path(doc).read_text().splitlines():
+        cells = [c.strip() for c in ln.strip().strip("|").split("|")]
+        if cells and cells[0] == "figure":
+            corners = cells[1:]
+            continue
+        if corners is None or not cells or "(" not in cells[0]:
+            continue
+        case = cells[0].split("(")[0].strip().replace(" ", "_")
+        if case not in CASES:
+            continue
+        for c, v in zip(corners, cells[1:]):
+            m = re.match(r"([-\d.]+) ps", v)
+            if m:
+                out.setdefault(c, {})[case] = float(m.group(1)) * 1e-12
+    return out
+
+
 def constraint(netlist: str, corner: crn.Corner, case: str, lo: float, hi: float, tol: float = 20e-12,
-               step: float = 0.5e-9, tag: str = "lib") -> float:
+               step: float = 0.5e-9, tag: str = "lib", guess: float | None = None, window: float = 60e-12) -> float:
     """The smallest offset (s) in [lo, hi] from which every larger offset passes (setup: time before CLK rise;
     hold: time after CLK fall). Pass/fail need not be monotone (an early address change can open the next row
     on bitlines that the read has already pulled apart, and that may fail at one offset and pass at another):
     so a scan down from hi in `step`s finds the first failure, then bisection narrows [fail, pass] to `tol`.
-    Raises if hi itself fails; returns lo when no scanned offset fails (the figure is then a bound)."""
+    Raises if hi itself fails; returns lo when no scanned offset fails (the figure is then a bound).
+    guess (a seed: the last characterization's figure): a trial at guess + window must pass and one at
+    guess - window fail, and bisection narrows that bracket (6 trials instead of ~14); a seed at lo (a bound)
+    is confirmed by trials at lo and half-way. A seed that does not bracket falls back to the scan."""
     ok, why = trial(netlist, corner, case, hi, tag)
     if not ok:
         raise ngspice.SimError(f"{corner.name} {case}: fails even at offset {hi * 1e9:.2f} ns ({why})")
+    if guess is not None:
+        if guess <= lo + 1e-15:
+            if trial(netlist, corner, case, lo, tag)[0] and trial(netlist, corner, case, 0.5 * (lo + hi), tag)[0]:
+                return lo
+        else:
+            g_hi, g_lo = min(hi, guess + window), max(lo, guess - window)
+            if trial(netlist, corner, case, g_hi, tag)[0] and not trial(netlist, corner, case, g_lo, tag)[0]:
+                good, bad = g_hi, g_lo
+                while good - bad > tol:
+                    mid = 0.5 * (good + bad)
+                    if trial(netlist, corner, case, mid, tag)[0]:
+                        good = mid
+                    else:
+                        bad = mid
+                return good
     good, bad = hi, None
     for x in np.arange(hi - step, lo - step / 2, -step):
         x = max(float(x), lo)
@@ -448,8 +491,9 @@ def constraint_ranges() -> dict:
 
 
 def characterize(netlist: str, corner: crn.Corner, short: bool = False, tag: str = "lib",
-                 cases: list | None = None) -> dict:
-    """Every figure of one corner's .lib. short: one CLK transition (the middle), no constraints, no energy."""
+                 cases: list | None = None, seeds: dict | None = None) -> dict:
+    """Every figure of one corner's .lib. short: one CLK transition (the middle), no constraints, no energy.
+    seeds: {case: offset} to start each constraint search from (see `constraint`)."""
     ls = lspec()
     t0 = time.time()
     res = {"corner": corner.name, "vdd": sram.vdd(corner), "temp": corner.temp, "mos": corner.mos,
@@ -463,7 +507,8 @@ def characterize(netlist: str, corner: crn.Corner, short: bool = False, tag: str
         rng = constraint_ranges()
         for case in (cases or CASES):
             lo, hi = rng[CASES[case][1]]
-            res["constraints"][case] = constraint(netlist, corner, case, lo, hi, tag=tag)
+            res["constraints"][case] = constraint(netlist, corner, case, lo, hi, tag=tag,
+                                                  guess=(seeds or {}).get(case))
             if res["constraints"][case] == lo:      # no scanned offset failed: the figure is a bound
                 res.setdefault("at_range_edge", []).append(case)
             print(f"  {corner.name} {case}: {res['constraints'][case] * 1e12:.0f} ps", flush=True)
@@ -784,6 +829,9 @@ def main(argv=None) -> int:
     ap.add_argument("what", choices=["char", "write", "all", "validate"])
     ap.add_argument("--corners", help="comma-separated (default: spec/sram.yaml liberty.corners)")
     ap.add_argument("--jobs", type=int, default=1, help="corners in parallel (the machine has 2 cores)")
+    ap.add_argument("--seed", action="store_true",
+                    help="char: start each setup/hold search from the last characterization's figure "
+                         "(docs/sram16x16_liberty.md; a seed that does not bracket falls back to the full scan)")
     a = ap.parse_args(argv)
     names = a.corners.split(",") if a.corners else lspec()["corners"]
     net = sram.NETLIST.read_text()
@@ -794,8 +842,11 @@ def main(argv=None) -> int:
             print(n, json.dumps(r, indent=1))
         return 0
     if a.what in ("char", "all"):
+        seeds = previous_constraints() if a.seed else {}
+
         def one(n):
-            r = characterize(net, crn.corner(n), tag="sram-lib")
+            r = characterize(net, crn.corner(n), tag="sram-lib", seeds=seeds.get(n))
+            r["seeded"] = bool(seeds.get(n))
             results_file(n).write_text(json.dumps(r, indent=1))
             print(f"{n}: characterized in {r['runtime']:.0f} s -> {results_file(n)}", flush=True)
         with ThreadPoolExecutor(max(1, a.jobs)) as ex:

@@ -133,6 +133,8 @@ def test_macro_lvs_and_extracted_pattern_test_catch_the_shorted_bitlines(lay):
     assert r.reads == 32 and not r.fails, sram.report(r)
     short = layout.lvs(bad["gds"], bad["cdl"], out / "lvs_macro_short", bad["top"])
     assert not short.match, "LVS missed the BL0-BLB0 short"
-    r = sram.run(net, tt, 2, which=("checker",), tag="lab07-ext-short",
+    # rows 0-3 in both columns of the pair (16 cycles instead of 64: the short needs no more to show)
+    r = sram.run(net, tt, 2, which=("checker",), tag="lab07-ext-short", addrs=(0, 1, 2, 3, 16, 17, 18, 19),
                  macro=sram.extracted_array(short.run_dir, bad["top"]))
-    assert r.fails and {sram.cell_of(f[2], f[3])[1] for f in r.fails} == {0}, sram.report(r)   # column 0 only
+    assert r.reads == 8 and r.fails, sram.report(r)
+    assert {sram.cell_of(f[2], f[3])[1] for f in r.fails} == {0}, sram.report(r)   # column 0 only

@@ -60,8 +60,10 @@ def run_checks(submission: Path, scope: dict | None = None) -> list[Check]:
     out = [_device_check(net)]
     tag = f"lab07-{abs(hash(str(sub.resolve()))) % 10**8}"
 
+    addrs = (scope or {}).get("addresses")     # a planted fault's scope may name a few addresses
+
     def one(c):
-        return sram.run(net, c, cols, which=which, tag=tag)
+        return sram.run(net, c, cols, which=which, tag=tag, addrs=tuple(addrs) if addrs else None)
 
     try:
         with ThreadPoolExecutor(max(1, min(env.jobs(), len(cs)))) as ex:
@@ -71,7 +73,8 @@ def run_checks(submission: Path, scope: dict | None = None) -> list[Check]:
     for r in res:
         print(sram.report(r))
     fails = [r for r in res if r.fails]
-    form = f"{cols} columns x 16 rows ({sram.WORDS} addresses x {sram.bits(cols)} bits), {'+'.join(which)}"
+    form = (f"{cols} columns x 16 rows ({len(addrs) if addrs else sram.WORDS} addresses x {sram.bits(cols)} bits), "
+            f"{'+'.join(which)}")
     out.append(Check("patterns", not fails, "; ".join(sram.report(r, limit=8) for r in fails) if fails else
                      f"{form}: every read correct at " + ", ".join(f"{r.corner} ({r.reads} reads)" for r in res),
                      {r.corner: len(r.fails) for r in res}))

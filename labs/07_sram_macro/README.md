@@ -34,39 +34,31 @@ addresses (576 cycles per corner).
 
 ## State (issue 8) — what is done and what is not
 Done and tested (`tests/test_lab07.py`, `make grade-07`, `make faults-07`, `make sram-layout`):
-- Transistor-level schematic of every part (generated SPICE, `blocks/sram16x16/netlist/`); pattern test at
-  three corners, grader.
+- Transistor-level schematic of every part, the 2:1 column multiplexer and its column decoder included
+  (generated SPICE, `blocks/sram16x16/netlist/`); pattern test over the 32 addresses at three corners, grader.
 - Layout of the whole macro: bitcell and 16×16 array (hand-placed PCells) and the periphery — `ctrl`,
-  `rowdec`, `colio` — generated from the schematic by `igalo/lygen.py` with the kit's core PCells
-  (`blocks/sram16x16/layout/sram_macro_layout.py`). Kit full DRC deck (no density) **0 violations** and LVS
-  **exact** (pins, devices, sizes) on the bitcell, the array and the whole 16×16 macro, 382.7 × 155.6 µm =
-  0.0595 mm² (`make sram-layout`; times in `blocks/sram16x16/docs/design.md`). GDS only in `build/`.
+  `coldec`, `rowdec`, 8 × (`colmux`, `colio`) — generated from the schematic by `igalo/lygen.py` with the kit's
+  core PCells (`blocks/sram16x16/layout/sram_macro_layout.py`). Kit full DRC deck (no density) **0
+  violations** and LVS **exact** (pins, devices, sizes) on the bitcell, the array and the whole 16×16 macro,
+  319.7 × 152.8 µm = 0.0488 mm² (`make sram-layout`; times in `blocks/sram16x16/docs/design.md`). GDS only in `build/`.
 - Pattern test on the netlist extracted from the whole macro's layout (every device and connection as drawn;
-  no wire parasitics): CI on the 16 × 2 macro at tt; the whole 16 × 16 macro at tt, ss/125 °C/1.08 V and
-  ff/−40 °C/1.32 V, checkerboard and inverse on every address: 0 failing bits, t_read 810 / 1277 / 535 ps
-  (limit 1500 ps; table in `blocks/sram16x16/docs/design.md`).
-- Benches at a 50 ps largest step (was 200 ps; Lab 8 saw an idle cell flip numerically with 200 ps during a
-  slow CLK ramp at ff/−40 °C). Not free here: the 16 × 2 short form at ff/−40 °C took 189 s instead of 105 s
-  (same results: 491/494 ps read, 293 ps write), measured one after the other under the same machine load.
+  no wire parasitics): CI on the 16 × 2 macro at tt; the whole 16 × 16 macro at three corners (table in
+  `blocks/sram16x16/docs/design.md`).
 - Planted faults: BL0 shorted to BLB0 in the layout — LVS fails, and the pattern test on the extracted macro
-  fails on bit 0 only; the colio devices squeezed into each other — DRC counts Metal2 space violations;
+  fails in column 0 only (addresses 0–15, A4 = 0; column 1 reads right through the same mux and sense
+  amplifier); the colio devices squeezed into each other — DRC counts Metal2 space violations;
   `strong_pullup` in `faults/faults.yaml` (pull-up W 1.00 µm: no write flips the cell) — the pattern test
   reports the failing addresses and bits and finds no write time (`make faults-07`). Why the weak pull-down
   and the strong access device are not planted: measured, in `faults/faults.yaml`.
 Not done:
-- **No column multiplexer**: a stated choice with its costs counted, in `blocks/sram16x16/docs/design.md`.
 - No RC extraction of the macro (the extracted netlist carries device junctions, not wire R and C).
-- CI runs the short form (16 rows × 2 columns, checkerboard and inverse; the extracted test at tt only). The
-  long form is `make sram-long` (schematic) and `python -m igalo.sram long --extracted` after
-  `make sram-layout` (the extracted whole macro).
+- CI runs the short form (16 rows × 2 columns — one column pair, all 32 addresses —, checkerboard and
+  inverse; the extracted test at tt only). The long form is `make sram-long` (schematic) and
+  `python -m igalo.sram long --extracted` after `make sram-layout` (the extracted whole macro).
 
-Long form, whole 16×16 macro, 288 cycles (all-0, all-1, checkerboard, inverse, March C-):
-
-| corner | VDD | reads | failing bits | t_read | t_write | run time |
-|---|---|---|---|---|---|---|
-| tt, 27 °C | 1.20 V | 144 | 0 | 811 ps | 526 ps | 1374 s |
-| ss, 125 °C | 1.08 V | 144 | 0 | 1306 ps | 847 ps | 2771 s (the first try stopped at 942 ns with "timestep too small" at the control's clock inverter; the harness reran it with half the maximum step) |
-| ff, −40 °C | 1.32 V | 144 | 0 | 536 ps | 345 ps | 1512 s |
-
-The whole-array times are longer than the short form's (tt 811 vs 724 ps read): the word line carries 16
-cells instead of 2 — the reason the short form states for being optimistic on word-line delay.
+Long form (`make sram-long`: all-0, all-1, checkerboard, inverse and March C- over the 32 addresses, 576
+cycles per corner): **not run on the macro with the column mux yet** — the session that added the mux spent its
+machine time on the Liberty views and CI. What ran: the short form at three corners (16 rows × 2 columns,
+checkerboard and inverse over all 32 addresses: 0 failing bits, table in `blocks/sram16x16/docs/design.md`).
+Before the mux the whole 16 × 16 macro passed the long form at three corners (0 failing bits; t_read 811 /
+1306 / 536 ps at tt / ss / ff, 23–46 min per corner); with the mux the same run is 576 cycles instead of 288.

@@ -72,15 +72,19 @@ What the .lib holds, how it is measured and why (details in the module docstring
   the worse of a read and a write case, found by a 0.5 ns scan and a 20 ps bisection, rounded up to the ps).
   The macro has no input registers: the word line and the write drivers follow A, WE and D during the whole
   CLK-high phase. Hold is therefore given against the falling edge;
-- **pin capacitances** of CLK, A, D, WE; **read and write energy** per access (internal power on CLK, `when
-  !WE` / `WE`), all 16 outputs toggling / all 16 cells flipping; **leakage** (`cell_leakage_power`);
-- area: the bitcell array's core as drawn (3871 µm²); the periphery is not laid out yet (Lab 7's README).
+- **pin capacitances** of CLK, A (the larger of A0, a row-decoder input, and A4, the column select), D, WE;
+  **read and write energy** per access (internal power on CLK, `when !WE` / `WE`), all 8 outputs toggling /
+  all 8 written cells flipping; **leakage** (`cell_leakage_power`);
+- pins: A[4:0] (A4 the column select of the 2:1 mux), D[7:0], Q[7:0], CLK, WE: 32 words × 8 bits;
+- area: the whole macro as drawn (`spec/sram.yaml` `liberty.area_um2`, from `make sram-layout`).
 
 **Why a trimmed netlist for timing, and what it keeps.** One transient of the whole macro costs about 10 s per
 5 ns cycle here; the constraints take about 100 two-cycle trials per corner. The trimmed netlist keeps the
-control block and the row decoder whole, three full columns (colio and 16 cells: the measured bitlines carry
-their real load), a cell in every column on the two accessed rows (the word line's real load), and of the other
-13 columns the transistors whose gates hang on PCHB, SAE, ISO and WDEN (the control lines' real gate load).
+control block, the row and column decoders whole, three full data bits (colio, colmux and both columns of 16
+cells: the measured bitlines carry their real load), a cell in every column on the two accessed rows (the word
+line's real load), and of the other 5 bits the transistors whose gates hang on PCHB, SAE, ISO, WDEN, SEL and
+SELB (the control lines' real gate load). The two accessed addresses, 0 and 31, differ in every address bit:
+row 0 in the even columns against row 15 in the odd ones, so the column select switches between them.
 Energy and leakage are taken on the whole macro (the other columns' bitline currents are what the trim drops).
 Check (`python -m igalo.sram_lib validate`, tt, 200 ps CLK): see the table at the end.
 
@@ -132,12 +136,14 @@ bitline load of columns whose output is not timed, and their absence shows only 
 
 ## Not done / open
 - The .lib's setup and hold are scalars at 100 ps CLK and data transitions (no table over transitions), one
-  binding case per pin measured with all four address bits (and three data bits) switching together.
+  binding case per pin measured with all five address bits (and three data bits) switching together.
 - Clock-to-Q, setup and hold on the trimmed netlist at the three corners only; the long corner set (sf, fs,
   ss/−40 °C, ff/125 °C) has cell figures (`make mc`) but no .lib.
 - No min_period / min_pulse_width: the characterization runs at the bench's 5 ns cycle, 2.5 ns high, and does
   not search the shortest.
-- Area in the .lib is the bitcell array's core only: the periphery is not laid out (Lab 7).
-- Lab 7's pattern test runs with a 200 ps largest step; at ff/−40 °C with a slow CLK edge that step let an idle
-  cell flip numerically in this lab's benches (seen, then fixed here with 50 ps). Lab 7's own benches use
-  50 ps edges and showed no failing bit, but its owner may want the smaller step too.
+- The setup/hold searches of the current views (after the column mux, `python -m igalo.sram_lib char --seed`)
+  started from the previous characterization's figures (`sram16x16_liberty.md` before the mux): each figure
+  is bracketed by a passing trial at seed + 60 ps and a failing one at seed − 60 ps and bisected to 20 ps; a
+  seed that does not bracket falls back to the full 0.5 ns scan; a bound is confirmed at the range's end and
+  half-way. The full scan (`make sram-lib`, no seed) checks every 0.5 ns of the range for a second failing
+  window; the seeded search does not, between the seed and the range's safe end.

@@ -84,24 +84,28 @@ set/reset latch until the next read. Bench cycle 5 ns (200 MHz), CLK high 2.5 ns
   0.32/(1.7 · 0.8) = 0.24 V: the node stays near 0.96 V, far above the ~0.5 V trip point, so no write flips the
   cell. Simulation (tt, 16 × 2, checkerboard and inverse): 32 of 64 read bits wrong — a write never
   changes a cell, so half the reads find the other value — and no written node crosses VDD/2 (no t_write); `make faults-07` catches it.
-- **Bitline.** C_BL ≈ 16 PG drains (~0.3 fF each) + precharge, isolation, driver drains (~3 fF) ≈ 8 fF; read
-  current ~30 µA → 100 mV in ~30 ps. The sense delay (WL → SAE ≈ 6 gate delays ≈ 220 ps at tt) therefore lets
-  the bitline fall by more than 1 V (simulated: 1.13 V split at SAE, tt; 1.05 V at ss/125 °C/1.08 V): the latch
+- **Bitline.** C_BL ≈ 16 PG drains (~0.3 fF each) + precharge, isolation, driver drains (~3 fF) ≈ 8 fF
+  (before the mux; now the precharge and the gate's junctions on the bitline and the colio's drains on the
+  data line behind it, ≈ 8 + 5 fF); read current ~30 µA → 100 mV in ~30–45 ps. The sense delay (WL → SAE ≈ 6
+  gate delays ≈ 220 ps at tt) therefore lets the bitline fall by more than 1 V (simulated before the mux: 1.13 V
+  split at SAE, tt; 1.05 V at ss/125 °C/1.08 V; with it ~0.7 V estimated, see Column multiplexer): the latch
   resolves from a large signal, so its offset does not matter here. A larger array (longer bitline, wire
   capacitance) would need a shorter SAE delay or a tracked (replica) one — not needed at 16 rows.
 - **Read time** ≈ CLK→WL (6 gates × ~60 ps = 360 ps; simulated 353 ps) + WL→SAE (~220 ps; simulated 224 ps)
   + SAE→Q (latch + NAND, ~120 ps) ≈ **0.70 ns** (simulated worst 0.72 ns).
 
-## Simulated figures (pattern test, `make grade-07`: 16 rows × 2 columns, checkerboard and inverse)
+## Simulated figures (pattern test, `make grade-07`: 16 rows × 2 columns — one column pair, all 32 addresses — checkerboard and inverse)
 
-| corner | VDD | reads | failing bits | t_read (CLK→Q) | t_write (CLK→cell flips) | run time |
-|---|---|---|---|---|---|---|
-| tt, 27 °C | 1.20 V | 32 | 0 | 724 ps | 439 ps | 63 s |
-| ss, 125 °C | 1.08 V | 32 | 0 | 1198 ps | 702 ps | 94 s (one retry) |
-| ff, −40 °C | 1.32 V | 32 | 0 | 491 ps | 293 ps | 56 s |
+| corner | VDD | reads | failing bits | t_read (CLK→Q) | t_write (CLK→cell flips) | run time | before the mux (16 addresses × 2 bits) |
+|---|---|---|---|---|---|---|---|
+| tt, 27 °C | 1.20 V | 32 (checkerboard only) | 0 | 751 ps | 455 ps | 114 s | 724 / 439 ps |
+| ss, 125 °C | 1.08 V | 64 | 0 | 1205 ps | 717 ps | 309 s | 1198 / 702 ps |
+| ff, −40 °C | 1.32 V | 64 | 0 | 499 ps | 301 ps | 751 s | 491 / 293 ps |
 
+Run times on a machine shared with other jobs (load average 15–20 on 8 cores): they are not the bench's own.
+The mux costs 7–27 ps of read time and 8–16 ps of write time, as the hand estimate (+10–30 ps) said.
 Limits (spec/sram.yaml): 0 failing bits, t_read and t_write ≤ 1.5 ns (60 % of the 2.5 ns CLK-high phase).
-Long form (`make sram-long`: the whole 16×16 macro, all-0, all-1, checkerboard, inverse, March C-, 288
+Long form (`make sram-long`: all-0, all-1, checkerboard, inverse, March C- over the 32 addresses, 576
 cycles): see the table in `../../../labs/07_sram_macro/README.md` (State).
 
 Post-layout (the whole macro extracted by the LVS run: connectivity and drawn device sizes with junction
@@ -113,36 +117,53 @@ areas, **no wire parasitics**): see the table under Layout.
   device, its own taps, both cross-couplings routed on metal). BL/BLB/VSS on Metal2 (vertical), WL/VDD on
   Metal3 (horizontal), VSS rails tied on Metal4 inside the cell, the rows' VDD lines tied by a Metal5 strap.
 - Array core 16 × 16 cells: 67.2 µm × 57.6 µm = **3871 µm²** (+ the VDD strap, 0.6 µm).
-- Periphery (`../layout/sram_macro_layout.py`): `ctrl`, `rowdec` and `colio` drawn from the schematic's
+- Periphery (`../layout/sram_macro_layout.py`): `ctrl`, `coldec`, `rowdec`, `colmux` and `colio` drawn from the schematic's
   subcircuits by `igalo/lygen.py` (netlist-driven rows of the kit's `nmos`/`pmos` PCells, Metal3 stubs and
   Metal4 channel tracks, so two nets cannot touch by construction), with a core-device variant of its MOS item
-  (fingers down to 0.30 µm, no ThickGateOx). Sizes: ctrl 34.9 × 40.5 µm, rowdec 130.9 × 55.9 µm, colio
-  21.1 × 54.6 µm (each × 16).
-- Macro `sram16x16`: row 0 ctrl, rowdec and the array (its bitlines jogged onto the 0.6 µm routing grid above
-  the top row, each word line run left to a column of its own), row 1 the 16 colio facing it across one
-  routing channel; pins on Metal3 at the top edge. **382.7 µm × 155.6 µm = 0.0595 mm²** — the array is 6.5 % of
-  it: the periphery, drawn by a generic generator and not on the column pitch, is the cost of correctness by
-  construction (a hand-drawn pitch-matched colio, ~4.2 × 30 µm, would bring the macro near 0.015 mm²).
-- ![sram16x16 layout](sram16x16_layout.png) (bottom: ctrl, rowdec, the array; top: the 16 colio; between them
-  the Metal4 channel; `python -m igalo.layout png` style render of `build/sram/layout/sram16x16.gds`)
+  (fingers down to 0.30 µm, no ThickGateOx). Sizes: ctrl 34.9 × 40.5 µm, coldec 12.1 × 18.0 µm, rowdec
+  130.9 × 55.9 µm, colmux 17.5 × 54.8 µm and colio 21.1 × 54.6 µm (each × 8).
+- Macro `sram16x16`: row 0 ctrl, coldec, rowdec, the array (its bitlines jogged onto the 0.6 µm routing grid
+  above the top row, each word line run left to a column of its own) and the last column pair's colmux and
+  colio; row 1 the other 7 colmux + colio pairs facing it across one routing channel; pins on Metal3 at the top
+  edge. Why one pair in row 0: row 1 with all 8 pairs is 308 µm wide against row 0's 258 µm; moving one pair
+  up balances them (0 pairs: 344.3 µm wide, 1: 319.7 µm, 2: 360.5 µm). **319.7 µm × 152.8 µm = 0.0488 mm²**
+  — the array is 7.9 % of it: the periphery, drawn by a generic generator and not on the column pitch, is the
+  cost of correctness by construction (a hand-drawn pitch-matched colio, ~8.4 × 30 µm, would bring the macro
+  near 0.015 mm²).
+- **What the mux bought, measured.** Without it (the previous revision of this macro): 16 colio, 382.7 ×
+  155.6 µm = 0.0595 mm². With it: 8 colio + 8 colmux + coldec, 0.0488 mm², **−10,700 µm² (−18 %)**. The hand
+  count said ~9,200 µm² (8 colio of 21.1 × 54.6 µm); the colmux costs back 8 × 17.5 µm of row width (it is as
+  tall as a colio, its width set by its 11 pins' spines more than by its 14 devices), and the balance of the
+  two rows gains more than that. Its cost: t_read +27 ps and t_write +16 ps at tt (short form, table above),
+  twice the pattern-test cycles for the same 256 cells (32 addresses), a fifth address pin. On the whole
+  macro the read is faster with the mux, not slower: the Liberty characterization (trimmed netlist with all 16
+  columns' control load, tt, 200 ps CLK, 10 fF) gives CLK→Q 773 / 842 ps (rise / fall) against 797 / 861 ps
+  before — SAE, ISO and WDEN now drive 8 colio instead of 16, and their edges gain more than the gate's RC
+  costs (the 16 × 2 short form has one colio either way, so it shows only the cost).
+- ![sram16x16 layout](sram16x16_layout.png) (bottom: ctrl, coldec, rowdec, the array, one colmux + colio; top:
+  the other 7 pairs; between them the Metal4 channel; `python -m igalo.layout png` style render of
+  `build/sram/layout/sram16x16.gds`)
 - Kit full DRC deck (no density; `--run_mode=flat`, the same rules as deep mode, 35 s instead of ~140 s here):
   **0 violations** on the bitcell, the 16×16 array and the whole 16×16 macro. LVS (deep): **match** on each
   against the schematic's CDL (pins, devices, sizes; no unpaired net, pin or device). `make sram-layout`, on this
-  machine under a load average of ~12 on 2 cores: bitcell DRC 17 s / LVS 6 s, array 29 s / 7 s, macro
-  35 s / 15 s, macro GDS written in 5 s.
+  machine under a load average of ~18 on 8 cores: bitcell DRC 43 s / LVS 17 s, array 89 s / 15 s, macro
+  99 s / 41 s, macro GDS written in 8 s (5 min 26 s in all).
+- One generator fix the mux needed (`igalo/lygen.py`): BLB13's stub from the array and the colmux pin it goes
+  to landed on one column, facing each other across the channel — a Metal4 track of no length, its via pad
+  alone (0.09 µm²) below the Metal area rule Mn.d (0.144 µm², one M4.d violation). Such a track is now
+  lengthened on both sides to the area rule; a track of any length other than zero was already above it, so
+  no other block changes.
 - Pattern test on the **whole 16×16 macro extracted** from this layout (`python -m igalo.sram long --extracted
-  --patterns checker,checker_inv` after `make sram-layout`: 64 cycles, every address, all 16 bits; extracted
-  cells have no named nodes, so no write time):
+  --patterns checker,checker_inv` after `make sram-layout`: 128 cycles, every one of the 32 addresses, all 8
+  bits; extracted cells have no named nodes, so no write time):
 
-  | corner | VDD | reads | failing bits | t_read (CLK→Q) | limit | run time |
-  |---|---|---|---|---|---|---|
-  | tt, 27 °C | 1.20 V | 32 × 16 bits | 0 | 810 ps | 1500 ps | 777 s |
-  | ss, 125 °C | 1.08 V | 32 × 16 bits | 0 | 1277 ps | 1500 ps | 386 s |
-  | ff, −40 °C | 1.32 V | 32 × 16 bits | 0 | 535 ps | 1500 ps | 460 s |
+  | corner | VDD | reads | failing bits | t_read (CLK→Q) | limit | run time | before the mux (64 cycles) |
+  |---|---|---|---|---|---|---|---|
+  EXT_ROWS
 
-  Against the schematic's whole-macro long form (811 / 1306 / 536 ps, lab README) the extracted netlist reads
-  within 1–29 ps: without wire parasitics it adds only the drawn junction areas, which is what it can show.
-  CI runs the 16 × 2 macro extracted at tt (checkerboard).
+  Without wire parasitics the extracted netlist adds only the drawn junction areas to the schematic. CI runs
+  the 16 × 2 macro extracted at tt (checkerboard over the 32 addresses).
 - Planted layout faults (tests/test_lab07.py, on the 16 × 2 macro): BL0 shorted to BLB0 (Metal2 bar above the
-  array) — LVS fails and the pattern test on the extracted macro fails on bit 0 only; the colio devices pushed
-  1.2 µm into each other's margins (`squeeze_colio`) — DRC counts Metal2 space violations (M2.b).
+  array) — LVS fails and the pattern test on the extracted macro fails in column 0 only (addresses with A4 = 0;
+  column 1 reads right through the same colmux and colio); the colio devices pushed 1.2 µm into each other's
+  margins (`squeeze_colio`) — DRC counts Metal2 space violations (M2.b).
