@@ -101,38 +101,39 @@ address setup path into `A[0]` (`tests/test_lab08.py`); a .lib with one index va
 
 | figure | tt, 1.2 V, 27 °C | ss, 1.08 V, 125 °C | ff, 1.32 V, −40 °C |
 |---|---|---|---|
-| CLK→Q rise / fall, 200 ps CLK, 10 fF | 797 / 861 ps | 1229 / 1336 ps | 522 / 561 ps |
-| A setup (before CLK rise) / hold (after CLK fall; the .lib rounds each up to the next ps) | −266 / −38 ps | −422 / −53 ps | −187 / −22 ps |
-| WE setup / hold | −203 / −116 ps | −328 / −194 ps | −141 / −84 ps |
-| D setup / hold | ≤ −2400 (bound) / +197 ps | ≤ −2400 (bound) / +322 ps | ≤ −2400 (bound) / +134 ps |
-| read / write energy | 1.00 / 1.06 pJ | 0.78 / 0.84 pJ | 1.26 / 1.34 pJ |
-| leakage | 13.3 nW | 63.2 nW | 21.3 nW |
+| CLK→Q rise / fall, 200 ps CLK, 10 fF | 773 / 842 ps | 1196 / 1306 ps | 512 / 551 ps |
+| A setup (before CLK rise) / hold (after CLK fall; the .lib rounds each up to the next ps) | −266 / −83 ps | −407 / −131 ps | −172 / −52 ps |
+| WE setup / hold | −188 / −193 ps | −298 / −365 ps | −126 / −129 ps |
+| D setup / hold | ≤ −2400 (bound) / −6 ps | −2375 / −68 ps | ≤ −2400 (bound) / −6 ps |
+| read / write energy | 0.94 / 0.87 pJ | 0.74 / 0.68 pJ | 1.17 / 1.08 pJ |
+| leakage | 11.9 nW | 56.0 nW | 18.7 nW |
 
-Reading them: every setup is negative — the address may still be moving up to 190–420 ps after CLK rises,
-because the word line opens only after the CLK→WLEN path (four gates, ~350 ps at tt), and D may change until
-~100 ps before CLK falls (a bound: the search range ends there). The binding holds are the write of the wrong
-row (A changes before the word line closes) and the read turned write (WE rises while the word line is still
-open); D must stay 134–322 ps after CLK falls, until the word line has closed. A *read*'s address hold passes
-over the whole range: a row opened after the sense amplifier has latched does not change Q, and the tested
-row b survived the half-discharged bitlines — a bound, and not the binding case.
+Reading them (after the column mux): every setup is negative — the address may still be moving up to
+170–410 ps after CLK rises, because the word line opens only after the CLK→WLEN path (four gates, ~350 ps at
+tt); the column select is static, so A4 is no later than the row bits. D may change until ~100 ps before CLK
+falls (a bound at tt and ff: the search range ends there). What the mux changed: an address change after the
+rising edge of a *read* now fails until ~240 ps (ss) before CLK falls — it switches the selected column (A4
+differs between the tested addresses) while the read is still developing (before the mux this case passed
+over the whole range); the write's address hold stays binding at tt and ff (−83 / −52 ps), the read's at ss.
+D's hold went from +134…+322 ps after CLK falls to −6…−68 ps: the transmission gate's RC (~10 kΩ at
+mid-rail, see design.md) delays a late data change on its way to the cell until the word line has closed.
+Binding cases and bounds per corner: the .lib headers and `sram16x16_liberty.md`.
 
-Hand check of clock-to-Q against Lab 7: Lab 7's pattern test measured 724 ps (tt, 50 ps edges, 10 fF, 16 rows
-× 2 columns, 200 ps largest step); the .lib gives 739 ps at 50 ps / 10 fF with all 16 columns' control load
-(trimmed netlist) and 50 ps largest step. Energy: 16 bitlines of ~8 fF swinging ~1.1 V (16 × 8 fF × 1.2 V ×
-1.1 V ≈ 0.17 pJ), 16 sense amplifiers and output latches (~20 fF each, ~0.46 pJ), control lines and decoder
-(~0.15 pJ): ≈ 0.8 pJ estimated, 1.0 pJ simulated (the estimate leaves out crowbar current). Leakage:
-256 cells × 18 pW = 4.7 nW (the cut cell's DC point) + 8.6 nW periphery at tt.
+Hand check of clock-to-Q against Lab 7: Lab 7's short form measured 751 ps (tt, 50 ps edges, 10 fF, 16 rows ×
+2 columns: one colio); the .lib gives 773 / 842 ps rise / fall at 200 ps / 10 fF with all 16 columns'
+control load on the trimmed netlist, less than before the mux (797 / 861 ps): SAE, ISO and WDEN drive 8
+colio instead of 16. Energy: 16 bitlines of ~8 fF swinging ~1.1 V (both columns of a pair: the half-selected
+one discharges too; 16 × 8 fF × 1.2 V × 1.1 V ≈ 0.17 pJ), 8 sense amplifiers and output latches (~20 fF each,
+~0.23 pJ), control lines and decoders (~0.15 pJ): ≈ 0.55 pJ estimated, 0.94 pJ simulated at tt (the estimate
+leaves out crowbar current; before the mux 1.00 pJ with 16 colio). Leakage: 256 cells + periphery, 11.9 nW at
+tt (13.3 nW before: 8 colio fewer).
 
-### Trimmed against whole macro (`python -m igalo.sram_lib validate --corners tt`, 200 ps CLK)
+### Trimmed against whole macro
 
-| Q load | cell_rise trimmed / whole | cell_fall | rise_transition | fall_transition |
-|---|---|---|---|---|
-| 2 fF | 758.0 / 762.8 ps | 802.0 / 803.7 ps | 128.0 / 131.3 ps | 110.4 / 111.3 ps |
-| 10 fF | 796.8 / 799.7 ps | 860.8 / 866.3 ps | 187.1 / 189.8 ps | 170.3 / 172.2 ps |
-| 40 fF | 960.4 / 966.5 ps | 1005.8 / 1008.3 ps | 417.3 / 419.9 ps | 447.5 / 447.5 ps |
-
-The trimmed netlist is 0–6 ps (≤ 0.7 %) fast: the unaccessed cells it leaves out of the 13 reduced columns are
-bitline load of columns whose output is not timed, and their absence shows only through the shared supply.
+Before the mux (`python -m igalo.sram_lib validate --corners tt`, 200 ps CLK) the trimmed netlist was 0–6 ps
+(≤ 0.7 %) fast against the whole macro on every clock-to-Q entry. **Not re-run with the mux** (the session
+that added it had no machine time left): the trim now keeps three whole bits (colio, colmux, both columns) and
+the 5 reduced bits' control-line gates, SEL and SELB included, by the same rule.
 
 ## Not done / open
 - The .lib's setup and hold are scalars at 100 ps CLK and data transitions (no table over transitions), one
