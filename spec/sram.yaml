@@ -21,7 +21,8 @@ short:               # CI form: every row, one column pair (both mux inputs, all
   cols: 2            # short corner set (see igalo/sram.py for the reason)
   # checkerboard and its inverse read every cell as 0 and as 1 next to neighbours holding the opposite value
   # (stuck-at, read disturb, row and column decoding); March C- (320 cycles over the 32 addresses) runs in the
-  # long form only: the 128 short cycles take about 2 min per corner with two columns
+  # long form only: the 128 short cycles took 5-15 min per corner with two columns on a loaded machine (CI
+  # grades the reference with the checkerboard alone: tests/test_lab07.py says why)
   patterns: [checker, checker_inv]
 limits:
   failing_bits: {max: 0}

@@ -52,8 +52,9 @@ Done and tested (`tests/test_lab07.py`, `make grade-07`, `make faults-07`, `make
   and the strong access device are not planted: measured, in `faults/faults.yaml`.
 Not done:
 - No RC extraction of the macro (the extracted netlist carries device junctions, not wire R and C).
-- CI runs the short form (16 rows × 2 columns — one column pair, all 32 addresses —, checkerboard and
-  inverse; the extracted test at tt only). The long form is `make sram-long` (schematic) and
+- CI grades the reference on the short form with the checkerboard alone (16 rows × 2 columns — one column
+  pair, all 32 addresses —, 64 cycles a corner, as many as before the mux; `make grade-07` adds the inverse),
+  the extracted 16 × 2 macro at tt only. The long form is `make sram-long` (schematic) and
   `python -m igalo.sram long --extracted` after `make sram-layout` (the extracted whole macro).
 
 Long form (`make sram-long`: all-0, all-1, checkerboard, inverse and March C- over the 32 addresses, 576

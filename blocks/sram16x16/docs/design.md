@@ -98,11 +98,14 @@ set/reset latch until the next read. Bench cycle 5 ns (200 MHz), CLK high 2.5 ns
 
 | corner | VDD | reads | failing bits | t_read (CLK→Q) | t_write (CLK→cell flips) | run time | before the mux (16 addresses × 2 bits) |
 |---|---|---|---|---|---|---|---|
-| tt, 27 °C | 1.20 V | 32 (checkerboard only) | 0 | 751 ps | 455 ps | 114 s | 724 / 439 ps |
-| ss, 125 °C | 1.08 V | 64 | 0 | 1205 ps | 717 ps | 309 s | 1198 / 702 ps |
-| ff, −40 °C | 1.32 V | 64 | 0 | 499 ps | 301 ps | 751 s | 491 / 293 ps |
+| tt, 27 °C | 1.20 V | 64 | 0 | 751 ps | 455 ps | 945 s | 724 / 439 ps |
+| ss, 125 °C | 1.08 V | 64 | 0 | 1205 ps | 717 ps | 931 s | 1198 / 702 ps |
+| ff, −40 °C | 1.32 V | 64 | 0 | 499 ps | 301 ps | 740 s | 491 / 293 ps |
 
-Run times on a machine shared with other jobs (load average 15–20 on 8 cores): they are not the bench's own.
+Limits: t_read and t_write ≤ 1500 ps: margins 749 / 295 / 1001 ps (read) and 1045 / 783 / 1199 ps (write) at
+tt / ss / ff. Run times from `tests/test_lab07.py` on a machine shared with other jobs (load average ~20 on 8
+cores; ss ran in 309 s at a load of ~15): they are not the bench's own. CI grades the reference
+with the checkerboard alone (see tests/test_lab07.py for why).
 The mux costs 7–27 ps of read time and 8–16 ps of write time, as the hand estimate (+10–30 ps) said.
 Limits (spec/sram.yaml): 0 failing bits, t_read and t_write ≤ 1.5 ns (60 % of the 2.5 ns CLK-high phase).
 Long form (`make sram-long`: all-0, all-1, checkerboard, inverse, March C- over the 32 addresses, 576
@@ -153,16 +156,14 @@ areas, **no wire parasitics**): see the table under Layout.
   alone (0.09 µm²) below the Metal area rule Mn.d (0.144 µm², one M4.d violation). Such a track is now
   lengthened on both sides to the area rule; a track of any length other than zero was already above it, so
   no other block changes.
-- Pattern test on the **whole 16×16 macro extracted** from this layout (`python -m igalo.sram long --extracted
-  --patterns checker,checker_inv` after `make sram-layout`: 128 cycles, every one of the 32 addresses, all 8
-  bits; extracted cells have no named nodes, so no write time):
-
-  | corner | VDD | reads | failing bits | t_read (CLK→Q) | limit | run time | before the mux (64 cycles) |
-  |---|---|---|---|---|---|---|---|
-  EXT_ROWS
-
-  Without wire parasitics the extracted netlist adds only the drawn junction areas to the schematic. CI runs
-  the 16 × 2 macro extracted at tt (checkerboard over the 32 addresses).
+- Pattern test on the **macro extracted** from this layout (`python -m igalo.sram long --extracted --patterns
+  checker,checker_inv` after `make sram-layout`; extracted cells have no named nodes, so no write time). With
+  the column mux: the 16 × 2 macro (one column pair, all 32 addresses, checkerboard) reads every address right
+  at tt (`tests/test_lab07.py`); **the whole 16 × 16 macro extracted has not been run with the mux** (128
+  cycles a corner; the run at tt was stopped unfinished after 14 min when the session ran out of machine time).
+  Before the mux the whole extracted macro (64 cycles) read 0 failing bits at tt / ss / ff, t_read 810 / 1277 /
+  535 ps (limit 1500 ps), within 1–29 ps of the schematic: without wire parasitics the extracted netlist adds
+  only the drawn junction areas.
 - Planted layout faults (tests/test_lab07.py, on the 16 × 2 macro): BL0 shorted to BLB0 (Metal2 bar above the
   array) — LVS fails and the pattern test on the extracted macro fails in column 0 only (addresses with A4 = 0;
   column 1 reads right through the same colmux and colio); the colio devices pushed 1.2 µm into each other's
