@@ -114,7 +114,8 @@ tt); the column select is static, so A4 is no later than the row bits. D may cha
 falls (a bound at tt and ff: the search range ends there). What the mux changed: an address change after the
 rising edge of a *read* now fails until ~240 ps (ss) before CLK falls — it switches the selected column (A4
 differs between the tested addresses) while the read is still developing (before the mux this case passed
-over the whole range); the write's address hold stays binding at tt and ff (−83 / −52 ps), the read's at ss.
+over the whole range at every corner; now −2084 ps at tt, −241 ps at ss, still a bound at ff); the write's
+address hold stays the binding one (−83 / −131 / −52 ps at tt / ss / ff).
 D's hold went from +134…+322 ps after CLK falls to −6…−68 ps: the transmission gate's RC (~10 kΩ at
 mid-rail, see design.md) delays a late data change on its way to the cell until the word line has closed.
 Binding cases and bounds per corner: the .lib headers and `sram16x16_liberty.md`.
