@@ -72,15 +72,19 @@ What the .lib holds, how it is measured and why (details in the module docstring
   the worse of a read and a write case, found by a 0.5 ns scan and a 20 ps bisection, rounded up to the ps).
   The macro has no input registers: the word line and the write drivers follow A, WE and D during the whole
   CLK-high phase. Hold is therefore given against the falling edge;
-- **pin capacitances** of CLK, A, D, WE; **read and write energy** per access (internal power on CLK, `when
-  !WE` / `WE`), all 16 outputs toggling / all 16 cells flipping; **leakage** (`cell_leakage_power`);
-- area: the bitcell array's core as drawn (3871 µm²); the periphery is not laid out yet (Lab 7's README).
+- **pin capacitances** of CLK, A (the larger of A0, a row-decoder input, and A4, the column select), D, WE;
+  **read and write energy** per access (internal power on CLK, `when !WE` / `WE`), all 8 outputs toggling /
+  all 8 written cells flipping; **leakage** (`cell_leakage_power`);
+- pins: A[4:0] (A4 the column select of the 2:1 mux), D[7:0], Q[7:0], CLK, WE: 32 words × 8 bits;
+- area: the whole macro as drawn (`spec/sram.yaml` `liberty.area_um2`, from `make sram-layout`).
 
 **Why a trimmed netlist for timing, and what it keeps.** One transient of the whole macro costs about 10 s per
 5 ns cycle here; the constraints take about 100 two-cycle trials per corner. The trimmed netlist keeps the
-control block and the row decoder whole, three full columns (colio and 16 cells: the measured bitlines carry
-their real load), a cell in every column on the two accessed rows (the word line's real load), and of the other
-13 columns the transistors whose gates hang on PCHB, SAE, ISO and WDEN (the control lines' real gate load).
+control block, the row and column decoders whole, three full data bits (colio, colmux and both columns of 16
+cells: the measured bitlines carry their real load), a cell in every column on the two accessed rows (the word
+line's real load), and of the other 5 bits the transistors whose gates hang on PCHB, SAE, ISO, WDEN, SEL and
+SELB (the control lines' real gate load). The two accessed addresses, 0 and 31, differ in every address bit:
+row 0 in the even columns against row 15 in the odd ones, so the column select switches between them.
 Energy and leakage are taken on the whole macro (the other columns' bitline currents are what the trim drops).
 Check (`python -m igalo.sram_lib validate`, tt, 200 ps CLK): see the table at the end.
 
@@ -97,47 +101,51 @@ address setup path into `A[0]` (`tests/test_lab08.py`); a .lib with one index va
 
 | figure | tt, 1.2 V, 27 °C | ss, 1.08 V, 125 °C | ff, 1.32 V, −40 °C |
 |---|---|---|---|
-| CLK→Q rise / fall, 200 ps CLK, 10 fF | 797 / 861 ps | 1229 / 1336 ps | 522 / 561 ps |
-| A setup (before CLK rise) / hold (after CLK fall; the .lib rounds each up to the next ps) | −266 / −38 ps | −422 / −53 ps | −187 / −22 ps |
-| WE setup / hold | −203 / −116 ps | −328 / −194 ps | −141 / −84 ps |
-| D setup / hold | ≤ −2400 (bound) / +197 ps | ≤ −2400 (bound) / +322 ps | ≤ −2400 (bound) / +134 ps |
-| read / write energy | 1.00 / 1.06 pJ | 0.78 / 0.84 pJ | 1.26 / 1.34 pJ |
-| leakage | 13.3 nW | 63.2 nW | 21.3 nW |
+| CLK→Q rise / fall, 200 ps CLK, 10 fF | 773 / 842 ps | 1196 / 1306 ps | 512 / 551 ps |
+| A setup (before CLK rise) / hold (after CLK fall; the .lib rounds each up to the next ps) | −266 / −83 ps | −407 / −131 ps | −172 / −52 ps |
+| WE setup / hold | −188 / −193 ps | −298 / −365 ps | −126 / −129 ps |
+| D setup / hold | ≤ −2400 (bound) / −6 ps | −2375 / −68 ps | ≤ −2400 (bound) / −6 ps |
+| read / write energy | 0.94 / 0.87 pJ | 0.74 / 0.68 pJ | 1.17 / 1.08 pJ |
+| leakage | 11.9 nW | 56.0 nW | 18.7 nW |
 
-Reading them: every setup is negative — the address may still be moving up to 190–420 ps after CLK rises,
-because the word line opens only after the CLK→WLEN path (four gates, ~350 ps at tt), and D may change until
-~100 ps before CLK falls (a bound: the search range ends there). The binding holds are the write of the wrong
-row (A changes before the word line closes) and the read turned write (WE rises while the word line is still
-open); D must stay 134–322 ps after CLK falls, until the word line has closed. A *read*'s address hold passes
-over the whole range: a row opened after the sense amplifier has latched does not change Q, and the tested
-row b survived the half-discharged bitlines — a bound, and not the binding case.
+Reading them (after the column mux): every setup is negative — the address may still be moving up to
+170–410 ps after CLK rises, because the word line opens only after the CLK→WLEN path (four gates, ~350 ps at
+tt); the column select is static, so A4 is no later than the row bits. D may change until ~100 ps before CLK
+falls (a bound at tt and ff: the search range ends there). What the mux changed: an address change after the
+rising edge of a *read* now fails until ~240 ps (ss) before CLK falls — it switches the selected column (A4
+differs between the tested addresses) while the read is still developing (before the mux this case passed
+over the whole range at every corner; now −2084 ps at tt, −241 ps at ss, still a bound at ff); the write's
+address hold stays the binding one (−83 / −131 / −52 ps at tt / ss / ff).
+D's hold went from +134…+322 ps after CLK falls to −6…−68 ps: the transmission gate's RC (~10 kΩ at
+mid-rail, see design.md) delays a late data change on its way to the cell until the word line has closed.
+Binding cases and bounds per corner: the .lib headers and `sram16x16_liberty.md`.
 
-Hand check of clock-to-Q against Lab 7: Lab 7's pattern test measured 724 ps (tt, 50 ps edges, 10 fF, 16 rows
-× 2 columns, 200 ps largest step); the .lib gives 739 ps at 50 ps / 10 fF with all 16 columns' control load
-(trimmed netlist) and 50 ps largest step. Energy: 16 bitlines of ~8 fF swinging ~1.1 V (16 × 8 fF × 1.2 V ×
-1.1 V ≈ 0.17 pJ), 16 sense amplifiers and output latches (~20 fF each, ~0.46 pJ), control lines and decoder
-(~0.15 pJ): ≈ 0.8 pJ estimated, 1.0 pJ simulated (the estimate leaves out crowbar current). Leakage:
-256 cells × 18 pW = 4.7 nW (the cut cell's DC point) + 8.6 nW periphery at tt.
+Hand check of clock-to-Q against Lab 7: Lab 7's short form measured 751 ps (tt, 50 ps edges, 10 fF, 16 rows ×
+2 columns: one colio); the .lib gives 773 / 842 ps rise / fall at 200 ps / 10 fF with all 16 columns'
+control load on the trimmed netlist, less than before the mux (797 / 861 ps): SAE, ISO and WDEN drive 8
+colio instead of 16. Energy: 16 bitlines of ~8 fF swinging ~1.1 V (both columns of a pair: the half-selected
+one discharges too; 16 × 8 fF × 1.2 V × 1.1 V ≈ 0.17 pJ), 8 sense amplifiers and output latches (~20 fF each,
+~0.23 pJ), control lines and decoders (~0.15 pJ): ≈ 0.55 pJ estimated, 0.94 pJ simulated at tt (the estimate
+leaves out crowbar current; before the mux 1.00 pJ with 16 colio). Leakage: 256 cells + periphery, 11.9 nW at
+tt (13.3 nW before: 8 colio fewer).
 
-### Trimmed against whole macro (`python -m igalo.sram_lib validate --corners tt`, 200 ps CLK)
+### Trimmed against whole macro
 
-| Q load | cell_rise trimmed / whole | cell_fall | rise_transition | fall_transition |
-|---|---|---|---|---|
-| 2 fF | 758.0 / 762.8 ps | 802.0 / 803.7 ps | 128.0 / 131.3 ps | 110.4 / 111.3 ps |
-| 10 fF | 796.8 / 799.7 ps | 860.8 / 866.3 ps | 187.1 / 189.8 ps | 170.3 / 172.2 ps |
-| 40 fF | 960.4 / 966.5 ps | 1005.8 / 1008.3 ps | 417.3 / 419.9 ps | 447.5 / 447.5 ps |
-
-The trimmed netlist is 0–6 ps (≤ 0.7 %) fast: the unaccessed cells it leaves out of the 13 reduced columns are
-bitline load of columns whose output is not timed, and their absence shows only through the shared supply.
+Before the mux (`python -m igalo.sram_lib validate --corners tt`, 200 ps CLK) the trimmed netlist was 0–6 ps
+(≤ 0.7 %) fast against the whole macro on every clock-to-Q entry. **Not re-run with the mux** (the session
+that added it had no machine time left): the trim now keeps three whole bits (colio, colmux, both columns) and
+the 5 reduced bits' control-line gates, SEL and SELB included, by the same rule.
 
 ## Not done / open
 - The .lib's setup and hold are scalars at 100 ps CLK and data transitions (no table over transitions), one
-  binding case per pin measured with all four address bits (and three data bits) switching together.
+  binding case per pin measured with all five address bits (and three data bits) switching together.
 - Clock-to-Q, setup and hold on the trimmed netlist at the three corners only; the long corner set (sf, fs,
   ss/−40 °C, ff/125 °C) has cell figures (`make mc`) but no .lib.
 - No min_period / min_pulse_width: the characterization runs at the bench's 5 ns cycle, 2.5 ns high, and does
   not search the shortest.
-- Area in the .lib is the bitcell array's core only: the periphery is not laid out (Lab 7).
-- Lab 7's pattern test runs with a 200 ps largest step; at ff/−40 °C with a slow CLK edge that step let an idle
-  cell flip numerically in this lab's benches (seen, then fixed here with 50 ps). Lab 7's own benches use
-  50 ps edges and showed no failing bit, but its owner may want the smaller step too.
+- The setup/hold searches of the current views (after the column mux, `python -m igalo.sram_lib char --seed`)
+  started from the previous characterization's figures (`sram16x16_liberty.md` before the mux): each figure
+  is bracketed by a passing trial at seed + 60 ps and a failing one at seed − 60 ps and bisected to 20 ps; a
+  seed that does not bracket falls back to the full 0.5 ns scan; a bound is confirmed at the range's end and
+  half-way. The full scan (`make sram-lib`, no seed) checks every 0.5 ns of the range for a second failing
+  window; the seeded search does not, between the seed and the range's safe end.
