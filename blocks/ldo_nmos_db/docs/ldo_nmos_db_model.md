@@ -152,3 +152,7 @@ From `model/ldo_nmos_db_params.yaml` (`make model`):
 | vnom | 1.5 | 1.5 | 1.5 |
 | vos | 3.58e-05 | -2.792e-05 | 4.975e-06 |
 | vt0 | 0.5198 | 0.6547 | 0.6097 |
+
+![load step, transistor level and model](ldo_nmos_db_model_step.png)
+
+The plot omits ff_cold_vmax: its transistor-level run A is not in build/cache/reg (the figures above come from model/transistor_results.json).
