@@ -60,6 +60,9 @@ Not done:
 Long form (`make sram-long`: all-0, all-1, checkerboard, inverse and March C- over the 32 addresses, 576
 cycles per corner): **not run on the macro with the column mux yet** — the session that added the mux spent its
 machine time on the Liberty views and CI. What ran: the short form at three corners (16 rows × 2 columns,
-checkerboard and inverse over all 32 addresses: 0 failing bits, table in `blocks/sram16x16/docs/design.md`).
+checkerboard and inverse over all 32 addresses: 0 failing bits, table in `blocks/sram16x16/docs/design.md`),
+and March C- alone over the 32 addresses on 16 rows × 2 columns at tt (`python -m igalo.sram long --cols 2
+--patterns march_c- --corners tt`: 320 cycles, 160 reads, 0 failing bits, t_read 746 ps, t_write 447 ps,
+limit 1500 ps, 475 s). All-0, all-1 and March C- at ss and ff, and the whole 16 × 16 macro: not run.
 Before the mux the whole 16 × 16 macro passed the long form at three corners (0 failing bits; t_read 811 /
 1306 / 536 ps at tt / ss / ff, 23–46 min per corner); with the mux the same run is 576 cycles instead of 288.
