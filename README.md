@@ -69,7 +69,7 @@ build/                   everything generated (runs, CACE runs, student copy, pl
 | 02 | error amplifier with Miller compensation, loop gain with a probe in the closed loop | built |
 | 03 | four-phase non-overlapping clock generator and booster | built |
 | 04 | SC dynamic bias and the full regulator (`ldo_nmos_db`) | built |
-| 05 | regulator layout (KLayout Python, SG13_dev PCells): every block and the whole regulator DRC 0 / LVS exact, guard ring and VOUT sense-shield layer checks, 7 planted faults; Magic RC extraction (netgen-checked) and the pre/post-layout table (`blocks/ldo_nmos_db/docs/postlayout.md`): quasi-static figures pass after layout, clocked ones fail (clock-generator wiring); area 0.0914 mm² over the row (see its README) | built in part (issue 6) |
+| 05 | regulator layout (KLayout Python, SG13_dev PCells): every block and the whole regulator DRC 0 / LVS exact, guard ring and VOUT sense-shield layer checks, 7 planted faults; Magic RC extraction (netgen-checked) and the pre/post-layout table (`blocks/ldo_nmos_db/docs/postlayout.md`); pass device and divider under C_S (MIM over devices, decided from the kit's deck), clock generator redrawn compact, G / H / VREF shielded in the top channel (G to the clock phases 1.8 fF, was 48.5); area 0.0626 mm², still over the 0.06 mm² row (see its README); clocked post-layout figures: see the report | built in part (issue 6) |
 | 06 | hand-over views of the regulator: symbol (from `gen_ldo_nmos_db.py`), LEF (Magic, `make views`), Verilog-A behavioural model (OpenVAF → ngspice OSDI, parameters fitted by `make model`, held against the transistor level per figure), datasheet (`make`); each checked by `tests/test_lab06.py`; 3 planted faults | built (issue 7) |
 | 07 | 16×16 SRAM macro: schematic, pattern test (3 corners), bitcell + array layout DRC/LVS clean; periphery layout not yet (see its README) | built in part (issue 8) |
 | 08 | SRAM characterization: butterfly (hold/read SNM), write-trip, retention voltage with corners and fixed-seed MC; Liberty views (tt, ss/125 °C, ff/−40 °C) checked by OpenSTA | built (issue 9) |

@@ -160,6 +160,10 @@ netlist, quasi-static figures at tt and the two extreme corners against the spec
 layout; a planted 10 ohm in the pass device's source wiring must fail the dropout check).
 
 ## What the layout costs (details and every number: blocks/ldo_nmos_db/docs/postlayout.md)
+The figures of this section up to "Clock generator redrawn" are those of the 0.0914 mm² layout (before the pass
+device went under C_S, before G's shield and the merged clock generator); the generated report holds the present
+layout's. Clocked run A on the present layout (reduced netlist, tt, ss/125 °C/1.35 V, ff/−40 °C/1.65 V, three processes, `python -m igalo.postlayout --net full --clocked a --jobs 3`) was started at the sign-off of the merged layout and had not finished after 35 minutes on the shared machine when this round ended: no post-layout clocked figure of it exists yet, and blocks/ldo_nmos_db/docs/postlayout.md is still the report of the 0.0914 mm² layout (regenerate it with that command; the schematic's runs are cached).
+
 Quasi-static benches, full extracted netlist, worst of tt / ss 125 °C 1.35 V / ff −40 °C 1.65 V:
 - dropout +19 to +21 mV (43 -> 63 mV at tt, 65 -> 83 mV at ss): the pass device's wiring, fitted as 0.69 ohm on
   the VIN side and 0.49 ohm on the VOUT side (20 mA x 1.2 ohm = 24 mV); still 67 mV inside the row.
@@ -247,10 +251,16 @@ about 4 µm square (37.5 -> 24 fF beside ~15 fF of wiring).
 - Done: generators for every block and the whole regulator; DRC 0 and LVS exact (no unpaired pin or net left)
   for every block; the guard ring and shield layer checks; the grader and its seven faults; RC extraction and the
   pre/post-layout table.
-- Area: 0.0914 mm², above the 0.06 mm² row (see Area above); the row is not changed.
-- Post-layout: quasi-static figures meet the table at three corners (CI checks them); the clocked figures fail
-  (clock generator and booster wiring, above). Run B (PSRR, 20 mA ripple, line step) was not re-run on the
-  extracted netlist: it would show a regulator that has not started.
+- Area: **0.0626 mm²** (218.3 x 286.6 µm; it was 0.0914), still over the 0.06 mm² row by 0.0026 mm² (see Area:
+  the pass device and divider under C_S, the merged clock generator above the SC network); the row is not changed.
+- G and H (tied to G by C_S) no longer run beside a clock phase at the top level: G to the phases 1.8 fF in all
+  (48.5 fF before), H to the phases 7.1 fF (30.2 fF before, most of it inside sc_shifter). Every block and the
+  whole regulator DRC 0 on the full deck (no density), LVS exact, ring and shield layer checks pass, Lab 5's grader
+  and its seven faults pass (`make layout`, `make grade-05`, `make faults-05`).
+- Post-layout: quasi-static figures met the table at three corners before this round (CI checks them on every
+  extraction: tests/test_postlayout.py passes on this one). Clocked run A on this layout: see
+  not finished in this round (What the layout costs); the committed report is still the 0.0914 mm² layout's. Run B (PSRR, 20 mA ripple, line step) was not re-run on the
+  extracted netlist.
 - Clock generator (issue 6, part 1): clk_gen and clk_booster redrawn compact (DRC 0, LVS match, the whole regulator
   DRC 0 / LVS match with them); at block level after extraction the clock meets Lab 3's checks but the boosted
   level is 1.73-1.77 VIN against 1.8 VIN (see What the layout costs: a size change is proposed, not made).
