@@ -146,6 +146,22 @@ stub at less than the Metal3 space; KLayout kept them apart (and its DRC would h
 them (the divider's taps shorted to a clock phase). All columns, spines included, are on the grid now, and the
 router refuses a terminal off it.
 
+Capacitance from a second, C-only extraction (igalo/pexcouple.py, found this round). Magic's `extresist`
+(8.3.629) mishandles coupling capacitance on every net it turns into a resistor network: it adds each coupling
+capacitor's value to that net's capacitance to ground and then either drops the coupling card or, where one node
+of the network keeps the net's name, keeps it as well (Magic's resis/ResReadExt.c says so in a comment; upstream
+issue RTimothyEdwards/magic#550). Measured on this regulator (the layout before this round): clk_gen kept 30 of
+its 421 fF of net-to-net coupling; at the top level a boosted phase's 20.8 fF to the feedback node FB and VOUT's
+72 fF to H were gone, which are exactly the paths by which the clock reaches the loop; and the boosted phase P2N
+inside sc_shifter carried 127 fF in all against 64.5 fF (its 62 fF of coupling counted a second time to ground).
+The netlist was therefore optimistic on clock feed-through and pessimistic on the boosted phases' load. The flow
+now runs a second Magic extraction of the same GDS without resistance (about 20 s, same hierarchy and net names)
+and puts its capacitance into the RC netlist: every networked net's capacitance to ground is set to the C-only
+value (its ground capacitors scaled in proportion, so the network keeps its distribution), and every coupling the
+RC netlist lacks is added between a node of each net. Every net's total is then the C-only extraction's (checked
+net by net; the hand estimate of a ring node, ~14 fF, agrees with that value), and the resistance is
+extresist's. tests/test_pexcouple.py checks the correction on a three-net case whose answer is known by hand.
+
 Two post-layout netlists (build/pex/ldo_nmos_db/, never committed):
 - `full`: as extracted (587 devices, one per finger; ~9,600 resistors, ~5,100 capacitors). The quasi-static
   benches take ~40 s per run on it (0.6 s on the schematic).
