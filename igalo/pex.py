@@ -38,6 +38,7 @@ import time
 from pathlib import Path
 
 from . import env, layout, pexcouple
+from .pexcouple import cards as _cards, value as _value
 
 MAGICRC = env.KIT / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
 NETGEN_SETUP = env.KIT / "libs.tech" / "netgen" / "ihp-sg13g2_setup.tcl"
@@ -109,17 +110,6 @@ def magic(gds: Path, top: str, run_dir: Path, spice: str, rc: bool | str = True,
 
 
 # ------------------------------------------------------------------------------------------ netlist rewriting
-def _cards(text: str) -> list:
-    """SPICE cards with continuation lines joined."""
-    out = []
-    for ln in text.splitlines():
-        if ln.startswith("+") and out:
-            out[-1] += " " + ln[1:].strip()
-        else:
-            out.append(ln.rstrip())
-    return out
-
-
 def _nodes_of(card: str) -> tuple:
     """(first node index, last node index + 1) of an element card: R/C two nodes, X nodes up to the model."""
     tok = card.split()
@@ -538,12 +528,6 @@ def coupling(spice: Path, net: str, others: list) -> dict:
                     out.setdefault(sub, {}).setdefault(o, 0.0)
                     out[sub][o] += v
     return out
-
-
-def _value(tok: str) -> float:
-    m = re.match(r"([-+0-9.eE]+)([a-zA-Z]*)", tok)
-    mult = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-    return float(m.group(1)) * mult.get(m.group(2)[:1].lower(), 1.0)
 
 
 def main(argv=None) -> int:

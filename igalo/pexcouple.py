@@ -30,12 +30,14 @@ GROUND = {"0", "VSS", "VSUBS", "GND"}
 _MULT = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
-def _val(tok: str) -> float:
+def value(tok: str) -> float:
+    """A SPICE value with its unit letter (2.5f, 0.1p) in SI units."""
     m = re.match(r"([-+0-9.eE]+)([a-zA-Z]*)", tok)
     return float(m.group(1)) * _MULT.get(m.group(2)[:1].lower(), 1.0)
 
 
-def _cards(text: str) -> list:
+def cards(text: str) -> list:
+    """SPICE cards with continuation lines joined."""
     out = []
     for ln in text.splitlines():
         if ln.startswith("+") and out:
@@ -82,7 +84,7 @@ def _coupling(cards: list, idx: list) -> dict:
         if a == b or _is_ground(a) or _is_ground(b):
             continue
         key = tuple(sorted((a, b)))
-        out[key] = out.get(key, 0.0) + _val(tok[3])
+        out[key] = out.get(key, 0.0) + value(tok[3])
     return out
 
 
@@ -98,7 +100,7 @@ def _ground(cards: list, idx: list) -> tuple:
             continue
         n = b if _is_ground(a) else a
         where.setdefault(n, []).append(k)
-        tot[n] = tot.get(n, 0.0) + _val(tok[3])
+        tot[n] = tot.get(n, 0.0) + value(tok[3])
     return where, tot
 
 
@@ -108,8 +110,8 @@ def restore(rc_spice: Path, c_spice: Path, out: Path, floor: float = 1e-17) -> d
     in proportion, so the network keeps its distribution), and every coupling the RC netlist lacks added between
     a node of each net. Returns statistics per subcircuit: restored (F of coupling added), pairs, unmapped (F of
     coupling whose nets the RC netlist does not name), ground_before / ground_after (F, networked nets)."""
-    rc = _cards(Path(rc_spice).read_text())
-    cc = _cards(Path(c_spice).read_text())
+    rc = cards(Path(rc_spice).read_text())
+    cc = cards(Path(c_spice).read_text())
     rc_subs, c_subs = _subckts(rc), _subckts(cc)
     stats, extra = {}, {}
     for sub, idx in rc_subs.items():
@@ -148,7 +150,7 @@ def restore(rc_spice: Path, c_spice: Path, out: Path, floor: float = 1e-17) -> d
             st["ground_after"] += want_gnd[n]
             for k in gnd_cards[n]:
                 tok = rc[k].split()
-                tok[3] = f"{_val(tok[3]) * scale * 1e15:.6g}f"
+                tok[3] = f"{value(tok[3]) * scale * 1e15:.6g}f"
                 rc[k] = " ".join(tok)
         stats[sub] = st
     lines, cur = [], None
@@ -167,14 +169,14 @@ def restore(rc_spice: Path, c_spice: Path, out: Path, floor: float = 1e-17) -> d
 
 def net_totals(spice: Path) -> dict:
     """{subckt: {net: total capacitance (F) of every C card touching it}} (a check that restore() keeps totals)."""
-    cards = _cards(Path(spice).read_text())
+    cs = cards(Path(spice).read_text())
     out = {}
-    for sub, idx in _subckts(cards).items():
+    for sub, idx in _subckts(cs).items():
         d = out.setdefault(sub, {})
         for k in idx:
-            tok = cards[k].split()
+            tok = cs[k].split()
             if tok[0][0] in "Cc" and len(tok) >= 4:
-                v = _val(tok[3])
+                v = value(tok[3])
                 for n in {_net(tok[1]), _net(tok[2])}:
                     d[n] = d.get(n, 0.0) + v
     return out

@@ -14,7 +14,7 @@ def _caps(path):
     for ln in Path(path).read_text().splitlines():
         tok = ln.split()
         if tok and tok[0][0] == "C":
-            out[frozenset((tok[1], tok[2]))] = out.get(frozenset((tok[1], tok[2])), 0.0) + pexcouple._val(tok[3])
+            out[frozenset((tok[1], tok[2]))] = out.get(frozenset((tok[1], tok[2])), 0.0) + pexcouple.value(tok[3])
     return out
 
 
