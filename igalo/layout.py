@@ -69,16 +69,22 @@ def drc(gds: Path, run_dir: Path, topcell: str | None = None, timeout: float = 1
     """run_mode: the deck's engine, `deep` (its default) or `flat` (same rules; on the SRAM macro, a regular
     array of small cells, flat takes 23 s where deep takes 140 s)."""
     run_dir = Path(run_dir)
-    if run_dir.exists():
-        shutil.rmtree(run_dir)
-    run_dir.mkdir(parents=True)
     cmd = [_python(), str(DRC_PY), f"--path={gds}", f"--run_dir={run_dir}", "--no_density"]
     if topcell:
         cmd.append(f"--topcell={topcell}")
     if run_mode:
         cmd.append(f"--run_mode={run_mode}")
-    p = subprocess.run(cmd, env=_env(), capture_output=True, text=True, timeout=timeout)
-    (run_dir / "drc.log").write_text(p.stdout + p.stderr)
+    for attempt in range(2):
+        if run_dir.exists():
+            shutil.rmtree(run_dir)
+        run_dir.mkdir(parents=True)
+        p = subprocess.run(cmd, env=_env(), capture_output=True, text=True, timeout=timeout)
+        (run_dir / "drc.log").write_text(p.stdout + p.stderr)
+        # KLayout 0.30.8 has been seen to die with SIGSEGV while freeing its deep shape store after a deck has
+        # finished (klayout_crash.log: db::DeepShapeStore destructor); the kit's script then exits 1 with
+        # "exit status 11". That run is repeated once, from scratch; any other failure is reported as it is.
+        if p.returncode == 0 or "exit status 11" not in p.stdout + p.stderr:
+            break
     dbs = sorted(run_dir.glob("*.lyrdb"))
     if not dbs:
         raise LayoutError(f"DRC wrote no report (exit {p.returncode}); log {run_dir / 'drc.log'}")
