@@ -42,8 +42,8 @@ Done and tested (`tests/test_lab07.py`, `make grade-07`, `make faults-07`, `make
   violations** and LVS **exact** (pins, devices, sizes) on the bitcell, the array and the whole 16×16 macro,
   319.7 × 152.8 µm = 0.0488 mm² (`make sram-layout`; times in `blocks/sram16x16/docs/design.md`). GDS only in `build/`.
 - Pattern test on the netlist extracted from the whole macro's layout (every device and connection as drawn;
-  no wire parasitics): CI on the 16 × 2 macro at tt; the whole 16 × 16 macro at three corners (table in
-  `blocks/sram16x16/docs/design.md`).
+  no wire parasitics): CI on the 16 × 2 macro at tt; the whole 16 × 16 macro at three corners, 0 failing bits,
+  t_read 792 / 1259 / 520 ps at tt / ss / ff (`blocks/sram16x16/docs/design.md`).
 - Planted faults: BL0 shorted to BLB0 in the layout — LVS fails, and the pattern test on the extracted macro
   fails in column 0 only (addresses 0–15, A4 = 0; column 1 reads right through the same mux and sense
   amplifier); the colio devices squeezed into each other — DRC counts Metal2 space violations;

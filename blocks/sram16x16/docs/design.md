@@ -159,8 +159,9 @@ areas, **no wire parasitics**): see the table under Layout.
 - Pattern test on the **macro extracted** from this layout (`python -m igalo.sram long --extracted --patterns
   checker,checker_inv` after `make sram-layout`; extracted cells have no named nodes, so no write time). With
   the column mux: the 16 × 2 macro (one column pair, all 32 addresses, checkerboard) reads every address right
-  at tt (`tests/test_lab07.py`); **the whole 16 × 16 macro extracted has not been run with the mux** (128
-  cycles a corner; the run at tt was stopped unfinished after 14 min when the session ran out of machine time).
+  at tt (`tests/test_lab07.py`). The whole 16 × 16 macro extracted, with the mux (checkerboard and inverse over
+  the 32 addresses, 128 cycles a corner, 14.6-15.0 min each, three corners in parallel): **0 failing bits at tt /
+  ss / ff, t_read 792 / 1259 / 520 ps** (limit 1500 ps; margins 708 / 241 / 980 ps).
   Before the mux the whole extracted macro (64 cycles) read 0 failing bits at tt / ss / ff, t_read 810 / 1277 /
   535 ps (limit 1500 ps), within 1–29 ps of the schematic: without wire parasitics the extracted netlist adds
   only the drawn junction areas.
