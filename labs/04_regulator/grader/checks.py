@@ -128,6 +128,10 @@ def judge(res: dict, corner_list: list) -> list[Check]:
         vals = {f"{cn} no load": r["iq_light"] for cn, r in L.items()}
         vals.update({f"{cn} 20 mA": r["iq_full"] for cn, r in F.items()})
         bad = [f"{k}: Iq {v * 1e6:.0f} uA > {lim * 1e6:.0f} uA" for k, v in vals.items() if not v <= lim]
+        # a regulator draws current from VIN: a negative average means VIN absorbs power, which no passive load
+        # and no working circuit can make -- the netlist or the bench is broken, and no limit is met by it
+        bad += [f"{k}: Iq {v * 1e6:.0f} uA is negative (VIN absorbs current: netlist or bench broken)"
+                for k, v in vals.items() if v < 0]
         out.append(Check("iq", not bad, "; ".join(bad) or f"Iq <= {max(vals.values()) * 1e6:.0f} uA with clocking "
                          f"(limit {lim * 1e6:.0f}, margin {(lim - max(vals.values())) * 1e6:.0f} uA)"))
         lim = spec.limit("clock_ripple", "max")

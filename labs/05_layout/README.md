@@ -177,9 +177,27 @@ layout; a planted 10 ohm in the pass device's source wiring must fail the dropou
 
 ## What the layout costs (details and every number: blocks/ldo_nmos_db/docs/postlayout.md)
 The figures of this section up to "Clock generator redrawn" are those of the 0.0914 mm² layout (before the pass
-device went under C_S, before G's shield and the merged clock generator); the generated report holds the present
-layout's. Clocked run A on the present layout (reduced netlist, tt, ss/125 °C/1.35 V, ff/−40 °C/1.65 V, three processes, `python -m igalo.postlayout --net full --clocked a --jobs 3`) was started at the sign-off of the merged layout and had not finished after 35 minutes on the shared machine when this round ended: no post-layout clocked figure of it exists yet, and blocks/ldo_nmos_db/docs/postlayout.md is still the report of the 0.0914 mm² layout (regenerate it with that command; the schematic's runs are cached).
+device went under C_S, before G's shield and the merged clock generator). **The present layout** (0.0626 mm²,
+extraction with the C-only capacitance put back, see Extraction; `python -m igalo.postlayout --net full --clocked a
+--jobs 3`, generated report blocks/ldo_nmos_db/docs/postlayout.md), pre -> post at tt / ss 125 °C 1.35 V /
+ff −40 °C 1.65 V:
+- clocked run A: start-up 9.4 -> 13.7 / 13.6 -> 21.9 / 5.2 -> 7.5 µs; ripple at no load 0.77 -> 4.25 / 0.88 ->
+  4.35 / 0.40 -> 4.21 mV p-p (limit 5: margin 0.65 mV); load-step undershoot 32.5 -> 41.6 / 46.2 -> **63.7** /
+  23.8 -> 30.9 mV (limit 60: **fails at ss by 3.7 mV**), settling 223 -> 236 / 356 -> 716 / 161 -> 174 ns; highest
+  boosted node 2.94 -> 2.80 / 2.66 -> 2.50 / 3.17 -> 3.08 V; t_s 71.6 / 94.5 / 56.1 µs against eq. 12's 65.5 /
+  68.6 / 52.2 µs. The compact clock generator and the shielded G brought start-up, ripple and settling back inside
+  the table; the undershoot at ss is what is left, with the boosted phases 0.16 V lower than the schematic's.
+- **Iq on the reduced netlist is not a measurement**: the run's mean VIN current is negative (VIN absorbs 5.4 to
+  6.5 mA at no load), which no working circuit does. The Lab 4 judge now fails a negative Iq with that reason
+  (it used to pass it against the limit). Suspects, not yet separated: the pass device's lumped wiring (the fit of
+  rd and rs ended on the bound rd = 0 with the lumped gate voltage 34 mV under the full network's, 2.209 against
+  2.243 V at 20 mA: the stacked pass device's network is not two resistors), and `pex.reduce`, which keeps the
+  VSS network inside ldo_pass because VSS is listed both for every cell and for ldo_pass (its rank equals the
+  list's length, so the net never wins its component).
+- quasi-static, full netlist: dropout +9 to +11 mV (52.8 / 73.9 / 39.1 mV; was +19 to +21 on the 0.0914 mm²
+  layout), phase margin −7.3 to −7.7° (worst 55.0°), UGF worst 3.69 MHz, VOUT within +0.7 mV.
 
+Before (the 0.0914 mm² layout):
 Quasi-static benches, full extracted netlist, worst of tt / ss 125 °C 1.35 V / ff −40 °C 1.65 V:
 - dropout +19 to +21 mV (43 -> 63 mV at tt, 65 -> 83 mV at ss): the pass device's wiring, fitted as 0.69 ohm on
   the VIN side and 0.49 ohm on the VOUT side (20 mA x 1.2 ohm = 24 mV); still 67 mV inside the row.
@@ -242,7 +260,8 @@ the squaring inverter OB1); booster OUT 21.5 fF, of which 7.5 fF couple it to C2
 parallel with C2: it lifts OUT with C2), so 14.0 fF load the boost (target 15 fF). Magic's extresist adds
 capacitance beside these figures on every net it gives a resistor network (a lone 12 × 12 µm MIM plate: bottom
 plate 2.1 fF to substrate without extresist, 12.5 fF with it), and igalo/pex.py writes its netlists with
-extresist: there the same nodes carry 21-33 fF (ring) and 38.7 fF (OUT). Block level, the Lab 3 bench on that
+extresist: there the same nodes carry 21-33 fF (ring) and 38.7 fF (OUT). (Since then igalo/pex.py takes every net's capacitance from a C-only extraction, see
+Extraction: that was extresist counting coupling a second time to ground, not a property of the layout.) Block level, the Lab 3 bench on that
 netlist (`python -m igalo.clk_post`; every figure in `blocks/clk_gen/docs/clk_gen_postlayout.md`), schematic ->
 extracted:
 
@@ -273,10 +292,10 @@ about 4 µm square (37.5 -> 24 fF beside ~15 fF of wiring).
   (48.5 fF before), H to the phases 7.1 fF (30.2 fF before, most of it inside sc_shifter). Every block and the
   whole regulator DRC 0 on the full deck (no density), LVS exact, ring and shield layer checks pass, Lab 5's grader
   and its seven faults pass (`make layout`, `make grade-05`, `make faults-05`).
-- Post-layout: quasi-static figures met the table at three corners before this round (CI checks them on every
-  extraction: tests/test_postlayout.py passes on this one). Clocked run A on this layout: see
-  not finished in this round (What the layout costs); the committed report is still the 0.0914 mm² layout's. Run B (PSRR, 20 mA ripple, line step) was not re-run on the
-  extracted netlist.
+- Post-layout (present layout, extraction with the C-only capacitance): quasi-static figures meet the table at
+  three corners; clocked run A meets start-up, ripple (4.35 mV worst) and settling but **fails the load-step
+  undershoot at ss/125 °C/1.35 V (63.7 mV, limit 60)**, and its Iq is not a measurement (negative on the reduced
+  netlist: What the layout costs). Run B (PSRR, 20 mA ripple, line step) was not re-run on the extracted netlist.
 - Clock generator (issue 6, part 1): clk_gen and clk_booster redrawn compact (DRC 0, LVS match, the whole regulator
   DRC 0 / LVS match with them); at block level after extraction the clock meets Lab 3's checks but the boosted
   level is 1.73-1.77 VIN against 1.8 VIN (see What the layout costs: a size change is proposed, not made).
