@@ -150,8 +150,11 @@ def table(pre: dict, post: dict, cl: list) -> str:
             cells += [_v(a, unit), _v(b, unit), ("+" if d is not None and d > 0 else "") + _v(d, unit)
                       if d is not None else "-"]
         m = f.worst_margin()
+        # a current drawn from VIN (iq) cannot be negative: such a value is a broken measurement, not a pass
+        broken = row == "iq" and any(v is not None and v < 0 for v in f.values.values())
+        verdict = "FAIL (negative: not a measurement)" if broken else ("PASS" if f.passed() else "FAIL")
         lines.append(f"| {row} {k} | {'<=' if f.sense() == 'max' else '>='} {_v(lim, unit)} | " + " | ".join(cells)
-                     + f" | {_v(m, unit)} | {'PASS' if f.passed() else 'FAIL'} |")
+                     + f" | {_v(m, unit)} | {verdict} |")
     return "\n".join(lines)
 
 
