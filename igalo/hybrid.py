@@ -225,7 +225,9 @@ def ldo_postlayout(path: Path | None = None, corner: str = "tt") -> dict:
         post = cells[header.index(f"{corner} pre") + 1]
         key = {"iq max": "iq", "load_step undershoot_max": "undershoot", "load_step settle_max": "settle"}.get(cells[0])
         if key:
-            out[key] = _si(post)
+            v = _si(post)
+            # the post-layout table marks a negative Iq as no measurement (a broken netlist or bench): so do we
+            out[key] = None if (key == "iq" and v is not None and v < 0) else v
         elif cells[0].startswith("area"):
             out["area"] = _area(post)
     m = re.search(r"Layout: ([\d.]+ x [\d.]+ um)", path.read_text())

@@ -59,13 +59,13 @@ ngspice (kit rppd and cap_cmim, tt; op-amp = unity VCVS in the bench): f_-3dB = 
 | [14] | SC | 32 | N/A | 0.374 | N/A | N/A | N/A | N/A | N/A | N/A | N/A | N/A |
 | hybrid (seed 001) | Hybrid | 110 | 72-192 | 0.015 | 44 | 0.38 | 700 | 0.18 | 0.518 | 0.519 | 42.8 | 42.9 |
 | **our LDO** (measured: schematic load step, layout area) | LDO+SC | 130 | 223 | 0.0906 | 32.5 | 0.125 | 1000 | 0.226 | – | 4.56 | – | 270 |
-| our LDO after layout (extracted, tt) | LDO+SC | 130 | 4083 | 0.0914 | 173.4 | 0.071 | 1000 | 0.688 | – | 257 | – | 1.52e+04 |
+| our LDO after layout (extracted, tt) | LDO+SC | 130 | 236 | 0.0626 | 41.6 | not measured yet | 1000 | not measured yet | – | not measured yet | – | not measured yet |
 | our LDO at its spec limits (bound) | LDO+SC | 130 | ≤ 1000 | ≤ 0.06 | ≤ 60 | ≤ 0.20 | 1000 | ≤ 0.667 | – | ≤ 40 | – | ≤ 2.37e+03 |
 
 Our LDO's figures come from `blocks/ldo_nmos_db/docs/ldo_nmos_db_datasheet.md` (corner tt; undershoot and the longer settling of the 2 → 20 mA step, I_Q at no load: the schematic's clocked run A). FOM1 in V·ns·mm² and FOM2 in V·ns (FOM1 / T² with T in µm): the units that reproduce the printed numbers (the paper labels them V·µs·mm² and V·µs, and eq. 4 divides by T once).
 
 Area used for our LDO: 0.0906 mm², the layout bounding box 374.6 x 241.9 um (the 'area' row, layout column, of `blocks/ldo_nmos_db/docs/ldo_nmos_db_datasheet.md`; generated from the GDS by igalo/views.area_figure). It is the whole block's drawn outline, every sub-block and the routing between them, not the sum of device areas; the 100 pF output capacitor is the load's and is not in it.
 
-After layout: `blocks/ldo_nmos_db/docs/postlayout.md` (tt, the extracted netlist's clocked run A; area 0.0914 mm², layout bounding box 377.3 x 242.2 um: not the datasheet's; the two files were generated from different versions of the layout).
+After layout: `blocks/ldo_nmos_db/docs/postlayout.md` (tt, the extracted netlist's clocked run A; area 0.0626 mm², layout bounding box 218.3 x 286.6 um: not the datasheet's; the two files were generated from different versions of the layout).
 
-On FOM2 the hybrid regulator wins: 42.9 (hybrid) vs 270 V·ns (ours, measured), a factor 6.30. Per term, ours / hybrid (> 1 costs us): K 1.43, ΔV_out 0.74, I_Q 0.33, 1/ΔI_out 3.61, R_t 1.16, area 6.04, 1/T² 0.72; the largest is area. For FOM2 to tie, our area would have to be 0.0144 mm² with the other terms as they are. After layout (extracted, tt) our FOM2 is 1.52e+04 V·ns, 354x the hybrid's (worse than the schematic's by 56.3x; Lab 5's README says why the laid-out block's load step moved).
+On FOM2 the hybrid regulator wins: 42.9 (hybrid) vs 270 V·ns (ours, measured), a factor 6.30. Per term, ours / hybrid (> 1 costs us): K 1.43, ΔV_out 0.74, I_Q 0.33, 1/ΔI_out 3.61, R_t 1.16, area 6.04, 1/T² 0.72; the largest is area. For FOM2 to tie, our area would have to be 0.0144 mm² with the other terms as they are.
