@@ -363,6 +363,17 @@ def constraint(netlist: str, corner: crn.Corner, case: str, lo: float, hi: float
     ok, why = trial(netlist, corner, case, hi, tag)
     if not ok:
         raise ngspice.SimError(f"{corner.name} {case}: fails even at offset {hi * 1e9:.2f} ns ({why})")
+
+    def bisect(good: float, bad: float) -> float:
+        """Narrow [bad, good] (good passes, bad fails) to tol; the passing end."""
+        while good - bad > tol:
+            mid = 0.5 * (good + bad)
+            if trial(netlist, corner, case, mid, tag)[0]:
+                good = mid
+            else:
+                bad = mid
+        return good
+
     if guess is not None:
         if guess <= lo + 1e-15:
             if trial(netlist, corner, case, lo, tag)[0] and trial(netlist, corner, case, 0.5 * (lo + hi), tag)[0]:
@@ -370,14 +381,7 @@ def constraint(netlist: str, corner: crn.Corner, case: str, lo: float, hi: float
         else:
             g_hi, g_lo = min(hi, guess + window), max(lo, guess - window)
             if trial(netlist, corner, case, g_hi, tag)[0] and not trial(netlist, corner, case, g_lo, tag)[0]:
-                good, bad = g_hi, g_lo
-                while good - bad > tol:
-                    mid = 0.5 * (good + bad)
-                    if trial(netlist, corner, case, mid, tag)[0]:
-                        good = mid
-                    else:
-                        bad = mid
-                return good
+                return bisect(g_hi, g_lo)
     good, bad = hi, None
     for x in np.arange(hi - step, lo - step / 2, -step):
         x = max(float(x), lo)
@@ -388,13 +392,7 @@ def constraint(netlist: str, corner: crn.Corner, case: str, lo: float, hi: float
             break
     if bad is None:
         return lo
-    while good - bad > tol:
-        mid = 0.5 * (good + bad)
-        if trial(netlist, corner, case, mid, tag)[0]:
-            good = mid
-        else:
-            bad = mid
-    return good
+    return bisect(good, bad)
 
 
 # ---------------------------------------------------------------- pin capacitance, energy, leakage
