@@ -20,7 +20,7 @@ LABS := 01 02 03 04 05 06 07 08 09 10
 SUBMISSION ?=
 JOBS ?= $(shell nproc)
 
-.PHONY: all test venv spec datasheets student mc clean sram-layout sram-long layout layout-png pex postlayout postlayout-long sram-char sram-lib $(addprefix grade-,$(LABS)) $(addprefix faults-,$(LABS))
+.PHONY: all test release venv spec datasheets student mc clean sram-layout sram-long layout layout-png pex postlayout postlayout-long sram-char sram-lib $(addprefix grade-,$(LABS)) $(addprefix faults-,$(LABS))
 
 all: $(STAMP) datasheets spec
 
@@ -43,8 +43,17 @@ datasheets: $(STAMP)
 student: $(STAMP)
 	$(PY) -m igalo.student --out build/student
 
+# every sign-off check reports its verdict to a ledger folder of this run (igalo/verdicts.py); the unmet list
+# (spec/unmet.yaml) is then held against it both ways and printed last, whatever pytest said
 test: $(STAMP)
-	$(PY) -m pytest -q tests
+	@mkdir -p build; ledger=$$(mktemp -d $(CURDIR)/build/verdicts-XXXXXX); \
+	JOBS=$(JOBS) IGALO_VERDICTS=$$ledger $(PY) -m pytest -q tests; rc=$$?; \
+	$(PY) -m igalo.unmet --ledger $$ledger || rc=1; exit $$rc
+
+# the hand-over bundle (datasheets, LEF, .lib, symbol, model, student copy) into build/release; refused while
+# spec/unmet.yaml holds a row or a committed report is stale
+release: $(STAMP)
+	$(PY) -m igalo.release
 
 $(addprefix grade-,$(LABS)): grade-%: $(STAMP)
 	$(PY) -m igalo.grading grade $* $(if $(SUBMISSION),--submission $(SUBMISSION))

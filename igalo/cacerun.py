@@ -43,9 +43,26 @@ def _num(s):
         return s
 
 
+def summaries(datasheet: Path) -> list:
+    """The two summaries CACE writes into the block's docs/ on every run (<block>.md, <block>_schematic.md)."""
+    docs = Path(datasheet).resolve().parent.parent / "docs"
+    return [docs / f"{Path(datasheet).stem}.md", docs / f"{Path(datasheet).stem}_schematic.md"]
+
+
 def run(datasheet: Path, params: list[str] | None = None, jobs: int | None = None,
-        timeout: float = 1800.0) -> CaceResult:
+        timeout: float = 1800.0, keep_docs: bool = True) -> CaceResult:
+    """keep_docs: put back the committed summaries CACE overwrites (a test's run must not change committed,
+    digest-stamped reports); `make datasheets` passes False and stamps the new ones (igalo/reports.py)."""
     datasheet = Path(datasheet).resolve()
+    kept = {f: f.read_bytes() for f in summaries(datasheet) if f.exists()} if keep_docs else {}
+    try:
+        return _run(datasheet, params, jobs, timeout)
+    finally:
+        for f, data in kept.items():
+            f.write_bytes(data)
+
+
+def _run(datasheet: Path, params, jobs, timeout) -> CaceResult:
     block = datasheet.stem
     runpath = env.BUILD / "cace" / block
     runpath.mkdir(parents=True, exist_ok=True)

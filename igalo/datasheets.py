@@ -11,7 +11,7 @@ import importlib
 import sys
 from pathlib import Path
 
-from . import cacerun, env, spec
+from . import cacerun, env, reports, spec, verdicts
 
 # Block -> (parameter, result column, spec row, limit key, bound, label) rows that map CACE results to the spec.
 SPEC_MAP = {
@@ -88,8 +88,9 @@ def ldo_pass_sheet(res: cacerun.CaceResult) -> spec.SpecReport:
           "| VOUT | source, regulated output |", "| VSS | bulk (p-substrate) |", "",
           "## Figures against the specification table", "", report.table(), "",
           *[f"- {f.row}.{f.key}: {f.note}" for f in figs], "",
-          f"![dropout]({p1.name})", "", f"![off current]({p2.name})", ""]
-    (docs / f"{block}_datasheet.md").write_text("\n".join(md))
+          f"![dropout]({p1.name})", "", f"![off current]({p2.name})", "",
+          cace_verdict_section(block, figs, res)]
+    reports.write(docs / f"{block}_datasheet.md", "\n".join(md))
     return report
 
 
@@ -170,9 +171,50 @@ def ea_miller_sheet(res: cacerun.CaceResult) -> spec.SpecReport:
           f"## The amplifier alone (FB → H, H loaded with {c_h * 1e12:.1f} pF, the pass device's C_gg)", "",
           *ol_table, "",
           "## Load step (held in Lab 4: the whole regulator answers for the undershoot)", "", *step_table, "",
-          f"![Bode]({block}_bode.png)", "", f"![load step]({block}_load_step.png)", ""]
-    (docs / f"{block}_datasheet.md").write_text("\n".join(md))
+          f"![Bode]({block}_bode.png)", "", f"![load step]({block}_load_step.png)", "",
+          cace_verdict_section(block, report.figures, res)]
+    reports.write(docs / f"{block}_datasheet.md", "\n".join(md))
     return report
+
+
+def cace_verdict_section(block: str, figs: list, res: cacerun.CaceResult) -> str:
+    """The verdicts of a CACE datasheet: every figure at each named corner and its worst over all conditions;
+    a CACE run that did not finish is no measurement."""
+    vs = []
+    for f in figs:
+        if res.returncode != 0 or not f.values:
+            vs.append(verdicts.not_measured(block, f"{f.row}.{f.key}", "all", "schematic", f"CACE {block}",
+                                            f"CACE {res.status} (exit {res.returncode})", spec.limit(f.row, f.key),
+                                            f.sense()))
+        vs += verdicts.from_figure(f, block, "schematic", f"CACE {block}") if f.values else []
+    return verdicts.render_section(vs)
+
+
+def lab03_requirements() -> dict:
+    """Lab 3's requirements on the clocking that are not rows of spec/ldo.yaml (non-overlap, boosted share of
+    VIN, low level, clocking current), with their reasons: labs/03_clock_booster/given/inputs.yaml."""
+    import yaml
+    return yaml.safe_load((env.LABS / "03_clock_booster" / "given" / "inputs.yaml").read_text())
+
+
+def clk_gen_verdicts(res: list, view: str, check: str) -> list:
+    """The clock generator's figures per corner as verdicts: boosted high (as a share of VIN), non-overlap of both
+    phase pairs, low level, clocking current (limits: Lab 3's requirements) and the worst hv terminal pair
+    (spec vgate_max). res: [(corner, clk_benches.run result or {'error': ...})]."""
+    req = lab03_requirements()
+    out = []
+    for c, r in res:
+        rows = [("boost_ratio", r.get("high", float("nan")) / c.vin, req["boost_min_ratio"], "min"),
+                ("nonoverlap_n", r.get("nonoverlap_n"), req["nonoverlap_min"], "min"),
+                ("nonoverlap_p", r.get("nonoverlap_p"), req["nonoverlap_min"], "min"),
+                ("low", r.get("low"), req["low_max"], "max"),
+                ("clock_current", r.get("iavg"), req["clock_current_max"], "max"),
+                ("vgate_max.max", (r.get("soa_worst") or [None, None, None])[2], spec.limit("vgate_max", "max"),
+                 "max")]
+        for fig, val, lim, sense in rows:
+            out.append(verdicts.held("clk_gen", fig, c.name, view, val, lim, sense, check,
+                                     r.get("error", "")[:200] if "error" in r else ""))
+    return out
 
 
 def clk_gen_sheet() -> spec.SpecReport:
@@ -186,19 +228,32 @@ def clk_gen_sheet() -> spec.SpecReport:
     docs = env.REPO / "blocks" / block / "docs"
     docs.mkdir(parents=True, exist_ok=True)
     net = cb.netlist(env.REPO / "blocks" / block / "xschem" / f"{block}.sch", "clk_datasheet")
-    res = [(c, cb.run(net, c)) for c in corners.corner_set("short")]
+    from . import ngspice
+
+    def one(c):
+        try:
+            return cb.run(net, c)
+        except ngspice.SimError as exc:      # a corner that did not run is shown and fails, never dropped
+            return {"error": str(exc)}
+
+    res = [(c, one(c)) for c in corners.corner_set("short")]
     soa_fig = spec.Figure("vgate_max", "max", label="worst hv terminal pair, any instant",
-                          values={c.name: r["soa_worst"][2] for c, r in res})
+                          values={c.name: r["soa_worst"][2] for c, r in res if "error" not in r})
     report = spec.SpecReport([soa_fig])
     rows = ["| corner | f_clk | non-overlap N / P | high (× VIN) | low | rise / fall | I(VIN) | worst SOA |",
             "|---|---|---|---|---|---|---|---|"]
     for c, r in res:
+        if "error" in r:
+            rows.append(f"| {c.label()} | run failed: {' '.join(r['error'].split())[:160]} |||||||")
+            continue
         rows.append(f"| {c.label()} | {r['freq'] / 1e6:.3f} MHz | {r['nonoverlap_n'] * 1e9:.0f} / "
                     f"{r['nonoverlap_p'] * 1e9:.0f} ns | {r['high']:.3f} V ({r['high'] / c.vin:.2f}) | "
                     f"{r['low'] * 1e3:.0f} mV | {r['rise_P1N'] * 1e9:.1f} / {r['fall_P1N'] * 1e9:.1f} ns | "
                     f"{r['iavg'] * 1e6:.1f} µA | {r['soa_worst'][2]:.2f} V ({r['soa_worst'][0]} "
                     f"{r['soa_worst'][1]}) |")
     c, r = res[0]
+    if "error" in r:
+        raise RuntimeError(f"clk_gen datasheet: the typical run failed ({r['error']})")
     d = np.loadtxt(r["wave"])
     t = d[:, 0] * 1e6
     m = (t > 6.0) & (t < 8.2)
@@ -221,8 +276,9 @@ def clk_gen_sheet() -> spec.SpecReport:
           "`make` from the transient bench in `igalo/clk_benches.py` (VIN ramp from 0, the real switch gates as "
           "load); plain ngspice because every figure is read from waveforms.", "",
           "## Figures", "", *rows, "", "## Against the specification table", "", report.table(), "",
-          f"![phases]({block}_phases.png)", ""]
-    (docs / f"{block}_datasheet.md").write_text("\n".join(md))
+          f"![phases]({block}_phases.png)", "",
+          verdicts.render_section(clk_gen_verdicts(res, "schematic", "clk_gen datasheet"))]
+    reports.write(docs / f"{block}_datasheet.md", "\n".join(md))
     return report
 
 
@@ -244,8 +300,8 @@ def ldo_nmos_db_figures(res: dict, corner_list: list) -> list:
     figs = [
         g("vout", "min", {cn: min([r["vout_min"]] + opt(A, cn, "vout_light") + opt(B, cn, "vout_full")) for cn, r in dc.items()}, mc=mcv, label="DC 0-20 mA, 1.35-1.65 V; clocked"),
         g("vout", "max", {cn: max([r["vout_max"]] + opt(A, cn, "vout_light") + opt(B, cn, "vout_full")) for cn, r in dc.items()}, mc=mcv, label="DC 0-20 mA, 1.35-1.65 V; clocked"),
-        g("iload_max", "min", {cn: 20e-3 for cn, r in dc.items() if spec.limit("vout", "min") <= r["load"]["vout"][-1]},
-          label="VOUT in band at 20 mA (DC)"),
+        g("iload_max", "min", {cn: r["iload_in_band"] for cn, r in dc.items()},
+          label="largest load with VOUT in band (DC sweep to twice the row)"),
         g("dropout", "max", {cn: r["dropout"] for cn, r in dc.items()}, label="DC sweep of VIN at 20 mA"),
         g("iq", "max", {cn: max([r["iq_light"]] + opt(B, cn, "iq_full")) for cn, r in A.items()},
           label="clocked, no load (and 20 mA where run B ran)"),
@@ -269,6 +325,87 @@ def ldo_nmos_db_figures(res: dict, corner_list: list) -> list:
                                for cn, r in A.items()}, label="highest boosted node or gate"),
     ]
     return figs
+
+
+# Every figure of the regulator's table as one verdict per corner and condition: (figure, spec row, limit key,
+# bench part, result key). The rows that the datasheet's table combines over two runs (Iq, ripple, start-up at no
+# load in run A and at 20 mA in run B) are held apart here, so that a run that was not made, or failed, shows as
+# 'not measured' instead of leaving the other run's value to pass alone.
+_LOADS = {0.0: "0 mA", 2e-3: "2 mA", 20e-3: "20 mA"}
+VERDICT_ROWS = [
+    ("vout.min (DC)", "vout", "min", "dc", "vout_min"), ("vout.max (DC)", "vout", "max", "dc", "vout_max"),
+    ("vout.min (no load, clocked)", "vout", "min", "a", "vout_light"),
+    ("vout.max (no load, clocked)", "vout", "max", "a", "vout_light"),
+    ("vout.min (20 mA, clocked)", "vout", "min", "b", "vout_full"),
+    ("vout.max (20 mA, clocked)", "vout", "max", "b", "vout_full"),
+    ("vout.min (line step)", "vout", "min", "b", "line_vout_min"),
+    ("vout.max (line step)", "vout", "max", "b", "line_vout_max"),
+    ("iload_max.min", "iload_max", "min", "dc", "iload_in_band"),
+    ("dropout.max", "dropout", "max", "dc", "dropout"),
+    ("iq.max (no load)", "iq", "max", "a", "iq_light"), ("iq.max (20 mA)", "iq", "max", "b", "iq_full"),
+    ("load_step.undershoot_max", "load_step", "undershoot_max", "a", "undershoot"),
+    ("load_step.settle_max (rise)", "load_step", "settle_max", "a", "settle_rise"),
+    ("load_step.settle_max (fall)", "load_step", "settle_max", "a", "settle_fall"),
+    *[(f"loop.{k} ({lab})", "loop", k, "loop", (il, k[:-4])) for k in ("ugf_min", "pm_min")
+      for il, lab in _LOADS.items()],
+    ("psrr.at_10k_min", "psrr", "at_10k_min", "b", "psrr_10k"), ("psrr.at_1M_min", "psrr", "at_1M_min", "b", "psrr_1M"),
+    ("clock_ripple.max (no load)", "clock_ripple", "max", "a", "ripple_light"),
+    ("clock_ripple.max (20 mA)", "clock_ripple", "max", "b", "ripple_full"),
+    ("startup.max (no load)", "startup", "max", "a", "startup"),
+    ("startup.max (20 mA)", "startup", "max", "b", "startup_full"),
+    ("line_reg.max", "line_reg", "max", "dc", "line_reg"), ("load_reg.max", "load_reg", "max", "dc", "load_reg"),
+    ("vgate_max.max (run A)", "vgate_max", "max", "a", "vmax_nodes"),
+    ("vgate_max.max (run B)", "vgate_max", "max", "b", "vmax_nodes_b"),
+]
+
+
+def ldo_nmos_db_verdicts(res: dict, corner_list: list, view: str, check: str, area=None) -> list:
+    """The regulator's whole table as verdicts (igalo/verdicts.py): VERDICT_ROWS at every corner (the psrr rows
+    only at the corners inside the row's VIN range; a run that was not made or failed: 'not measured', with its
+    error), the Monte Carlo as corner 'mc' (mean ± 3 sigma), the area (a spec.Figure, or None: not measured) as
+    one layout verdict. A negative Iq is no measurement: it fails as such."""
+    from . import verdicts as vd
+    blk = "ldo_nmos_db"
+    vr = spec.row("psrr")["conditions"]["vin"]
+    out = []
+    for fig, row, key, part, rk in VERDICT_ROWS:
+        lim, sense = spec.limit(row, key), spec.sense(key)
+        for c in corner_list:
+            if row == "psrr" and c.vin < vr[0] - 1e-9:
+                continue                    # reported only, outside the row's VIN range (spec/ldo.yaml)
+            r = res.get(part, {}).get(c.name)
+            if r is None:
+                out.append(vd.not_measured(blk, fig, c.name, view, check, f"run {part} not made here", lim, sense))
+                continue
+            if "error" in r:
+                out.append(vd.not_measured(blk, fig, c.name, view, check,
+                                           f"run {part} failed: " + " ".join(r["error"].split())[:200], lim, sense))
+                continue
+            val = r.get(rk[0], {}).get(rk[1]) if isinstance(rk, tuple) else r.get(rk)
+            v = vd.held(blk, fig, c.name, view, val, lim, sense, check)
+            if row == "iq" and v.measured and v.value < 0:
+                v = vd.not_measured(blk, fig, c.name, view, check, f"negative Iq {v.value * 1e6:.1f} uA: VIN "
+                                    "absorbs current, not a measurement", lim, sense)
+            out.append(v)
+    m = res.get("mc")
+    if m:
+        import statistics as st
+        for fig, row, key, samples in (("vout.min", "vout", "min", m.get("vout")),
+                                       ("vout.max", "vout", "max", m.get("vout")),
+                                       ("loop.ugf_min (0 mA)", "loop", "ugf_min", (m.get("loop") or {}).get("ugf")),
+                                       ("loop.pm_min (0 mA)", "loop", "pm_min", (m.get("loop") or {}).get("pm"))):
+            sense = spec.sense(key)
+            val = None
+            if samples and len(samples) > 1:
+                mu, sd = st.fmean(samples), st.stdev(samples)
+                val = mu + 3 * sd if sense == "max" else mu - 3 * sd
+            out.append(vd.held(blk, fig, "mc", view, val, spec.limit(row, key), sense, check,
+                               f"mean {'+' if sense == 'max' else '-'} 3 sigma over {len(samples or [])} seeds at "
+                               f"{m.get('corner')}"))
+    if area is not None:
+        v = next(iter(area.values.values()), None) if area.values else None
+        out.append(vd.held(blk, "area.max", "all", "layout", v, spec.limit("area", "max"), "max", check, area.label))
+    return out
 
 
 def ldo_nmos_db_sheet(corner_list=None, n_mc: int | None = None):
@@ -365,12 +502,18 @@ def ldo_nmos_db_sheet(corner_list=None, n_mc: int | None = None):
             rows.append(f"| {c.label()} | {err[:140]} |")
             continue
         r = {**A.get(c.name, {}), **B.get(c.name, {})}
-        rows.append(f"| {c.label()} | {f(r, 'startup', 1e6, '{:.1f}')} / {f(r, 'startup_full', 1e6, '{:.1f}')} µs | {r['ts'] * 1e6:.1f} ({r['ts_eq12'] * 1e6:.1f}) µs"
-                    f" | {r['t_clk'] * 1e9:.0f} ns | {r['iq_light'] * 1e6:.0f} / {r['iq_full'] * 1e6:.0f} µA | "
-                    f"{r['ripple_light'] * 1e3:.2f} / {r['ripple_full'] * 1e3:.2f} mV | "
-                    f"{r['undershoot'] * 1e3:.1f} / {r['overshoot'] * 1e3:.1f} mV | {r['settle_rise'] * 1e9:.0f} / "
-                    f"{r['settle_fall'] * 1e9:.0f} ns | {r['line_dev'] * 1e3:.1f} mV | {r['psrr_10k']:.1f} / "
-                    f"{r['psrr_1M']:.1f} dB |")
+        ts = f"{f(r, 'ts', 1e6, '{:.1f}')} ({f(r, 'ts_eq12', 1e6, '{:.1f}')}) µs"
+        rows.append(f"| {c.label()} | {f(r, 'startup', 1e6, '{:.1f}')} / {f(r, 'startup_full', 1e6, '{:.1f}')} µs | "
+                    f"{ts} | {f(r, 't_clk', 1e9, '{:.0f}')} ns | {f(r, 'iq_light', 1e6, '{:.0f}')} / "
+                    f"{f(r, 'iq_full', 1e6, '{:.0f}')} µA | {f(r, 'ripple_light', 1e3, '{:.2f}')} / "
+                    f"{f(r, 'ripple_full', 1e3, '{:.2f}')} mV | {f(r, 'undershoot', 1e3, '{:.1f}')} / "
+                    f"{f(r, 'overshoot', 1e3, '{:.1f}')} mV | {f(r, 'settle_rise', 1e9, '{:.0f}')} / "
+                    f"{f(r, 'settle_fall', 1e9, '{:.0f}')} ns | {f(r, 'line_dev', 1e3, '{:.1f}')} mV | "
+                    f"{f(r, 'psrr_10k', 1, '{:.1f}')} / {f(r, 'psrr_1M', 1, '{:.1f}')} dB |")
+        for p in ("a", "b"):       # a run that failed at this corner is named, its figures fail (verdicts)
+            if "error" in res.get(p, {}).get(c.name, {}):
+                rows.append(f"| {c.label()} run {p.upper()} | failed: {' '.join(res[p][c.name]['error'].split())[:140]}"
+                            f" |||||||||")
     md = [f"# {block} — datasheet", "",
           "The whole regulator (Lab 4 reference): `ea_miller` with its fast path, `clk_gen` with four boosters, "
           "`sc_shifter` (V_B source, S1-S4, C_R, C_S), the `ldo_pass` hv NMOS and the rppd divider, all kit devices. "
@@ -383,8 +526,10 @@ def ldo_nmos_db_sheet(corner_list=None, n_mc: int | None = None):
           "(operating conditions, below).", "",
           *views.datasheet_sections(report, info, ldo_model.run_compare() if ldo_model.PARAMS.exists() else None),
           f"![dc]({block}_dc.png)", "", f"![load step]({block}_load_step.png)", "",
-          f"![start-up]({block}_startup.png)", "", f"![ripple]({block}_ripple.png)", ""]
-    (docs / f"{block}_datasheet.md").write_text("\n".join(md))
+          f"![start-up]({block}_startup.png)", "", f"![ripple]({block}_ripple.png)", "",
+          verdicts.render_section(ldo_nmos_db_verdicts(res, corner_list, "schematic", "ldo_nmos_db datasheet",
+                                                       area=figs[-1]))]
+    reports.write(docs / f"{block}_datasheet.md", "\n".join(md))
     return report
 
 
@@ -392,11 +537,15 @@ def main(argv=None) -> int:
     sys.path.insert(0, str(env.REPO / "analysis"))
     importlib.import_module("milestone1").main()
     ok = True
-    res = cacerun.run(env.REPO / "blocks" / "ldo_pass" / "cace" / "ldo_pass.yaml")
+    res = cacerun.run(env.REPO / "blocks" / "ldo_pass" / "cace" / "ldo_pass.yaml", keep_docs=False)
+    for f in cacerun.summaries(env.REPO / "blocks" / "ldo_pass" / "cace" / "ldo_pass.yaml"):
+        reports.stamp_file(f)
     report = ldo_pass_sheet(res)
     print(f"\nldo_pass (CACE {res.status}, {res.rundir}):\n{report.table()}\n")
     ok &= report.ok and res.returncode == 0
-    res = cacerun.run(env.REPO / "blocks" / "ea_miller" / "cace" / "ea_miller.yaml")
+    res = cacerun.run(env.REPO / "blocks" / "ea_miller" / "cace" / "ea_miller.yaml", keep_docs=False)
+    for f in cacerun.summaries(env.REPO / "blocks" / "ea_miller" / "cace" / "ea_miller.yaml"):
+        reports.stamp_file(f)
     report = ea_miller_sheet(res)
     print(f"\nea_miller (CACE {res.status}, {res.rundir}):\n{report.table()}\n")
     ok &= report.ok and res.returncode == 0

@@ -24,7 +24,7 @@ from pathlib import Path
 
 import yaml
 
-from . import env
+from . import env, verdicts
 
 
 @dataclass
@@ -101,7 +101,8 @@ def grade(nn: str, submission: Path | None = None, quiet: bool = False, scope: d
     """scope: passed to the grader's run_checks (a fault's `scope` in faults.yaml: the benches and corners that
     catch it, so that the planted-fault runs fit the CI budget); graders without one ignore it."""
     lab = lab_dir(nn)
-    if submission is None:
+    reference = submission is None
+    if reference:
         submission = prepared_reference(nn)
     submission = with_given(lab, Path(submission).resolve())
     grader = _load_grader(lab)
@@ -113,6 +114,9 @@ def grade(nn: str, submission: Path | None = None, quiet: bool = False, scope: d
     if not quiet:
         for c in checks:
             print(c.line())
+    if reference:   # the reference's verdicts go to this run's ledger (igalo/verdicts.py); a fault's never do
+        verdicts.record(verdicts.from_checks(checks, lab.name, "reference", "ci-scope" if scope else "all",
+                                             f"grade-{lab.name[:2]}"))
     return checks
 
 

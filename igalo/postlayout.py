@@ -118,7 +118,7 @@ def collect(res: dict) -> dict:
 def figures(res: dict, cl: list, area: float | None = None) -> dict:
     """{(row, key): Figure} of the specification table (datasheets.ldo_nmos_db_figures), plus the area row."""
     from .datasheets import ldo_nmos_db_figures
-    figs = {(f.row, f.key): f for f in ldo_nmos_db_figures(res, cl) if f.values}
+    figs = {(f.row, f.key): f for f in ldo_nmos_db_figures(res, cl)}
     if area is not None:
         figs[("area", "max")] = spec.Figure("area", "max", {c.name: area for c in cl}, label="layout bounding box")
     return figs
@@ -149,10 +149,11 @@ def table(pre: dict, post: dict, cl: list) -> str:
             d = (b - a) if (a is not None and b is not None) else None
             cells += [_v(a, unit), _v(b, unit), ("+" if d is not None and d > 0 else "") + _v(d, unit)
                       if d is not None else "-"]
-        m = f.worst_margin()
+        m = f.worst_margin() if f.values else None
         # a current drawn from VIN (iq) cannot be negative: such a value is a broken measurement, not a pass
         broken = row == "iq" and any(v is not None and v < 0 for v in f.values.values())
-        verdict = "FAIL (negative: not a measurement)" if broken else ("PASS" if f.passed() else "FAIL")
+        verdict = "FAIL (negative: not a measurement)" if broken else (
+            "PASS" if f.passed() else ("FAIL" if f.values else "FAIL (not measured)"))
         lines.append(f"| {row} {k} | {'<=' if f.sense() == 'max' else '>='} {_v(lim, unit)} | " + " | ".join(cells)
                      + f" | {_v(m, unit)} | {verdict} |")
     return "\n".join(lines)
@@ -237,8 +238,17 @@ def report(out: dict, cl: list) -> str:
         txt.append(f"- {'PASS' if ok else 'FAIL'} {cid}: {msg}")
     txt += ["", f"Run times: prepare {out['t_prepare']:.0f} s, quasi-static {out['t_quasi']:.0f} s, clocked "
             f"{out['t_clocked']:.0f} s" + (f" ({out['jobs']} processes, beside the quasi-static benches)."
-                                            if out.get("jobs", 1) > 1 else ".")]
+                                            if out.get("jobs", 1) > 1 else "."), "", verdict_section(out, cl)]
     return "\n".join(txt) + "\n"
+
+
+def verdict_section(out: dict, cl: list) -> str:
+    """Every figure of the table after layout as a verdict (view 'extracted'; the area as the layout's): a figure
+    whose run was not made here (run B unless --clocked ab) is 'not measured', and fails."""
+    from . import verdicts
+    from .datasheets import ldo_nmos_db_verdicts
+    return verdicts.render_section(ldo_nmos_db_verdicts(out["post"], cl, "extracted", "postlayout",
+                                                        area=out["fig_post"].get(("area", "max"))))
 
 
 def _jsonable(o):
@@ -270,8 +280,12 @@ def main(argv=None) -> int:
     out = run(a.net, a.clocked, cl, a.fresh, [x for x in a.clocked_corners.split(",") if x], a.jobs)
     (env.BUILD / "pex" / "postlayout.json").write_text(json.dumps(_jsonable(out), indent=1))
     text = report(out, cl)
-    Path(a.report).parent.mkdir(parents=True, exist_ok=True)
-    Path(a.report).write_text(text)
+    if Path(a.report).resolve() == REPORT.resolve():
+        from . import reports
+        reports.write(REPORT, text)
+    else:
+        Path(a.report).parent.mkdir(parents=True, exist_ok=True)
+        Path(a.report).write_text(text)
     print(text)
     return 0 if all(ok for _, ok, _ in out["checks_post"]) else 1
 

@@ -153,6 +153,8 @@ def dc_curves(qs: Path, corner, curves: Path | None = None) -> dict:
 .control
 dc IL 0 {il_max} {il_max / 80}
 wrdata {out}/load.txt v(vout) v(fbd) v(xdut.h) v(xdut.vb)
+dc IL 0 {2 * il_max} {il_max / 40}
+wrdata {out}/loadx.txt v(vout)
 alter IL dc = 0
 dc VIN 1.2 {vmax} 0.005
 wrdata {out}/line0.txt v(vout) v(fbd)
@@ -175,6 +177,13 @@ echo IGALO done=1
     allv = np.concatenate([vl, l0[rng(l0), 1], l2[rng(l2), 1]])
     res["vout_min"], res["vout_max"] = float(allv.min()), float(allv.max())
     res["load_reg"] = float(abs(vl[0] - vl[-1]) / (il[-1] - il[0]))
+    # the largest load the regulator carries with VOUT in its band at the corner's VIN (the iload_max row): the
+    # load swept on to twice the row; a regulator still in band at the end of the sweep reports that bound
+    lx = np.loadtxt(out / "loadx.txt")
+    lo_, hi_ = spec.limit("vout", "min"), spec.limit("vout", "max")
+    out_band = np.nonzero((lx[:, 1] < lo_) | (lx[:, 1] > hi_))[0]
+    res["iload_in_band"] = float(lx[-1, 0] if len(out_band) == 0 else (lx[out_band[0] - 1, 0]
+                                                                        if out_band[0] > 0 else 0.0))
     res["line_reg"] = float(max(np.ptp(d[rng(d), 1]) for d in (l0, l2)) / (vmax - vmin))
     # dropout: VIN falls from nominal until VOUT is 1 % below its value at VIN nominal (20 mA)
     vnom = spec.limit("vin", "typ")

@@ -4,7 +4,7 @@ import re
 import pytest
 import yaml
 
-from igalo import cacerun, env, grading, spec
+from igalo import cacerun, env, grading, spec, unmet, verdicts
 
 BLOCK = env.REPO / "blocks" / "ldo_pass"
 
@@ -40,8 +40,10 @@ def test_cace_runs_the_benches_and_the_pass_device_meets_its_rows():
     res = cacerun.run(BLOCK / "cace" / "ldo_pass.yaml")
     assert res.returncode == 0, res.log[-1500:]
     assert len(res.rows["dropout"]) == 15 and len(res.rows["off_current"]) == 15
-    assert max(r["vdo"] for r in res.rows["dropout"]) <= spec.limit("dropout", "max")
     assert max(r["vdo"] for r in res.rows["dropout"]) > 0.02  # a real dropout was measured, not a zero
+    from igalo import datasheets
+    unmet.assert_met([v for f in datasheets.figures_from_cace("ldo_pass", res)
+                      for v in verdicts.from_figure(f, "ldo_pass", "schematic", "CACE ldo_pass")])
 
 
 def test_cace_reports_a_spec_failure_for_a_quarter_width_pass_device(tmp_path):
@@ -86,5 +88,6 @@ def test_cace_runs_the_loop_gain_bench_over_corners():
     assert res.returncode == 0, res.log[-1500:]
     rows = res.rows["loop"]
     assert len(rows) == 90
-    assert min(r["ugf"] for r in rows) >= spec.limit("loop", "ugf_min")
-    assert min(r["pm"] for r in rows) >= spec.limit("loop", "pm_min")
+    from igalo import datasheets
+    unmet.assert_met([v for f in datasheets.figures_from_cace("ea_miller", res)
+                      for v in verdicts.from_figure(f, "ea_miller", "schematic", "CACE ea_miller")])

@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 import pytest
 
-from igalo import env, grading, reg_benches as rb, student
+from igalo import env, grading, reg_benches as rb, student, unmet, verdicts
 
 FAULTS = grading.load_faults("04")
 
@@ -57,7 +57,8 @@ def test_reference_passes_every_check_of_the_ci_short_form(graded):
     assert {c.id for c in checks} >= {"regulation", "dropout", "line_reg", "load_reg", "iq", "loop_ugf", "loop_pm",
                                       "load_step", "clock_ripple", "startup", "t_s", "vgate_max", "offset_mc",
                                       "loop_mc"}
-    assert all(c.passed for c in checks), [c.line() for c in checks if not c.passed]
+    # a failing check passes here only when spec/unmet.yaml lists it (and the run's end holds the list)
+    unmet.assert_met(verdicts.from_checks(checks, "04_regulator", "reference", "ci-scope", "grade-04"))
 
 
 @pytest.mark.parametrize("fault", FAULTS, ids=[f["name"] for f in FAULTS])

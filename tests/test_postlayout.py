@@ -9,10 +9,11 @@ parasitic (10 ohm more in the pass device's source wiring, 200 mV at 20 mA) must
 """
 import pytest
 
-from igalo import corners, env, pex, postlayout, spec
+from igalo import corners, env, pex, postlayout, spec, unmet
 from igalo import reg_benches as rb
 
 CL = corners.corner_set("short")
+QUASI_ROWS = {"vout", "dropout", "iload_max", "loop", "line_reg", "load_reg"}
 
 
 @pytest.fixture(scope="module")
@@ -30,7 +31,13 @@ def test_post_layout_quasi_static_figures_meet_the_spec(prep):
     post = postlayout.quasi(prep["reduced_qs"], "test-post", CL)
     checks = judge(post, CL)
     assert {c.id for c in checks} >= {"regulation", "dropout", "line_reg", "load_reg", "loop_ugf", "loop_pm"}
-    assert all(c.passed for c in checks), [c.line() for c in checks if not c.passed]
+    # the figures these benches measure, per corner, as verdicts of the extracted view (the clocked ones come
+    # from the committed postlayout.md, tests/test_reports.py)
+    from igalo.datasheets import ldo_nmos_db_verdicts
+    vs = [v for v in ldo_nmos_db_verdicts(post, CL, "extracted", "test_postlayout") if v.figure.split(".")[0]
+          in QUASI_ROWS and "clocked" not in v.figure and "line step" not in v.figure]
+    assert {v.figure.split(".")[0] for v in vs} == QUASI_ROWS and all(v.measured for v in vs)
+    unmet.assert_met(vs)
     # the layout's wiring resistance is in the netlist: the dropout rises at every corner
     pre = {c.name: rb.dc_curves(prep["pre_qs"], c, env.BUILD / "runs" / f"regdc-test-pre-{c.name}") for c in CL}
     for c in CL:

@@ -24,8 +24,9 @@ BRIEF_NAMES = {"vin": "VIN", "vout": "VOUT", "iload_max": "Maximum load", "dropo
                "area": "Area"}
 
 
-@pytest.mark.skipif(not BRIEF.exists(), reason="shared/refs/brief.md not beside the checkout")
 def test_brief_table_has_eleven_rows_and_each_is_in_the_spec_verbatim():
+    # the brief comes with the checkout (../shared beside it, as the README says): without it this is a failure
+    assert BRIEF.exists(), f"{BRIEF} not found: clone with ../shared beside the checkout"
     table = brief_table()
     assert len(table) == 11, table
     assert set(BRIEF_NAMES.values()) == set(table)
