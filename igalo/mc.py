@@ -7,11 +7,10 @@ whichever process runs it. The seeds are cut into one chunk per job; each chunk 
 """
 from __future__ import annotations
 
-import os
 from concurrent.futures import ThreadPoolExecutor
 
 from . import corners as _corners
-from . import ngspice
+from . import env, ngspice
 
 
 def seeds(n: int | None = None, long: bool = False) -> list[int]:
@@ -35,7 +34,7 @@ def run(netlist: str, analysis: str, measures: dict, seed_list: list[int], jobs:
     """Run the mismatch Monte Carlo. `netlist` must include the corner's `_mismatch` libraries (see
     Corner.with_mismatch); `analysis` is ngspice control text (e.g. 'op'); `measures` maps a result name to an
     ngspice vector expression evaluated after the analysis. Returns {name: [value per seed, in seed order]}."""
-    jobs = max(1, min(jobs or os.cpu_count() or 1, len(seed_list)))
+    jobs = max(1, min(jobs or env.jobs(), len(seed_list)))      # JOBS (the Makefile sets it), else every core
     chunks = [seed_list[k::jobs] for k in range(jobs)]
 
     def one(chunk):

@@ -37,6 +37,27 @@ PyYAML, all served by PyPI as named) and set `PDK=ihp-sg13g2`, `PDK_ROOT` (defau
 | `make sram-lib` | Lab 8: transistor-level characterization of the macro (ngspice, trimmed netlist for timing) and one Liberty view per corner into `blocks/sram16x16/lib`, each read by OpenSTA (about 45 min) |
 | `make mc` | long-form mismatch Monte Carlo (200 fixed seeds instead of CI's 30) of the offset-sensitive figures |
 | `make spec` | print the specification table: brief target beside our limit, conditions, revision reasons |
+| `make release` | the hand-over bundle (datasheets, LEF, .lib, symbol, model, student copy) into `build/release/`; refused, with the list printed, while `spec/unmet.yaml` holds a row or a committed report is stale |
+| `python -m igalo.reports check` / `list` | is every committed report fresh (the digest of its inputs unchanged since it was generated)? names each stale one and the command that regenerates it |
+
+## Sign-off: one ledger of verdicts, one list of what is not met
+
+- Every sign-off check reports **verdicts** to one ledger per test run (`igalo/verdicts.py`): one per
+  (block, figure, corner, view) with the value, the limit from `spec/` and PASS/FAIL. A figure that was not
+  measured is a verdict too, and fails. Checks that report: the spec checker's figures, the graders on their
+  references, DRC, LVS, the guard-ring and shield layer checks, the pattern tests, the model tolerances, the
+  Liberty checks, and the reports whose figures come from runs too long for CI (datasheets, post-layout tables,
+  model report): each of these carries a `## Verdicts` section that CI reads once the report is known to be fresh.
+- **`spec/unmet.yaml` is the one list of figures not yet met**: measured value (or `not measured`), limit, margin,
+  reason and the issue that closes it. `make test` holds the run's ledger against it both ways
+  (`igalo/unmet.py`): a failing check that is not listed fails CI, so does a listed row that passes now (remove
+  it), a row no check measured, and a row whose value or limit is stale. The list is printed last, every run
+  (`unmet: 0 rows` when empty). No release is cut while it holds a row.
+- **Reports cannot go stale** (`igalo/reports.py`): every committed generated report and view (datasheets,
+  post-layout tables, characterization and Liberty reports, the .lib files, the LEF, the model report,
+  `docs/milestone1.md`, `docs/lab10_hybrid_report.md`) ends with a stamp holding the digest of the files it was
+  generated from and of its own body; `tests/test_reports.py` recomputes both and names every stale or hand-edited
+  report with its command.
 
 ## Layout
 
