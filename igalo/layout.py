@@ -16,7 +16,7 @@ import re
 import shutil
 import subprocess
 import xml.etree.ElementTree as ET
-from dataclasses import dataclass
+from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from . import env
@@ -311,8 +311,61 @@ def layer_check(gds: Path, top: str, out: Path | None = None) -> list:
     return json.loads(out.read_text())
 
 
+# ---------------------------------------------------------------- verdicts (igalo/verdicts.py, issue 17)
+# Every layout sign-off check of a block is one verdict, view 'layout', corner 'all' (a layout has no corner).
+# DRC: the error count held against 0 (spec/layout_tech.yaml signoff drc_errors_max; there is no spec/ldo.yaml row
+# for it); LVS: the exact match read from the .lvsdb (every circuit pair Match, nothing unpaired, no size
+# difference) and the log's verdict; the layer checks (igalo/lycheck.py) pass or fail as they say. The area of the
+# regulator is igalo/views.area_verdict (the function the datasheet and the LEF measure it with).
+def drc_verdict(block: str, counts: dict, check: str) -> "verdicts.Verdict":
+    from . import lytech, verdicts
+    n = sum(counts.values())
+    lim = float(lytech.table()["signoff"]["drc_errors_max"])
+    rules = ", ".join(f"{k} {v}" for k, v in sorted(counts.items())[:8]) + (" ..." if len(counts) > 8 else "")
+    return verdicts.Verdict(block, "drc", "all", "layout", n <= lim, float(n), lim, "max", check,
+                            f"kit DRC, full deck without density: {n} error(s)" + (f" ({rules})" if counts else ""))
+
+
+def lvs_verdict(block: str, result: "LvsResult", check: str) -> "verdicts.Verdict":
+    from . import verdicts
+    ok = bool(result.match) and not any((result.reasons or {}).values())
+    return verdicts.Verdict(block, "lvs", "all", "layout", ok, None, None, "", check,
+                            " ".join(result.summary().split())[:300])
+
+
+def lvs_verdict_of_checks(block: str, checks: list, check: str) -> "verdicts.Verdict":
+    """The LVS verdict from a Lab 5 grader's three LVS checks (lvs_match, lvs_sizes, lvs_connectivity): exact
+    only when all three pass; a missing one is a failure."""
+    from . import verdicts
+    by = {c.id: c for c in checks}
+    need = ("lvs_match", "lvs_sizes", "lvs_connectivity")
+    missing = [k for k in need if k not in by]
+    ok = not missing and all(by[k].passed for k in need)
+    why = "; ".join(f"{k} {'PASS' if by[k].passed else 'FAIL'}: {by[k].message}" for k in need if k in by)
+    return verdicts.Verdict(block, "lvs", "all", "layout", ok, None, None, "", check,
+                            " ".join(((f"not run: {', '.join(missing)}; " if missing else "") + why).split())[:300])
+
+
+def layer_verdicts(block: str, results: list, check: str, want=("guard_ring", "sense_shield")) -> list:
+    """Verdicts of igalo/lycheck.py's results for a block: one per figure of `want`; a figure the check did not
+    report is a failure (not measured)."""
+    from . import verdicts
+    by = {r["id"]: r for r in results}
+    out = []
+    for fid in want:
+        r = by.get(fid)
+        if r is None:
+            out.append(verdicts.not_measured(block, fid, "all", "layout", check,
+                                             f"the layer check reported no {fid} for {block}"))
+        else:
+            out.append(verdicts.Verdict(block, fid, "all", "layout", bool(r["passed"]), None, None, "", check,
+                                        " ".join(str(r["message"]).split())[:300]))
+    return out
+
+
 # ---------------------------------------------------------------- command line (make layout, make layout-png)
 BLOCKS = ["clk_booster", "clk_gen", "ea_miller", "sc_shifter", "ldo_pass", "ldo_nmos_db"]
+LAYER_CHECKS = {"ea_miller": ("guard_ring",), "ldo_nmos_db": ("guard_ring", "sense_shield")}
 
 
 def signoff(blocks: list | None = None) -> list:
@@ -327,14 +380,27 @@ def signoff(blocks: list | None = None) -> list:
         t2 = time.time()
         lv = lvs(r["gds"], r["cdl"], r["gds"].parent / "lvs", b)
         t3 = time.time()
-        lc = layer_check(r["gds"], b) if b in ("ea_miller", "ldo_nmos_db") else []
-        bb = r["meta"]["bbox"]
-        rows.append({"block": b, "w_um": bb[2] - bb[0], "h_um": bb[3] - bb[1], "area_mm2": r["meta"]["area_um2"] * 1e-6,
+        lc = layer_check(r["gds"], b) if b in LAYER_CHECKS else []
+        # the extent as the datasheet and the LEF measure it: the GDS top cell's bounding box (igalo/views.py)
+        from . import views
+        info = views.layout_info(r["gds"], b)
+        bb = info["bbox"]
+        vds = [drc_verdict(b, counts, "make layout"), lvs_verdict(b, lv, "make layout")]
+        vds += layer_verdicts(b, lc, "make layout", LAYER_CHECKS[b]) if b in LAYER_CHECKS else []
+        if b == views.BLOCK:
+            vds.append(views.area_verdict(info, "make layout"))
+        rows.append({"block": b, "w_um": bb[2] - bb[0], "h_um": bb[3] - bb[1],
+                     "area_mm2": (bb[2] - bb[0]) * (bb[3] - bb[1]) * 1e-6,
                      "drc": counts, "lvs": lv.match, "lvs_reasons": lv.reasons, "layer": lc,
+                     "verdicts": [asdict(v) for v in vds],
                      "t_build": t1 - t0, "t_drc": t2 - t1, "t_lvs": t3 - t2})
-        print(f"{b}: {rows[-1]['w_um']:.1f} x {rows[-1]['h_um']:.1f} um = {rows[-1]['area_mm2']:.4f} mm2, "
+        print(f"{b}: {rows[-1]['w_um']:.2f} x {rows[-1]['h_um']:.2f} um = {rows[-1]['area_mm2']:.5f} mm2, "
               f"DRC {sum(counts.values())} errors ({t2 - t1:.0f} s), {lv.summary()} ({t3 - t2:.0f} s)"
               + "".join(f"; {c['id']} {'PASS' if c['passed'] else 'FAIL'}" for c in lc))
+        for v in vds:
+            print(f"  {'PASS' if v.passed else 'FAIL'} {'/'.join(v.key())}"
+                  + ("" if v.value is None else f" = {v.value:.6g}")
+                  + ("" if v.limit is None else f" (limit {v.sense} {v.limit:.6g})"))
     return rows
 
 
@@ -360,9 +426,20 @@ def main(argv=None) -> int:
     rows = signoff(a.blocks or None)
     out = env.BUILD / "layout" / "signoff.json"
     out.write_text(json.dumps(rows, indent=1, default=str))
-    ok = all(not r["drc"] and r["lvs"] and not any(r["lvs_reasons"].values()) and all(c["passed"] for c in r["layer"])
-             for r in rows)
-    print(f"layout sign-off: {'PASS' if ok else 'FAIL'} ({out})")
+    # the verdicts, held against the unmet list (spec/unmet.yaml): a listed failure (the area) does not fail this
+    # command, an unlisted one does; they go to the test run's ledger when run inside one (IGALO_VERDICTS)
+    from . import unmet, verdicts
+    vds = [verdicts.Verdict(**v) for r in rows for v in r["verdicts"]]
+    try:
+        unmet.assert_met(vds)
+        ok = True
+    except AssertionError as exc:
+        print(exc)
+        ok = False
+    listed = [v for v in vds if not v.passed]
+    print(f"layout sign-off: {'PASS' if ok else 'FAIL'} ({out})"
+          + (f"; failing and listed in spec/unmet.yaml: {', '.join('/'.join(v.key()) for v in listed)}"
+             if ok and listed else ""))
     return 0 if ok else 1
 
 

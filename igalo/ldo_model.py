@@ -10,7 +10,9 @@ parameters fitted from the transistor-level regulator, and the same benches run 
                                         parameters per corner -> blocks/ldo_nmos_db/model/ldo_nmos_db_params.yaml
   python -m igalo.ldo_model compare     run the benches on the model and hold every figure against the
                                         transistor-level one within its tolerance (TOLERANCE below); writes
-                                        blocks/ldo_nmos_db/docs/ldo_nmos_db_model.md
+                                        blocks/ldo_nmos_db/docs/ldo_nmos_db_model.md (digest-stamped, with
+                                        its verdict section: igalo/reports.py, igalo/verdicts.py); exit 1 on a
+                                        failing verdict that spec/unmet.yaml does not list
 
 Why the model is built this way: each figure the issue names has one physical part of the model behind it (the
 module text of the .va), so a fitted parameter has a measured figure to come from: the pass device's I-V gives
@@ -45,9 +47,14 @@ PARAMS = MODEL_DIR / "ldo_nmos_db_params.yaml"
 RESULTS = MODEL_DIR / "transistor_results.json"
 REPORT = env.REPO / "blocks" / "ldo_nmos_db" / "docs" / "ldo_nmos_db_model.md"
 SCH_DIR = env.REPO / "blocks" / "ldo_nmos_db" / "xschem"
+MODEL_BLOCK = "ldo_nmos_db"
 
 # Figure -> (tolerance kind, value, what it is). abs: |model - transistor| <= value (figure units);
-# rel: <= value * |transistor|; db/deg: absolute in dB/degrees; 'report': shown, not held (with the reason).
+# rel: <= value * |transistor|; db/deg: absolute in dB/degrees; 'report': shown beside the transistor level, never
+# held (with the reason): no verdict, and every table says "not held" (compare() gives it ok None).
+# Each held figure at each corner is one verdict (igalo/verdicts.py: block ldo_nmos_db, figure model.<key>, view
+# 'model', value |error| in the tolerance's terms, limit the tolerance, sense max); a figure whose transistor-level
+# reference is missing or NaN, or that the model's bench did not give, is not measured: FAIL.
 # 'fitted' marks figures a parameter was calibrated on (their error shows the fit closed), the rest are
 # predictions of the model. The loop fit (fit_loop) targets a0, UGF and phase margin at 0, 2 and 20 mA: all fitted.
 TOLERANCE = {
@@ -304,8 +311,8 @@ def model_figures(params: dict, corner, tag: str = "model", parts=("qs", "a", "b
 
 
 # ------------------------------------------------------------------------------------------------ comparison
-def error(key: str, model: float, ref: float) -> tuple[float, bool, str]:
-    """(error in the tolerance's terms, within tolerance, text)."""
+def error(key: str, model: float, ref: float) -> tuple:
+    """(error in the tolerance's terms, within tolerance (None for a 'report' kind: not held), text)."""
     kind, tol = TOLERANCE[key][0], TOLERANCE[key][1]
     if kind == "rel":
         e = (model - ref) / abs(ref) if ref else float("inf")
@@ -314,8 +321,8 @@ def error(key: str, model: float, ref: float) -> tuple[float, bool, str]:
     if kind in ("db", "deg"):
         return e, abs(e) <= tol, f"{e:+.2f} {'dB' if kind == 'db' else '°'} (tol ±{tol:g})"
     if kind == "report":
-        return e, True, f"{e / abs(ref) * 100:+.0f} % (reported)" if ref else "n/a"
-    return e, abs(e) <= tol, f"{_eng(e)} (tol ±{_eng(tol)})"
+        return e, None, (f"{e / abs(ref) * 100:+.0f} % (shown, not held)" if ref else "shown, not held")
+    return e, abs(e) <= tol, f"{_eng(e)} (tol ±{_eng(tol).lstrip('+')})"
 
 
 def _eng(v: float) -> str:
@@ -334,25 +341,84 @@ def psrr_in_range(corner) -> bool:
     return corner.vin >= spec.row("psrr")["conditions"]["vin"][0] - 1e-9
 
 
+def not_held(key: str, corner=None) -> str:
+    """Why a figure is shown but not held at a corner ('' when it is held): a 'report' kind (TOLERANCE says why),
+    or PSRR below the psrr row's VIN range (spec/ldo.yaml holds PSRR only inside it; the fit leaves kac at 0
+    there, nothing to calibrate on)."""
+    if TOLERANCE[key][0] == "report":
+        return "shown, not held: " + TOLERANCE[key][3].rsplit("): ", 1)[-1].removesuffix("; shown, not held")
+    if key.startswith("psrr") and corner is not None and not psrr_in_range(corner):
+        return "shown, not held: VIN below the psrr row's range"
+    return ""
+
+
+def _nan(v) -> bool:
+    return v is None or (isinstance(v, float) and math.isnan(v))
+
+
 def compare(model: dict, ref: dict, corner=None) -> list:
-    """[(key, ref, model, err, ok, text)] over the figures both have."""
+    """[(key, ref, model, err, ok, text)] over every figure of TOLERANCE that either side has. ok: True within
+    tolerance; False out of it, or not measured (the transistor-level reference missing or NaN, or the model's
+    bench gave no value: err NaN); None shown, not held (not_held)."""
+    nan = float("nan")
     rows = []
     for key in TOLERANCE:
-        if key in ref and math.isnan(ref[key]):
-            rows.append((key, ref[key], model.get(key, float("nan")), float("nan"), True,
-                         "not measured at transistor level (its bench withheld it)"))
-        elif key in model and key in ref and not math.isnan(model[key]):
-            e, ok, txt = error(key, model[key], ref[key])
-            if key.startswith("psrr") and corner is not None and not psrr_in_range(corner):
-                ok, txt = True, txt.split(" (tol")[0] + " (reported: VIN below the psrr row's range)"
-            rows.append((key, ref[key], model[key], e, ok, txt))
-        elif key in ref:
-            rows.append((key, ref[key], float("nan"), float("nan"), TOLERANCE[key][0] == "report", "missing"))
-        elif key in model:
-            rows.append((key, float("nan"), model[key], float("nan"), True,
-                         "no transistor-level result yet: its clocked run was not cached when the results file was "
-                         "written (run B at ff/-40 C needs the 0.25 ns step, about 2 x 70 min: make model-ref RUN=1)"))
+        if key not in ref and key not in model:
+            continue
+        r, m = ref.get(key, nan), model.get(key, nan)
+        shown = not_held(key, corner)
+        if _nan(r):
+            why = ("not measured at transistor level: " +
+                   ("its bench withheld it (NaN in model/transistor_results.json)" if key in ref else
+                    "no value in model/transistor_results.json (its clocked run was not in build/cache/reg when "
+                    "`make model-ref` wrote the file)"))
+            rows.append((key, nan, nan if _nan(m) else m, nan, None if shown else False,
+                         why + (f"; {shown}" if shown else "")))
+        elif _nan(m):
+            rows.append((key, r, nan, nan, None if shown else False,
+                         "not measured on the model: its bench gave no value" + (f"; {shown}" if shown else "")))
+        else:
+            e, ok, txt = error(key, m, r)
+            if shown:
+                ok, txt = None, txt.split(" (")[0] + f" ({shown})"
+            rows.append((key, r, m, e, ok, txt))
     return rows
+
+
+def verdicts_of(rows_by_corner: dict, check: str) -> list:
+    """The verdicts of a comparison ({corner: compare() rows}): one per held figure and corner (block ldo_nmos_db,
+    figure model.<key>, view 'model'): |error| in the tolerance's terms held against the tolerance (sense max); a
+    row without an error (a reference or model figure missing or NaN) is not measured: FAIL. Shown rows (ok
+    None) are not held and give none."""
+    from . import verdicts as vd
+    out = []
+    for cn, rows in rows_by_corner.items():
+        for key, ref, mod, e, ok, txt in rows:
+            if ok is None:
+                continue
+            kind, tol = TOLERANCE[key][0], float(TOLERANCE[key][1])
+            fig = f"model.{key}"
+            if _nan(e):
+                out.append(vd.not_measured(MODEL_BLOCK, fig, cn, "model", check, txt, tol, "max"))
+                continue
+            terms = {"rel": "relative", "abs": "in the figure's unit", "db": "dB", "deg": "degrees"}[kind]
+            v = vd.held(MODEL_BLOCK, fig, cn, "model", abs(e), tol, "max", check,
+                        f"size of the model's error ({terms}): transistor {ref:.5g}, model {mod:.5g}, {txt}")
+            if v.passed != bool(ok):
+                raise AssertionError(f"{cn} {key}: the verdict ({v.passed}) and the comparison ({ok}) disagree")
+            out.append(v)
+    return out
+
+
+def report_verdicts(path: Path | None = None) -> list:
+    """The verdicts of the committed model report's section (view 'model'); an error when it has none."""
+    from . import verdicts as vd
+    path = Path(path or REPORT)
+    try:
+        got = vd.parse_section(path.read_text(), str(path))
+    except (OSError, ValueError) as exc:
+        raise ValueError(f"{exc}: regenerate the model report with `make model-compare`") from exc
+    return [v for v in got if v.view == "model"]
 
 
 def compared(rows: list) -> list:
@@ -785,12 +851,16 @@ def report(rows_by_corner: dict, params: dict) -> str:
           "DC and loop gain (probe at the gate), clocked run A (start-up, no-load ripple and Iq, 2→20 mA step) and "
           "run B (20 mA: PSRR tones, ripple, Iq). Transistor-level figures: `model/transistor_results.json` "
           "(`make model-ref`). *fitted*: a parameter was calibrated on this figure (its error shows the fit "
-          "closed); *pred*: predicted by the model.", ""]
+          "closed); *pred*: predicted by the model. *within*: the figure's tolerance (`igalo/ldo_model.py`, "
+          "TOLERANCE) held; a figure without a transistor-level reference is not measured, a FAIL (a row of "
+          "`spec/unmet.yaml`); *not held (shown)*: shown beside the transistor level only, for the reason its row "
+          "gives. The verdicts, one per held figure and corner, are the section at the end.", ""]
     for cn, rows in rows_by_corner.items():
         md += [f"## {_corners.corner(cn).label()}", "",
                "| figure | kind | transistor | model | error | within |", "|---|---|---|---|---|---|"]
         for key, ref, mod, e, ok, txt in rows:
-            held = "–" if ref != ref else ("yes" if ok else "**NO**")      # nothing to hold without a reference
+            held = ("not held (shown)" if ok is None else "yes" if ok else
+                    "**not measured: FAIL**" if e != e else "**NO**")
             md.append(f"| {key}: {TOLERANCE[key][3]} | {TOLERANCE[key][2]} | {ref:.5g} | {mod:.5g} | {txt} | "
                       f"{held} |")
         md.append("")
@@ -916,13 +986,24 @@ def main(argv=None) -> int:
         else:
             text += ("\nNo load-step plot in this generation: no transistor-level run A was in build/cache/reg "
                      f"({png_name}, where present, is from an earlier one).\n")
-        REPORT.write_text(text)
-        bad = [(cn, r[0], r[5]) for cn, rr in rows.items() for r in rr if not r[4]]
+        from . import reports, verdicts as vd
+        vds = verdicts_of(rows, "make model-compare")
+        reports.write(REPORT, text + "\n" + vd.render_section(vds))
         for cn, rr in rows.items():
             for key, ref, mod, e, ok, txt in rr:
-                print(f"{cn:14s} {key:13s} ref {ref:.5g} model {mod:.5g} {txt} {'ok' if ok else 'OUT'}")
-        print(f"wrote {REPORT}; {'PASS' if not bad else 'FAIL: ' + str(bad)}")
-        return 0 if not bad else 1
+                print(f"{cn:14s} {key:13s} ref {ref:.5g} model {mod:.5g} {txt} "
+                      f"{'shown' if ok is None else 'ok' if ok else 'OUT'}")
+        bad = [v for v in vds if not v.passed]
+        print(f"wrote {REPORT}; {len(vds)} verdicts, " + ("all PASS" if not bad else f"{len(bad)} FAIL: " + ", ".join(
+            f"{v.corner}/{v.figure} ({'not measured' if not v.measured else f'{v.value:.4g} > {v.limit:g}'})"
+            for v in bad)))
+        from . import unmet     # a failure listed in spec/unmet.yaml does not fail the command; any other does
+        try:
+            unmet.assert_met(vds)
+        except AssertionError as exc:
+            print(exc)
+            return 1
+        return 0
     return 0
 
 

@@ -46,7 +46,6 @@ def prepare(fresh: bool = False) -> dict:
     if fresh or not gds.exists():
         layout.build_block(TOP)
     t["t_build"] = time.time() - t0
-    meta = json.loads((gds.parent / f"{TOP}.layout.json").read_text())
     so = env.BUILD / "layout" / "signoff.json"      # `make layout`: DRC and LVS of the same generators
     if so.exists():
         row = next((r for r in json.loads(so.read_text()) if r["block"] == TOP), None)
@@ -69,10 +68,19 @@ def prepare(fresh: bool = False) -> dict:
     fit = json.loads(fit_f.read_text())
     pre, pre_qs = rb.submission_netlists(env.REPO / "blocks" / TOP / "xschem", "postlayout-pre")
     out = {"pre": pre, "pre_qs": pre_qs, "full": full, "reduced": red, "fit": fit, "extract": x,
-           "area_m2": meta["area_um2"] * 1e-12, "bbox": meta["bbox"], **t}
+           **_area(gds), **t}
     for k in ("full", "reduced"):
         out[f"{k}_qs"] = rb.quasi_static(out[k], d / f"{TOP}_pex_{k}_qs.spice", caps=pre)
     return out
+
+
+def _area(gds: Path) -> dict:
+    """The area row from the GDS's top-cell bounding box, by the function the datasheet and the LEF use
+    (views.area_figure; the generator's own box in layout.json can differ from the drawn extent)."""
+    from . import views
+    info = views.layout_info(gds)
+    f = views.area_figure(info)
+    return {"area_m2": f.values["layout"], "bbox": info["bbox"]}
 
 
 def quasi(qs: Path, tag: str, cl: list) -> dict:

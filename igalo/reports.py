@@ -29,7 +29,7 @@ from . import env
 SPEC = ["spec/ldo.yaml", "spec/corners.yaml", "igalo/spec.py", "igalo/corners.py", "igalo/verdicts.py"]
 SCH = {b: [f"blocks/{b}/xschem/*.sch", f"blocks/{b}/xschem/*.sym"]
        for b in ("ldo_pass", "ea_miller", "clk_gen", "clk_booster", "sc_shifter", "ldo_nmos_db")}
-REG_SCH = [p for b in SCH for p in SCH[b]]
+REG_SCH = [p for b in SCH for p in SCH[b]] + ["igalo/xsch.py"]
 LAYOUT = ["igalo/lygen.py", "igalo/lycells.py", "igalo/lytech.py", "igalo/lypins.py", "igalo/layout.py",
           "spec/layout_tech.yaml", "blocks/*/layout/*.py"]
 PEX = ["igalo/pex.py", "igalo/pexcouple.py"]
@@ -70,10 +70,11 @@ REPORTS = {
                                                   + PEX + ["igalo/clk_post.py", "igalo/clk_benches.py",
                                                            "igalo/soa.py", "labs/03_clock_booster/grader/checks.py"],
                                                   "python -m igalo.clk_post"),
-    "blocks/ldo_nmos_db/views/ldo_nmos_db.lef": ("gen", LAYOUT + ["igalo/views.py", "blocks/ldo_nmos_db/views/pins.yaml",
+    "blocks/ldo_nmos_db/views/ldo_nmos_db.lef": ("gen", LAYOUT + REG_SCH + ["igalo/views.py", "blocks/ldo_nmos_db/views/pins.yaml",
                                                                   "blocks/ldo_nmos_db/xschem/ldo_nmos_db.sym"],
                                                  "make views"),
-    "blocks/ldo_nmos_db/docs/ldo_nmos_db_model.md": ("gen", SPEC + REG_SCH + REG_BENCH + MODEL, "make model"),
+    "blocks/ldo_nmos_db/docs/ldo_nmos_db_model.md": ("gen", SPEC + REG_SCH + REG_BENCH[:3] + MODEL,
+                                                     "make model (make model-compare: the comparison only)"),
     "blocks/sram16x16/docs/sram16x16_cell_datasheet.md": ("gen", SRAM + ["igalo/sram_char.py",
                                                                          "labs/08_sram_characterization/reference/*"],
                                                           "make sram-char"),

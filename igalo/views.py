@@ -2,7 +2,9 @@
 symbol, the schematic and the layout, the LEF written from the layout by Magic, and their agreement.
 
   python -m igalo.views lef [--gds X.gds]   layout (generated into build/views/layout unless given) -> Magic
-                                            `lef write` -> blocks/ldo_nmos_db/views/ldo_nmos_db.lef, then the check
+                                            `lef write` -> blocks/ldo_nmos_db/views/ldo_nmos_db.lef (written
+                                            through igalo/reports.py: its last line is the digest stamp, a `#`
+                                            comment), then the check
   python -m igalo.views check [--lef X]     read the LEF back and hold it against the layout, the symbol and the
                                             schematic; exit 1 on any difference
 
@@ -66,10 +68,10 @@ def layout_info(gds: Path, top: str = BLOCK) -> dict:
     return json.loads(out.read_text())
 
 
-def build_layout() -> Path:
-    """The regulator's GDS from its generator, into build/views/layout (about 5 s; never committed)."""
+def build_layout(out_dir: Path | None = None) -> Path:
+    """The regulator's GDS from its generator, into build/views/layout or out_dir (about 5 s; never committed)."""
     from .layout import build_block
-    return build_block(BLOCK, env.BUILD / "views" / "layout")["gds"]
+    return build_block(BLOCK, Path(out_dir or env.BUILD / "views" / "layout"))["gds"]
 
 
 # ------------------------------------------------------------------------------------------------ LEF
@@ -101,15 +103,21 @@ def write_lef(gds: Path, out: Path = LEF, top: str = BLOCK, pins: Path = PINS, i
                        env=env.sim_env(), capture_output=True, text=True, timeout=600)
     if not tmp.exists():
         raise RuntimeError(f"magic wrote no LEF (exit {p.returncode}): {(p.stdout + p.stderr)[-1500:]}")
-    # Magic's header carries no date; the file is committed as written
-    out.write_text(tmp.read_text())
+    # Magic's header carries no date. The committed LEF goes through igalo/reports.py: its last line is the digest
+    # stamp, a LEF comment (`# igalo-digest ...` after END LIBRARY), which read_lef, Magic's `lef read` and
+    # OpenROAD's `read_lef` skip (tests/test_lab06.py reads it back with each)
+    from . import reports
+    if out.resolve() == LEF.resolve():
+        reports.write(out, tmp.read_text())
+    else:
+        out.write_text(tmp.read_text())
     return out
 
 
 def read_lef(path: Path) -> dict:
     """A small LEF reader: {macro, class, origin, size, pins: {name: {direction, use, ports: [(layer, rect)]}},
-    obs: {layer: [rect]}}."""
-    text = Path(path).read_text()
+    obs: {layer: [rect]}}. Comments (`#` to the end of a line: the digest stamp) are dropped first."""
+    text = re.sub(r"#[^\n]*", "", Path(path).read_text())
     m = re.search(r"^MACRO (\S+)(.*?)^END \1", text, re.M | re.S)
     if not m:
         raise ValueError(f"{path}: no MACRO")
@@ -218,32 +226,145 @@ if __name__ == "__main__":
 
 
 # ------------------------------------------------------------------------------------------------ datasheet
+POSTLAYOUT = BLOCK_DIR / "docs" / "postlayout.md"
+POSTLAYOUT_CMD = "make postlayout-long (python -m igalo.postlayout --clocked a)"
+
+
 def area_figure(info: dict | None = None):
     """The area row from the layout's bounding box (the GDS is generated when none is given)."""
     from . import spec
     info = info or layout_info(build_layout())
     x0, y0, x1, y1 = info["bbox"]
     return spec.Figure("area", "max", {"layout": (x1 - x0) * (y1 - y0) * 1e-12},
-                       label=f"layout bounding box {x1 - x0:.1f} x {y1 - y0:.1f} um")
+                       label=f"layout bounding box {x1 - x0:.2f} x {y1 - y0:.2f} um")
 
 
-def postlayout_figures(path: Path | None = None) -> dict:
-    """{(row, key): {corner: value}} of the post-layout results (igalo/postlayout.py, Lab 5) when they exist."""
-    path = Path(path or env.BUILD / "pex" / "postlayout.json")
+def area_verdict(info: dict | None = None, check: str = "views.area_verdict"):
+    """The regulator's area as a sign-off verdict (view 'layout', corner 'all'): the value of area_figure (the
+    datasheet's and the LEF's extent: the GDS top cell's bounding box) held against the area row of spec/ldo.yaml."""
+    from . import spec, verdicts
+    f = area_figure(info)
+    return verdicts.held(BLOCK, "area.max", "all", "layout", f.values["layout"], spec.limit("area", "max"), "max",
+                         check, f.label)
+
+
+def postlayout_verdicts(path: Path | None = None) -> dict:
+    """{(row, key): {corner: Verdict}} of the regulator after layout: the verdict section (igalo/verdicts.py) of the
+    committed, digest-checked blocks/ldo_nmos_db/docs/postlayout.md (rows: block ldo_nmos_db, figure '<row>.<key>',
+    one per corner, view 'extracted'). A report that is missing, has no such section or no such row is an error
+    naming the command that writes it: the datasheet never prints a post-layout column it cannot back."""
+    from . import verdicts
+    path = Path(path or POSTLAYOUT)
     if not path.exists():
-        return {}
-    data = json.loads(path.read_text())
-    out = {}
-    for f in (data.get("fig_post") or {}).values():
-        if isinstance(f, dict) and f.get("values"):
-            out[(f["row"], f["key"])] = {k: v for k, v in f["values"].items() if v is not None}
+        raise FileNotFoundError(f"{path} does not exist: the datasheet's post-layout column reads its verdict "
+                                f"section; write it with `{POSTLAYOUT_CMD}`")
+    try:
+        got = verdicts.parse_section(path.read_text(), str(path))
+    except ValueError as exc:
+        raise ValueError(f"{exc}: the datasheet's post-layout column reads that section; regenerate the report "
+                         f"with `{POSTLAYOUT_CMD}`") from exc
+    out: dict = {}
+    for v in got:
+        if v.block != BLOCK or v.view != "extracted":
+            continue
+        row, dot, key = v.figure.partition(".")
+        if not dot or not key:
+            raise ValueError(f"{path}: verdict figure {v.figure!r} is not '<row>.<key>'")
+        out.setdefault((row, key), {})[v.corner] = v
+    if not out:
+        raise ValueError(f"{path}: its verdict section holds no {BLOCK} row of view 'extracted'; regenerate it with "
+                         f"`{POSTLAYOUT_CMD}`")
     return out
+
+
+def postlayout_section(report, post: dict, source: str = "docs/postlayout.md") -> list:
+    """The datasheet's 'Post-layout values' rows: per figure of the table, the worst value over the corners on the
+    schematic (this datasheet's runs) and on the extracted layout (`post`: postlayout_verdicts), each with its
+    verdict against our limit. A figure without an extracted value at some corner is not measured there: FAIL."""
+    from . import spec, verdicts
+    md = ["## Post-layout values", "",
+          f"Worst value over the corners, schematic (this datasheet's runs) against extracted layout (the verdict "
+          f"section of `{source}`, `{POSTLAYOUT_CMD}`), each with its verdict against our limit. A figure not "
+          "measured after layout at a corner is a FAIL there (it is a row of `spec/unmet.yaml`).", "",
+          "| figure | our limit | schematic | verdict | post-layout | verdict |", "|---|---|---|---|---|---|"]
+    for f in report.figures:
+        unit = f.unit or spec.unit_of(f.row, f.key)
+        sense = f.sense()
+        pick = max if sense == "max" else min
+        lim = spec.limit(f.row, f.key)
+        sfx = {"deg": "°", "degC": " °C", "m^2": ""}.get(unit, unit)     # as spec.SpecReport: _fmt writes mm2 itself
+
+        def fmt(v):
+            return spec._fmt(v, unit) + sfx
+        if f.row == "area":            # a figure of the layout itself: no schematic value
+            pre, pre_v = "– (measured on the layout)", "–"
+        elif f.values:
+            vs = [verdicts.held(BLOCK, f"{f.row}.{f.key}", cn, "schematic", v, lim, sense, "datasheet")
+                  for cn, v in f.values.items()]
+            measured = [v.value for v in vs if v.measured]
+            bad = [v.corner for v in vs if not v.passed]
+            pre = fmt(pick(measured)) if measured else "not measured"
+            pre_v = "PASS" if not bad else f"**FAIL** at {', '.join(bad)}"
+        else:
+            pre, pre_v = "not measured", "**FAIL**"
+        pv = post.get((f.row, f.key))
+        if not pv:
+            post_s, post_v = "not measured", f"**FAIL**: no extracted value in {source}"
+        else:
+            measured = [v.value for v in pv.values() if v.measured]
+            bad = [v for v in pv.values() if not v.passed]
+            post_s = fmt(pick(measured)) if measured else "not measured"
+            unmeasured = [v.corner for v in pv.values() if not v.measured]
+            if unmeasured and measured:
+                post_s += f" (not measured at {', '.join(unmeasured)})"
+            post_v = "PASS" if not bad else "**FAIL** at " + ", ".join(
+                f"{v.corner}" + ("" if v.measured else f" ({v.reason[:80]})") for v in bad)
+        md.append(f"| {f.row}.{f.key} | {fmt(lim)} | {pre} | {pre_v} | {post_s} | {post_v} |")
+    md.append("")
+    return md
+
+
+def model_section(model_rows: dict) -> list:
+    """The datasheet's model rows: per figure, the largest model-vs-transistor error over the corners and whether
+    its tolerance held; a figure whose transistor-level reference is missing at a corner is not measured there
+    (not held: FAIL); a figure the model only shows ('report' kind, or PSRR below its row's VIN range) says so."""
+    from .ldo_model import TOLERANCE
+    md = ["## Behavioural model (system simulation only)", "",
+          "`model/ldo_nmos_db.va` (OpenVAF → ngspice OSDI), parameters fitted by `make model`; largest "
+          "model-vs-transistor error per figure over the corners, same benches (detail and verdicts: "
+          "`docs/ldo_nmos_db_model.md`).", "", "| figure | kind | largest error | tolerance held |",
+          "|---|---|---|---|"]
+    for key in TOLERANCE:
+        rr = [(cn, r) for cn, rows in model_rows.items() for r in rows if r[0] == key]
+        if not rr:
+            continue
+        measured = [(cn, r) for cn, r in rr if r[3] == r[3]]
+        measured = [(cn, r) for cn, r in measured if r[4] is not None] or measured     # the held ones first
+        worst = max(measured, key=lambda cr: abs(cr[1][3]))[1][5] if measured else "not measured"
+        held = [(cn, r) for cn, r in rr if r[4] is not None]
+        shown = [cn for cn, r in rr if r[4] is None]
+        fails = [cn for cn, r in held if not r[4]]
+        if not held:
+            verdict = "not held: shown only"
+        elif fails:
+            unmeas = [cn for cn, r in held if not r[4] and r[1] != r[1]]
+            verdict = (f"**no** at {', '.join(fails)}" +
+                       (f" (no transistor-level reference at {', '.join(unmeas)}: not measured)" if unmeas else ""))
+        else:
+            verdict = "yes"
+        if held and shown:
+            verdict += f"; shown, not held, at {', '.join(shown)}"
+        md.append(f"| {key}: {TOLERANCE[key][3]} | {TOLERANCE[key][2]} | {worst} | {verdict} |")
+    md.append("")
+    return md
 
 
 def datasheet_sections(report, info: dict | None = None, model_rows: dict | None = None,
                        post_path: Path | None = None) -> list:
     """Markdown sections of the regulator's datasheet that the Lab 4 sheet lacks: pins (symbol, LEF, layout),
-    operating conditions (spec rows), the post-layout column, the behavioural model's error per figure."""
+    operating conditions (spec rows), the post-layout column with its verdicts (from the committed
+    docs/postlayout.md's verdict section, or post_path: an error when it has none), the behavioural model's error
+    per figure."""
     from . import spec
     info = info or layout_info(build_layout())
     sym, table = symbol_pins(), pin_table()
@@ -269,37 +390,10 @@ def datasheet_sections(report, info: dict | None = None, model_rows: dict | None
            f"| | | pF | {spec.row('loop')['brief']} |",
            f"| Minimum load (the internal divider is the bleeder, ≥ {spec.limit('iload_min', 'bleeder_min') * 1e6:g} µA) "
            f"| {spec.limit('iload_min', 'min'):g} | | | A | {spec.row('iload_min')['brief']} |", ""]
-    post = postlayout_figures(post_path)
-    md += ["## Post-layout values", ""]
-    if not post:
-        md += ["No post-layout results in this build (`make postlayout`, Lab 5, writes build/pex/postlayout.json); "
-               "the column comes back when they exist.", ""]
-    else:
-        md += ["Worst value over the corners, schematic against extracted layout (`make postlayout`).", "",
-               "| figure | our limit | schematic | post-layout |", "|---|---|---|---|"]
-        for f in report.figures:
-            unit = f.unit or spec.unit_of(f.row, f.key)
-            pick = max if f.sense() == "max" else min
-            pv = post.get((f.row, f.key))
-            pre = pick(f.values.values()) if f.values else float("nan")
-            sfx = "" if unit == "m^2" else unit          # spec._fmt writes mm2 itself
-            md.append(f"| {f.row}.{f.key} | {spec._fmt(spec.limit(f.row, f.key), unit)}{sfx} | "
-                      f"{spec._fmt(pre, unit)}{sfx} | "
-                      f"{(spec._fmt(pick(pv.values()), unit) + sfx) if pv else '–'} |")
-        md.append("")
+    post_path = Path(post_path or POSTLAYOUT)
+    src = (str(post_path.relative_to(BLOCK_DIR)) if post_path.resolve().is_relative_to(BLOCK_DIR.resolve())
+           else post_path.name)
+    md += postlayout_section(report, postlayout_verdicts(post_path), src)
     if model_rows:
-        from .ldo_model import TOLERANCE
-        md += ["## Behavioural model (system simulation only)", "",
-               "`model/ldo_nmos_db.va` (OpenVAF → ngspice OSDI), parameters fitted by `make model`; largest "
-               "model-vs-transistor error per figure over the corners, same benches (detail: "
-               "`docs/ldo_nmos_db_model.md`).", "", "| figure | kind | largest error | tolerance held |",
-               "|---|---|---|---|"]
-        for key in TOLERANCE:
-            rr = [r for rows in model_rows.values() for r in rows if r[0] == key]
-            if not rr:
-                continue
-            worst = max(rr, key=lambda r: abs(r[3]) if r[3] == r[3] else float("inf"))
-            md.append(f"| {key}: {TOLERANCE[key][3]} | {TOLERANCE[key][2]} | {worst[5]} | "
-                      f"{'yes' if all(r[4] for r in rr) else '**no**'} |")
-        md.append("")
+        md += model_section(model_rows)
     return md

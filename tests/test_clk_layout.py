@@ -7,8 +7,8 @@ floorplan properties that keep the extracted clock close to the schematic, check
 from igalo import layout
 
 
-def test_clk_gen_nodes_stay_local():
-    r = layout.build_block("clk_gen")
+def test_clk_gen_nodes_stay_local(tmp_path):
+    r = layout.build_block("clk_gen", tmp_path / "clk_gen")      # its own folder: build/layout is make layout's
     meta = r["meta"]
     assert not {f"r{k}" for k in range(5)} & set(meta["spines"]), meta["spines"]
     assert {f"CO{k}" for k in range(5)} <= set(meta["caps_over"])

@@ -1,11 +1,14 @@
 """Lab 5 (layout): the tech table's choices against the kit's rules, the LVS-reason reader, the grader on the
-reference generators (ea_miller DRC + LVS + guard ring; whole regulator sense shield) and every planted layout
+reference generators (ea_miller DRC + LVS + guard ring; whole regulator sense shield and ring), their sign-off
+verdicts and the regulator's area held against spec/unmet.yaml (igalo/unmet.py), and every planted layout
 fault failing for its stated reason: LVS for the mis-sized device (a size error, not a connectivity one), the
 short and the open (connectivity, not size); DRC for the squeezed spacing; the layer check for the removed
 ring, the ring with a gap and the removed shield."""
+from pathlib import Path
+
 import pytest
 
-from igalo import grading, layout, lytech
+from igalo import grading, layout, lytech, spec, unmet, verdicts, views
 
 FAULTS = {f["name"]: f for f in grading.load_faults("05")}
 
@@ -25,11 +28,66 @@ def test_lvsdb_reasons_tell_size_from_connectivity():
     assert layout.lvsdb_reasons(child) == {"size": 0, "net": 0, "device": 0, "pin": 1}
 
 
-def test_reference_passes():
+def layout_verdicts(checks: list) -> list:
+    """The sign-off verdicts (igalo/verdicts.py, view 'layout') of the grader's checks on the reference: ea_miller's
+    DRC count, LVS (exact: the three LVS checks) and guard ring; the whole regulator's guard ring and sense shield.
+    A check the grader did not report is a failure (not measured)."""
+    by = {c.id: c for c in checks}
+    out = []
+    if "drc" in by:
+        out.append(layout.drc_verdict("ea_miller", by["drc"].figures or {}, "grade-05"))
+        assert (out[-1].value == 0) == by["drc"].passed, (out[-1], by["drc"].line())
+    else:
+        out.append(verdicts.not_measured("ea_miller", "drc", "all", "layout", "grade-05", "the grader ran no DRC",
+                                         0.0, "max"))
+    out.append(layout.lvs_verdict_of_checks("ea_miller", checks, "grade-05"))
+    for block, figure, cid in (("ea_miller", "guard_ring", "guard_ring"), ("ldo_nmos_db", "guard_ring", "guard_ring_top"),
+                               ("ldo_nmos_db", "sense_shield", "sense_shield")):
+        c = by.get(cid)
+        out.append(verdicts.Verdict(block, figure, "all", "layout", c.passed, None, None, "", "grade-05", c.message)
+                   if c else verdicts.not_measured(block, figure, "all", "layout", "grade-05",
+                                                   f"the grader reported no {cid} check"))
+    return out
+
+
+def test_reference_passes(tmp_path):
+    """The grader on the reference generators; its sign-off figures, and the regulator's area measured as the
+    datasheet and the LEF measure it (igalo/views.area_verdict), held against spec/unmet.yaml."""
     checks = grading.grade("05")
-    assert checks and all(c.passed for c in checks), [c.line() for c in checks if not c.passed]
     assert {c.id for c in checks} >= {"drc", "lvs_match", "lvs_sizes", "lvs_connectivity", "guard_ring",
-                                      "sense_shield"}
+                                      "sense_shield", "guard_ring_top"}, [c.line() for c in checks]
+    info = views.layout_info(views.build_layout(tmp_path / "layout"))
+    vds = layout_verdicts(checks) + [views.area_verdict(info, "test_lab05")]
+    assert len(vds) == 6
+    unmet.assert_met(vds)
+    # every grader check is a verdict above or one of the LVS three behind the lvs verdict: none passes unseen
+    lvs = next(v for v in vds if v.figure == "lvs")
+    assert lvs.passed == all(c.passed for c in checks if c.id.startswith("lvs_")), lvs
+
+
+def test_layout_verdicts_fail_where_the_checks_fail():
+    """The verdict makers cannot pass a failing layout: a DRC count above 0, an LVS check that failed or did not
+    run, a layer check missing or failing, an area above the limit; no grader check, no pass."""
+    from igalo.grading import Check
+    ok = [Check("drc", True, "0 errors", {}), Check("lvs_match", True, "match"), Check("lvs_sizes", True, "0"),
+          Check("lvs_connectivity", True, "0"), Check("guard_ring", True, "ring"),
+          Check("guard_ring_top", True, "ring"), Check("sense_shield", True, "shield")]
+    assert all(v.passed for v in layout_verdicts(ok))
+    bad = [Check("drc", False, "3 errors", {"M1.b": 2, "Act.a": 1}), Check("lvs_match", True, "match"),
+           Check("lvs_sizes", False, "1 size"), Check("guard_ring_top", False, "gap")]
+    got = {(v.block, v.figure): v for v in layout_verdicts(bad)}
+    assert got[("ea_miller", "drc")].value == 3.0 and not got[("ea_miller", "drc")].passed
+    assert not got[("ea_miller", "lvs")].passed and "lvs_connectivity" in got[("ea_miller", "lvs")].reason
+    assert not got[("ea_miller", "guard_ring")].passed and not got[("ea_miller", "guard_ring")].measured
+    assert not got[("ldo_nmos_db", "guard_ring")].passed and not got[("ldo_nmos_db", "sense_shield")].passed
+    lv = layout.LvsResult(True, {"a/a": "Match"}, "Comparison mode: PASS", Path("lvs"),
+                          {"size": 0, "net": 0, "device": 0, "pin": 1})
+    assert not layout.lvs_verdict("ea_miller", lv, "t").passed          # a lost pin under a 'match' fails
+    assert not layout.layer_verdicts("ldo_nmos_db", [{"id": "guard_ring", "passed": True, "message": "ok"}], "t")[1].passed
+    lim = spec.limit("area", "max")
+    side = (lim * 1.1) ** 0.5 * 1e6
+    assert not views.area_verdict({"bbox": [0.0, 0.0, side, side]}, "t").passed
+    assert views.area_verdict({"bbox": [0.0, 0.0, side * 0.9, side * 0.9]}, "t").passed
 
 
 @pytest.mark.parametrize("name", sorted(FAULTS))

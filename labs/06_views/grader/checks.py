@@ -79,16 +79,19 @@ def run_checks(submission: Path, scope: dict | None = None) -> list[Check]:
                 continue
             rows, c = rows_of[g]
             keys = GROUPS[g][1]
+            # a figure of the group is held at the grading corner (ok True); out of tolerance, not measured on
+            # either side (no error: ldo_model.compare) or shown only (ok None) all fail the group
+            missing = [k for k in keys if k not in rows or rows[k][3] != rows[k][3]]
             bad = [f"{k}: transistor {rows[k][1]:.4g}, model {rows[k][2]:.4g}, {rows[k][5]}" for k in keys
-                   if k in rows and not rows[k][4]]
-            missing = [k for k in keys if k not in rows or rows[k][1] != rows[k][1]]
+                   if k in rows and k not in missing and rows[k][4] is not True]
             checks.append(Check(g, not bad and not missing,
-                                "; ".join(bad + [f"{k}: not measured" for k in missing]) or
+                                "; ".join(bad + [f"{k}: not measured" + (f" ({rows[k][5]})" if k in rows else "")
+                                                 for k in missing]) or
                                 f"{len(keys)} figures within tolerance of the transistor level at {c.label()}: " +
                                 ", ".join(f"{k} {rows[k][5].split(' (tol')[0]}" for k in keys),
                                 {k: rows[k][2] for k in keys if k in rows}))
     if "lef" in want:
-        gds = views.build_layout()
+        gds = views.build_layout(env.BUILD / "grade" / "06_views" / tag / "layout")     # a folder of its own
         info = views.layout_info(gds)
         lef = env.BUILD / "grade" / "06_views" / tag / "ldo_nmos_db.lef"
         try:

@@ -43,7 +43,12 @@ the spacing rules (DRC), ring removed, ring with a 2 um gap, shield removed (lay
 
 ## The whole regulator (`make layout`, about 10 minutes; not part of `make test`)
 Every block and the whole `ldo_nmos_db` built, DRC, LVS and the layer checks; the report is
-`build/layout/signoff.json`. The whole regulator is laid out as one cell: amplifier in its ring, clock generator
+`build/layout/signoff.json`. Each check is a verdict (`igalo/verdicts.py`, view `layout`, corner `all`): per
+block `drc` (the error count against 0), `lvs` (the exact match read from the .lvsdb), `guard_ring` and
+`sense_shield` (the layer checks), and the regulator's `area.max`, measured as the datasheet and the LEF measure
+it (the GDS top cell's bounding box, `igalo/views.area_verdict`) against the area row. The command fails on a
+failing verdict that `spec/unmet.yaml` does not list; `make test` holds the same verdicts of the grader's run on
+the reference (ea_miller's DRC, LVS and ring, the whole regulator's ring and shield, and the area). The whole regulator is laid out as one cell: amplifier in its ring, clock generator
 with four boosters, SC network, pass device (two stacked pairs of half-arrays of 98-99 fingers, each pair on a
 shared VIN bus) and divider (also the bleeder; the block has no decap: the 100 pF is the load's, spec row
 `area`), the last two drawn under C_S (section Area). In the top channel the pass device's gate G and the

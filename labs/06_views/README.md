@@ -62,8 +62,10 @@ Planted wrong solutions the grader must fail (`make faults-06`): the output stag
 - `make model`: fit the parameters and compare (`blocks/ldo_nmos_db/docs/ldo_nmos_db_model.md`).
 - `make`: the regulator's datasheet `blocks/ldo_nmos_db/docs/ldo_nmos_db_datasheet.md`, generated from the
   measured results: pins, operating conditions, the spec table (brief target, our limit, typical and corner
-  values, MC spread), area from the layout, post-layout values when `make postlayout` has run, the model's
-  error per figure, and the plots.
+  values, MC spread), area from the layout (the GDS top cell's bounding box, the LEF's SIZE), the post-layout
+  values each with its verdict (read from the verdict section of `docs/postlayout.md`; the datasheet refuses
+  to build without it, and a figure not measured after layout is a FAIL), the model's error per figure, and
+  the plots.
 
 ## What is fitted and what is predicted
 The model-vs-transistor report marks each figure: *fitted* (a parameter was calibrated on it: VOUT at no load,
@@ -76,4 +78,12 @@ is shown beside the transistor level with its error but not held: the supply cou
 calibrated on the two PSRR tones, which does not give the step's shape. A fitted figure's error
 shows the fit closed; a predicted one's shows the model's physics is right. PSRR at VIN 1.35 V is reported, not
 held: the psrr row applies from 1.5 V (spec/ldo.yaml), and at 1.35 V and 20 mA the regulator sits at the edge
-of dropout.
+of dropout. The start-up time is shown, not held, too (the model's C_S charges as a first-order battery, the
+real one in clock steps).
+
+Each held figure at each corner is a verdict (`igalo/verdicts.py`: block `ldo_nmos_db`, figure
+`model.<figure>`, view `model`; value the size of the model's error, limit its tolerance), listed in the
+report's `## Verdicts` section and held by `make test` against `spec/unmet.yaml`. A figure whose
+transistor-level reference is missing (a clocked run not yet in `model/transistor_results.json`) or NaN is
+not measured: a FAIL, and a row of that list until `make model-ref` and `make model` bring it. A figure shown
+but not held gives no verdict and every table says "not held".
