@@ -408,7 +408,7 @@ def ldo_nmos_db_verdicts(res: dict, corner_list: list, view: str, check: str, ar
     return out
 
 
-def ldo_nmos_db_sheet(corner_list=None, n_mc: int | None = None):
+def ldo_nmos_db_sheet(corner_list=None, n_mc: int | None = None, clocked_corners: list | None = None):
     """Datasheet of the whole regulator (Lab 4 reference): every bench of igalo/reg_benches.py at the short corner
     set plus the Monte Carlo; plain ngspice (README: where CACE falls short). The clocked runs: A and B at every
     corner of the short set (DATASHEET_CLOCKED in the Lab 4 grader, cached waveforms reused)."""
@@ -426,6 +426,8 @@ def ldo_nmos_db_sheet(corner_list=None, n_mc: int | None = None):
     # the schematic's own folder holds only the top cell; the netlister finds the others in blocks/*/xschem
     from .grading import lab_dir, load_module
     cl = load_module(lab_dir("04") / "grader" / "checks.py", "lab04_checks_ds").DATASHEET_CLOCKED
+    if clocked_corners is not None:   # a generation that leaves some clocked runs out says so; their figures fail
+        cl = {p: [c for c in cs if c in clocked_corners] for p, cs in cl.items()}
     res = rb.evaluate(sub, "datasheet", corner_list, n_mc=n_mc,
                       clocked_corners=None if os.environ.get("IGALO_LONG") == "1" else cl)
     figs = ldo_nmos_db_figures(res, corner_list)
@@ -498,7 +500,7 @@ def ldo_nmos_db_sheet(corner_list=None, n_mc: int | None = None):
     for c in corner_list:
         if c.name not in A and c.name not in B:
             err = res["a"].get(c.name, {}).get("error") or res["b"].get(c.name, {}).get("error") or \
-                "not run (clocked long form: IGALO_LONG=1 make)"
+                "clocked runs not made in this generation (its figures are not measured: verdicts below)"
             rows.append(f"| {c.label()} | {err[:140]} |")
             continue
         r = {**A.get(c.name, {}), **B.get(c.name, {})}
@@ -533,36 +535,54 @@ def ldo_nmos_db_sheet(corner_list=None, n_mc: int | None = None):
     return report
 
 
+SHEETS = ("milestone1", "ldo_pass", "ea_miller", "clk_gen", "ldo_nmos_db", "sram16x16")
+
+
 def main(argv=None) -> int:
-    sys.path.insert(0, str(env.REPO / "analysis"))
-    importlib.import_module("milestone1").main()
+    """`make datasheets`: every sheet (--only some of them); --clocked-corners narrows the regulator's clocked runs
+    (the figures of the others are then 'not measured' in its verdicts, and fail)."""
+    import argparse
+    ap = argparse.ArgumentParser(prog="igalo.datasheets")
+    ap.add_argument("--only", default=",".join(SHEETS), help="comma list of " + ", ".join(SHEETS))
+    ap.add_argument("--clocked-corners", default=None, help="comma list: the regulator's clocked runs there only")
+    a = ap.parse_args(argv)
+    only = [x for x in a.only.split(",") if x]
+    unknown = set(only) - set(SHEETS)
+    if unknown:
+        ap.error(f"unknown sheets {sorted(unknown)}")
     ok = True
-    res = cacerun.run(env.REPO / "blocks" / "ldo_pass" / "cace" / "ldo_pass.yaml", keep_docs=False)
-    for f in cacerun.summaries(env.REPO / "blocks" / "ldo_pass" / "cace" / "ldo_pass.yaml"):
-        reports.stamp_file(f)
-    report = ldo_pass_sheet(res)
-    print(f"\nldo_pass (CACE {res.status}, {res.rundir}):\n{report.table()}\n")
-    ok &= report.ok and res.returncode == 0
-    res = cacerun.run(env.REPO / "blocks" / "ea_miller" / "cace" / "ea_miller.yaml", keep_docs=False)
-    for f in cacerun.summaries(env.REPO / "blocks" / "ea_miller" / "cace" / "ea_miller.yaml"):
-        reports.stamp_file(f)
-    report = ea_miller_sheet(res)
-    print(f"\nea_miller (CACE {res.status}, {res.rundir}):\n{report.table()}\n")
-    ok &= report.ok and res.returncode == 0
-    report = clk_gen_sheet()
-    print(f"\nclk_gen:\n{report.table()}\n")
-    ok &= report.ok
-    report = ldo_nmos_db_sheet()
-    print(f"\nldo_nmos_db (the whole regulator):\n{report.table()}\n")
-    # the whole regulator does not yet meet every row (issue 5 open: PSRR, line step at 20 mA); its datasheet
-    # says which and by how much, and `make` still finishes so that every other datasheet is built
-    if not report.ok:
-        print("ldo_nmos_db FAILS: " + ", ".join(f"{f.row}.{f.key}" for f in report.failures())
-              + " (issue 5 open; see blocks/ldo_nmos_db/docs/ldo_nmos_db_datasheet.md)")
-    from . import sram_char   # Lab 8: the SRAM bitcell's noise margins, write-trip and retention (with plots)
-    cell_ok = sram_char.datasheet()
-    print(f"\nsram16x16 bitcell: {'PASS' if cell_ok else 'FAIL'} (blocks/sram16x16/docs/sram16x16_cell_datasheet.md)")
-    ok &= cell_ok
+    if "milestone1" in only:
+        sys.path.insert(0, str(env.REPO / "analysis"))
+        importlib.import_module("milestone1").main()
+    for block, sheet in (("ldo_pass", ldo_pass_sheet), ("ea_miller", ea_miller_sheet)):
+        if block not in only:
+            continue
+        ds = env.REPO / "blocks" / block / "cace" / f"{block}.yaml"
+        res = cacerun.run(ds, keep_docs=False)
+        for f in cacerun.summaries(ds):
+            reports.stamp_file(f)
+        report = sheet(res)
+        print(f"\n{block} (CACE {res.status}, {res.rundir}):\n{report.table()}\n")
+        ok &= report.ok and res.returncode == 0
+    if "clk_gen" in only:
+        report = clk_gen_sheet()
+        print(f"\nclk_gen:\n{report.table()}\n")
+        ok &= report.ok
+    if "ldo_nmos_db" in only:
+        cc = a.clocked_corners.split(",") if a.clocked_corners is not None else None
+        report = ldo_nmos_db_sheet(clocked_corners=cc)
+        print(f"\nldo_nmos_db (the whole regulator):\n{report.table()}\n")
+        # the whole regulator does not meet every row after layout (spec/unmet.yaml lists what fails); its
+        # datasheet says which and by how much, and `make` still finishes so that every other sheet is built
+        if not report.ok:
+            print("ldo_nmos_db FAILS: " + ", ".join(f"{f.row}.{f.key}" for f in report.failures())
+                  + " (see blocks/ldo_nmos_db/docs/ldo_nmos_db_datasheet.md and spec/unmet.yaml)")
+    if "sram16x16" in only:
+        from . import sram_char   # Lab 8: the SRAM bitcell's noise margins, write-trip and retention (with plots)
+        cell_ok = sram_char.datasheet()
+        print(f"\nsram16x16 bitcell: {'PASS' if cell_ok else 'FAIL'} "
+              "(blocks/sram16x16/docs/sram16x16_cell_datasheet.md)")
+        ok &= cell_ok
     print("\nDatasheets: blocks/*/docs/*_datasheet.md; hand analysis: docs/milestone1.md")
     from .grading import lab_built
     todo = [lab.name[:2] for lab in sorted(env.LABS.glob("[0-9][0-9]_*")) if not lab_built(lab)]
