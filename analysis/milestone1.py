@@ -1,6 +1,7 @@
 """Milestone 1: confirm or revise each brief row from hand analysis, with the kit's device data beside each formula.
 
-Generates docs/milestone1.md. Every number below is computed here, from the Lab 1 reference sizing and from
+Generates docs/milestone1.md (through igalo.reports.write: the report carries the digest of its inputs, and
+the report digest test names it when they change). Every number below is computed here, from the Lab 1 reference sizing and from
 ngspice operating points of the kit's hv NMOS; the decisions (kept / revised, and why) are read from
 spec/ldo.yaml, which is frozen after this milestone.     python analysis/milestone1.py
 """
@@ -10,7 +11,7 @@ import math
 import statistics
 import sys
 
-from igalo import corners, env, grading, mc, spec
+from igalo import corners, env, grading, mc, reports, spec
 from igalo.devices import op_point, pair_offset_mc, vg_at_current
 
 OUT = env.REPO / "docs" / "milestone1.md"
@@ -72,9 +73,14 @@ def main() -> int:
     vboost_max = sizing.booster_high(d["c2"], d["cpar"], vin_max)
     vg_max = min(d["vb_target"], vin_max) + vin_max - d["vdsat_h"]
     w("## VIN\n")
+    v_hv = spec.limit("vgate_max", "max")
+    over = [f"{n} {v:.3f} V" for n, v in (("the boosted phase", vboost_max), ("the gate", vg_max)) if not v <= v_hv]
     w(f"Highest node voltages at VIN max = {vin_max:g} V: boosted phase (1 + C2/(C2 + C_par))·VIN = "
       f"{vboost_max:.3f} V; pass-device gate V_B + VIN − V_DSsat = {vg_max:.3f} V. The hv rating is "
-      f"{spec.limit('vgate_max', 'max'):g} V (kit model header), so both fit; 2·VIN ≤ 3.3 V is what bounds VIN.\n")
+      f"{v_hv:g} V (kit model header), so "
+      + (f"both fit (margins {(v_hv - vboost_max) * 1e3:.0f} mV and {(v_hv - vg_max) * 1e3:.0f} mV)"
+         if not over else f"**{' and '.join(over)} exceed it**")
+      + f"; 2·VIN ≤ {v_hv:g} V is what bounds VIN.\n")
     w(decision("vin") + "\n")
 
     # VOUT
@@ -204,8 +210,7 @@ def main() -> int:
     for r in spec.load()["rows"]:
         if r["source"] == "added":
             w(f"- **{r['id']}** ({r['figure']}): {' '.join(str(r.get('revised', '')).split())}")
-    OUT.parent.mkdir(parents=True, exist_ok=True)
-    OUT.write_text("\n".join(L) + "\n")
+    reports.write(OUT, "\n".join(L) + "\n")
     print(f"wrote {OUT.relative_to(env.REPO)}")
     return 0
 

@@ -8,6 +8,7 @@ average current from VIN, and the worst terminal-pair voltage of any device.
 """
 from __future__ import annotations
 
+import hashlib
 from pathlib import Path
 
 import numpy as np
@@ -62,7 +63,11 @@ def run(net: Path, corner, vin: float | None = None, t_stop: float = 10e-6, t_me
         for k, g in enumerate(switch_load()):
             load.append(f"XL{o}{k} l{o}{k}d {o} l{o}{k}s l{o}{k}b {g['model']} w={g['w']} l={g['l']}\n"
                         f"VL{o}{k}d l{o}{k}d 0 {g['d']}\nVL{o}{k}s l{o}{k}s 0 {g['s']}\nVL{o}{k}b l{o}{k}b 0 {g['b']}")
-    wave = Path(wave) if wave else env.BUILD / "runs" / f"clk-{corner.name}-{vin:g}.txt"
+    # the default waveform file is named by the netlist simulated, so that two benches of different clock
+    # generators (a grade and a datasheet, two planted faults) never write one file
+    key = hashlib.sha1(f"{Path(net).resolve()}\n{Path(net).read_text()}\n{corner!r}\n{vin!r}\n{t_stop!r}".encode()
+                       ).hexdigest()[:12]
+    wave = Path(wave) if wave else env.BUILD / "runs" / f"clk-{corner.name}-{vin:g}-{key}.txt"
     wave.parent.mkdir(parents=True, exist_ok=True)
     deck = f"""* clock generator and boosters, {corner.label()}
 .include {net}
@@ -92,8 +97,13 @@ wrdata {wave} {' '.join(f'v({n})' for n in save)}
         except ngspice.SimError as exc:
             if "did not converge" not in str(exc) or k == len(INTEGRATION) - 1:
                 raise
-    d = np.loadtxt(wave)
+    d = np.atleast_2d(np.loadtxt(wave))
     t = d[:, 0]
+    # ngspice goes on with the control script after a failed tran: a waveform that stops short is an error, not a
+    # shorter run whose figures look fine
+    if not len(t) or t[-1] < t_stop * (1 - 1e-6):
+        raise ngspice.SimError(f"clock bench {corner.label()}: the transient stopped at "
+                               f"{t[-1] if len(t) else 0:.4g} s of {t_stop:g} s (waveform {wave})")
     col = {n: d[:, 2 * k + 1] for k, n in enumerate(save)}
     m = t >= t_meas
     thr = vin / 2

@@ -10,20 +10,27 @@ Steps:
      extracted nets carry the schematic's names (r0..r4, ck, n1, ...) -- the signed-off GDS itself has labels on
      its pins only
   2. igalo.pex.extract on that copy (flattened device cells, Magic extract + extresist + ext2spice, schematic
-     port order)
+     port order; step 2b there, igalo/pexcouple.py, puts back the couplings extresist drops and sets each
+     networked net's capacitance to the C-only extraction's, so the netlist's capacitance is Magic's own)
   3. per net: Magic's own capacitance of the net (its .ext: to substrate plus every coupling to another net),
      before extresist -- the physical wiring figure; and the sum of the C cards on the net's nodes in the final
-     netlist, which the benches see. extresist adds capacitance on the nodes of a resistor network beside the
-     .ext figure (a lone 12 x 12 um MIM plate: its bottom plate 2.1 fF to substrate in the .ext, 12.5 fF after
-     extresist), so the netlist figure is the pessimistic one
+     netlist, which the benches see. The two agree since step 2b (before it, extresist's copies of couplings onto
+     ground made the netlist figure 1.6-1.9 times the .ext one, and the boosted levels 1.73-1.77 VIN)
   4. the Lab 3 bench on the schematic netlist and on the extracted one (the resistor networks of VSS and VIN
      dropped, their capacitance kept: COLLAPSE), per corner: period, non-overlap, boosted high levels, and the
      safe-operating-area check over every device of the extracted netlist
-  5. the same bench on Magic's extraction without extresist (capacitance only, extract_c): the figures with the
-     .ext capacitances, beside those with the netlist's (skip with --no-c-only)
-Each bench result is cached under a digest of its netlist (bench_one): a rerun only simulates what changed.
+  5. the same bench on Magic's extraction without extresist (capacitance only, extract_c): the same
+     capacitances without the wiring resistance, to show what the resistance adds (skip with --no-c-only)
+  6. the verdicts (igalo/verdicts.py): the Lab 3 design figures -- clock frequency, non-overlap, boosted high level
+     as a share of VIN, inactive level, hv terminal pair, clock current -- per corner, held against the limits the
+     Lab 3 grader holds (its `limits()`: the hv rating and start-up from spec/ldo.yaml, the rest from
+     labs/03_clock_booster/given/inputs.yaml), view `schematic` for the schematic and `extracted` for the RC
+     extraction of step 4; the C-only runs of step 5 are a diagnostic beside them, not held
+Each bench result is cached under a digest of its netlist (bench_one): a rerun only simulates what changed. The
+benches run `--jobs` at a time (default: JOBS, else every core), each ngspice run in its own folder.
 
-Output: build/clk_post/ and the report blocks/clk_gen/docs/clk_gen_postlayout.md (generated).
+Output: build/clk_post/ (the layout in build/clk_post/layout, away from `make layout`'s build/layout) and the
+report blocks/clk_gen/docs/clk_gen_postlayout.md (generated, with its digest stamp: igalo/reports.py).
 """
 from __future__ import annotations
 
@@ -34,11 +41,18 @@ import subprocess
 import time
 from pathlib import Path
 
-from . import clk_benches as cb, corners, env, layout, pex, spec
+from concurrent.futures import ThreadPoolExecutor
+
+import yaml
+
+from . import clk_benches as cb, corners, env, grading, layout, ngspice, pex, reports, spec, verdicts as vd
 
 BLOCK = "clk_gen"
 REPORT = env.REPO / "blocks" / BLOCK / "docs" / f"{BLOCK}_postlayout.md"
 OUT = env.BUILD / "clk_post"
+LAYOUT_DIR = OUT / "layout"
+LAB3 = env.LABS / "03_clock_booster"
+CHECK = "clk_post"
 RING = [f"r{k}" for k in range(5)]
 BOOSTER_NETS = ["OUT", "n1", "phi_lift", "phi_pre", "phi_dis"]
 TARGET = 15e-15          # issue 6: wiring of a ring node and of a booster output
@@ -139,7 +153,7 @@ def _si(tok: str) -> float:
 def extract() -> dict:
     """Steps 1-3: {netlist, caps: {cell: {net: (ext F, netlist F)}}, area, t_extract}."""
     t0 = time.time()
-    r = layout.build_block(BLOCK)
+    r = layout.build_block(BLOCK, out_dir=LAYOUT_DIR)
     cells = [c for c in json.loads(r["json"].read_text())["cells"]]
     gds = labeled(r["gds"], cells)
     x = pex.extract(BLOCK, gds=gds)
@@ -169,7 +183,7 @@ def extract() -> dict:
 def extract_c() -> Path:
     """The same cells (after extract()) extracted with capacitance only, no extresist: Magic's plain parasitic
     extraction, whose node capacitances are the .ext figures; the benches' reduced netlist form. A comparison
-    netlist: how much of the change after layout comes from the capacitance extresist adds (step 3)."""
+    netlist: the extracted one without its wiring resistance (step 5)."""
     d = pex.pex_dir(BLOCK)
     run = d / "magic_c"
     run.mkdir(parents=True, exist_ok=True)
@@ -185,7 +199,7 @@ def extract_c() -> Path:
     raw = run / f"{BLOCK}_c.spice"
     if not raw.exists():
         raise layout.LayoutError(f"Magic wrote no {raw.name}; log {run}")
-    cells = json.loads((env.BUILD / "layout" / BLOCK / f"{BLOCK}.json").read_text())["cells"]
+    cells = json.loads((LAYOUT_DIR / f"{BLOCK}.json").read_text())["cells"]
     form = run / f"{BLOCK}_c_form.spice"
     pex.schematic_form(raw, cells, BLOCK, form)
     out = top_first(form, BLOCK, OUT / f"{BLOCK}_pex_c.spice")
@@ -216,6 +230,53 @@ def bench(net: Path, tag: str, cl: list) -> dict:
     return {c.name: bench_one(net, tag, c) for c in cl}
 
 
+def bench_all(jobs_: list, n: int) -> list:
+    """Several (net, tag, corner) bench runs, n at a time (threads, each waiting on its own ngspice process in its
+    own run folder): [result] in the order given."""
+    def one(j):
+        try:
+            return bench_one(*j)
+        except ngspice.SimError as exc:     # a failed run: its figures are 'not measured', with the error
+            return {"error": " ".join(str(exc).split())[:300]}
+    with ThreadPoolExecutor(max(1, n)) as ex:
+        return list(ex.map(one, jobs_))
+
+
+def lab3_grader():
+    """The Lab 3 grader module: its `limits()` and `figures()` are what this report holds the clock generator to."""
+    return grading.load_module(LAB3 / "grader" / "checks.py", "igalo_clk_post_lab03_grader")
+
+
+def lab3_inputs() -> dict:
+    return yaml.safe_load((LAB3 / "given" / "inputs.yaml").read_text())
+
+
+def verdicts(res: dict, cl: list, view: str, check: str | None = None) -> list:
+    """Step 6: the Lab 3 figures of one netlist's bench results ({corner: result}) against the Lab 3 limits, one
+    verdict per figure and corner; a corner without a result is 'not measured' for every figure."""
+    g = lab3_grader()
+    lim = g.limits(lab3_inputs())
+    CHECK_ = check or CHECK
+    out = []
+    for c in cl:
+        r = res.get(c.name)
+        if r is None or "error" in r:
+            why = f"bench run failed: {r['error']}" if r else "no bench result at this corner"
+            out += [vd.not_measured(BLOCK, f, c.name, view, CHECK_, why, v, sense)
+                    for f, (v, sense, _u, _src) in lim.items()]
+            continue
+        figs = g.figures(c, r)
+        for f, (v, sense, unit, src) in lim.items():
+            why = f"{unit}; limit: {src}"
+            if f == "boosted_high":
+                why = (f"lowest of P1N/P2N/P1P/P2P {r['high']:.3f} V at VIN {c.vin:g} V, as a share of VIN; limit: "
+                       f"{src}")
+            elif f == "vgate_max.max":
+                why = f"V; {r['soa_worst'][0]} {r['soa_worst'][1]}; limit: {src}"
+            out.append(vd.held(BLOCK, f, c.name, view, figs[f], v, sense, CHECK_, why))
+    return out
+
+
 FIGS = [("period", "clock period", "us", lambda r: 1e6 / r["freq"]),
         ("nonoverlap", "non-overlap (min of N, P pairs)", "ns",
          lambda r: 1e9 * min(r["nonoverlap_n"], r["nonoverlap_p"]))] + \
@@ -225,7 +286,7 @@ FIGS = [("period", "clock period", "us", lambda r: 1e6 / r["freq"]),
         ("soa", "worst hv terminal pair", "V", lambda r: r["soa_worst"][2])]
 
 
-def report(x: dict, pre: dict, post: dict, cl: list, postc: dict | None = None) -> str:
+def report(x: dict, pre: dict, post: dict, cl: list, postc: dict | None = None, verdict_list: list | None = None) -> str:
     vmax = spec.limit("vgate_max", "max")
     bb = x["bbox"]
     w, h = bb[2] - bb[0], bb[3] - bb[1]
@@ -234,12 +295,15 @@ def report(x: dict, pre: dict, post: dict, cl: list, postc: dict | None = None) 
              "with its four boosters, on the Lab 3 bench (igalo/clk_benches.py: VIN ramp, the real switch gates on "
              "every boosted phase) beside the schematic.", "",
              f"Layout: {w:.1f} x {h:.1f} um = {x['area_um2'] * 1e-6:.4f} mm2 (target of issue 6: 0.010 mm2; "
-             f"{(x['area_um2'] * 1e-6 - 0.010) / 0.010 * 100:+.0f} %). Extraction {x['t']:.0f} s "
-             f"({x['pex']['devices']} devices, {x['pex']['R']} R, {x['pex']['C']} C).", "",
+             f"{(x['area_um2'] * 1e-6 - 0.010) / 0.010 * 100:+.0f} %; a layout target, not a spec row: the "
+             "regulator's area row holds the whole block). Extraction "
+             f"{x['t']:.0f} s ({x['pex']['devices']} devices, {x['pex']['R']} R, {x['pex']['C']} C).", "",
              "## Wiring capacitance per node", "",
              "`.ext`: Magic's capacitance of the net (to substrate plus couplings to other nets), before extresist; "
-             "`netlist`: the C cards on the net's nodes in the netlist the bench runs (extresist adds capacitance "
-             "on resistor-network nodes: the pessimistic figure). Target: 15 fF.", "",
+             "`netlist`: the C cards on the net's nodes in the netlist the bench runs (the RC extraction, whose "
+             "capacitance igalo/pexcouple.py sets to Magic's C-only figures: the two columns agree, where "
+             "extresist alone counted couplings twice). Target: 15 fF (issue 6's layout target for "
+             "the wiring, not a spec row: shown, not held; the boost it costs is held below).", "",
              "| cell | net | what | .ext (fF) | netlist (fF) | target margin (netlist) |", "|---|---|---|---|---|---|"]
     what = {**{r: "ring node (CO 37.5 fF beside it)" for r in RING}, "ck": "master clock",
             "OUT": "booster output (C2 ~216 fF)", "n1": "M0 gate (C1)", "phi_lift": "C2 bottom plate (driven)",
@@ -260,14 +324,22 @@ def report(x: dict, pre: dict, post: dict, cl: list, postc: dict | None = None) 
               "15 fF target)."]
     lines += ["", "## Lab 3 figures, schematic and extracted", "",
               "`extracted`: the netlist of steps 2-3 (VSS and VIN networks dropped), the one whose capacitances are "
-              "the `netlist` column above; `C only`: Magic's extraction without extresist (its capacitances are the "
-              "`.ext` column), to show how much of the change the capacitance extresist adds accounts for.", "",
+              "the `netlist` column above, with the wiring resistance; `C only`: Magic's extraction without "
+              "extresist, the same capacitances without the resistance, to show what the resistance adds: a "
+              "diagnostic, not held (the verdicts below hold the `extracted` column, the RC one).", "",
               "| corner | figure | schematic | extracted | change | C only | change |", "|---|---|---|---|---|---|---|"]
+    ok = lambda r: r is not None and "error" not in r
     for c in cl:
+        if not (ok(pre.get(c.name)) and ok(post.get(c.name))):
+            errs = "; ".join(f"{t}: {r[c.name].get('error', 'not run') if r.get(c.name) else 'not run'}"
+                             for t, r in (("schematic", pre), ("extracted", post)) if not ok(r.get(c.name)))
+            lines.append(f"| {c.name} | every figure | run failed or not run ({errs.replace('|', '/')}) "
+                         "| | | | |")
+            continue
         for _k, name, unit, f in FIGS:
             a, b = f(pre[c.name]), f(post[c.name])
             ch = f"{(b - a) / a * 100:+.1f} %" if a else "-"
-            if postc and c.name in postc:
+            if postc and ok(postc.get(c.name)):
                 d = f(postc[c.name])
                 cc = f"{d:.3g} {unit} | " + (f"{(d - a) / a * 100:+.1f} %" if a else "-")
             else:
@@ -275,24 +347,56 @@ def report(x: dict, pre: dict, post: dict, cl: list, postc: dict | None = None) 
             lines.append(f"| {c.name} | {name} | {a:.3g} {unit} | {b:.3g} {unit} | {ch} | {cc} |")
     lines += ["", f"Safe operating area, extracted: worst terminal pair "
               + "; ".join(f"{c.name} {post[c.name]['soa_worst'][2]:.3f} V ({post[c.name]['soa_worst'][0]} "
-                          f"{post[c.name]['soa_worst'][1]})" for c in cl)
+                          f"{post[c.name]['soa_worst'][1]})" if ok(post.get(c.name)) else f"{c.name} not run"
+                          for c in cl)
               + f" against the {vmax:g} V hv rating."]
+    if verdict_list:
+        fails = [v for v in verdict_list if not v.passed]
+        lines += ["", "## Verdicts in brief", "",
+                  f"{len(verdict_list)} verdicts (the Lab 3 figures per corner, schematic and extracted), "
+                  f"{len(fails)} not met"
+                  + (": " + "; ".join(f"{v.figure} {v.corner} {v.view} "
+                                      + (f"{v.value:.6g} against {'>=' if v.sense == 'min' else '<='} {v.limit:.6g}"
+                                         if v.measured else "not measured") for v in fails) if fails else "")
+                  + ". Boosted high as a share of VIN; frequency in Hz, times in s, levels in V, current in A."]
+        edge = [v for v in verdict_list if v.margin() is not None and abs(v.margin()) <= 1e-3 * abs(v.limit)]
+        if edge:
+            lines += ["", "At the limit (within 0.1 %): " + "; ".join(
+                f"{v.figure} {v.corner} {v.view} {v.value:.6g} ({'PASS' if v.passed else 'FAIL'})" for v in edge)
+                + ". Magic's extresist does not give the same network twice for the same layout (the resistor "
+                "count of the extraction above varies by a few from run to run), so such a verdict may turn on a "
+                "rerun: read it as at the limit, not as met."]
+        lines += ["", vd.render_section(verdict_list).rstrip("\n")]
     return "\n".join(lines) + "\n"
 
 
-def run(cl: list | None = None, report_file: Path | None = REPORT, c_only: bool = True) -> dict:
+def run(cl: list | None = None, report_file: Path | None = REPORT, c_only: bool = True,
+        jobs: int | None = None) -> dict:
     cl = cl or corners.corner_set("short")
+    if report_file and Path(report_file).resolve() == REPORT.resolve() and (
+            [c.name for c in cl] != [c.name for c in corners.corner_set("short")] or not c_only):
+        raise SystemExit(f"{REPORT.relative_to(env.REPO)} holds the whole short corner set and the C-only runs: "
+                         "give --report FILE for a partial run")
     x = extract()
     pre_net = cb.netlist(env.REPO / "blocks" / BLOCK / "xschem" / f"{BLOCK}.sch", "clk-post-pre")
-    pre = bench(pre_net, "pre", cl)
-    post = bench(x["reduced"], "post", cl)
-    postc = bench(extract_c(), "postc", cl) if c_only else None
-    text = report(x, pre, post, cl, postc)
+    nets = [(pre_net, "pre"), (x["reduced"], "post")] + ([(extract_c(), "postc")] if c_only else [])
+    # the extracted runs (the long ones) first, so that two at a time keep both busy to the end
+    order = sorted([(n, t, c) for n, t in nets for c in cl], key=lambda j: j[1] == "pre")
+    got = dict(zip([(t, c.name) for _n, t, c in order], bench_all(order, jobs or env.jobs())))
+    res = {t: {c.name: got[(t, c.name)] for c in cl} for _n, t in nets}
+    pre, post, postc = res["pre"], res["post"], res.get("postc")
+    vl = verdicts(pre, cl, "schematic") + verdicts(post, cl, "extracted")
+    text = report(x, pre, post, cl, postc, vl)
     if report_file:
-        Path(report_file).write_text(text)
+        rf = Path(report_file)
+        if rf.resolve() == REPORT.resolve():
+            reports.write(rf, text)         # the committed report: stamped with its inputs' digest
+        else:
+            rf.parent.mkdir(parents=True, exist_ok=True)
+            rf.write_text(text)
     (OUT / "clk_post.json").write_text(json.dumps({"pre": pre, "post": post, "postc": postc,
                                                    "caps": x["caps"]}, indent=1, default=str))
-    return {"x": x, "pre": pre, "post": post, "postc": postc, "report": text}
+    return {"x": x, "pre": pre, "post": post, "postc": postc, "report": text, "verdicts": vl}
 
 
 def main(argv=None) -> int:
@@ -302,6 +406,7 @@ def main(argv=None) -> int:
     ap.add_argument("--report", default=str(REPORT))
     ap.add_argument("--caps-only", action="store_true", help="extraction and node capacitances, no benches")
     ap.add_argument("--no-c-only", action="store_true", help="skip the runs on the C-only extraction")
+    ap.add_argument("--jobs", type=int, default=0, help="bench runs at a time (default: JOBS, else every core)")
     a = ap.parse_args(argv)
     if a.caps_only:
         x = extract()
@@ -310,8 +415,12 @@ def main(argv=None) -> int:
                 print(f"{cell:12s} {n:10s} ext {e * 1e15:7.2f} fF  netlist {v * 1e15:7.2f} fF")
         return 0
     cl = [corners.corner(c) for c in a.corners.split(",")] if a.corners else None
-    r = run(cl, Path(a.report), c_only=not a.no_c_only)
+    r = run(cl, Path(a.report), c_only=not a.no_c_only, jobs=a.jobs or None)
     print(r["report"])
+    fails = [v for v in r["verdicts"] if not v.passed]
+    for v in fails:
+        print(f"NOT MET {vd.key_str(v.key())}: "
+              + (f"{v.value:.4g} against {v.sense} {v.limit:.4g}" if v.measured else "not measured"))
     return 0
 
 

@@ -170,7 +170,7 @@ def ea_miller_sheet(res: cacerun.CaceResult) -> spec.SpecReport:
           *[f"- {f.row}.{f.key}: {f.note}" for f in report.figures], "",
           f"## The amplifier alone (FB → H, H loaded with {c_h * 1e12:.1f} pF, the pass device's C_gg)", "",
           *ol_table, "",
-          "## Load step (held in Lab 4: the whole regulator answers for the undershoot)", "", *step_table, "",
+          "## Load step (ideal V_B: held by the Lab 2 grader; the whole regulator's in Lab 4)", "", *step_table, "",
           f"![Bode]({block}_bode.png)", "", f"![load step]({block}_load_step.png)", "",
           cace_verdict_section(block, report.figures, res)]
     reports.write(docs / f"{block}_datasheet.md", "\n".join(md))
@@ -190,40 +190,13 @@ def cace_verdict_section(block: str, figs: list, res: cacerun.CaceResult) -> str
     return verdicts.render_section(vs)
 
 
-def lab03_requirements() -> dict:
-    """Lab 3's requirements on the clocking that are not rows of spec/ldo.yaml (non-overlap, boosted share of
-    VIN, low level, clocking current), with their reasons: labs/03_clock_booster/given/inputs.yaml."""
-    import yaml
-    return yaml.safe_load((env.LABS / "03_clock_booster" / "given" / "inputs.yaml").read_text())
-
-
-def clk_gen_verdicts(res: list, view: str, check: str) -> list:
-    """The clock generator's figures per corner as verdicts: boosted high (as a share of VIN), non-overlap of both
-    phase pairs, low level, clocking current (limits: Lab 3's requirements) and the worst hv terminal pair
-    (spec vgate_max). res: [(corner, clk_benches.run result or {'error': ...})]."""
-    req = lab03_requirements()
-    out = []
-    for c, r in res:
-        rows = [("boost_ratio", r.get("high", float("nan")) / c.vin, req["boost_min_ratio"], "min"),
-                ("nonoverlap_n", r.get("nonoverlap_n"), req["nonoverlap_min"], "min"),
-                ("nonoverlap_p", r.get("nonoverlap_p"), req["nonoverlap_min"], "min"),
-                ("low", r.get("low"), req["low_max"], "max"),
-                ("clock_current", r.get("iavg"), req["clock_current_max"], "max"),
-                ("vgate_max.max", (r.get("soa_worst") or [None, None, None])[2], spec.limit("vgate_max", "max"),
-                 "max")]
-        for fig, val, lim, sense in rows:
-            out.append(verdicts.held("clk_gen", fig, c.name, view, val, lim, sense, check,
-                                     r.get("error", "")[:200] if "error" in r else ""))
-    return out
-
-
 def clk_gen_sheet() -> spec.SpecReport:
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     import numpy as np
 
-    from . import clk_benches as cb, corners
+    from . import clk_benches as cb, clk_post, corners
     block = "clk_gen"
     docs = env.REPO / "blocks" / block / "docs"
     docs.mkdir(parents=True, exist_ok=True)
@@ -277,7 +250,8 @@ def clk_gen_sheet() -> spec.SpecReport:
           "load); plain ngspice because every figure is read from waveforms.", "",
           "## Figures", "", *rows, "", "## Against the specification table", "", report.table(), "",
           f"![phases]({block}_phases.png)", "",
-          verdicts.render_section(clk_gen_verdicts(res, "schematic", "clk_gen datasheet"))]
+          verdicts.render_section(clk_post.verdicts({c.name: r for c, r in res}, [c for c, _ in res], "schematic",
+                                                    "clk_gen datasheet"))]
     reports.write(docs / f"{block}_datasheet.md", "\n".join(md))
     return report
 

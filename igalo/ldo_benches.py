@@ -11,6 +11,7 @@ FF from VOUT both return through the pass device.
 """
 from __future__ import annotations
 
+import hashlib
 import math
 from pathlib import Path
 
@@ -114,12 +115,24 @@ echo IGALO iin=$&iin
 
 
 def settle_time(t: np.ndarray, y: np.ndarray, t0: float, band: float, t_end: float) -> float:
-    # settling: the last instant after t0 at which |y - y_final| exceeds the band; y_final = mean of the last 5 %
+    # settling: the last instant after t0 at which |y - y_final| exceeds the band; y_final = mean of the last 5 %.
+    # NaN when the window holds no final segment or a sample is not a number: never 'settled at once' by default
     win = (t >= t0) & (t <= t_end)
     tw, yw = t[win], y[win]
-    yf = float(np.mean(yw[tw >= t_end - 0.05 * (t_end - t0)]))
+    tail = yw[tw >= t_end - 0.05 * (t_end - t0)]
+    if not len(tail) or not np.all(np.isfinite(yw)):
+        return float("nan")
+    yf = float(np.mean(tail))
     out = np.nonzero(np.abs(yw - yf) > band)[0]
     return float(tw[out[-1]] - t0) if len(out) else 0.0
+
+
+def _complete(t: np.ndarray, t_end: float, what: str, wave: Path) -> None:
+    """A transient that stopped short of its end (ngspice goes on with the control script after a failed tran)
+    is an error, not a shorter waveform whose figures look fine."""
+    if not len(t) or t[-1] < t_end * (1 - 1e-6):
+        raise ngspice.SimError(f"{what}: the transient stopped at {t[-1] if len(t) else 0:.4g} s of {t_end:g} s "
+                               f"(waveform {wave})")
 
 
 def load_step(includes: str, corner, vin: float | None = None, wave: Path | None = None) -> dict:
@@ -130,7 +143,10 @@ def load_step(includes: str, corner, vin: float | None = None, wave: Path | None
     i_lo, i_hi = c["load"]
     tr = c["edge"]
     t1, t2, t_end = 2e-6, 6e-6, 10e-6
-    out = Path(wave) if wave else env.BUILD / "runs" / f"step-{corner.name}-{vin:g}.txt"
+    # the default waveform file is named by what is simulated, so that two benches of different amplifiers (a
+    # grade and a datasheet, two planted faults) never write one file
+    key = hashlib.sha1(f"{includes}\n{corner!r}\n{vin!r}".encode()).hexdigest()[:12]
+    out = Path(wave) if wave else env.BUILD / "runs" / f"step-{corner.name}-{vin:g}-{key}.txt"
     out.parent.mkdir(parents=True, exist_ok=True)
     deck = f"""* load step {i_lo}->{i_hi} A in {tr} s, {corner.label()}
 {includes}
@@ -143,8 +159,9 @@ echo IGALO done=1
 .end
 """
     ngspice.run(deck, "step", expect=("done",), timeout=600)
-    d = np.loadtxt(out)
+    d = np.atleast_2d(np.loadtxt(out))
     t, y = d[:, 0], d[:, 1]
+    _complete(t, t_end, f"load step {corner.label()}", out)
     band = 0.01 * spec.limit("vout", "typ")
     v0 = float(np.interp(t1 - 10e-9, t, y))
     v1 = float(np.interp(t2 - 10e-9, t, y))
@@ -158,7 +175,7 @@ def offset_mc(includes: str, corner, seed_list: list, il: float = 0.0) -> list:
     """VOUT at one load over fixed-seed mismatch samples (amplifier, pass device and divider all mismatched)."""
     c = corner.with_mismatch()
     net = f"* VOUT over mismatch, {corner.label()}\n{includes}\n{regulator(c, c.vin, f'{il}')}"
-    return mc.run(net, "op", {"vout": "v(vout)"}, seed_list, name="vmc")["vout"]
+    return mc.run(net, "op", {"vout": "v(vout)"}, seed_list, jobs=env.jobs(), name="vmc")["vout"]
 
 
 def amp_open_loop(includes: str, corner, c_load: float, vin: float | None = None, h_dc: float = 0.6,
@@ -206,5 +223,5 @@ def loop_mc(includes: str, corner, seed_list: list, il: float = 0.0) -> dict:
     net = f"* loop gain over mismatch, {corner.label()}\n{includes}\n{regulator(c, c.vin, f'{il}')}"
     analysis = ("op\n" + double_injection("dec 20 1e4 1e9")
                 + "\nmeas ac ugf when tdb=0 cross=1\nmeas ac phu find tph when tdb=0 cross=1")
-    r = mc.run(net, analysis, {"ugf": "ugf", "pm": "180+phu"}, seed_list, name="loopmc")
+    r = mc.run(net, analysis, {"ugf": "ugf", "pm": "180+phu"}, seed_list, jobs=env.jobs(), name="loopmc")
     return r

@@ -44,7 +44,8 @@ DS = "blocks/{b}/docs/{b}_datasheet.md"
 # its figures were re-read against the reports it quotes)
 REPORTS = {
     "docs/milestone1.md": ("gen", SPEC + ["analysis/milestone1.py", "labs/01_sizing/reference/*",
-                                          "labs/01_sizing/given/*", "igalo/devices.py"], "make datasheets"),
+                                          "labs/01_sizing/given/*", "igalo/devices.py", "igalo/mc.py"],
+                           "make datasheets (python -m igalo.datasheets --only milestone1)"),
     DS.format(b="ldo_pass"): ("gen", SPEC + CACE + SCH["ldo_pass"] + ["blocks/ldo_pass/cace/**/*"],
                               "make datasheets"),
     "blocks/ldo_pass/docs/ldo_pass.md": ("gen", SPEC + CACE + SCH["ldo_pass"] + ["blocks/ldo_pass/cace/**/*"],
@@ -59,7 +60,9 @@ REPORTS = {
     "blocks/ea_miller/docs/ea_miller_schematic.md": ("gen", SPEC + CACE + SCH["ea_miller"] + SCH["ldo_pass"]
                                                      + ["blocks/ea_miller/cace/**/*"], "make datasheets"),
     DS.format(b="clk_gen"): ("gen", SPEC + SCH["clk_gen"] + SCH["clk_booster"]
-                             + ["igalo/clk_benches.py", "igalo/soa.py", "igalo/datasheets.py"], "make datasheets"),
+                             + ["igalo/clk_benches.py", "igalo/soa.py", "igalo/datasheets.py", "igalo/clk_post.py",
+                                "labs/03_clock_booster/grader/checks.py", "labs/03_clock_booster/given/inputs.yaml"],
+                             "make datasheets (python -m igalo.datasheets --only clk_gen)"),
     DS.format(b="ldo_nmos_db"): ("gen", SPEC + REG_SCH + REG_BENCH + LAYOUT + MODEL
                                  + ["igalo/datasheets.py", "igalo/views.py", "blocks/ldo_nmos_db/views/*",
                                     "blocks/ldo_nmos_db/docs/postlayout.md"], "make datasheets"),
@@ -68,7 +71,9 @@ REPORTS = {
                                               "make postlayout-long (python -m igalo.postlayout --clocked a)"),
     "blocks/clk_gen/docs/clk_gen_postlayout.md": ("gen", SPEC + SCH["clk_gen"] + SCH["clk_booster"] + LAYOUT
                                                   + PEX + ["igalo/clk_post.py", "igalo/clk_benches.py",
-                                                           "igalo/soa.py", "labs/03_clock_booster/grader/checks.py"],
+                                                           "igalo/soa.py", "labs/03_clock_booster/grader/checks.py",
+                                                           "labs/03_clock_booster/given/inputs.yaml",
+                                                           "labs/01_sizing/given/inputs.yaml"],
                                                   "python -m igalo.clk_post"),
     "blocks/ldo_nmos_db/views/ldo_nmos_db.lef": ("gen", LAYOUT + REG_SCH + ["igalo/views.py", "blocks/ldo_nmos_db/views/pins.yaml",
                                                                   "blocks/ldo_nmos_db/xschem/ldo_nmos_db.sym"],
@@ -85,11 +90,13 @@ REPORTS = {
     "blocks/sram16x16/docs/characterization.md": ("hand", ["blocks/sram16x16/docs/sram16x16_cell_datasheet.md",
                                                            "blocks/sram16x16/docs/sram16x16_liberty.md"],
                                                   "re-read its figures, then python -m igalo.reports stamp FILE"),
-    "docs/lab10_hybrid_report.md": ("gen", ["igalo/hybrid.py", "labs/10_hybrid_regulator/reference/*",
-                                            "tests/fixtures/kose_hybrid_tables.yaml",
-                                            DS.format(b="ldo_nmos_db"), "blocks/ldo_nmos_db/docs/postlayout.md"],
-                                    "make grade-10 (writes it)"),
-    "blocks/sram16x16/docs/sram16x16_long.md": ("gen", SRAM + ["spec/corners.yaml", "igalo/corners.py", "igalo/verdicts.py", "blocks/sram16x16/layout/*.py", "igalo/layout.py", "igalo/lygen.py"], "make sram-long (and python -m igalo.sram long --extracted after make sram-layout)"),
+    "docs/lab10_hybrid_report.md": ("gen", SPEC + ["igalo/hybrid.py", "igalo/devices.py",
+                                                   "labs/10_hybrid_regulator/reference/*",
+                                                   "labs/10_hybrid_regulator/given/*",
+                                                   "tests/fixtures/kose_hybrid_tables.yaml",
+                                                   DS.format(b="ldo_nmos_db"), "blocks/ldo_nmos_db/docs/postlayout.md"],
+                                    "python -m igalo.hybrid report"),
+    "blocks/sram16x16/docs/sram16x16_long.md": ("gen", SRAM + ["spec/corners.yaml", "igalo/corners.py", "igalo/verdicts.py", "blocks/sram16x16/layout/*.py", "igalo/layout.py", "igalo/lygen.py"], "make sram-long, python -m igalo.sram long --extracted after make sram-layout; without simulating: python -m igalo.sram long-report (stale rows become not measured)"),
 }
 
 # the reports that hold figures against limits: each carries a verdicts section (igalo/verdicts.py), which CI reads

@@ -68,3 +68,27 @@ def test_faults_runner_refuses_an_empty_fault_list(monkeypatch):
     from igalo import grading
     monkeypatch.setattr(grading, "load_faults", lambda nn: [])
     assert grading.faults("01") is False
+
+
+def test_a_transient_that_stops_short_is_an_error_not_a_quick_settling():
+    """ngspice goes on with the control script after a failed tran: the load-step bench must not read the
+    shorter waveform as 'settled at once' (a silent pass of the settling and undershoot checks)."""
+    import math
+    from pathlib import Path
+
+    import numpy as np
+
+    from igalo import ldo_benches as lb
+    t = np.linspace(0.0, 10e-6, 1001)
+    y = 1.2 - 0.05 * np.exp(-np.clip(t - 2e-6, 0, None) / 100e-9) * (t >= 2e-6)
+    st = lb.settle_time(t, y, 2e-6, 0.012, 6e-6)
+    assert 0 < st < 1e-6                                     # a real settling: 100 ns x ln(0.05/0.012)
+    assert st == pytest.approx(100e-9 * math.log(0.05 / 0.012), rel=0.05)
+    short = t <= 4e-6
+    assert math.isnan(lb.settle_time(t[short], y[short], 2e-6, 0.012, 6e-6))
+    y_nan = y.copy()
+    y_nan[300] = float("nan")
+    assert math.isnan(lb.settle_time(t, y_nan, 2e-6, 0.012, 6e-6))
+    lb._complete(t, 10e-6, "full", Path("w.txt"))           # reaches its end: no error
+    with pytest.raises(ngspice.SimError, match="stopped at"):
+        lb._complete(t[short], 10e-6, "short", Path("w.txt"))

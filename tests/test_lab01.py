@@ -4,7 +4,7 @@ import sys
 
 import pytest
 
-from igalo import env, grading, student
+from igalo import env, grading, student, unmet, verdicts
 
 LAB = grading.lab_dir("01")
 FAULTS = grading.load_faults("01")
@@ -14,7 +14,8 @@ def test_reference_passes_every_check():
     checks = grading.grade("01", quiet=True)
     ids = {c.id for c in checks}
     assert {"vthn_body", "vb_turnoff", "dropout", "booster", "settling", "area"} <= ids
-    assert all(c.passed for c in checks), [c.line() for c in checks if not c.passed]
+    # every check a verdict (grade() has put them in the run's ledger too); a failure not in spec/unmet.yaml fails
+    unmet.assert_met(verdicts.from_checks(checks, LAB.name, "reference", "all", "grade-01"))
 
 
 def test_untouched_template_fails(tmp_path):

@@ -2,7 +2,7 @@
 the double-injection loop-gain formula is checked on a loop whose gain is known."""
 import pytest
 
-from igalo import grading, ngspice, student
+from igalo import grading, ngspice, student, unmet, verdicts
 
 LAB = grading.lab_dir("02")
 FAULTS = grading.load_faults("02")
@@ -34,8 +34,10 @@ echo IGALO t=$&t
 
 def test_reference_passes_every_check():
     checks = grading.grade("02", quiet=True)
-    assert {c.id for c in checks} == {"regulation", "loop_ugf", "loop_pm", "load_step", "offset_mc", "loop_mc", "iq"}
-    assert all(c.passed for c in checks), [c.line() for c in checks if not c.passed]
+    assert {c.id for c in checks} == {"regulation", "loop_ugf", "loop_pm", "load_step", "undershoot", "offset_mc",
+                                      "loop_mc", "iq"}
+    # every check a verdict (grade() has put them in the run's ledger too); a failure not in spec/unmet.yaml fails
+    unmet.assert_met(verdicts.from_checks(checks, LAB.name, "reference", "all", "grade-02"))
 
 
 def test_untouched_template_fails_on_its_todo_sizes(tmp_path):

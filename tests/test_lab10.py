@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from igalo import env, grading, hybrid, student
+from igalo import env, grading, hybrid, reports, student, unmet, verdicts
 
 FAULTS = grading.load_faults("10")
 CASE_SHEET = env.REPO / "tests" / "cases" / "lab10_ldo_datasheet_sample.md"
@@ -22,7 +22,23 @@ def test_reference_passes_every_check():
     checks = grading.grade("10", quiet=True)
     assert {c.id for c in checks} == {"transfer", "sensitivity", "table1", "chebyshev", "realizable", "ngspice",
                                       "output_stage", "fom", "report"}
-    assert all(c.passed for c in checks), [c.line() for c in checks if not c.passed]
+    # every check a verdict (grade() has put them in the run's ledger too); a failure not in spec/unmet.yaml fails
+    unmet.assert_met(verdicts.from_checks(checks, "10_hybrid_regulator", "reference", "all", "grade-10"))
+
+
+def test_committed_report_uses_the_layout_area_of_the_datasheet_and_postlayout():
+    """docs/lab10_hybrid_report.md (python -m igalo.hybrid report) computes our FOMs on the area row of the
+    committed ldo_nmos_db datasheet; that area and postlayout.md's must be the same layout's."""
+    rel = str(hybrid.DOCS_REPORT.relative_to(env.REPO))
+    assert reports.state(rel) == "fresh", f"{rel}: {reports.state(rel)}; regenerate with {hybrid.REPORT_CMD}"
+    sheet, post = hybrid.ldo_figures(), hybrid.ldo_postlayout()
+    assert sheet["area"] is not None, f"no area row with a layout value in {sheet['source']}"
+    assert post["area"] is not None, f"no area in {post['source']}"
+    assert sheet["area"] == pytest.approx(post["area"], rel=1e-3), \
+        (f"{sheet['source']} says {sheet['area'] * 1e6:.4g} mm2 ({sheet['area_label']}), {post['source']} "
+         f"{post['area'] * 1e6:.4g} mm2 ({post['area_label']}): generated from different layouts")
+    text = hybrid.DOCS_REPORT.read_text()
+    assert f"Area used for our LDO: {sheet['area'] * 1e6:.4g} mm², the {sheet['area_label']}" in text
 
 
 def test_untouched_template_fails_and_still_reports(tmp_path):

@@ -10,7 +10,8 @@ Checks (id: physics it stands for):
   settling      eq. (12) against a transient of the SC integrator built from the student's C_S, C_R and T_S,
                 and the simulated t_s within the start-up budget
   area          pass device, C_S, C_R and four boosters' C2 inside the block's area limit
-Tolerances are stated beside each check with the reason.
+Tolerances are stated beside each check with the reason. Every comparison is written so that a NaN (a figure
+not measured, or not a number) fails.
 """
 from __future__ import annotations
 
@@ -53,7 +54,7 @@ def check_vthn(d: dict) -> Check:
         err = got - sim
         figs[c.name] = {"student": got, "simulated": sim}
         worst = max(worst, abs(err))
-        if abs(err) > VTH_TOL:
+        if not abs(err) <= VTH_TOL:     # a NaN (no op point, no number from the student) fails too
             msgs.append(f"{c.label()}: V_THN {got:.3f} V vs {sim:.3f} V simulated at V_SB = VOUT = {vout:g} V "
                         f"(off by {err * 1e3:+.0f} mV; the body effect raises V_THN with V_SB)")
     return Check("vthn_body", not msgs, "; ".join(msgs) or f"V_THN within {worst * 1e3:.1f} mV of the op point "
@@ -72,7 +73,7 @@ def check_turnoff(d: dict) -> Check:
         figs[c.name] = i
         m = i_lim - i
         worst = m if worst is None else min(worst, m)
-        if i > i_lim:
+        if not i <= i_lim:
             msgs.append(f"{c.label()} at VIN {vin:g} V: M_N conducts {i * 1e6:.1f} uA at V_G,min = V_B + V_DSsat "
                         f"= {vg:.3f} V, above the {i_lim * 1e6:.0f} uA bleeder (by {-m * 1e6:.1f} uA): VOUT "
                         f"would rise at no load; V_B too high for this W")
@@ -93,7 +94,7 @@ def check_dropout(d: dict) -> Check:
         vdo = vd - vout if vd == vd else float("inf")
         figs[c.name] = vdo
         worst = (lim - vdo) if worst is None else min(worst, lim - vdo)
-        if vdo > lim:
+        if not vdo <= lim:
             got = f"{vdo * 1e3:.0f} mV" if math.isfinite(vdo) else "more than 1 V"
             msgs.append(f"{c.name} ({c.mos}/{c.temp:g}C) at VIN {vin:g} V: M_N needs V_DS = {got} to carry "
                         f"{i_max * 1e3:g} mA with V_G = {vg:.2f} V, above the {lim * 1e3:.0f} mV dropout limit "
@@ -186,11 +187,11 @@ def check_settling(d: dict, mod) -> Check:
     sim = sc_bench(d["c_s"], d["c_r"], d["clock_period"], 1.0, c, t_stop)
     err = (pred - sim) / sim
     msgs = []
-    if abs(err) > TS_TOL:
+    if not abs(err) <= TS_TOL:
         msgs.append(f"t_s predicted {pred * 1e6:.3g} us, simulated {sim * 1e6:.3g} us with C_S = "
                     f"{d['c_s'] * 1e12:.2f} pF, C_R = {d['c_r'] * 1e12:.3f} pF, T_S = {d['clock_period'] * 1e6:g} us "
                     f"({err * 100:+.0f} %, tolerance {TS_TOL * 100:.0f} %): check C_S/C_R in eq. (12)")
-    if sim > t_lim:
+    if not sim <= t_lim:
         msgs.append(f"simulated t_s {sim * 1e6:.1f} us exceeds the {t_lim * 1e6:.0f} us start-up limit")
     return Check("settling", not msgs, "; ".join(msgs) or f"t_s predicted {pred * 1e6:.2f} us, simulated "
                  f"{sim * 1e6:.2f} us ({err * 100:+.1f} %), within the {t_lim * 1e6:.0f} us start-up limit",

@@ -11,6 +11,10 @@ Checks (id: physics):
   low         an inactive phase returns to ground (its switches are off)
   soa         no hv device sees more than its rating across any terminal pair at any time
   current     the clocking's average current from VIN fits its share of the Iq row
+Every comparison is written so that a NaN (a figure not measured) fails. Limits: the hv rating (vgate_max) and the
+start-up time from spec/ldo.yaml; the rest (nonoverlap_min, boost_min_ratio, boost_tolerance, low_max, cs_over_cr,
+clock_current_max) from given/inputs.yaml, each with its reason there. igalo/clk_post.py holds the extracted
+clock generator against the same limits through `limits()` below.
 """
 from __future__ import annotations
 
@@ -30,6 +34,34 @@ def _param(text: str, name: str) -> float:
     if not m:
         raise ValueError(f"parameter {name} not found in the booster schematic")
     return float(m.group(1)) * {"u": 1e-6, "n": 1e-9, None: 1.0}[m.group(2)]
+
+
+def _nanmin(*v: float) -> float:
+    return float("nan") if any(x != x for x in v) else min(v)
+
+
+def limits(req: dict) -> dict:
+    """The design figures of the clocking, each against its limit: {figure: (limit, sense, unit, where the limit
+    comes from)}. The clock frequency's bound follows from t_s = 4 (C_S/C_R) / f <= the start-up row."""
+    t_lim = spec.limit("startup", "max")
+    return {"frequency": (4 * req["cs_over_cr"] / t_lim, "min", "Hz",
+                          f"4 C_S/C_R / startup.max (cs_over_cr {req['cs_over_cr']:g} in given/inputs.yaml, "
+                          f"startup.max {t_lim * 1e6:g} us in spec/ldo.yaml)"),
+            "nonoverlap": (req["nonoverlap_min"], "min", "s", "nonoverlap_min, given/inputs.yaml"),
+            "boosted_high": (req["boost_min_ratio"], "min", "VIN", "boost_min_ratio, given/inputs.yaml"),
+            "inactive_low": (req["low_max"], "max", "V", "low_max, given/inputs.yaml"),
+            "vgate_max.max": (spec.limit("vgate_max", "max"), "max", "V", "vgate_max.max, spec/ldo.yaml"),
+            "clock_current": (req["clock_current_max"], "max", "A", "clock_current_max, given/inputs.yaml")}
+
+
+def figures(corner, r: dict) -> dict:
+    """The figures of limits() from one clk_benches.run result: master clock frequency, the smaller non-overlap
+    gap of the two phase pairs, the lowest boosted high level of the four phases as a share of VIN, the highest
+    inactive level, the worst hv terminal-pair voltage and the average current from VIN. NaN where the bench
+    gives none (a negative current is no measurement: NaN)."""
+    return {"frequency": r["freq"], "nonoverlap": _nanmin(r["nonoverlap_n"], r["nonoverlap_p"]),
+            "boosted_high": r["high"] / corner.vin, "inactive_low": r["low"], "vgate_max.max": r["soa_worst"][2],
+            "clock_current": r["iavg"] if r["iavg"] >= 0 else float("nan")}
 
 
 def run_checks(submission: Path) -> list[Check]:
@@ -85,16 +117,16 @@ def run_checks(submission: Path) -> list[Check]:
         err = (r["high"] - pred) / pred
         info.append(f"{c.name}: {r['high']:.3f} V vs eq. (13) {pred:.3f} V ({err * 100:+.1f} %), "
                     f"{r['high'] / c.vin:.2f} VIN")
-        if r["high"] < req["boost_min_ratio"] * c.vin:
+        if not r["high"] >= req["boost_min_ratio"] * c.vin:
             msgs.append(f"{c.label()}: boosted high {r['high']:.3f} V = {r['high'] / c.vin:.2f} VIN < "
                         f"{req['boost_min_ratio']} VIN: the switch gates stay below VIN + V_TH")
-        if abs(err) > req["boost_tolerance"]:
+        if not abs(err) <= req["boost_tolerance"]:
             msgs.append(f"{c.label()}: boosted high {r['high']:.3f} V misses eq. (13) {pred:.3f} V "
                         f"(C2 {c2 * 1e15:.0f} fF, C_par {cp * 1e15:.1f} fF) by {err * 100:+.1f} %")
     out.append(Check("boost", not msgs, "; ".join(msgs) or "; ".join(info)))
     lo = req["low_max"]
     msgs = [f"{c.label()}: a phase sits at {r['low']:.3f} V when off (> {lo} V)" for c, r in res.values()
-            if r["low"] > lo]
+            if not r["low"] <= lo]
     out.append(Check("low", not msgs, "; ".join(msgs) or "inactive phases at "
                      + ", ".join(f"{r['low'] * 1e3:.0f} mV" for c, r in res.values())))
     vmax = spec.limit("vgate_max", "max")
@@ -102,14 +134,15 @@ def run_checks(submission: Path) -> list[Check]:
     for c, r in res.values():
         dev, pair, dv = r["soa_worst"]
         info.append(f"{c.name}: {dv:.2f} V ({dev} {pair})")
-        if dv > vmax:
+        if not dv <= vmax:
             msgs.append(f"{c.label()}: {dev} sees {dv:.3f} V across {pair}, above the {vmax:g} V hv rating "
                         f"by {(dv - vmax) * 1e3:.0f} mV")
     out.append(Check("soa", not msgs, "; ".join(msgs) or "worst terminal pair " + "; ".join(info)
                      + f" (rating {vmax:g} V)"))
     imax = req["clock_current_max"]
-    msgs = [f"{c.label()}: clocking draws {r['iavg'] * 1e6:.1f} uA > {imax * 1e6:.0f} uA" for c, r in res.values()
-            if r["iavg"] > imax]
+    msgs = [f"{c.label()}: clocking draws {r['iavg'] * 1e6:.1f} uA > {imax * 1e6:.0f} uA" if r["iavg"] >= 0 else
+            f"{c.label()}: average current from VIN {r['iavg'] * 1e6:.1f} uA is not a measurement (VIN absorbs "
+            "current: a broken bench)" for c, r in res.values() if not 0 <= r["iavg"] <= imax]
     out.append(Check("current", not msgs, "; ".join(msgs) or "clocking current "
                      + ", ".join(f"{c.name} {r['iavg'] * 1e6:.1f} uA" for c, r in res.values())
                      + f" (budget {imax * 1e6:.0f} uA)"))

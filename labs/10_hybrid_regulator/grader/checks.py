@@ -20,6 +20,7 @@ Checks (id: what it stands for):
                 except the columns explained in design.yaml; our LDO's figures come from the results file or read
                 "not measured yet"
   report        report.md is written and holds Table I, the sizing and the FOM table
+Every comparison is written so that a NaN fails it.
 """
 from __future__ import annotations
 
@@ -98,11 +99,13 @@ def params(a: np.ndarray) -> dict:
 def check_transfer(mod, v: dict) -> Check:
     import sympy as sp
     h = sp.lambdify(mod.s, mod.sk3_transfer().subs({mod.SYM[k]: x for k, x in v.items()}), "numpy")
-    worst = 0.0
+    errs = []
     for f in np.logspace(5, 9, 13):
         s = 2j * math.pi * f
         ref = h_numeric(v, s)
-        worst = max(worst, abs(complex(h(s)) - ref) / abs(ref))
+        errs.append(abs(complex(h(s)) - ref) / abs(ref))
+    # a NaN error (a pole on the axis, an undefined symbol) is the worst, not dropped by max()
+    worst = float("nan") if any(e != e for e in errs) else max(errs)
     ok = worst < 1e-6
     return Check("transfer", ok, f"symbolic H(s) vs numeric nodal solution: worst relative error {worst:.1e} over "
                  f"0.1 MHz-1 GHz (limit 1e-6)" + ("" if ok else ": the network equations differ"), {"err": worst})
@@ -118,7 +121,7 @@ def check_sensitivity(mod, v: dict) -> Check:
             fd = (math.log(hi[y]) - math.log(lo[y])) / (2 * math.log(1.001))
             err = got[y][k] - fd
             worst = max(worst, abs(err))
-            if abs(err) > SENS_TOL:
+            if not abs(err) <= SENS_TOL:
                 bad.append(f"S_{k}^{y} = {got[y][k]:+.3f} vs {fd:+.3f} by finite difference"
                            + (" (wrong sign)" if got[y][k] * fd < 0 and abs(fd) > 0.05 else ""))
     return Check("sensitivity", not bad, "; ".join(bad[:6]) + (f" (+{len(bad) - 6} more)" if len(bad) > 6 else "")
@@ -131,7 +134,7 @@ def check_table1(mod, v: dict, inp: dict, pap: dict) -> Check:
     ratio = mod.paper_ratio()
     own_ratio = (0.5 - t1["q"]["R2"]) / (0.5 + t1["q"]["R2"])  # S_Q^R2 = 1/2 - R2/(R2+R3) of the biquad
     msgs = []
-    if abs(ratio - own_ratio) > 0.01 * own_ratio:
+    if not abs(ratio - own_ratio) <= 0.01 * own_ratio:
         msgs.append(f"R2/R3 implied by the paper is {own_ratio:.2f}, not {ratio:.2f}")
     # at the paper's ratio; the paper's C2 is our C3 for Q (design.yaml table1_explained: labels)
     pv = {**v, "R2": ratio * v["R3"]}
@@ -140,7 +143,7 @@ def check_table1(mod, v: dict, inp: dict, pap: dict) -> Check:
     for row in ("q", "cutoff"):
         for k in EL:
             ours = t[row][swap.get(k, k) if row == "q" else k]
-            if abs(ours - t1[row][k]) > PRINTED:
+            if not abs(ours - t1[row][k]) <= PRINTED:
                 msgs.append(f"paper point: {row} {k} {ours:+.2f} % vs printed {t1[row][k]:+.1f} %")
     t = mod.table1_sections(v)
     expl = inp.get("table1_explained", {})
@@ -148,7 +151,7 @@ def check_table1(mod, v: dict, inp: dict, pap: dict) -> Check:
         for k in EL:
             if f"{row}.{k}" in expl:
                 continue
-            if abs(t[row][k] - t1[row][k]) > PRINTED:
+            if not abs(t[row][k] - t1[row][k]) <= PRINTED:
                 msgs.append(f"own design: {row} {k} {t[row][k]:+.2f} % vs printed {t1[row][k]:+.1f} % and not "
                             "explained in design.yaml")
     return Check("table1", not msgs, "; ".join(msgs) or f"Table I reproduced to ±{PRINTED} % at R2/R3 = "
@@ -165,10 +168,10 @@ def check_chebyshev(v: dict, inp: dict) -> Check:
     last = peaks[-1] if peaks else 0
     ripple = float(mag[: last + 1].max() - mag[: last + 1].min())
     msgs = []
-    if abs(p["f3db"] / f["f3db"] - 1) > 0.01:
+    if not abs(p["f3db"] / f["f3db"] - 1) <= 0.01:
         msgs.append(f"f_-3dB {p['f3db'] / 1e6:.2f} MHz vs {f['f3db'] / 1e6:g} MHz target "
                     f"({100 * (p['f3db'] / f['f3db'] - 1):+.1f} %)")
-    if abs(ripple - f["ripple_db"]) > 0.05:
+    if not abs(ripple - f["ripple_db"]) <= 0.05:
         msgs.append(f"passband ripple {ripple:.3f} dB vs {f['ripple_db']} dB")
     return Check("chebyshev", not msgs, "; ".join(msgs) or f"f_-3dB {p['f3db'] / 1e6:.2f} MHz, ripple "
                  f"{ripple:.3f} dB, Q {p['q']:.3f}", {"f3db": p["f3db"], "ripple": ripple})
@@ -187,12 +190,12 @@ def check_realizable(d: dict, inp: dict) -> Check:
             if min(w, l) < f["cmim_min_side"] - 1e-12:
                 msgs.append(f"{k}: cap_cmim side {min(w, l) * 1e6:.2f} um below MIM.a")
             val = hybrid.cmim_c(w, l)
-        if abs(val / d["values"][k] - 1) > 0.005:
+        if not abs(val / d["values"][k] - 1) <= 0.005:
             msgs.append(f"{k}: geometry gives {val:.4g}, stated {d['values'][k]:.4g}")
     caps = [d["values"][k] for k in ("C1", "C2", "C3")]
-    if sum(caps) > f["cap_total_max"]:
+    if not sum(caps) <= f["cap_total_max"]:
         msgs.append(f"total C {sum(caps) * 1e12:.2f} pF > {f['cap_total_max'] * 1e12:g} pF")
-    if min(caps) < f["cap_min"] * 0.99:
+    if not min(caps) >= f["cap_min"] * 0.99:
         msgs.append(f"smallest C {min(caps) * 1e15:.0f} fF < {f['cap_min'] * 1e15:.0f} fF")
     return Check("realizable", not msgs, "; ".join(msgs) or f"kit geometries valid, total C "
                  f"{sum(caps) * 1e12:.2f} pF, smallest {min(caps) * 1e15:.0f} fF")
@@ -209,7 +212,7 @@ def check_ngspice(mod, d: dict) -> Check:
         m = sim["f"] <= 2 * f3
         err = float(np.max(np.abs(sim["mag_db"][m] - pred[m])))
         figs[c.name] = {"f3db": f3s, "err_db": err}
-        if err > DB_TOL:
+        if not err <= DB_TOL:
             msgs.append(f"{c.name}: |H| differs from the symbolic prediction by {err:.2f} dB (limit {DB_TOL} dB)")
         if c.name == "tt" and not abs(f3s / f3 - 1) <= F3_TOL:
             msgs.append(f"tt: f_-3dB {f3s / 1e6:.2f} MHz vs {f3 / 1e6:.2f} MHz designed ({100 * (f3s / f3 - 1):+.1f} "
@@ -230,7 +233,7 @@ def check_output_stage(mod, inp: dict) -> Check:
         if not c["feasible"]:
             i1 = abs(op_point(wc, vg=b["vg"], vd=b["vd"], vs=b["vs"], vb=b["vb"], w=o["w_finger"], l=o["l"],
                               model=b["model"])["ids"])
-            if abs(c["i_finger"] - i1) > 0.05 * i1 + 1e-12 or math.ceil(b["i"] / max(i1, 1e-30)) <= 10000:
+            if not abs(c["i_finger"] - i1) <= 0.05 * i1 + 1e-12 or not b["i"] / max(i1, 1e-30) > 10000:
                 msgs.append(f"{name}: declared infeasible with {c['i_finger'] * 1e3:.3g} mA per finger; the kit gives "
                             f"{i1 * 1e3:.3g} mA")
             continue
@@ -242,7 +245,7 @@ def check_output_stage(mod, inp: dict) -> Check:
                      "ours_n": dict(vg=b["vg"] + dv, vd=b["vd"] + dv, vs=b["vs"], vb=b["vb"])}.get(
                 name, dict(vg=b["vg"], vd=b["vd"], vs=b["vs"], vb=b["vb"]))
             i = abs(op_point(cc, w=o["w_finger"], l=o["l"], model=b["model"], m=c["fingers"], **shift)["ids"])
-            if i < b["i"]:
+            if not i >= b["i"]:
                 msgs.append(f"{name} at {cc.label()}: {c['fingers']} fingers carry {i * 1e3:.1f} mA < "
                             f"{b['i'] * 1e3:g} mA (by {(b['i'] - i) * 1e3:.1f} mA)")
     if n_ok == 0:
@@ -263,7 +266,7 @@ def check_fom(mod, inp: dict, pap: dict) -> Check:
         for key in ("fom1", "fom2"):
             n += 1
             got, want = r[key], col[key]
-            if got is None or abs(got / want - 1) > FOM_TOL:
+            if got is None or not abs(got / want - 1) <= FOM_TOL:
                 msgs.append(f"{col['ref']} {key}: {got if got is None else f'{got:.4g}'} vs printed {want} "
                             f"({'missing' if got is None else f'{100 * (got / want - 1):+.1f} %'})")
     ld = hybrid.ldo_figures()

@@ -39,6 +39,9 @@ the fast path.
 
 ## How you are graded (`make grade-02 SUBMISSION=dir`)
 At typical, ss/125 °C/1.35 V and ff/−40 °C/1.65 V, at no load, 2 mA and 20 mA: VOUT in its ±3 % band; UGF and phase
-margin against the loop row of the spec; load step 2→20→2 mA in 100 ns settling within 1 µs (the undershoot is
-printed, and held in Lab 4); VOUT over 30 fixed-seed mismatch runs inside the band at ±3σ; current from VIN
-within the Iq row. Messages name the corner, the load and the margin.
+margin against the loop row of the spec; load step 2→20→2 mA in 100 ns settling within 1 µs, and its undershoot
+within the load-step row's 60 mV (V_B is an ideal battery here, the stiffest gate drive you will ever have: Lab 4's
+switched-capacitor shifter and clock ripple only add to the undershoot, so missing it here means missing it there;
+Lab 4 holds it again on the whole regulator); VOUT over 30 fixed-seed mismatch runs inside the band at ±3σ;
+current from VIN within the Iq row. A figure that is not measured (a run that failed, a NaN) fails its check.
+Messages name the corner, the load and the margin.

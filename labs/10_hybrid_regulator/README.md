@@ -95,7 +95,8 @@ FOM_guo = K·ΔV_out·I_Q/ΔI_out (V), FOM1 = FOM_guo·R_t·A, FOM2 = FOM1/T², 
 - **[11] cannot be reproduced** from its printed inputs (K = 1, R_t = 0.054 ns gives 3·10⁻⁸; the printed 0.029
   needs K·R_t = 54 µs).
 
-The generated table (in `report.md`; the reference's copy is in `docs/lab10_hybrid_report.md`) holds every Table II
+The generated table (in `report.md`; the reference's report is `docs/lab10_hybrid_report.md`, written by
+`python -m igalo.hybrid report`) holds every Table II
 column, the hybrid regulator, **our LDO from its measured figures**, our LDO after layout (where `make postlayout`
 has run) and our LDO at its specification limits (a bound, labelled as such). Our figures are read from the
 ldo_nmos_db datasheet that `make` writes (`blocks/ldo_nmos_db/docs/ldo_nmos_db_datasheet.md`): from its "Clocked
