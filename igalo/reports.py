@@ -80,13 +80,13 @@ REPORTS = {
                                                  "make views"),
     "blocks/ldo_nmos_db/docs/ldo_nmos_db_model.md": ("gen", SPEC + REG_SCH + REG_BENCH[:3] + MODEL,
                                                      "make model (make model-compare: the comparison only)"),
-    "blocks/sram16x16/docs/sram16x16_cell_datasheet.md": ("gen", SRAM + ["igalo/sram_char.py",
-                                                                         "labs/08_sram_characterization/reference/*"],
+    "blocks/sram16x16/docs/sram16x16_cell_datasheet.md": ("gen", SPEC + SRAM + ["igalo/sram_char.py", "igalo/mc.py",
+                                                                                "labs/08_sram_characterization/reference/*"],
                                                           "make sram-char"),
-    "blocks/sram16x16/docs/sram16x16_liberty.md": ("gen", SRAM + ["igalo/sram_lib.py"], "make sram-lib"),
-    "blocks/sram16x16/lib/sram16x16_tt.lib": ("gen", SRAM + ["igalo/sram_lib.py"], "make sram-lib"),
-    "blocks/sram16x16/lib/sram16x16_ss_hot_vmin.lib": ("gen", SRAM + ["igalo/sram_lib.py"], "make sram-lib"),
-    "blocks/sram16x16/lib/sram16x16_ff_cold_vmax.lib": ("gen", SRAM + ["igalo/sram_lib.py"], "make sram-lib"),
+    **{r: ("gen", SPEC + SRAM + ["igalo/sram_lib.py", "igalo/sram_char.py"],
+           "python -m igalo.sram_lib write (from build/sram_lib results; make sram-lib characterizes anew)")
+       for r in ("blocks/sram16x16/docs/sram16x16_liberty.md", "blocks/sram16x16/lib/sram16x16_tt.lib",
+                 "blocks/sram16x16/lib/sram16x16_ss_hot_vmin.lib", "blocks/sram16x16/lib/sram16x16_ff_cold_vmax.lib")},
     "blocks/sram16x16/docs/characterization.md": ("hand", ["blocks/sram16x16/docs/sram16x16_cell_datasheet.md",
                                                            "blocks/sram16x16/docs/sram16x16_liberty.md"],
                                                   "re-read its figures, then python -m igalo.reports stamp FILE"),
@@ -96,7 +96,8 @@ REPORTS = {
                                                    "tests/fixtures/kose_hybrid_tables.yaml",
                                                    DS.format(b="ldo_nmos_db"), "blocks/ldo_nmos_db/docs/postlayout.md"],
                                     "python -m igalo.hybrid report"),
-    "blocks/sram16x16/docs/sram16x16_long.md": ("gen", SRAM + ["spec/corners.yaml", "igalo/corners.py", "igalo/verdicts.py", "blocks/sram16x16/layout/*.py", "igalo/layout.py", "igalo/lygen.py"], "make sram-long, python -m igalo.sram long --extracted after make sram-layout; without simulating: python -m igalo.sram long-report (stale rows become not measured)"),
+    "blocks/sram16x16/docs/sram16x16_long.md": ("gen", SPEC + SRAM, "make sram-long; without simulating: "
+                                                "python -m igalo.sram long-report (stale rows become not measured)"),
 }
 
 # the reports that hold figures against limits: each carries a verdicts section (igalo/verdicts.py), which CI reads

@@ -425,6 +425,203 @@ def report(res: Result, limit: int = 20) -> str:
     return "\n".join([head] + rows)
 
 
+# ---------------------------------------------------------------- verdicts (igalo/verdicts.py, issue 17)
+BLOCK = "sram16x16"
+
+
+def limit(key: str) -> float:
+    """A pattern-test limit of spec/sram.yaml `limits:` (failing_bits, t_read, t_write: upper bounds)."""
+    return float(spec()["limits"][key]["max"])
+
+
+def _fails_line(fails: list, n: int = 4) -> str:
+    out = "; ".join(f"address {a} bit {b} (row {cell_of(a, b)[0]}, column {cell_of(a, b)[1]}, {e}) expected {x} "
+                    f"read {g}" for e, k, a, b, x, g in fails[:n])
+    return out + (f"; {len(fails) - n} more" if len(fails) > n else "")
+
+
+def result_verdicts(res: Result, figure: str, view: str, check: str, form: str,
+                    times: tuple = ("t_read", "t_write")) -> list:
+    """The verdicts of one pattern-test run (block sram16x16, corner res.corner): failing bits against
+    spec limits.failing_bits (a run that read nothing is not measured), and each of `times` (figure named after
+    `figure`: pattern_short -> t_read, pattern_long -> t_read_long) against its spec limit (NaN, no edge seen:
+    not measured)."""
+    from . import verdicts as vd
+    n = len(res.fails)
+    out = [vd.held(BLOCK, figure, res.corner, view, n if res.reads else None, limit("failing_bits"), "max", check,
+                   f"{form}: {res.reads} reads at VDD {res.vdd:g} V, {n} failing bits"
+                   + (f" ({_fails_line(res.fails)})" if n else "") + f", run {res.runtime:.0f} s"
+                   if res.reads else f"{form}: no read evaluated")]
+    for t in times:
+        edges = res.n_read_edges if t == "t_read" else res.n_write_edges
+        name = t if figure == "pattern_short" else figure.replace("pattern", t, 1)
+        out.append(vd.held(BLOCK, name, res.corner, view, getattr(res, t), limit(t), "max", check,
+                           f"{form}: worst of {edges} {'Q' if t == 't_read' else 'cell-node'} edges"))
+    return out
+
+
+def grader_verdicts(checks: list, corners: list, view: str, check: str, form: str) -> list:
+    """The Lab 7 grader's checks (devices, patterns, t_read, t_write with per-corner figures) as verdicts of the
+    block: devices (corner all), and per corner pattern_short (failing bits), t_read, t_write against spec
+    limits; a corner without a figure (the simulation stopped) is not measured."""
+    from . import verdicts as vd
+    by = {c.id: c for c in checks}
+    sim = by.get("simulation") or by.get("runs")
+    why = " ".join(str(sim.message).split())[:200] if sim else "no figure at this corner"
+    dev = by.get("devices")
+    out = [vd.Verdict(BLOCK, "devices", "all", view, bool(dev and dev.passed), None, None, "", check,
+                      dev.message if dev else "the device check did not run")]
+    for c in corners:
+        for cid, fig in (("patterns", "pattern_short"), ("t_read", "t_read"), ("t_write", "t_write")):
+            lim = limit("failing_bits" if cid == "patterns" else cid)
+            val = by[cid].figures.get(c) if cid in by else None
+            if val is None:
+                out.append(vd.not_measured(BLOCK, fig, c, view, check, f"{form}: {why}", lim, "max"))
+                continue
+            reason = (f"{form}: {val} failing bits" if cid == "patterns" else
+                      f"{form}: worst CLK rise to {'Q' if cid == 't_read' else 'the written cell node'} at VDD/2") + \
+                (f" ({' '.join(str(by[cid].message).split())[:160]})" if cid == "patterns" and val else "")
+            out.append(vd.held(BLOCK, fig, c, view, val, lim, "max", check, reason))
+    return out
+
+
+# kit resistor and capacitor devices (as KLayout's LVS extracts them); every other R or C card is a parasitic
+_KIT_RC = re.compile(r"^(rsil|rppd|rhigh|rparasitic|cap_cmim|cap_rfcmim|sg13_\w+)$", re.I)
+
+
+def wire_parasitics(cir: str) -> dict:
+    """Element cards of an extracted SPICE netlist: transistors (M cards, or X cards of kit MOS devices), kit
+    R/C devices, and wire parasitics (R and C cards that are no kit device: what an RC extraction adds)."""
+    lines = []
+    for ln in cir.splitlines():
+        if ln.startswith("+") and lines:
+            lines[-1] += " " + ln[1:].strip()
+        elif ln.strip() and not ln.lstrip().startswith(("*", ".")):
+            lines.append(ln.strip())
+    n = {"devices": 0, "kit_rc": 0, "wire_r": 0, "wire_c": 0}
+    for ln in lines:
+        tok = ln.split()
+        kind = tok[0][0].upper()
+        words = [t for t in tok[3:] if "=" not in t]
+        if kind == "M" or (kind == "X" and any(t.lower().startswith("sg13_") and "mos" in t.lower() for t in words)):
+            n["devices"] += 1
+        elif kind in "RC":
+            model = [t for t in words if not re.match(r"^[-+]?[\d.]", t)]
+            if model and _KIT_RC.match(model[0]):
+                n["kit_rc"] += 1
+            else:
+                n["wire_r" if kind == "R" else "wire_c"] += 1
+    return n
+
+
+def wire_rc_verdict(cir_path: Path, check: str, what: str) -> "object":
+    """Does the macro's extracted netlist carry wire resistors or capacitors (an RC extraction)? PASS with
+    their number when it does; while it holds devices (and their junctions) only, the wire R/C of the macro is
+    not measured (FAIL). Block sram16x16, figure wire_rc, corner all, view extracted."""
+    from . import verdicts as vd
+    cir_path = Path(cir_path)
+    n = wire_parasitics(cir_path.read_text())
+    key = (BLOCK, "wire_rc", "all", "extracted")
+    if not n["devices"]:
+        return vd.not_measured(*key, check, f"{what} ({cir_path.name}): no device in it, not an extracted netlist")
+    if n["wire_r"] + n["wire_c"]:
+        return vd.Verdict(*key, True, float(n["wire_r"] + n["wire_c"]), None, "", check,
+                          f"{what}: {n['wire_r']} wire resistors and {n['wire_c']} wire capacitors beside "
+                          f"{n['devices']} transistor cards")
+    return vd.not_measured(*key, check, f"{what} ({cir_path.name}): {n['devices']} transistor cards (junctions in "
+                           "their models), no wire resistor or capacitor: the macro has no RC extraction yet")
+
+
+# ---------------------------------------------------------------- long form: the committed report
+LONG_REPORT = env.REPO / "blocks" / "sram16x16" / "docs" / "sram16x16_long.md"
+LONG_VIEWS = ("schematic", "extracted")
+LONG_CHECK = "make sram-long"
+
+
+def long_figure(which: tuple, cols: int) -> str:
+    """pattern_long: every pattern of spec/sram.yaml (March C- included) on the whole 16x16 macro; any other
+    pattern set or width is named by it (pattern_march_c-_cols2: March C- alone on one column pair)."""
+    full = tuple(which) == tuple(spec()["patterns"])
+    base = "pattern_long" if full else "pattern_" + "+".join(which)
+    return base if cols == 16 else f"{base}_cols{cols}"
+
+
+def long_placeholders(reason: str | None = None) -> list:
+    """'not measured' for the long form (figure pattern_long) at every corner of the short set, schematic and
+    extracted whole macro (reason: why; default: not run)."""
+    from . import verdicts as vd
+    return [vd.not_measured(BLOCK, "pattern_long", c.name, view, LONG_CHECK, reason or _not_run(view),
+                            limit("failing_bits"), "max")
+            for view in LONG_VIEWS for c in crn.corner_set("short")]
+
+
+def _not_run(view: str) -> str:
+    return ("not run on the present design (python -m igalo.sram long" +
+            (" --extracted after make sram-layout" if view == "extracted" else "") +
+            ": every pattern with March C- over the 32 addresses on the whole 16x16 macro)")
+
+
+def long_report_verdicts(path: Path = LONG_REPORT) -> list:
+    """For CI: the verdicts of the committed long-form report; 'not measured' for every pattern_long corner and
+    view the report lacks, for all of them while no report exists, and for every row of a report whose inputs
+    changed since it was written (igalo/reports.py: its figures are not those of the present design)."""
+    from . import reports, verdicts as vd
+    path = Path(path)
+    got: dict = {}
+    if path.exists():
+        st = reports.state(reports._rel(path)) if reports._rel(path) in reports.REPORTS else "not registered"
+        rows = vd.parse_section(path.read_text(), str(path))
+        if st == "fresh":
+            got = {v.key(): v for v in rows}
+        else:
+            got = {v.key(): vd.not_measured(*v.key(), v.check, f"{path.name} is not fresh ({st}): make sram-long",
+                                            v.limit, v.sense) for v in rows}
+    out = dict(got)
+    for p in long_placeholders():
+        if p.key() not in out:
+            why = f"no long-form report ({path.name})" if not path.exists() else f"not in {path.name}"
+            out[p.key()] = vd.not_measured(*p.key(), p.check, f"{why}: {p.reason}", p.limit, p.sense)
+    return list(out.values())
+
+
+def long_report(vs: list) -> str:
+    """The long-form report's text (without its stamp): what ran, a line per row, the verdict section."""
+    from . import verdicts as vd
+    order = {c.name: k for k, c in enumerate(crn.corner_set("long"))}
+    vs = sorted(vs, key=lambda v: (v.view != "schematic", v.view, not v.figure.startswith("pattern"), v.figure,
+                                   order.get(v.corner, 99), v.corner))
+    lim = spec()["limits"]
+    n_fail = [v for v in vs if not v.passed and v.measured]
+    n_nm = [v for v in vs if not v.measured]
+    md = ["# sram16x16: long-form pattern test (Lab 7)", "",
+          "Written by `python -m igalo.sram long` (`make sram-long`; with `--extracted`, after `make sram-layout`, "
+          "the whole macro as the LVS run extracted it: connectivity and drawn device sizes with their junctions, "
+          "no wire R or C). The long form (figure `pattern_long`) writes and reads back all-0, all-1, the "
+          "checkerboard, its inverse and March C- over the 32 addresses (576 cycles) on the whole 16 × 16 macro "
+          "with its 2:1 column mux, at the short corner set; other pattern sets or widths are rows of their own "
+          "(`pattern_march_c-_cols2`: March C- alone on one column pair). Limits (`spec/sram.yaml`): "
+          f"failing bits ≤ {lim['failing_bits']['max']}, t_read ≤ {lim['t_read']['max'] * 1e12:.0f} ps, "
+          f"t_write ≤ {lim['t_write']['max'] * 1e12:.0f} ps (the extracted cells have no named node: no t_write). "
+          "A run rewrites its own rows and keeps the others while this report is fresh (its inputs unchanged, "
+          "`igalo/reports.py`); a corner not run is `not measured`, which is a FAIL.", "",
+          f"{len(vs) - len(n_fail) - len(n_nm)} rows pass, {len(n_fail)} fail, {len(n_nm)} not measured"
+          + (": " + ", ".join(f"{v.figure} {v.corner} {v.view}" for v in n_fail + n_nm) if n_fail or n_nm else "")
+          + "."]
+    return "\n".join(md) + "\n\n" + vd.render_section(vs)
+
+
+def write_long_report(new: list, path: Path = LONG_REPORT) -> Path:
+    """Merge a run's verdicts into the committed report: the placeholders, the rows of the report as it stands
+    (only while it is fresh: rows of an older design are dropped), this run's rows over both."""
+    from . import reports, verdicts as vd
+    path = Path(path)
+    rows = {p.key(): p for p in long_placeholders()}
+    if path.exists() and reports.state(reports._rel(path)) == "fresh":
+        rows.update({v.key(): v for v in vd.parse_section(path.read_text(), str(path))})
+    rows.update({v.key(): v for v in new})
+    return reports.write(path, long_report(list(rows.values())))
+
+
 # ---------------------------------------------------------------- layout flow and command line
 LAYOUT_SCRIPT = env.REPO / "blocks" / "sram16x16" / "layout" / "sram_layout.py"
 NETLIST = env.REPO / "blocks" / "sram16x16" / "netlist" / "sram16x16.spice"
@@ -477,20 +674,28 @@ def main(argv=None) -> int:
        python -m igalo.sram long [--extracted] [--patterns P,..] [--corners C,..] [--cols N]   the whole 16x16
                                      macro (or 16 x N, N even), every pattern, the short corner set (--extracted:
                                      the whole macro as extracted by `layout`; connectivity and drawn device
-                                     sizes, no wire parasitics)"""
+                                     sizes, no wire parasitics). Each corner's verdicts go into the committed
+                                     blocks/sram16x16/docs/sram16x16_long.md (igalo/reports.py stamps it)
+       python -m igalo.sram long-report   rewrite that report without simulating: its rows stay while it is fresh;
+                                     after one of its inputs changed, every row is 'not measured' again"""
     import argparse
     import json
     from . import layout
     ap = argparse.ArgumentParser(prog="igalo.sram")
-    ap.add_argument("what", choices=["layout", "long"])
+    ap.add_argument("what", choices=["layout", "long", "long-report"])
     ap.add_argument("--extracted", action="store_true", help="long: the macro from the layout's LVS extraction")
     ap.add_argument("--patterns", default="", help="long: comma-separated patterns (default: all of spec/sram.yaml)")
     ap.add_argument("--corners", default="", help="long: comma-separated corners (default: the short set)")
     ap.add_argument("--cols", type=int, default=16, help="long: physical columns (default 16: the whole macro)")
     ap.add_argument("--jobs", type=int, default=1, help="long: corners in parallel")
+    ap.add_argument("--no-report", dest="report", action="store_false",
+                    help=f"long: do not merge the verdicts into {LONG_REPORT.name} (committed)")
     a = ap.parse_args(argv)
     ok = True
     out = env.BUILD / "sram" / "layout"
+    if a.what == "long-report":
+        print(f"wrote {write_long_report([])}")
+        return 0
     if a.what == "layout":
         files = write_layout(out)
         t0 = time.time()
@@ -512,20 +717,45 @@ def main(argv=None) -> int:
         print(f"sram16x16 macro: {bb[2] - bb[0]:.1f} x {bb[3] - bb[1]:.1f} um = {mac['meta']['area_um2'] * 1e-6:.4f} mm2")
         (out / "signoff.json").write_text(json.dumps(rows, indent=1, default=str))
     else:
+        import threading
+        from . import verdicts as vd
         net = NETLIST.read_text()
-        mac = extracted_array(out / "lvs_sram16x16", "sram16x16") if a.extracted else None
+        mac = None
+        if a.extracted:
+            lvs_dir = out / "lvs_sram16x16"
+            if not list(lvs_dir.glob("*_extracted.cir")):
+                raise SystemExit(f"no extracted macro in {lvs_dir}: run `make sram-layout` first")
+            if a.cols != 16:
+                raise SystemExit("--extracted runs the whole macro as laid out: --cols 16")
+            mac = extracted_array(lvs_dir, "sram16x16")
         which = tuple(a.patterns.split(",")) if a.patterns else tuple(spec()["patterns"])
         cs = [crn.corner(c) for c in a.corners.split(",")] if a.corners else crn.corner_set("short")
+        view = "extracted" if mac else "schematic"
+        fig = long_figure(which, a.cols)
+        check = "python -m igalo.sram long" + (" --extracted" if mac else "")
+        form = (f"16 rows x {a.cols} columns{' as extracted' if mac else ''}, {'+'.join(which)} "
+                f"({len(patterns(a.cols, which=which))} cycles)")
+        lock = threading.Lock()
         from concurrent.futures import ThreadPoolExecutor
 
         def one(c):
-            r = run(net, c, a.cols, which=which, tag=f"sram-long{a.cols}" + ("-ext" if mac else ""),
-                    timeout=7200, macro=mac)
-            print(report(r, limit=1000), flush=True)
-            return r
+            try:
+                r = run(net, c, a.cols, which=which, tag=f"sram-long{a.cols}" + ("-ext" if mac else ""),
+                        timeout=7200, macro=mac)
+                print(report(r, limit=1000), flush=True)
+                vs = result_verdicts(r, fig, view, check, form, times=("t_read",) if mac else ("t_read", "t_write"))
+            except (ngspice.SimError, ValueError, OSError) as exc:
+                print(f"{c.name}: {exc}", flush=True)
+                vs = [vd.not_measured(BLOCK, fig, c.name, view, check,
+                                      f"{form}: the simulation stopped ({' '.join(str(exc).split())[:200]})",
+                                      limit("failing_bits"), "max")]
+            with lock:       # the report after every corner: a run stopped later keeps what finished
+                if a.report:
+                    print(f"wrote {write_long_report(vs)}", flush=True)
+            return vs
         with ThreadPoolExecutor(max(1, a.jobs)) as ex:
-            for r in ex.map(one, cs):
-                ok &= not r.fails
+            for vs in ex.map(one, cs):
+                ok &= all(v.passed for v in vs)
     return 0 if ok else 1
 
 

@@ -436,6 +436,42 @@ def judge(ch: Characterization) -> list[Verdict]:
     return out
 
 
+def figure_verdicts(ch: Characterization, view: str = "schematic", check: str = "make sram-char") -> list:
+    """Every figure of a characterization against its spec/sram.yaml limit, one verdict each (igalo/verdicts.py,
+    block sram16x16): corner and VDD points (corner `<corner>@<VDD>V`, limits `min` / `max_frac` x VDD), the
+    Monte Carlo at mean - 3 sigma / mean + 3 sigma (corner `mc_<corner>@<VDD>V`, limits `mc_min` /
+    `mc_max_frac` x VDD), the retention voltage with nominal devices per corner and the Monte Carlo's worst
+    sample (`mc_<corner>`). NaN (the bench saw no flip, or no SNM) is not measured: a FAIL, as in `judge`."""
+    from . import verdicts as vd
+    lim = cspec()["limits"]
+    out = []
+    for (fig, c, v), x in sorted(ch.corners.items(), key=lambda kv: (kv[0][0], cspec()["corners_long"].index(
+            kv[0][1]) if kv[0][1] in cspec()["corners_long"] else 99, kv[0][2])):
+        L = lim[fig]
+        upper = fig == "wl_trip"
+        out.append(vd.held(sram.BLOCK, fig, f"{c}@{v:g}V", view, x, L["max_frac"] * v if upper else L["min"],
+                           "max" if upper else "min", check, f"nominal devices, VDD {v:g} V"))
+    for (fig, c, v), xs in sorted(ch.mc.items()):
+        L = lim[fig]
+        upper = fig == "wl_trip"
+        s = stats(xs)
+        edge = s["mean"] + 3 * s["sigma"] if upper else s["mean"] - 3 * s["sigma"]
+        out.append(vd.held(sram.BLOCK, fig, f"mc_{c}@{v:g}V", view, edge,
+                           L["mc_max_frac"] * v if upper else L["mc_min"], "max" if upper else "min", check,
+                           f"mismatch MC, {s['n']} runs: mean {'+' if upper else '-'} 3 sigma (worst sample "
+                           f"{_fmt_mv(s['worst_high'] if upper else s['worst_low'])})"))
+    L = lim["drv"]
+    for c, x in ch.drv.items():
+        out.append(vd.held(sram.BLOCK, "drv", c, view, x, L["max"], "max", check,
+                           "nominal devices; NaN: hold SNM positive down to the grid's bottom"
+                           if math.isnan(x) else "nominal devices, conservative by one grid step"))
+    for c, xs in ch.drv_mc.items():
+        worst = max(xs) if xs and not any(math.isnan(x) for x in xs) else float("nan")
+        out.append(vd.held(sram.BLOCK, "drv", f"mc_{c}", view, worst, L["max"], "max", check,
+                           f"worst of {len(xs)} mismatch MC samples"))
+    return out
+
+
 # ---------------------------------------------------------------- plots
 def plot_butterflies(ch: Characterization, path: Path, vdd: float | None = None) -> Path:
     import matplotlib
@@ -544,7 +580,9 @@ DOCS = env.REPO / "blocks" / "sram16x16" / "docs"
 
 def datasheet(docs: Path = DOCS, long: bool = False) -> bool:
     """The bitcell's datasheet (blocks/sram16x16/docs/sram16x16_cell_datasheet.md) and its three plots, from a
-    fresh characterization of the reference netlist; True when every figure meets its limit."""
+    fresh characterization of the reference netlist, written with its digest stamp (igalo/reports.py) and the
+    verdict of every figure against its limit (`figure_verdicts`); True when every figure meets its limit."""
+    from . import reports, verdicts as vd
     ch = characterize(sram.NETLIST.read_text(), long=long, tag="sram-cell" + ("-long" if long else ""))
     vs = judge(ch)
     docs.mkdir(parents=True, exist_ok=True)
@@ -572,8 +610,10 @@ def datasheet(docs: Path = DOCS, long: bool = False) -> bool:
            "below it.", "",
            "![butterflies](sram_butterfly.png)", "", "![SNM histogram](sram_snm_hist.png)", "",
            "![write trip](sram_write_trip.png)", ""]
-    (docs / "sram16x16_cell_datasheet.md").write_text("\n".join(md))
-    return all(v.passed for v in vs)
+    fv = figure_verdicts(ch)
+    md += [vd.render_section(fv)]
+    reports.write(docs / "sram16x16_cell_datasheet.md", "\n".join(md))
+    return all(v.passed for v in vs) and all(v.passed for v in fv)
 
 
 def main(argv=None) -> int:

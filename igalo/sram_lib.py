@@ -1,7 +1,8 @@
 """Liberty view of the 16x16 SRAM macro from transistor-level characterization (Lab 8).
 
    python -m igalo.sram_lib char [--corners tt,...] [--jobs N]   characterize (results JSON into build/sram_lib)
-   python -m igalo.sram_lib write                                 .lib files from those results
+   python -m igalo.sram_lib write                                 .lib files and docs/sram16x16_liberty.md from
+                                                                  those results (digest-stamped: igalo/reports.py)
    python -m igalo.sram_lib all                                   both (`make sram-lib`: tens of minutes)
 
 What is characterized (thresholds: delays at 50 % VDD, transitions 10-90 %; data and CLK edges for constraints
@@ -328,7 +329,7 @@ def judge_trial(data: np.ndarray, col: dict, v: float, op: str, want: dict, t_sa
 def previous_constraints(doc: Path | None = None) -> dict:
     """{corner: {case: offset (s)}} from the committed table of the last characterization
     (docs/sram16x16_liberty.md): the seeds of `constraint(guess=...)`."""
-    doc = doc or env.REPO / "blocks" / "sram16x16" / "docs" / "sram16x16_liberty.md"
+    doc = doc or DOC
     out: dict = {}
     if not Path(doc).exists():
         return out
@@ -821,6 +822,123 @@ def summary(results: list[dict]) -> str:
     return "\n".join(md) + "\n"
 
 
+def c2q_verdict(n: dict, corner: str, check: str) -> "object":
+    """Clock-to-Q of a .lib (numbers read back by lib_numbers) against spec/sram.yaml t_read: the worse of
+    cell_rise and cell_fall at the load of the limit's definition (timing.c_load), worst over the table's CLK
+    transitions (figure t_read, view liberty). A table without that load is not measured."""
+    from . import verdicts as vd
+    c_load, lim = timing()["c_load"], sram.limit("t_read")
+    j = next((k for k, x in enumerate(n["loads"]) if math.isclose(x, c_load, rel_tol=1e-6)), None)
+    if j is None:
+        return vd.not_measured(sram.BLOCK, "t_read", corner, "liberty", check,
+                               f"no {c_load * 1e15:g} fF column in the c2q tables", lim, "max")
+    worst = max(n[k][i][j] for k in ("cell_rise", "cell_fall") for i in range(len(n["slews"])))
+    return vd.held(sram.BLOCK, "t_read", corner, "liberty", worst, lim, "max", check,
+                   f"CLK to Q (rise and fall) at {c_load * 1e15:g} fF, worst over CLK transitions "
+                   + ", ".join(f"{x * 1e12:.0f}" for x in n["slews"]) + " ps")
+
+
+def read_verdict(chk: dict, corner: str, check: str, lib_n: dict | None = None) -> "object":
+    """OpenSTA on a .lib (`sta_check`) as a verdict (figure liberty_read, view liberty): it reads the file with no
+    error or warning, links the macro and times both paths; with the .lib's numbers (`lib_n`), its clock-to-Q at
+    the check's point and its address setup slack must be the table's (within 2 ps)."""
+    from . import verdicts as vd
+    ok, why = bool(chk["ok"]), []
+    if not chk["ok"]:
+        err = [ln for ln in chk["log"].splitlines() if ln.startswith(("Error", "Warning"))]
+        why.append("OpenSTA refused it: " + ("; ".join(err[:3]) or "no paths reported"))
+    if lib_n is not None and chk["ok"]:
+        i = next((k for k, x in enumerate(lib_n["slews"]) if math.isclose(x, STA_SLEW, rel_tol=1e-6)), None)
+        j = next((k for k, x in enumerate(lib_n["loads"]) if math.isclose(x, STA_LOAD, rel_tol=1e-6)), None)
+        if i is None or j is None:
+            ok = False
+            why.append(f"the c2q table has no {STA_SLEW * 1e12:g} ps / {STA_LOAD * 1e15:g} fF index point to hold "
+                       "OpenSTA's clock-to-Q against")
+        else:
+            want_q = lib_n["cell_rise"][i][j]
+            want_s = STA_PERIOD - STA_IN_DELAY - lib_n["A_setup_rising"]
+            for name, got, want in (("CLK->Q[0] rise", chk["q_rise"], want_q),
+                                    ("A setup slack", chk["a_setup_slack"], want_s)):
+                if not abs(got - want) <= 2e-12:
+                    ok = False
+                    why.append(f"{name} {got * 1e12:.1f} ps, the table says {want * 1e12:.1f} ps")
+    msg = "; ".join(why) or (f"OpenSTA reads it and times through the macro: CLK->Q[0] rise "
+                             f"{chk['q_rise'] * 1e12:.0f} ps, A setup slack {chk['a_setup_slack'] * 1e12:.0f} ps")
+    return vd.Verdict(sram.BLOCK, "liberty_read", corner, "liberty", ok, None, None, "", check, msg)
+
+
+def compare_verdicts(n: dict, short: dict, corner: str, check: str, rel: float = 0.01, abs_s: float = 2e-12,
+                     rel_pin: float = 0.01, rel_leak: float = 0.02) -> list:
+    """A committed .lib's numbers (lib_numbers) against a short re-simulation of the present netlist
+    (characterize(short=True)): one pass/fail verdict per compared figure (view liberty; value: the
+    re-simulated figure, SI): clock-to-Q and Q transition at the middle CLK transition and every load (within
+    1 % or 2 ps: solver tolerance, the same deck), the CLK pin capacitance (1 %) and the leakage (2 %)."""
+    from . import verdicts as vd
+    out = []
+    mid = lspec()["clk_slews"][len(lspec()["clk_slews"]) // 2]
+    i = next(k for k, x in enumerate(n["slews"]) if math.isclose(x, mid, rel_tol=1e-6))
+    for j, load in enumerate(n["loads"]):
+        got = short["c2q"].get(f"{mid:.4g}", {}).get(f"{load:.4g}", {})
+        for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            x, want = got.get(k), n[k][i][j]
+            ok = x is not None and bool(abs(x - want) <= max(rel * abs(want), abs_s))
+            out.append(vd.Verdict(sram.BLOCK, f"{k}_{load * 1e15:g}fF", corner, "liberty", ok,
+                                  None if x is None else float(x), None, "", check,
+                                  f"re-simulated {'nothing' if x is None else f'{x * 1e12:.1f} ps'}, the .lib "
+                                  f"{want * 1e12:.1f} ps (CLK transition {mid * 1e12:.0f} ps; within "
+                                  f"{rel * 100:g} % or {abs_s * 1e12:g} ps)"))
+    for fig, x, want, tol, unit, sc in (("clk_cap", short["caps"].get("clk"), n["clk_cap"], rel_pin, "fF", 1e15),
+                                        ("leakage", short.get("leakage"), n["leakage"], rel_leak, "nW", 1e9)):
+        ok = x is not None and bool(abs(x - want) <= tol * abs(want))
+        out.append(vd.Verdict(sram.BLOCK, fig, corner, "liberty", ok, None if x is None else float(x), None, "", check,
+                              f"re-simulated {'nothing' if x is None else f'{x * sc:.3f} {unit}'}, the .lib "
+                              f"{want * sc:.3f} {unit} (within {tol * 100:g} %)"))
+    return out
+
+
+def liberty_verdicts(results: list, checks: dict, check: str = "make sram-lib") -> list:
+    """The verdicts of the Liberty report: per corner, OpenSTA reading the written .lib (liberty_read) and the
+    clock-to-Q against t_read (c2q_verdict)."""
+    out = []
+    for r in results:
+        c = r["corner"]
+        n = lib_numbers(lib_file(c).read_text())
+        out += [read_verdict(checks[c], c, check, n), c2q_verdict(n, c, check)]
+    return out
+
+
+def write(names: list | None = None) -> bool:
+    """The .lib files and the report (docs/sram16x16_liberty.md, with its verdict section) from the results
+    JSON of `char` (build/sram_lib), each written with its digest stamp (igalo/reports.py); OpenSTA reads every
+    .lib as written. True when every verdict passes."""
+    from . import reports, verdicts as vd
+    names = names or lspec()["corners"]
+    missing = [str(results_file(n)) for n in names if not results_file(n).exists()]
+    if missing:
+        raise SystemExit(f"no characterization results {', '.join(missing)}: run `python -m igalo.sram_lib char` "
+                         "(or `all`) first")
+    LIB_DIR.mkdir(parents=True, exist_ok=True)
+    results = [json.loads(results_file(n).read_text()) for n in names]
+    checks = {}
+    for n, r in zip(names, results):
+        reports.write(lib_file(n), liberty(r))
+        print(f"wrote {lib_file(n)}")
+        checks[n] = chk = sta_check(lib_file(n), OUT / f"sta_{n}")
+        print(f"  OpenSTA: {'accepted' if chk['ok'] else 'REFUSED'}; CLK->Q[0] rise {chk['q_rise'] * 1e12:.0f} ps, "
+              f"A setup slack {chk['a_setup_slack'] * 1e9:.3f} ns")
+        if not chk["ok"]:
+            print(chk["log"])
+    vs = liberty_verdicts(results, checks)
+    doc = reports.write(DOC, summary(results) + "\n" + vd.render_section(vs))
+    print(f"wrote {doc}")
+    for v in vs:
+        print(f"[{'PASS' if v.passed else 'FAIL'}] {v.figure} {v.corner}: {v.reason}")
+    return all(v.passed for v in vs)
+
+
+DOC = env.REPO / "blocks" / "sram16x16" / "docs" / "sram16x16_liberty.md"
+
+
 def main(argv=None) -> int:
     import argparse
     ap = argparse.ArgumentParser(prog="igalo.sram_lib")
@@ -850,20 +968,7 @@ def main(argv=None) -> int:
         with ThreadPoolExecutor(max(1, a.jobs)) as ex:
             list(ex.map(one, names))
     if a.what in ("write", "all"):
-        LIB_DIR.mkdir(parents=True, exist_ok=True)
-        results = [json.loads(results_file(n).read_text()) for n in names]
-        for n, r in zip(names, results):
-            lib_file(n).write_text(liberty(r))
-            print(f"wrote {lib_file(n)}")
-            chk = sta_check(lib_file(n), OUT / f"sta_{n}")
-            print(f"  OpenSTA: {'accepted' if chk['ok'] else 'REFUSED'}; CLK->Q[0] rise {chk['q_rise'] * 1e12:.0f} ps, "
-                  f"A setup slack {chk['a_setup_slack'] * 1e9:.3f} ns")
-            if not chk["ok"]:
-                print(chk["log"])
-                return 1
-        doc = env.REPO / "blocks" / "sram16x16" / "docs" / "sram16x16_liberty.md"
-        doc.write_text(summary(results))
-        print(f"wrote {doc}")
+        return 0 if write(names) else 1
     return 0
 
 

@@ -151,8 +151,11 @@ SECTION = "## Verdicts"
 _HEAD = "| block | figure | corner | view | value | limit | sense | verdict | check | reason |"
 
 
-def _num(v) -> str:
-    return "not measured" if v is None else f"{v:.6g}"
+def _value_cell(v: Verdict) -> str:
+    """The value column: the number; 'not measured' where a held figure has none; empty for a pass/fail check."""
+    if v.value is not None:
+        return f"{v.value:.6g}"
+    return "not measured" if (v.sense or not v.passed) else ""
 
 
 def render_section(verdicts: list) -> str:
@@ -160,7 +163,7 @@ def render_section(verdicts: list) -> str:
     lines = [SECTION, "", "Read by CI (`igalo/verdicts.py`): every figure of this report, values and limits in SI "
              "units; a figure that was not measured is a FAIL.", "", _HEAD, "|" + "---|" * 10]
     for v in verdicts:
-        lines.append(f"| {v.block} | {v.figure} | {v.corner} | {v.view} | {_num(v.value)} | "
+        lines.append(f"| {v.block} | {v.figure} | {v.corner} | {v.view} | {_value_cell(v)} | "
                      f"{'' if v.limit is None else f'{v.limit:.6g}'} | {v.sense} | {'PASS' if v.passed else 'FAIL'} "
                      f"| {v.check} | {v.reason.replace('|', '/')} |")
     return "\n".join(lines) + "\n"
@@ -183,7 +186,7 @@ def parse_section(text: str, where: str = "report") -> list:
         c = [x.strip() for x in ln.strip().strip("|").split("|")]
         if len(c) != 10 or c[7] not in ("PASS", "FAIL"):
             raise ValueError(f"{where}: malformed verdict row {ln!r}")
-        val = None if c[4] == "not measured" else float(c[4])
+        val = None if c[4] in ("not measured", "") else float(c[4])
         v = Verdict(c[0], c[1], c[2], c[3], c[7] == "PASS", val, float(c[5]) if c[5] else None, c[6], c[8], c[9])
         if v.margin() is not None and (v.margin() >= 0) != v.passed:
             raise ValueError(f"{where}: {key_str(v.key())} says {c[7]} but {c[4]} against {c[6]} {c[5]} "

@@ -1,13 +1,16 @@
 """Lab 8 (SRAM characterization): the largest-square SNM, write-trip and retention extraction on made-up curves
 with known answers, the grader on the reference and on each planted fault, the student template refused, the
 Liberty writer against OpenSTA (and a broken .lib refused), the committed .lib files accepted by OpenSTA with a
-timing check through the macro, and a few of their numbers re-simulated (short form, typical corner)."""
+timing check through the macro, and a few of their numbers re-simulated (short form, typical corner). The
+sign-off figures (the grader on the reference, OpenSTA on each .lib, the .lib's clock-to-Q against t_read, each
+re-simulated number, the verdict sections of the committed cell datasheet and Liberty report) go to the run's
+verdict ledger (igalo/verdicts.py), held against spec/unmet.yaml; the planted faults record nothing."""
 import math
 
 import numpy as np
 import pytest
 
-from igalo import corners, grading, sram, sram_char, sram_lib
+from igalo import corners, grading, reports, sram, sram_char, sram_lib, unmet, verdicts
 
 LAB = grading.lab_dir("08")
 FAULTS = grading.load_faults("08")
@@ -63,7 +66,8 @@ def test_student_template_is_refused(tmp_path):
 def test_reference_passes_every_check():
     checks = grading.grade("08", quiet=True)
     assert {c.id for c in checks} == {"devices", "extract", "hold_snm", "read_snm", "bl_trip", "wl_trip", "drv"}
-    assert all(c.passed for c in checks), [c.line() for c in checks if not c.passed]
+    # the same verdicts grade() recorded for the reference: a failure passes here only when spec/unmet.yaml lists it
+    unmet.assert_met(verdicts.from_checks(checks, LAB.name, "reference", "all", f"grade-{LAB.name[:2]}"))
     by = {c.id: c for c in checks}
     # the Monte Carlo ran (30 fixed seeds at each spec mc corner) and the retention voltage sits under VOUT min
     assert by["read_snm"].message.count("(30 runs)") == len(sram_char.cspec()["mc_corners"])
@@ -119,33 +123,74 @@ def _index(axis, value):
 
 @pytest.mark.parametrize("corner", sram_lib.lspec()["corners"])
 def test_committed_lib_is_accepted_by_opensta_with_a_timing_check_through_the_macro(corner, tmp_path):
+    """OpenSTA reads the committed .lib (digest stamp included) and its clock-to-Q at the check's CLK transition
+    and load (both index points) and the address setup slack (period - input delay - setup) are the table's
+    (verdict liberty_read); the table's clock-to-Q at the spec load against t_read (verdict t_read, view
+    liberty)."""
     lib = sram_lib.lib_file(corner)
+    assert lib.exists(), f"{lib} missing: make sram-lib"
     r = sram_lib.sta_check(lib, tmp_path)
-    assert r["ok"], r["log"]
     n = sram_lib.lib_numbers(lib.read_text())
-    # OpenSTA's clock-to-Q at the check's CLK transition and load (both index points) is the table's value
-    i, j = _index(n["slews"], sram_lib.STA_SLEW), _index(n["loads"], sram_lib.STA_LOAD)
-    assert r["q_rise"] == pytest.approx(n["cell_rise"][i][j], abs=2e-12)
-    # the address setup path: slack = period - input delay - setup time
-    assert r["a_setup_slack"] == pytest.approx(sram_lib.STA_PERIOD - sram_lib.STA_IN_DELAY - n["A_setup_rising"],
-                                               abs=2e-12)
+    unmet.assert_met([sram_lib.read_verdict(r, corner, "test_lab08 OpenSTA", n),
+                      sram_lib.c2q_verdict(n, corner, "test_lab08 .lib")])
+
+
+def test_lib_verdicts_on_a_made_up_library(tmp_path):
+    """The Liberty verdicts can fail: OpenSTA refusing a broken table, a clock-to-Q beyond t_read, a re-simulated
+    number off the table, a figure the re-simulation did not produce."""
+    res = _made_up_results()
+    text = sram_lib.liberty(res)
+    n = sram_lib.lib_numbers(text)
+    good = tmp_path / "good.lib"
+    good.write_text(text)
+    assert sram_lib.read_verdict(sram_lib.sta_check(good, tmp_path / "g"), "tt", "made-up", n).passed
+    bad = tmp_path / "bad.lib"
+    bad.write_text(text.replace('index_2 ("0.0020, 0.0100, 0.0400")', 'index_2 ("0.0020, 0.0100")'))
+    v = sram_lib.read_verdict(sram_lib.sta_check(bad, tmp_path / "b"), "tt", "made-up")
+    assert not v.passed and "refused" in v.reason
+    assert sram_lib.c2q_verdict(n, "tt", "made-up").passed                  # worst 1.3 ns (0.5 ns CLK, 10 fF)
+    slow = dict(n, cell_fall=[[x + 1e-9 for x in row] for row in n["cell_fall"]])
+    v = sram_lib.c2q_verdict(slow, "tt", "made-up")
+    assert not v.passed and v.value > sram.limit("t_read")
+    short = {"c2q": {k: {l: dict(x) for l, x in row.items()} for k, row in res["c2q"].items() if k == "2e-10"},
+             "caps": dict(res["caps"]), "leakage": res["leakage"]}
+    assert all(v.passed for v in sram_lib.compare_verdicts(n, short, "tt", "made-up"))
+    short["c2q"]["2e-10"]["1e-14"]["cell_rise"] += 20e-12
+    del short["caps"]["clk"]
+    failed = {v.figure for v in sram_lib.compare_verdicts(n, short, "tt", "made-up") if not v.passed}
+    assert failed == {"cell_rise_10fF", "clk_cap"}
 
 
 def test_committed_tt_lib_matches_a_short_resimulation():
     """Short form at tt: clock-to-Q at the middle CLK transition and every load, the CLK pin capacitance and the
     leakage re-simulated, and the address setup time re-checked: a trial at the .lib's value passes, one 30 ps
-    earlier fails."""
+    earlier fails. One verdict per compared figure (view liberty)."""
     net = sram.NETLIST.read_text()
     c = corners.corner("tt")
     n = sram_lib.lib_numbers(sram_lib.lib_file("tt").read_text())
     short = sram_lib.characterize(net, c, short=True, tag="test-lib")
-    i = _index(n["slews"], sram_lib.lspec()["clk_slews"][1])
-    for j, load in enumerate(n["loads"]):
-        got = short["c2q"][f"{sram_lib.lspec()['clk_slews'][1]:.4g}"][f"{load:.4g}"]
-        for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-            assert got[k] == pytest.approx(n[k][i][j], rel=0.01, abs=2e-12), (k, load)
-    assert short["caps"]["clk"] == pytest.approx(n["clk_cap"], rel=0.01)
-    assert short["leakage"] == pytest.approx(n["leakage"], rel=0.02)
+    vs = sram_lib.compare_verdicts(n, short, "tt", "test_lab08 re-simulation")
     binding = n["binding"]["A_setup_rising"]
-    assert sram_lib.trial(net, c, binding, n["A_setup_rising"], tag="test-lib")[0]
-    assert not sram_lib.trial(net, c, binding, n["A_setup_rising"] - 30e-12, tag="test-lib")[0]
+    at = sram_lib.trial(net, c, binding, n["A_setup_rising"], tag="test-lib")
+    early = sram_lib.trial(net, c, binding, n["A_setup_rising"] - 30e-12, tag="test-lib")
+    vs.append(verdicts.Verdict(sram.BLOCK, "A_setup_rising", "tt", "liberty", at[0] and not early[0],
+                               n["A_setup_rising"], None, "", "test_lab08 re-simulation",
+                               f"{binding} at the .lib's {n['A_setup_rising'] * 1e12:.0f} ps: "
+                               f"{'passes' if at[0] else 'fails (' + at[1] + ')'}; 30 ps earlier: "
+                               f"{'fails' if not early[0] else 'passes too (the figure is not the edge)'}"))
+    assert len(vs) == 4 * len(n["loads"]) + 3
+    unmet.assert_met(vs)
+
+
+@pytest.mark.parametrize("report", ["sram16x16_cell_datasheet.md", "sram16x16_liberty.md"])
+def test_committed_report_verdicts(report):
+    """The verdict section of a committed SRAM report (every figure it holds against a spec limit) into the
+    ledger; the report must be fresh (its inputs unchanged since it was written: igalo/reports.py), else its
+    figures are not those of the present design."""
+    path = sram_char.DOCS / report
+    rel = f"blocks/sram16x16/docs/{report}"
+    state = reports.state(rel)
+    assert state == "fresh", f"{rel}: {state}; regenerate with {reports.REPORTS[rel][2]}"
+    vs = verdicts.parse_section(path.read_text(), rel)
+    assert all(v.block == sram.BLOCK for v in vs)
+    unmet.assert_met(vs)

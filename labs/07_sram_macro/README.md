@@ -51,7 +51,8 @@ Done and tested (`tests/test_lab07.py`, `make grade-07`, `make faults-07`, `make
   reports the failing addresses and bits and finds no write time (`make faults-07`). Why the weak pull-down
   and the strong access device are not planted: measured, in `faults/faults.yaml`.
 Not done:
-- No RC extraction of the macro (the extracted netlist carries device junctions, not wire R and C).
+- No RC extraction of the macro (the extracted netlist carries device junctions, not wire R and C: CI
+  checks the extracted netlist for wire resistors and capacitors and reports `wire_rc` as not measured).
 - CI grades the reference on the short form with the checkerboard alone (16 rows × 2 columns — one column
   pair, all 32 addresses —, 64 cycles a corner, as many as before the mux; `make grade-07` adds the inverse),
   the extracted 16 × 2 macro at tt only. The long form is `make sram-long` (schematic) and
@@ -66,3 +67,5 @@ and March C- alone over the 32 addresses on 16 rows × 2 columns at tt (`python 
 limit 1500 ps, 475 s). All-0, all-1 and March C- at ss and ff, and the whole 16 × 16 macro: not run.
 Before the mux the whole 16 × 16 macro passed the long form at three corners (0 failing bits; t_read 811 /
 1306 / 536 ps at tt / ss / ff, 23–46 min per corner); with the mux the same run is 576 cycles instead of 288.
+`python -m igalo.sram long` writes what it ran into `blocks/sram16x16/docs/sram16x16_long.md` (one verdict
+per corner and view; a corner not run is not measured); CI reads that report's verdicts.

@@ -93,3 +93,183 @@ Regulator VOUT lower limit (spec/ldo.yaml): 1.164 V; the worst retention voltage
 ![SNM histogram](sram_snm_hist.png)
 
 ![write trip](sram_write_trip.png)
+
+## Verdicts
+
+Read by CI (`igalo/verdicts.py`): every figure of this report, values and limits in SI units; a figure that was not measured is a FAIL.
+
+| block | figure | corner | view | value | limit | sense | verdict | check | reason |
+|---|---|---|---|---|---|---|---|---|---|
+| sram16x16 | bl_trip | tt@1.08V | schematic | 0.295366 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.08 V |
+| sram16x16 | bl_trip | tt@1.164V | schematic | 0.33492 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.164 V |
+| sram16x16 | bl_trip | tt@1.2V | schematic | 0.351377 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.2 V |
+| sram16x16 | bl_trip | tt@1.236V | schematic | 0.368104 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.236 V |
+| sram16x16 | bl_trip | tt@1.32V | schematic | 0.40948 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.32 V |
+| sram16x16 | bl_trip | ss_hot_vmin@1.08V | schematic | 0.302909 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.08 V |
+| sram16x16 | bl_trip | ss_hot_vmin@1.164V | schematic | 0.341533 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.164 V |
+| sram16x16 | bl_trip | ss_hot_vmin@1.2V | schematic | 0.358352 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.2 V |
+| sram16x16 | bl_trip | ss_hot_vmin@1.236V | schematic | 0.375591 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.236 V |
+| sram16x16 | bl_trip | ss_hot_vmin@1.32V | schematic | 0.415948 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.32 V |
+| sram16x16 | bl_trip | ff_cold_vmax@1.08V | schematic | 0.294522 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.08 V |
+| sram16x16 | bl_trip | ff_cold_vmax@1.164V | schematic | 0.334957 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.164 V |
+| sram16x16 | bl_trip | ff_cold_vmax@1.2V | schematic | 0.351754 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.2 V |
+| sram16x16 | bl_trip | ff_cold_vmax@1.236V | schematic | 0.371128 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.236 V |
+| sram16x16 | bl_trip | ff_cold_vmax@1.32V | schematic | 0.412888 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.32 V |
+| sram16x16 | bl_trip | ss_cold_vmin@1.08V | schematic | 0.25189 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.08 V |
+| sram16x16 | bl_trip | ss_cold_vmin@1.164V | schematic | 0.29182 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.164 V |
+| sram16x16 | bl_trip | ss_cold_vmin@1.2V | schematic | 0.307163 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.2 V |
+| sram16x16 | bl_trip | ss_cold_vmin@1.236V | schematic | 0.323185 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.236 V |
+| sram16x16 | bl_trip | ss_cold_vmin@1.32V | schematic | 0.363262 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.32 V |
+| sram16x16 | bl_trip | ff_hot_vmax@1.08V | schematic | 0.343219 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.08 V |
+| sram16x16 | bl_trip | ff_hot_vmax@1.164V | schematic | 0.384453 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.164 V |
+| sram16x16 | bl_trip | ff_hot_vmax@1.2V | schematic | 0.402341 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.2 V |
+| sram16x16 | bl_trip | ff_hot_vmax@1.236V | schematic | 0.420582 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.236 V |
+| sram16x16 | bl_trip | ff_hot_vmax@1.32V | schematic | 0.462384 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.32 V |
+| sram16x16 | bl_trip | sf_hot_vmin@1.08V | schematic | 0.264899 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.08 V |
+| sram16x16 | bl_trip | sf_hot_vmin@1.164V | schematic | 0.302379 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.164 V |
+| sram16x16 | bl_trip | sf_hot_vmin@1.2V | schematic | 0.321284 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.2 V |
+| sram16x16 | bl_trip | sf_hot_vmin@1.236V | schematic | 0.334729 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.236 V |
+| sram16x16 | bl_trip | sf_hot_vmin@1.32V | schematic | 0.373786 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.32 V |
+| sram16x16 | bl_trip | fs_cold_vmax@1.08V | schematic | 0.327758 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.08 V |
+| sram16x16 | bl_trip | fs_cold_vmax@1.164V | schematic | 0.36794 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.164 V |
+| sram16x16 | bl_trip | fs_cold_vmax@1.2V | schematic | 0.387082 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.2 V |
+| sram16x16 | bl_trip | fs_cold_vmax@1.236V | schematic | 0.401973 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.236 V |
+| sram16x16 | bl_trip | fs_cold_vmax@1.32V | schematic | 0.442503 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.32 V |
+| sram16x16 | hold_snm | tt@1.08V | schematic | 0.44508 | 0.3 | min | PASS | make sram-char | nominal devices, VDD 1.08 V |
+| sram16x16 | hold_snm | tt@1.164V | schematic | 0.470854 | 0.3 | min | PASS | make sram-char | nominal devices, VDD 1.164 V |
+| sram16x16 | hold_snm | tt@1.2V | schematic | 0.481469 | 0.3 | min | PASS | make sram-char | nominal devices, VDD 1.2 V |
+| sram16x16 | hold_snm | tt@1.236V | schematic | 0.491949 | 0.3 | min | PASS | make sram-char | nominal devices, VDD 1.236 V |
+| sram16x16 | hold_snm | tt@1.32V | schematic | 0.515674 | 0.3 | min | PASS | make sram-char | nominal devices, VDD 1.32 V |
+| sram16x16 | hold_snm | ss_hot_vmin@1.08V | schematic | 0.435334 | 0.3 | min | PASS | make sram-char | nominal devices, VDD 1.08 V |
+| sram16x16 | hold_snm | ss_hot_vmin@1.164V | schematic | 0.461747 | 0.3 | min | PASS | make sram-char | nominal devices, VDD 1.164 V |
+| sram16x16 | hold_snm | ss_hot_vmin@1.2V | schematic | 0.472281 | 0.3 | min | PASS | make sram-char | nominal devices, VDD 1.2 V |
+| sram16x16 | hold_snm | ss_hot_vmin@1.236V | schematic | 0.48303 | 0.3 | min | PASS | make sram-char | nominal devices, VDD 1.236 V |
+| sram16x16 | hold_snm | ss_hot_vmin@1.32V | schematic | 0.506784 | 0.3 | min | PASS | make sram-char | nominal devices, VDD 1.32 V |
+| sram16x16 | hold_snm | ff_cold_vmax@1.08V | schematic | 0.440731 | 0.3 | min | PASS | make sram-char | nominal devices, VDD 1.08 V |
+| sram16x16 | hold_snm | ff_cold_vmax@1.164V | schematic | 0.465952 | 0.3 | min | PASS | make sram-char | nominal devices, VDD 1.164 V |
+| sram16x16 | hold_snm | ff_cold_vmax@1.2V | schematic | 0.476466 | 0.3 | min | PASS | make sram-char | nominal devices, VDD 1.2 V |
+| sram16x16 | hold_snm | ff_cold_vmax@1.236V | schematic | 0.486804 | 0.3 | min | PASS | make sram-char | nominal devices, VDD 1.236 V |
+| sram16x16 | hold_snm | ff_cold_vmax@1.32V | schematic | 0.510311 | 0.3 | min | PASS | make sram-char | nominal devices, VDD 1.32 V |
+| sram16x16 | hold_snm | ss_cold_vmin@1.08V | schematic | 0.482355 | 0.3 | min | PASS | make sram-char | nominal devices, VDD 1.08 V |
+| sram16x16 | hold_snm | ss_cold_vmin@1.164V | schematic | 0.513142 | 0.3 | min | PASS | make sram-char | nominal devices, VDD 1.164 V |
+| sram16x16 | hold_snm | ss_cold_vmin@1.2V | schematic | 0.525344 | 0.3 | min | PASS | make sram-char | nominal devices, VDD 1.2 V |
+| sram16x16 | hold_snm | ss_cold_vmin@1.236V | schematic | 0.536751 | 0.3 | min | PASS | make sram-char | nominal devices, VDD 1.236 V |
+| sram16x16 | hold_snm | ss_cold_vmin@1.32V | schematic | 0.562617 | 0.3 | min | PASS | make sram-char | nominal devices, VDD 1.32 V |
+| sram16x16 | hold_snm | ff_hot_vmax@1.08V | schematic | 0.386859 | 0.3 | min | PASS | make sram-char | nominal devices, VDD 1.08 V |
+| sram16x16 | hold_snm | ff_hot_vmax@1.164V | schematic | 0.409674 | 0.3 | min | PASS | make sram-char | nominal devices, VDD 1.164 V |
+| sram16x16 | hold_snm | ff_hot_vmax@1.2V | schematic | 0.41917 | 0.3 | min | PASS | make sram-char | nominal devices, VDD 1.2 V |
+| sram16x16 | hold_snm | ff_hot_vmax@1.236V | schematic | 0.428445 | 0.3 | min | PASS | make sram-char | nominal devices, VDD 1.236 V |
+| sram16x16 | hold_snm | ff_hot_vmax@1.32V | schematic | 0.449468 | 0.3 | min | PASS | make sram-char | nominal devices, VDD 1.32 V |
+| sram16x16 | hold_snm | sf_hot_vmin@1.08V | schematic | 0.418248 | 0.3 | min | PASS | make sram-char | nominal devices, VDD 1.08 V |
+| sram16x16 | hold_snm | sf_hot_vmin@1.164V | schematic | 0.444182 | 0.3 | min | PASS | make sram-char | nominal devices, VDD 1.164 V |
+| sram16x16 | hold_snm | sf_hot_vmin@1.2V | schematic | 0.454822 | 0.3 | min | PASS | make sram-char | nominal devices, VDD 1.2 V |
+| sram16x16 | hold_snm | sf_hot_vmin@1.236V | schematic | 0.465238 | 0.3 | min | PASS | make sram-char | nominal devices, VDD 1.236 V |
+| sram16x16 | hold_snm | sf_hot_vmin@1.32V | schematic | 0.488811 | 0.3 | min | PASS | make sram-char | nominal devices, VDD 1.32 V |
+| sram16x16 | hold_snm | fs_cold_vmax@1.08V | schematic | 0.44881 | 0.3 | min | PASS | make sram-char | nominal devices, VDD 1.08 V |
+| sram16x16 | hold_snm | fs_cold_vmax@1.164V | schematic | 0.477137 | 0.3 | min | PASS | make sram-char | nominal devices, VDD 1.164 V |
+| sram16x16 | hold_snm | fs_cold_vmax@1.2V | schematic | 0.488678 | 0.3 | min | PASS | make sram-char | nominal devices, VDD 1.2 V |
+| sram16x16 | hold_snm | fs_cold_vmax@1.236V | schematic | 0.499666 | 0.3 | min | PASS | make sram-char | nominal devices, VDD 1.236 V |
+| sram16x16 | hold_snm | fs_cold_vmax@1.32V | schematic | 0.52444 | 0.3 | min | PASS | make sram-char | nominal devices, VDD 1.32 V |
+| sram16x16 | read_snm | tt@1.08V | schematic | 0.233159 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.08 V |
+| sram16x16 | read_snm | tt@1.164V | schematic | 0.24635 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.164 V |
+| sram16x16 | read_snm | tt@1.2V | schematic | 0.25185 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.2 V |
+| sram16x16 | read_snm | tt@1.236V | schematic | 0.257263 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.236 V |
+| sram16x16 | read_snm | tt@1.32V | schematic | 0.269452 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.32 V |
+| sram16x16 | read_snm | ss_hot_vmin@1.08V | schematic | 0.226427 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.08 V |
+| sram16x16 | read_snm | ss_hot_vmin@1.164V | schematic | 0.239555 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.164 V |
+| sram16x16 | read_snm | ss_hot_vmin@1.2V | schematic | 0.245001 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.2 V |
+| sram16x16 | read_snm | ss_hot_vmin@1.236V | schematic | 0.250334 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.236 V |
+| sram16x16 | read_snm | ss_hot_vmin@1.32V | schematic | 0.26246 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.32 V |
+| sram16x16 | read_snm | ff_cold_vmax@1.08V | schematic | 0.234581 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.08 V |
+| sram16x16 | read_snm | ff_cold_vmax@1.164V | schematic | 0.246705 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.164 V |
+| sram16x16 | read_snm | ff_cold_vmax@1.2V | schematic | 0.251664 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.2 V |
+| sram16x16 | read_snm | ff_cold_vmax@1.236V | schematic | 0.256473 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.236 V |
+| sram16x16 | read_snm | ff_cold_vmax@1.32V | schematic | 0.267281 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.32 V |
+| sram16x16 | read_snm | ss_cold_vmin@1.08V | schematic | 0.256962 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.08 V |
+| sram16x16 | read_snm | ss_cold_vmin@1.164V | schematic | 0.275019 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.164 V |
+| sram16x16 | read_snm | ss_cold_vmin@1.2V | schematic | 0.28231 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.2 V |
+| sram16x16 | read_snm | ss_cold_vmin@1.236V | schematic | 0.28928 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.236 V |
+| sram16x16 | read_snm | ss_cold_vmin@1.32V | schematic | 0.305346 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.32 V |
+| sram16x16 | read_snm | ff_hot_vmax@1.08V | schematic | 0.187926 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.08 V |
+| sram16x16 | read_snm | ff_hot_vmax@1.164V | schematic | 0.195802 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.164 V |
+| sram16x16 | read_snm | ff_hot_vmax@1.2V | schematic | 0.198936 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.2 V |
+| sram16x16 | read_snm | ff_hot_vmax@1.236V | schematic | 0.201947 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.236 V |
+| sram16x16 | read_snm | ff_hot_vmax@1.32V | schematic | 0.208607 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.32 V |
+| sram16x16 | read_snm | sf_hot_vmin@1.08V | schematic | 0.233689 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.08 V |
+| sram16x16 | read_snm | sf_hot_vmin@1.164V | schematic | 0.24493 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.164 V |
+| sram16x16 | read_snm | sf_hot_vmin@1.2V | schematic | 0.249609 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.2 V |
+| sram16x16 | read_snm | sf_hot_vmin@1.236V | schematic | 0.254203 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.236 V |
+| sram16x16 | read_snm | sf_hot_vmin@1.32V | schematic | 0.264589 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.32 V |
+| sram16x16 | read_snm | fs_cold_vmax@1.08V | schematic | 0.223384 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.08 V |
+| sram16x16 | read_snm | fs_cold_vmax@1.164V | schematic | 0.237733 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.164 V |
+| sram16x16 | read_snm | fs_cold_vmax@1.2V | schematic | 0.243683 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.2 V |
+| sram16x16 | read_snm | fs_cold_vmax@1.236V | schematic | 0.249431 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.236 V |
+| sram16x16 | read_snm | fs_cold_vmax@1.32V | schematic | 0.262529 | 0.15 | min | PASS | make sram-char | nominal devices, VDD 1.32 V |
+| sram16x16 | wl_trip | tt@1.08V | schematic | 0.804293 | 0.918 | max | PASS | make sram-char | nominal devices, VDD 1.08 V |
+| sram16x16 | wl_trip | tt@1.164V | schematic | 0.84897 | 0.9894 | max | PASS | make sram-char | nominal devices, VDD 1.164 V |
+| sram16x16 | wl_trip | tt@1.2V | schematic | 0.866638 | 1.02 | max | PASS | make sram-char | nominal devices, VDD 1.2 V |
+| sram16x16 | wl_trip | tt@1.236V | schematic | 0.886022 | 1.0506 | max | PASS | make sram-char | nominal devices, VDD 1.236 V |
+| sram16x16 | wl_trip | tt@1.32V | schematic | 0.926895 | 1.122 | max | PASS | make sram-char | nominal devices, VDD 1.32 V |
+| sram16x16 | wl_trip | ss_hot_vmin@1.08V | schematic | 0.796106 | 0.918 | max | PASS | make sram-char | nominal devices, VDD 1.08 V |
+| sram16x16 | wl_trip | ss_hot_vmin@1.164V | schematic | 0.840677 | 0.9894 | max | PASS | make sram-char | nominal devices, VDD 1.164 V |
+| sram16x16 | wl_trip | ss_hot_vmin@1.2V | schematic | 0.860586 | 1.02 | max | PASS | make sram-char | nominal devices, VDD 1.2 V |
+| sram16x16 | wl_trip | ss_hot_vmin@1.236V | schematic | 0.881348 | 1.0506 | max | PASS | make sram-char | nominal devices, VDD 1.236 V |
+| sram16x16 | wl_trip | ss_hot_vmin@1.32V | schematic | 0.923615 | 1.122 | max | PASS | make sram-char | nominal devices, VDD 1.32 V |
+| sram16x16 | wl_trip | ff_cold_vmax@1.08V | schematic | 0.801551 | 0.918 | max | PASS | make sram-char | nominal devices, VDD 1.08 V |
+| sram16x16 | wl_trip | ff_cold_vmax@1.164V | schematic | 0.84062 | 0.9894 | max | PASS | make sram-char | nominal devices, VDD 1.164 V |
+| sram16x16 | wl_trip | ff_cold_vmax@1.2V | schematic | 0.857584 | 1.02 | max | PASS | make sram-char | nominal devices, VDD 1.2 V |
+| sram16x16 | wl_trip | ff_cold_vmax@1.236V | schematic | 0.874015 | 1.0506 | max | PASS | make sram-char | nominal devices, VDD 1.236 V |
+| sram16x16 | wl_trip | ff_cold_vmax@1.32V | schematic | 0.910329 | 1.122 | max | PASS | make sram-char | nominal devices, VDD 1.32 V |
+| sram16x16 | wl_trip | ss_cold_vmin@1.08V | schematic | 0.852508 | 0.918 | max | PASS | make sram-char | nominal devices, VDD 1.08 V |
+| sram16x16 | wl_trip | ss_cold_vmin@1.164V | schematic | 0.896002 | 0.9894 | max | PASS | make sram-char | nominal devices, VDD 1.164 V |
+| sram16x16 | wl_trip | ss_cold_vmin@1.2V | schematic | 0.914735 | 1.02 | max | PASS | make sram-char | nominal devices, VDD 1.2 V |
+| sram16x16 | wl_trip | ss_cold_vmin@1.236V | schematic | 0.932923 | 1.0506 | max | PASS | make sram-char | nominal devices, VDD 1.236 V |
+| sram16x16 | wl_trip | ss_cold_vmin@1.32V | schematic | 0.976495 | 1.122 | max | PASS | make sram-char | nominal devices, VDD 1.32 V |
+| sram16x16 | wl_trip | ff_hot_vmax@1.08V | schematic | 0.747142 | 0.918 | max | PASS | make sram-char | nominal devices, VDD 1.08 V |
+| sram16x16 | wl_trip | ff_hot_vmax@1.164V | schematic | 0.78881 | 0.9894 | max | PASS | make sram-char | nominal devices, VDD 1.164 V |
+| sram16x16 | wl_trip | ff_hot_vmax@1.2V | schematic | 0.806493 | 1.02 | max | PASS | make sram-char | nominal devices, VDD 1.2 V |
+| sram16x16 | wl_trip | ff_hot_vmax@1.236V | schematic | 0.824133 | 1.0506 | max | PASS | make sram-char | nominal devices, VDD 1.236 V |
+| sram16x16 | wl_trip | ff_hot_vmax@1.32V | schematic | 0.86407 | 1.122 | max | PASS | make sram-char | nominal devices, VDD 1.32 V |
+| sram16x16 | wl_trip | sf_hot_vmin@1.08V | schematic | 0.828626 | 0.918 | max | PASS | make sram-char | nominal devices, VDD 1.08 V |
+| sram16x16 | wl_trip | sf_hot_vmin@1.164V | schematic | 0.875439 | 0.9894 | max | PASS | make sram-char | nominal devices, VDD 1.164 V |
+| sram16x16 | wl_trip | sf_hot_vmin@1.2V | schematic | 0.893615 | 1.02 | max | PASS | make sram-char | nominal devices, VDD 1.2 V |
+| sram16x16 | wl_trip | sf_hot_vmin@1.236V | schematic | 0.9138 | 1.0506 | max | PASS | make sram-char | nominal devices, VDD 1.236 V |
+| sram16x16 | wl_trip | sf_hot_vmin@1.32V | schematic | 0.956571 | 1.122 | max | PASS | make sram-char | nominal devices, VDD 1.32 V |
+| sram16x16 | wl_trip | fs_cold_vmax@1.08V | schematic | 0.771987 | 0.918 | max | PASS | make sram-char | nominal devices, VDD 1.08 V |
+| sram16x16 | wl_trip | fs_cold_vmax@1.164V | schematic | 0.816895 | 0.9894 | max | PASS | make sram-char | nominal devices, VDD 1.164 V |
+| sram16x16 | wl_trip | fs_cold_vmax@1.2V | schematic | 0.833619 | 1.02 | max | PASS | make sram-char | nominal devices, VDD 1.2 V |
+| sram16x16 | wl_trip | fs_cold_vmax@1.236V | schematic | 0.849422 | 1.0506 | max | PASS | make sram-char | nominal devices, VDD 1.236 V |
+| sram16x16 | wl_trip | fs_cold_vmax@1.32V | schematic | 0.890577 | 1.122 | max | PASS | make sram-char | nominal devices, VDD 1.32 V |
+| sram16x16 | bl_trip | mc_ff_cold_vmax@1.08V | schematic | 0.201869 | 0.1 | min | PASS | make sram-char | mismatch MC, 30 runs: mean - 3 sigma (worst sample 216 mV) |
+| sram16x16 | bl_trip | mc_ff_hot_vmax@1.08V | schematic | 0.247962 | 0.1 | min | PASS | make sram-char | mismatch MC, 30 runs: mean - 3 sigma (worst sample 268 mV) |
+| sram16x16 | bl_trip | mc_ss_cold_vmin@1.08V | schematic | 0.158045 | 0.1 | min | PASS | make sram-char | mismatch MC, 30 runs: mean - 3 sigma (worst sample 179 mV) |
+| sram16x16 | bl_trip | mc_ss_hot_vmin@1.08V | schematic | 0.209741 | 0.1 | min | PASS | make sram-char | mismatch MC, 30 runs: mean - 3 sigma (worst sample 230 mV) |
+| sram16x16 | bl_trip | mc_tt@1.08V | schematic | 0.20122 | 0.1 | min | PASS | make sram-char | mismatch MC, 30 runs: mean - 3 sigma (worst sample 219 mV) |
+| sram16x16 | hold_snm | mc_ff_cold_vmax@1.08V | schematic | 0.407718 | 0.25 | min | PASS | make sram-char | mismatch MC, 30 runs: mean - 3 sigma (worst sample 416 mV) |
+| sram16x16 | hold_snm | mc_ff_hot_vmax@1.08V | schematic | 0.353072 | 0.25 | min | PASS | make sram-char | mismatch MC, 30 runs: mean - 3 sigma (worst sample 361 mV) |
+| sram16x16 | hold_snm | mc_ss_cold_vmin@1.08V | schematic | 0.450515 | 0.25 | min | PASS | make sram-char | mismatch MC, 30 runs: mean - 3 sigma (worst sample 457 mV) |
+| sram16x16 | hold_snm | mc_ss_hot_vmin@1.08V | schematic | 0.403051 | 0.25 | min | PASS | make sram-char | mismatch MC, 30 runs: mean - 3 sigma (worst sample 410 mV) |
+| sram16x16 | hold_snm | mc_tt@1.08V | schematic | 0.413088 | 0.25 | min | PASS | make sram-char | mismatch MC, 30 runs: mean - 3 sigma (worst sample 421 mV) |
+| sram16x16 | read_snm | mc_ff_cold_vmax@1.08V | schematic | 0.186173 | 0.1 | min | PASS | make sram-char | mismatch MC, 30 runs: mean - 3 sigma (worst sample 193 mV) |
+| sram16x16 | read_snm | mc_ff_hot_vmax@1.08V | schematic | 0.141463 | 0.1 | min | PASS | make sram-char | mismatch MC, 30 runs: mean - 3 sigma (worst sample 148 mV) |
+| sram16x16 | read_snm | mc_ss_cold_vmin@1.08V | schematic | 0.209477 | 0.1 | min | PASS | make sram-char | mismatch MC, 30 runs: mean - 3 sigma (worst sample 219 mV) |
+| sram16x16 | read_snm | mc_ss_hot_vmin@1.08V | schematic | 0.179499 | 0.1 | min | PASS | make sram-char | mismatch MC, 30 runs: mean - 3 sigma (worst sample 188 mV) |
+| sram16x16 | read_snm | mc_tt@1.08V | schematic | 0.185658 | 0.1 | min | PASS | make sram-char | mismatch MC, 30 runs: mean - 3 sigma (worst sample 193 mV) |
+| sram16x16 | wl_trip | mc_ff_cold_vmax@1.08V | schematic | 0.886164 | 0.972 | max | PASS | make sram-char | mismatch MC, 30 runs: mean + 3 sigma (worst sample 875 mV) |
+| sram16x16 | wl_trip | mc_ff_hot_vmax@1.08V | schematic | 0.836757 | 0.972 | max | PASS | make sram-char | mismatch MC, 30 runs: mean + 3 sigma (worst sample 826 mV) |
+| sram16x16 | wl_trip | mc_ss_cold_vmin@1.08V | schematic | 0.934923 | 0.972 | max | PASS | make sram-char | mismatch MC, 30 runs: mean + 3 sigma (worst sample 918 mV) |
+| sram16x16 | wl_trip | mc_ss_hot_vmin@1.08V | schematic | 0.88167 | 0.972 | max | PASS | make sram-char | mismatch MC, 30 runs: mean + 3 sigma (worst sample 866 mV) |
+| sram16x16 | wl_trip | mc_tt@1.08V | schematic | 0.890525 | 0.972 | max | PASS | make sram-char | mismatch MC, 30 runs: mean + 3 sigma (worst sample 877 mV) |
+| sram16x16 | drv | tt | schematic | 0.08 | 0.3 | max | PASS | make sram-char | nominal devices, conservative by one grid step |
+| sram16x16 | drv | ss_hot_vmin | schematic | 0.1 | 0.3 | max | PASS | make sram-char | nominal devices, conservative by one grid step |
+| sram16x16 | drv | ff_cold_vmax | schematic | 0.06 | 0.3 | max | PASS | make sram-char | nominal devices, conservative by one grid step |
+| sram16x16 | drv | ss_cold_vmin | schematic | 0.1 | 0.3 | max | PASS | make sram-char | nominal devices, conservative by one grid step |
+| sram16x16 | drv | ff_hot_vmax | schematic | 0.1 | 0.3 | max | PASS | make sram-char | nominal devices, conservative by one grid step |
+| sram16x16 | drv | sf_hot_vmin | schematic | 0.12 | 0.3 | max | PASS | make sram-char | nominal devices, conservative by one grid step |
+| sram16x16 | drv | fs_cold_vmax | schematic | 0.16 | 0.3 | max | PASS | make sram-char | nominal devices, conservative by one grid step |
+| sram16x16 | drv | mc_tt | schematic | 0.14 | 0.3 | max | PASS | make sram-char | worst of 30 mismatch MC samples |
+| sram16x16 | drv | mc_ss_hot_vmin | schematic | 0.16 | 0.3 | max | PASS | make sram-char | worst of 30 mismatch MC samples |
+| sram16x16 | drv | mc_ff_cold_vmax | schematic | 0.12 | 0.3 | max | PASS | make sram-char | worst of 30 mismatch MC samples |
+| sram16x16 | drv | mc_ss_cold_vmin | schematic | 0.14 | 0.3 | max | PASS | make sram-char | worst of 30 mismatch MC samples |
+| sram16x16 | drv | mc_ff_hot_vmax | schematic | 0.16 | 0.3 | max | PASS | make sram-char | worst of 30 mismatch MC samples |
+<!-- igalo-digest inputs=49a18778ef05 body=13e215fbfe00 -->
