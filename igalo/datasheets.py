@@ -401,10 +401,18 @@ def ldo_nmos_db_sheet(corner_list=None, n_mc: int | None = None, clocked_corners
     from .grading import lab_dir, load_module
     cl = load_module(lab_dir("04") / "grader" / "checks.py", "lab04_checks_ds").DATASHEET_CLOCKED
     if clocked_corners is not None:   # a generation that leaves some clocked runs out says so; their figures fail
-        cl = {p: [c for c in cs if c in clocked_corners] for p, cs in cl.items()}
+        cc = clocked_corners if isinstance(clocked_corners, dict) else {p: clocked_corners for p in cl}
+        cl = {p: [c for c in cs if c in cc.get(p, [])] for p, cs in cl.items()}
     res = rb.evaluate(sub, "datasheet", corner_list, n_mc=n_mc,
                       clocked_corners=None if os.environ.get("IGALO_LONG") == "1" else cl)
     figs = ldo_nmos_db_figures(res, corner_list)
+    # a corner the table expects but whose runs were not made (or failed) shows n/a and fails its row, instead of
+    # a row that passes on the corners that did run (the verdicts below say which run is missing)
+    vr = spec.row("psrr")["conditions"]["vin"]
+    for f in figs:
+        for c in corner_list:
+            if c.name not in f.values and (f.row != "psrr" or c.vin >= vr[0] - 1e-9):
+                f.values[c.name] = float("nan")
     from . import ldo_model, views      # issue 7: area from the layout, pins, conditions, post-layout, model
     info = views.layout_info(views.build_layout())
     figs.append(views.area_figure(info))
@@ -458,11 +466,13 @@ def ldo_nmos_db_sheet(corner_list=None, n_mc: int | None = None, clocked_corners
     m = (t > 55) & (t < 60)
     axs[0].plot(t[m], (W["vout"][m] - W["vout"][m].mean()) * 1e3)
     axs[0].set_title(f"ripple at no load, {tt}", fontsize=9)
-    Wb = B[tt]["wave"]
-    tb = Wb["t"] * 1e6
-    m = (tb > 115) & (tb < 120)
-    axs[1].plot(tb[m], (Wb["vout"][m] - Wb["vout"][m].mean()) * 1e3)
-    axs[1].set_title(f"VOUT at 20 mA with the 20 mV tones on VIN, {tt}", fontsize=9)
+    cb_ = next((c.name for c in corner_list if c.name in B), None)   # run B's first corner that ran
+    if cb_ is not None:
+        Wb = B[cb_]["wave"]
+        tb = Wb["t"] * 1e6
+        m = (tb > 115) & (tb < 120)
+        axs[1].plot(tb[m], (Wb["vout"][m] - Wb["vout"][m].mean()) * 1e3)
+    axs[1].set_title(f"VOUT at 20 mA with the 20 mV tones on VIN, {cb_ or 'run B not made'}", fontsize=9)
     for ax in axs:
         ax.set_xlabel("time (µs)"), ax.set_ylabel("VOUT - mean (mV)"), ax.grid(True, alpha=0.3)
     save(fig, f"{block}_ripple.png")
@@ -518,7 +528,8 @@ def main(argv=None) -> int:
     import argparse
     ap = argparse.ArgumentParser(prog="igalo.datasheets")
     ap.add_argument("--only", default=",".join(SHEETS), help="comma list of " + ", ".join(SHEETS))
-    ap.add_argument("--clocked-corners", default=None, help="comma list: the regulator's clocked runs there only")
+    ap.add_argument("--clocked-corners", default=None, help="the regulator's clocked runs at these corners only: "
+                    "'tt,ss_hot_vmin' (runs A and B), or per run 'a:tt,ss_hot_vmin/b:ss_hot_vmin'")
     a = ap.parse_args(argv)
     only = [x for x in a.only.split(",") if x]
     unknown = set(only) - set(SHEETS)
@@ -543,7 +554,10 @@ def main(argv=None) -> int:
         print(f"\nclk_gen:\n{report.table()}\n")
         ok &= report.ok
     if "ldo_nmos_db" in only:
-        cc = a.clocked_corners.split(",") if a.clocked_corners is not None else None
+        cc = None
+        if a.clocked_corners is not None:   # 'tt,ss_hot_vmin' (runs A and B) or 'a:tt,ss_hot_vmin/b:ss_hot_vmin'
+            cc = ({p.split(":")[0]: p.split(":")[1].split(",") for p in a.clocked_corners.split("/")}
+                  if ":" in a.clocked_corners else a.clocked_corners.split(","))
         report = ldo_nmos_db_sheet(clocked_corners=cc)
         print(f"\nldo_nmos_db (the whole regulator):\n{report.table()}\n")
         # the whole regulator does not meet every row after layout (spec/unmet.yaml lists what fails); its

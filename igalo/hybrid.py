@@ -177,10 +177,14 @@ def ldo_figures(path: Path | None = None, corner: str = "tt") -> dict:
             m = re.match(rf"\s*{_NUM}\s*/\s*{_NUM}", row.get(col, "") or "")
             return (float(m.group(1)) * scale, float(m.group(2)) * scale) if m else None
 
-        iq = pair("Iq", 1e-6)
+        def first(col_prefix, scale):     # the no-load half of 'no load / 20 mA' ('–' where run B was not made)
+            col = next((h for h in header if h.startswith(col_prefix)), None)
+            m = re.match(rf"\s*{_NUM}\s*/", row.get(col, "") or "")
+            return float(m.group(1)) * scale if m else None
+
         us = pair("undershoot", 1e-3)
         st = pair("settle", 1e-9)
-        out["iq"] = iq[0] if iq else None
+        out["iq"] = first("Iq", 1e-6)
         out["undershoot"] = us[0] if us else None
         out["settle"] = max(st) if st else None
         break

@@ -263,14 +263,17 @@ def postlayout_verdicts(path: Path | None = None) -> dict:
     except ValueError as exc:
         raise ValueError(f"{exc}: the datasheet's post-layout column reads that section; regenerate the report "
                          f"with `{POSTLAYOUT_CMD}`") from exc
-    out: dict = {}
-    for v in got:
-        if v.block != BLOCK or v.view != "extracted":
+    lists: dict = {}
+    for v in got:      # figures '<row>.<key>' or '<row>.<key> (condition)': one verdict per corner, the worst
+        if v.block != BLOCK or v.view not in ("extracted", "layout"):
             continue
         row, dot, key = v.figure.partition(".")
+        key = key.split(" (")[0]
         if not dot or not key:
             raise ValueError(f"{path}: verdict figure {v.figure!r} is not '<row>.<key>'")
-        out.setdefault((row, key), {})[v.corner] = v
+        lists.setdefault((row, key), {}).setdefault(v.corner, []).append(v)
+    from .unmet import worst
+    out = {rk: {cn: worst(vs) for cn, vs in d.items()} for rk, d in lists.items()}
     if not out:
         raise ValueError(f"{path}: its verdict section holds no {BLOCK} row of view 'extracted'; regenerate it with "
                          f"`{POSTLAYOUT_CMD}`")

@@ -6,14 +6,40 @@ The regulator's clocking: bias from VREF, five-stage current-starved ring oscill
 
 | corner | f_clk | non-overlap N / P | high (× VIN) | low | rise / fall | I(VIN) | worst SOA |
 |---|---|---|---|---|---|---|---|
-| tt (tt/27C/1.5V) | 1.050 MHz | 186 / 186 ns | 2.900 V (1.93) | -5 mV | 9.3 / 2.3 ns | 7.1 µA | 2.98 V (x1.xb2.xmpre GB) |
-| ss_hot_vmin (ss/125C/1.35V) | 0.993 MHz | 183 / 184 ns | 2.624 V (1.94) | -1 mV | 18.7 / 4.8 ns | 6.7 µA | 2.70 V (x1.xb3.xmpre GB) |
-| ff_cold_vmax (ff/-40C/1.65V) | 1.339 MHz | 157 / 156 ns | 3.165 V (1.92) | -5 mV | 5.3 / 1.7 ns | 9.5 µA | 3.26 V (x1.xb1.xmpre GB) |
+| tt (tt/27C/1.5V) | 1.050 MHz | 186 / 186 ns | 2.795 V (1.86) | -1 mV | 9.6 / 2.5 ns | 7.3 µA | 2.93 V (x1.xb4.xmd0 SB) |
+| ss_hot_vmin (ss/125C/1.35V) | 0.993 MHz | 184 / 185 ns | 2.527 V (1.87) | -0 mV | 19.0 / 5.3 ns | 6.9 µA | 2.64 V (x1.xb4.xmd0 SB) |
+| ff_cold_vmax (ff/-40C/1.65V) | 1.339 MHz | 157 / 157 ns | 3.052 V (1.85) | -1 mV | 5.6 / 1.8 ns | 9.7 µA | 3.18 V (x1.xb4.xmd0 SB) |
 
 ## Against the specification table
 
 | figure | brief target | our limit | tt | ss_hot_vmin | ff_cold_vmax | MC mean | MC ±3σ | margin | result |
 |---|---|---|---|---|---|---|---|---|---|
-| vgate_max.max (worst hv terminal pair, any instant) | (not in brief) | ≤ 3.3 V | 2.984 V | 2.703 V | 3.259 V |  |  | 40.74 mV | PASS |
+| vgate_max.max (worst hv terminal pair, any instant) | (not in brief) | ≤ 3.3 V | 2.926 V | 2.641 V | 3.182 V |  |  | 118.2 mV | PASS |
 
 ![phases](clk_gen_phases.png)
+
+## Verdicts
+
+Read by CI (`igalo/verdicts.py`): every figure of this report, values and limits in SI units; a figure that was not measured is a FAIL.
+
+| block | figure | corner | view | value | limit | sense | verdict | check | reason |
+|---|---|---|---|---|---|---|---|---|---|
+| clk_gen | frequency | tt | schematic | 1.04993e+06 | 500000 | min | PASS | clk_gen datasheet | Hz; limit: 4 C_S/C_R / startup.max (cs_over_cr 12.5 in given/inputs.yaml, startup.max 100 us in spec/ldo.yaml) |
+| clk_gen | nonoverlap | tt | schematic | 1.85728e-07 | 2e-08 | min | PASS | clk_gen datasheet | s; limit: nonoverlap_min, given/inputs.yaml |
+| clk_gen | boosted_high | tt | schematic | 1.86365 | 1.8 | min | PASS | clk_gen datasheet | lowest of P1N/P2N/P1P/P2P 2.795 V at VIN 1.5 V, as a share of VIN; limit: boost_min_ratio, given/inputs.yaml |
+| clk_gen | inactive_low | tt | schematic | -0.000670905 | 0.1 | max | PASS | clk_gen datasheet | V; limit: low_max, given/inputs.yaml |
+| clk_gen | vgate_max.max | tt | schematic | 2.92555 | 3.3 | max | PASS | clk_gen datasheet | V; x1.xb4.xmd0 SB; limit: vgate_max.max, spec/ldo.yaml |
+| clk_gen | clock_current | tt | schematic | 7.28163e-06 | 3e-05 | max | PASS | clk_gen datasheet | A; limit: clock_current_max, given/inputs.yaml |
+| clk_gen | frequency | ss_hot_vmin | schematic | 992835 | 500000 | min | PASS | clk_gen datasheet | Hz; limit: 4 C_S/C_R / startup.max (cs_over_cr 12.5 in given/inputs.yaml, startup.max 100 us in spec/ldo.yaml) |
+| clk_gen | nonoverlap | ss_hot_vmin | schematic | 1.83597e-07 | 2e-08 | min | PASS | clk_gen datasheet | s; limit: nonoverlap_min, given/inputs.yaml |
+| clk_gen | boosted_high | ss_hot_vmin | schematic | 1.87163 | 1.8 | min | PASS | clk_gen datasheet | lowest of P1N/P2N/P1P/P2P 2.527 V at VIN 1.35 V, as a share of VIN; limit: boost_min_ratio, given/inputs.yaml |
+| clk_gen | inactive_low | ss_hot_vmin | schematic | -0.00011823 | 0.1 | max | PASS | clk_gen datasheet | V; limit: low_max, given/inputs.yaml |
+| clk_gen | vgate_max.max | ss_hot_vmin | schematic | 2.64063 | 3.3 | max | PASS | clk_gen datasheet | V; x1.xb4.xmd0 SB; limit: vgate_max.max, spec/ldo.yaml |
+| clk_gen | clock_current | ss_hot_vmin | schematic | 6.87002e-06 | 3e-05 | max | PASS | clk_gen datasheet | A; limit: clock_current_max, given/inputs.yaml |
+| clk_gen | frequency | ff_cold_vmax | schematic | 1.3386e+06 | 500000 | min | PASS | clk_gen datasheet | Hz; limit: 4 C_S/C_R / startup.max (cs_over_cr 12.5 in given/inputs.yaml, startup.max 100 us in spec/ldo.yaml) |
+| clk_gen | nonoverlap | ff_cold_vmax | schematic | 1.57238e-07 | 2e-08 | min | PASS | clk_gen datasheet | s; limit: nonoverlap_min, given/inputs.yaml |
+| clk_gen | boosted_high | ff_cold_vmax | schematic | 1.84944 | 1.8 | min | PASS | clk_gen datasheet | lowest of P1N/P2N/P1P/P2P 3.052 V at VIN 1.65 V, as a share of VIN; limit: boost_min_ratio, given/inputs.yaml |
+| clk_gen | inactive_low | ff_cold_vmax | schematic | -0.000785885 | 0.1 | max | PASS | clk_gen datasheet | V; limit: low_max, given/inputs.yaml |
+| clk_gen | vgate_max.max | ff_cold_vmax | schematic | 3.18178 | 3.3 | max | PASS | clk_gen datasheet | V; x1.xb4.xmd0 SB; limit: vgate_max.max, spec/ldo.yaml |
+| clk_gen | clock_current | ff_cold_vmax | schematic | 9.72757e-06 | 3e-05 | max | PASS | clk_gen datasheet | A; limit: clock_current_max, given/inputs.yaml |
+<!-- igalo-digest inputs=4540aee13ff0 body=cdb935fc0cdd -->

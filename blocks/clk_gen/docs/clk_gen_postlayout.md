@@ -35,40 +35,40 @@ Of OUT's 21.5 fF (.ext), 7.5 fF couple it to phi_lift, C2's own bottom plate (th
 | corner | figure | schematic | extracted | change | C only | change |
 |---|---|---|---|---|---|---|
 | tt | clock period | 0.952 us | 1.31 us | +37.8 % | 1.31 us | +37.7 % |
-| tt | non-overlap (min of N, P pairs) | 186 ns | 299 ns | +60.8 % | 299 ns | +60.9 % |
+| tt | non-overlap (min of N, P pairs) | 186 ns | 299 ns | +60.9 % | 299 ns | +60.7 % |
 | tt | boosted high P1N | 2.8 V | 2.7 V | -3.4 % | 2.7 V | -3.4 % |
 | tt | boosted high P2N | 2.8 V | 2.7 V | -3.5 % | 2.7 V | -3.4 % |
-| tt | boosted high P1P | 2.8 V | 2.7 V | -3.5 % | 2.7 V | -3.4 % |
-| tt | boosted high P2P | 2.8 V | 2.7 V | -3.4 % | 2.7 V | -3.5 % |
-| tt | highest inactive level | -0.671 mV | -0.223 mV | -66.7 % | -0.114 mV | -83.0 % |
-| tt | average current from VIN | 7.28 uA | 8.54 uA | +17.3 % | 8.55 uA | +17.4 % |
-| tt | worst hv terminal pair | 2.93 V | 2.75 V | -5.9 % | 2.75 V | -5.9 % |
-| ss_hot_vmin | clock period | 1.01 us | 1.37 us | +36.5 % | not run | - |
-| ss_hot_vmin | non-overlap (min of N, P pairs) | 184 ns | 296 ns | +61.2 % | not run | - |
-| ss_hot_vmin | boosted high P1N | 2.53 V | 2.45 V | -3.1 % | not run | - |
-| ss_hot_vmin | boosted high P2N | 2.53 V | 2.45 V | -3.1 % | not run | - |
-| ss_hot_vmin | boosted high P1P | 2.53 V | 2.45 V | -3.1 % | not run | - |
-| ss_hot_vmin | boosted high P2P | 2.53 V | 2.45 V | -3.1 % | not run | - |
-| ss_hot_vmin | highest inactive level | -0.118 mV | -0.0208 mV | -82.4 % | not run | - |
-| ss_hot_vmin | average current from VIN | 6.87 uA | 8.11 uA | +18.0 % | not run | - |
-| ss_hot_vmin | worst hv terminal pair | 2.64 V | 2.47 V | -6.5 % | not run | - |
+| tt | boosted high P1P | 2.8 V | 2.7 V | -3.4 % | 2.7 V | -3.4 % |
+| tt | boosted high P2P | 2.8 V | 2.7 V | -3.4 % | 2.7 V | -3.4 % |
+| tt | highest inactive level | -0.671 mV | -0.289 mV | -57.0 % | -0.382 mV | -43.1 % |
+| tt | average current from VIN | 7.28 uA | 8.55 uA | +17.4 % | 8.55 uA | +17.4 % |
+| tt | worst hv terminal pair | 2.93 V | 2.75 V | -5.9 % | 2.75 V | -6.0 % |
+| ss_hot_vmin | clock period | 1.01 us | 1.37 us | +36.5 % | 1.37 us | +36.4 % |
+| ss_hot_vmin | non-overlap (min of N, P pairs) | 184 ns | 296 ns | +61.2 % | 296 ns | +61.1 % |
+| ss_hot_vmin | boosted high P1N | 2.53 V | 2.45 V | -3.1 % | 2.45 V | -3.1 % |
+| ss_hot_vmin | boosted high P2N | 2.53 V | 2.45 V | -3.1 % | 2.45 V | -3.1 % |
+| ss_hot_vmin | boosted high P1P | 2.53 V | 2.45 V | -3.1 % | 2.45 V | -3.1 % |
+| ss_hot_vmin | boosted high P2P | 2.53 V | 2.45 V | -3.1 % | 2.45 V | -3.1 % |
+| ss_hot_vmin | highest inactive level | -0.118 mV | -0.0208 mV | -82.4 % | -0.0331 mV | -72.0 % |
+| ss_hot_vmin | average current from VIN | 6.87 uA | 8.11 uA | +18.0 % | 8.1 uA | +17.9 % |
+| ss_hot_vmin | worst hv terminal pair | 2.64 V | 2.47 V | -6.5 % | 2.47 V | -6.4 % |
 | ff_cold_vmax | clock period | 0.747 us | 1.05 us | +40.1 % | 1.05 us | +40.0 % |
-| ff_cold_vmax | non-overlap (min of N, P pairs) | 157 ns | 255 ns | +62.1 % | 255 ns | +62.0 % |
-| ff_cold_vmax | boosted high P1N | 3.05 V | 2.94 V | -3.8 % | 2.94 V | -3.7 % |
-| ff_cold_vmax | boosted high P2N | 3.05 V | 2.94 V | -3.6 % | 2.94 V | -3.6 % |
-| ff_cold_vmax | boosted high P1P | 3.05 V | 2.95 V | -3.4 % | 2.95 V | -3.3 % |
-| ff_cold_vmax | boosted high P2P | 3.05 V | 2.95 V | -3.5 % | 2.95 V | -3.4 % |
-| ff_cold_vmax | highest inactive level | -0.786 mV | -0.857 mV | +9.0 % | -0.746 mV | -5.1 % |
-| ff_cold_vmax | average current from VIN | 9.73 uA | 11.7 uA | +20.4 % | 11.7 uA | +20.4 % |
-| ff_cold_vmax | worst hv terminal pair | 3.18 V | 3.01 V | -5.5 % | 3.01 V | -5.5 % |
+| ff_cold_vmax | non-overlap (min of N, P pairs) | 157 ns | 255 ns | +62.2 % | 255 ns | +62.0 % |
+| ff_cold_vmax | boosted high P1N | 3.05 V | 2.94 V | -3.8 % | 2.94 V | -3.8 % |
+| ff_cold_vmax | boosted high P2N | 3.05 V | 2.94 V | -3.7 % | 2.94 V | -3.7 % |
+| ff_cold_vmax | boosted high P1P | 3.05 V | 2.94 V | -3.5 % | 2.95 V | -3.4 % |
+| ff_cold_vmax | boosted high P2P | 3.05 V | 2.95 V | -3.5 % | 2.95 V | -3.5 % |
+| ff_cold_vmax | highest inactive level | -0.786 mV | -0.782 mV | -0.4 % | -0.679 mV | -13.6 % |
+| ff_cold_vmax | average current from VIN | 9.73 uA | 11.7 uA | +20.4 % | 11.7 uA | +20.3 % |
+| ff_cold_vmax | worst hv terminal pair | 3.18 V | 3 V | -5.7 % | 3 V | -5.6 % |
 
-Safe operating area, extracted: worst terminal pair tt 2.752 V (x1.xclk_booster_3.x39 DB); ss_hot_vmin 2.470 V (x1.xclk_booster_2.x39 GB); ff_cold_vmax 3.005 V (x1.xclk_booster_0.x19 GB) against the 3.3 V hv rating.
+Safe operating area, extracted: worst terminal pair tt 2.753 V (x1.xclk_booster_3.x19 GB); ss_hot_vmin 2.470 V (x1.xclk_booster_2.x39 GB); ff_cold_vmax 3.001 V (x1.xclk_booster_0.x39 DB) against the 3.3 V hv rating.
 
 ## Verdicts in brief
 
-36 verdicts (the Lab 3 figures per corner, schematic and extracted), 1 not met: boosted_high ff_cold_vmax extracted 1.78118 against >= 1.8. Boosted high as a share of VIN; frequency in Hz, times in s, levels in V, current in A.
+36 verdicts (the Lab 3 figures per corner, schematic and extracted), 1 not met: boosted_high ff_cold_vmax extracted 1.78164 against >= 1.8. Boosted high as a share of VIN; frequency in Hz, times in s, levels in V, current in A.
 
-At the limit (within 0.1 %): boosted_high tt extracted 1.80044 (PASS). Magic's extresist does not give the same network twice for the same layout (the resistor count of the extraction above varies by a few from run to run), so such a verdict may turn on a rerun: read it as at the limit, not as met.
+At the limit (within 0.1 %): boosted_high tt extracted 1.80081 (PASS). Magic's extresist does not give the same network twice for the same layout (the resistor count of the extraction above varies by a few from run to run), so such a verdict may turn on a rerun: read it as at the limit, not as met.
 
 ## Verdicts
 
@@ -94,22 +94,22 @@ Read by CI (`igalo/verdicts.py`): every figure of this report, values and limits
 | clk_gen | inactive_low | ff_cold_vmax | schematic | -0.000785885 | 0.1 | max | PASS | clk_post | V; limit: low_max, given/inputs.yaml |
 | clk_gen | vgate_max.max | ff_cold_vmax | schematic | 3.18178 | 3.3 | max | PASS | clk_post | V; x1.xb4.xmd0 SB; limit: vgate_max.max, spec/ldo.yaml |
 | clk_gen | clock_current | ff_cold_vmax | schematic | 9.72757e-06 | 3e-05 | max | PASS | clk_post | A; limit: clock_current_max, given/inputs.yaml |
-| clk_gen | frequency | tt | extracted | 761836 | 500000 | min | PASS | clk_post | Hz; limit: 4 C_S/C_R / startup.max (cs_over_cr 12.5 in given/inputs.yaml, startup.max 100 us in spec/ldo.yaml) |
-| clk_gen | nonoverlap | tt | extracted | 2.98734e-07 | 2e-08 | min | PASS | clk_post | s; limit: nonoverlap_min, given/inputs.yaml |
-| clk_gen | boosted_high | tt | extracted | 1.80044 | 1.8 | min | PASS | clk_post | lowest of P1N/P2N/P1P/P2P 2.701 V at VIN 1.5 V, as a share of VIN; limit: boost_min_ratio, given/inputs.yaml |
-| clk_gen | inactive_low | tt | extracted | -0.000223148 | 0.1 | max | PASS | clk_post | V; limit: low_max, given/inputs.yaml |
-| clk_gen | vgate_max.max | tt | extracted | 2.75206 | 3.3 | max | PASS | clk_post | V; x1.xclk_booster_3.x39 DB; limit: vgate_max.max, spec/ldo.yaml |
-| clk_gen | clock_current | tt | extracted | 8.54377e-06 | 3e-05 | max | PASS | clk_post | A; limit: clock_current_max, given/inputs.yaml |
+| clk_gen | frequency | tt | extracted | 761839 | 500000 | min | PASS | clk_post | Hz; limit: 4 C_S/C_R / startup.max (cs_over_cr 12.5 in given/inputs.yaml, startup.max 100 us in spec/ldo.yaml) |
+| clk_gen | nonoverlap | tt | extracted | 2.98827e-07 | 2e-08 | min | PASS | clk_post | s; limit: nonoverlap_min, given/inputs.yaml |
+| clk_gen | boosted_high | tt | extracted | 1.80081 | 1.8 | min | PASS | clk_post | lowest of P1N/P2N/P1P/P2P 2.701 V at VIN 1.5 V, as a share of VIN; limit: boost_min_ratio, given/inputs.yaml |
+| clk_gen | inactive_low | tt | extracted | -0.000288679 | 0.1 | max | PASS | clk_post | V; limit: low_max, given/inputs.yaml |
+| clk_gen | vgate_max.max | tt | extracted | 2.75266 | 3.3 | max | PASS | clk_post | V; x1.xclk_booster_3.x19 GB; limit: vgate_max.max, spec/ldo.yaml |
+| clk_gen | clock_current | tt | extracted | 8.54974e-06 | 3e-05 | max | PASS | clk_post | A; limit: clock_current_max, given/inputs.yaml |
 | clk_gen | frequency | ss_hot_vmin | extracted | 727554 | 500000 | min | PASS | clk_post | Hz; limit: 4 C_S/C_R / startup.max (cs_over_cr 12.5 in given/inputs.yaml, startup.max 100 us in spec/ldo.yaml) |
 | clk_gen | nonoverlap | ss_hot_vmin | extracted | 2.95994e-07 | 2e-08 | min | PASS | clk_post | s; limit: nonoverlap_min, given/inputs.yaml |
 | clk_gen | boosted_high | ss_hot_vmin | extracted | 1.8137 | 1.8 | min | PASS | clk_post | lowest of P1N/P2N/P1P/P2P 2.448 V at VIN 1.35 V, as a share of VIN; limit: boost_min_ratio, given/inputs.yaml |
-| clk_gen | inactive_low | ss_hot_vmin | extracted | -2.07544e-05 | 0.1 | max | PASS | clk_post | V; limit: low_max, given/inputs.yaml |
+| clk_gen | inactive_low | ss_hot_vmin | extracted | -2.07541e-05 | 0.1 | max | PASS | clk_post | V; limit: low_max, given/inputs.yaml |
 | clk_gen | vgate_max.max | ss_hot_vmin | extracted | 2.47011 | 3.3 | max | PASS | clk_post | V; x1.xclk_booster_2.x39 GB; limit: vgate_max.max, spec/ldo.yaml |
 | clk_gen | clock_current | ss_hot_vmin | extracted | 8.10854e-06 | 3e-05 | max | PASS | clk_post | A; limit: clock_current_max, given/inputs.yaml |
-| clk_gen | frequency | ff_cold_vmax | extracted | 955409 | 500000 | min | PASS | clk_post | Hz; limit: 4 C_S/C_R / startup.max (cs_over_cr 12.5 in given/inputs.yaml, startup.max 100 us in spec/ldo.yaml) |
-| clk_gen | nonoverlap | ff_cold_vmax | extracted | 2.5492e-07 | 2e-08 | min | PASS | clk_post | s; limit: nonoverlap_min, given/inputs.yaml |
-| clk_gen | boosted_high | ff_cold_vmax | extracted | 1.78118 | 1.8 | min | FAIL | clk_post | lowest of P1N/P2N/P1P/P2P 2.939 V at VIN 1.65 V, as a share of VIN; limit: boost_min_ratio, given/inputs.yaml |
-| clk_gen | inactive_low | ff_cold_vmax | extracted | -0.000856923 | 0.1 | max | PASS | clk_post | V; limit: low_max, given/inputs.yaml |
-| clk_gen | vgate_max.max | ff_cold_vmax | extracted | 3.00537 | 3.3 | max | PASS | clk_post | V; x1.xclk_booster_0.x19 GB; limit: vgate_max.max, spec/ldo.yaml |
-| clk_gen | clock_current | ff_cold_vmax | extracted | 1.17081e-05 | 3e-05 | max | PASS | clk_post | A; limit: clock_current_max, given/inputs.yaml |
-<!-- igalo-digest inputs=1d5051f1a756 body=cc9844394360 -->
+| clk_gen | frequency | ff_cold_vmax | extracted | 955395 | 500000 | min | PASS | clk_post | Hz; limit: 4 C_S/C_R / startup.max (cs_over_cr 12.5 in given/inputs.yaml, startup.max 100 us in spec/ldo.yaml) |
+| clk_gen | nonoverlap | ff_cold_vmax | extracted | 2.55005e-07 | 2e-08 | min | PASS | clk_post | s; limit: nonoverlap_min, given/inputs.yaml |
+| clk_gen | boosted_high | ff_cold_vmax | extracted | 1.78164 | 1.8 | min | FAIL | clk_post | lowest of P1N/P2N/P1P/P2P 2.940 V at VIN 1.65 V, as a share of VIN; limit: boost_min_ratio, given/inputs.yaml |
+| clk_gen | inactive_low | ff_cold_vmax | extracted | -0.000782424 | 0.1 | max | PASS | clk_post | V; limit: low_max, given/inputs.yaml |
+| clk_gen | vgate_max.max | ff_cold_vmax | extracted | 3.00052 | 3.3 | max | PASS | clk_post | V; x1.xclk_booster_0.x39 DB; limit: vgate_max.max, spec/ldo.yaml |
+| clk_gen | clock_current | ff_cold_vmax | extracted | 1.1708e-05 | 3e-05 | max | PASS | clk_post | A; limit: clock_current_max, given/inputs.yaml |
+<!-- igalo-digest inputs=9be8431ee6a0 body=602372e9b0e2 -->

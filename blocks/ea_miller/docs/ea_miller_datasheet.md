@@ -26,7 +26,7 @@ Two-stage Miller error amplifier of the NMOS LDO, hv devices from VIN, biased fr
 | ss_hot_vmin (ss/125C/1.35V) | 79.4 dB | 3.13 MHz | 41.0° |
 | ff_cold_vmax (ff/-40C/1.65V) | 78.4 dB | 5.63 MHz | 38.1° |
 
-## Load step (held in Lab 4: the whole regulator answers for the undershoot)
+## Load step (ideal V_B: held by the Lab 2 grader; the whole regulator's in Lab 4)
 
 | corner | undershoot | overshoot | settle (rise) | settle (fall) |
 |---|---|---|---|---|
@@ -37,3 +37,33 @@ Two-stage Miller error amplifier of the NMOS LDO, hv devices from VIN, biased fr
 ![Bode](ea_miller_bode.png)
 
 ![load step](ea_miller_load_step.png)
+
+## Verdicts
+
+Read by CI (`igalo/verdicts.py`): every figure of this report, values and limits in SI units; a figure that was not measured is a FAIL.
+
+| block | figure | corner | view | value | limit | sense | verdict | check | reason |
+|---|---|---|---|---|---|---|---|---|---|
+| ea_miller | loop.ugf_min | ff -40°C | schematic | 8.403e+06 | 1e+06 | min | PASS | CACE ea_miller | ideal regulator, 0/2/20 mA, VIN 1.35/1.65 V |
+| ea_miller | loop.ugf_min | tt 27°C | schematic | 6.912e+06 | 1e+06 | min | PASS | CACE ea_miller | ideal regulator, 0/2/20 mA, VIN 1.35/1.65 V |
+| ea_miller | loop.ugf_min | ss 125°C | schematic | 5.424e+06 | 1e+06 | min | PASS | CACE ea_miller | ideal regulator, 0/2/20 mA, VIN 1.35/1.65 V |
+| ea_miller | loop.ugf_min | worst of 90 | schematic | 4.927e+06 | 1e+06 | min | PASS | CACE ea_miller | ideal regulator, 0/2/20 mA, VIN 1.35/1.65 V |
+| ea_miller | loop.pm_min | ff -40°C | schematic | 56.093 | 50 | min | PASS | CACE ea_miller | ideal regulator, 0/2/20 mA, VIN 1.35/1.65 V |
+| ea_miller | loop.pm_min | tt 27°C | schematic | 57.621 | 50 | min | PASS | CACE ea_miller | ideal regulator, 0/2/20 mA, VIN 1.35/1.65 V |
+| ea_miller | loop.pm_min | ss 125°C | schematic | 59.824 | 50 | min | PASS | CACE ea_miller | ideal regulator, 0/2/20 mA, VIN 1.35/1.65 V |
+| ea_miller | loop.pm_min | worst of 90 | schematic | 54.541 | 50 | min | PASS | CACE ea_miller | ideal regulator, 0/2/20 mA, VIN 1.35/1.65 V |
+| ea_miller | iq.max | ff -40°C | schematic | 0.0001136 | 0.0002 | max | PASS | CACE ea_miller | amplifier + divider, no clocking yet |
+| ea_miller | iq.max | tt 27°C | schematic | 0.0001161 | 0.0002 | max | PASS | CACE ea_miller | amplifier + divider, no clocking yet |
+| ea_miller | iq.max | ss 125°C | schematic | 0.0001264 | 0.0002 | max | PASS | CACE ea_miller | amplifier + divider, no clocking yet |
+| ea_miller | iq.max | worst of 90 | schematic | 0.00015 | 0.0002 | max | PASS | CACE ea_miller | amplifier + divider, no clocking yet |
+| ea_miller | vout.min | ff -40°C | schematic | 1.2 | 1.164 | min | PASS | CACE ea_miller | DC, ideal V_B |
+| ea_miller | vout.min | tt 27°C | schematic | 1.2 | 1.164 | min | PASS | CACE ea_miller | DC, ideal V_B |
+| ea_miller | vout.min | ss 125°C | schematic | 1.2 | 1.164 | min | PASS | CACE ea_miller | DC, ideal V_B |
+| ea_miller | vout.min | worst of 90 | schematic | 1.2 | 1.164 | min | PASS | CACE ea_miller | DC, ideal V_B |
+| ea_miller | vout.min | mc | schematic | 1.17388 | 1.164 | min | PASS | CACE ea_miller | mean - 3 sigma over 30 seeds |
+| ea_miller | vout.max | ff -40°C | schematic | 1.2 | 1.236 | max | PASS | CACE ea_miller | DC, ideal V_B |
+| ea_miller | vout.max | tt 27°C | schematic | 1.2 | 1.236 | max | PASS | CACE ea_miller | DC, ideal V_B |
+| ea_miller | vout.max | ss 125°C | schematic | 1.2 | 1.236 | max | PASS | CACE ea_miller | DC, ideal V_B |
+| ea_miller | vout.max | worst of 90 | schematic | 1.2 | 1.236 | max | PASS | CACE ea_miller | DC, ideal V_B |
+| ea_miller | vout.max | mc | schematic | 1.22572 | 1.236 | max | PASS | CACE ea_miller | mean + 3 sigma over 30 seeds |
+<!-- igalo-digest inputs=ec279ff2deeb body=19d4bd832132 -->

@@ -12,3 +12,4 @@
 
 
 ## Plots
+<!-- igalo-digest inputs=aaeb6a4516f6 body=0e22caf99b47 -->

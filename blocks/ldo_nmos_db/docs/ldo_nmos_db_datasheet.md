@@ -6,9 +6,9 @@ The whole regulator (Lab 4 reference): `ea_miller` with its fast path, `clk_gen`
 
 | corner | startup 0 / 20 mA | t_s (eq. 12) | T_clk | Iq 0 / 20 mA | ripple 0 / 20 mA | undershoot / overshoot | settle up / down | line-step dev. | PSRR 10 kHz / 1 MHz |
 |---|---|---|---|---|---|---|---|---|---|
-| tt (tt/27C/1.5V) | 9.4 / 14.8 µs | 52.1 (47.5) µs | 952 ns | 125 / 125 µA | 0.77 / 2.59 mV | 32.5 / 44.4 mV | 197 / 223 ns | 3.0 mV | 50.3 / 32.7 dB |
+| tt (tt/27C/1.5V) | 9.4 / – µs | 52.1 (47.5) µs | 952 ns | 125 / – µA | 0.77 / – mV | 32.5 / 44.4 mV | 197 / 223 ns | – mV | – / – dB |
 | ss_hot_vmin (ss/125C/1.35V) | 13.6 / 28.3 µs | 56.0 (50.2) µs | 1007 ns | 120 / 119 µA | 0.88 / 1.26 mV | 46.2 / 66.6 mV | 325 / 356 ns | 4.8 mV | 45.9 / 16.2 dB |
-| ff_cold_vmax (ff/-40C/1.65V) | 5.2 / 7.8 µs | 41.0 (37.2) µs | 747 ns | 145 / 145 µA | 0.40 / 3.21 mV | 24.0 / 34.4 mV | 135 / 161 ns | 3.8 mV | 57.2 / 37.3 dB |
+| ff_cold_vmax (ff/-40C/1.65V) | clocked runs not made in this generation (its figures are not measured: verdicts below) |
 
 ## Against the specification table
 
@@ -16,34 +16,34 @@ The whole regulator (Lab 4 reference): `ea_miller` with its fast path, `clk_gen`
 |---|---|---|---|---|---|---|---|---|---|---|
 | vout.min (DC 0-20 mA, 1.35-1.65 V; clocked) | 1.2 V ±3% | ≥ 1.164 V | 1.2 V | 1.2 V | 1.2 V |  | 1.2 V | ±25.69 mV | 10.14 mV | PASS |
 | vout.max (DC 0-20 mA, 1.35-1.65 V; clocked) | 1.2 V ±3% | ≤ 1.236 V | 1.2 V | 1.2 V | 1.2 V |  | 1.2 V | ±25.69 mV | 10.47 mV | PASS |
-| iload_max.min (VOUT in band at 20 mA (DC)) | 20 mA | ≥ 20 mA | 20 mA | 20 mA | 20 mA |  |  |  | 0 pA | PASS |
+| iload_max.min (largest load with VOUT in band (DC sweep to twice the row)) | 20 mA | ≥ 20 mA | 40 mA | 40 mA | 40 mA |  |  |  | 20 mA | PASS |
 | dropout.max (DC sweep of VIN at 20 mA) | ≤ 150 mV | ≤ 150 mV | 42.87 mV | 64.64 mV | 28.56 mV |  |  |  | 85.36 mV | PASS |
-| iq.max (clocked, no load (and 20 mA where run B ran)) | ≤ 200 µA | ≤ 200 uA | 124.8 uA | 119.7 uA | 144.8 uA |  |  |  | 55.16 uA | PASS |
-| load_step.undershoot_max | undershoot ≤ 60 mV, settled ≤ 1 µs | ≤ 60 mV | 32.49 mV | 46.2 mV | 23.95 mV |  |  |  | 13.8 mV | PASS |
-| load_step.settle_max | undershoot ≤ 60 mV, settled ≤ 1 µs | ≤ 1 us | 222.5 ns | 355.6 ns | 160.8 ns |  |  |  | 644.4 ns | PASS |
+| iq.max (clocked, no load (and 20 mA where run B ran)) | ≤ 200 µA | ≤ 200 uA | 124.8 uA | 119.7 uA | n/a |  |  |  | 75.17 uA | FAIL |
+| load_step.undershoot_max | undershoot ≤ 60 mV, settled ≤ 1 µs | ≤ 60 mV | 32.49 mV | 46.2 mV | n/a |  |  |  | 13.8 mV | FAIL |
+| load_step.settle_max | undershoot ≤ 60 mV, settled ≤ 1 µs | ≤ 1 us | 222.5 ns | 355.6 ns | n/a |  |  |  | 644.4 ns | FAIL |
 | loop.ugf_min (0/2/20 mA, quasi-static; MC at no load) | unity-gain ≥ 1 MHz, phase margin ≥ 50°, 100 pF on-chip output capacitance | ≥ 1 MHz | 6.546 MHz | 4.736 MHz | 8.734 MHz |  | 6.527 MHz | ±145.9 kHz | 3.736 MHz | PASS |
 | loop.pm_min (0/2/20 mA, quasi-static; MC at no load) | unity-gain ≥ 1 MHz, phase margin ≥ 50°, 100 pF on-chip output capacitance | ≥ 50.0° | 63.3° | 65.6° | 62.8° |  | 63.2° | ±1.7° | 11.5° | PASS |
-| psrr.at_10k_min (20 mA, clocked, tone fit) | ≥ 40 dB at 10 kHz, ≥ 20 dB at 1 MHz | ≥ 40.0dB | 50.3dB |  | 57.2dB |  |  |  | 10.3dB | PASS |
-| psrr.at_1M_min (20 mA, clocked, tone fit) | ≥ 40 dB at 10 kHz, ≥ 20 dB at 1 MHz | ≥ 20.0dB | 32.7dB |  | 37.3dB |  |  |  | 12.7dB | PASS |
-| clock_ripple.max (no load (and 20 mA where run B ran)) | ≤ 5 mV p-p | ≤ 5 mV | 2.589 mV | 1.255 mV | 3.214 mV |  |  |  | 1.786 mV | PASS |
-| startup.max (C_S discharged, no load (and 20 mA)) | ≤ 100 µs | ≤ 100 us | 14.79 us | 28.26 us | 7.804 us |  |  |  | 71.74 us | PASS |
+| psrr.at_10k_min (20 mA, clocked, tone fit) | ≥ 40 dB at 10 kHz, ≥ 20 dB at 1 MHz | ≥ 40.0dB | n/a |  | n/a |  |  |  | n/adB | FAIL |
+| psrr.at_1M_min (20 mA, clocked, tone fit) | ≥ 40 dB at 10 kHz, ≥ 20 dB at 1 MHz | ≥ 20.0dB | n/a |  | n/a |  |  |  | n/adB | FAIL |
+| clock_ripple.max (no load (and 20 mA where run B ran)) | ≤ 5 mV p-p | ≤ 5 mV | 769.8 uV | 1.255 mV | n/a |  |  |  | 3.745 mV | FAIL |
+| startup.max (C_S discharged, no load (and 20 mA)) | ≤ 100 µs | ≤ 100 us | 9.396 us | 28.26 us | n/a |  |  |  | 71.74 us | FAIL |
 | line_reg.max | (not in brief) | ≤ 10 mV/V | 147.2 uV/V | 156 uV/V | 169.4 uV/V |  |  |  | 9.831 mV/V | PASS |
 | load_reg.max | (not in brief) | ≤ 500 mV/A | 1.88 mV/A | 2.601 mV/A | 2.076 mV/A |  |  |  | 497.4 mV/A | PASS |
-| vgate_max.max (highest boosted node or gate) | (not in brief) | ≤ 3.3 V | 3.01 V | 2.983 V | 3.245 V |  |  |  | 55.14 mV | PASS |
-| area.max (layout bounding box 374.6 x 241.9 um) | ≤ 0.06 mm² | ≤ 0.0600 mm2 |  |  |  | 0.0906 mm2 |  |  | -0.0306 mm2 | FAIL |
+| vgate_max.max (highest boosted node or gate) | (not in brief) | ≤ 3.3 V | 2.941 V | 2.983 V | n/a |  |  |  | 317.1 mV | FAIL |
+| area.max (layout bounding box 215.59 x 285.71 um) | ≤ 0.06 mm² | ≤ 0.0600 mm2 |  |  |  | 0.0616 mm2 |  |  | -0.0016 mm2 | FAIL |
 
 Rows not in this table: `iload_min` (the divider current is the bleeder), `vin`, `vref`, `temp` (operating conditions, below).
 
 ## Pins
 
-From the symbol (`xschem/ldo_nmos_db.sym`), the LEF (`views/ldo_nmos_db.lef`, `make views`: 374.59 × 241.87 µm) and the layout.
+From the symbol (`xschem/ldo_nmos_db.sym`), the LEF (`views/ldo_nmos_db.lef`, `make views`: 215.59 × 285.71 µm) and the layout.
 
 | pin | direction | LEF use | layer | position (µm) | role |
 |---|---|---|---|---|---|
-| VIN | inout | POWER | Metal3 | (21.25, 214.26) | input supply, 1.35-1.65 V; the pass device's drain and every hv block's supply |
-| VREF | in | ANALOG | Metal3 | (-2.25, 241.72) | reference input, 1.00 V ±1 %; VOUT = 1.2 VREF (rppd divider 1:5) |
-| VOUT | inout | POWER | Metal3 | (189.30, 215.26) | regulated output 1.2 V, 0-20 mA; needs 100 pF decoupling at the load |
-| VSS | inout | GROUND | Metal3 | (-2.85, 241.72) | ground; substrate ties, guard ring and sense-line shield |
+| VIN | inout | POWER | Metal3 | (45.85, 161.40) | input supply, 1.35-1.65 V; the pass device's drain and every hv block's supply |
+| VREF | in | ANALOG | Metal3 | (-2.25, 286.06) | reference input, 1.00 V ±1 %; VOUT = 1.2 VREF (rppd divider 1:5) |
+| VOUT | inout | POWER | Metal3 | (132.30, 141.10) | regulated output 1.2 V, 0-20 mA; needs 100 pF decoupling at the load |
+| VSS | inout | GROUND | Metal3 | (-2.85, 286.06) | ground; substrate ties, guard ring and sense-line shield |
 
 ## Operating conditions
 
@@ -60,60 +60,61 @@ From `spec/ldo.yaml` (the table's own rows).
 
 ## Post-layout values
 
-Worst value over the corners, schematic against extracted layout (`make postlayout`).
+Worst value over the corners, schematic (this datasheet's runs) against extracted layout (the verdict section of `docs/postlayout.md`, `make postlayout-long (python -m igalo.postlayout --clocked a)`), each with its verdict against our limit. A figure not measured after layout at a corner is a FAIL there (it is a row of `spec/unmet.yaml`).
 
-| figure | our limit | schematic | post-layout |
-|---|---|---|---|
-| vout.min | 1.164 V | 1.2 V | 1.008 V |
-| vout.max | 1.236 V | 1.2 V | 1.203 V |
-| iload_max.min | 20 mA | 20 mA | 20 mA |
-| dropout.max | 150 mV | 64.64 mV | 83.32 mV |
-| iq.max | 200 uA | 144.8 uA | 138.1 uA |
-| load_step.undershoot_max | 60 mV | 46.2 mV | 196.5 mV |
-| load_step.settle_max | 1 us | 355.6 ns | 4.32 us |
-| loop.ugf_min | 1 MHz | 4.736 MHz | 3.495 MHz |
-| loop.pm_min | 50.0deg | 62.8deg | 54.4deg |
-| psrr.at_10k_min | 40.0dB | 50.3dB | – |
-| psrr.at_1M_min | 20.0dB | 32.7dB | – |
-| clock_ripple.max | 5 mV | 3.214 mV | 29.4 mV |
-| startup.max | 100 us | 28.26 us | inf Ms |
-| line_reg.max | 10 mV/V | 169.4 uV/V | 161.7 uV/V |
-| load_reg.max | 500 mV/A | 2.601 mV/A | 2.872 mV/A |
-| vgate_max.max | 3.3 V | 3.245 V | 2.716 V |
-| area.max | 0.0600 mm2 | 0.0906 mm2 | 0.0914 mm2 |
+| figure | our limit | schematic | verdict | post-layout | verdict |
+|---|---|---|---|---|---|
+| vout.min | 1.164 V | 1.2 V | PASS | not measured | **FAIL** at tt (run b not made here), ss_hot_vmin (run b not made here), ff_cold_vmax (run a not made here) |
+| vout.max | 1.236 V | 1.2 V | PASS | not measured | **FAIL** at tt (run b not made here), ss_hot_vmin (run b not made here), ff_cold_vmax (run a not made here) |
+| iload_max.min | 20 mA | 40 mA | PASS | 40 mA | PASS |
+| dropout.max | 150 mV | 64.64 mV | PASS | 73.92 mV | PASS |
+| iq.max | 200 uA | 124.8 uA | **FAIL** at ff_cold_vmax | not measured | **FAIL** at tt (negative Iq -5853.5 uA: VIN absorbs current, not a measurement), ss_hot_vmin (negative Iq -5416.0 uA: VIN absorbs current, not a measurement), ff_cold_vmax (run a not made here) |
+| load_step.undershoot_max | 60 mV | 46.2 mV | **FAIL** at ff_cold_vmax | 63.68 mV (not measured at ff_cold_vmax) | **FAIL** at ss_hot_vmin, ff_cold_vmax (run a not made here) |
+| load_step.settle_max | 1 us | 355.6 ns | **FAIL** at ff_cold_vmax | 715.6 ns (not measured at ff_cold_vmax) | **FAIL** at ff_cold_vmax (run a not made here) |
+| loop.ugf_min | 1 MHz | 4.736 MHz | PASS | 3.685 MHz | PASS |
+| loop.pm_min | 50.0° | 62.8° | PASS | 55.0° | PASS |
+| psrr.at_10k_min | 40.0dB | not measured | **FAIL** at tt, ff_cold_vmax | not measured | **FAIL** at tt (run b not made here), ff_cold_vmax (run b not made here) |
+| psrr.at_1M_min | 20.0dB | not measured | **FAIL** at tt, ff_cold_vmax | not measured | **FAIL** at tt (run b not made here), ff_cold_vmax (run b not made here) |
+| clock_ripple.max | 5 mV | 1.255 mV | **FAIL** at ff_cold_vmax | not measured | **FAIL** at tt (run b not made here), ss_hot_vmin (run b not made here), ff_cold_vmax (run a not made here) |
+| startup.max | 100 us | 28.26 us | **FAIL** at ff_cold_vmax | not measured | **FAIL** at tt (run b not made here), ss_hot_vmin (run b not made here), ff_cold_vmax (run a not made here) |
+| line_reg.max | 10 mV/V | 169.4 uV/V | PASS | 161.5 uV/V | PASS |
+| load_reg.max | 500 mV/A | 2.601 mV/A | PASS | 2.647 mV/A | PASS |
+| vgate_max.max | 3.3 V | 2.983 V | **FAIL** at ff_cold_vmax | not measured | **FAIL** at tt (run b not made here), ss_hot_vmin (run b not made here), ff_cold_vmax (run a not made here) |
+| area.max | 0.0600 mm2 | – (measured on the layout) | – | 0.0616 mm2 | **FAIL** at all |
 
 ## Behavioural model (system simulation only)
 
-`model/ldo_nmos_db.va` (OpenVAF → ngspice OSDI), parameters fitted by `make model`; largest model-vs-transistor error per figure over the corners, same benches (detail: `docs/ldo_nmos_db_model.md`).
+`model/ldo_nmos_db.va` (OpenVAF → ngspice OSDI), parameters fitted by `make model`; largest model-vs-transistor error per figure over the corners, same benches (detail and verdicts: `docs/ldo_nmos_db_model.md`).
 
 | figure | kind | largest error | tolerance held |
 |---|---|---|---|
-| vout_nl: VOUT, DC, no load, nominal VIN (V) | fitted | 0 (tol ±+1 m) | yes |
-| vout_min: lowest VOUT over 0-20 mA, VIN 1.35-1.65 V, DC (V) | pred | -6.1 µ (tol ±+2 m) | yes |
-| vout_max: highest VOUT over the same (V) | pred | -9.98 µ (tol ±+2 m) | yes |
-| vout_light: VOUT, clocked, no load (V) | pred | -73.1 µ (tol ±+2 m) | yes |
-| vout_full: VOUT, clocked, 20 mA (V) | pred | no transistor-level result yet (its clocked run is not cached: make model-ref RUN=1) | yes |
-| dropout: dropout at 20 mA, DC (V) | pred | +2.52 m (tol ±+15 m) | yes |
-| load_reg: load regulation, DC (V/A) | fitted | 0 (tol ±+1 m) | yes |
-| line_reg: line regulation, DC (V/V) | fitted | 0 (tol ±+500 µ) | yes |
+| vout_nl: VOUT, DC, no load, nominal VIN (V) | fitted | 0 (tol ±1 m) | yes |
+| vout_min: lowest VOUT over 0-20 mA, VIN 1.35-1.65 V, DC (V) | pred | -4.85 µ (tol ±2 m) | yes |
+| vout_max: highest VOUT over the same (V) | pred | -9.7 µ (tol ±2 m) | yes |
+| vout_light: VOUT, clocked, no load (V) | pred | -69.3 µ (tol ±2 m) | yes |
+| vout_full: VOUT, clocked, 20 mA (V) | pred | -39.6 µ (tol ±2 m) | **no** at ff_cold_vmax (no transistor-level reference at ff_cold_vmax: not measured) |
+| dropout: dropout at 20 mA, DC (V) | pred | +2.52 m (tol ±15 m) | yes |
+| load_reg: load regulation, DC (V/A) | fitted | -500 n (tol ±1 m) | yes |
+| line_reg: line regulation, DC (V/V) | fitted | +33.3 n (tol ±500 µ) | yes |
 | iq_light: Iq, clocked, no load (A) | fitted | -0.0 % (tol ±5 %) | yes |
-| iq_full: Iq, clocked, 20 mA (A) | fitted | no transistor-level result yet (its clocked run is not cached: make model-ref RUN=1) | yes |
+| iq_full: Iq, clocked, 20 mA (A) | fitted | +0.0 % (tol ±5 %) | **no** at ff_cold_vmax (no transistor-level reference at ff_cold_vmax: not measured) |
 | ugf_0: loop UGF at 0 mA (Hz) | fitted | +1.4 % (tol ±15 %) | yes |
-| ugf_2m: loop UGF at 2 mA (Hz) | pred | -26.9 % (tol ±30 %) | yes |
-| ugf_20m: loop UGF at 20 mA (Hz) | fitted | +9.2 % (tol ±15 %) | yes |
-| pm_0: phase margin at 0 mA (deg) | pred | -2.54 ° (tol ±10) | yes |
-| pm_2m: phase margin at 2 mA (deg) | pred | +19.86 ° (tol ±20) | yes |
-| pm_20m: phase margin at 20 mA (deg) | pred | -6.15 ° (tol ±10) | yes |
+| ugf_2m: loop UGF at 2 mA (Hz) | fitted | +9.2 % (tol ±30 %) | yes |
+| ugf_20m: loop UGF at 20 mA (Hz) | fitted | +1.0 % (tol ±15 %) | yes |
+| pm_0: phase margin at 0 mA (deg) | fitted | -2.54 ° (tol ±10) | yes |
+| pm_2m: phase margin at 2 mA (deg) | fitted | +5.83 ° (tol ±20) | yes |
+| pm_20m: phase margin at 20 mA (deg) | fitted | -6.16 ° (tol ±10) | yes |
 | undershoot: load step 2->20 mA undershoot, clocked (V) | fitted | +0.0 % (tol ±15 %) | yes |
 | overshoot: load step 20->2 mA overshoot, clocked (V) | pred | -17.5 % (tol ±30 %) | yes |
-| settle_rise: settling to 1 % after the up step (s) | pred | -141 n (tol ±+300 n) | yes |
-| settle_fall: settling to 1 % after the down step (s) | pred | -154 n (tol ±+300 n) | yes |
-| psrr_10k: PSRR at 10 kHz, 20 mA, clocked (dB) | fitted | no transistor-level result yet (its clocked run is not cached: make model-ref RUN=1) | yes |
-| psrr_1M: PSRR at 1 MHz, 20 mA, clocked (dB) | fitted | no transistor-level result yet (its clocked run is not cached: make model-ref RUN=1) | yes |
-| ripple_light: clock ripple p-p, no load (V) | fitted | +12.6 % (tol ±25 %) | yes |
-| ripple_full: clock ripple p-p, 20 mA (V) | fitted | no transistor-level result yet (its clocked run is not cached: make model-ref RUN=1) | yes |
+| settle_rise: settling to 1 % after the up step (s) | pred | -205 n (tol ±300 n) | yes |
+| settle_fall: settling to 1 % after the down step (s) | pred | -210 n (tol ±300 n) | yes |
+| psrr_10k: PSRR at 10 kHz, 20 mA, clocked (dB) | fitted | -0.01 dB (tol ±3) | **no** at ff_cold_vmax (no transistor-level reference at ff_cold_vmax: not measured); shown, not held, at ss_hot_vmin |
+| psrr_1M: PSRR at 1 MHz, 20 mA, clocked (dB) | fitted | +0.00 dB (tol ±3) | **no** at ff_cold_vmax (no transistor-level reference at ff_cold_vmax: not measured); shown, not held, at ss_hot_vmin |
+| line_dev: line step 1.35 <-> 1.5 V in 1 us, 20 mA: largest VOUT deviation, clocked (V): the supply coupling is fitted to the PSRR tones, not to the step; shown, not held | pred | +64 % (shown, not held: the supply coupling is fitted to the PSRR tones, not to the step) | not held: shown only |
+| ripple_light: clock ripple p-p, no load (V) | fitted | +13.3 % (tol ±25 %) | yes |
+| ripple_full: clock ripple p-p, 20 mA (V) | fitted | +14.9 % (tol ±25 %) | **no** at ff_cold_vmax (no transistor-level reference at ff_cold_vmax: not measured) |
 | t_clk: clock period, no load (s) | fitted | +0.0 % (tol ±5 %) | yes |
-| startup: start-up from VIN = 0 (s): the model's C_S charges as a first-order battery, the real one in clock steps with the bias starting up; shown, not held | pred | -54 % (reported) | yes |
+| startup: start-up from VIN = 0 (s): the model's C_S charges as a first-order battery, the real one in clock steps with the bias starting up; shown, not held | pred | -54 % (shown, not held: the model's C_S charges as a first-order battery, the real one in clock steps with the bias starting up) | not held: shown only |
 
 ![dc](ldo_nmos_db_dc.png)
 
@@ -122,3 +123,107 @@ Worst value over the corners, schematic against extracted layout (`make postlayo
 ![start-up](ldo_nmos_db_startup.png)
 
 ![ripple](ldo_nmos_db_ripple.png)
+
+## Verdicts
+
+Read by CI (`igalo/verdicts.py`): every figure of this report, values and limits in SI units; a figure that was not measured is a FAIL.
+
+| block | figure | corner | view | value | limit | sense | verdict | check | reason |
+|---|---|---|---|---|---|---|---|---|---|
+| ldo_nmos_db | vout.min (DC) | tt | schematic | 1.19995 | 1.164 | min | PASS | ldo_nmos_db datasheet |  |
+| ldo_nmos_db | vout.min (DC) | ss_hot_vmin | schematic | 1.19994 | 1.164 | min | PASS | ldo_nmos_db datasheet |  |
+| ldo_nmos_db | vout.min (DC) | ff_cold_vmax | schematic | 1.19995 | 1.164 | min | PASS | ldo_nmos_db datasheet |  |
+| ldo_nmos_db | vout.max (DC) | tt | schematic | 1.20003 | 1.236 | max | PASS | ldo_nmos_db datasheet |  |
+| ldo_nmos_db | vout.max (DC) | ss_hot_vmin | schematic | 1.20004 | 1.236 | max | PASS | ldo_nmos_db datasheet |  |
+| ldo_nmos_db | vout.max (DC) | ff_cold_vmax | schematic | 1.20004 | 1.236 | max | PASS | ldo_nmos_db datasheet |  |
+| ldo_nmos_db | vout.min (no load, clocked) | tt | schematic | 1.20007 | 1.164 | min | PASS | ldo_nmos_db datasheet |  |
+| ldo_nmos_db | vout.min (no load, clocked) | ss_hot_vmin | schematic | 1.20008 | 1.164 | min | PASS | ldo_nmos_db datasheet |  |
+| ldo_nmos_db | vout.min (no load, clocked) | ff_cold_vmax | schematic | not measured | 1.164 | min | FAIL | ldo_nmos_db datasheet | run a not made here |
+| ldo_nmos_db | vout.max (no load, clocked) | tt | schematic | 1.20007 | 1.236 | max | PASS | ldo_nmos_db datasheet |  |
+| ldo_nmos_db | vout.max (no load, clocked) | ss_hot_vmin | schematic | 1.20008 | 1.236 | max | PASS | ldo_nmos_db datasheet |  |
+| ldo_nmos_db | vout.max (no load, clocked) | ff_cold_vmax | schematic | not measured | 1.236 | max | FAIL | ldo_nmos_db datasheet | run a not made here |
+| ldo_nmos_db | vout.min (20 mA, clocked) | tt | schematic | not measured | 1.164 | min | FAIL | ldo_nmos_db datasheet | run b not made here |
+| ldo_nmos_db | vout.min (20 mA, clocked) | ss_hot_vmin | schematic | 1.19998 | 1.164 | min | PASS | ldo_nmos_db datasheet |  |
+| ldo_nmos_db | vout.min (20 mA, clocked) | ff_cold_vmax | schematic | not measured | 1.164 | min | FAIL | ldo_nmos_db datasheet | run b not made here |
+| ldo_nmos_db | vout.max (20 mA, clocked) | tt | schematic | not measured | 1.236 | max | FAIL | ldo_nmos_db datasheet | run b not made here |
+| ldo_nmos_db | vout.max (20 mA, clocked) | ss_hot_vmin | schematic | 1.19998 | 1.236 | max | PASS | ldo_nmos_db datasheet |  |
+| ldo_nmos_db | vout.max (20 mA, clocked) | ff_cold_vmax | schematic | not measured | 1.236 | max | FAIL | ldo_nmos_db datasheet | run b not made here |
+| ldo_nmos_db | vout.min (line step) | tt | schematic | not measured | 1.164 | min | FAIL | ldo_nmos_db datasheet | run b not made here |
+| ldo_nmos_db | vout.min (line step) | ss_hot_vmin | schematic | 1.19678 | 1.164 | min | PASS | ldo_nmos_db datasheet |  |
+| ldo_nmos_db | vout.min (line step) | ff_cold_vmax | schematic | not measured | 1.164 | min | FAIL | ldo_nmos_db datasheet | run b not made here |
+| ldo_nmos_db | vout.max (line step) | tt | schematic | not measured | 1.236 | max | FAIL | ldo_nmos_db datasheet | run b not made here |
+| ldo_nmos_db | vout.max (line step) | ss_hot_vmin | schematic | 1.20331 | 1.236 | max | PASS | ldo_nmos_db datasheet |  |
+| ldo_nmos_db | vout.max (line step) | ff_cold_vmax | schematic | not measured | 1.236 | max | FAIL | ldo_nmos_db datasheet | run b not made here |
+| ldo_nmos_db | iload_max.min | tt | schematic | 0.04 | 0.02 | min | PASS | ldo_nmos_db datasheet |  |
+| ldo_nmos_db | iload_max.min | ss_hot_vmin | schematic | 0.04 | 0.02 | min | PASS | ldo_nmos_db datasheet |  |
+| ldo_nmos_db | iload_max.min | ff_cold_vmax | schematic | 0.04 | 0.02 | min | PASS | ldo_nmos_db datasheet |  |
+| ldo_nmos_db | dropout.max | tt | schematic | 0.0428712 | 0.15 | max | PASS | ldo_nmos_db datasheet |  |
+| ldo_nmos_db | dropout.max | ss_hot_vmin | schematic | 0.0646387 | 0.15 | max | PASS | ldo_nmos_db datasheet |  |
+| ldo_nmos_db | dropout.max | ff_cold_vmax | schematic | 0.0285617 | 0.15 | max | PASS | ldo_nmos_db datasheet |  |
+| ldo_nmos_db | iq.max (no load) | tt | schematic | 0.000124831 | 0.0002 | max | PASS | ldo_nmos_db datasheet |  |
+| ldo_nmos_db | iq.max (no load) | ss_hot_vmin | schematic | 0.000119724 | 0.0002 | max | PASS | ldo_nmos_db datasheet |  |
+| ldo_nmos_db | iq.max (no load) | ff_cold_vmax | schematic | not measured | 0.0002 | max | FAIL | ldo_nmos_db datasheet | run a not made here |
+| ldo_nmos_db | iq.max (20 mA) | tt | schematic | not measured | 0.0002 | max | FAIL | ldo_nmos_db datasheet | run b not made here |
+| ldo_nmos_db | iq.max (20 mA) | ss_hot_vmin | schematic | 0.000119188 | 0.0002 | max | PASS | ldo_nmos_db datasheet |  |
+| ldo_nmos_db | iq.max (20 mA) | ff_cold_vmax | schematic | not measured | 0.0002 | max | FAIL | ldo_nmos_db datasheet | run b not made here |
+| ldo_nmos_db | load_step.undershoot_max | tt | schematic | 0.0324866 | 0.06 | max | PASS | ldo_nmos_db datasheet |  |
+| ldo_nmos_db | load_step.undershoot_max | ss_hot_vmin | schematic | 0.0462041 | 0.06 | max | PASS | ldo_nmos_db datasheet |  |
+| ldo_nmos_db | load_step.undershoot_max | ff_cold_vmax | schematic | not measured | 0.06 | max | FAIL | ldo_nmos_db datasheet | run a not made here |
+| ldo_nmos_db | load_step.settle_max (rise) | tt | schematic | 1.965e-07 | 1e-06 | max | PASS | ldo_nmos_db datasheet |  |
+| ldo_nmos_db | load_step.settle_max (rise) | ss_hot_vmin | schematic | 3.2533e-07 | 1e-06 | max | PASS | ldo_nmos_db datasheet |  |
+| ldo_nmos_db | load_step.settle_max (rise) | ff_cold_vmax | schematic | not measured | 1e-06 | max | FAIL | ldo_nmos_db datasheet | run a not made here |
+| ldo_nmos_db | load_step.settle_max (fall) | tt | schematic | 2.225e-07 | 1e-06 | max | PASS | ldo_nmos_db datasheet |  |
+| ldo_nmos_db | load_step.settle_max (fall) | ss_hot_vmin | schematic | 3.55629e-07 | 1e-06 | max | PASS | ldo_nmos_db datasheet |  |
+| ldo_nmos_db | load_step.settle_max (fall) | ff_cold_vmax | schematic | not measured | 1e-06 | max | FAIL | ldo_nmos_db datasheet | run a not made here |
+| ldo_nmos_db | loop.ugf_min (0 mA) | tt | schematic | 6.54628e+06 | 1e+06 | min | PASS | ldo_nmos_db datasheet |  |
+| ldo_nmos_db | loop.ugf_min (0 mA) | ss_hot_vmin | schematic | 4.73602e+06 | 1e+06 | min | PASS | ldo_nmos_db datasheet |  |
+| ldo_nmos_db | loop.ugf_min (0 mA) | ff_cold_vmax | schematic | 8.73357e+06 | 1e+06 | min | PASS | ldo_nmos_db datasheet |  |
+| ldo_nmos_db | loop.ugf_min (2 mA) | tt | schematic | 2.8234e+07 | 1e+06 | min | PASS | ldo_nmos_db datasheet |  |
+| ldo_nmos_db | loop.ugf_min (2 mA) | ss_hot_vmin | schematic | 2.08314e+07 | 1e+06 | min | PASS | ldo_nmos_db datasheet |  |
+| ldo_nmos_db | loop.ugf_min (2 mA) | ff_cold_vmax | schematic | 3.53863e+07 | 1e+06 | min | PASS | ldo_nmos_db datasheet |  |
+| ldo_nmos_db | loop.ugf_min (20 mA) | tt | schematic | 2.96357e+07 | 1e+06 | min | PASS | ldo_nmos_db datasheet |  |
+| ldo_nmos_db | loop.ugf_min (20 mA) | ss_hot_vmin | schematic | 8.87286e+06 | 1e+06 | min | PASS | ldo_nmos_db datasheet |  |
+| ldo_nmos_db | loop.ugf_min (20 mA) | ff_cold_vmax | schematic | 4.20597e+07 | 1e+06 | min | PASS | ldo_nmos_db datasheet |  |
+| ldo_nmos_db | loop.pm_min (0 mA) | tt | schematic | 63.259 | 50 | min | PASS | ldo_nmos_db datasheet |  |
+| ldo_nmos_db | loop.pm_min (0 mA) | ss_hot_vmin | schematic | 65.583 | 50 | min | PASS | ldo_nmos_db datasheet |  |
+| ldo_nmos_db | loop.pm_min (0 mA) | ff_cold_vmax | schematic | 62.76 | 50 | min | PASS | ldo_nmos_db datasheet |  |
+| ldo_nmos_db | loop.pm_min (2 mA) | tt | schematic | 69.544 | 50 | min | PASS | ldo_nmos_db datasheet |  |
+| ldo_nmos_db | loop.pm_min (2 mA) | ss_hot_vmin | schematic | 75.577 | 50 | min | PASS | ldo_nmos_db datasheet |  |
+| ldo_nmos_db | loop.pm_min (2 mA) | ff_cold_vmax | schematic | 66.182 | 50 | min | PASS | ldo_nmos_db datasheet |  |
+| ldo_nmos_db | loop.pm_min (20 mA) | tt | schematic | 95.0743 | 50 | min | PASS | ldo_nmos_db datasheet |  |
+| ldo_nmos_db | loop.pm_min (20 mA) | ss_hot_vmin | schematic | 110.769 | 50 | min | PASS | ldo_nmos_db datasheet |  |
+| ldo_nmos_db | loop.pm_min (20 mA) | ff_cold_vmax | schematic | 91.4678 | 50 | min | PASS | ldo_nmos_db datasheet |  |
+| ldo_nmos_db | psrr.at_10k_min | tt | schematic | not measured | 40 | min | FAIL | ldo_nmos_db datasheet | run b not made here |
+| ldo_nmos_db | psrr.at_10k_min | ff_cold_vmax | schematic | not measured | 40 | min | FAIL | ldo_nmos_db datasheet | run b not made here |
+| ldo_nmos_db | psrr.at_1M_min | tt | schematic | not measured | 20 | min | FAIL | ldo_nmos_db datasheet | run b not made here |
+| ldo_nmos_db | psrr.at_1M_min | ff_cold_vmax | schematic | not measured | 20 | min | FAIL | ldo_nmos_db datasheet | run b not made here |
+| ldo_nmos_db | clock_ripple.max (no load) | tt | schematic | 0.000769807 | 0.005 | max | PASS | ldo_nmos_db datasheet |  |
+| ldo_nmos_db | clock_ripple.max (no load) | ss_hot_vmin | schematic | 0.000884918 | 0.005 | max | PASS | ldo_nmos_db datasheet |  |
+| ldo_nmos_db | clock_ripple.max (no load) | ff_cold_vmax | schematic | not measured | 0.005 | max | FAIL | ldo_nmos_db datasheet | run a not made here |
+| ldo_nmos_db | clock_ripple.max (20 mA) | tt | schematic | not measured | 0.005 | max | FAIL | ldo_nmos_db datasheet | run b not made here |
+| ldo_nmos_db | clock_ripple.max (20 mA) | ss_hot_vmin | schematic | 0.00125502 | 0.005 | max | PASS | ldo_nmos_db datasheet |  |
+| ldo_nmos_db | clock_ripple.max (20 mA) | ff_cold_vmax | schematic | not measured | 0.005 | max | FAIL | ldo_nmos_db datasheet | run b not made here |
+| ldo_nmos_db | startup.max (no load) | tt | schematic | 9.39606e-06 | 0.0001 | max | PASS | ldo_nmos_db datasheet |  |
+| ldo_nmos_db | startup.max (no load) | ss_hot_vmin | schematic | 1.36377e-05 | 0.0001 | max | PASS | ldo_nmos_db datasheet |  |
+| ldo_nmos_db | startup.max (no load) | ff_cold_vmax | schematic | not measured | 0.0001 | max | FAIL | ldo_nmos_db datasheet | run a not made here |
+| ldo_nmos_db | startup.max (20 mA) | tt | schematic | not measured | 0.0001 | max | FAIL | ldo_nmos_db datasheet | run b not made here |
+| ldo_nmos_db | startup.max (20 mA) | ss_hot_vmin | schematic | 2.82605e-05 | 0.0001 | max | PASS | ldo_nmos_db datasheet |  |
+| ldo_nmos_db | startup.max (20 mA) | ff_cold_vmax | schematic | not measured | 0.0001 | max | FAIL | ldo_nmos_db datasheet | run b not made here |
+| ldo_nmos_db | line_reg.max | tt | schematic | 0.0001472 | 0.01 | max | PASS | ldo_nmos_db datasheet |  |
+| ldo_nmos_db | line_reg.max | ss_hot_vmin | schematic | 0.000156 | 0.01 | max | PASS | ldo_nmos_db datasheet |  |
+| ldo_nmos_db | line_reg.max | ff_cold_vmax | schematic | 0.000169367 | 0.01 | max | PASS | ldo_nmos_db datasheet |  |
+| ldo_nmos_db | load_reg.max | tt | schematic | 0.00188 | 0.5 | max | PASS | ldo_nmos_db datasheet |  |
+| ldo_nmos_db | load_reg.max | ss_hot_vmin | schematic | 0.0026015 | 0.5 | max | PASS | ldo_nmos_db datasheet |  |
+| ldo_nmos_db | load_reg.max | ff_cold_vmax | schematic | 0.002076 | 0.5 | max | PASS | ldo_nmos_db datasheet |  |
+| ldo_nmos_db | vgate_max.max (run A) | tt | schematic | 2.94091 | 3.3 | max | PASS | ldo_nmos_db datasheet |  |
+| ldo_nmos_db | vgate_max.max (run A) | ss_hot_vmin | schematic | 2.65456 | 3.3 | max | PASS | ldo_nmos_db datasheet |  |
+| ldo_nmos_db | vgate_max.max (run A) | ff_cold_vmax | schematic | not measured | 3.3 | max | FAIL | ldo_nmos_db datasheet | run a not made here |
+| ldo_nmos_db | vgate_max.max (run B) | tt | schematic | not measured | 3.3 | max | FAIL | ldo_nmos_db datasheet | run b not made here |
+| ldo_nmos_db | vgate_max.max (run B) | ss_hot_vmin | schematic | 2.98289 | 3.3 | max | PASS | ldo_nmos_db datasheet |  |
+| ldo_nmos_db | vgate_max.max (run B) | ff_cold_vmax | schematic | not measured | 3.3 | max | FAIL | ldo_nmos_db datasheet | run b not made here |
+| ldo_nmos_db | vout.min | mc | schematic | 1.17414 | 1.164 | min | PASS | ldo_nmos_db datasheet | mean - 3 sigma over 30 seeds at tt |
+| ldo_nmos_db | vout.max | mc | schematic | 1.22553 | 1.236 | max | PASS | ldo_nmos_db datasheet | mean + 3 sigma over 30 seeds at tt |
+| ldo_nmos_db | loop.ugf_min (0 mA) | mc | schematic | 6.38159e+06 | 1e+06 | min | PASS | ldo_nmos_db datasheet | mean - 3 sigma over 30 seeds at tt |
+| ldo_nmos_db | loop.pm_min (0 mA) | mc | schematic | 61.5219 | 50 | min | PASS | ldo_nmos_db datasheet | mean - 3 sigma over 30 seeds at tt |
+| ldo_nmos_db | area.max | all | layout | 6.15962e-08 | 6e-08 | max | FAIL | ldo_nmos_db datasheet | layout bounding box 215.59 x 285.71 um |
+<!-- igalo-digest inputs=542e5775a58b body=a0c78c98200c -->

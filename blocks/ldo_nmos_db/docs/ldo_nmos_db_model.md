@@ -153,7 +153,9 @@ From `model/ldo_nmos_db_params.yaml` (`make model`):
 | vos | 3.58e-05 | -2.792e-05 | 4.975e-06 |
 | vt0 | 0.5198 | 0.6547 | 0.6097 |
 
-No load-step plot in this generation: no transistor-level run A was in build/cache/reg (ldo_nmos_db_model_step.png, where present, is from an earlier one).
+![load step, transistor level and model](ldo_nmos_db_model_step.png)
+
+The plot omits ff_cold_vmax: its transistor-level run A is not in build/cache/reg (the figures above come from model/transistor_results.json).
 
 ## Verdicts
 
@@ -234,4 +236,4 @@ Read by CI (`igalo/verdicts.py`): every figure of this report, values and limits
 | ldo_nmos_db | model.ripple_light | tt | model | 0.0345854 | 0.25 | max | PASS | make model-compare | size of the model's error (relative): transistor 0.00076981, model 0.00079643, +3.5 % (tol ±25 %) |
 | ldo_nmos_db | model.ripple_full | tt | model | 0.082552 | 0.25 | max | PASS | make model-compare | size of the model's error (relative): transistor 0.0025891, model 0.0028029, +8.3 % (tol ±25 %) |
 | ldo_nmos_db | model.t_clk | tt | model | 4.95803e-06 | 0.05 | max | PASS | make model-compare | size of the model's error (relative): transistor 9.5244e-07, model 9.5244e-07, +0.0 % (tol ±5 %) |
-<!-- igalo-digest inputs=ee0db5d06d92 body=b45dfd5fb75e -->
+<!-- igalo-digest inputs=f8bc51646b54 body=0d12b70de7ae -->

@@ -24,3 +24,19 @@ hv NMOS pass device M_N of the regulator: `sg13_hv_nmos`, 394 fingers × 10 µm,
 ![dropout](ldo_pass_dropout.png)
 
 ![off current](ldo_pass_off_current.png)
+
+## Verdicts
+
+Read by CI (`igalo/verdicts.py`): every figure of this report, values and limits in SI units; a figure that was not measured is a FAIL.
+
+| block | figure | corner | view | value | limit | sense | verdict | check | reason |
+|---|---|---|---|---|---|---|---|---|---|
+| ldo_pass | dropout.max | ff -40°C | schematic | 0.01881 | 0.15 | max | PASS | CACE ldo_pass | V_DS of M_N at 20 mA, VIN 1.35 V, gate at 2 VIN - V_DSsat |
+| ldo_pass | dropout.max | tt 27°C | schematic | 0.02946 | 0.15 | max | PASS | CACE ldo_pass | V_DS of M_N at 20 mA, VIN 1.35 V, gate at 2 VIN - V_DSsat |
+| ldo_pass | dropout.max | ss 125°C | schematic | 0.04987 | 0.15 | max | PASS | CACE ldo_pass | V_DS of M_N at 20 mA, VIN 1.35 V, gate at 2 VIN - V_DSsat |
+| ldo_pass | dropout.max | worst of 15 | schematic | 0.04987 | 0.15 | max | PASS | CACE ldo_pass | V_DS of M_N at 20 mA, VIN 1.35 V, gate at 2 VIN - V_DSsat |
+| ldo_pass | iload_min.bleeder_min | ff -40°C | schematic | 4.066e-08 | 4e-05 | max | PASS | CACE ldo_pass | M_N current at V_G,min, VIN 1.65 V |
+| ldo_pass | iload_min.bleeder_min | tt 27°C | schematic | 9.865e-08 | 4e-05 | max | PASS | CACE ldo_pass | M_N current at V_G,min, VIN 1.65 V |
+| ldo_pass | iload_min.bleeder_min | ss 125°C | schematic | 6.753e-07 | 4e-05 | max | PASS | CACE ldo_pass | M_N current at V_G,min, VIN 1.65 V |
+| ldo_pass | iload_min.bleeder_min | worst of 15 | schematic | 2.012e-05 | 4e-05 | max | PASS | CACE ldo_pass | M_N current at V_G,min, VIN 1.65 V |
+<!-- igalo-digest inputs=864203afe70a body=a118b0710143 -->

@@ -10,3 +10,4 @@
 
 
 ## Plots
+<!-- igalo-digest inputs=864203afe70a body=0f00cd028a49 -->

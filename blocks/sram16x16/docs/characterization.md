@@ -7,7 +7,7 @@ Benches: `igalo/sram_char.py` (cell) and `igalo/sram_lib.py` (macro). Limits wit
 them, so every limit is ours, with its reason beside it.
 
 Commands: `make sram-char` (cell, short form, about 1 min), `make mc` (cell Monte Carlo with 200 seeds at all
-seven corners), `make sram-lib` (characterization and .lib files, about 45 min: one corner at a time),
+seven corners), `make sram-lib` (characterization and .lib files, about 16 min a corner, one corner at a time),
 `python -m igalo.sram_lib validate` (trimmed against whole macro). CI (`tests/test_lab08.py`) runs the short
 forms: the grader on the reference cell (7 corners × 5 VDD, 30-run MC at five corners), the planted faults at
 tt, OpenSTA on the committed .lib files, and a re-simulation of a few .lib numbers at tt.
@@ -103,8 +103,8 @@ address setup path into `A[0]` (`tests/test_lab08.py`); a .lib with one index va
 |---|---|---|---|
 | CLK→Q rise / fall, 200 ps CLK, 10 fF | 773 / 842 ps | 1196 / 1306 ps | 512 / 551 ps |
 | A setup (before CLK rise) / hold (after CLK fall; the .lib rounds each up to the next ps) | −266 / −83 ps | −407 / −131 ps | −172 / −52 ps |
-| WE setup / hold | −188 / −193 ps | −298 / −365 ps | −126 / −129 ps |
-| D setup / hold | ≤ −2400 (bound) / −6 ps | −2375 / −68 ps | ≤ −2400 (bound) / −6 ps |
+| WE setup / hold | −188 / −194 ps | −298 / −366 ps | −126 / −129 ps |
+| D setup / hold | ≤ −2400 (bound) / −6 ps | −2379 / −69 ps | ≤ −2400 (bound) / −6 ps |
 | read / write energy | 0.94 / 0.87 pJ | 0.74 / 0.68 pJ | 1.17 / 1.08 pJ |
 | leakage | 11.9 nW | 56.0 nW | 18.7 nW |
 
@@ -112,11 +112,11 @@ Reading them (after the column mux): every setup is negative — the address may
 170–410 ps after CLK rises, because the word line opens only after the CLK→WLEN path (four gates, ~350 ps at
 tt); the column select is static, so A4 is no later than the row bits. D may change until ~100 ps before CLK
 falls (a bound at tt and ff: the search range ends there). What the mux changed: an address change after the
-rising edge of a *read* now fails until ~240 ps (ss) before CLK falls — it switches the selected column (A4
+rising edge of a *read* now fails until ~230 ps (ss) before CLK falls — it switches the selected column (A4
 differs between the tested addresses) while the read is still developing (before the mux this case passed
-over the whole range at every corner; now −2084 ps at tt, −241 ps at ss, still a bound at ff); the write's
+over the whole range at every corner; now −2084 ps at tt, −226 ps at ss, still a bound at ff); the write's
 address hold stays the binding one (−83 / −131 / −52 ps at tt / ss / ff).
-D's hold went from +134…+322 ps after CLK falls to −6…−68 ps: the transmission gate's RC (~10 kΩ at
+D's hold went from +134…+322 ps after CLK falls to −6…−69 ps: the transmission gate's RC (~10 kΩ at
 mid-rail, see design.md) delays a late data change on its way to the cell until the word line has closed.
 Binding cases and bounds per corner: the .lib headers and `sram16x16_liberty.md`.
 
@@ -149,3 +149,4 @@ the 5 reduced bits' control-line gates, SEL and SELB included, by the same rule.
   seed that does not bracket falls back to the full 0.5 ns scan; a bound is confirmed at the range's end and
   half-way. The full scan (`make sram-lib`, no seed) checks every 0.5 ns of the range for a second failing
   window; the seeded search does not, between the seed and the range's safe end.
+<!-- igalo-digest inputs=448bd402bf96 body=e3c76240d357 -->

@@ -28,10 +28,10 @@ Read by CI (`igalo/verdicts.py`): every figure of this report, values and limits
 
 | block | figure | corner | view | value | limit | sense | verdict | check | reason |
 |---|---|---|---|---|---|---|---|---|---|
-| sram16x16 | liberty_read | tt | liberty | not measured |  |  | PASS | make sram-lib | OpenSTA reads it and times through the macro: CLK->Q[0] rise 773 ps, A setup slack 4266 ps |
+| sram16x16 | liberty_read | tt | liberty |  |  |  | PASS | make sram-lib | OpenSTA reads it and times through the macro: CLK->Q[0] rise 773 ps, A setup slack 4266 ps |
 | sram16x16 | t_read | tt | liberty | 9.161e-10 | 1.5e-09 | max | PASS | make sram-lib | CLK to Q (rise and fall) at 10 fF, worst over CLK transitions 50, 200, 500 ps |
-| sram16x16 | liberty_read | ss_hot_vmin | liberty | not measured |  |  | PASS | make sram-lib | OpenSTA reads it and times through the macro: CLK->Q[0] rise 1196 ps, A setup slack 4407 ps |
+| sram16x16 | liberty_read | ss_hot_vmin | liberty |  |  |  | PASS | make sram-lib | OpenSTA reads it and times through the macro: CLK->Q[0] rise 1196 ps, A setup slack 4407 ps |
 | sram16x16 | t_read | ss_hot_vmin | liberty | 1.4174e-09 | 1.5e-09 | max | PASS | make sram-lib | CLK to Q (rise and fall) at 10 fF, worst over CLK transitions 50, 200, 500 ps |
-| sram16x16 | liberty_read | ff_cold_vmax | liberty | not measured |  |  | PASS | make sram-lib | OpenSTA reads it and times through the macro: CLK->Q[0] rise 512 ps, A setup slack 4172 ps |
+| sram16x16 | liberty_read | ff_cold_vmax | liberty |  |  |  | PASS | make sram-lib | OpenSTA reads it and times through the macro: CLK->Q[0] rise 512 ps, A setup slack 4172 ps |
 | sram16x16 | t_read | ff_cold_vmax | liberty | 6.302e-10 | 1.5e-09 | max | PASS | make sram-lib | CLK to Q (rise and fall) at 10 fF, worst over CLK transitions 50, 200, 500 ps |
-<!-- igalo-digest inputs=721bda4162b9 body=59cf5a8fbc5a -->
+<!-- igalo-digest inputs=3feaa5269624 body=3655c0a4ece3 -->
