@@ -44,6 +44,13 @@ def load(path: Path = UNMET_FILE) -> list:
             raise ValueError(f"{path}: row {k + 1} view {r['view']!r} is not one of {vd.VIEWS}")
         if not str(r["reason"]).strip():
             raise ValueError(f"{path}: row {k + 1} has no reason")
+        for f in ("measured", "limit", "margin"):   # YAML 1.1 reads '1e-06' (no dot) as a string: a number here
+            if isinstance(r[f], str) and r[f] not in ("not measured", "n/a"):
+                try:
+                    r[f] = float(r[f])
+                except ValueError as exc:
+                    raise ValueError(f"{path}: row {k + 1} {f} {r[f]!r} is neither a number nor "
+                                     f"'not measured' / 'n/a'") from exc
         key = row_key(r)
         if key in seen:
             raise ValueError(f"{path}: row {vd.key_str(key)} listed twice")

@@ -8,19 +8,19 @@ rows:
      margin: -1.59622e-09, issue: 22,
      reason: "GDS bounding box 215.59 x 285.71 um: the router's Metal3/Metal4 channels and the clock generator's height over the MIM plates and pass device (0.0317 mm2)"}
   - {block: ldo_nmos_db, figure: model.vout_full, corner: ff_cold_vmax, view: model, measured: not measured,
-     limit: 0.002, margin: n/a, issue: 17,
+     limit: 0.002, margin: n/a, issue: 19,
      reason: "no transistor-level run B at ff/-40 C in model/transistor_results.json (make model-ref RUN=1, then make model)"}
   - {block: ldo_nmos_db, figure: model.iq_full, corner: ff_cold_vmax, view: model, measured: not measured,
-     limit: 0.05, margin: n/a, issue: 17,
+     limit: 0.05, margin: n/a, issue: 19,
      reason: "no transistor-level run B at ff/-40 C in model/transistor_results.json (make model-ref RUN=1, then make model)"}
   - {block: ldo_nmos_db, figure: model.psrr_10k, corner: ff_cold_vmax, view: model, measured: not measured,
-     limit: 3.0, margin: n/a, issue: 17,
+     limit: 3.0, margin: n/a, issue: 19,
      reason: "no transistor-level run B at ff/-40 C in model/transistor_results.json (make model-ref RUN=1, then make model)"}
   - {block: ldo_nmos_db, figure: model.psrr_1M, corner: ff_cold_vmax, view: model, measured: not measured,
-     limit: 3.0, margin: n/a, issue: 17,
+     limit: 3.0, margin: n/a, issue: 19,
      reason: "no transistor-level run B at ff/-40 C in model/transistor_results.json (make model-ref RUN=1, then make model)"}
   - {block: ldo_nmos_db, figure: model.ripple_full, corner: ff_cold_vmax, view: model, measured: not measured,
-     limit: 0.25, margin: n/a, issue: 17,
+     limit: 0.25, margin: n/a, issue: 19,
      reason: "no transistor-level run B at ff/-40 C in model/transistor_results.json (make model-ref RUN=1, then make model)"}
   - {block: clk_gen, figure: boosted_high, corner: ff_cold_vmax, view: extracted, measured: 1.78118, limit: 1.8,
      margin: -0.01882, issue: 21,

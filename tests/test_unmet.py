@@ -137,3 +137,14 @@ def test_the_committed_list_is_well_formed_and_its_limits_are_the_specs():
         if "." in fig and fig.split(".")[0] in {x["id"] for x in spec.load()["rows"]}:
             row, key = fig.split(".", 1)
             assert r["limit"] == pytest.approx(spec.limit(row, key), rel=1e-12), fig
+
+
+def test_a_number_yaml_reads_as_text_is_a_number_and_text_is_refused(tmp_path):
+    f = tmp_path / "unmet.yaml"
+    f.write_text("rows:\n  - {block: b, figure: load_step.settle_max, corner: tt, view: schematic, measured: 2e-06,"
+                 " limit: 1e-06, margin: -1e-06, issue: 0, reason: r}\n")
+    (r,) = unmet.load(f)
+    assert r["limit"] == 1e-06 and r["measured"] == 2e-06          # YAML 1.1 gives '1e-06' as a string
+    f.write_text(f.read_text().replace("measured: 2e-06", "measured: about two"))
+    with pytest.raises(ValueError, match="neither a number"):
+        unmet.load(f)
