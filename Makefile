@@ -43,11 +43,13 @@ datasheets: $(STAMP)
 student: $(STAMP)
 	$(PY) -m igalo.student --out build/student
 
+# JOBS: simulators at once in the whole run (igalo/runs.py holds every tool start to it; nproc counts the cores
+# this process may use, so `taskset -c 0,1 make test` runs two at a time). The ten slowest tests are printed.
 # every sign-off check reports its verdict to a ledger folder of this run (igalo/verdicts.py); the unmet list
 # (spec/unmet.yaml) is then held against it both ways and printed last, whatever pytest said
 test: $(STAMP)
 	@mkdir -p build; ledger=$$(mktemp -d $(CURDIR)/build/verdicts-XXXXXX); \
-	JOBS=$(JOBS) IGALO_VERDICTS=$$ledger $(PY) -m pytest -q tests; rc=$$?; \
+	JOBS=$(JOBS) IGALO_VERDICTS=$$ledger $(PY) -m pytest -q --durations=10 tests; rc=$$?; \
 	$(PY) -m igalo.unmet --ledger $$ledger || rc=1; exit $$rc
 
 # the hand-over bundle (datasheets, LEF, .lib, symbol, model, student copy) into build/release; refused while

@@ -3,7 +3,9 @@
 CACE (PyPI `cace`) drives the xschem benches of a block: `cace <datasheet> --source schematic`. It exits 0 on
 pass, 2 on a spec failure and 1 on an error; a broken bench shows only as a missing .data file, so this wrapper
 also requires a value for every condition set. Results come from each parameter's simulation_summary.csv in the
-run folder (build/cace/<block>/RUN_*), one row per condition set.
+run folder (build/runs/cace-<block>-*/RUN_*: a run-path of its own, so that two CACE runs of one block never
+read each other's RUN_ folder), one row per condition set. CACE starts its own ngspice runs, -j of them at once:
+the run holds that many of the session's JOBS simulator slots (igalo/runs.py) while it runs.
 
 Jobs are capped at 4: measured on an 8-core machine, the 90-run ea_miller datasheet took 20 s with -j 4 and
 213 s (1600 s of CPU) with -j 8, the same 45 s of CPU's work.
@@ -12,12 +14,11 @@ from __future__ import annotations
 
 import csv
 import shutil
-import subprocess
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import env
+from . import env, runs
 
 
 class CaceError(RuntimeError):
@@ -50,36 +51,39 @@ def summaries(datasheet: Path) -> list:
 
 
 def run(datasheet: Path, params: list[str] | None = None, jobs: int | None = None,
-        timeout: float = 1800.0, keep_docs: bool = True) -> CaceResult:
+        hung_after: float = runs.HUNG_LONG, keep_docs: bool = True) -> CaceResult:
     """keep_docs: put back the committed summaries CACE overwrites (a test's run must not change committed,
     digest-stamped reports); `make datasheets` passes False and stamps the new ones (igalo/reports.py)."""
     datasheet = Path(datasheet).resolve()
-    kept = {f: f.read_bytes() for f in summaries(datasheet) if f.exists()} if keep_docs else {}
-    try:
-        return _run(datasheet, params, jobs, timeout)
-    finally:
-        for f, data in kept.items():
-            f.write_bytes(data)
+    # CACE writes its summaries into the block's own docs/: two runs of one block take turns, so that one
+    # never keeps (and puts back) the other's summaries
+    with runs.file_lock(env.BUILD / "locks" / f"cace-{datasheet.stem}"):
+        kept = {f: f.read_bytes() for f in summaries(datasheet) if f.exists()} if keep_docs else {}
+        try:
+            return _run(datasheet, params, jobs, hung_after)
+        finally:
+            for f, data in kept.items():
+                f.write_bytes(data)
 
 
-def _run(datasheet: Path, params, jobs, timeout) -> CaceResult:
+def _run(datasheet: Path, params, jobs, hung_after) -> CaceResult:
     block = datasheet.stem
-    runpath = env.BUILD / "cace" / block
-    runpath.mkdir(parents=True, exist_ok=True)
-    before = set(runpath.glob("RUN_*"))
+    runpath = runs.new_dir(f"cace-{block}")
     exe = shutil.which("cace", path=str(Path(env.sys_executable()).parent)) or "cace"
+    j = max(1, min(jobs or 4, env.jobs()))
     cmd = [exe, str(datasheet), "--source", "schematic", "--run-path", str(runpath), "--no-progress-bar",
-           "-j", str(jobs or min(4, env.jobs())), "--max-runs", "3"]
+           "-j", str(j), "--max-runs", "3"]
     if params:
         cmd += ["-p", *params]
-    t0 = time.time()
-    proc = subprocess.run(cmd, cwd=datasheet.parent.parent, env=env.sim_env(), capture_output=True, text=True,
-                          timeout=timeout)
+    t0 = time.time()        # for the message only
+    proc = runs.tool(cmd, datasheet.parent.parent, hung_after=hung_after, n_slots=j, home=runpath,
+                     what=f"CACE {block}")
     log = proc.stdout + proc.stderr
-    new = sorted(set(runpath.glob("RUN_*")) - before, key=lambda p: p.stat().st_mtime)
-    if not new:
-        raise CaceError(f"{block}: CACE made no run folder (exit {proc.returncode}):\n{log[-2000:]}")
-    rundir = new[-1]
+    new = sorted(runpath.glob("RUN_*"))
+    if len(new) != 1:
+        raise CaceError(f"{block}: CACE made {len(new)} run folders in {runpath}, not one (exit {proc.returncode}):"
+                        f"\n{log[-2000:]}")
+    rundir = new[0]
     rows = {}
     for summary in sorted(rundir.glob("parameters/*/simulation_summary.csv")):
         with summary.open() as fh:

@@ -8,13 +8,12 @@ average current from VIN, and the worst terminal-pair voltage of any device.
 """
 from __future__ import annotations
 
-import hashlib
 from pathlib import Path
 
 import numpy as np
 import yaml
 
-from . import env, ngspice, soa, xsch
+from . import env, ngspice, runs, soa, xsch
 from .devices import op_point
 
 LOAD_FILE = env.LABS / "01_sizing" / "given" / "inputs.yaml"
@@ -33,7 +32,8 @@ def cpar(corner, v_gate: float) -> float:
 
 
 def netlist(sch: Path, tag: str) -> Path:
-    return xsch.netlist(sch, env.BUILD / "netlist" / tag)
+    """Netlist a schematic into a folder of its own (runs.new_dir): two graders with one tag never write one file."""
+    return xsch.netlist(sch, runs.new_dir(f"netlist-{tag}"))
 
 
 def crossings(t, y, thr, rising=True):
@@ -54,6 +54,8 @@ def gaps(t, fall_a, rise_b):
 
 def run(net: Path, corner, vin: float | None = None, t_stop: float = 10e-6, t_meas: float = 4e-6,
         wave: Path | None = None) -> dict:
+    """The clocked bench at one corner. The waveform stays in the run's own folder (result 'wave'); wave: a path
+    that also receives a copy of it (written whole: temporary file and rename)."""
     vin = corner.vin if vin is None else vin
     devs = soa.devices(net, "x1", ["vref", "vin", "0", "p1n", "p2n", "p1p", "p2p"])
     save = ["p1n", "p2n", "p1p", "p2p", "x1.ck", "vin"] + [n for n in soa.nodes_of(devs)
@@ -63,12 +65,6 @@ def run(net: Path, corner, vin: float | None = None, t_stop: float = 10e-6, t_me
         for k, g in enumerate(switch_load()):
             load.append(f"XL{o}{k} l{o}{k}d {o} l{o}{k}s l{o}{k}b {g['model']} w={g['w']} l={g['l']}\n"
                         f"VL{o}{k}d l{o}{k}d 0 {g['d']}\nVL{o}{k}s l{o}{k}s 0 {g['s']}\nVL{o}{k}b l{o}{k}b 0 {g['b']}")
-    # the default waveform file is named by the netlist simulated, so that two benches of different clock
-    # generators (a grade and a datasheet, two planted faults) never write one file
-    key = hashlib.sha1(f"{Path(net).resolve()}\n{Path(net).read_text()}\n{corner!r}\n{vin!r}\n{t_stop!r}".encode()
-                       ).hexdigest()[:12]
-    wave = Path(wave) if wave else env.BUILD / "runs" / f"clk-{corner.name}-{vin:g}-{key}.txt"
-    wave.parent.mkdir(parents=True, exist_ok=True)
     deck = f"""* clock generator and boosters, {corner.label()}
 .include {net}
 {corner.lib_lines()}
@@ -83,7 +79,7 @@ tran {{step}} {t_stop} uic
 let iin = -i(VIN)
 meas tran iavg avg iin from={t_meas} to={t_stop}
 echo IGALO iavg=$&iavg
-wrdata {wave} {' '.join(f'v({n})' for n in save)}
+wrdata wave.txt {' '.join(f'v({n})' for n in save)}
 .endc
 .end
 """
@@ -91,13 +87,19 @@ wrdata {wave} {' '.join(f'v({n})' for n in save)}
     # "timestep too small" at the bias node with one method and runs with another (seen at ff/-40 C)
     for k, (method, step) in enumerate(INTEGRATION):
         try:
-            r = ngspice.run(deck.replace("{method}", method).replace("{step}", step), "clk", expect=("iavg",),
-                            timeout=900).values
+            sim = ngspice.run(deck.replace("{method}", method).replace("{step}", step), "clk", expect=("iavg",),
+                              hung_after=runs.HUNG_SHORT)
+            r = sim.values
             break
         except ngspice.SimError as exc:
             if "did not converge" not in str(exc) or k == len(INTEGRATION) - 1:
                 raise
-    d = np.atleast_2d(np.loadtxt(wave))
+    src = sim.rundir / "wave.txt"
+    if wave is not None:
+        wave = runs.write_atomic(Path(wave), src.read_bytes())
+    else:
+        wave = src
+    d = np.atleast_2d(np.loadtxt(src))
     t = d[:, 0]
     # ngspice goes on with the control script after a failed tran: a waveform that stops short is an error, not a
     # shorter run whose figures look fine

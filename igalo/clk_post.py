@@ -27,17 +27,18 @@ Steps:
      labs/03_clock_booster/given/inputs.yaml), view `schematic` for the schematic and `extracted` for the RC
      extraction of step 4; the C-only runs of step 5 are a diagnostic beside them, not held
 Each bench result is cached under a digest of its netlist (bench_one): a rerun only simulates what changed. The
-benches run `--jobs` at a time (default: JOBS, else every core), each ngspice run in its own folder.
+benches run `--jobs` at a time (default: JOBS, else every core), each ngspice run in its own folder, and every
+run holds a simulator slot (igalo/runs.py), so JOBS bounds them with whatever else runs.
 
-Output: build/clk_post/ (the layout in build/clk_post/layout, away from `make layout`'s build/layout) and the
-report blocks/clk_gen/docs/clk_gen_postlayout.md (generated, with its digest stamp: igalo/reports.py).
+Output: the layout, the labelled GDS, the extraction and the netlists in run folders of their own (build/runs/,
+igalo/runs.py: never shared by two runs); build/clk_post/ holds only the bench cache (res-*.json, each written
+whole: runs.write_atomic) and clk_post.json; the report blocks/clk_gen/docs/clk_gen_postlayout.md (generated, with
+its digest stamp: igalo/reports.py).
 """
 from __future__ import annotations
 
 import json
 import re
-import shutil
-import subprocess
 import time
 from pathlib import Path
 
@@ -45,12 +46,11 @@ from concurrent.futures import ThreadPoolExecutor
 
 import yaml
 
-from . import clk_benches as cb, corners, env, grading, layout, ngspice, pex, reports, spec, verdicts as vd
+from . import clk_benches as cb, corners, env, grading, layout, ngspice, pex, reports, runs, spec, verdicts as vd
 
 BLOCK = "clk_gen"
 REPORT = env.REPO / "blocks" / BLOCK / "docs" / f"{BLOCK}_postlayout.md"
-OUT = env.BUILD / "clk_post"
-LAYOUT_DIR = OUT / "layout"
+OUT = env.BUILD / "clk_post"        # the bench cache and clk_post.json; every run has a folder of its own
 LAB3 = env.LABS / "03_clock_booster"
 CHECK = "clk_post"
 RING = [f"r{k}" for k in range(5)]
@@ -76,7 +76,8 @@ ly.write(dst)
 
 
 def labeled(gds: Path, cells: list) -> Path:
-    """Step 1: the GDS with every recorded probe labelled (Metal3 text) in its cell."""
+    """Step 1: the GDS with every recorded probe labelled (Metal3 text) in its cell, written beside gds (a run
+    folder of the caller's, where the labelling runs)."""
     metas = {}
     for c in cells:
         meta = json.loads((gds.parent / f"{c}.layout.json").read_text())
@@ -84,8 +85,8 @@ def labeled(gds: Path, cells: list) -> Path:
     out = gds.parent / f"{gds.stem}_probes.gds"
     script = gds.parent / "label.py"
     script.write_text(_LABEL)
-    p = subprocess.run([layout._python(), str(script), str(gds), str(out), json.dumps(metas)],
-                       capture_output=True, text=True)
+    p = runs.tool([layout._python(), str(script), str(gds), str(out), json.dumps(metas)], gds.parent,
+                  hung_after=runs.HUNG_SHORT, what="labelling the probes (klayout.db)")
     if p.returncode != 0 or not out.exists():
         raise layout.LayoutError(f"labelling failed: {p.stderr[-800:]}")
     return out
@@ -151,16 +152,17 @@ def _si(tok: str) -> float:
 
 
 def extract() -> dict:
-    """Steps 1-3: {netlist, caps: {cell: {net: (ext F, netlist F)}}, area, t_extract}."""
+    """Steps 1-3: {netlist, caps: {cell: {net: (ext F, netlist F)}}, area, t (shown only), run folders}."""
     t0 = time.time()
-    r = layout.build_block(BLOCK, out_dir=LAYOUT_DIR)
+    run = runs.new_dir("clk_post")               # this run's netlists
+    r = layout.build_block(BLOCK, out_dir=runs.new_dir("clk_post-layout"))
     cells = [c for c in json.loads(r["json"].read_text())["cells"]]
     gds = labeled(r["gds"], cells)
     x = pex.extract(BLOCK, gds=gds)
-    OUT.mkdir(parents=True, exist_ok=True)
-    net = top_first(Path(x["netlist"]), BLOCK, OUT / f"{BLOCK}_pex.spice")
+    xdir = Path(x["run_dir"])                    # this extraction's own files (build/pex/ is the published copy)
+    net = top_first(Path(x["run_netlist"]), BLOCK, run / f"{BLOCK}_pex.spice")
     text = net.read_text()
-    mdir = pex.pex_dir(BLOCK) / "magic"
+    mdir = xdir / "magic"
     caps = {}
     for c in cells:
         e = ext_caps(mdir / f"{c}.ext")
@@ -171,47 +173,43 @@ def extract() -> dict:
     # net), as the whole regulator's reduced netlist drops VSS's (igalo/pex.py, COLLAPSE): the supplies carry
     # the logic's switching current through a few ohms of wiring (millivolts), and their ~1,500 resistors
     # slow the transient several times
-    red = OUT / f"{BLOCK}_pex_red.spice"
+    red = run / f"{BLOCK}_pex_red.spice"
     red.write_text(pex.reduce(text, {"*": COLLAPSE}))
     # OUT's coupling to phi_lift (C2's own bottom plate: the edges of its top plate) adds to C2, not to C_par
     out_lift = ext_pair(mdir / "clk_booster.ext", "OUT", "phi_lift")
     meta = r["meta"]
-    return {"netlist": net, "reduced": red, "caps": caps, "out_lift": out_lift, "bbox": meta["bbox"], "area_um2": meta["area_um2"],
-            "t": time.time() - t0, "pex": x}
+    return {"netlist": net, "reduced": red, "caps": caps, "out_lift": out_lift, "bbox": meta["bbox"],
+            "area_um2": meta["area_um2"], "t": time.time() - t0, "pex": x, "run_dir": run, "flat": xdir /
+            f"{BLOCK}_blocks.gds", "layout_json": r["json"]}
 
 
-def extract_c() -> Path:
-    """The same cells (after extract()) extracted with capacitance only, no extresist: Magic's plain parasitic
-    extraction, whose node capacitances are the .ext figures; the benches' reduced netlist form. A comparison
-    netlist: the extracted one without its wiring resistance (step 5)."""
-    d = pex.pex_dir(BLOCK)
-    run = d / "magic_c"
-    run.mkdir(parents=True, exist_ok=True)
-    for f in run.glob("*.ext"):
-        f.unlink()
+def extract_c(x: dict) -> Path:
+    """The same cells (of extract()'s result x) extracted with capacitance only, no extresist: Magic's plain
+    parasitic extraction, whose node capacitances are the .ext figures; the benches' reduced netlist form. A
+    comparison netlist: the extracted one without its wiring resistance (step 5). In a run folder of its own."""
+    run = runs.new_dir("clk_post-magic_c")
     tcl = run / "c.tcl"
-    tcl.write_text("\n".join([f"gds read {d / f'{BLOCK}_blocks.gds'}", f"load {BLOCK}", "select top cell",
+    tcl.write_text("\n".join([f"gds read {Path(x['flat']).resolve()}", f"load {BLOCK}", "select top cell",
                               "extract all", "ext2spice lvs", "ext2spice cthresh 0",
                               f"ext2spice -o {BLOCK}_c.spice", "quit -noprompt"]) + "\n")
-    p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(pex.MAGICRC), str(tcl)], cwd=run,
-                       env=layout._env(), capture_output=True, text=True, timeout=1800)
+    p = runs.tool(["magic", "-dnull", "-noconsole", "-rcfile", str(pex.MAGICRC), str(tcl)], run,
+                  hung_after=runs.HUNG_LONG, env_=layout._env(), what=f"magic C-only extraction of {BLOCK}")
     (run / "c.log").write_text(p.stdout + p.stderr)
     raw = run / f"{BLOCK}_c.spice"
     if not raw.exists():
         raise layout.LayoutError(f"Magic wrote no {raw.name}; log {run}")
-    cells = json.loads((LAYOUT_DIR / f"{BLOCK}.json").read_text())["cells"]
+    cells = json.loads(Path(x["layout_json"]).read_text())["cells"]
     form = run / f"{BLOCK}_c_form.spice"
     pex.schematic_form(raw, cells, BLOCK, form)
-    out = top_first(form, BLOCK, OUT / f"{BLOCK}_pex_c.spice")
-    return out
+    return top_first(form, BLOCK, run / f"{BLOCK}_pex_c.spice")
 
 
 def bench_one(net: Path, tag: str, c) -> dict:
     """The Lab 3 bench on one netlist at one corner; the result is kept in build/clk_post/res-TAG-CORNER.json under
     a digest of the netlist, the corner and the bench, and reused while they are unchanged (a run on the
-    extracted netlist takes about 5 minutes)."""
+    extracted netlist takes about 5 minutes). The cache file is written whole (runs.write_atomic); the waveform
+    goes to a run folder of its own. t_run: shown only, no verdict reads it."""
     import hashlib
-    OUT.mkdir(parents=True, exist_ok=True)
     key = hashlib.sha1((Path(net).read_text() + repr(c) + Path(cb.__file__).read_text()).encode()).hexdigest()
     f = OUT / f"res-{tag}-{c.name}.json"
     if f.exists():
@@ -219,9 +217,9 @@ def bench_one(net: Path, tag: str, c) -> dict:
         if old.get("digest") == key:
             return old["res"]
     t0 = time.time()
-    res = cb.run(net, c, wave=OUT / f"wave-{tag}-{c.name}.txt")
+    res = cb.run(net, c, wave=runs.new_dir(f"clk_post-{tag}-{c.name}") / "wave.txt")
     res["t_run"] = time.time() - t0
-    f.write_text(json.dumps({"digest": key, "res": res}, indent=1, default=str))
+    runs.write_atomic(f, json.dumps({"digest": key, "res": res}, indent=1, default=str))
     return res
 
 
@@ -379,7 +377,7 @@ def run(cl: list | None = None, report_file: Path | None = REPORT, c_only: bool 
                          "give --report FILE for a partial run")
     x = extract()
     pre_net = cb.netlist(env.REPO / "blocks" / BLOCK / "xschem" / f"{BLOCK}.sch", "clk-post-pre")
-    nets = [(pre_net, "pre"), (x["reduced"], "post")] + ([(extract_c(), "postc")] if c_only else [])
+    nets = [(pre_net, "pre"), (x["reduced"], "post")] + ([(extract_c(x), "postc")] if c_only else [])
     # the extracted runs (the long ones) first, so that two at a time keep both busy to the end
     order = sorted([(n, t, c) for n, t in nets for c in cl], key=lambda j: j[1] == "pre")
     got = dict(zip([(t, c.name) for _n, t, c in order], bench_all(order, jobs or env.jobs())))
@@ -392,10 +390,9 @@ def run(cl: list | None = None, report_file: Path | None = REPORT, c_only: bool 
         if rf.resolve() == REPORT.resolve():
             reports.write(rf, text)         # the committed report: stamped with its inputs' digest
         else:
-            rf.parent.mkdir(parents=True, exist_ok=True)
-            rf.write_text(text)
-    (OUT / "clk_post.json").write_text(json.dumps({"pre": pre, "post": post, "postc": postc,
-                                                   "caps": x["caps"]}, indent=1, default=str))
+            runs.write_atomic(rf, text)
+    runs.write_atomic(OUT / "clk_post.json", json.dumps({"pre": pre, "post": post, "postc": postc,
+                                                         "caps": x["caps"]}, indent=1, default=str))
     return {"x": x, "pre": pre, "post": post, "postc": postc, "report": text, "verdicts": vl}
 
 

@@ -7,7 +7,6 @@ spec/ldo.yaml and written, with plots, to blocks/<b>/docs/<b>_datasheet.md. The 
 """
 from __future__ import annotations
 
-import importlib
 import sys
 from pathlib import Path
 
@@ -117,9 +116,8 @@ def ea_miller_sheet(res: cacerun.CaceResult) -> spec.SpecReport:
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(5.5, 4.6), dpi=110, sharex=True)
     rows = []
     for il in (0.0, 2e-3, 20e-3):
-        f = env.BUILD / "runs" / f"bode-{il:g}.txt"
-        r = lb.loop(inc, corners.corner("tt"), il, bode=f)
-        d = np.loadtxt(f)
+        r = lb.loop(inc, corners.corner("tt"), il, bode=True)
+        d = r["bode"]
         a1.semilogx(d[:, 0], d[:, 1], label=f"{il * 1e3:g} mA: UGF {r['ugf'] / 1e6:.2f} MHz, PM {r['pm']:.0f}°")
         a2.semilogx(d[:, 2], d[:, 3])
         rows.append(r)
@@ -537,8 +535,8 @@ def main(argv=None) -> int:
         ap.error(f"unknown sheets {sorted(unknown)}")
     ok = True
     if "milestone1" in only:
-        sys.path.insert(0, str(env.REPO / "analysis"))
-        importlib.import_module("milestone1").main()
+        from .grading import load_module     # by its path: sys.path stays as it is
+        load_module(env.REPO / "analysis" / "milestone1.py", "milestone1").main()
     for block, sheet in (("ldo_pass", ldo_pass_sheet), ("ea_miller", ea_miller_sheet)):
         if block not in only:
             continue

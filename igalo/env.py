@@ -39,6 +39,20 @@ def sys_executable() -> str:
     return sys.executable
 
 
+def cores() -> int:
+    """The cores this process may run on (its CPU affinity: `taskset -c 0,1` gives 2 on any machine)."""
+    try:
+        return len(os.sched_getaffinity(0)) or 1
+    except AttributeError:      # not Linux
+        return os.cpu_count() or 1
+
+
 def jobs() -> int:
-    """Parallel simulations: JOBS from the environment (the Makefile passes it), else every core."""
-    return int(os.environ.get("JOBS") or os.cpu_count() or 1)
+    """Simulators that may run at once in the whole session (igalo/runs.py holds every run to it): JOBS from the
+    environment (the Makefile passes it), else the cores this process may use."""
+    j = os.environ.get("JOBS", "").strip()
+    if j:
+        if not j.isdigit() or int(j) < 1:
+            raise ValueError(f"JOBS={j!r}: a positive whole number of simulators")
+        return int(j)
+    return cores()

@@ -9,6 +9,10 @@ faults are labs/NN_*/faults/faults.yaml: each fault names the file it edits, the
 must occur once), the replacement, and `expect`: the check ids that must fail. A fault is caught only when
 every expected check fails; other checks failing too is reported but allowed (one wrong number often breaks
 two figures). Exit codes: 0 pass / all caught, 1 fail / a fault slipped through, 2 lab not built yet.
+
+Every graded copy (the prepared reference, a planted fault) is a folder of its own (igalo/runs.py: never shared
+by two grades running at once). A run the watchdog ended (runs.Hung) is an error of the run, never a FAIL of
+the submission: it is let through. Times are printed only: no verdict reads them.
 """
 from __future__ import annotations
 
@@ -24,7 +28,7 @@ from pathlib import Path
 
 import yaml
 
-from . import env, verdicts
+from . import env, runs, verdicts
 
 
 @dataclass
@@ -83,10 +87,11 @@ def with_given(lab: Path, sub: Path) -> Path:
 
 
 def prepared_reference(nn: str) -> Path:
-    """A runnable copy of lab NN's reference with its given files beside it (build/grade/NN_*/reference): the
-    reference folder itself never receives copies."""
+    """A runnable copy of lab NN's reference with its given files beside it, in a new folder of its own
+    (build/runs/grade-NN_*-reference-*): the reference folder itself never receives copies, and two grades of the
+    reference at once never share one."""
     lab = lab_dir(nn)
-    return with_given(lab, _copy_ref(lab, env.BUILD / "grade" / lab.name / "reference"))
+    return with_given(lab, _copy_ref(lab, runs.new_dir(f"grade-{lab.name}-reference")))
 
 
 def load_module(path: Path, name: str):
@@ -108,6 +113,8 @@ def grade(nn: str, submission: Path | None = None, quiet: bool = False, scope: d
     grader = _load_grader(lab)
     try:
         checks = grader.run_checks(submission, scope=scope) if scope else grader.run_checks(submission)
+    except runs.Hung:         # the machine or a tool hung: an error of this run, not a verdict on the submission
+        raise
     except Exception as exc:  # a submission that crashes is a failing submission, with the reason
         checks = [Check("runs", False, f"the submission raised {type(exc).__name__}: {exc}\n"
                         + "".join(traceback.format_exc(limit=3)))]
@@ -120,19 +127,13 @@ def grade(nn: str, submission: Path | None = None, quiet: bool = False, scope: d
     return checks
 
 
-def _copy(src: Path, dest: Path) -> Path:
-    if dest.exists():
-        shutil.rmtree(dest)
-    shutil.copytree(src, dest, ignore=shutil.ignore_patterns("__pycache__"))
-    return dest
-
-
 def _copy_ref(lab: Path, dest: Path) -> Path:
-    """The submission files of the lab's reference, copied to dest."""
+    """The submission files of the lab's reference, copied to dest (a folder of the caller's, emptied first when
+    it holds files)."""
     cfg = lab_config(lab)
-    if dest.exists():
+    if dest.exists() and any(dest.iterdir()):
         shutil.rmtree(dest)
-    dest.mkdir(parents=True)
+    dest.mkdir(parents=True, exist_ok=True)
     for name in cfg["files"]:
         shutil.copy(cfg["reference"] / name, dest / Path(name).name)
     return dest
@@ -158,10 +159,11 @@ def load_faults(nn: str) -> list:
 
 
 def run_fault(nn: str, fault: dict, dest: Path | None = None) -> list[Check]:
-    """Plant one fault in a copy of the reference (at dest) and grade it."""
+    """Plant one fault in a copy of the reference (at dest, the caller's folder; default a new folder of its own,
+    build/runs/fault-NN_*-<fault>-*) and grade it."""
     lab = lab_dir(nn)
-    return grade(nn, plant(lab, fault, Path(dest or env.BUILD / "faults" / lab.name / fault["name"])), quiet=True,
-                 scope=fault.get("scope"))
+    dest = Path(dest) if dest is not None else runs.new_dir(f"fault-{lab.name}-{fault['name']}")
+    return grade(nn, plant(lab, fault, dest), quiet=True, scope=fault.get("scope"))
 
 
 def faults(nn: str) -> bool:
@@ -190,9 +192,7 @@ def faults(nn: str) -> bool:
             print(f"    NOT FAILED (expected): {e}")
         results.append({"fault": fault["name"], "caught": caught, "failed": sorted(failed),
                         "expect": sorted(expected)})
-    out = env.BUILD / "grades" / f"faults-{lab.name}.json"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps(results, indent=1))
+    runs.write_atomic(env.BUILD / "grades" / f"faults-{lab.name}.json", json.dumps(results, indent=1))
     return all_caught
 
 
@@ -209,9 +209,8 @@ def main(argv=None) -> int:
         return 2
     if a.what == "grade":
         checks = grade(a.lab, a.submission)
-        out = env.BUILD / "grades" / f"grade-{lab.name}.json"
-        out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_text(json.dumps([asdict(c) for c in checks], indent=1, default=str))
+        runs.write_atomic(env.BUILD / "grades" / f"grade-{lab.name}.json",
+                          json.dumps([asdict(c) for c in checks], indent=1, default=str))
         ok = bool(checks) and all(c.passed for c in checks)
         print(f"lab {lab.name}: {'PASS' if ok else 'FAIL'} "
               f"({sum(c.passed for c in checks)}/{len(checks)} checks)")

@@ -25,7 +25,7 @@ from pathlib import Path
 import numpy as np
 import yaml
 
-from . import env, ngspice
+from . import env, ngspice, runs
 
 FIXTURE = env.REPO / "tests" / "fixtures" / "kose_hybrid_tables.yaml"
 LDO_SHEET = env.REPO / "blocks" / "ldo_nmos_db" / "docs" / "ldo_nmos_db_datasheet.md"
@@ -95,7 +95,7 @@ def filter_ac(geom: dict, corner, f_lo: float = 1e6, f_hi: float = 1e9, points: 
     element values are each device alone at DC (rppd: 1 V across it; the supply current is negative) and at
     1 MHz (cap_cmim), at the same corner."""
     res = ngspice.run(filter_deck(geom, corner, f_lo, f_hi, points), f"lab10_sk3_{corner.name}",
-                      timeout=60, expect=("R1", "C3"))
+                      hung_after=runs.HUNG_SHORT, expect=("R1", "C3"))
     data = np.loadtxt(res.rundir / "lab10_ac.txt")
     el = {k: abs(v) for k, v in res.values.items() if k[0] in "RC"}
     return {"f": data[:, 0], "mag_db": data[:, 1], "phase_deg": np.degrees(data[:, 3]), "elements": el,
@@ -260,14 +260,14 @@ REPORT_CMD = "python -m igalo.hybrid report"
 
 
 def write_report(out: Path | None = None) -> Path:
-    """Run the Lab 10 reference's report() in a folder of its own (build/lab10_report/reference: never the
-    grader's build/grade/..., which `make grade-10` and the tests use) and write it to docs/lab10_hybrid_report.md
-    through igalo.reports.write, which stamps the digest of its inputs (the reference, this module, the paper's
-    tables, the ldo_nmos_db datasheet and postlayout.md it reads our LDO's figures and area from). out: another
-    file (not stamped), for a look without touching docs/."""
+    """Run the Lab 10 reference's report() in a folder of its own (build/runs/lab10-report-*/reference, new at
+    each call: never the grader's build/grade/..., which `make grade-10` and the tests use, nor another call's)
+    and write it to docs/lab10_hybrid_report.md through igalo.reports.write, which stamps the digest of its inputs
+    (the reference, this module, the paper's tables, the ldo_nmos_db datasheet and postlayout.md it reads our LDO's
+    figures and area from). out: another file (not stamped), for a look without touching docs/."""
     from . import grading, reports
     lab = grading.lab_dir("10")
-    sub = grading.with_given(lab, grading._copy_ref(lab, env.BUILD / "lab10_report" / "reference"))
+    sub = grading.with_given(lab, grading._copy_ref(lab, runs.new_dir("lab10-report") / "reference"))
     mod = grading.load_module(sub / "hybrid_lab.py", "lab10_reference_for_docs_report")
     res = mod.report(sub / "report.md")
     body = Path(res["report"]).read_text()

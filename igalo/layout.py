@@ -8,18 +8,22 @@
   klayout_script(script, **vars)     run a KLayout Python generator headless with the kit's technology
 
 Why own parsing: a wrapper that trusts the exit code would pass a layout whose netlist differs.
+
+Every KLayout run has a folder of its own (igalo/runs.py: cwd and HOME, so ~/.klayout is never shared) and holds a
+simulator slot; drc/lvs take the folder they are given (default a new one) and empty it first. A product that
+others read afterwards (build/layout/<block>/) is built in a run folder and published with `publish` (files
+renamed into place under a lock): a reader sees the old file or the new one, never a part.
 """
 from __future__ import annotations
 
 import os
 import re
 import shutil
-import subprocess
 import xml.etree.ElementTree as ET
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from . import env
+from . import env, runs
 
 KLAYOUT_TECH = env.KIT / "libs.tech" / "klayout"
 DRC_PY = KLAYOUT_TECH / "tech" / "drc" / "run_drc.py"
@@ -43,15 +47,50 @@ def _env() -> dict:
     return e
 
 
-def klayout_script(script: Path, timeout: float = 600, **vars) -> str:
+def klayout_script(script: Path, hung_after: float = runs.HUNG_SHORT, **vars) -> str:
+    """Run a KLayout Python script headless in a run folder of its own (its cwd and HOME); path variables are
+    passed absolute, so the script writes where the caller says."""
+    script = Path(script).resolve()
     args = ["klayout", "-zz"]
     for k, v in vars.items():
-        args += ["-rd", f"{k}={v}"]
-    p = subprocess.run(args + ["-r", str(script)], env=_env(), capture_output=True, text=True, timeout=timeout,
-                       cwd=env.REPO)
+        args += ["-rd", f"{k}={Path(v).resolve() if isinstance(v, Path) else v}"]
+    p = runs.tool(args + ["-r", str(script)], runs.new_dir(f"klayout-{script.stem}"), hung_after=hung_after,
+                  env_=_env(), what=f"klayout {script.name}")
     if p.returncode != 0:
         raise LayoutError(f"{script.name} failed (exit {p.returncode}): {(p.stdout + p.stderr)[-1500:]}")
     return p.stdout
+
+
+def _empty(run_dir: Path) -> Path:
+    """The run folder, created, or emptied when it holds files of an earlier run (the folder itself stays: a
+    folder from runs.new_dir keeps its name, which no other run receives)."""
+    run_dir = Path(run_dir)
+    if run_dir.exists():
+        for p in run_dir.iterdir():
+            if p.is_dir() and not p.is_symlink():
+                shutil.rmtree(p)
+            else:
+                p.unlink()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    return run_dir
+
+
+def publish(src: Path, dest: Path, lock: str | None = None) -> Path:
+    """Put the files of a finished run folder `src` into the product folder `dest` (kept fixed: others read it),
+    each renamed into place (same file system: build/), under the lock build/locks/<lock> (default: the folder's
+    name) so that two publishers of one product take turns and a reader holding that lock sees one whole
+    publication. Files of dest that src lacks stay; nothing is removed while another process may read it."""
+    src, dest = Path(src), Path(dest)
+    name = re.sub(r"[^A-Za-z0-9_.+-]", "_", lock or f"{dest.parent.name}-{dest.name}")
+    with runs.file_lock(env.BUILD / "locks" / name):
+        for f in sorted(p for p in src.rglob("*") if p.is_file()):
+            to = dest / f.relative_to(src)
+            to.parent.mkdir(parents=True, exist_ok=True)
+            try:
+                os.replace(f, to)
+            except OSError:          # another file system (IGALO_BUILD elsewhere): a copy renamed into place
+                runs.write_atomic(to, f.read_bytes())
+    return dest
 
 
 def lyrdb_counts(path: Path) -> dict:
@@ -64,21 +103,21 @@ def lyrdb_counts(path: Path) -> dict:
     return counts
 
 
-def drc(gds: Path, run_dir: Path, topcell: str | None = None, timeout: float = 1800, run_mode: str | None = None) \
-        -> dict:
+def drc(gds: Path, run_dir: Path | None = None, topcell: str | None = None, hung_after: float = runs.HUNG_LONG,
+        run_mode: str | None = None) -> dict:
     """run_mode: the deck's engine, `deep` (its default) or `flat` (same rules; on the SRAM macro, a regular
-    array of small cells, flat takes 23 s where deep takes 140 s)."""
-    run_dir = Path(run_dir)
-    cmd = [_python(), str(DRC_PY), f"--path={gds}", f"--run_dir={run_dir}", "--no_density"]
+    array of small cells, flat takes 23 s where deep takes 140 s). run_dir: a folder of this run alone (default a
+    new one, runs.new_dir); what it holds is removed first. hung_after: the watchdog (runs.HUNG_SHORT for a
+    block's DRC, the default HUNG_LONG for a macro)."""
+    run_dir = Path(run_dir) if run_dir is not None else runs.new_dir(f"drc-{Path(gds).stem}")
+    cmd = [_python(), str(DRC_PY), f"--path={Path(gds).resolve()}", f"--run_dir={run_dir.resolve()}", "--no_density"]
     if topcell:
         cmd.append(f"--topcell={topcell}")
     if run_mode:
         cmd.append(f"--run_mode={run_mode}")
     for attempt in range(2):
-        if run_dir.exists():
-            shutil.rmtree(run_dir)
-        run_dir.mkdir(parents=True)
-        p = subprocess.run(cmd, env=_env(), capture_output=True, text=True, timeout=timeout)
+        _empty(run_dir)
+        p = runs.tool(cmd, run_dir, hung_after=hung_after, env_=_env(), what=f"DRC of {Path(gds).name}")
         (run_dir / "drc.log").write_text(p.stdout + p.stderr)
         # KLayout 0.30.8 has been seen to die with SIGSEGV while freeing its deep shape store after a deck has
         # finished (klayout_crash.log: db::DeepShapeStore destructor); the kit's script then exits 1 with
@@ -155,14 +194,13 @@ def lvsdb_reasons(text: str) -> dict:
     return out
 
 
-def lvs(gds: Path, netlist: Path, run_dir: Path, topcell: str, timeout: float = 1800) -> LvsResult:
-    run_dir = Path(run_dir)
-    if run_dir.exists():
-        shutil.rmtree(run_dir)
-    run_dir.mkdir(parents=True)
-    cmd = [_python(), str(LVS_PY), f"--layout={gds}", f"--netlist={netlist}", f"--run_dir={run_dir}",
-           "--run_mode=deep", f"--topcell={topcell}"]
-    p = subprocess.run(cmd, env=_env(), capture_output=True, text=True, timeout=timeout)
+def lvs(gds: Path, netlist: Path, run_dir: Path | None, topcell: str,
+        hung_after: float = runs.HUNG_LONG) -> LvsResult:
+    """run_dir: a folder of this run alone (None: a new one, runs.new_dir); what it holds is removed first."""
+    run_dir = _empty(run_dir if run_dir is not None else runs.new_dir(f"lvs-{topcell}"))
+    cmd = [_python(), str(LVS_PY), f"--layout={Path(gds).resolve()}", f"--netlist={Path(netlist).resolve()}",
+           f"--run_dir={run_dir.resolve()}", "--run_mode=deep", f"--topcell={topcell}"]
+    p = runs.tool(cmd, run_dir, hung_after=hung_after, env_=_env(), what=f"LVS of {Path(gds).name}")
     log = p.stdout + p.stderr
     (run_dir / "lvs.log").write_text(log)
     dbs = sorted(run_dir.glob("*.lvsdb"))
@@ -285,11 +323,26 @@ def block_inputs(block: str, out_dir: Path) -> dict:
     return {"json": js, "cdl": c, "cells": cells}
 
 
+def layout_dir(block: str) -> Path:
+    """The product folder of `make layout` for a block (build/layout/<block>/): read by later steps (extraction,
+    the post-layout benches); written only through `publish`."""
+    return env.BUILD / "layout" / block
+
+
 def build_block(block: str, out_dir: Path | None = None, gen_dir: Path | None = None, **vars) -> dict:
-    """Schematic -> generator input -> GDS (build/layout/<block>/): {gds, cdl, json, meta}. gen_dir: a folder
-    of generators (<block>_layout.py, a student's) used before blocks/*/layout/ for this block and its children."""
+    """Schematic -> generator input -> GDS: {gds, cdl, json, meta}. gen_dir: a folder of generators
+    (<block>_layout.py, a student's) used before blocks/*/layout/ for this block and its children.
+    out_dir: a folder of the caller's (its own); default the product folder build/layout/<block>/, built in a run
+    folder and published there (`publish`: each file renamed into place under the block's lock)."""
     import json
-    out_dir = Path(out_dir or env.BUILD / "layout" / block)
+    if out_dir is None:
+        dest = layout_dir(block)
+        with runs.file_lock(env.BUILD / "locks" / f"layout-{block}"):    # one build of the product at a time
+            r = build_block(block, runs.new_dir(f"layout-{block}"), gen_dir, **vars)
+            publish(r["gds"].parent, dest, f"publish-layout-{block}")
+        return {"gds": dest / f"{block}.gds", "cdl": dest / f"{block}.cdl", "json": dest / f"{block}.json",
+                "meta": r["meta"]}
+    out_dir = Path(out_dir).resolve()
     inp = block_inputs(block, out_dir)
     gen = env.REPO / "blocks" / block / "layout" / f"{block}_layout.py"
     if gen_dir:
@@ -302,9 +355,10 @@ def build_block(block: str, out_dir: Path | None = None, gen_dir: Path | None = 
 
 
 def layer_check(gds: Path, top: str, out: Path | None = None) -> list:
-    """The guard-ring and sense-shield layer checks (igalo/lycheck.py): [{id, passed, message, figures}]."""
+    """The guard-ring and sense-shield layer checks (igalo/lycheck.py): [{id, passed, message, figures}].
+    out: the result file (default in a run folder of its own, never beside a GDS others may read)."""
     import json
-    out = Path(out or Path(gds).with_suffix(".layercheck.json"))
+    out = Path(out) if out is not None else runs.new_dir(f"lycheck-{top}") / f"{top}.layercheck.json"
     if out.exists():
         out.unlink()
     klayout_script(env.REPO / "igalo" / "lycheck.py", gds=gds, top=top, out=out)
@@ -369,16 +423,17 @@ LAYER_CHECKS = {"ea_miller": ("guard_ring",), "ldo_nmos_db": ("guard_ring", "sen
 
 
 def signoff(blocks: list | None = None) -> list:
-    """Build, DRC, LVS and layer-check every block (the whole regulator last): rows of a report, with times."""
+    """Build, DRC, LVS and layer-check every block (the whole regulator last): rows of a report, with times (shown
+    only: no verdict reads them)."""
     import time
     rows = []
     for b in blocks or BLOCKS:
         t0 = time.time()
         r = build_block(b)
         t1 = time.time()
-        counts = drc(r["gds"], r["gds"].parent / "drc")
+        counts = drc(r["gds"], runs.new_dir(f"drc-{b}"))
         t2 = time.time()
-        lv = lvs(r["gds"], r["cdl"], r["gds"].parent / "lvs", b)
+        lv = lvs(r["gds"], r["cdl"], runs.new_dir(f"lvs-{b}"), b)
         t3 = time.time()
         lc = layer_check(r["gds"], b) if b in LAYER_CHECKS else []
         # the extent as the datasheet and the LEF measure it: the GDS top cell's bounding box (igalo/views.py)
@@ -420,12 +475,13 @@ def main(argv=None) -> int:
             r = build_block(b)
             png = env.REPO / "blocks" / b / "docs" / f"{b}_layout.png"
             png.parent.mkdir(parents=True, exist_ok=True)
-            klayout_script(env.REPO / "igalo" / "lyrender.py", gds=r["gds"], png=png, width=700)
+            tmp = runs.new_dir(f"png-{b}") / png.name
+            klayout_script(env.REPO / "igalo" / "lyrender.py", gds=r["gds"], png=tmp, width=700)
+            runs.write_atomic(png, tmp.read_bytes())      # whole or not at all
             print(png)
         return 0
     rows = signoff(a.blocks or None)
-    out = env.BUILD / "layout" / "signoff.json"
-    out.write_text(json.dumps(rows, indent=1, default=str))
+    out = runs.write_atomic(env.BUILD / "layout" / "signoff.json", json.dumps(rows, indent=1, default=str))
     # the verdicts, held against the unmet list (spec/unmet.yaml): a listed failure (the area) does not fail this
     # command, an unlisted one does; they go to the test run's ledger when run inside one (IGALO_VERDICTS)
     from . import unmet, verdicts

@@ -11,14 +11,13 @@ FF from VOUT both return through the pass device.
 """
 from __future__ import annotations
 
-import hashlib
 import math
 from pathlib import Path
 
 import numpy as np
 
 from . import corners as _corners
-from . import env, mc, ngspice, spec, xsch
+from . import env, mc, ngspice, runs, spec, xsch
 
 LDO_PASS_SCH = env.REPO / "blocks" / "ldo_pass" / "xschem" / "ldo_pass.sch"
 DIV_UNIT = "w=1e-6 l=15e-6"        # rppd unit of the divider: R1 = 1 unit, R2 = 5 units (VOUT = 1.2 * VREF)
@@ -26,8 +25,9 @@ VB_TARGET = 1.581                 # V_B = min(this, VIN): Lab 1 reference sizing
 
 
 def netlists(amp_sch: Path, tag: str) -> str:
-    """.include lines for the amplifier under test and the pass device, netlisted by xschem."""
-    out = env.BUILD / "netlist" / tag
+    """.include lines for the amplifier under test and the pass device, netlisted by xschem into a folder of
+    their own (runs.new_dir): two graders with one tag never write one file."""
+    out = runs.new_dir(f"netlist-{tag}")
     amp = xsch.netlist(amp_sch, out / "amp")
     pas = xsch.netlist(LDO_PASS_SCH, out / "pass")
     return f".include {amp}\n.include {pas}"
@@ -91,11 +91,12 @@ def ugf_pm(v: dict) -> dict:
     return {"ugf": ugf, "pm": 180.0 + v["phu"] if ugf == ugf else float("nan")}
 
 
-def loop(includes: str, corner, il: float, vin: float | None = None, bode: Path | None = None) -> dict:
+def loop(includes: str, corner, il: float, vin: float | None = None, bode: bool = False) -> dict:
     """DC point and loop gain at one load. Returns vout, vh, iq (current from VIN less the load), a0 (dB),
-    ugf (Hz), pm (deg); ugf/pm are nan when the gain never crosses 0 dB."""
+    ugf (Hz), pm (deg); ugf/pm are nan when the gain never crosses 0 dB. bode: also the Bode curve as 'bode', the
+    columns of ngspice's wrdata (f, |T| dB, f, phase deg)."""
     vin = corner.vin if vin is None else vin
-    save = f"wrdata {bode} tdb tph" if bode else ""
+    save = "wrdata bode.txt tdb tph" if bode else ""
     deck = f"""* loop gain of the ideal regulator, {corner.label()}, load {il:g} A
 {includes}
 {regulator(corner, vin, f"{il}")}
@@ -110,8 +111,12 @@ echo IGALO iin=$&iin
 .endc
 .end
 """
-    v = ngspice.run(deck, "loop", expect=("vout", "a0", "ugf")).values
-    return {"vout": v["vout"], "vh": v["vh"], "iq": v["iin"] - il, "a0": v["a0"], **ugf_pm(v)}
+    sim = ngspice.run(deck, "loop", expect=("vout", "a0", "ugf"))
+    v = sim.values
+    out = {"vout": v["vout"], "vh": v["vh"], "iq": v["iin"] - il, "a0": v["a0"], **ugf_pm(v)}
+    if bode:
+        out["bode"] = np.loadtxt(sim.rundir / "bode.txt")
+    return out
 
 
 def settle_time(t: np.ndarray, y: np.ndarray, t0: float, band: float, t_end: float) -> float:
@@ -135,30 +140,26 @@ def _complete(t: np.ndarray, t_end: float, what: str, wave: Path) -> None:
                                f"(waveform {wave})")
 
 
-def load_step(includes: str, corner, vin: float | None = None, wave: Path | None = None) -> dict:
+def load_step(includes: str, corner, vin: float | None = None) -> dict:
     """Load step low -> high -> low with the spec's edge time. Returns undershoot, overshoot (V) and settling
-    times (s) of both edges to within the band ±1 % of VOUT (spec row load_step)."""
+    times (s) of both edges to within the band ±1 % of VOUT (spec row load_step), and 'wave', the waveform's
+    file in the run's own folder (columns t, VOUT, t, FB, t, H)."""
     vin = corner.vin if vin is None else vin
     c = spec.row("load_step")["conditions"]
     i_lo, i_hi = c["load"]
     tr = c["edge"]
     t1, t2, t_end = 2e-6, 6e-6, 10e-6
-    # the default waveform file is named by what is simulated, so that two benches of different amplifiers (a
-    # grade and a datasheet, two planted faults) never write one file
-    key = hashlib.sha1(f"{includes}\n{corner!r}\n{vin!r}".encode()).hexdigest()[:12]
-    out = Path(wave) if wave else env.BUILD / "runs" / f"step-{corner.name}-{vin:g}-{key}.txt"
-    out.parent.mkdir(parents=True, exist_ok=True)
     deck = f"""* load step {i_lo}->{i_hi} A in {tr} s, {corner.label()}
 {includes}
 {regulator(corner, vin, f"PULSE({i_lo} {i_hi} {t1} {tr} {tr} {t2 - t1 - tr} 1)")}
 .control
 tran 1n {t_end}
-wrdata {out} v(vout) v(fb) v(h)
+wrdata step.txt v(vout) v(fb) v(h)
 echo IGALO done=1
 .endc
 .end
 """
-    ngspice.run(deck, "step", expect=("done",), timeout=600)
+    out = ngspice.run(deck, "step", expect=("done",), hung_after=runs.HUNG_SHORT).rundir / "step.txt"
     d = np.atleast_2d(np.loadtxt(out))
     t, y = d[:, 0], d[:, 1]
     _complete(t, t_end, f"load step {corner.label()}", out)

@@ -30,7 +30,6 @@ import argparse
 import hashlib
 import json
 import math
-import subprocess
 import sys
 from pathlib import Path
 
@@ -38,7 +37,7 @@ import numpy as np
 import yaml
 
 from . import corners as _corners
-from . import env, ngspice, spec
+from . import env, ngspice, runs, spec
 from . import reg_benches as rb
 
 MODEL_DIR = env.REPO / "blocks" / "ldo_nmos_db" / "model"
@@ -99,37 +98,6 @@ TOLERANCE = {
 }
 
 
-# ------------------------------------------------------------------------------------------------ bench folder
-class _EnvShim:
-    """igalo.env with BUILD moved: the model's clocked runs go through reg_benches.transient, which writes its
-    waveform to build/runs/reg-<tag>-<corner>.txt and its cache to build/cache/reg; for the model both go under
-    build/model/bench, so they never touch (or race with) the transistor-level runs and their cache."""
-
-    def __init__(self, build: Path):
-        self.BUILD = build
-
-    def __getattr__(self, name):
-        return getattr(env, name)
-
-
-class model_bench:
-    """Context: reg_benches writes under build/model/bench while the model runs."""
-
-    def __enter__(self):
-        self._old = rb.env
-        rb.env = _EnvShim(env.BUILD / "model" / "bench")
-        return self
-
-    def __exit__(self, *exc):
-        rb.env = self._old
-        return False
-
-
-def clear_model_cache() -> None:
-    import shutil
-    shutil.rmtree(env.BUILD / "model" / "bench" / "cache", ignore_errors=True)
-
-
 # ------------------------------------------------------------------------------------------------ netlists
 def reference_netlists() -> tuple[Path, Path]:
     """The transistor-level regulator as drawn (clocked netlist, quasi-static copy)."""
@@ -141,15 +109,17 @@ def va_digest(va: Path = VA) -> str:
 
 
 def compile_model(va: Path = VA) -> Path:
-    """openvaf the module into build/model/<digest>.osdi (once per source text)."""
+    """openvaf the module into build/model/ldo_nmos_db_<digest>.osdi (once per source text). openvaf runs in a
+    run folder of its own; the .osdi is put in place whole (temporary file and rename), so a run that loads it
+    while another process compiles the same text never reads half a file."""
     out = env.BUILD / "model" / f"ldo_nmos_db_{va_digest(va)}.osdi"
     if not out.exists():
-        out.parent.mkdir(parents=True, exist_ok=True)
-        tmp = out.with_suffix(".part.osdi")
-        p = subprocess.run(["openvaf", str(va), "-o", str(tmp)], capture_output=True, text=True, timeout=300)
-        if p.returncode != 0 or not tmp.exists():
-            raise RuntimeError(f"openvaf failed on {va}: {(p.stdout + p.stderr)[-1500:]}")
-        tmp.replace(out)
+        d = runs.new_dir("openvaf")
+        built = d / out.name
+        p = runs.tool(["openvaf", Path(va).resolve(), "-o", built], cwd=d, hung_after=runs.HUNG_SHORT)
+        if p.returncode != 0 or not built.exists():
+            raise RuntimeError(f"openvaf failed on {va}: {(p.stdout + p.stderr)[-1500:]} (run folder {d})")
+        runs.write_atomic(out, built.read_bytes())
     return out
 
 
@@ -185,8 +155,8 @@ VAP1P P1P P1N 0
 VAP2P P2P P1N 0
 .ends
 """
-    out = env.BUILD / "model" / tag / f"ldo_nmos_db_model{'_qs' if qs else ''}.spice"
-    out.parent.mkdir(parents=True, exist_ok=True)
+    # a folder of its own for each netlist: the fit writes a new one at every step, graders and tests run at once
+    out = runs.new_dir(f"model-{tag}") / f"ldo_nmos_db_model{'_qs' if qs else ''}.spice"
     out.write_text(text)
     return out
 
@@ -195,8 +165,9 @@ VAP2P P2P P1N 0
 def qs_figures(qs: Path, corner, tag: str, strict: bool = True) -> dict:
     """The quasi-static figures: DC (VOUT, dropout, load and line regulation) and the loop at 0/2/20 mA.
     strict=False (a model under test): a loop bench that fails leaves its figures out (the comparison then
-    reports them missing) instead of losing the DC figures too."""
-    d = rb.dc_curves(qs, corner, env.BUILD / "runs" / f"model-{tag}-dc-{corner.name}")
+    reports them missing) instead of losing the DC figures too. tag: a label of the caller's (the runs have
+    folders of their own)."""
+    d = rb.dc_curves(qs, corner)
     ld = d["load"]
     vnom = spec.limit("vin", "typ")
     out = {"vout_nl": float(ld["vout"][0]), "vout_min": d["vout_min"], "vout_max": d["vout_max"],
@@ -228,34 +199,10 @@ CLOCKED_KEYS = {"a": ("vout_light", "iq_light", "ripple_light", "t_clk", "startu
                       "startup_full")}
 
 
-class cached_only:
-    """Context: a transistor-level clocked run that is not in build/cache/reg raises instead of starting (15-40
-    min each; the lead engineer's runs fill that cache), unless allowed."""
-
-    def __init__(self, allow: bool = False):
-        self.allow = allow
-
-    def __enter__(self):
-        self._old = rb.transient
-        old, allow = self._old, self.allow
-
-        def guarded(inc, corner, vin_src, il_src, t_stop, tag):
-            key = rb._digest(inc, rb.bench_head(corner, vin_src, il_src, inc, False), tag, t_stop)
-            if not allow and not (rb.env.BUILD / "cache" / "reg" / f"{key}.npy").exists():
-                raise LookupError(f"clocked run {tag} at {corner.name} is not cached (build/cache/reg/{key}.npy); "
-                                  "run `make grade-04` or pass --run to start it here")
-            return old(inc, corner, vin_src, il_src, t_stop, tag)
-        rb.transient = guarded
-        return self
-
-    def __exit__(self, *exc):
-        rb.transient = self._old
-        return False
-
-
-def clocked_figures(net: Path, corner, caps: Path) -> dict:
-    ra = rb.run_a(net, corner, caps=caps)
-    rbb = rb.run_b(net, corner)
+def clocked_figures(net: Path, corner, caps: Path, allow_run: bool = True) -> dict:
+    """The clocked figures of the transistor-level regulator (runs A and B, through the clocked cache)."""
+    ra = rb.run_a(net, corner, caps=caps, allow_run=allow_run)
+    rbb = rb.run_b(net, corner, allow_run=allow_run)
     out = {k: float(ra[k]) for k in CLOCKED_KEYS["a"]}
     out.update({k: float(rbb[k]) for k in CLOCKED_KEYS["b"]})
     return out
@@ -274,17 +221,16 @@ def reference(corner_names: list | None = None, run: bool = False) -> dict:
     out = {"circuit": circuit_digest(net), "corners": {}}
     for c in (_corners.corner(n) for n in (corner_names or [c.name for c in _corners.corner_set("short")])):
         f = qs_figures(qs, c, "ref")
-        with cached_only(run):
-            try:
-                ra = rb.run_a(net, c, caps=net)
-                f.update({k: float(ra[k]) for k in CLOCKED_KEYS["a"]})
-            except LookupError as exc:
-                print(f"{c.name}: {exc}", flush=True)
-            try:
-                r = rb.run_b(net, c)
-                f.update({k: float(r[k]) for k in CLOCKED_KEYS["b"]})
-            except LookupError as exc:
-                print(f"{c.name}: {exc}", flush=True)
+        try:
+            ra = rb.run_a(net, c, caps=net, allow_run=run)
+            f.update({k: float(ra[k]) for k in CLOCKED_KEYS["a"]})
+        except LookupError as exc:
+            print(f"{c.name}: {exc}", flush=True)
+        try:
+            r = rb.run_b(net, c, allow_run=run)
+            f.update({k: float(r[k]) for k in CLOCKED_KEYS["b"]})
+        except LookupError as exc:
+            print(f"{c.name}: {exc}", flush=True)
         out["corners"][c.name] = f
         print(c.name, json.dumps({k: round(v, 9) for k, v in f.items()}), flush=True)
     return out
@@ -293,20 +239,20 @@ def reference(corner_names: list | None = None, run: bool = False) -> dict:
 def model_figures(params: dict, corner, tag: str = "model", parts=("qs", "a", "b"), caps: Path | None = None,
                   va: Path = VA) -> dict:
     """The same benches on the model (parts: qs = DC and loop, a / b = clocked runs A / B; caps: the
-    transistor-level netlist eq. (12) reads C_S and C_R from; va: the module, a student's in Lab 6)."""
+    transistor-level netlist eq. (12) reads C_S and C_R from; va: the module, a student's in Lab 6). The model's
+    clocked runs are never cached (cache=None): each runs in its own folder, apart from the transistor-level
+    runs and their cache."""
     caps = caps or reference_netlists()[0]
     f = {}
-    with model_bench():
-        if "qs" in parts:
-            f.update(qs_figures(model_netlist(params, True, f"{tag}-{corner.name}", va), corner, tag, strict=False))
-        net = model_netlist(params, False, f"{tag}-{corner.name}", va)
-        if "a" in parts:
-            ra = rb.run_a(net, corner, caps=caps)
-            f.update({k: float(ra[k]) for k in CLOCKED_KEYS["a"]})
-        if "b" in parts:
-            r = rb.run_b(net, corner)
-            f.update({k: float(r[k]) for k in CLOCKED_KEYS["b"]})
-    clear_model_cache()
+    if "qs" in parts:
+        f.update(qs_figures(model_netlist(params, True, f"{tag}-{corner.name}", va), corner, tag, strict=False))
+    net = model_netlist(params, False, f"{tag}-{corner.name}", va)
+    if "a" in parts:
+        ra = rb.run_a(net, corner, caps=caps, cache=None)
+        f.update({k: float(ra[k]) for k in CLOCKED_KEYS["a"]})
+    if "b" in parts:
+        r = rb.run_b(net, corner, cache=None)
+        f.update({k: float(r[k]) for k in CLOCKED_KEYS["b"]})
     return f
 
 
@@ -433,12 +379,10 @@ def _kit_head(corner) -> str:
 
 def char_pass(net: Path, corner) -> dict:
     """ldo_pass I-V (VS 1.2 V, VG 1.3-3.2 V, VDS 20-450 mV) and gate capacitances at a typical point."""
-    out = env.BUILD / "runs" / f"model-pass-{corner.name}"
-    out.mkdir(parents=True, exist_ok=True)
     vds = np.round(np.arange(0.02, 0.46, 0.03), 4)
     lines = []
     for k, v in enumerate(vds):
-        lines.append(f"alter VD dc = {1.2 + v:.4f}\ndc VG 1.3 3.2 0.02\nwrdata {out}/iv{k}.txt i(VD)")
+        lines.append(f"alter VD dc = {1.2 + v:.4f}\ndc VG 1.3 3.2 0.02\nwrdata iv{k}.txt i(VD)")
     deck = f"""* ldo_pass characterisation for the model fit
 .include {net}
 {_kit_head(corner)}
@@ -463,7 +407,8 @@ echo IGALO done=1
 .endc
 .end
 """
-    v = ngspice.run(deck, "modelpass", expect=("cgg", "cgd", "done")).values
+    sim = ngspice.run(deck, "modelpass", expect=("cgg", "cgd", "done"))
+    v, out = sim.values, sim.rundir
     vg, vd, idd = [], [], []
     for k, x in enumerate(vds):
         d = np.loadtxt(out / f"iv{k}.txt")
@@ -540,26 +485,23 @@ echo IGALO fbr=$&k
 
 def char_sweeps(qs: Path, corner) -> dict:
     """VB, H and the gate over VIN at 0 and 20 mA (quasi-static), and the loop Bode at 0 mA."""
-    out = env.BUILD / "runs" / f"model-sw-{corner.name}"
-    out.mkdir(parents=True, exist_ok=True)
     il = spec.limit("iload_max", "min")
     deck = f"""* VB, H and gate over VIN (quasi-static) for the model fit
 {rb.bench_head(corner, str(corner.vin), "0", qs, True)}
 .control
 dc VIN 1.2 1.65 0.005
-wrdata {out}/l0.txt v(vout) v(fbd) v(xdut.h) v(xdut.vb)
+wrdata l0.txt v(vout) v(fbd) v(xdut.h) v(xdut.vb)
 alter IL dc = {il}
 dc VIN 1.2 1.65 0.005
-wrdata {out}/l20.txt v(vout) v(fbd) v(xdut.h) v(xdut.vb)
+wrdata l20.txt v(vout) v(fbd) v(xdut.h) v(xdut.vb)
 echo IGALO done=1
 .endc
 .end
 """
-    ngspice.run(deck, "modelsw", expect=("done",))
+    out = ngspice.run(deck, "modelsw", expect=("done",)).rundir
     cols = lambda d: {"vin": d[:, 0], "vout": d[:, 1], "vg": d[:, 3], "h": d[:, 5], "vb": d[:, 7]}  # noqa: E731
     res = {"l0": cols(np.loadtxt(out / "l0.txt")), "l20": cols(np.loadtxt(out / "l20.txt"))}
-    rb.loop(qs, corner, 0.0, bode=out / "bode0.txt")
-    b = np.loadtxt(out / "bode0.txt")
+    b = rb.loop(qs, corner, 0.0, bode=True)["bode"]
     res["bode0"] = {"f": b[:, 0], "tdb": b[:, 1], "tph": b[:, 3]}
     return res
 
@@ -644,7 +586,7 @@ def _model_loop(p: dict, corner, loads: tuple) -> dict:
 
 def _model_dc(p: dict, corner) -> dict:
     qsn = model_netlist(_clean(p), True, f"fit-{corner.name}")
-    d = rb.dc_curves(qsn, corner, env.BUILD / "runs" / f"model-fit-dc-{corner.name}")
+    d = rb.dc_curves(qsn, corner)
     ld = d["load"]
     return {"vout_nl": float(ld["vout"][0]),
             "load_reg": float((ld["vout"][-1] - ld["vout"][0]) / (ld["il"][-1] - ld["il"][0])),
@@ -808,9 +750,7 @@ def _fit_psrr(p: dict, ref: dict, corner) -> dict:
     # transistor-level run as in the model's, so the calibration uses the same bench as the figure)
 
     def psrr_b(q):
-        with model_bench():
-            r = rb.run_b(model_netlist(_clean(q), False, f"fit-{corner.name}"), corner)
-        clear_model_cache()
+        r = rb.run_b(model_netlist(_clean(q), False, f"fit-{corner.name}"), corner, cache=None)
         return [r["psrr_10k"], r["psrr_1M"]]
     return _newton(p, ["kac", "tau_ps"], [ref["psrr_10k"], ref["psrr_1M"]], psrr_b, iters=6)
 
@@ -822,9 +762,8 @@ def _fit_slew(p: dict, ref: dict, corner, net: Path) -> dict:
     for _ in range(16):
         mid = 0.5 * (lo + hi)
         q = dict(p, islew=math.exp(mid))
-        with model_bench():
-            u = rb.run_a(model_netlist(_clean(q), False, f"fit-{corner.name}"), corner, caps=net)["undershoot"]
-        clear_model_cache()
+        u = rb.run_a(model_netlist(_clean(q), False, f"fit-{corner.name}"), corner, caps=net,
+                     cache=None)["undershoot"]
         if u > ref["undershoot"]:
             lo = mid
         else:
@@ -839,7 +778,7 @@ def write_params(params: dict, ref_digest: str) -> None:
             "# The model is for system simulation only, never inside a signed-off block.\n")
     data = {"circuit": ref_digest, "va": va_digest(),
             "corners": {cn: {k: float(f"{v:.8g}") for k, v in p.items()} for cn, p in params.items()}}
-    PARAMS.write_text(head + yaml.safe_dump(data, sort_keys=True))
+    runs.write_atomic(PARAMS, head + yaml.safe_dump(data, sort_keys=True))
 
 
 # ------------------------------------------------------------------------------------------------ report
@@ -897,9 +836,10 @@ def report(rows_by_corner: dict, params: dict) -> str:
     return "\n".join(md) + "\n"
 
 
-def plot_step(params: dict, out: Path) -> Path | None:
+def plot_step(params: dict, out: Path) -> tuple[Path | None, list]:
     """VOUT through the 2 -> 20 -> 2 mA load step, transistor level (cached run A) and model, at the corners whose
-    transistor-level run A is in the cache (plot_step.corners lists them); None when none is."""
+    transistor-level run A is in the cache. Returns (the plot, or None when no run A is cached; the corners
+    plotted)."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -907,22 +847,18 @@ def plot_step(params: dict, out: Path) -> Path | None:
     waves = {}
     for cn in params:
         try:
-            with cached_only(False):
-                waves[cn] = rb.run_a(net, _corners.corner(cn), caps=net)["wave"]
+            waves[cn] = rb.run_a(net, _corners.corner(cn), caps=net, allow_run=False)["wave"]
         except LookupError:
             pass
-    plot_step.corners = list(waves)
     if not waves:
-        return None
+        return None, []
     params = {cn: p for cn, p in params.items() if cn in waves}
     fig, axs = plt.subplots(1, len(params), figsize=(3.3 * len(params), 2.8), dpi=100, squeeze=False)
     T = rb.TA
     for ax, (cn, p) in zip(axs[0], params.items()):
         c = _corners.corner(cn)
         W = waves[cn]
-        with model_bench():
-            M = rb.run_a(model_netlist(_clean(p), False, f"plot-{cn}"), c, caps=net)["wave"]
-        clear_model_cache()
+        M = rb.run_a(model_netlist(_clean(p), False, f"plot-{cn}"), c, caps=net, cache=None)["wave"]
         for w, lab in ((W, "transistor"), (M, "model")):
             m = (w["t"] > T["up"] - 1e-6) & (w["t"] < T["end"])
             ax.plot((w["t"][m] - T["up"]) * 1e6, w["vout"][m] * 1e3, lw=0.9, label=lab)
@@ -934,7 +870,7 @@ def plot_step(params: dict, out: Path) -> Path | None:
     fig.tight_layout()
     fig.savefig(out, metadata={"Software": None})
     plt.close(fig)
-    return out
+    return out, list(waves)
 
 
 def run_compare(corner_names: list | None = None, params: dict | None = None, tag: str = "model") -> dict:
@@ -958,7 +894,7 @@ def main(argv=None) -> int:
         old = json.loads(RESULTS.read_text()) if RESULTS.exists() else {}
         if a.corners and old.get("circuit") == new["circuit"]:     # some corners: merged into the file
             new["corners"] = {**old["corners"], **new["corners"]}
-        RESULTS.write_text(json.dumps(new, indent=1, sort_keys=True) + "\n")
+        runs.write_atomic(RESULTS, json.dumps(new, indent=1, sort_keys=True) + "\n")
         print(f"wrote {RESULTS}")
     if a.what in ("fit", "all"):
         data = json.loads(RESULTS.read_text())
@@ -977,9 +913,9 @@ def main(argv=None) -> int:
         params = load_params()
         text = report(rows, {cn: params[cn] for cn in rows})
         png_name = "ldo_nmos_db_model_step.png"
-        png = plot_step({cn: params[cn] for cn in rows}, REPORT.with_name(png_name))
+        png, plotted = plot_step({cn: params[cn] for cn in rows}, REPORT.with_name(png_name))
         if png:
-            missing = [cn for cn in rows if cn not in plot_step.corners]
+            missing = [cn for cn in rows if cn not in plotted]
             text += (f"\n![load step, transistor level and model]({png.name})\n"
                      + (f"\nThe plot omits {', '.join(missing)}: its transistor-level run A is not in build/cache/reg "
                         "(the figures above come from model/transistor_results.json).\n" if missing else ""))

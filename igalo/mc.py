@@ -10,7 +10,7 @@ from __future__ import annotations
 from concurrent.futures import ThreadPoolExecutor
 
 from . import corners as _corners
-from . import env, ngspice
+from . import env, ngspice, runs
 
 
 def seeds(n: int | None = None, long: bool = False) -> list[int]:
@@ -30,17 +30,19 @@ def _chunk_deck(netlist: str, analysis: str, measures: dict, chunk: list[int]) -
 
 
 def run(netlist: str, analysis: str, measures: dict, seed_list: list[int], jobs: int | None = None,
-        name: str = "mc", timeout: float = 600.0) -> dict:
+        name: str = "mc", hung_after: float = runs.HUNG_SHORT) -> dict:
     """Run the mismatch Monte Carlo. `netlist` must include the corner's `_mismatch` libraries (see
     Corner.with_mismatch); `analysis` is ngspice control text (e.g. 'op'); `measures` maps a result name to an
-    ngspice vector expression evaluated after the analysis. Returns {name: [value per seed, in seed order]}."""
+    ngspice vector expression evaluated after the analysis. Returns {name: [value per seed, in seed order]}.
+    Each chunk is one ngspice run in its own folder, holding one simulator slot (runs.slots bounds them machine-wide);
+    hung_after: the watchdog of a hung chunk (runs.Hung), never a verdict."""
     jobs = max(1, min(jobs or env.jobs(), len(seed_list)))      # JOBS (the Makefile sets it), else every core
     chunks = [seed_list[k::jobs] for k in range(jobs)]
 
     def one(chunk):
         deck = _chunk_deck(netlist, analysis, measures, chunk)
         expect = tuple(f"s{sd}_{m}" for sd in chunk for m in measures)
-        return ngspice.run(deck, f"{name}", expect=expect, timeout=timeout).values
+        return ngspice.run(deck, f"{name}", expect=expect, hung_after=hung_after).values
 
     merged = {}
     with ThreadPoolExecutor(jobs) as ex:

@@ -27,17 +27,21 @@ Steps:
      the pins of the instances), so that a bench written for the schematic runs on it unchanged
 The devices keep the layout's form: one transistor per finger with its drawn junction areas (as/ad/ps/pd), one
 capacitor per MIM plate.
+
+Runs: every step runs in a folder of its own (igalo/runs.py: Magic's cwd and HOME, netgen's, the flattening's),
+holding a simulator slot. The products later steps read (build/pex/<block>/: <block>_pex.spice, <block>_blocks.gds,
+pex.json) are published from the run folder by renaming each file into place under the block's lock
+(layout.publish): never removed, never seen half written. The run folder stays (`extract` returns it as run_dir:
+Magic's .ext files are there).
 """
 from __future__ import annotations
 
 import json
 import re
-import shutil
-import subprocess
 import time
 from pathlib import Path
 
-from . import env, layout, pexcouple
+from . import env, layout, pexcouple, runs
 from .pexcouple import cards as _cards, value as _value
 
 MAGICRC = env.KIT / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
@@ -62,24 +66,32 @@ ly.write(dst)
 
 
 def pex_dir(block: str) -> Path:
+    """The product folder of a block's extraction (read by igalo/postlayout.py); written only by `extract`'s
+    publication."""
     return env.BUILD / "pex" / block
 
 
 def prepare(gds: Path, out: Path, keep: list) -> Path:
-    """The GDS with every non-block cell flattened into its block (step 1)."""
+    """The GDS with every non-block cell flattened into its block (step 1), written in out's folder (the caller's
+    run folder, where the flattening runs)."""
+    out = Path(out).resolve()
     out.parent.mkdir(parents=True, exist_ok=True)
     script = out.parent / "flatten.py"
     script.write_text(_FLATTEN)
-    p = subprocess.run([layout._python(), str(script), str(gds), str(out), ",".join(keep)],
-                       capture_output=True, text=True)
+    p = runs.tool([layout._python(), str(script), str(Path(gds).resolve()), str(out), ",".join(keep)], out.parent,
+                  hung_after=runs.HUNG_SHORT, what="flattening the device cells (klayout.db)")
     if p.returncode != 0 or not out.exists():
         raise layout.LayoutError(f"flattening the device cells failed: {p.stderr[-800:]}")
     return out
 
 
-def magic(gds: Path, top: str, run_dir: Path, spice: str, rc: bool | str = True, timeout: float = 1800) -> Path:
+def magic(gds: Path, top: str, run_dir: Path, spice: str, rc: bool | str = True,
+          hung_after: float = runs.HUNG_LONG) -> Path:
     """Magic extraction of the top cell of gds into run_dir/spice; rc=False: devices and nets only (for LVS);
-    rc="c": capacitance with every coupling capacitor, no resistance (igalo/pexcouple.py, step 2b)."""
+    rc="c": capacitance with every coupling capacitor, no resistance (igalo/pexcouple.py, step 2b). run_dir: a
+    folder of this run alone (a subfolder of a runs.new_dir folder): Magic's cwd and HOME."""
+    run_dir = Path(run_dir).resolve()
+    gds = Path(gds).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     for f in run_dir.glob("*.ext"):
         f.unlink()
@@ -95,9 +107,8 @@ def magic(gds: Path, top: str, run_dir: Path, spice: str, rc: bool | str = True,
     lines += [f"ext2spice -o {spice}", "quit -noprompt"]
     tcl = run_dir / f"{Path(spice).stem}.tcl"
     tcl.write_text("\n".join(lines) + "\n")
-    e = layout._env()
-    p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(tcl)], cwd=run_dir, env=e,
-                       capture_output=True, text=True, timeout=timeout)
+    p = runs.tool(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(tcl)], run_dir, hung_after=hung_after,
+                  env_=layout._env(), what=f"magic extraction of {top}")
     log = p.stdout + p.stderr
     (run_dir / f"{Path(spice).stem}.log").write_text(log)
     out = run_dir / spice
@@ -346,8 +357,7 @@ def _pass_iv(cell_text: str, corner, tag: str, lump: tuple | None = None, vg: tu
     VOUT 1.2 (triode, the dropout region)."""
     import numpy as np
     from . import ngspice
-    d = env.BUILD / "runs" / f"pexfit-{tag}"
-    d.mkdir(parents=True, exist_ok=True)
+    d = runs.new_dir(f"pexfit-{tag}")        # the deck, its include and its wrdata files: this run's alone
     inc = d / "pass.spice"
     inc.write_text(".option rshunt=1e12\n" + (lump_pass(cell_text, *lump) if lump else cell_text))
     vg_lo, vg_hi, vg_step = vg
@@ -369,7 +379,7 @@ echo IGALO done=1
 .endc
 .end
 """
-    ngspice.run(deck, "pexfit", expect=("done",), timeout=1800)
+    ngspice.run(deck, "pexfit", rundir=d, expect=("done",), hung_after=runs.HUNG_LONG)
     sat, tri = np.loadtxt(d / "sat.txt"), np.loadtxt(d / "tri.txt")
     return {"vg": sat[:, 0], "i_sat": sat[:, 1], "vin": tri[:, 0], "i_tri": tri[:, 1]}
 
@@ -426,19 +436,19 @@ def reduced(full: Path, out: Path, corner) -> dict:
     vss = reduce(text, {"*": ["VSS"]})
     red = reduce(text, COLLAPSE)
     fit = fit_pass(subckt_text(vss, "ldo_pass"), subckt_text(red, "ldo_pass"), corner)
-    out.write_text(lump_pass(red, fit["rd"], fit["rs"]))
+    runs.write_atomic(out, lump_pass(red, fit["rd"], fit["rs"]))     # out may be a product others read: whole
     return fit
 
 
 # ------------------------------------------------------------------------------------------------ flows
 def extract(block: str = "ldo_nmos_db", gds: Path | None = None) -> dict:
-    """Steps 1-3 for a block whose GDS igalo.layout built (build/layout/<block>/); returns paths, times, counts."""
-    src = Path(gds or env.BUILD / "layout" / block / f"{block}.gds")
+    """Steps 1-3 for a block whose GDS igalo.layout built (build/layout/<block>/, or `gds` with its <block>.json
+    beside it), in a run folder of its own, then published into pex_dir(block) (<block>_pex.spice,
+    <block>_blocks.gds, pex.json: renamed into place under the block's lock). Returns paths (netlist: the
+    published one; run_dir: the run folder, with Magic's .ext files under magic/), times (shown only), counts."""
+    src = Path(gds or layout.layout_dir(block) / f"{block}.gds")
     cells = json.loads((src.parent / f"{block}.json").read_text())["cells"]
-    d = pex_dir(block)
-    if d.exists():
-        shutil.rmtree(d)
-    d.mkdir(parents=True)
+    d = runs.new_dir(f"pex-{block}")
     t0 = time.time()
     flat = prepare(src, d / f"{block}_blocks.gds", list(cells))
     rc = magic(flat, block, d / "magic", f"{block}_magic.spice", rc=True)
@@ -449,21 +459,28 @@ def extract(block: str = "ldo_nmos_db", gds: Path | None = None) -> dict:
     t1 = time.time()
     out = d / f"{block}_pex.spice"
     stats = schematic_form(raw, cells, block, out)
-    res = {"block": block, "netlist": str(out), "t_extract": t1 - t0, **stats,
+    dest = pex_dir(block)
+    res = {"block": block, "netlist": str(dest / out.name), "t_extract": t1 - t0, **stats,
            "coupling_restored_fF": round(sum(v["restored"] for v in cpl.values()) * 1e15, 1),
            "coupling_unmapped_fF": round(sum(v["unmapped"] for v in cpl.values()) * 1e15, 1)}
-    (d / "pex.json").write_text(json.dumps(res, indent=1))
-    return res
+    pub = d / "publish"              # the products, beside the run's other files (which stay in the run folder)
+    pub.mkdir()
+    for f in (out, flat):
+        (pub / f.name).write_bytes(f.read_bytes())
+    (pub / "pex.json").write_text(json.dumps(res, indent=1))
+    layout.publish(pub, dest, f"publish-pex-{block}")
+    return {**res, "run_dir": str(d), "run_netlist": str(out)}
 
 
 def lvs(block: str = "ldo_nmos_db") -> dict:
-    """netgen: Magic's devices-and-nets extraction of the same cells against the schematic (LVS reference CDL)."""
-    d = pex_dir(block)
-    src = env.BUILD / "layout" / block
-    flat = d / f"{block}_blocks.gds"
+    """netgen: Magic's devices-and-nets extraction of the same cells against the schematic (LVS reference CDL),
+    in a run folder of its own (the report's path is returned)."""
+    d = runs.new_dir(f"pexlvs-{block}")
+    src = layout.layout_dir(block)
+    flat = pex_dir(block) / f"{block}_blocks.gds"
     if not flat.exists():
         cells = json.loads((src / f"{block}.json").read_text())["cells"]
-        prepare(src / f"{block}.gds", flat, list(cells))
+        flat = prepare(src / f"{block}.gds", d / flat.name, list(cells))
     t0 = time.time()
     net = magic(flat, block, d / "magic_lvs", f"{block}_lvs.spice", rc=False)
     # the LVS reference (CDL) with the kit devices as subcircuit calls, as Magic writes them (netgen would read an
@@ -472,8 +489,8 @@ def lvs(block: str = "ldo_nmos_db") -> dict:
     ref.write_text("\n".join(("X" + ln) if ln[:1] in "MRC" else ln
                              for ln in (src / f"{block}.cdl").read_text().splitlines()) + "\n")
     report = d / "netgen.out"
-    p = subprocess.run(["netgen", "-batch", "lvs", f"{net} {block}", f"{ref} {block}", str(NETGEN_SETUP), str(report)],
-                       cwd=d, capture_output=True, text=True, timeout=900)
+    p = runs.tool(["netgen", "-batch", "lvs", f"{net} {block}", f"{ref} {block}", str(NETGEN_SETUP), str(report)], d,
+                  hung_after=runs.HUNG_LONG, what=f"netgen LVS of {block}")
     (d / "netgen.log").write_text(p.stdout + p.stderr)
     txt = report.read_text() if report.exists() else ""
     ok = "Circuits match uniquely." in txt and "Netlists do not match" not in txt

@@ -26,6 +26,8 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
+from . import runs
+
 GROUND = {"0", "VSS", "VSUBS", "GND"}
 _MULT = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
@@ -163,7 +165,7 @@ def restore(rc_spice: Path, c_spice: Path, out: Path, floor: float = 1e-17) -> d
                 lines.append(f"Ccpl{j} {a} {b} {v * 1e15:.6g}f")
             cur = None
         lines.append(c)
-    Path(out).write_text("\n".join(lines) + "\n")
+    runs.write_atomic(Path(out), "\n".join(lines) + "\n")   # a reader never sees half a netlist
     return stats
 
 

@@ -21,6 +21,7 @@ import time
 from pathlib import Path
 
 from . import corners, env, layout, pex, spec
+from . import runs as _runs      # `runs` names the clocked runs' letters below
 from . import reg_benches as rb
 
 TOP = "ldo_nmos_db"
@@ -64,13 +65,14 @@ def prepare(fresh: bool = False) -> dict:
         t0 = time.time()
         fit = pex.reduced(full, red, corners.corner("tt"))
         fit["t_fit"] = time.time() - t0
-        fit_f.write_text(json.dumps(fit, indent=1))
+        _runs.write_atomic(fit_f, json.dumps(fit, indent=1))
     fit = json.loads(fit_f.read_text())
     pre, pre_qs = rb.submission_netlists(env.REPO / "blocks" / TOP / "xschem", "postlayout-pre")
     out = {"pre": pre, "pre_qs": pre_qs, "full": full, "reduced": red, "fit": fit, "extract": x,
            **_area(gds), **t}
+    qd = _runs.new_dir("postlayout-qs")         # the quasi-static copies: this call's own, never build/pex's
     for k in ("full", "reduced"):
-        out[f"{k}_qs"] = rb.quasi_static(out[k], d / f"{TOP}_pex_{k}_qs.spice", caps=pre)
+        out[f"{k}_qs"] = rb.quasi_static(out[k], qd / f"{TOP}_pex_{k}_qs.spice", caps=pre)
     return out
 
 
@@ -84,15 +86,18 @@ def _area(gds: Path) -> dict:
 
 
 def quasi(qs: Path, tag: str, cl: list) -> dict:
-    """Quasi-static DC curves and loop gain (0, 2, 20 mA) at each corner, in the form of reg_benches.evaluate."""
+    """Quasi-static DC curves and loop gain (0, 2, 20 mA) at each corner, in the form of reg_benches.evaluate
+    (tag: a label of the caller's; every run has a folder of its own)."""
     il_lo = spec.row("load_step")["conditions"]["load"][0]
     loads = [0.0, il_lo, spec.limit("iload_max", "min")]
     res = {"dc": {}, "loop": {}}
     for c in cl:
-        for part, fn in (("dc", lambda: rb.dc_curves(qs, c, env.BUILD / "runs" / f"regdc-{tag}-{c.name}")),
+        for part, fn in (("dc", lambda: rb.dc_curves(qs, c)),
                          ("loop", lambda: {il: rb.loop(qs, c, il) for il in loads})):
             try:
                 res[part][c.name] = fn()
+            except _runs.Hung:         # a hung tool is an error of the run, never a design FAIL
+                raise
             except Exception as exc:   # a failed run is reported (and fails the checks), not hidden
                 res[part][c.name] = {"error": str(exc)}
     return res
@@ -103,6 +108,8 @@ def _clocked_one(inc: Path, caps: Path, c, part: str) -> dict:
         r = rb.run_a(inc, c, caps=caps) if part == "a" else rb.run_b(inc, c)
         r.pop("wave", None)
         return r
+    except _runs.Hung:
+        raise
     except Exception as exc:
         return {"error": str(exc)}
 
@@ -286,7 +293,7 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     cl = corners.corner_set(a.corners)
     out = run(a.net, a.clocked, cl, a.fresh, [x for x in a.clocked_corners.split(",") if x], a.jobs)
-    (env.BUILD / "pex" / "postlayout.json").write_text(json.dumps(_jsonable(out), indent=1))
+    _runs.write_atomic(env.BUILD / "pex" / "postlayout.json", json.dumps(_jsonable(out), indent=1))
     text = report(out, cl)
     if Path(a.report).resolve() == REPORT.resolve():
         from . import reports

@@ -21,15 +21,14 @@ instances of ldo_pass and clk_gen.
 from __future__ import annotations
 
 import hashlib
-import math
-import os
+import io
 import re
 from pathlib import Path
 
 import numpy as np
 import yaml
 
-from . import env, mc, ngspice, spec, xsch
+from . import env, mc, ngspice, runs, spec, xsch
 from .ldo_benches import double_injection, loop_measures, settle_time, ugf_pm
 
 REG_SCH = env.REPO / "blocks" / "ldo_nmos_db" / "xschem" / "ldo_nmos_db.sch"
@@ -42,7 +41,9 @@ def clock_period() -> float:
 
 
 def netlist(sch: Path, tag: str) -> Path:
-    return xsch.netlist(sch, env.BUILD / "netlist" / tag)
+    """Netlist a schematic into a folder of its own (runs.new_dir): two graders with one tag never write one file.
+    The clocked cache key (_digest) reads the netlist's circuit lines, never its path."""
+    return xsch.netlist(sch, runs.new_dir(f"netlist-{tag}"))
 
 
 # ---------------------------------------------------------------------------------------------------- netlist
@@ -115,9 +116,7 @@ def quasi_static(net: Path, out: Path, caps: Path | None = None) -> Path:
     body.append(f"RQSC qsc G {r_eq:.6g}")
     head = lines[s] + " G GP"
     new = lines[:s] + [head] + body + lines[e:]
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text("\n".join(new) + "\n")
-    return out
+    return runs.write_atomic(out, "\n".join(new) + "\n")   # a reader never sees half a netlist
 
 
 def bench_head(corner, vin_src: str, load: str, inc: Path, qs: bool) -> str:
@@ -139,33 +138,31 @@ IL vout 0 {load}
 
 
 # ----------------------------------------------------------------------------------------- quasi-static benches
-def dc_curves(qs: Path, corner, curves: Path | None = None) -> dict:
+def dc_curves(qs: Path, corner) -> dict:
     """VOUT and V_G over load 0-20 mA at the corner's VIN, and over VIN 1.2-1.65 V at no load and 20 mA.
     Returns vout_min/vout_max over the spec's VIN and load ranges, load_reg (V/A), line_reg (V/V, worst of the
-    two loads), dropout (V at 20 mA) and the curves."""
+    two loads), dropout (V at 20 mA) and the curves. The curves' files stay in the run's own folder."""
     vmin, vmax = spec.limit("vin", "min"), spec.limit("vin", "max")
     il_max = spec.limit("iload_max", "min")
     vdef = corner.vin
-    out = Path(curves) if curves else env.BUILD / "runs" / f"regdc-{corner.name}"
-    out.mkdir(parents=True, exist_ok=True)
     deck = f"""* DC curves, quasi-static, {corner.label()}
 {bench_head(corner, str(vdef), "0", qs, True)}
 .control
 dc IL 0 {il_max} {il_max / 80}
-wrdata {out}/load.txt v(vout) v(fbd) v(xdut.h) v(xdut.vb)
+wrdata load.txt v(vout) v(fbd) v(xdut.h) v(xdut.vb)
 dc IL 0 {2 * il_max} {il_max / 40}
-wrdata {out}/loadx.txt v(vout)
+wrdata loadx.txt v(vout)
 alter IL dc = 0
 dc VIN 1.2 {vmax} 0.005
-wrdata {out}/line0.txt v(vout) v(fbd)
+wrdata line0.txt v(vout) v(fbd)
 alter IL dc = {il_max}
 dc VIN 1.2 {vmax} 0.005
-wrdata {out}/line20.txt v(vout) v(fbd) v(xdut.h)
+wrdata line20.txt v(vout) v(fbd) v(xdut.h)
 echo IGALO done=1
 .endc
 .end
 """
-    ngspice.run(deck, "regdc", expect=("done",), exact_op=True)
+    out = ngspice.run(deck, "regdc", expect=("done",), exact_op=True).rundir
     ld = np.loadtxt(out / "load.txt")
     l0 = np.loadtxt(out / "line0.txt")
     l2 = np.loadtxt(out / "line20.txt")
@@ -199,10 +196,11 @@ echo IGALO done=1
     return res
 
 
-def loop(qs: Path, corner, il: float, vin: float | None = None, bode: Path | None = None) -> dict:
-    """Loop gain of the quasi-static regulator with the Lab 2 probe at the amplifier input."""
+def loop(qs: Path, corner, il: float, vin: float | None = None, bode: bool = False) -> dict:
+    """Loop gain of the quasi-static regulator with the Lab 2 probe at the amplifier input. bode: also return the
+    Bode curve as 'bode', the columns of ngspice's wrdata (f, |T| dB, f, phase deg)."""
     vin = corner.vin if vin is None else vin
-    save = f"wrdata {bode} tdb tph" if bode else ""
+    save = "wrdata bode.txt tdb tph" if bode else ""
     deck = f"""* loop gain of ldo_nmos_db (quasi-static), {corner.label()}, load {il:g} A
 {bench_head(corner, str(vin), str(il), qs, True)}
 .control
@@ -215,8 +213,12 @@ echo IGALO vh=$&v(xdut.h)
 .endc
 .end
 """
-    v = ngspice.run(deck, "regloop", expect=("vout", "a0", "ugf"), exact_op=True).values
-    return {"vout": v["vout"], "vg": v["vg"], "vh": v["vh"], "a0": v["a0"], **ugf_pm(v)}
+    sim = ngspice.run(deck, "regloop", expect=("vout", "a0", "ugf"), exact_op=True)
+    v = sim.values
+    out = {"vout": v["vout"], "vg": v["vg"], "vh": v["vh"], "a0": v["a0"], **ugf_pm(v)}
+    if bode:
+        out["bode"] = np.loadtxt(sim.rundir / "bode.txt")
+    return out
 
 
 def vout_mc(qs: Path, corner, seed_list: list, il: float = 0.0) -> list:
@@ -245,45 +247,90 @@ SIGNALS = ("v(vout) v(xdut.g) v(xdut.h) v(xdut.vb) i(VIN) v(vin) v(xdut.p1n) v(x
            "v(xdut.p2p)")
 
 
-def transient(inc: Path, corner, vin_src: str, il_src: str, t_stop: float, tag: str) -> dict:
+class _Default:
+    """The default of transient's `cache`: build/cache/reg (a sentinel, since None means never cached)."""
+
+    def __repr__(self) -> str:
+        return "DEFAULT"
+
+
+DEFAULT = _Default()
+
+
+def cache_dir_default() -> Path:
+    return env.BUILD / "cache" / "reg"
+
+
+def transient(inc: Path, corner, vin_src: str, il_src: str, t_stop: float, tag: str, *,
+              cache: Path | None | _Default = DEFAULT, allow_run: bool = True) -> dict:
     """One clocked transient from VIN = 0 (uic: every node, C_S included, starts discharged). Returns arrays
-    t, vout, g, h, vb, iin, vin, p1n."""
-    # A clocked run costs 10-30 min: its waveform is kept in build/cache under a digest of what decides it (the
+    t, vout, g, h, vb, iin, vin, p1n.
+
+    cache: the folder of the .npy cache (default build/cache/reg); None: never cached (the behavioural model's
+    fitting runs, whose circuits change at every step). allow_run=False: a run that is not in the cache raises
+    LookupError instead of starting (15-40 min each; the lead engineer's runs fill the cache)."""
+    # A clocked run costs 10-30 min: its waveform is kept in the cache under a digest of what decides it (the
     # netlist's circuit lines, the bench and the corner), so that the grader, the datasheet and the tests share
-    # one run of the same circuit. Any change to the circuit or the bench gives a new digest. The digest also
-    # names the raw output, so runs of other circuits at the same corner never write the same file.
-    key = _digest(inc, bench_head(corner, vin_src, il_src, inc, False), tag, t_stop)
-    cache = env.BUILD / "cache" / "reg" / f"{key}.npy"
-    wave = env.BUILD / "runs" / f"reg-{tag}-{corner.name}-{key}.txt"
-    wave.parent.mkdir(parents=True, exist_ok=True)
-    if cache.exists():
-        return _waves(np.load(cache))
+    # one run of the same circuit. Any change to the circuit or the bench gives a new digest. Each run writes its
+    # waveform into its own run folder (runs.new_dir, through ngspice.run), never a shared file; the cache file
+    # is written whole (temporary file and rename) and never deleted. Two identical runs started at once: the
+    # second waits on the key's lock and then reads the first's cache.
+    head = bench_head(corner, vin_src, il_src, inc, False)
+    key = _digest(inc, head, tag, t_stop)
+    cache_dir = cache_dir_default() if isinstance(cache, _Default) else (Path(cache) if cache is not None else None)
+    if cache_dir is None:
+        if not allow_run:
+            raise LookupError(f"clocked run {tag} at {corner.name} is not cached (no cache asked for); "
+                              "run it with allow_run=True")
+        return _waves(_clocked_run(head, corner, t_stop, tag))
+    f = cache_dir / f"{key}.npy"
+    if f.exists():
+        return _waves(np.load(f))
+    if not allow_run:
+        shown = f.relative_to(env.REPO) if f.is_relative_to(env.REPO) else f
+        raise LookupError(f"clocked run {tag} at {corner.name} is not cached ({shown}); "
+                          "run `make grade-04` or pass --run to start it here")
+    with runs.file_lock(cache_dir / f"{key}.lock"):
+        if f.exists():                          # an identical run finished while this one waited for the lock
+            return _waves(np.load(f))
+        d = _clocked_run(head, corner, t_stop, tag)
+        _save_atomic(f, d)
+    return _waves(d)
+
+
+def _clocked_run(head: str, corner, t_stop: float, tag: str) -> np.ndarray:
+    """The clocked transient itself, through the integration fallbacks; each attempt in its own run folder.
+    Returns the wrdata columns (the waveform's text file is deleted once read: 50 MB a run)."""
     last = None
     for opts, step in INTEGRATION:
         deck = f"""* ldo_nmos_db clocked transient {tag}, {corner.label()}
-{bench_head(corner, vin_src, il_src, inc, False)}
+{head}
 {opts}
 .control
 tran {step} {t_stop} uic
-wrdata {wave} {SIGNALS}
+wrdata wave.txt {SIGNALS}
 echo IGALO done=1
 .endc
 .end
 """
         try:
-            ngspice.run(deck, f"reg{tag}", expect=("done",), timeout=7200)
+            sim = ngspice.run(deck, f"reg{tag}", expect=("done",), hung_after=runs.HUNG_CLOCKED)
             break
         except ngspice.SimError as exc:
             last = exc
     else:
         raise last
+    wave = sim.rundir / "wave.txt"
     d = np.loadtxt(wave)
-    cache.parent.mkdir(parents=True, exist_ok=True)
-    part = cache.with_suffix(f".{os.getpid()}.part.npy")
-    np.save(part, d)
-    part.replace(cache)
-    wave.unlink()                               # the cache holds it now (50 MB of text per run)
-    return _waves(d)
+    wave.unlink()                               # the caller or the cache holds it now; the folder is this run's
+    return d
+
+
+def _save_atomic(path: Path, d: np.ndarray) -> None:
+    """np.save written whole (runs.write_atomic): a reader sees no file or the whole one."""
+    buf = io.BytesIO()
+    np.save(buf, d)
+    runs.write_atomic(path, buf.getvalue())
 
 
 def _digest(inc: Path, head: str, *rest) -> str:
@@ -388,8 +435,10 @@ def fit_tones(w: dict, key: str, t0: float, t1: float, freqs: list) -> dict:
     return out
 
 
-def run_a(inc: Path, corner, caps: Path | None = None) -> dict:
-    """Clocked run A, the block as drawn, from VIN = 0 (uic: C_S discharged), no load:
+def run_a(inc: Path, corner, caps: Path | None = None, *, cache: Path | None | _Default = DEFAULT,
+          allow_run: bool = True) -> dict:
+    """Clocked run A, the block as drawn, from VIN = 0 (uic: C_S discharged), no load (cache, allow_run: those
+    of transient):
       0-1 us     VIN 0 -> corner VIN: start-up; t_s from V_GH's settling
       50-60 us   steady state at no load: clock ripple, Iq, VOUT
       60 us      2 mA; 65 us 2 -> 20 mA in the row's edge; 70 us back to 2 mA; end 75 us"""
@@ -399,7 +448,8 @@ def run_a(inc: Path, corner, caps: Path | None = None) -> dict:
     T = TA
     il = _pwl([(0, 0), (T["l2"], 0), (T["l2"] + tr, i_lo), (T["up"], i_lo), (T["up"] + tr, i_hi), (T["dn"], i_hi),
                (T["dn"] + tr, i_lo)])
-    W = transient(inc, corner, _pwl([(0, 0), (1e-6, corner.vin)]), il, T["end"], "a")
+    W = transient(inc, corner, _pwl([(0, 0), (1e-6, corner.vin)]), il, T["end"], "a", cache=cache,
+                  allow_run=allow_run)
     ss0, ss1 = T["ss"], T["ss"] + WINDOW
     r = {"vin": corner.vin, "startup": startup_time(W, T["l2"]), "t_clk": clock_period_measured(W, ss0, ss1),
          "ripple_light": ripple(W, ss0, ss1), "iq_light": _mean(W, "iin", ss0, ss1),
@@ -418,8 +468,8 @@ def run_a(inc: Path, corner, caps: Path | None = None) -> dict:
     return r
 
 
-def run_b(inc: Path, corner) -> dict:
-    """Clocked run B, twice side by side, from VIN = 0 at 20 mA:
+def run_b(inc: Path, corner, *, cache: Path | None | _Default = DEFAULT, allow_run: bool = True) -> dict:
+    """Clocked run B, twice side by side, from VIN = 0 at 20 mA (cache, allow_run: those of transient):
       0-1 us      VIN 0 -> corner VIN: start-up at full load
       20-140 us   a 20 mV tone at 10 kHz and at 1 MHz on VIN, the 1 MHz one in opposite phase in the two runs
                   (the clock runs at ~1 MHz, so the tone cannot be told from it by frequency: the difference of
@@ -439,7 +489,8 @@ def run_b(inc: Path, corner) -> dict:
                     (T["ls2"] + 1e-6, vin)])
         src += (f"\nVT1 vint1 vint2 SIN(0 {TONE} {F_LOW} {T['tone']})"
                 f"\nVT2 vint2 0 SIN(0 {sign * TONE} {F_HIGH} {T['tone']})")
-        return transient(inc, corner, src, str(i_hi), T["end"] if sign > 0 else T["ls"], f"b{'p' if sign > 0 else 'm'}")
+        return transient(inc, corner, src, str(i_hi), T["end"] if sign > 0 else T["ls"],
+                         f"b{'p' if sign > 0 else 'm'}", cache=cache, allow_run=allow_run)
 
     with ThreadPoolExecutor(2) as ex:
         W, M = list(ex.map(one, (1, -1)))
@@ -495,7 +546,7 @@ def evaluate(sub: Path, tag: str, corner_list: list, parts=("dc", "loop", "a", "
     jobs = []
     for c in corner_list:
         if "dc" in parts:
-            jobs.append(("dc", c.name, lambda c=c: dc_curves(qs, c, env.BUILD / "runs" / f"regdc-{tag}-{c.name}")))
+            jobs.append(("dc", c.name, lambda c=c: dc_curves(qs, c)))
         if "loop" in parts:
             jobs.append(("loop", c.name, lambda c=c: {il: loop(qs, c, il) for il in loads}))
         cc = clocked_corners or {}

@@ -29,7 +29,7 @@ from pathlib import Path
 import numpy as np
 import yaml
 
-from . import corners as crn, env, ngspice
+from . import corners as crn, env, ngspice, runs
 
 ROWS = 16
 MUX = 2                 # physical columns per data bit (2:1 column multiplexer)
@@ -386,7 +386,7 @@ def evaluate(data: np.ndarray, names: list[str], ops: list[Op], cols: int, timin
 
 
 def run(netlist: str, corner: crn.Corner, cols: int, which: tuple | None = None, tag: str = "sram",
-        probe_cols: tuple | None = None, timeout: float = 1800.0, array: Extracted | None = None,
+        probe_cols: tuple | None = None, hung_after: float = runs.HUNG_LONG, array: Extracted | None = None,
         macro: Extracted | None = None, addrs: tuple | None = None) -> Result:
     timing = spec()["timing"]
     ops = patterns(cols, which=tuple(which or spec()["patterns"]), addrs=addrs)
@@ -400,7 +400,7 @@ def run(netlist: str, corner: crn.Corner, cols: int, which: tuple | None = None,
     for solver, t_max in (("klu", None), ("klu", timing["t_max"] / 2), ("sparse", timing["t_max"] / 4)):
         deck = bench(netlist, corner, cols, ops, timing, probe_cols=tuple(sorted(set(probe_cols))), solver=solver,
                      t_max=t_max, array=array, macro=macro)
-        r = ngspice.run(deck, name=f"{tag}-{corner.name}", timeout=timeout, expect=("done",))
+        r = ngspice.run(deck, name=f"{tag}-{corner.name}", hung_after=hung_after, expect=("done",))
         f = r.rundir / "sram.dat"
         names = f.read_text().split("\n", 1)[0].split()
         data = np.loadtxt(f, skiprows=1)
@@ -411,7 +411,7 @@ def run(netlist: str, corner: crn.Corner, cols: int, which: tuple | None = None,
         raise ngspice.SimError(f"{tag} {corner.name}: the transient stopped at {data[-1, 0] * 1e9:.1f} ns of "
                                f"{t_stop * 1e9:.1f} ns ({why[0] if why else 'see log'}; {r.rundir})")
     res = evaluate(data, names, ops, cols, timing, vdd(corner), corner.name)
-    res.runtime = time.time() - t0
+    res.runtime = time.time() - t0          # shown in reports only: no verdict reads it
     return res
 
 
@@ -692,30 +692,42 @@ def main(argv=None) -> int:
                     help=f"long: do not merge the verdicts into {LONG_REPORT.name} (committed)")
     a = ap.parse_args(argv)
     ok = True
-    out = env.BUILD / "sram" / "layout"
+    out = env.BUILD / "sram" / "layout"     # the product of `layout` (read by `long --extracted`): published whole
     if a.what == "long-report":
         print(f"wrote {write_long_report([])}")
         return 0
     if a.what == "layout":
-        files = write_layout(out)
+        # built, checked and extracted in run folders of this run's own; then published into build/sram/layout
+        # (each file renamed into place under a lock: a reader sees the old file or the new one, never a part)
+        work = runs.new_dir("sram-layout")
+        files = write_layout(work)
         t0 = time.time()
-        mac = write_macro(out, cols=16)
+        mac = write_macro(work, cols=16)
         files["sram16x16"] = mac["gds"]
-        rows = {"build_macro_s": time.time() - t0, "macro": mac["meta"]}
+        rows = {"build_macro_s": time.time() - t0, "macro": mac["meta"]}      # times: shown only
+        pub = work / "publish"
         for cell in ("bitcell", "sram_array16x16", "sram16x16"):
             cdl_file = mac["cdl"] if cell == "sram16x16" else files["cdl"]
             t0 = time.time()
-            d = layout.drc(files[cell], out / f"drc_{cell}", run_mode="flat")   # same deck, 6x faster here
+            d = layout.drc(files[cell], runs.new_dir(f"drc-{cell}"), run_mode="flat")   # same deck, 6x faster here
             t1 = time.time()
-            r = layout.lvs(files[cell], cdl_file, out / f"lvs_{cell}", cell)
+            r = layout.lvs(files[cell], cdl_file, runs.new_dir(f"lvs-{cell}"), cell)
             t2 = time.time()
+            for f in r.run_dir.glob("*_extracted.cir"):     # the extracted netlist `long --extracted` simulates
+                (pub / f"lvs_{cell}").mkdir(parents=True, exist_ok=True)
+                (pub / f"lvs_{cell}" / f.name).write_bytes(f.read_bytes())
             print(f"{cell}: DRC {'clean' if not d else d} ({t1 - t0:.0f} s); {r.summary()} ({t2 - t1:.0f} s)",
                   flush=True)
             rows[cell] = {"drc": d, "lvs": r.match, "reasons": r.reasons, "t_drc_s": t1 - t0, "t_lvs_s": t2 - t1}
             ok &= not d and r.match and not any(r.reasons.values())
         bb = mac["meta"]["bbox"]
         print(f"sram16x16 macro: {bb[2] - bb[0]:.1f} x {bb[3] - bb[1]:.1f} um = {mac['meta']['area_um2'] * 1e-6:.4f} mm2")
-        (out / "signoff.json").write_text(json.dumps(rows, indent=1, default=str))
+        for f in work.iterdir():
+            if f.is_file():
+                (pub / f.name).write_bytes(f.read_bytes())
+        (pub / "signoff.json").write_text(json.dumps(rows, indent=1, default=str))
+        layout.publish(pub, out, "publish-sram-layout")
+        print(f"published into {out}")
     else:
         import threading
         from . import verdicts as vd
@@ -741,7 +753,7 @@ def main(argv=None) -> int:
         def one(c):
             try:
                 r = run(net, c, a.cols, which=which, tag=f"sram-long{a.cols}" + ("-ext" if mac else ""),
-                        timeout=7200, macro=mac)
+                        macro=mac)
                 print(report(r, limit=1000), flush=True)
                 vs = result_verdicts(r, fig, view, check, form, times=("t_read",) if mac else ("t_read", "t_write"))
             except (ngspice.SimError, ValueError, OSError) as exc:

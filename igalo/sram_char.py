@@ -31,7 +31,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import corners as crn, env, mc, ngspice, sram
+from . import corners as crn, env, mc, ngspice, runs, sram
 
 SQ2 = math.sqrt(2.0)
 
@@ -214,7 +214,7 @@ class Butterfly:
 def butterflies(netlist: str, corner: crn.Corner, vdds: list, seeds: list | None = None, tag: str = "bf",
                 points: int = 240, modes: tuple = ("hold", "read")) -> list[Butterfly]:
     deck = butterfly_deck(netlist, corner, vdds, seeds, points, modes)
-    r = ngspice.run(deck, f"{tag}-{corner.name}", expect=("done",), timeout=1800)
+    r = ngspice.run(deck, f"{tag}-{corner.name}", expect=("done",), hung_after=runs.HUNG_LONG)
     out = []
     for k, sd in enumerate(seeds or [None]):
         for j, v in enumerate(vdds):
@@ -295,7 +295,8 @@ def evaluate_write(d: np.ndarray) -> dict:
 
 def write_trips(netlist: str, corner: crn.Corner, v: float, seeds: list | None = None, tag: str = "wr",
                 keep_wave: bool = False) -> list[WriteTrip]:
-    r = ngspice.run(write_deck(netlist, corner, v, seeds), f"{tag}-{corner.name}", expect=("done",), timeout=1800)
+    r = ngspice.run(write_deck(netlist, corner, v, seeds), f"{tag}-{corner.name}", expect=("done",),
+                    hung_after=runs.HUNG_LONG)
     out = []
     for k, sd in enumerate(seeds or [None]):
         d = _load(r.rundir / f"wr_{k}.dat")

@@ -50,7 +50,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import corners as crn, env, ngspice, sram
+from . import corners as crn, env, ngspice, runs, sram
 
 NAME = "sram16x16"
 COLS = 16                         # physical columns
@@ -198,8 +198,8 @@ def deck(netlist: str, corner: crn.Corner, cycles: list, clk_edge: float, a: lis
     return "\n".join(lines) + "\n"
 
 
-def simulate(dk: str, name: str, timeout: float = 3600.0) -> tuple[np.ndarray, dict]:
-    r = ngspice.run(dk, name=name, timeout=timeout, expect=("done",))
+def simulate(dk: str, name: str, hung_after: float = runs.HUNG_LONG) -> tuple[np.ndarray, dict]:
+    r = ngspice.run(dk, name=name, hung_after=hung_after, expect=("done",))
     f = r.rundir / "char.dat"
     names = f.read_text().split("\n", 1)[0].split()
     data = np.loadtxt(f, skiprows=1)
@@ -451,7 +451,8 @@ def leakage(netlist: str, corner: crn.Corner, tag: str = "lib") -> dict:
     lines += [f".temp {corner.temp}", ".options klu method=gear", ".control", "tran 10p 3n",
               "meas tran ileak avg i(VDD) from=2n to=3n", f"let pleak = -ileak * {v}",
               "echo IGALO pleak=$&pleak", "quit", ".endc", ".end"]
-    r = ngspice.run("\n".join(lines) + "\n", name=f"{tag}-leak-{corner.name}", expect=("pleak",), timeout=600)
+    r = ngspice.run("\n".join(lines) + "\n", name=f"{tag}-leak-{corner.name}", expect=("pleak",),
+                    hung_after=runs.HUNG_LONG)
     cells = sram.ROWS * COLS * cell_leakage(netlist, corner, tag)
     return {"total": cells + r.values["pleak"], "cells": cells, "periphery": r.values["pleak"]}
 
@@ -739,12 +740,12 @@ endmodule
 """
 
 
-def sta_check(lib: Path, out: Path) -> dict:
+def sta_check(lib: Path, out: Path | None = None) -> dict:
     """OpenSTA reads the .lib (read_liberty), links a netlist that instantiates the macro between ports and
     reports the clock-to-Q path to q[0] and the address setup path into A[0]. ok: no error or warning, both
-    paths found. Returns ok, log, q_rise (s), a_setup_slack (s)."""
-    import subprocess
-    out = Path(out)
+    paths found. Returns ok, log, q_rise (s), a_setup_slack (s). out: the run's folder (the caller's, its own;
+    default a new one): OpenSTA's cwd and HOME."""
+    out = Path(out) if out is not None else runs.new_dir(f"sta-{Path(lib).stem}")
     out.mkdir(parents=True, exist_ok=True)
     (out / "sram_top.v").write_text(TOP_V)
     tcl = f"""read_liberty {Path(lib).resolve()}
@@ -764,8 +765,7 @@ puts "IGALO_HOLD"
 report_checks -path_delay min -to [get_pins {{u_mem/A[0]}}] -digits 4
 """
     (out / "check.tcl").write_text(tcl)
-    p = subprocess.run(["sta", "-no_init", "-exit", "check.tcl"], cwd=out, capture_output=True, text=True,
-                       timeout=120)
+    p = runs.tool(["sta", "-no_init", "-exit", "check.tcl"], out, hung_after=runs.HUNG_SHORT, what="OpenSTA")
     log = p.stdout + p.stderr
     (out / "sta.log").write_text(log)
     res = {"ok": p.returncode == 0 and not re.search(r"^(Error|Warning)", log, re.M), "log": log}
@@ -923,7 +923,7 @@ def write(names: list | None = None) -> bool:
     for n, r in zip(names, results):
         reports.write(lib_file(n), liberty(r))
         print(f"wrote {lib_file(n)}")
-        checks[n] = chk = sta_check(lib_file(n), OUT / f"sta_{n}")
+        checks[n] = chk = sta_check(lib_file(n), runs.new_dir(f"sta-{n}"))
         print(f"  OpenSTA: {'accepted' if chk['ok'] else 'REFUSED'}; CLK->Q[0] rise {chk['q_rise'] * 1e12:.0f} ps, "
               f"A setup slack {chk['a_setup_slack'] * 1e9:.3f} ns")
         if not chk["ok"]:
@@ -963,7 +963,7 @@ def main(argv=None) -> int:
         def one(n):
             r = characterize(net, crn.corner(n), tag="sram-lib", seeds=seeds.get(n))
             r["seeded"] = bool(seeds.get(n))
-            results_file(n).write_text(json.dumps(r, indent=1))
+            runs.write_atomic(results_file(n), json.dumps(r, indent=1))      # read by `write`: whole or not at all
             print(f"{n}: characterized in {r['runtime']:.0f} s -> {results_file(n)}", flush=True)
         with ThreadPoolExecutor(max(1, a.jobs)) as ex:
             list(ex.map(one, names))

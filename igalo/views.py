@@ -1,7 +1,7 @@
 """Lab 6 / issue 7: the regulator's hand-over views other than the model (igalo/ldo_model.py): pins of the
 symbol, the schematic and the layout, the LEF written from the layout by Magic, and their agreement.
 
-  python -m igalo.views lef [--gds X.gds]   layout (generated into build/views/layout unless given) -> Magic
+  python -m igalo.views lef [--gds X.gds]   layout (generated into a run folder unless given) -> Magic
                                             `lef write` -> blocks/ldo_nmos_db/views/ldo_nmos_db.lef (written
                                             through igalo/reports.py: its last line is the digest stamp, a `#`
                                             comment), then the check
@@ -18,13 +18,12 @@ from __future__ import annotations
 import argparse
 import json
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import yaml
 
-from . import env, lytech
+from . import env, lytech, runs
 
 BLOCK = "ldo_nmos_db"
 BLOCK_DIR = env.REPO / "blocks" / BLOCK
@@ -63,15 +62,16 @@ def layout_info(gds: Path, top: str = BLOCK) -> dict:
     t = lytech.table()["layers"]
     metals = [k for k in t if "." not in k and f"{k}.text" in t]
     layers = {m: [t[f"{m}.text"], t.get(f"{m}.pin", t[f"{m}.text"])] for m in metals}
-    out = Path(gds).with_suffix(".pins.json")
+    out = runs.new_dir(f"lypins-{top}") / f"{top}.pins.json"     # never beside a GDS that others may read
     klayout_script(env.REPO / "igalo" / "lypins.py", gds=gds, top=top, out=out, layers=json.dumps(layers))
     return json.loads(out.read_text())
 
 
 def build_layout(out_dir: Path | None = None) -> Path:
-    """The regulator's GDS from its generator, into build/views/layout or out_dir (about 5 s; never committed)."""
+    """The regulator's GDS from its generator, into out_dir (the caller's) or a new run folder (about 5 s; never
+    committed)."""
     from .layout import build_block
-    return build_block(BLOCK, Path(out_dir or env.BUILD / "views" / "layout"))["gds"]
+    return build_block(BLOCK, Path(out_dir) if out_dir is not None else runs.new_dir("views-layout"))["gds"]
 
 
 # ------------------------------------------------------------------------------------------------ LEF
@@ -92,15 +92,12 @@ def write_lef(gds: Path, out: Path = LEF, top: str = BLOCK, pins: Path = PINS, i
     info = info or layout_info(gds, top)
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    work = env.BUILD / "views" / "magic" / f"{abs(hash(str(Path(out).resolve()))) % 10**8}"
-    work.mkdir(parents=True, exist_ok=True)
+    work = runs.new_dir(f"lef-{top}")            # Magic's folder: its cwd and HOME, this run's alone
     tmp = work / f"{top}.lef"
     script = work / "lef.tcl"
     script.write_text(magic_script(Path(gds).resolve(), top, info["bbox"], pin_table(pins), tmp))
-    if tmp.exists():
-        tmp.unlink()
-    p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(script)], cwd=work,
-                       env=env.sim_env(), capture_output=True, text=True, timeout=600)
+    p = runs.tool(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(script)], work,
+                  hung_after=runs.HUNG_SHORT, what="magic lef write")
     if not tmp.exists():
         raise RuntimeError(f"magic wrote no LEF (exit {p.returncode}): {(p.stdout + p.stderr)[-1500:]}")
     # Magic's header carries no date. The committed LEF goes through igalo/reports.py: its last line is the digest
@@ -110,7 +107,7 @@ def write_lef(gds: Path, out: Path = LEF, top: str = BLOCK, pins: Path = PINS, i
     if out.resolve() == LEF.resolve():
         reports.write(out, tmp.read_text())
     else:
-        out.write_text(tmp.read_text())
+        runs.write_atomic(out, tmp.read_text())
     return out
 
 

@@ -8,11 +8,10 @@ Pin offsets are those of the kit symbols (sg13g2_pr/*.sym). The result opens in 
 from __future__ import annotations
 
 import shutil
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import env
+from . import env, runs
 
 # pin name -> (x, y) offset from the instance origin, for rotation 0 (kit symbols)
 PINS = {
@@ -136,7 +135,10 @@ def symbol(pins_left: list, pins_right: list, text: str = "@symname") -> str:
 
 
 def netlist(sch: Path, out_dir: Path, subckt: bool = True) -> Path:
-    """Netlist a schematic headless from its own folder (local symbols resolve there)."""
+    """Netlist a schematic headless from its own folder (local symbols resolve there) into out_dir, a folder of
+    the caller's (a run folder of its own: two netlists of one schematic never share it). xschem keeps its
+    settings and recent-files list in ~/.xschem: HOME is a fresh run folder, so a run never writes the user's
+    HOME nor another run's (igalo/runs.py); it holds a simulator slot while it runs."""
     sch = Path(sch).resolve()
     out_dir = Path(out_dir).resolve()
     out_dir.mkdir(parents=True, exist_ok=True)
@@ -149,9 +151,10 @@ def netlist(sch: Path, out_dir: Path, subckt: bool = True) -> Path:
     if subckt:  # netlist the cell as a .subckt (as CACE does), so benches can instantiate it
         tcl += "; set top_is_subckt 1"
     cmd += ["--tcl", tcl]
-    proc = subprocess.run(cmd + [sch.name], cwd=sch.parent, env=env.sim_env(), capture_output=True, text=True,
-                          timeout=120)
     spice = out_dir / (sch.stem + ".spice")
+    spice.unlink(missing_ok=True)      # a netlist left by an earlier run in the folder never passes for this one's
+    proc = runs.tool(cmd + [sch.name], sch.parent, hung_after=runs.HUNG_SHORT,
+                     home=runs.new_dir(f"xschem-{sch.stem}"), what=f"xschem {sch.name}")
     if proc.returncode != 0 or not spice.exists():
         raise RuntimeError(f"xschem could not netlist {sch}: exit {proc.returncode}\n{proc.stderr[-1500:]}")
     return spice

@@ -41,11 +41,22 @@ def test_missing_result_is_an_error():
         ngspice.run(deck, "nores", expect=("x",))
 
 
-def test_timeout_is_an_error():
-    deck = ("* long\nR1 a b 1k\nC1 b 0 1n\nV1 a 0 SIN(0 1 1e9)\n.control\ntran 1p 1m\necho IGALO x=1\n"
-            ".endc\n.end\n")
-    with pytest.raises(ngspice.SimError, match="did not finish"):
-        ngspice.run(deck, "slow", expect=("x",), timeout=1.0)
+def test_a_run_past_its_count_bound_is_an_error_and_one_inside_it_passes():
+    """Runs are bounded by counts, not seconds (issue 18): a transient needs about tstop/tmax accepted points;
+    with a bound under that it is stopped and is a SimError that names the bound, with a bound above it runs
+    whatever the machine's load."""
+    deck = ("* bounded\nR1 a b 1k\nC1 b 0 1n\nV1 a 0 SIN(0 1 1e6)\n.control\ntran 1n 20u\n"
+            "let npts = length(time)\necho IGALO n=$&npts\n.endc\n.end\n")
+    ok = ngspice.run(deck, "bounded", expect=("n",), max_points=100000)
+    n = int(ok.values["n"])
+    assert 20000 <= n < 100000                    # 20 us at a 1 ns maximum step: at least 20 000 points
+    with pytest.raises(ngspice.SimError, match=r"count bound of 5000 time points") as e:
+        ngspice.run(deck, "bounded", expect=("n",), max_points=5000)
+    assert "did not finish" not in str(e.value)
+    # just inside and just past the run's own count
+    ngspice.run(deck, "bounded", expect=("n",), max_points=n + 1)
+    with pytest.raises(ngspice.SimError, match="count bound"):
+        ngspice.run(deck, "bounded", expect=("n",), max_points=n - 1)
 
 
 def test_monte_carlo_is_repeatable_whatever_the_split_and_has_spread():

@@ -1,10 +1,9 @@
 """Lab 1 grader: passes the reference, fails the untouched template, and fails each planted fault for its reason."""
-import subprocess
 import sys
 
 import pytest
 
-from igalo import env, grading, student, unmet, verdicts
+from igalo import grading, runs, student, unmet, verdicts
 
 LAB = grading.lab_dir("01")
 FAULTS = grading.load_faults("01")
@@ -42,6 +41,7 @@ def test_plant_refuses_an_edit_that_does_not_match_once(tmp_path):
 
 
 def test_unbuilt_lab_exits_2():
-    r = subprocess.run([sys.executable, "-m", "igalo.grading", "grade", "09"], capture_output=True, text=True,
-                       cwd=env.REPO)
+    # the grader's command line in a run folder of its own (HOME there too); it exits before any simulator starts
+    r = runs.tool([sys.executable, "-m", "igalo.grading", "grade", "09"], cwd=runs.new_dir("grade-09"),
+                  hung_after=runs.HUNG_SHORT)
     assert r.returncode == 2 and "not built yet" in r.stdout

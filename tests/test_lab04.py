@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 import pytest
 
-from igalo import env, grading, reg_benches as rb, student, unmet, verdicts
+from igalo import grading, reg_benches as rb, student, unmet, verdicts
 
 FAULTS = grading.load_faults("04")
 
@@ -40,7 +40,7 @@ def test_tone_fit_recovers_known_tones_under_drift_and_a_clock():
 
 def test_quasi_static_copy_breaks_the_loop_at_the_gate_and_averages_the_sc_network():
     net = rb.netlist(rb.REG_SCH, "test-qs")
-    qs = rb.quasi_static(net, env.BUILD / "netlist" / "test-qs" / "qs.spice").read_text()
+    qs = rb.quasi_static(net, net.parent / "qs.spice").read_text()
     head = next(ln for ln in qs.splitlines() if ln.lower().startswith(".subckt ldo_nmos_db "))
     assert head.split()[-2:] == ["G", "GP"]
     assert any(ln.split()[:3] == ["XXMN", "VIN", "GP"] or (ln.split()[-1] == "ldo_pass" and ln.split()[2] == "GP")

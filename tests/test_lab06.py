@@ -18,11 +18,10 @@ The clocked transistor-level runs (15-40 min each) are not run here: their figur
 """
 import json
 import math
-import subprocess
 
 import pytest
 
-from igalo import corners, env, grading, ldo_model, reports, student, unmet, verdicts, views
+from igalo import corners, env, grading, ldo_model, reports, runs, student, unmet, verdicts, views
 
 FAULTS = {f["name"]: f for f in grading.load_faults("06")}
 REF = json.loads(ldo_model.RESULTS.read_text())
@@ -76,8 +75,8 @@ def test_committed_lef_is_stamped_and_read_by_magic_and_openroad(tmp_path):
     (tmp_path / "or.tcl").write_text(
         f"read_lef {tech}\nread_lef {views.LEF}\nset m [[ord::get_db] findMaster {views.BLOCK}]\n"
         "puts \"OR [expr [$m getWidth]/1000.0] [expr [$m getHeight]/1000.0] [llength [$m getMTerms]]\"\nexit\n")
-    p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(tmp_path / "or.tcl")], cwd=tmp_path,
-                       capture_output=True, text=True, timeout=300)
+    p = runs.tool(["openroad", "-no_init", "-no_splash", "-exit", tmp_path / "or.tcl"], tmp_path,
+                  hung_after=runs.HUNG_SHORT, what="openroad read_lef")
     line = next((ln for ln in p.stdout.splitlines() if ln.startswith("OR ")), None)
     assert line and "ERROR" not in p.stdout + p.stderr, p.stdout[-2000:] + p.stderr[-2000:]
     w, h, n = line.split()[1:]
@@ -86,8 +85,8 @@ def test_committed_lef_is_stamped_and_read_by_magic_and_openroad(tmp_path):
         f"lef read {views.LEF}\nload {views.BLOCK}\nselect top cell\nset ports {{}}\n"
         "for {set i [port first]} {$i != -1} {set i [port $i next]} {lappend ports [port $i name]}\n"
         "puts \"MAGIC [lsort $ports]\"\nquit -noprompt\n")
-    p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(views.MAGICRC), str(tmp_path / "mg.tcl")],
-                       cwd=tmp_path, env=env.sim_env(), capture_output=True, text=True, timeout=300)
+    p = runs.tool(["magic", "-dnull", "-noconsole", "-rcfile", views.MAGICRC, tmp_path / "mg.tcl"], tmp_path,
+                  hung_after=runs.HUNG_SHORT, what="magic lef read")
     line = next((ln for ln in p.stdout.splitlines() if ln.startswith("MAGIC ")), None)
     assert line and line.split()[1:] == sorted(lf["pins"]), p.stdout[-2000:] + p.stderr[-2000:]
 

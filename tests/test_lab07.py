@@ -10,7 +10,7 @@ import dataclasses
 import numpy as np
 import pytest
 
-from igalo import corners, env, grading, layout, sram, unmet, verdicts
+from igalo import corners, grading, layout, sram, unmet, verdicts
 
 LAB = grading.lab_dir("07")
 FAULTS = grading.load_faults("07")
@@ -105,11 +105,12 @@ CI_FORM = "sram16x2 (CI form: every row, the periphery of the 16x16, one column 
 
 
 @pytest.fixture(scope="module")
-def lay():
+def lay(tmp_path_factory):
     """The bitcell; the whole macro in its CI form sram16x2 (every row, the periphery of the 16x16 -- ctrl,
     rowdec, coldec, one colmux and colio -- with one column pair); and the same macro with the planted BL0-BLB0
-    short."""
-    out = env.BUILD / "tests" / "lab07_layout"
+    short. In a folder of this test session's own (never shared with another session running at once); the
+    DRC and LVS runs below each take a new folder in it."""
+    out = tmp_path_factory.mktemp("lab07_layout")
     ref = sram.write_layout(out / "ref", cols=2)
     macro = sram.write_macro(out / "macro", cols=2)
     bad = sram.write_macro(out / "macro_short", cols=2, fault="short_bl0")

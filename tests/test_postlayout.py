@@ -9,7 +9,7 @@ parasitic (10 ohm more in the pass device's source wiring, 200 mV at 20 mA) must
 """
 import pytest
 
-from igalo import corners, env, pex, postlayout, spec, unmet
+from igalo import corners, pex, postlayout, spec, unmet
 from igalo import reg_benches as rb
 
 CL = corners.corner_set("short")
@@ -39,21 +39,21 @@ def test_post_layout_quasi_static_figures_meet_the_spec(prep):
     assert {v.figure.split(".")[0] for v in vs} == QUASI_ROWS and all(v.measured for v in vs)
     unmet.assert_met(vs)
     # the layout's wiring resistance is in the netlist: the dropout rises at every corner
-    pre = {c.name: rb.dc_curves(prep["pre_qs"], c, env.BUILD / "runs" / f"regdc-test-pre-{c.name}") for c in CL}
+    pre = {c.name: rb.dc_curves(prep["pre_qs"], c) for c in CL}
     for c in CL:
         assert post["dc"][c.name]["dropout"] > pre[c.name]["dropout"], c.name
 
 
-def test_planted_source_resistance_fails_dropout(prep):
+def test_planted_source_resistance_fails_dropout(prep, tmp_path):
     fit = prep["fit"]
     red = prep["reduced"]
-    bad = red.parent / "planted_rs.spice"
+    bad = tmp_path / "planted_rs.spice"      # never beside the shared extraction in build/pex
     text = red.read_text().replace(f"RPS VOUTi VOUT {fit['rs']:.6g}", f"RPS VOUTi VOUT {fit['rs'] + 10.0:.6g}")
     assert text != red.read_text()
     bad.write_text(text)
     qs = rb.quasi_static(bad, bad.with_name("planted_rs_qs.spice"), caps=prep["pre"])
     c = corners.corner("ss_hot_vmin")
-    res = {"dc": {c.name: rb.dc_curves(qs, c, env.BUILD / "runs" / "regdc-test-planted")}}
+    res = {"dc": {c.name: rb.dc_curves(qs, c)}}
     checks = {ch.id: ch for ch in postlayout._lab04_judge()(res, [c])}
     assert not checks["dropout"].passed, checks["dropout"].line()
     assert res["dc"][c.name]["dropout"] > spec.limit("dropout", "max")

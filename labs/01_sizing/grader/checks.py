@@ -20,7 +20,7 @@ import math
 import sys
 from pathlib import Path
 
-from igalo import corners, ngspice, spec
+from igalo import corners, ngspice, runs, spec
 from igalo.devices import op_point, vd_at_current
 from igalo.grading import Check
 
@@ -176,7 +176,7 @@ echo IGALO tset=$&tset
 .endc
 .end
 """
-    return ngspice.run(deck, "sc", expect=("tset",), timeout=600).values["tset"]
+    return ngspice.run(deck, "sc", expect=("tset",), hung_after=runs.HUNG_SHORT).values["tset"]
 
 
 def check_settling(d: dict, mod) -> Check:

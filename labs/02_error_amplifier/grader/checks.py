@@ -26,7 +26,7 @@ from __future__ import annotations
 import statistics
 from pathlib import Path
 
-from igalo import corners, ldo_benches as lb, mc, ngspice, spec
+from igalo import corners, ldo_benches as lb, mc, ngspice, runs, spec
 from igalo.grading import Check
 
 
@@ -52,6 +52,8 @@ def _run(submission: Path, want: set) -> list[Check]:
         return [Check("runs", False, f"{sch} not found: the submission must contain ea_miller.sch")]
     try:
         inc = lb.netlists(sch, f"lab02-{abs(hash(str(sch.resolve())))}")
+    except runs.Hung:                 # a hung tool is an error of the run, never the submission's FAIL
+        raise
     except RuntimeError as exc:
         return [Check("runs", False, str(exc))]
     out = []

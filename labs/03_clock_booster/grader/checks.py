@@ -23,7 +23,7 @@ from pathlib import Path
 
 import yaml
 
-from igalo import clk_benches as cb, corners, ngspice, spec
+from igalo import clk_benches as cb, corners, ngspice, runs, spec
 from igalo.grading import Check
 
 HERE = Path(__file__).resolve().parent
@@ -73,6 +73,8 @@ def run_checks(submission: Path) -> list[Check]:
     try:
         net = cb.netlist(sub / "clk_gen.sch", f"lab03-{abs(hash(str(sub.resolve())))}")
         w_c2 = _param((sub / "clk_booster.sch").read_text(), "W_C2")
+    except runs.Hung:                 # a hung tool is an error of the run, never the submission's FAIL
+        raise
     except (RuntimeError, ValueError) as exc:
         return [Check("runs", False, str(exc))]
     c2 = 1.5e-3 * w_c2 * w_c2

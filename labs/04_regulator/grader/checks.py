@@ -28,7 +28,7 @@ import math
 import statistics
 from pathlib import Path
 
-from igalo import corners, reg_benches as rb, spec
+from igalo import corners, reg_benches as rb, runs, spec
 from igalo.grading import Check
 
 PARTS = ("dc", "loop", "a", "b", "mc")
@@ -228,6 +228,8 @@ def run_checks(submission: Path, scope: dict | None = None) -> list[Check]:
     tag = f"lab04-{abs(hash(str(sub.resolve())))}"
     try:
         res = rb.evaluate(sub, tag, cl, parts, clocked_corners=scope.get("clocked"))
+    except runs.Hung:                 # a hung tool is an error of the run, never the submission's FAIL
+        raise
     except RuntimeError as exc:
         return [Check("runs", False, str(exc))]
     return judge(res, cl)

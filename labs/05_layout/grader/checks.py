@@ -18,7 +18,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from igalo import env, layout, lytech
+from igalo import layout, lytech, runs
 from igalo.grading import Check
 
 
@@ -29,21 +29,21 @@ def run_checks(submission: Path, scope: dict | None = None) -> list[Check]:
         if not (sub / f).exists():
             return [Check("runs", False, f"{sub / f} not found")]
     so = lytech.table()["signoff"]
-    out_dir = env.BUILD / "grade" / "05_layout" / f"{abs(hash(str(sub.resolve()))) % 10**8}"
+    out_dir = runs.new_dir("grade05")     # this grade's layouts and DRC/LVS runs: never shared with another grade
     checks = []
     try:
         ea = layout.build_block("ea_miller", out_dir / "ea_miller", gen_dir=sub)
     except layout.LayoutError as exc:
         return [Check("runs", False, f"ea_miller_layout.py does not build: {exc}")]
     if "drc" in want:
-        counts = layout.drc(ea["gds"], out_dir / "ea_miller" / "drc")
+        counts = layout.drc(ea["gds"], out_dir / "ea_miller" / "drc", hung_after=runs.HUNG_SHORT)
         n = sum(counts.values())
         checks.append(Check("drc", n <= so["drc_errors_max"],
                             f"ea_miller: {n} DRC errors (limit {so['drc_errors_max']})" +
                             (f": {dict(sorted(counts.items()))}" if counts else ", full deck without density"),
                             counts))
     if "lvs" in want:
-        r = layout.lvs(ea["gds"], ea["cdl"], out_dir / "ea_miller" / "lvs", "ea_miller")
+        r = layout.lvs(ea["gds"], ea["cdl"], out_dir / "ea_miller" / "lvs", "ea_miller", hung_after=runs.HUNG_SHORT)
         why = r.reasons or {}
         checks.append(Check("lvs_match", r.match, f"ea_miller: {r.summary()}"))
         checks.append(Check("lvs_sizes", why.get("size", 0) <= so["lvs_size_errors_max"],
@@ -54,7 +54,7 @@ def run_checks(submission: Path, scope: dict | None = None) -> list[Check]:
                             f"{why.get('net', 0)} net(s), {why.get('device', 0)} device(s), {why.get('pin', 0)} "
                             "pin(s) unpaired or mismatched", why))
     if "ring" in want:
-        res = layout.layer_check(ea["gds"], "ea_miller")
+        res = layout.layer_check(ea["gds"], "ea_miller", out_dir / "ea_miller" / "layercheck.json")
         ring = [c for c in res if c["id"] == "guard_ring"]
         checks.append(Check("guard_ring", bool(ring) and all(c["passed"] for c in ring),
                             "ea_miller: " + "; ".join(c["message"] for c in ring)))
@@ -63,7 +63,8 @@ def run_checks(submission: Path, scope: dict | None = None) -> list[Check]:
             top = layout.build_block("ldo_nmos_db", out_dir / "ldo_nmos_db", gen_dir=sub)
         except layout.LayoutError as exc:
             return checks + [Check("sense_shield", False, f"ldo_nmos_db_layout.py does not build: {exc}")]
-        res = {c["id"]: c for c in layout.layer_check(top["gds"], "ldo_nmos_db")}
+        res = {c["id"]: c for c in layout.layer_check(top["gds"], "ldo_nmos_db",
+                                                      out_dir / "ldo_nmos_db" / "layercheck.json")}
         sh = res.get("sense_shield")
         checks.append(Check("sense_shield", bool(sh and sh["passed"]),
                             sh["message"] if sh else "no sense line markers (SENSE_LOAD / SENSE_DIV) in the layout"))

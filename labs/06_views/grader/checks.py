@@ -22,7 +22,7 @@ from __future__ import annotations
 import json
 from pathlib import Path
 
-from igalo import corners, env, ldo_model, views
+from igalo import corners, ldo_model, runs, views
 from igalo.grading import Check
 
 CORNER = "tt"       # the lab's grading corner; tests/test_lab06.py holds the model at the other two
@@ -56,6 +56,8 @@ def run_checks(submission: Path, scope: dict | None = None) -> list[Check]:
         try:
             ldo_model.compile_model(va)
             checks.append(Check("compiles", True, "openvaf compiled ldo_nmos_db.va"))
+        except runs.Hung:       # a hung run is an error of the run, never a FAIL of the submission
+            raise
         except RuntimeError as exc:
             return checks + [Check("compiles", False, str(exc)[-600:])]
         results = json.loads(ldo_model.RESULTS.read_text())["corners"]
@@ -69,6 +71,8 @@ def run_checks(submission: Path, scope: dict | None = None) -> list[Check]:
             parts = tuple(sorted({GROUPS[g][0] for g in gs}))
             try:
                 model = ldo_model.model_figures(ldo_model._clean(params[cn]), c, tag, parts=parts, va=va)
+            except runs.Hung:
+                raise
             except Exception as exc:   # a model that does not simulate fails every group it was asked for
                 checks += [Check(g, False, f"the model does not simulate: {type(exc).__name__}: {str(exc)[:400]}")
                            for g in gs]
@@ -91,15 +95,18 @@ def run_checks(submission: Path, scope: dict | None = None) -> list[Check]:
                                 ", ".join(f"{k} {rows[k][5].split(' (tol')[0]}" for k in keys),
                                 {k: rows[k][2] for k in keys if k in rows}))
     if "lef" in want:
-        gds = views.build_layout(env.BUILD / "grade" / "06_views" / tag / "layout")     # a folder of its own
+        work = runs.new_dir("grade06-lef")      # this grade's layout and LEF: never shared with another grade
+        gds = views.build_layout(work / "layout")
         info = views.layout_info(gds)
-        lef = env.BUILD / "grade" / "06_views" / tag / "ldo_nmos_db.lef"
+        lef = work / "ldo_nmos_db.lef"
         try:
             views.write_lef(gds, lef, pins=pins, info=info)
             bad = views.check(lef, info, pins=pins)
             table = views.pin_table(pins)
             bad += [f"{n}: use {str(table.get(n, {}).get('use')).upper()}, a {u.lower()} pin"
                     for n, u in USES.items() if str(table.get(n, {}).get("use", "")).upper() != u]
+        except runs.Hung:
+            raise
         except (RuntimeError, ValueError, KeyError, AttributeError) as exc:
             bad = [f"no LEF: {type(exc).__name__}: {exc}"]
         checks.append(Check("lef", not bad, "; ".join(bad) or

@@ -27,7 +27,7 @@ from pathlib import Path
 
 import numpy as np
 
-from igalo import grading, ngspice, sram_char
+from igalo import grading, ngspice, runs, sram_char
 from igalo.grading import Check
 
 EXTRACT_TOL = 3e-3   # V: the harness (rotated-axis difference, 4001 points) and an independent corner search
@@ -105,6 +105,8 @@ def run_checks(submission: Path, scope: dict | None = None) -> list[Check]:
     try:
         mod = load_submission(sub)
         out.append(check_extract(mod, ch))
+    except runs.Hung:            # a hung run is an error of the run, never a FAIL of the submission
+        raise
     except Exception as exc:     # a student function that raises fails `extract`, with the reason
         out.append(Check("extract", False, f"cellchar.py raised {type(exc).__name__}: {exc}"))
     for v in sram_char.judge(ch):

@@ -53,6 +53,15 @@ PyYAML, all served by PyPI as named) and set `PDK=ihp-sg13g2`, `PDK_ROOT` (defau
   (`igalo/unmet.py`): a failing check that is not listed fails CI, so does a listed row that passes now (remove
   it), a row no check measured, and a row whose value or limit is stale. The list is printed last, every run
   (`unmet: 0 rows` when empty). No release is cut while it holds a row.
+- **Runs cannot collide, and the machine's load decides no verdict** (`igalo/runs.py`, tested by
+  `tests/test_runs.py`): every ngspice, CACE, KLayout, Magic, netgen and xschem run gets a folder of its own
+  under `build/runs` (never shared, even by two identical decks) with HOME pointed into it; cached results are
+  written whole (temporary file, then rename); at most `JOBS` simulators run at once across every pool and
+  process of a `make test` (default: the cores this process may use, so `taskset -c 0,1 make test` runs two);
+  a transient that needs a bound has a count (`max_points`, accepted time points), and the wall-clock watchdog,
+  ten times a run's time on 2 cores, only ends a hung run and reports it as an error of the run, never a FAIL.
+  `.ci/run` checks every tool the tests call (installing the Debian package where one exists) before
+  `make test`.
 - **Reports cannot go stale** (`igalo/reports.py`): every committed generated report and view (datasheets,
   post-layout tables, characterization and Liberty reports, the .lib files, the LEF, the model report,
   `docs/milestone1.md`, `docs/lab10_hybrid_report.md`) ends with a stamp holding the digest of the files it was
@@ -64,8 +73,9 @@ PyYAML, all served by PyPI as named) and set `PDK=ihp-sg13g2`, `PDK_ROOT` (defau
 ```
 spec/ldo.yaml            the specification table as data (one file; graders read every limit from it)
 spec/corners.yaml        named corners (cornerMOSlv/MOShv/RES/CAP + temperature + VIN), sets, MC seeds
-igalo/                   the harness the graders share: ngspice runs (kit .spiceinit beside each deck, timeouts,
-                         clear errors), corners, fixed-seed Monte Carlo, spec checker, CACE runs, grading,
+igalo/                   the harness the graders share: tool runs (igalo/runs.py: a folder of its own for every
+                         run, at most JOBS simulators at once, count bounds, a watchdog only for hung runs),
+                         ngspice runs (kit .spiceinit beside each deck, clear errors), corners, fixed-seed Monte Carlo, spec checker, CACE runs, grading,
                          student-copy generator, datasheets
 labs/NN_topic/           README.md (for the student), given/ (design inputs), reference/ (hidden solution, with
                          BEGIN/END SOLUTION regions), grader/checks.py, faults/faults.yaml
