@@ -18,7 +18,9 @@ STAMP := $(VENV)/.installed
 
 LABS := 01 02 03 04 05 06 07 08 09 10
 SUBMISSION ?=
-JOBS ?= $(shell nproc)
+# nproc counts the cores this process may use, but returns OMP_NUM_THREADS when that is set, and it is exported
+# above (as 1): without the env -u every run had JOBS=1 (found in issue 18)
+JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
 .PHONY: all test release venv spec datasheets student mc clean sram-layout sram-long layout layout-png pex postlayout postlayout-long sram-char sram-lib $(addprefix grade-,$(LABS)) $(addprefix faults-,$(LABS))
 
@@ -43,13 +45,14 @@ datasheets: $(STAMP)
 student: $(STAMP)
 	$(PY) -m igalo.student --out build/student
 
-# JOBS: simulators at once in the whole run (igalo/runs.py holds every tool start to it; nproc counts the cores
-# this process may use, so `taskset -c 0,1 make test` runs two at a time). The ten slowest tests are printed.
+# JOBS: simulators at once in the whole run (igalo/runs.py holds every tool start to one of JOBS slots, a folder of
+# this run's own; `taskset -c 0,1 make test`
+# runs two at a time). The ten slowest tests are printed.
 # every sign-off check reports its verdict to a ledger folder of this run (igalo/verdicts.py); the unmet list
 # (spec/unmet.yaml) is then held against it both ways and printed last, whatever pytest said
 test: $(STAMP)
-	@mkdir -p build; ledger=$$(mktemp -d $(CURDIR)/build/verdicts-XXXXXX); \
-	JOBS=$(JOBS) IGALO_VERDICTS=$$ledger $(PY) -m pytest -q --durations=10 tests; rc=$$?; \
+	@mkdir -p build; ledger=$$(mktemp -d $(CURDIR)/build/verdicts-XXXXXX); slots=$$(mktemp -d $(CURDIR)/build/slots-XXXXXX); \
+	JOBS=$(JOBS) IGALO_SLOTS=$$slots IGALO_VERDICTS=$$ledger $(PY) -m pytest -q --durations=10 tests; rc=$$?; \
 	$(PY) -m igalo.unmet --ledger $$ledger || rc=1; exit $$rc
 
 # the hand-over bundle (datasheets, LEF, .lib, symbol, model, student copy) into build/release; refused while

@@ -88,7 +88,9 @@ def file_lock(path: Path):
 
 
 def slot_dir() -> Path:
-    return Path(os.environ.get("IGALO_SLOTS") or env.BUILD / "slots")
+    """The slots of this session: IGALO_SLOTS (`make test` gives each test run a folder of its own, which every
+    process of the run inherits), else build/slots/jobs-<JOBS> (runs started by hand with one JOBS share it)."""
+    return Path(os.environ.get("IGALO_SLOTS") or env.BUILD / "slots" / f"jobs-{env.jobs()}")
 
 
 @contextlib.contextmanager
@@ -123,11 +125,33 @@ def slots(n: int = 1):
             os.close(fd)
 
 
+def spice_scripts() -> Path:
+    """A folder with ngspice's own spinit plus `set num_threads=1`, for SPICE_SCRIPTS. Why: ngspice 45 built with
+    OpenMP runs its device evaluation on num_threads threads, 2 by default whatever OMP_NUM_THREADS says
+    (measured: every run had two busy threads; a clocked regulator deck took 37.9 s of wall and 43.8 s of CPU
+    with two threads, 23.6 s and 19.5 s with one, on a loaded machine). Every ngspice started through tool_env,
+    CACE's included, reads this spinit, so a run is one thread and JOBS runs are JOBS cores."""
+    import shutil
+    src_dir = os.environ.get("SPICE_SCRIPTS") or str(
+        Path(shutil.which("ngspice") or "/usr/local/bin/ngspice").resolve().parent.parent / "share" / "ngspice" / "scripts")
+    src = Path(src_dir) / "spinit"
+    text = (src.read_text() if src.exists() else "") + (
+        "\n* igalo (igalo/runs.py): one thread a run; ngspice's OpenMP default is 2 whatever OMP_NUM_THREADS says\n"
+        "set num_threads=1\n")
+    d = env.BUILD / "ngspice-scripts"
+    f = d / "spinit"
+    if not f.exists() or f.read_text() != text:
+        write_atomic(f, text)
+    return d
+
+
 def tool_env(home: Path, base: dict | None = None) -> dict:
-    """The environment of a tool run: the kit forced (env.sim_env), one OpenMP thread, HOME in the run folder."""
+    """The environment of a tool run: the kit forced (env.sim_env), one thread (OMP_NUM_THREADS, and ngspice's own
+    num_threads through SPICE_SCRIPTS), HOME in the run folder."""
     e = dict(base) if base is not None else env.sim_env()
     e["HOME"] = str(home)
     e["OMP_NUM_THREADS"] = "1"
+    e["SPICE_SCRIPTS"] = str(spice_scripts())
     return e
 
 

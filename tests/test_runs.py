@@ -151,10 +151,36 @@ def test_jobs_bounds_the_simulators_across_nested_pools_and_processes(monkeypatc
     assert peak[0] == 2, f"{peak[0]} simulators ran at once with JOBS=2"
 
 
+def test_a_simulator_run_is_one_thread():
+    """ngspice 45 runs its OpenMP device evaluation on 2 threads by default whatever OMP_NUM_THREADS says: each run
+    must be one thread (the spinit of runs.spice_scripts), or JOBS runs load 2 x JOBS cores."""
+    deck = SLOW + ".control\ntran 1n 400u\necho IGALO nt=$num_threads\n.endc\n.end\n"
+    seen, stop = [], threading.Event()
+
+    def watch():
+        while not stop.is_set():
+            for p in Path("/proc").iterdir():
+                try:
+                    if p.name.isdigit() and (p / "cmdline").read_bytes().split(b"\0")[2:3] == [b"onethread.cir"]:
+                        seen.append(int(re.search(r"Threads:\s+(\d+)", (p / "status").read_text()).group(1)))
+                except (OSError, AttributeError, IndexError):
+                    pass
+            time.sleep(0.01)
+    w = threading.Thread(target=watch)
+    w.start()
+    try:
+        r = ngspice.run(deck, "onethread", expect=("nt",))
+    finally:
+        stop.set()
+        w.join()
+    assert r.values["nt"] == 1
+    assert seen and set(seen) == {1}, f"thread counts seen: {sorted(set(seen))}"
+
+
 def test_jobs_defaults_to_the_cores_this_process_may_use(monkeypatch):
     monkeypatch.delenv("JOBS", raising=False)
     assert env.jobs() == len(os.sched_getaffinity(0))
-    out = subprocess.run(["taskset", "-c", "0", sys.executable, "-c", "from igalo import env; print(env.jobs())"],
+    out = subprocess.run(["taskset", "-c", str(min(os.sched_getaffinity(0))), sys.executable, "-c", "from igalo import env; print(env.jobs())"],
                          capture_output=True, text=True, env=dict(os.environ, PYTHONPATH=str(REPO)))
     assert out.stdout.strip() == "1", out.stderr
     monkeypatch.setenv("JOBS", "0")
@@ -162,10 +188,18 @@ def test_jobs_defaults_to_the_cores_this_process_may_use(monkeypatch):
         env.jobs()
 
 
-def test_make_test_passes_jobs_down():
-    mk = (REPO / "Makefile").read_text()
-    recipe = mk[mk.index("\ntest:"):].split("\n\n")[0]
-    assert "JOBS=$(JOBS)" in recipe and re.search(r"^JOBS \?= \$\(shell nproc\)", mk, re.M)
+def test_make_test_passes_the_cores_down_as_jobs():
+    """`make test` runs pytest with JOBS = the cores it may use (2 under `taskset -c 0,1`). The Makefile exports
+    OMP_NUM_THREADS=1, and GNU nproc returns that when it is set: JOBS was 1 on every machine until issue 18."""
+    def jobs_of(*pre):
+        out = subprocess.run([*pre, "make", "-n", "-C", str(REPO), "test"], capture_output=True, text=True,
+                             env={k: v for k, v in os.environ.items() if k != "JOBS"})
+        m = re.findall(r"\bJOBS=(\d+)", out.stdout)
+        assert m, out.stdout + out.stderr
+        return int(m[0])
+    assert jobs_of() == len(os.sched_getaffinity(0))
+    two = sorted(os.sched_getaffinity(0))[:2]
+    assert jobs_of("taskset", "-c", ",".join(map(str, two))) == len(two)
 
 
 # ------------------------------------------------------------------------------------------------- HOME

@@ -57,7 +57,10 @@ PyYAML, all served by PyPI as named) and set `PDK=ihp-sg13g2`, `PDK_ROOT` (defau
   `tests/test_runs.py`): every ngspice, CACE, KLayout, Magic, netgen and xschem run gets a folder of its own
   under `build/runs` (never shared, even by two identical decks) with HOME pointed into it; cached results are
   written whole (temporary file, then rename); at most `JOBS` simulators run at once across every pool and
-  process of a `make test` (default: the cores this process may use, so `taskset -c 0,1 make test` runs two);
+  process of a `make test` (default: the cores this process may use, so `taskset -c 0,1 make test` runs two),
+  each on one thread (ngspice 45 runs 2 OpenMP threads by default whatever `OMP_NUM_THREADS` says: a spinit with
+  `set num_threads=1` is given to every run through `SPICE_SCRIPTS`; a clocked deck took 19.5 s of CPU with one
+  thread against 43.8 s with two);
   a transient that needs a bound has a count (`max_points`, accepted time points), and the wall-clock watchdog,
   ten times a run's time on 2 cores, only ends a hung run and reports it as an error of the run, never a FAIL.
   `.ci/run` checks every tool the tests call (installing the Debian package where one exists) before
