@@ -2,13 +2,11 @@
 generated from (igalo/reports.py); this test recomputes them, reads the verdicts of the reports whose figures
 come from runs too long for CI into the run's ledger, and checks that the regulator's area is one number in the
 datasheet, the LEF and the Lab 10 report. A planted stale report and a planted hand edit must be caught."""
-import os
 import re
-import sys
 
 import pytest
 
-from igalo import env, reports, runs, spec, unmet, views
+from igalo import env, reports, spec, unmet, views
 
 
 def test_every_committed_report_is_fresh():
@@ -36,48 +34,33 @@ def test_report_verdicts_go_to_the_ledger(report):
     unmet.assert_met(reports.report_verdicts(report))
 
 
-# The planted reports live in a tiny repository of their own, with a registry of their own: igalo.reports reads
-# both from module globals (env.REPO, reports.REPORTS), which this test process never swaps (a global changed at
-# run time would show another repository to anything else running in the process); a child process does.
-_PLANTED = r"""
-import sys
-from pathlib import Path
-
-import pytest
-
-from igalo import env, reports
-
-tiny_repo = Path(sys.argv[1])
-env.REPO = tiny_repo                 # this child process's own globals: nothing else runs in it
-reports.REPORTS = {"out/r.md": ("gen", ["src/*.py"], "make r"), "out/r.lib": ("gen", ["src/*.py"], "make lib")}
-
-reports.write(tiny_repo / "out" / "r.md", "# r\n\ngain 10\n")
-assert reports.check(["out/r.md"]) == []
-(tiny_repo / "src" / "bench.py").write_text("GAIN = 20\n")          # the bench changed after the report
-(rep, why, cmd), = reports.check(["out/r.md"])
-assert rep == "out/r.md" and why.startswith("stale: its inputs changed") and cmd == "make r", (rep, why, cmd)
-reports.write(tiny_repo / "out" / "r.md", "# r\n\ngain 20\n")
-assert reports.check(["out/r.md"]) == []
-p = tiny_repo / "out" / "r.md"
-p.write_text(p.read_text().replace("gain 20", "gain 25"))          # a hand edit of a generated figure
-assert "edited after it was generated" in reports.check(["out/r.md"])[0][1]
-p.write_text("# r\n\ngain 20\n")                                      # the stamp removed
-assert reports.check(["out/r.md"])[0][1] == "no digest stamp"
-reports.write(tiny_repo / "out" / "r.lib", "library (x) {\n}\n")
-assert (tiny_repo / "out" / "r.lib").read_text().splitlines()[-1].startswith("/* igalo-digest inputs=")
-with pytest.raises(KeyError, match="not a registered report"):
-    reports.write(tiny_repo / "out" / "other.md", "x")
-print("IGALO ok")
-"""
+@pytest.fixture
+def tiny_repo(tmp_path, monkeypatch):
+    (tmp_path / "src").mkdir()
+    (tmp_path / "src" / "bench.py").write_text("GAIN = 10\n")
+    monkeypatch.setattr(env, "REPO", tmp_path)
+    monkeypatch.setattr(reports, "REPORTS", {"out/r.md": ("gen", ["src/*.py"], "make r"),
+                                             "out/r.lib": ("gen", ["src/*.py"], "make lib")})
+    return tmp_path
 
 
-def test_a_planted_stale_report_and_a_hand_edit_are_caught(tmp_path):
-    repo = tmp_path / "repo"
-    (repo / "src").mkdir(parents=True)
-    (repo / "src" / "bench.py").write_text("GAIN = 10\n")
-    p = runs.tool([sys.executable, "-c", _PLANTED, repo], tmp_path, hung_after=runs.HUNG_SHORT,
-                  env_=dict(os.environ, PYTHONPATH=str(env.REPO)), what="planted reports in a tiny repository")
-    assert p.returncode == 0 and "IGALO ok" in p.stdout, p.stdout[-2000:] + p.stderr[-3000:]
+def test_a_planted_stale_report_and_a_hand_edit_are_caught(tiny_repo):
+    reports.write(tiny_repo / "out" / "r.md", "# r\n\ngain 10\n")
+    assert reports.check(["out/r.md"]) == []
+    (tiny_repo / "src" / "bench.py").write_text("GAIN = 20\n")          # the bench changed after the report
+    (rep, why, cmd), = reports.check(["out/r.md"])
+    assert rep == "out/r.md" and why.startswith("stale: its inputs changed") and cmd == "make r"
+    reports.write(tiny_repo / "out" / "r.md", "# r\n\ngain 20\n")
+    assert reports.check(["out/r.md"]) == []
+    p = tiny_repo / "out" / "r.md"
+    p.write_text(p.read_text().replace("gain 20", "gain 25"))          # a hand edit of a generated figure
+    assert "edited after it was generated" in reports.check(["out/r.md"])[0][1]
+    p.write_text("# r\n\ngain 20\n")                                      # the stamp removed
+    assert reports.check(["out/r.md"])[0][1] == "no digest stamp"
+    reports.write(tiny_repo / "out" / "r.lib", "library (x) {\n}\n")
+    assert (tiny_repo / "out" / "r.lib").read_text().splitlines()[-1].startswith("/* igalo-digest inputs=")
+    with pytest.raises(KeyError, match="not a registered report"):
+        reports.write(tiny_repo / "out" / "other.md", "x")
 
 
 def _datasheet_area() -> float:

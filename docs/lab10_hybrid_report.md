@@ -69,4 +69,4 @@ Area used for our LDO: 0.0616 mm², the layout bounding box 215.59 x 285.71 um (
 After layout: `blocks/ldo_nmos_db/docs/postlayout.md` (tt, the extracted netlist's clocked run A; area 0.0616 mm², layout bounding box 215.6 x 285.7 um).
 
 On FOM2 the hybrid regulator wins: 42.9 (hybrid) vs 183 V·ns (ours, measured), a factor 4.28. Per term, ours / hybrid (> 1 costs us): K 1.43, ΔV_out 0.74, I_Q 0.33, 1/ΔI_out 3.61, R_t 1.16, area 4.11, 1/T² 0.72; the largest is area. For FOM2 to tie, our area would have to be 0.0144 mm² with the other terms as they are.
-<!-- igalo-digest inputs=de94a583f2f8 body=be2665dec4f3 -->
+<!-- igalo-digest inputs=2ceb2aaad70f body=be2665dec4f3 -->

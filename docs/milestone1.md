@@ -137,4 +137,4 @@ M_N ≈ W·(L + 1 µm) = 5713 µm²; C_S + C_R + 4·C2 at 1.5 fF/µm² = 17145 �
 - **vref** (Reference input voltage VREF (input pin) and its tolerance): Added. VREF = 1.0 V (the paper's value) with VOUT = (1 + R1/R2)*VREF, R1/R2 = 0.2 from a 1:5 rppd divider. 1.0 V, not a lower value, because the error amplifier runs from VIN = 1.35 V on hv devices whose threshold is 0.60-0.78 V (docs/milestone1.md, section VREF): an NMOS input pair at 1.0 V common mode leaves 0.25-0.3 V for its tail, where a 0.6 V input would leave none (NMOS) or 0.05-0.15 V (PMOS). A ±1 % reference leaves ±2 % of the ±3 % band for offset and divider mismatch.
 - **temp** (Operating junction temperature): Added. Industrial range, and the range the kit models are characterised over.
 - **vgate_max** (Highest voltage across any hv device terminal pair (boosted nodes, gate of the pass device)): Added. hv device rating (kit model header, 3.3 V); sets the VIN maximum above.
-<!-- igalo-digest inputs=b1bf31274585 body=ba37656edc61 -->
+<!-- igalo-digest inputs=b1213627e201 body=ba37656edc61 -->

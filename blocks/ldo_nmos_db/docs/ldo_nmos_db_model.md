@@ -220,7 +220,7 @@ Read by CI (`igalo/verdicts.py`): every figure of this report, values and limits
 | ldo_nmos_db | model.load_reg | tt | model | 0 | 0.001 | max | PASS | make model-compare | size of the model's error (in the figure's unit): transistor -0.00188, model -0.00188, 0 (tol ±1 m) |
 | ldo_nmos_db | model.line_reg | tt | model | 7.40158e-16 | 0.0005 | max | PASS | make model-compare | size of the model's error (in the figure's unit): transistor 0.00013243, model 0.00013243, 0 (tol ±500 µ) |
 | ldo_nmos_db | model.iq_light | tt | model | 2.07807e-05 | 0.05 | max | PASS | make model-compare | size of the model's error (relative): transistor 0.00012483, model 0.00012483, -0.0 % (tol ±5 %) |
-| ldo_nmos_db | model.iq_full | tt | model | 1.36878e-06 | 0.05 | max | PASS | make model-compare | size of the model's error (relative): transistor 0.00012469, model 0.00012469, +0.0 % (tol ±5 %) |
+| ldo_nmos_db | model.iq_full | tt | model | 1.36874e-06 | 0.05 | max | PASS | make model-compare | size of the model's error (relative): transistor 0.00012469, model 0.00012469, +0.0 % (tol ±5 %) |
 | ldo_nmos_db | model.ugf_0 | tt | model | 0.013788 | 0.15 | max | PASS | make model-compare | size of the model's error (relative): transistor 6.5463e+06, model 6.6365e+06, +1.4 % (tol ±15 %) |
 | ldo_nmos_db | model.ugf_2m | tt | model | 0.0269498 | 0.3 | max | PASS | make model-compare | size of the model's error (relative): transistor 2.8234e+07, model 2.8995e+07, +2.7 % (tol ±30 %) |
 | ldo_nmos_db | model.ugf_20m | tt | model | 0.0100993 | 0.15 | max | PASS | make model-compare | size of the model's error (relative): transistor 2.9636e+07, model 2.9935e+07, +1.0 % (tol ±15 %) |
@@ -231,9 +231,9 @@ Read by CI (`igalo/verdicts.py`): every figure of this report, values and limits
 | ldo_nmos_db | model.overshoot | tt | model | 0.14914 | 0.3 | max | PASS | make model-compare | size of the model's error (relative): transistor 0.044435, model 0.037808, -14.9 % (tol ±30 %) |
 | ldo_nmos_db | model.settle_rise | tt | model | 1e-09 | 3e-07 | max | PASS | make model-compare | size of the model's error (in the figure's unit): transistor 1.965e-07, model 1.955e-07, -1 n (tol ±300 n) |
 | ldo_nmos_db | model.settle_fall | tt | model | 3.8e-08 | 3e-07 | max | PASS | make model-compare | size of the model's error (in the figure's unit): transistor 2.225e-07, model 1.845e-07, -38 n (tol ±300 n) |
-| ldo_nmos_db | model.psrr_10k | tt | model | 0.00865331 | 3 | max | PASS | make model-compare | size of the model's error (dB): transistor 50.257, model 50.249, -0.01 dB (tol ±3) |
-| ldo_nmos_db | model.psrr_1M | tt | model | 0.000689677 | 3 | max | PASS | make model-compare | size of the model's error (dB): transistor 32.741, model 32.742, +0.00 dB (tol ±3) |
+| ldo_nmos_db | model.psrr_10k | tt | model | 0.00865308 | 3 | max | PASS | make model-compare | size of the model's error (dB): transistor 50.257, model 50.249, -0.01 dB (tol ±3) |
+| ldo_nmos_db | model.psrr_1M | tt | model | 0.000689662 | 3 | max | PASS | make model-compare | size of the model's error (dB): transistor 32.741, model 32.742, +0.00 dB (tol ±3) |
 | ldo_nmos_db | model.ripple_light | tt | model | 0.0345854 | 0.25 | max | PASS | make model-compare | size of the model's error (relative): transistor 0.00076981, model 0.00079643, +3.5 % (tol ±25 %) |
 | ldo_nmos_db | model.ripple_full | tt | model | 0.082552 | 0.25 | max | PASS | make model-compare | size of the model's error (relative): transistor 0.0025891, model 0.0028029, +8.3 % (tol ±25 %) |
 | ldo_nmos_db | model.t_clk | tt | model | 4.95803e-06 | 0.05 | max | PASS | make model-compare | size of the model's error (relative): transistor 9.5244e-07, model 9.5244e-07, +0.0 % (tol ±5 %) |
-<!-- igalo-digest inputs=f8bc51646b54 body=0d12b70de7ae -->
+<!-- igalo-digest inputs=7ff1e79ac5c3 body=4fa11c29f98f -->

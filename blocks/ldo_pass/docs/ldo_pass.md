@@ -74,4 +74,4 @@
 ## Schematic
 
 ![Schematic of ldo_pass](ldo_pass_schematic.svg)
-<!-- igalo-digest inputs=864203afe70a body=fcc5eda116f0 -->
+<!-- igalo-digest inputs=dbb98a991d11 body=fcc5eda116f0 -->

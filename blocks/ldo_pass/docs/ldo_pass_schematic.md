@@ -10,4 +10,4 @@
 
 
 ## Plots
-<!-- igalo-digest inputs=864203afe70a body=0f00cd028a49 -->
+<!-- igalo-digest inputs=dbb98a991d11 body=0f00cd028a49 -->
