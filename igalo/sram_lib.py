@@ -366,14 +366,25 @@ def constraint(netlist: str, corner: crn.Corner, case: str, lo: float, hi: float
         raise ngspice.SimError(f"{corner.name} {case}: fails even at offset {hi * 1e9:.2f} ns ({why})")
 
     def bisect(good: float, bad: float) -> float:
-        """Narrow [bad, good] (good passes, bad fails) to tol; the passing end."""
+        """Narrow [bad, good] (good passes, bad fails) to tol; the passing end as the .lib will hold it."""
         while good - bad > tol:
             mid = 0.5 * (good + bad)
             if trial(netlist, corner, case, mid, tag)[0]:
                 good = mid
             else:
                 bad = mid
-        return good
+        return written(good)
+
+    def written(good: float) -> float:
+        """`write` rounds a figure up to the next ps; that rounded figure must pass a trial of its own. Within a few
+        ps of the edge pass/fail is not monotone (tt, A setup of a read: -265.625 ps passes, -265 ps fails, -262 ps
+        passes), so a rounded figure that fails moves toward safety by tol until one passes."""
+        v = math.ceil(good * 1e12 - 1e-6) * 1e-12
+        while not trial(netlist, corner, case, v, tag)[0]:
+            if v >= hi:
+                raise ngspice.SimError(f"{corner.name} {case}: no passing offset up to {hi * 1e9:.2f} ns")
+            v = min(hi, math.ceil((v + tol) * 1e12 - 1e-6) * 1e-12)
+        return v
 
     if guess is not None:
         if guess <= lo + 1e-15:

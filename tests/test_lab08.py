@@ -194,3 +194,18 @@ def test_committed_report_verdicts(report):
     vs = verdicts.parse_section(path.read_text(), rel)
     assert all(v.block == sram.BLOCK for v in vs)
     unmet.assert_met(vs)
+
+
+def test_a_setup_figure_is_the_rounded_value_that_passes_a_trial_of_its_own(monkeypatch):
+    """Within a few ps of the edge pass/fail is not monotone (tt, A setup of a read: -265.625 ps passed, -265 ps
+    failed, -262 ps passed): the bisection's passing end, rounded up to the ps for the .lib, must itself pass.
+    A planted trial with that shape: edge at -262 ps and a passing sliver around -265.625 ps."""
+    def planted(net, corner, case, x, tag="lib"):
+        ps = x * 1e12
+        return (ps >= -262.0 or -265.7 < ps < -265.5), ""
+    monkeypatch.setattr(sram_lib, "trial", planted)
+    got = sram_lib.constraint("", corners.corner("tt"), "A_setup_read", -2.4e-9, 1e-9)
+    ps = got * 1e12
+    assert abs(ps - round(ps)) < 1e-6, "the figure is whole ps, as the .lib holds it"
+    assert planted("", None, "", got)[0], f"{ps:.3f} ps fails its own trial"
+    assert -262 <= ps <= -262 + 20, "within the bisection's tolerance of the edge, on its passing side"
