@@ -38,21 +38,16 @@ def build(out: Path, unmet_file: Path = unmet.UNMET_FILE) -> tuple:
     why = refusal(unmet_file)
     if why:
         return False, "release refused:\n" + "\n".join(why)
-    # written into a new folder beside `out`, then put in its place (student.replace_dir): never half written
-    from . import student
-    out = Path(out)
-    work = student.new_dir_beside(out)
-    try:
-        files = sorted({p for pat in BUNDLE for p in env.REPO.glob(pat) if p.is_file()})
+    from . import runs, student
+    files = sorted({p for pat in BUNDLE for p in env.REPO.glob(pat) if p.is_file()})
+
+    def fill(work: Path) -> None:
         for f in files:
             dest = work / f.relative_to(env.REPO)
             dest.parent.mkdir(parents=True, exist_ok=True)
             shutil.copy(f, dest)
         student.build(work / "student")
-    except BaseException:
-        shutil.rmtree(work, ignore_errors=True)
-        raise
-    student.replace_dir(work, out)
+    runs.build_dir(out, fill)            # built whole beside `out`, then put in its place: never half written
     return True, f"release written to {out} ({len(files)} files and the student copy)"
 
 

@@ -24,6 +24,7 @@ import fcntl
 import os
 import random
 import re
+import shutil
 import subprocess
 import tempfile
 import time
@@ -71,6 +72,27 @@ def write_atomic(path: Path, data: bytes | str) -> Path:
             os.unlink(tmp)
         raise
     return path
+
+
+def build_dir(out: Path, fill) -> Path:
+    """A folder others may read (the student copy, the release bundle), built whole: fill(work) writes into a new
+    folder beside `out`; on success it takes out's place (two renames, the old copy removed only afterwards), on
+    failure it is removed and `out` stays as it was."""
+    out = Path(out)
+    work = new_dir(f".{out.name}-new", out.parent)
+    os.chmod(work, 0o755)           # mkdtemp makes it private; the copy is handed over
+    try:
+        fill(work)
+    except BaseException:
+        shutil.rmtree(work, ignore_errors=True)
+        raise
+    old = new_dir(f".{out.name}-old", out.parent) if out.exists() else None
+    if old is not None:
+        os.replace(out, old / out.name)
+    os.replace(work, out)
+    if old is not None:
+        shutil.rmtree(old)
+    return out
 
 
 @contextlib.contextmanager
@@ -131,7 +153,6 @@ def spice_scripts() -> Path:
     (measured: every run had two busy threads; a clocked regulator deck took 37.9 s of wall and 43.8 s of CPU
     with two threads, 23.6 s and 19.5 s with one, on a loaded machine). Every ngspice started through tool_env,
     CACE's included, reads this spinit, so a run is one thread and JOBS runs are JOBS cores."""
-    import shutil
     src_dir = os.environ.get("SPICE_SCRIPTS") or str(
         Path(shutil.which("ngspice") or "/usr/local/bin/ngspice").resolve().parent.parent / "share" / "ngspice" / "scripts")
     src = Path(src_dir) / "spinit"

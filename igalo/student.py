@@ -8,7 +8,6 @@ solution text.   python -m igalo.student --out build/student
 from __future__ import annotations
 
 import argparse
-import os
 import re
 import shutil
 import sys
@@ -55,40 +54,10 @@ def strip(text: str, name: str = "<text>") -> str:
     return "".join(out)
 
 
-def new_dir_beside(out: Path) -> Path:
-    """A new, empty folder beside `out` (same file system, for replace_dir), readable like any folder."""
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    work = runs.new_dir(f".{out.name}-new", out.parent)
-    os.chmod(work, 0o755)           # mkdtemp makes it private; the copy is handed over
-    return work
-
-
-def replace_dir(new: Path, out: Path) -> Path:
-    """Put a finished folder `new` in the place of `out` (same parent): two renames, the old copy removed only
-    after the new one is in place, so `out` is never a half-written copy."""
-    new, out = Path(new), Path(out)
-    old = None
-    if out.exists():
-        old = Path(runs.new_dir(f".{out.name}-old", out.parent))
-        os.replace(out, old / out.name)
-    os.replace(new, out)
-    if old is not None:
-        shutil.rmtree(old)
-    return out
-
-
 def build(out: Path) -> list[Path]:
-    """The student copy of every lab into `out`: written into a new folder beside it, then put in its place
-    (replace_dir): a reader never sees a half-written copy, and two builds never write one folder."""
-    out = Path(out)
-    work = new_dir_beside(out)
-    try:
-        _build_into(work)
-    except BaseException:
-        shutil.rmtree(work, ignore_errors=True)
-        raise
-    replace_dir(work, out)
+    """The student copy of every lab into `out`, built whole beside it and then put in its place
+    (runs.build_dir): a reader never sees a half-written copy, and two builds never write one folder."""
+    out = runs.build_dir(out, _build_into)
     return [out / lab.name for lab in sorted(p for p in env.LABS.iterdir() if p.is_dir())]
 
 
