@@ -261,7 +261,6 @@ def ldo_nmos_db_figures(res: dict, corner_list: list) -> list:
     B = {cn: r for cn, r in res.get("b", {}).items() if "error" not in r}
     dc = {cn: r for cn, r in res.get("dc", {}).items() if "error" not in r}
     lp = {cn: r for cn, r in res.get("loop", {}).items() if "error" not in r}
-    vr = spec.row("psrr")["conditions"]["vin"]
     g = spec.Figure
 
     def opt(d: dict, cn: str, key: str) -> list:
@@ -283,9 +282,9 @@ def ldo_nmos_db_figures(res: dict, corner_list: list) -> list:
           mc=mcl.get("ugf", []), label="0/2/20 mA, quasi-static; MC at no load"),
         g("loop", "pm_min", {cn: min(x["pm"] for x in d.values()) for cn, d in lp.items()},
           mc=mcl.get("pm", []), label="0/2/20 mA, quasi-static; MC at no load"),
-        g("psrr", "at_10k_min", {cn: r["psrr_10k"] for cn, r in B.items() if vr[0] - 1e-9 <= r["vin"]},
+        g("psrr", "at_10k_min", {cn: r["psrr_10k"] for cn, r in B.items()},
           label="20 mA, clocked, tone fit"),
-        g("psrr", "at_1M_min", {cn: r["psrr_1M"] for cn, r in B.items() if vr[0] - 1e-9 <= r["vin"]},
+        g("psrr", "at_1M_min", {cn: r["psrr_1M"] for cn, r in B.items()},
           label="20 mA, clocked, tone fit"),
         g("clock_ripple", "max", {cn: max([r["ripple_light"]] + opt(B, cn, "ripple_full"))
                                   for cn, r in A.items()}, label="no load (and 20 mA where run B ran)"),
@@ -331,20 +330,17 @@ VERDICT_ROWS = [
 ]
 
 
-def ldo_nmos_db_verdicts(res: dict, corner_list: list, view: str, check: str, area=None) -> list:
+def ldo_nmos_db_verdicts(res: dict, corner_list: list, view: str, check: str, area: list | None = None) -> list:
     """The regulator's whole table as verdicts (igalo/verdicts.py): VERDICT_ROWS at every corner (the psrr rows
-    only at the corners inside the row's VIN range; a run that was not made or failed: 'not measured', with its
-    error), the Monte Carlo as corner 'mc' (mean ± 3 sigma), the area (a spec.Figure, or None: not measured) as
-    one layout verdict. A negative Iq is no measurement: it fails as such."""
+    too at VIN 1.35 V: the row holds the whole VIN range; a run that was not made or failed: 'not measured', with
+    its error), the Monte Carlo as corner 'mc' (mean ± 3 sigma), and the layout verdicts of the area
+    (views.area_verdicts: the output capacitance drawn and the area) where given. A negative Iq is no measurement: it fails as such."""
     from . import verdicts as vd
     blk = "ldo_nmos_db"
-    vr = spec.row("psrr")["conditions"]["vin"]
     out = []
     for fig, row, key, part, rk in VERDICT_ROWS:
         lim, sense = spec.limit(row, key), spec.sense(key)
         for c in corner_list:
-            if row == "psrr" and c.vin < vr[0] - 1e-9:
-                continue                    # reported only, outside the row's VIN range (spec/ldo.yaml)
             r = res.get(part, {}).get(c.name)
             if r is None:
                 out.append(vd.not_measured(blk, fig, c.name, view, check, f"run {part} not made here", lim, sense))
@@ -374,9 +370,7 @@ def ldo_nmos_db_verdicts(res: dict, corner_list: list, view: str, check: str, ar
             out.append(vd.held(blk, fig, "mc", view, val, spec.limit(row, key), sense, check,
                                f"mean {'+' if sense == 'max' else '-'} 3 sigma over {len(samples or [])} seeds at "
                                f"{m.get('corner')}"))
-    if area is not None:
-        v = next(iter(area.values.values()), None) if area.values else None
-        out.append(vd.held(blk, "area.max", "all", "layout", v, spec.limit("area", "max"), "max", check, area.label))
+    out += list(area or [])
     return out
 
 
@@ -406,14 +400,14 @@ def ldo_nmos_db_sheet(corner_list=None, n_mc: int | None = None, clocked_corners
     figs = ldo_nmos_db_figures(res, corner_list)
     # a corner the table expects but whose runs were not made (or failed) shows n/a and fails its row, instead of
     # a row that passes on the corners that did run (the verdicts below say which run is missing)
-    vr = spec.row("psrr")["conditions"]["vin"]
     for f in figs:
         for c in corner_list:
-            if c.name not in f.values and (f.row != "psrr" or c.vin >= vr[0] - 1e-9):
+            if c.name not in f.values:
                 f.values[c.name] = float("nan")
     from . import ldo_model, views      # issue 7: area from the layout, pins, conditions, post-layout, model
     info = views.layout_info(views.build_layout())
-    figs.append(views.area_figure(info))
+    cout = views.drawn_output_capacitance()[0]
+    figs.append(views.area_figure(info, cout))
     report = spec.SpecReport(figs)
     A = {cn: r for cn, r in res["a"].items() if "error" not in r}
     B = {cn: r for cn, r in res["b"].items() if "error" not in r}
@@ -512,7 +506,8 @@ def ldo_nmos_db_sheet(corner_list=None, n_mc: int | None = None, clocked_corners
           f"![dc]({block}_dc.png)", "", f"![load step]({block}_load_step.png)", "",
           f"![start-up]({block}_startup.png)", "", f"![ripple]({block}_ripple.png)", "",
           verdicts.render_section(ldo_nmos_db_verdicts(res, corner_list, "schematic", "ldo_nmos_db datasheet",
-                                                       area=figs[-1]))]
+                                                       area=views.area_verdicts(info, "ldo_nmos_db datasheet",
+                                                                                cout)))]
     reports.write(docs / f"{block}_datasheet.md", "\n".join(md))
     return report
 

@@ -1,4 +1,5 @@
-"""Lab 10 helpers (the active-filter hybrid regulator of seed 001, reported, not graded as a block).
+"""Lab 10 helpers (the active-filter hybrid regulator of Kose et al., "An Area Efficient On-Chip
+Hybrid Voltage Regulator"; reported, not graded as a block).
 
   filter_ac(design, corner)   ngspice AC run of the third-order unity-gain Sallen-Key low-pass built from the kit's
                               rppd and cap_cmim, plus each element measured alone in the same deck
@@ -7,7 +8,7 @@
                               ldo_nmos_db_datasheet.md); None where absent
   ldo_postlayout(path)        the same figures after layout (tt), from blocks/ldo_nmos_db/docs/postlayout.md
                               (`make postlayout`); None where absent
-  paper_tables()              seed 001's Table I and Table II as transcribed in tests/fixtures/
+  paper_tables()              the paper's Table I and Table II as transcribed in tests/fixtures/
   md_table(header, rows)      a Markdown table
   write_report()              the Lab 10 reference's report, written to docs/lab10_hybrid_report.md with its digest
                               stamp (igalo/reports.py):   python -m igalo.hybrid report

@@ -216,7 +216,7 @@ def lvs(gds: Path, netlist: Path, run_dir: Path | None, topcell: str,
 
 # ---------------------------------------------------------------- schematic netlist -> layout inputs
 # The layout generators never copy a size: they read the schematic's netlist (xschem, parameters evaluated here),
-# so a size the lead engineer changes in gen_*.py reaches the layout and the LVS reference together.
+# so a size changed in gen_*.py reaches the layout and the LVS reference together.
 KINDS = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos", "rhigh": "rhigh", "rppd": "rppd", "cap_cmim": "cmim",
          "sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}   # lv: the SRAM macro (Lab 7)
 TERMS = {"nmos": ("D", "G", "S", "B"), "pmos": ("D", "G", "S", "B"), "rhigh": ("P", "M", "B"),
@@ -370,7 +370,7 @@ def layer_check(gds: Path, top: str, out: Path | None = None) -> list:
 # DRC: the error count held against 0 (spec/layout_tech.yaml signoff drc_errors_max; there is no spec/ldo.yaml row
 # for it); LVS: the exact match read from the .lvsdb (every circuit pair Match, nothing unpaired, no size
 # difference) and the log's verdict; the layer checks (igalo/lycheck.py) pass or fail as they say. The area of the
-# regulator is igalo/views.area_verdict (the function the datasheet and the LEF measure it with).
+# regulator is igalo/views.area_verdicts (the functions the datasheet and the LEF measure it with).
 def drc_verdict(block: str, counts: dict, check: str) -> "verdicts.Verdict":
     from . import lytech, verdicts
     n = sum(counts.values())
@@ -443,7 +443,7 @@ def signoff(blocks: list | None = None) -> list:
         vds = [drc_verdict(b, counts, "make layout"), lvs_verdict(b, lv, "make layout")]
         vds += layer_verdicts(b, lc, "make layout", LAYER_CHECKS[b]) if b in LAYER_CHECKS else []
         if b == views.BLOCK:
-            vds.append(views.area_verdict(info, "make layout"))
+            vds += views.area_verdicts(info, "make layout")
         rows.append({"block": b, "w_um": bb[2] - bb[0], "h_um": bb[3] - bb[1],
                      "area_mm2": (bb[2] - bb[0]) * (bb[3] - bb[1]) * 1e-6,
                      "drc": counts, "lvs": lv.match, "lvs_reasons": lv.reasons, "layer": lc,

@@ -86,7 +86,7 @@ TOLERANCE = {
     "psrr_1M":      ("db", 3.0, "fitted", "PSRR at 1 MHz, 20 mA, clocked (dB)"),
     # run B's line step (VIN 1.35 <-> 1.5 V in 1 us at 20 mA): largest VOUT deviation. Held against the overshoot's
     # +-30 % it failed at tt and ss (the doc prints by how much): the supply coupling is a first-order high-pass
-    # calibrated on the two PSRR tones only (and not at all below the psrr row's VIN range), so the step's shape
+    # calibrated on the two PSRR tones only, so the step's shape
     # is not in the model. Shown with its error, not held, until a fit on the step itself exists.
     "line_dev":     ("report", 0.0, "pred", "line step 1.35 <-> 1.5 V in 1 us, 20 mA: largest VOUT deviation, clocked "
                      "(V): the supply coupling is fitted to the PSRR tones, not to the step; shown, not held"),
@@ -281,20 +281,12 @@ def _eng(v: float) -> str:
     return f"{v:+.3g}"
 
 
-def psrr_in_range(corner) -> bool:
-    """PSRR is a figure only inside the psrr row's VIN range (spec/ldo.yaml: at 1.35 V and 20 mA the regulator
-    sits at the edge of dropout and its PSRR is reported, not held)."""
-    return corner.vin >= spec.row("psrr")["conditions"]["vin"][0] - 1e-9
-
-
 def not_held(key: str, corner=None) -> str:
-    """Why a figure is shown but not held at a corner ('' when it is held): a 'report' kind (TOLERANCE says why),
-    or PSRR below the psrr row's VIN range (spec/ldo.yaml holds PSRR only inside it; the fit leaves kac at 0
-    there, nothing to calibrate on)."""
+    """Why a figure is shown but not held ('' when it is held): a 'report' kind (TOLERANCE says why). PSRR is held
+    at every corner, VIN 1.35 V included (spec/ldo.yaml holds the psrr row over the whole VIN range); `corner` is
+    kept for the callers that ask per corner."""
     if TOLERANCE[key][0] == "report":
         return "shown, not held: " + TOLERANCE[key][3].rsplit("): ", 1)[-1].removesuffix("; shown, not held")
-    if key.startswith("psrr") and corner is not None and not psrr_in_range(corner):
-        return "shown, not held: VIN below the psrr row's range"
     return ""
 
 
@@ -732,9 +724,8 @@ def fit_corner(corner, ref: dict, log=print) -> dict:
         p["rload"] += (ref["load_reg"] - m["load_reg"]) * p["fbr"]
         p["kline"] -= (ref["line_reg"] - m["line_reg"]) * p["fbr"]
     # PSRR: input-referred supply coupling above 1/(2 pi tau_ps), to the clocked PSRR at 10 kHz and 1 MHz
-    if not psrr_in_range(corner) or math.isnan(ref.get("psrr_10k", math.nan)) or \
-            math.isnan(ref.get("psrr_1M", math.nan)):
-        p["kac"] = 0.0     # outside the psrr row's VIN range, or not measured: nothing to calibrate on
+    if math.isnan(ref.get("psrr_10k", math.nan)) or math.isnan(ref.get("psrr_1M", math.nan)):
+        p["kac"] = 0.0     # not measured at the transistor level: nothing to calibrate on
     else:
         p = _fit_psrr(p, ref, corner)
     p = _fit_slew(p, ref, corner, net)

@@ -268,7 +268,7 @@ def transient(inc: Path, corner, vin_src: str, il_src: str, t_stop: float, tag: 
 
     cache: the folder of the .npy cache (default build/cache/reg); None: never cached (the behavioural model's
     fitting runs, whose circuits change at every step). allow_run=False: a run that is not in the cache raises
-    LookupError instead of starting (15-40 min each; the lead engineer's runs fill the cache)."""
+    LookupError instead of starting (15-40 min each; `make grade-04`, `make datasheets` or `make model-ref RUN=1` fill the cache)."""
     # A clocked run costs 10-30 min: its waveform is kept in the cache under a digest of what decides it (the
     # netlist's circuit lines, the bench and the corner), so that the grader, the datasheet and the tests share
     # one run of the same circuit. Any change to the circuit or the bench gives a new digest. Each run writes its

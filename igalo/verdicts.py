@@ -14,7 +14,8 @@ verdicts are still returned to the caller.
 
 Views: `schematic` (simulated from the reference schematic), `layout` (DRC, LVS, layer checks, area),
 `extracted` (re-simulated after parasitic extraction), `model` (the behavioural model against the transistor
-level), `reference` (a lab's grader on its hidden reference), `liberty` (a .lib view).
+level), `reference` (a lab's grader on its hidden reference), `liberty` (a .lib view), `brief` (an item of the
+brief built or not built: spec/brief_items.yaml, igalo/manifest.py).
 """
 from __future__ import annotations
 
@@ -26,7 +27,7 @@ import threading
 from dataclasses import asdict, dataclass  # noqa: F401 (asdict: the ledger format)
 from pathlib import Path
 
-VIEWS = ("schematic", "layout", "extracted", "model", "reference", "liberty")
+VIEWS = ("schematic", "layout", "extracted", "model", "reference", "liberty", "brief")
 LEDGER_ENV = "IGALO_VERDICTS"
 _LOCK = threading.Lock()
 

@@ -227,22 +227,87 @@ POSTLAYOUT = BLOCK_DIR / "docs" / "postlayout.md"
 POSTLAYOUT_CMD = "make postlayout-long (python -m igalo.postlayout --clocked a)"
 
 
-def area_figure(info: dict | None = None):
-    """The area row from the layout's bounding box (the GDS is generated when none is given)."""
+# cap_cmim's plate capacitance, the kit's nominal density (the figure every sizing of this project uses for it)
+CMIM_F_PER_M2 = 1.5e-3
+
+
+def _spice_value(text: str, params: dict) -> float:
+    """A SPICE number ('20u', '1.5e-6', or a .param name) in SI units."""
+    t = params.get(text, text).strip().lower()
+    m = re.fullmatch(r"([-+0-9.e]+?)(meg|[fpnumk])?", t)
+    if not m:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, None: 1.0}
+    return float(m.group(1)) * scale[m.group(2)]
+
+
+def output_capacitance(spice: str, top: str = BLOCK, out_net: str = "VOUT", gnd: str = "VSS") -> tuple:
+    """(farads, [device names]): the output capacitance drawn inside the block, read from its netlist (xschem's
+    SPICE of the schematic, which LVS holds the layout to): every cap_cmim of the top cell with one plate on the
+    output and the other on ground, plate area times CMIM_F_PER_M2. A MOS capacitor is not counted yet (the block
+    has none; the issue that draws the 100 pF adds its count with the device). A netlist without the top cell is
+    an error, never zero."""
+    m = re.search(rf"^\.subckt\s+{top}\b(.*?)^\.ends", spice, re.M | re.S | re.I)
+    if not m:
+        raise ValueError(f"no .subckt {top} in the netlist")
+    body = m.group(1)
+    params = {}
+    for ln in re.findall(r"^\.param\s+(.*)$", body, re.M | re.I):
+        params.update({k: v for k, v in re.findall(r"(\w+)\s*=\s*(\S+)", ln)})
+    total, names = 0.0, []
+    for ln in body.splitlines():
+        tok = ln.split()
+        if len(tok) < 4 or not tok[0].upper().startswith("X") or tok[3] != "cap_cmim":
+            continue
+        if {tok[1], tok[2]} != {out_net, gnd}:
+            continue
+        kv = dict(re.findall(r"(\w+)=(\S+)", ln))
+        total += CMIM_F_PER_M2 * _spice_value(kv["w"], params) * _spice_value(kv["l"], params) * \
+            _spice_value(kv.get("m", "1"), params)
+        names.append(tok[0])
+    return total, names
+
+
+def drawn_output_capacitance() -> tuple:
+    """output_capacitance() of the reference schematic, netlisted by xschem in a run folder of its own."""
+    from . import xsch
+    spice = xsch.netlist(SCH, runs.new_dir(f"xschem-cout-{BLOCK}"))
+    return output_capacitance(spice.read_text())
+
+
+def area_figure(info: dict | None = None, cout: float | None = None):
+    """The area row: the layout's bounding box (the GDS is generated when none is given), for the block that holds
+    the loop row's on-chip output capacitance. `cout`: the output capacitance drawn inside the block (None: read
+    from the schematic). Below the loop row's capacitance the figure is n/a and the label says why: the row's
+    block is not yet what was measured."""
     from . import spec
     info = info or layout_info(build_layout())
     x0, y0, x1, y1 = info["bbox"]
-    return spec.Figure("area", "max", {"layout": (x1 - x0) * (y1 - y0) * 1e-12},
-                       label=f"layout bounding box {x1 - x0:.2f} x {y1 - y0:.2f} um")
+    box = (x1 - x0) * (y1 - y0) * 1e-12
+    label = f"layout bounding box {x1 - x0:.2f} x {y1 - y0:.2f} um"
+    cout = drawn_output_capacitance()[0] if cout is None else cout
+    need = spec.row("loop")["conditions"]["cout"]
+    if cout < need * (1 - 1e-9):
+        return spec.Figure("area", "max", {"layout": float("nan")},
+                           label=f"output capacitance not drawn ({cout * 1e12:.0f} of {need * 1e12:.0f} pF in the "
+                                 f"block); without it the {label} = {box * 1e12 / 1e6:.4f} mm2")
+    return spec.Figure("area", "max", {"layout": box}, label=label)
 
 
-def area_verdict(info: dict | None = None, check: str = "views.area_verdict"):
-    """The regulator's area as a sign-off verdict (view 'layout', corner 'all'): the value of area_figure (the
-    datasheet's and the LEF's extent: the GDS top cell's bounding box) held against the area row of spec/ldo.yaml."""
+def area_verdicts(info: dict | None = None, check: str = "views.area_verdicts", cout: float | None = None) -> list:
+    """The regulator's area as sign-off verdicts (view 'layout', corner 'all'): `output_cap.min`, the capacitance
+    drawn from VOUT to VSS inside the block held against the loop row's 100 pF, and `area.max`, the value of
+    area_figure (the datasheet's and the LEF's extent: the GDS top cell's bounding box) held against the area row
+    of spec/ldo.yaml: 'not measured', with today's bounding box in its reason, while the capacitance is not
+    drawn."""
     from . import spec, verdicts
-    f = area_figure(info)
-    return verdicts.held(BLOCK, "area.max", "all", "layout", f.values["layout"], spec.limit("area", "max"), "max",
-                         check, f.label)
+    cout = drawn_output_capacitance()[0] if cout is None else cout
+    need = spec.row("loop")["conditions"]["cout"]
+    f = area_figure(info, cout)
+    cap = verdicts.held(BLOCK, "output_cap.min", "all", "layout", cout, need, "min", check,
+                        "cap_cmim from VOUT to VSS in the block's netlist")
+    return [cap, verdicts.held(BLOCK, "area.max", "all", "layout", f.values["layout"], spec.limit("area", "max"),
+                               "max", check, f.label)]
 
 
 def postlayout_verdicts(path: Path | None = None) -> dict:

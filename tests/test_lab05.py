@@ -52,13 +52,13 @@ def layout_verdicts(checks: list) -> list:
 
 def test_reference_passes(tmp_path):
     """The grader on the reference generators; its sign-off figures, and the regulator's area measured as the
-    datasheet and the LEF measure it (igalo/views.area_verdict), held against spec/unmet.yaml."""
+    datasheet and the LEF measure it (igalo/views.area_verdicts), held against spec/unmet.yaml."""
     checks = grading.grade("05")
     assert {c.id for c in checks} >= {"drc", "lvs_match", "lvs_sizes", "lvs_connectivity", "guard_ring",
                                       "sense_shield", "guard_ring_top"}, [c.line() for c in checks]
     info = views.layout_info(views.build_layout(tmp_path / "layout"))
-    vds = layout_verdicts(checks) + [views.area_verdict(info, "test_lab05")]
-    assert len(vds) == 6
+    vds = layout_verdicts(checks) + views.area_verdicts(info, "test_lab05")
+    assert len(vds) == 7
     unmet.assert_met(vds)
     # every grader check is a verdict above or one of the LVS three behind the lvs verdict: none passes unseen
     lvs = next(v for v in vds if v.figure == "lvs")
@@ -84,10 +84,43 @@ def test_layout_verdicts_fail_where_the_checks_fail():
                           {"size": 0, "net": 0, "device": 0, "pin": 1})
     assert not layout.lvs_verdict("ea_miller", lv, "t").passed          # a lost pin under a 'match' fails
     assert not layout.layer_verdicts("ldo_nmos_db", [{"id": "guard_ring", "passed": True, "message": "ok"}], "t")[1].passed
-    lim = spec.limit("area", "max")
-    side = (lim * 1.1) ** 0.5 * 1e6
-    assert not views.area_verdict({"bbox": [0.0, 0.0, side, side]}, "t").passed
-    assert views.area_verdict({"bbox": [0.0, 0.0, side * 0.9, side * 0.9]}, "t").passed
+
+
+
+def test_area_is_held_on_the_block_with_its_output_capacitance():
+    """The area row holds the block with the loop row's 100 pF inside it: a box 0.1 % over the limit fails and
+    0.1 % under passes, when the capacitance is drawn; with 0.1 % less capacitance than the loop row's the area is
+    not measured (and fails) however small the box, and the capacitance verdict fails."""
+    lim, need = spec.limit("area", "max"), spec.row("loop")["conditions"]["cout"]
+    over, under = ((lim * k) ** 0.5 * 1e6 for k in (1.001, 0.999))
+    box = {"bbox": [0.0, 0.0, over, over]}
+    cap, area = views.area_verdicts(box, "t", cout=need)
+    assert cap.passed and not area.passed and area.value == pytest.approx(lim * 1.001)
+    cap, area = views.area_verdicts({"bbox": [0.0, 0.0, under, under]}, "t", cout=need)
+    assert cap.passed and area.passed
+    cap, area = views.area_verdicts({"bbox": [0.0, 0.0, under, under]}, "t", cout=need * 0.999)
+    assert not cap.passed and cap.value == pytest.approx(need * 0.999)
+    assert not area.passed and not area.measured and "output capacitance not drawn" in area.reason
+
+
+def test_output_capacitance_is_read_from_the_netlist():
+    """Only cap_cmim plates between VOUT and VSS in the block's own cell count; a netlist without the cell is an
+    error, not zero."""
+    net = """.subckt ldo_nmos_db VIN VREF VOUT VSS
+XC1 VOUT VSS cap_cmim w=W_C l=100u m=2
+XC2 VSS VOUT cap_cmim w=10u l=10u m=1
+XC3 VOUT VIN cap_cmim w=100u l=100u m=1
+XM1 VOUT VIN VSS VSS sg13_hv_nmos w=10u l=1u ng=1 m=1
+.param W_C=200u
+.ends
+.subckt other VOUT VSS
+XC9 VOUT VSS cap_cmim w=1000u l=1000u m=1
+.ends
+"""
+    c, names = views.output_capacitance(net)
+    assert c == pytest.approx(1.5e-3 * (2 * 200e-6 * 100e-6 + 10e-6 * 10e-6)) and names == ["XC1", "XC2"]
+    with pytest.raises(ValueError):
+        views.output_capacitance(".subckt other A B\n.ends\n")
 
 
 @pytest.mark.parametrize("name", sorted(FAULTS))

@@ -128,7 +128,7 @@ def test_committed_model_report_verdicts():
 
 def test_missing_reference_is_not_measured_and_report_kinds_are_not_held():
     """No silent pass: a figure whose transistor-level reference is missing or NaN, or that the model did not give,
-    is a FAIL (not measured); a 'report' kind and PSRR below its row's VIN range are shown, not held (no verdict),
+    is a FAIL (not measured); a 'report' kind is shown, not held (no verdict),
     and no table says they held."""
     c = corners.corner("tt")
     ref = {"vout_nl": 1.2, "dropout": float("nan"), "line_dev": 3e-3, "startup": 9e-6, "ugf_0": 5e6}
@@ -143,10 +143,12 @@ def test_missing_reference_is_not_measured_and_report_kinds_are_not_held():
     assert set(vds) == {"model.vout_nl", "model.dropout", "model.iq_full", "model.ugf_0"}
     assert vds["model.vout_nl"].passed and vds["model.vout_nl"].value == pytest.approx(2e-4)
     assert all(not vds[k].passed and not vds[k].measured for k in ("model.dropout", "model.iq_full", "model.ugf_0"))
+    # PSRR is held at VIN 1.35 V too (the psrr row covers the whole VIN range): 4 dB apart fails the 3 dB
+    # tolerance at ss, 2 dB apart passes
     ss = corners.corner("ss_hot_vmin")
-    if not ldo_model.psrr_in_range(ss):
-        r = ldo_model.compare({"psrr_10k": 50.0}, {"psrr_10k": 40.0}, ss)[0]
-        assert r[4] is None and "not held" in r[5]
+    assert ss.vin == pytest.approx(1.35)
+    assert ldo_model.compare({"psrr_1M": 20.2}, {"psrr_1M": 16.2}, ss)[0][4] is False
+    assert ldo_model.compare({"psrr_1M": 18.2}, {"psrr_1M": 16.2}, ss)[0][4] is True
     md = "\n".join(views.model_section({"tt": list(rows.values())}))
     assert "| line_dev:" in md and "not held" in md.split("| line_dev:")[1].splitlines()[0]
     assert "**no** at tt" in md.split("| dropout:")[1].splitlines()[0]

@@ -1,7 +1,7 @@
 """Lab 1: sizing the NMOS LDO with dynamic gate biasing, as code.
 
 Paper: Giustolisi et al., "On-chip low drop-out voltage regulator with NMOS power transistor and dynamic biasing
-technique" (../shared/refs/000_c5bd57b09f5efcdc.txt), sections 2 and 3. Limits come from spec/ldo.yaml through
+technique", sections 2 and 3. Limits come from spec/ldo.yaml through
 igalo.spec; design inputs from inputs.yaml beside this file (given with the lab). Every device figure (V_THN, V_DSsat, mu_n*C_ox,
 C_gg) comes from an ngspice operating point of the kit's hv NMOS, never from a textbook constant.
 

@@ -14,7 +14,7 @@ Checks (id: physics):
   loop_pm       phase margin of the same
   load_step     2 -> 20 mA in the row's edge and back (clocked): undershoot and settling to ±1 %
   line_step     VIN 1.35 <-> 1.5 V in 1 us at 20 mA (clocked): VOUT stays inside its band
-  psrr          tone on VIN, single-bin DFT at VOUT (clocked), at the corners inside the row's VIN range
+  psrr          tone on VIN, single-bin DFT at VOUT (clocked), at every corner where run B ran (VIN 1.35 V too)
   clock_ripple  VOUT peak to peak in steady state at no load and 20 mA (clocked, tones removed)
   startup       VIN 0 -> VIN with C_S discharged, to VOUT inside its band, at no load and 20 mA
   t_s           settling of V_GH after start-up against eq. (12) 4 T_S C_S / C_R (within a factor 2)
@@ -183,9 +183,8 @@ def judge(res: dict, corner_list: list) -> list[Check]:
                if not (lo <= r["line_vout_min"] and r["line_vout_max"] <= hi)]
         out.append(Check("line_step", not bad, "; ".join(bad) or "VOUT deviation <= "
                          f"{max(r['line_dev'] for r in F.values()) * 1e3:.1f} mV, inside its band"))
-        vr = spec.row("psrr")["conditions"]["vin"]
         l10, l1m = spec.limit("psrr", "at_10k_min"), spec.limit("psrr", "at_1M_min")
-        graded = {cn: r for cn, r in F.items() if vr[0] - 1e-9 <= r["vin"] <= vr[1] + 1e-9}
+        graded = F                    # the psrr row holds the whole VIN range: every corner where run B ran
         bad = []
         for cn, r in graded.items():
             if math.isnan(r["psrr_10k"]):
@@ -198,7 +197,7 @@ def judge(res: dict, corner_list: list) -> list[Check]:
                 bad.append(f"{label[cn]}: PSRR at 1 MHz {r['psrr_1M']:.1f} dB < {l1m:g} dB")
         txt = ", ".join(f"{cn}: {r['psrr_10k']:.1f} / {r['psrr_1M']:.1f} dB" for cn, r in F.items())
         out.append(Check("psrr", bool(graded) and not bad, "; ".join(bad) or
-                         f"PSRR 10 kHz / 1 MHz: {txt} (graded at VIN {vr[0]}-{vr[1]} V)"))
+                         f"PSRR 10 kHz / 1 MHz: {txt}"))
     m = res.get("mc")
     if m:
         v = m["vout"]

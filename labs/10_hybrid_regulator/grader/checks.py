@@ -288,7 +288,7 @@ def check_report(mod, sub: Path) -> Check:
     if not out.exists():
         return Check("report", False, "report.md was not written")
     text = out.read_text()
-    need = ["Table I", "cut-off, paper", "cap_cmim", "FOM2", "hybrid (seed 001)", "our LDO"]
+    need = ["Table I", "cut-off, paper", "cap_cmim", "FOM2", "hybrid (Kose et al.)", "our LDO"]
     miss = [w for w in need if w not in text] + (["TODO"] if "TODO" in text else [])
     ld = hybrid.ldo_figures()
     if any(ld[k] is None for k in ("iq", "undershoot", "settle", "area")) and "not measured yet" not in text:

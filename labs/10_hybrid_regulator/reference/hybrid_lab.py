@@ -1,4 +1,4 @@
-"""Lab 10: the active-filter hybrid regulator of seed 001 (Kose et al., ../shared/refs/001_5e37334129419c45.txt),
+"""Lab 10: the active-filter hybrid regulator of Kose et al., "An Area Efficient On-Chip Hybrid Voltage Regulator",
 sized on SG13G2 and compared with our NMOS LDO. Reported, not graded as a block.
 
   1. the third-order unity-gain Sallen-Key low-pass, H(s) by nodal analysis in sympy; the sensitivities of its
@@ -427,7 +427,7 @@ def fom_table(figures: dict | None = None, post_figures: dict | None = None) -> 
         x = table2_inputs(col, pap["table2"]["hybrid_load_step_ma"] if hyb else None)
         f = foms(x) if x else {"guo": None, "fom1": None, "fom2": None}
         res[col["ref"]] = {"inputs": x, "foms": f, "printed": {"fom1": col["fom1"], "fom2": col["fom2"]}}
-        name = "hybrid (seed 001)" if hyb else col["ref"]
+        name = "hybrid (Kose et al.)" if hyb else col["ref"]
         rows.append([name, col["type"], col["tech_nm"], col["response_ns"] or "N/A", col["area_mm2"],
                      col["dvout_mv"] or "N/A", col["iq_ma"] or "N/A", col["k"] or "N/A", fmt(f["guo"]),
                      fmt(col["fom1"]), fmt(f["fom1"]), fmt(col["fom2"]), fmt(f["fom2"])])

@@ -26,7 +26,7 @@ Highest node voltages at VIN max = 1.65 V: boosted phase (1 + C2/(C2 + C_par))·
 
 VOUT = (1 + R1/R2)·VREF = 1.2·VREF. Budget in % of VOUT: reference ±1.0 %; amplifier offset 3σ·1.2/VOUT. Offset σ of one hv NMOS pair 10/2 µm from 30 fixed-seed mismatch runs: σ = 2.25 mV (Pelgrom A_VT ≈ σ·√(WL) = 10.1 mV·µm). With the load mirror of equal area the input pair contributes ≈ √2·σ: 3σ at VOUT = 11.4 mV = 0.95 %. Reference + offset = 1.95 % of the ±3 % band, leaving the rest to load/line regulation and the rppd divider ratio.
 
-**Decision:** kept as the brief.
+**Decision:** the specification limit kept as written.
 
 ## VREF
 
@@ -38,7 +38,7 @@ Thresholds of the amplifier's devices at V_SB = 0 (10/2 µm): tt: NMOS 0.587 V, 
 
 The pass device is sized by eq. (6) for V_DO = 50 mV at the worst corner, leaving a third of the limit for wiring and contacts (eq. 7 underestimates, the paper says). The CACE datasheet of `ldo_pass` measures the dropout over 5 MOS corners × 3 temperatures (blocks/ldo_pass/docs/ldo_pass_datasheet.md).
 
-**Decision:** kept as the brief. **Decision:** kept as the brief.
+**Decision:** the specification limit kept as written. **Decision:** the specification limit kept as written.
 
 ## Quiescent current
 
@@ -52,7 +52,7 @@ The pass device is sized by eq. (6) for V_DO = 50 mV at the worst corner, leavin
 
 The switched parts cost little at 1 MHz; the amplifier dominates.
 
-**Decision:** kept as the brief.
+**Decision:** the specification limit kept as written.
 
 ## Pass device over load (operating points with VOUT held)
 
@@ -93,7 +93,7 @@ The switched parts cost little at 1 MHz; the amplifier dominates.
 
 ΔV_GS of M_N from 2 to 20 mA: 142 – 230 mV over the corners above. A follower's output drops by ΔV_GS unless the loop lifts the gate during the 100 ns edge; a first-order loop lags by e = ΔV_GS·(τ/T_r)·(1 − e^(−T_r/τ)). For e ≤ 60 mV at ΔV_GS = 230 mV: τ ≤ 26.7 ns, f_u ≥ 6.0 MHz at loads ≥ 2 mA. Even an infinitely wide device needs n·V_T·ln 10 ≈ 77 mV, i.e. f_u ≥ 0.8 MHz.
 
-**Decision:** kept as the brief. Kept, and it is the hardest row (docs/milestone1.md, section Load step): the pass device's V_GS must rise by 0.14-0.23 V from 2 to 20 mA over the corners (an infinitely wide device still needs n*V_T*ln(10) ~ 80 mV), so the loop must follow a 100 ns edge: a first-order loop leaves e = dV_GS*(tau/T_r)*(1 - exp(-T_r/tau)), which is <= 60 mV only for f_u >= ~6 MHz at loads >= 2 mA. The no-load loop cannot be that fast (row loop), so the amplifier needs load-adaptive bias.
+**Decision:** the specification limit kept as written. Kept, and it is the hardest row (docs/milestone1.md, section Load step): the pass device's V_GS must rise by 0.14-0.23 V from 2 to 20 mA over the corners (an infinitely wide device still needs n*V_T*ln(10) ~ 80 mV), so the loop must follow a 100 ns edge: a first-order loop leaves e = dV_GS*(tau/T_r)*(1 - exp(-T_r/tau)), which is <= 60 mV only for f_u >= ~6 MHz at loads >= 2 mA. The no-load loop cannot be that fast (row loop), so the amplifier needs load-adaptive bias.
 
 ## Loop and stability at no load
 
@@ -103,31 +103,33 @@ The switched parts cost little at 1 MHz; the amplifier dominates.
 
 With the Miller pole dominant and the output pole p_o, PM ≈ 90° − atan(f_u/p_o) − atan(f_u/p_2): f_u ≈ 1 MHz at no load keeps PM ≥ 50° only when p_o ≳ 2 MHz and p_2 ≳ 5 MHz. At ≥ 2 mA p_o exceeds 10 MHz.
 
-**Decision:** kept as the brief. At no load the output pole gm_pass/(2*pi*C_out) sits at 1.5-2.4 MHz with 40 uA of bleeder (gm_pass 0.92-1.53 mS; lowest at ss/125 C), so f_u at no load must stay near 1 MHz for 50 deg, and at ss/125 C the bleeder may have to exceed its 40 uA minimum; at >= 2 mA the output pole is above 40 MHz and f_u may rise (row load_step).
+**Decision:** the specification limit kept as written. At no load the output pole gm_pass/(2*pi*C_out) sits at 1.5-2.4 MHz with 40 uA of bleeder (gm_pass 0.92-1.53 mS; lowest at ss/125 C), so f_u at no load must stay near 1 MHz for 50 deg, and at ss/125 C the bleeder may have to exceed its 40 uA minimum; at >= 2 mA the output pole is above 40 MHz and f_u may rise (row load_step).
 
 ## PSRR
 
 Without the loop, a follower with a quiet gate passes VIN to VOUT by gds/(gm + gds): the last column of the table above. The loop multiplies the rejection by |1 + T(f)|.
 
-**Decision:** revised — Limits kept; VIN range narrowed to 1.5-1.65 V. Reason (docs/milestone1.md, section PSRR): at VIN 1.35 V and 20 mA the pass device is in triode, gm/gds = 1.9-4.8 over the corners, so the follower itself rejects only 20*log10(1 + gm/gds) = 9-15 dB and the rest must come from |1 + T(1 MHz)|, about 2-3 (6-10 dB) for the loop the no-load stability allows. At VIN >= 1.5 V the follower is saturated, gm/gds >= 11.6 (ss/125 C, 20 mA) to 37 (light load), 22-32 dB before the loop's help, and 20 dB at 1 MHz is in reach. PSRR at 1.35 V is still measured and reported, not graded.
+The hardest point is VIN 1.35 V at 20 mA: the pass device is in triode there and the follower alone rejects 9–15 dB over the corners above (at 1.5 V: 22–27 dB). At 1 MHz the rest must come from |1 + T(1 MHz)|, about 2–3 (6–10 dB) for the loop that the no-load stability allows (section Loop), so 20 dB at 1 MHz and 1.35 V is within a few dB of what this architecture gives: the gate drive's own rejection of VIN and a faster loop at 20 mA are what can close it. At 10 kHz the loop gain is large and the row is far easier.
+
+**Decision:** the specification limit kept as written.
 
 ## Clock ripple
 
 Charge injected onto the gate node per switch edge ≈ ½·C_ox·W·L·(V_boost − V) = 1.62 fC (min hv switch 1/0.45 µm, C_ox ≈ 4.5 fF/µm²); on C_S + C_gg = 29.5 pF that is ΔV_G = 0.055 mV, which the follower passes to VOUT before the loop acts: far below 5 mV p-p.
 
-**Decision:** kept as the brief.
+**Decision:** the specification limit kept as written.
 
 ## Start-up
 
 C_S charges to V_B in t_s = 50 µs (eq. 12, chosen as half the budget); charging 100 pF to 1.2 V at even 1 mA takes 0.12 µs.
 
-**Decision:** kept as the brief.
+**Decision:** the specification limit kept as written.
 
 ## Area
 
-M_N ≈ W·(L + 1 µm) = 5713 µm²; C_S + C_R + 4·C2 at 1.5 fF/µm² = 17145 µm²; 100 pF of cap_cmim would be 0.0667 mm² on its own.
+M_N ≈ W·(L + 1 µm) = 5713 µm²; C_S + C_R + 4·C2 at 1.5 fF/µm² = 17145 µm². The block held to the area row holds the loop row's 100 pF on-chip output capacitance too: as cap_cmim it would be 0.0667 mm² on its own, over the whole 0.06 mm², so it must be denser than MIM (thin-oxide MOS capacitance on the 1.2 V output) or stacked over other devices.
 
-**Decision:** revised — Limit kept; the 100 pF is booked to the load. Reason (docs/milestone1.md, section Area): 100 pF of cap_cmim at 1.5 fF/um^2 is 0.067 mm^2 alone, above the whole budget; the brief's loop row calls it "on-chip output capacitance", which the SRAM macro's and the logic's own decoupling provide beside the regulator. The block holds the pass device, C_S, C_R, boosters, amplifier, clocking and divider.
+**Decision:** the specification limit kept as written. The loop row's "100 pF on-chip output capacitance" is part of the block held to this area: it is drawn from kit devices inside the regulator. As cap_cmim (1.5 fF/um^2) it would need 0.067 mm^2 alone (docs/milestone1.md, section Area), so it has to be denser (MOS capacitance on the 1.2 V output) or sit over other devices. Until it is drawn the area check fails with "output capacitance not drawn".
 
 ## Rows added for the datasheet
 
@@ -137,4 +139,4 @@ M_N ≈ W·(L + 1 µm) = 5713 µm²; C_S + C_R + 4·C2 at 1.5 fF/µm² = 17145 �
 - **vref** (Reference input voltage VREF (input pin) and its tolerance): Added. VREF = 1.0 V (the paper's value) with VOUT = (1 + R1/R2)*VREF, R1/R2 = 0.2 from a 1:5 rppd divider. 1.0 V, not a lower value, because the error amplifier runs from VIN = 1.35 V on hv devices whose threshold is 0.60-0.78 V (docs/milestone1.md, section VREF): an NMOS input pair at 1.0 V common mode leaves 0.25-0.3 V for its tail, where a 0.6 V input would leave none (NMOS) or 0.05-0.15 V (PMOS). A ±1 % reference leaves ±2 % of the ±3 % band for offset and divider mismatch.
 - **temp** (Operating junction temperature): Added. Industrial range, and the range the kit models are characterised over.
 - **vgate_max** (Highest voltage across any hv device terminal pair (boosted nodes, gate of the pass device)): Added. hv device rating (kit model header, 3.3 V); sets the VIN maximum above.
-<!-- igalo-digest inputs=b1213627e201 body=ba37656edc61 -->
+<!-- igalo-digest inputs=5ebbb01a8aeb body=1681858c470d -->
