@@ -1,8 +1,9 @@
 """Benches of the regulator loop, shared by the Lab 2 grader and the ea_miller datasheet.
 
-The "ideal regulator" of the paper's Fig. 2: the real pass device (blocks/ldo_pass), the regulator's rppd
+The "ideal regulator" of Giustolisi et al., Fig. 2: the real pass device (blocks/ldo_pass), the regulator's rppd
 divider, the error amplifier under test, and V_B as an ideal battery between H and G (bench only; Lab 4 replaces
-it with the switched-capacitor shifter). Load: 100 pF (the load's decoupling, spec row loop) and a current sink.
+it with the switched-capacitor shifter). Load: 100 pF (the loop row's on-chip output capacitance, ideal in the bench until the block draws it: spec rows
+loop and area) and a current sink.
 
 Loop gain is measured in the closed loop by double injection at the pass device's gate (Middlebrook's combination
 of a voltage and a current injection, T = (Tv*Ti - 1)/(Tv + Ti + 2)), so the DC operating point is the real one.
@@ -44,7 +45,7 @@ def regulator(corner, vin: float, load: str, amp_name: str = "ea_miller") -> str
 VIN vin 0 {vin}
 VREF vref 0 {vref}
 XEA vref fbt vin vout h 0 {amp_name}
-* V_B: ideal battery between H and G (bench only, paper Fig. 2); probe between G (fbd) and the gate (fb)
+* V_B: ideal battery between H and G (bench only, Giustolisi et al. Fig. 2); probe between G (fbd) and the gate (fb)
 VB fbd h {vb}
 Vi fbd fb dc 0 ac 0
 Ii 0 fb dc 0 ac 0

@@ -3,8 +3,9 @@
 The bundle: every block's datasheet and plots, the regulator's symbol, LEF and behavioural model (Verilog-A and
 its fitted parameters, with the model report), the SRAM's Liberty views and reports, the milestone-1 hand
 analysis and the student copy of every lab. It is refused, with the reason printed, while spec/unmet.yaml holds a
-row (a figure not met is not handed over) or while a committed report is stale (igalo/reports.py): the bundle
-would carry figures of another design.
+row without its analysis and three recorded attempts that show it out of reach, with the best figure beside it
+(igalo/unmet.py `release_blockers`: a figure not met is otherwise not handed over), or while a committed report
+is stale (igalo/reports.py): the bundle would carry figures of another design.
 
   python -m igalo.release [--out DIR]
 """
@@ -25,12 +26,20 @@ def refusal(unmet_file: Path = unmet.UNMET_FILE) -> list:
     """Why a release cannot be cut now (empty: it can)."""
     why = []
     rows = unmet.load(unmet_file)
-    if rows:
-        why.append(f"{len(rows)} figures not met (spec/unmet.yaml):\n{unmet.table(rows)}")
+    blockers = unmet.release_blockers(rows)
+    if blockers:
+        why.append(f"{len(blockers)} of {len(rows)} rows of spec/unmet.yaml are not shown out of reach "
+                   f"(analysis, {unmet.RELEASE_ATTEMPTS} recorded attempts and the best figure):\n"
+                   + "\n".join(f"  {vd_key(r)}: {w}" for r, w in blockers)
+                   + f"\n{unmet.table([r for r, _ in blockers])}")
     stale = reports.check()
     if stale:
         why.append("stale reports:\n" + "\n".join(f"  {r}: {w} ({c})" for r, w, c in stale))
     return why
+
+
+def vd_key(r: dict) -> str:
+    return "/".join(unmet.row_key(r))
 
 
 def build(out: Path, unmet_file: Path = unmet.UNMET_FILE) -> tuple:

@@ -7,7 +7,15 @@ one whose body changed was edited by hand; each is named with the command that r
 
   python -m igalo.reports check          every registered report fresh? (exit 1 otherwise, naming each)
   python -m igalo.reports list           the reports, their inputs' digests and commands
-  python -m igalo.reports stamp FILE     stamp a hand-kept report (kind 'hand') after its figures were re-read
+  python -m igalo.reports stamp FILE     stamp a hand-kept report (kind 'hand'): refused unless every figure it
+                                         quotes equals the verdict it names in the generated report it quotes
+
+A hand-kept report marks each figure it takes from a generated report with a tag right after the number:
+  **481 mV**<!-- quote blocks/sram16x16/docs/sram16x16_cell_datasheet.md sram16x16/hold_snm/tt@1.2V/schematic -->
+(the report and the verdict key: block/figure/corner/view of that report's verdict section). `quote_problems`
+compares each printed number, to the digits printed, with the verdict's value; `stamp` refuses and `state` calls
+the report stale while one differs, names a verdict the report lacks, or the report quotes nothing. Figures of a
+hand report that no generated verdict holds name the run that made them in the text.
 
 Generators write through `write(path, text)`, which stamps. CACE writes two summaries of its own per block; the
 datasheet step stamps them after the run (`stamp_file`). The stamp is the file's last line:
@@ -40,8 +48,8 @@ MODEL = ["blocks/ldo_nmos_db/model/*.va", "blocks/ldo_nmos_db/model/ldo_nmos_db_
 CACE = ["igalo/cacerun.py", "igalo/datasheets.py"]
 DS = "blocks/{b}/docs/{b}_datasheet.md"
 
-# report -> (kind, inputs, command). kind: 'gen' (written by its command), 'hand' (kept by hand, stamped after
-# its figures were re-read against the reports it quotes)
+# report -> (kind, inputs, command). kind: 'gen' (written by its command), 'hand' (kept by hand; stamped only
+# while every figure it quotes equals the verdict it names: quote_problems)
 REPORTS = {
     "docs/milestone1.md": ("gen", SPEC + ["analysis/milestone1.py", "labs/01_sizing/reference/*",
                                           "labs/01_sizing/given/*", "igalo/devices.py", "igalo/mc.py"],
@@ -89,7 +97,8 @@ REPORTS = {
                  "blocks/sram16x16/lib/sram16x16_ss_hot_vmin.lib", "blocks/sram16x16/lib/sram16x16_ff_cold_vmax.lib")},
     "blocks/sram16x16/docs/characterization.md": ("hand", ["blocks/sram16x16/docs/sram16x16_cell_datasheet.md",
                                                            "blocks/sram16x16/docs/sram16x16_liberty.md"],
-                                                  "re-read its figures, then python -m igalo.reports stamp FILE"),
+                                                  "correct what quote_problems names, then python -m igalo.reports "
+                                                  "stamp FILE"),
     "docs/lab10_hybrid_report.md": ("gen", SPEC + ["igalo/hybrid.py", "igalo/devices.py",
                                                    "labs/10_hybrid_regulator/reference/*",
                                                    "labs/10_hybrid_regulator/given/*",
@@ -112,6 +121,59 @@ _STAMP = re.compile(r"^(?:<!--|/\*|#) igalo-digest inputs=([0-9a-f]{12}) body=([
 
 class StaleReport(RuntimeError):
     pass
+
+
+QUOTE = re.compile(r"<!-- quote (\S+) (\S+) -->")
+_PRINTED = re.compile(r"([-−]?\d+(?:\.\d+)?)\s*(mV|V|ps|ns|µs|us|s|pJ|fJ|nW|µW|uW|mW|fF|pF|dB|mA|µA|uA|A|%)?\**\s*$")
+_SCALE = {"mV": 1e-3, "V": 1.0, "ps": 1e-12, "ns": 1e-9, "µs": 1e-6, "us": 1e-6, "s": 1.0, "pJ": 1e-12,
+          "fJ": 1e-15, "nW": 1e-9, "µW": 1e-6, "uW": 1e-6, "mW": 1e-3, "fF": 1e-15, "pF": 1e-12, "dB": 1.0,
+          "mA": 1e-3, "µA": 1e-6, "uA": 1e-6, "A": 1.0, "%": 1e-2, None: 1.0}
+
+
+def quotes(text: str) -> list:
+    """[(printed, value in SI, tolerance: half the last printed digit, report, key)] of every quote tag; a tag
+    with no number right before it is an error."""
+    out = []
+    for m in QUOTE.finditer(text):
+        before = text[max(0, m.start() - 40):m.start()]
+        n = _PRINTED.search(before)
+        if not n:
+            raise ValueError(f"quote tag {m.group(0)!r} follows no number with a unit: ...{before!r}")
+        digits = n.group(1).replace("−", "-")
+        dec = len(digits.split(".")[1]) if "." in digits else 0
+        scale = _SCALE[n.group(2)]
+        out.append((n.group(0).strip("* "), float(digits) * scale, 0.5 * 10 ** -dec * scale, m.group(1),
+                    m.group(2)))
+    return out
+
+
+def quote_problems(report: str) -> list:
+    """Why the figures a hand report quotes are not those of the reports it names (empty: every one matches)."""
+    from . import verdicts
+    try:
+        qs = quotes((env.REPO / report).read_text())
+    except ValueError as exc:
+        return [str(exc)]
+    if not qs:
+        return [f"{report} quotes no figure (a hand report marks each figure it takes from a generated one)"]
+    out, cache = [], {}
+    for printed, val, tol, src, key in qs:
+        if src not in cache:
+            try:
+                cache[src] = {verdicts.key_str(v.key()): v for v in
+                              verdicts.parse_section((env.REPO / src).read_text(), src)}
+            except (OSError, ValueError) as exc:
+                cache[src] = exc
+        got = cache[src]
+        if isinstance(got, Exception):
+            out.append(f"{printed}: {src} cannot be read: {got}")
+        elif key not in got:
+            out.append(f"{printed}: {src} has no verdict {key}")
+        elif not got[key].measured:
+            out.append(f"{printed}: {key} is not measured in {src}")
+        elif abs(got[key].value - val) > tol * (1 + 1e-9):
+            out.append(f"{printed}: {key} is {got[key].value:.6g} in {src}")
+    return out
 
 
 def _rel(path) -> str:
@@ -195,6 +257,10 @@ def state(report: str) -> str:
     now = inputs_digest(report)
     if now != st[0]:
         return f"stale: its inputs changed (stamped {st[0]}, now {now})"
+    if REPORTS[report][0] == "hand":
+        bad = quote_problems(report)
+        if bad:
+            return "a quoted figure is not its report's: " + "; ".join(bad)
     return "fresh"
 
 
@@ -209,9 +275,10 @@ def check(reports=None) -> list:
 
 
 def report_verdicts(report: str) -> list:
-    """The verdicts a committed report holds (its section; an error if it has none)."""
-    from . import verdicts
-    return verdicts.parse_section((env.REPO / report).read_text(), report)
+    """The verdicts a committed report holds (its section; an error if it has none), marked as read from a report
+    (unmet.from_report): they were measured when the report was generated, not by this run."""
+    from . import unmet, verdicts
+    return unmet.from_report(verdicts.parse_section((env.REPO / report).read_text(), report), report)
 
 
 def main(argv=None) -> int:
@@ -228,6 +295,11 @@ def main(argv=None) -> int:
             rel = _rel(f)
             if REPORTS.get(rel, ("",))[0] != "hand":
                 print(f"{rel}: only a hand-kept report is stamped by hand; regenerate the others")
+                return 1
+            bad = quote_problems(rel)
+            if bad:
+                print(f"{rel}: not stamped, its quoted figures are not those of the reports it names:\n  "
+                      + "\n  ".join(bad))
                 return 1
             stamp_file(env.REPO / rel)
             print(f"stamped {rel}")

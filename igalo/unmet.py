@@ -5,14 +5,19 @@
                                          any problem
   python -m igalo.unmet                  print the list only
 
-A row names one (block, figure, corner, view) that is not met, with the measured value (SI units, or
-`not measured`), the limit from spec/, the margin, one line of reason and the issue that will close it. The
-list is enforced both ways; `check` returns one problem for each of:
+A row names one (block, figure, corner, view) that is not met or not built, with the measured value (SI units,
+or `not measured`), the limit from spec/, the margin, one line of reason, the issue that will close it (or
+`none`), and `attempts`: what was tried for it, each {what, figure, commit} (an empty list where nothing was
+tried yet). A row may also carry `analysis` (why it is out of reach) and `best` (the best figure reached).
+The items of the brief that are not built (spec/brief_items.yaml, igalo/manifest.py) are rows too: the manifest's
+verdicts join the run's ledger before the list is held against it. The list is enforced both ways; `check`
+returns one problem for each of:
   - a check failed and its (block, figure, corner, view) is not in the list       (an unlisted failure)
   - a listed row passes now                                                       (remove the row)
   - a listed row names a figure that no check of this run measured or reported    (a row nobody holds)
   - a listed row's measured value or limit is not what the run measured / spec/ says   (a stale row)
-`make release` refuses while the list holds a row.
+`make release` refuses while the list holds a row, unless that row carries its analysis and at least
+RELEASE_ATTEMPTS recorded attempts with the best figure (`release_blockers`).
 """
 from __future__ import annotations
 
@@ -26,7 +31,11 @@ import yaml
 from . import env, verdicts as vd
 
 UNMET_FILE = env.SPEC_DIR / "unmet.yaml"
-FIELDS = ("block", "figure", "corner", "view", "measured", "limit", "margin", "reason", "issue")
+FIELDS = ("block", "figure", "corner", "view", "measured", "limit", "margin", "reason", "issue", "attempts")
+OPTIONAL = ("analysis", "best")
+ATTEMPT_FIELDS = ("what", "figure", "commit")
+# a row may stand at a release only with its analysis and this many recorded attempts (the best figure beside it)
+RELEASE_ATTEMPTS = 3
 # a listed value may drift this much between runs (solver tolerance, a rerun on another machine) before the row
 # must be rewritten; a real design change moves a figure by more
 REL_TOL = 0.05
@@ -44,6 +53,14 @@ def load(path: Path = UNMET_FILE) -> list:
             raise ValueError(f"{path}: row {k + 1} view {r['view']!r} is not one of {vd.VIEWS}")
         if not str(r["reason"]).strip():
             raise ValueError(f"{path}: row {k + 1} has no reason")
+        extra = set(r) - set(FIELDS) - set(OPTIONAL)
+        if extra:
+            raise ValueError(f"{path}: row {k + 1} has unknown fields {sorted(extra)}")
+        if not isinstance(r["attempts"], list):
+            raise ValueError(f"{path}: row {k + 1} attempts is not a list")
+        for a in r["attempts"]:
+            if not isinstance(a, dict) or set(a) != set(ATTEMPT_FIELDS) or not all(str(a[f]).strip() for f in a):
+                raise ValueError(f"{path}: row {k + 1} attempt {a!r} is not {{{', '.join(ATTEMPT_FIELDS)}}}")
         for f in ("measured", "limit", "margin"):   # YAML 1.1 reads '1e-06' (no dot) as a string: a number here
             if isinstance(r[f], str) and r[f] not in ("not measured", "n/a"):
                 try:
@@ -56,6 +73,33 @@ def load(path: Path = UNMET_FILE) -> list:
             raise ValueError(f"{path}: row {vd.key_str(key)} listed twice")
         seen.add(key)
     return rows
+
+
+def release_blockers(rows: list) -> list:
+    """The rows that keep a release from being cut: every row, unless it carries its analysis (why it is out of
+    reach), at least RELEASE_ATTEMPTS recorded attempts and the best figure reached (`best`)."""
+    out = []
+    for r in rows:
+        n = len(r["attempts"])
+        why = []
+        if not str(r.get("analysis", "")).strip():
+            why.append("no analysis")
+        if n < RELEASE_ATTEMPTS:
+            why.append(f"{n} of {RELEASE_ATTEMPTS} attempts recorded")
+        if r.get("best") in (None, ""):
+            why.append("no best figure")
+        if why:
+            out.append((r, "; ".join(why)))
+    return out
+
+
+def from_report(verdicts: list, report: str) -> list:
+    """Verdicts read from a committed report, marked so (igalo/manifest.py REPORT_CHECK): they hold a row like any
+    verdict, but do not count as measured by this run for the manifest's `live` items."""
+    import dataclasses
+    from .manifest import REPORT_CHECK
+    return [v if v.check.startswith(REPORT_CHECK) else
+            dataclasses.replace(v, check=f"{REPORT_CHECK}{report}: {v.check}") for v in verdicts]
 
 
 def row_key(r: dict) -> tuple:
@@ -129,13 +173,15 @@ def _shown(v: vd.Verdict) -> str:
 def table(rows: list) -> str:
     if not rows:
         return "unmet: 0 rows"
-    lines = [f"unmet: {len(rows)} rows (spec/unmet.yaml; no release while it holds one)",
-             "| block | figure | corner | view | measured | limit | margin | issue | reason |",
-             "|---|---|---|---|---|---|---|---|---|"]
+    lines = [f"unmet: {len(rows)} rows (spec/unmet.yaml; no release while it holds one without its analysis and "
+             f"{RELEASE_ATTEMPTS} recorded attempts)",
+             "| block | figure | corner | view | measured | limit | margin | issue | attempts | reason |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for r in rows:
         lines.append(f"| {r['block']} | {r['figure']} | {r['corner']} | {r['view']} | {_num(_measured(r))} | "
                      f"{'' if r['limit'] is None else r['limit']} | "
-                     f"{'' if r['margin'] in (None, 'n/a') else r['margin']} | {r['issue']} | {r['reason']} |")
+                     f"{'' if r['margin'] in (None, 'n/a') else r['margin']} | {r['issue']} | "
+                     f"{len(r['attempts'])} | {r['reason']} |")
     return "\n".join(lines)
 
 
@@ -143,12 +189,20 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="igalo.unmet", description=__doc__.split("\n")[0])
     ap.add_argument("--ledger", type=Path, help="a test run's verdict folder (IGALO_VERDICTS)")
     ap.add_argument("--list", type=Path, default=UNMET_FILE)
+    ap.add_argument("--manifest", type=Path, default=None, help="the brief's items (default spec/brief_items.yaml)")
     a = ap.parse_args(argv)
     rows = load(a.list)
     rc = 0
     if a.ledger is not None:
+        from . import manifest
         got = vd.read_ledger(a.ledger) if a.ledger.is_dir() else []
-        problems = check(got, rows) if got else [f"no verdicts in {a.ledger}: the checks did not report"]
+        problems = [] if got else [f"no verdicts in {a.ledger}: the checks did not report"]
+        try:                     # the brief's items, built or not, held like any figure (a garbled manifest fails)
+            items = manifest.load(a.manifest or manifest.ITEMS_FILE)
+            got = got + manifest.verdicts(items, ledger=got) if got else got
+        except (manifest.ManifestError, OSError, KeyError, TypeError) as exc:
+            problems.append(f"the brief's manifest cannot be read: {exc}")
+        problems += check(got, rows) if got else []
         n_fail = sum(not worst(vs).passed for vs in by_key(got).values())
         print(f"\nsign-off verdicts: {len(by_key(got))} figures, {n_fail} not met, {len(rows)} listed")
         for p in problems:

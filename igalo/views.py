@@ -451,7 +451,8 @@ def datasheet_sections(report, info: dict | None = None, model_rows: dict | None
         cell = lambda k: f"{lim[k]:g}" if k in lim else "–"  # noqa: E731
         md.append(f"| {r['figure']} | {cell('min')} | {cell('typ')} | {cell('max')} | {r['unit']} | {r['brief']} |")
     c = spec.row("loop")["conditions"]
-    md += [f"| Output capacitance at the load (the load's decoupling, not in the block) | {c['cout'] * 1e12:g} "
+    md += [f"| On-chip output capacitance (part of the block held to the area row; an ideal capacitor in the benches "
+           f"until the block draws it) | {c['cout'] * 1e12:g} "
            f"| | | pF | {spec.row('loop')['brief']} |",
            f"| Minimum load (the internal divider is the bleeder, ≥ {spec.limit('iload_min', 'bleeder_min') * 1e6:g} µA) "
            f"| {spec.limit('iload_min', 'min'):g} | | | A | {spec.row('iload_min')['brief']} |", ""]

@@ -123,7 +123,7 @@ def test_committed_model_report_verdicts():
         for v in vds:
             if v.corner == cn and v.figure[6:] not in ref:       # no transistor-level reference: never a pass
                 assert not v.passed and not v.measured, v
-    unmet.assert_met(vds)
+    unmet.assert_met(unmet.from_report(vds, "blocks/ldo_nmos_db/docs/ldo_nmos_db_model.md"))
 
 
 def test_missing_reference_is_not_measured_and_report_kinds_are_not_held():

@@ -210,7 +210,7 @@ def test_long_form_report_verdicts():
     for c in corners.corner_set("short"):
         for view in sram.LONG_VIEWS:
             assert (sram.BLOCK, "pattern_long", c.name, view) in keys
-    unmet.assert_met(vs)
+    unmet.assert_met(unmet.from_report(vs, "blocks/sram16x16/docs/sram16x16_long.md"))
 
 
 def _made_up_result(corner, fails=(), t_read=0.8e-9, t_write=0.45e-9, reads=288):

@@ -193,7 +193,7 @@ def test_committed_report_verdicts(report):
     assert state == "fresh", f"{rel}: {state}; regenerate with {reports.REPORTS[rel][2]}"
     vs = verdicts.parse_section(path.read_text(), rel)
     assert all(v.block == sram.BLOCK for v in vs)
-    unmet.assert_met(vs)
+    unmet.assert_met(unmet.from_report(vs, rel))
 
 
 def test_a_setup_figure_is_the_rounded_value_that_passes_a_trial_of_its_own(monkeypatch):

@@ -63,21 +63,59 @@ def test_a_planted_stale_report_and_a_hand_edit_are_caught(tiny_repo):
         reports.write(tiny_repo / "out" / "other.md", "x")
 
 
-def _datasheet_area() -> float:
-    vs = reports.report_verdicts("blocks/ldo_nmos_db/docs/ldo_nmos_db_datasheet.md")
-    (v,) = [v for v in vs if v.figure == "area.max" and v.view == "layout"]
-    assert v.measured, v.reason
-    return v.value
+def test_a_hand_report_is_stamped_only_while_its_quoted_figures_are_its_reports(tiny_repo, monkeypatch):
+    """A hand report quotes a generated report's verdict: to the digits printed it matches and is stamped; one
+    digit off, a verdict the report lacks, an unmeasured one, no number before the tag, or no quote at all: the
+    stamp is refused and the report is not fresh."""
+    from igalo import verdicts as vd
+    monkeypatch.setitem(reports.REPORTS, "out/hand.md", ("hand", ["out/r.md"], "stamp it"))
+    reports.write(tiny_repo / "out" / "r.md", "# r\n\n" + vd.render_section([
+        vd.held("b", "snm", "tt", "schematic", 0.481469, 0.3, "min", "t"),
+        vd.not_measured("b", "trip", "tt", "schematic", "t", "not run", 0.1, "min")]))
+    hand = tiny_repo / "out" / "hand.md"
+    tag = "<!-- quote out/r.md b/{}/tt/schematic -->"
+
+    def try_stamp(body):
+        hand.write_text(body)
+        return reports.main(["stamp", str(hand)]), reports.quote_problems("out/hand.md")
+    rc, bad = try_stamp(f"hold SNM **481 mV**{tag.format('snm')} (0.48 V{tag.format('snm')})\n")
+    assert rc == 0 and bad == [] and reports.state("out/hand.md") == "fresh"
+    for body, why in ((f"**482 mV**{tag.format('snm')}", "is 0.481469"),
+                      (f"**481.0 mV**{tag.format('snm')}", "is 0.481469"),     # printed closer than it is
+                      (f"**481 mV**{tag.format('hold')}", "has no verdict b/hold/tt/schematic"),
+                      (f"**100 mV**{tag.format('trip')}", "is not measured"),
+                      (f"SNM{tag.format('snm')}", "follows no number"),
+                      ("no figure at all", "quotes no figure")):
+        rc, bad = try_stamp(body + "\n")
+        assert rc == 1 and len(bad) == 1 and why in bad[0], (body, bad)
+    reports.stamp_file(hand)                          # stamped behind the check's back: still not fresh
+    assert reports.state("out/hand.md").startswith("a quoted figure is not its report's")
 
 
-def test_datasheet_lef_and_lab10_report_agree_on_the_area():
-    a_ds = _datasheet_area()
-    w, h = views.read_lef(views.LEF)["size"]
-    assert w * h * 1e-12 == pytest.approx(a_ds, rel=2e-3), "LEF and datasheet come from different layouts"
-    m = re.search(r"Area used for our LDO: ([0-9.]+) mm²", (env.REPO / "docs" / "lab10_hybrid_report.md").read_text())
-    assert m, "the Lab 10 report does not say which area it used"
-    assert float(m.group(1)) * 1e-6 == pytest.approx(a_ds, rel=2e-3)
-    post = reports.report_verdicts("blocks/ldo_nmos_db/docs/postlayout.md")
-    (p,) = [v for v in post if v.figure == "area.max"]
-    assert p.value == pytest.approx(a_ds, rel=2e-3), "postlayout.md and the datasheet: different layouts"
-    assert p.limit == spec.limit("area", "max")
+def _area_verdict(report: str):
+    """The area verdict of a committed report and the layout bounding box (W, H in um) that its reason states:
+    the box is measured whether or not the area row is (not measured while the output capacitance is not drawn)."""
+    (v,) = [v for v in reports.report_verdicts(report) if v.figure == "area.max" and v.view == "layout"]
+    m = re.search(r"bounding box ([0-9.]+) x ([0-9.]+) um", v.reason)
+    assert m, f"{report}: the area verdict does not state the layout's box: {v.reason}"
+    return v, float(m.group(1)), float(m.group(2))
+
+
+def test_datasheet_lef_postlayout_and_lab10_report_agree_on_the_area():
+    """One layout behind every view: the LEF's size is the box the datasheet and postlayout.md state; a measured
+    area is that box; the Lab 10 report uses the datasheet's area, or says it is not measured."""
+    ds, w, h = _area_verdict("blocks/ldo_nmos_db/docs/ldo_nmos_db_datasheet.md")
+    lw, lh = views.read_lef(views.LEF)["size"]
+    assert (lw, lh) == pytest.approx((w, h), rel=2e-3), "LEF and datasheet come from different layouts"
+    post, pw, ph = _area_verdict("blocks/ldo_nmos_db/docs/postlayout.md")
+    assert (pw, ph) == pytest.approx((w, h), rel=2e-3), "postlayout.md and the datasheet: different layouts"
+    assert ds.limit == post.limit == spec.limit("area", "max") and ds.measured == post.measured
+    lab10 = (env.REPO / "docs" / "lab10_hybrid_report.md").read_text()
+    m = re.search(r"Area used for our LDO: ([0-9.]+) mm²", lab10)
+    if ds.measured:
+        assert ds.value == pytest.approx(w * h * 1e-12, rel=2e-3)
+        assert m, "the Lab 10 report does not say which area it used"
+        assert float(m.group(1)) * 1e-6 == pytest.approx(ds.value, rel=2e-3)
+    else:
+        assert "output capacitance not drawn" in ds.reason
+        assert not m and "Our LDO's area: not measured" in lab10

@@ -89,3 +89,55 @@ def test_empty_or_nan_figure_never_passes():
 def test_unknown_limit_is_an_error():
     with pytest.raises(KeyError):
         spec.limit("dropout", "min")
+
+
+# ---------------------------------------------------------------- issue 35: the table as the brief wrote it
+def test_no_brief_row_is_narrowed_in_its_conditions():
+    """A brief row holds over the whole VIN and temperature range (dropout is defined at 1.35 V by its own text);
+    none carries a revision but vin's added maximum; PSRR and area hold as written."""
+    nominal = spec.load()["defaults"]["conditions"]
+    for r in spec.load()["rows"]:
+        if r["source"] != "brief":
+            continue
+        assert "revised" not in r or r["id"] == "vin", r["id"]
+        c = r["conditions"]
+        assert c["temp"] == nominal["temp"], r["id"]
+        if r["id"] not in ("dropout",):
+            assert c["vin"] == nominal["vin"], r["id"]
+    assert spec.row("psrr")["conditions"]["vin"][0] == spec.limit("vin", "min")
+    assert "output capacitance" in spec.row("area")["figure"]
+
+
+def _b_run(psrr_10k, psrr_1m, vin=1.35):
+    """A planted clocked run B result (every key the verdicts and the Lab 4 judge read), all else passing."""
+    return {"vin": vin, "vout_full": 1.2, "line_vout_min": 1.19, "line_vout_max": 1.21, "line_dev": 0.01,
+            "iq_full": 1e-4, "psrr_10k": psrr_10k, "psrr_1M": psrr_1m, "ripple_full": 1e-3, "startup_full": 5e-5,
+            "vmax_nodes_b": 3.0}
+
+
+@pytest.mark.parametrize("p10k, p1m, fails", [
+    (40.0 + 0.01, 20.0 + 0.01, set()),
+    (40.0 + 0.01, 20.0 - 0.01, {"psrr.at_1M_min"}),
+    (40.0 - 0.01, 20.0 + 0.01, {"psrr.at_10k_min"}),
+])
+def test_psrr_is_held_at_ss_hot_and_vin_1v35_just_past_and_just_inside_each_limit(p10k, p1m, fails):
+    """The psrr row at ss/125 C/1.35 V: a planted run B result 0.01 dB past either limit fails that figure only (in
+    the datasheet's verdicts and in the Lab 4 grader), 0.01 dB inside passes; the other corners pass."""
+    from igalo import corners, grading
+    from igalo.datasheets import ldo_nmos_db_verdicts
+    cl = corners.corner_set("short")
+    ss = corners.corner("ss_hot_vmin")
+    assert ss.vin == pytest.approx(1.35) and ss.temp == 125 and ss.mos == "ss"
+    assert spec.limit("psrr", "at_10k_min") == 40.0 and spec.limit("psrr", "at_1M_min") == 20.0
+    res = {"b": {c.name: _b_run(50.0, 30.0, c.vin) for c in cl}}
+    res["b"][ss.name] = _b_run(p10k, p1m)
+    vs = {(v.figure, v.corner): v for v in ldo_nmos_db_verdicts(res, cl, "schematic", "t")
+          if v.figure.startswith("psrr")}
+    assert set(vs) == {(f, c.name) for f in ("psrr.at_10k_min", "psrr.at_1M_min") for c in cl}
+    assert {f for (f, c), v in vs.items() if not v.passed} == fails
+    assert all(v.passed for (f, c), v in vs.items() if c != ss.name)
+    judge = grading.load_module(grading.lab_dir("04") / "grader" / "checks.py", "lab04_psrr_test").judge
+    psrr = next(c for c in judge(res, cl) if c.id == "psrr")
+    assert psrr.passed == (not fails), psrr.line()
+    if fails:
+        assert ss.label() in psrr.message and ("1 MHz" if "psrr.at_1M_min" in fails else "10 kHz") in psrr.message

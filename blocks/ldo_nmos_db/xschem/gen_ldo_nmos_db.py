@@ -7,7 +7,8 @@ device a kit device, no ideal element inside:
   R1, R2             rppd divider, 1 : 5 units of the same size, VOUT = (1 + R1/R2) VREF = 1.2 VREF; its current
                      (~45-60 uA over the corners) is the minimum load the no-load loop needs (spec row iload_min),
                      so no separate bleeder is drawn
-The 100 pF of the loop row is the load's decoupling and sits in the benches (spec row area, docs/milestone1.md).
+The 100 pF on-chip output capacitance of the loop row belongs in this block (spec row area); it is not drawn yet
+and sits in the benches as an ideal capacitor until it is (spec/unmet.yaml, output_cap.min).
 P1P (the boosted complement of phase 1) has no switch to drive in this design; its booster runs unloaded, and
 the booster's own CL keeps that phase below the hv rating (3.17 V at 1.65 V, not 3.30 V: blocks/clk_booster).
    python gen_ldo_nmos_db.py

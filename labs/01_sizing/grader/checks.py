@@ -149,7 +149,7 @@ def check_booster(d: dict, mod) -> Check:
 
 
 def sc_bench(c_s: float, c_r: float, t_clk: float, v_b: float, corner, t_stop: float) -> float:
-    """Transient of the SC integrator of paper Fig. 3 with H grounded: phi1 charges C_R to V_B, phi2 shares it
+    """Transient of the SC integrator of Giustolisi et al., Fig. 3, with H grounded: phi1 charges C_R to V_B, phi2 shares it
     with C_S. Switches and phases are ideal (bench only). Returns the time V(C_S) reaches (1 - e^-4) V_B."""
     s_s, s_r = math.sqrt(c_s / 1.5e-3), math.sqrt(c_r / 1.5e-3)
     hi = t_clk / 2 - 0.1 * t_clk

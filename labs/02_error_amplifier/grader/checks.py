@@ -1,4 +1,4 @@
-"""Lab 2 grader: the student's error amplifier (ea_miller.sch) closes the regulator loop of the paper's Fig. 2
+"""Lab 2 grader: the student's error amplifier (ea_miller.sch) closes the regulator loop of Giustolisi et al., Fig. 2
 (real pass device and rppd divider, V_B as an ideal battery in the bench) and is judged by simulation against
 spec/ldo.yaml, at the short corner set (typical and two extremes) and from no external load to 20 mA.
 

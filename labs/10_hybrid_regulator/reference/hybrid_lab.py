@@ -468,7 +468,7 @@ def fom_table(figures: dict | None = None, post_figures: dict | None = None) -> 
         md += (f"\n\nArea used for our LDO: {ours['area'] * 1e6:.4g} mm², the {ours['area_label']} (the 'area' row, "
                f"layout column, of `{ours['area_source']}`; generated from the GDS by igalo/views.area_figure). It "
                "is the whole block's drawn outline, every sub-block and the routing between them, not the sum of "
-               "device areas; the 100 pF output capacitor is the load's and is not in it.")
+               "device areas.")
     else:
         md += f"\n\nOur LDO's area: not measured yet (no 'area' row with a layout value in `{ours['source']}`)."
     if post["source"] and "not written yet" not in post["source"]:

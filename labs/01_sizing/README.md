@@ -1,8 +1,9 @@
 # Lab 1 — Sizing the NMOS LDO as code
 
 You size the key elements of an NMOS low-dropout regulator whose pass-device gate is lifted above VIN by a
-switched-capacitor level shifter (dynamic biasing), after Giustolisi et al. (`../shared/refs/000_…txt`,
-sections 2 and 3). Everything runs on the IHP SG13G2 kit: every device number you use comes from an ngspice
+switched-capacitor level shifter (dynamic biasing), after Giustolisi et al., "On-chip low drop-out voltage
+regulator with NMOS power transistor and dynamic biasing technique", sections 2 and 3 (the equation numbers below
+are that paper's). Everything runs on the IHP SG13G2 kit: every device number you use comes from an ngspice
 operating point of `sg13_hv_nmos`, not from a textbook constant.
 
 ## What you are given
@@ -28,7 +29,7 @@ operating point of `sg13_hv_nmos`, not from a textbook constant.
 
 ## How you are graded
 `make grade-01 SUBMISSION=path/to/your/folder` simulates what you sized — it does not compare your numbers with
-a hidden answer:
+a hidden answer (tolerances as set in `grader/checks.py`):
 - V_THN against an operating point at V_SB = VOUT (±10 mV);
 - your M_N at VIN minimum, gate at V_B + VIN − V_DSsat, VOUT held: V_DS at 20 mA within the dropout limit
   at every corner;

@@ -2,7 +2,7 @@
 
 The regulator `ldo_nmos_db` is signed off at transistor level (Labs 4 and 5). Whoever places it in a chip, or
 simulates the chip around it, needs other views of it: a symbol to draw it, a LEF to place and route it, a
-behavioural model that simulates in seconds where the transistor level takes half an hour, and a datasheet. Each
+behavioural model that simulates far faster than the transistor level, and a datasheet. Each
 view must be made by a command from the design itself, and each must be checked against the design by a test
 that can fail: a view typed by hand drifts from the block the first time the block changes.
 
@@ -29,7 +29,9 @@ that can fail: a view typed by hand drifts from the block the first time the blo
    - the amplifier's output stage: H follows its target (the drive, after the given third pole `fp3`) through
      a first-order stage at `fp2` whose current is limited to `islew`. Why: the load-step undershoot is set by how fast the gate can move, not by the
      small-signal loop alone;
-   - the SC level shifter: C_S as a battery charging to `vb0 + vb1·VIN` with `tau_sc` (eq. 12: t_s = 4 tau),
+   - the SC level shifter: C_S as a battery charging to `vb0 + vb1·VIN` with `tau_sc` (t_s = 4 tau: Giustolisi
+     et al., "On-chip low drop-out voltage regulator with NMOS power transistor and dynamic biasing technique",
+     section 3, eq. 12),
      and the gate `G = H + V(C_S)` driven through `rg`. Without it the gate cannot rise above VIN.
    Use the variable names the rest of the module reads (`ip`, `ihs`, `vbt`). Write no number: every parameter
    comes from the fit. A model is for system simulation only; it never goes inside a signed-off block.
@@ -56,30 +58,31 @@ Planted wrong solutions the grader must fail (`make faults-06`): the output stag
 (undershoot far too small), the gate without C_S (no regulation at 1.2 V: VOUT and dropout), VSS marked power.
 
 ## Commands
-- `make views`: the LEF from the layout into `blocks/ldo_nmos_db/views/`, read back and checked (about 20 s).
+- `make views`: the LEF from the layout into `blocks/ldo_nmos_db/views/`, read back and checked.
 - `make model-ref`: the transistor-level figures at the three corners (clocked runs from `build/cache/reg`;
-  `RUN=1` starts the missing ones, 15–40 min each).
+  `RUN=1` starts the missing ones).
 - `make model`: fit the parameters and compare (`blocks/ldo_nmos_db/docs/ldo_nmos_db_model.md`).
-- `make`: the regulator's datasheet `blocks/ldo_nmos_db/docs/ldo_nmos_db_datasheet.md`, generated from the
-  measured results: pins, operating conditions, the spec table (brief target, our limit, typical and corner
-  values, MC spread), area from the layout (the GDS top cell's bounding box, the LEF's SIZE), the post-layout
-  values each with its verdict (read from the verdict section of `docs/postlayout.md`; the datasheet refuses
-  to build without it, and a figure not measured after layout is a FAIL), the model's error per figure, and
-  the plots.
+- `make`: the regulator's datasheet `blocks/ldo_nmos_db/docs/ldo_nmos_db_datasheet.md`, generated from the measured
+  results: pins, operating conditions, the spec table (brief target, our limit, typical and corner values, MC
+  spread), area from the layout (the GDS top cell's bounding box, the LEF's SIZE, for the block with the loop row's
+  100 pF output capacitance drawn inside it: `igalo/views.area_verdicts`; until it is drawn, issue 38, the area is
+  not measured, "output capacitance not drawn", and the box without it is in the row's label), the post-layout
+  values each with its verdict (read from the verdict section of `docs/postlayout.md`; the datasheet refuses to
+  build without it, and a figure not measured after layout is a FAIL), the model's error per figure, and the plots.
 
 ## What is fitted and what is predicted
-The model-vs-transistor report marks each figure: *fitted* (a parameter was calibrated on it: VOUT at no load,
-load and line regulation, Iq, loop gain, UGF and phase margin at 0, 2 and 20 mA, undershoot, PSRR, ripple,
-clock) or *pred* (the model predicts it: VOUT range, dropout, overshoot, settling). The loop fit weighs each
-figure by its tolerance; where two amplifier poles cannot follow the transistor-level loop's phase above 10 MHz
-(at 2 mA the loop crosses 0 dB there), a third pole `fp3` is fitted as well and kept only where it halves the
-fit's cost (the parameter table shows at which corners). Run B's line step (VIN 1.35 ↔ 1.5 V in 1 µs at 20 mA)
-is shown beside the transistor level with its error but not held: the supply coupling is a first-order high-pass
-calibrated on the two PSRR tones, which does not give the step's shape. A fitted figure's error
-shows the fit closed; a predicted one's shows the model's physics is right. PSRR at VIN 1.35 V is reported, not
-held: the psrr row applies from 1.5 V (spec/ldo.yaml), and at 1.35 V and 20 mA the regulator sits at the edge
-of dropout. The start-up time is shown, not held, too (the model's C_S charges as a first-order battery, the
-real one in clock steps).
+The model-vs-transistor report marks each figure: *fitted* (a parameter was calibrated on it: VOUT at no load, load
+and line regulation, Iq, loop gain, UGF and phase margin at 0, 2 and 20 mA, undershoot, PSRR, ripple, clock) or
+*pred* (the model predicts it: VOUT range, dropout, overshoot, settling). The loop fit weighs each figure by its
+tolerance; where two amplifier poles cannot follow the transistor-level loop's phase above 10 MHz (at 2 mA the loop
+crosses 0 dB there: the ugf_2m rows of `blocks/ldo_nmos_db/docs/ldo_nmos_db_model.md`), a third pole `fp3` is fitted
+as well and kept only where it halves the fit's cost (the parameter table shows at which corners). Run B's line step
+(VIN 1.35 ↔ 1.5 V in 1 µs at 20 mA) is shown beside the transistor level with its error but not held: the supply
+coupling is a first-order high-pass calibrated on the two PSRR tones, which does not give the step's shape. A fitted
+figure's error shows the fit closed; a predicted one's shows the model's physics is right. PSRR is held at every
+corner, VIN 1.35 V included: the psrr row holds the whole VIN range (spec/ldo.yaml), although at 1.35 V and 20 mA
+the regulator sits at the edge of dropout. The start-up time is shown, not held, too (the model's C_S charges as a
+first-order battery, the real one in clock steps).
 
 Each held figure at each corner is a verdict (`igalo/verdicts.py`: block `ldo_nmos_db`, figure
 `model.<figure>`, view `model`; value the size of the model's error, limit its tolerance), listed in the

@@ -22,8 +22,8 @@ held against `spec/sram.yaml`.
   the cell flips; then WL rises with BL = 0 — the WL level at which it flips. Both sides; the worse counts.
 - **Retention.** Hold SNM over a falling VDD grid; the data-retention voltage (DRV) is where it reaches zero.
 - **Corners and Monte Carlo.** tt, ss and ff at both −40 °C and 125 °C, sf/125 °C, fs/−40 °C, each at VDD from 1.08 V up
-  to 1.32 V (the regulator's VOUT lower limit is 1.164 V); a 30-run fixed-seed mismatch Monte Carlo (the kit's
-  `_mismatch` sections) at the lowest VDD; `make mc` runs 200.
+  to 1.32 V (the regulator's VOUT lower limit is 1.164 V, spec row vout); a 30-run fixed-seed mismatch Monte Carlo
+  (the kit's `_mismatch` sections) at the lowest VDD; `make mc` runs `runs_long` seeds (`spec/corners.yaml`).
 
 ## What you do
 1. **Hand analysis first.** From your Lab 7 sizes: the cell ratio β = (W/L)_PD/(W/L)_PG and the read
@@ -42,16 +42,16 @@ held against `spec/sram.yaml`.
 
 ## How you are graded (`make grade-08 SUBMISSION=dir`)
 - `devices`: only sg13_lv_nmos / sg13_lv_pmos inside the macro.
-- `extract`: your three functions agree with the harness (within 3 mV) on your own cell's simulated curves
-  and on made-up ones (ideal inverters, a pair with one stable state, a skewed pair).
+- `extract`: your three functions agree with the harness (within 3 mV, `EXTRACT_TOL` of `grader/checks.py`) on your
+  own cell's simulated curves and on made-up ones (ideal inverters, a pair with one stable state, a skewed pair).
 - `hold_snm`, `read_snm`, `bl_trip`, `wl_trip`, `drv`: your cell at every corner and VDD and over the
   Monte Carlo (mean − 3σ, or mean + 3σ for the word-line trip) against `spec/sram.yaml`
   (`characterization.limits`: each limit with its reason; the brief sets no number for these).
 
-Planted wrong solutions the grader must fail (`make faults-08`): an access device so strong against the
-pull-down (cell ratio 0.13) that the read butterfly's eyes close (`read_snm`); a pull-up PMOS so strong that
-the write driver cannot flip the cell (`bl_trip`, `wl_trip` — note that the *read* SNM improves); an SNM that
-takes the larger eye instead of the smaller (`extract`).
+Planted wrong solutions the grader must fail (`make faults-08`): an access device so strong against the pull-down
+(cell ratio (0.40/0.13)/(3.0/0.13) = 0.13) that the read butterfly's eyes close (`read_snm`); a pull-up PMOS so
+strong that the write driver cannot flip the cell (`bl_trip`, `wl_trip` — note that the *read* SNM improves); an SNM
+that takes the larger eye instead of the smaller (`extract`).
 
 ## State (issue 9)
 See `blocks/sram16x16/docs/characterization.md` for the reference's figures, the hand analysis beside them, the

@@ -1,11 +1,12 @@
 # Lab 10 — The active-filter hybrid regulator: sized, simulated and compared (reported, not graded)
 
-The rival of our NMOS LDO: Kose et al. (`../shared/refs/001_5e37334129419c45.txt`) replace a buck converter's LC
-filter by a third-order Sallen-Key low-pass whose op-amp output stage supplies the load. You derive that filter
-in sympy, recompute the paper's sensitivity table (Table I), size the filter on SG13G2 (rppd, cap_cmim) and the
-op-amp's output stage, check the filter in ngspice, and compute the paper's figures of merit (Table II) for the
-hybrid regulator and for our LDO. This lab produces a report; `make grade-10` checks that the report is produced
-and that its numbers are consistent with independent computations (it is not a block sign-off).
+The rival of our NMOS LDO: Kose et al., "An Area Efficient On-Chip Hybrid Voltage Regulator" (section II), replace a
+buck converter's LC filter by a third-order Sallen-Key low-pass whose op-amp output stage supplies the load. You
+derive that filter in sympy, recompute the paper's sensitivity table (section II, Table I), size the filter on
+SG13G2 (rppd, cap_cmim) and the op-amp's output stage, check the filter in ngspice, and compute the paper's figures
+of merit (section IV, eqs. 1–4, Table II) for the hybrid regulator and for our LDO. This lab produces a report;
+`make grade-10` checks that the report is produced and that its numbers are consistent with independent computations
+(it is not a block sign-off).
 
 ## What you are given
 - `hybrid_lab.py`: the functions to fill in (each says `TODO` and raises `NotImplementedError`), and the given
@@ -35,31 +36,37 @@ and that its numbers are consistent with independent computations (it is not a b
 
 ## Results (reference)
 
-**Filter** (tt, predicted by the symbolic H with the values the geometry realises):
-R1 = 2.0 kΩ (1 × 7.47 µm), R2 = 6.0 kΩ (1 × 22.945 µm), R3 = 4.0 kΩ (1 × 15.205 µm); C1 = 3.13 pF (45.6 µm
-square), C2 = 3.35 pF (47.2 µm), C3 = 142 fF (9.7 µm); total 6.63 pF (the paper: "less than 8 pF"), spread 23.6
-(the least any resistor triple of the list gives: a 0.5 dB Chebyshev pair has Q = 1.71, and a unity-gain
-Sallen-Key buys Q with the capacitor ratio). Pair f0 = 45.8 MHz, Q = 1.706; real pole 26.8 MHz; f_-3dB = 50.00 MHz;
-the 80 MHz switching fundamental is attenuated by 17.2 dB only — a third order at 50 MHz is a weak filter for an
-80 MHz square wave, which is why the paper's output ripple depends on the switching frequency.
+Every figure of this section is in the reference's report, `docs/lab10_hybrid_report.md` (section 2; written by
+`python -m igalo.hybrid report`), unless named otherwise.
 
-**ngspice** (`igalo.hybrid.filter_ac`, < 1 s a corner): the filter built from kit rppd and cap_cmim; the op-amp is
-an ideal unity-gain VCVS *in this bench only*, because the check is of the filter's response, not of an amplifier.
-At tt, f_-3dB = 49.9 MHz (−0.2 % from the prediction) and |H| stays within 0.2 dB of the symbolic H evaluated with
-each element's value measured alone in the same run (the residue is the rppd's distributed capacitance to
-substrate, which the lumped H ignores). Over the kit's resistor and capacitor corners f_-3dB moves to 40.6 MHz
-(ss/125 °C: rppd and MIM wcs) and 61.8 MHz (ff/−40 °C: bcs): ±20 %, which an on-chip active filter has to
-tolerate or trim; the paper does not discuss it.
+**Filter** (tt, predicted by the symbolic H with the values the geometry realises): R1 = 2.0 kΩ (1 × 7.47 µm),
+R2 = 6.0 kΩ (1 × 22.945 µm), R3 = 4.0 kΩ (1 × 15.205 µm); C1 = 3.13 pF (45.6 µm square), C2 = 3.35 pF (47.2 µm),
+C3 = 142 fF (9.7 µm); total 6.63 pF (the paper, section II: "less than 8 pF"), spread 23.6 (the least any resistor
+triple of the list gives: a 0.5 dB Chebyshev pair has Q = 1.71, and a unity-gain Sallen-Key buys Q with the
+capacitor ratio). Pair f0 = 45.8 MHz, Q = 1.706; real pole 26.8 MHz; f_-3dB = 50.00 MHz; the 80 MHz switching
+fundamental is attenuated by 17.2 dB only — a third order at 50 MHz is a weak filter for an 80 MHz square wave,
+which is why the paper's output ripple depends on the switching frequency.
+
+**ngspice** (`igalo.hybrid.filter_ac`): the filter built from kit rppd and cap_cmim; the op-amp is an ideal
+unity-gain VCVS *in this bench only*, because the check is of the filter's response, not of an amplifier. At tt,
+f_-3dB = 49.9 MHz (−0.2 % from the prediction) and |H| stays within 0.2 dB of the symbolic H evaluated with each
+element's value measured alone in the same run (the residue is the rppd's distributed capacitance to substrate,
+which the lumped H ignores). Over the kit's resistor and capacitor corners f_-3dB moves to 40.6 MHz (ss/125 °C: rppd
+and MIM wcs) and 61.8 MHz (ff/−40 °C: bcs; `igalo.hybrid.filter_ac` at those corners, figures of commit 5f6d8af, not
+in the report): ±20 %, which an on-chip active filter has to tolerate or trim; the paper does not discuss it.
 
 **Output stage** (worst corner ss/125 °C, 10 µm × 0.45 µm hv fingers; bias in the table of the report):
-- the paper's NMOS follower at its own point (1.8 V → 0.9 V, 80 mA, gate at 1.65 V) carries 1.2 µA a finger on
-  SG13G2: the hv NMOS's threshold with 0.9 V of source-bulk bias leaves no overdrive. No width does it.
+- the paper's NMOS follower at its own point (1.8 V → 0.9 V, 80 mA, section IV; gate at 1.65 V) carries 1.2 µA a
+  finger on SG13G2: the hv NMOS's threshold with 0.9 V of source-bulk bias leaves no overdrive. No width does it.
 - the same follower for our regulator (1.35 V → 1.2 V, 20 mA, gate at VIN − 0.15 V = VOUT) is off. This is the
   whole point of our LDO's SC level shifter: an NMOS output needs its gate above VIN.
 - the PMOS common-source variant the paper names for low dropout (gate pulled to 0.15 V, V_SD = 150 mV dropout):
   **353 fingers (3.53 mm, 1589 µm² of gate)** carry 20 mA at every corner of the short set (the grader checks).
 
 ## Table I recomputed, and why entries differ
+
+The "paper" rows are Kose et al.'s Table I as printed; the others are the report's, `docs/lab10_hybrid_report.md`,
+section 1.
 
 | % change for +1 % | R1 | R2 | R3 | C1 | C2 | C3 |
 |---|---|---|---|---|---|---|
@@ -87,13 +94,13 @@ compares them with finite differences.)
 
 ## Figures of merit
 
-FOM_guo = K·ΔV_out·I_Q/ΔI_out (V), FOM1 = FOM_guo·R_t·A, FOM2 = FOM1/T², with K = (the test's load-edge time) /
-(the shortest one among the compared, 0.1 ns). Recomputing Table II showed two things the paper does not say:
+FOM_guo = K·ΔV_out·I_Q/ΔI_out (V), FOM1 = FOM_guo·R_t·A, FOM2 = FOM1/T², with K = (the test's load-edge time) / (the
+shortest one among the compared, 0.1 ns: Table II). Recomputing Table II showed two things the paper does not say:
 - the printed FOM1 and FOM2 use **R_t in ns** (not µs as labelled) and **FOM2 divides by T² with T in µm**
   (eq. 4 divides by T once); with those units [9], [10] and the hybrid are reproduced to 0.3 % and [12] to 3 %
-  (with the 5 µs end of its 3–5 µs range);
-- **[11] cannot be reproduced** from its printed inputs (K = 1, R_t = 0.054 ns gives 3·10⁻⁸; the printed 0.029
-  needs K·R_t = 54 µs).
+  (with the 5 µs end of its 3–5 µs range; printed against recomputed: `docs/lab10_hybrid_report.md`, section 3);
+- **[11] cannot be reproduced** from its printed inputs: K = 1 and R_t = 0.054 ns give FOM1 = 2.86·10⁻⁵ against the
+  printed 0.029, about a thousand times less (same table, row [11]).
 
 The generated table (in `report.md`; the reference's report is `docs/lab10_hybrid_report.md`, written by
 `python -m igalo.hybrid report`) holds every Table II
@@ -102,31 +109,35 @@ has run) and our LDO at its specification limits (a bound, labelled as such). Ou
 ldo_nmos_db datasheet that `make` writes (`blocks/ldo_nmos_db/docs/ldo_nmos_db_datasheet.md`): from its "Clocked
 figures", corner tt, I_Q at no load, the undershoot and the longer settling of the 2 → 20 mA step in 100 ns (so
 K = 1000), all from the schematic; from its specification table, the `area` row's layout column, **the bounding box
-of the whole laid-out block** (every sub-block and the routing between them, measured on the GDS by
-`igalo/views.area_figure`; the 100 pF output capacitor is the load's and is not in it). The report prints that area
-with the box's size and the file it came from. The after-layout row reads the tt post-layout column of
+of the whole laid-out block with the loop row's 100 pF output capacitance inside it** (every sub-block and the
+routing between them, measured on the GDS by `igalo/views.area_figure`). The report prints that area with the box's
+size and the file it came from. Until the 100 pF is drawn in the block (issue 38) that column is n/a ("output
+capacitance not drawn"): our area reads "not measured yet", FOM1 and FOM2 of our LDO are not computed, and the
+report gives their bound at the specification limits instead. The after-layout row reads the tt post-layout column of
 `blocks/ldo_nmos_db/docs/postlayout.md` (the extracted netlist's load step). A figure or file that is missing reads
 "not measured yet", and a FOM that needs it is not computed.
 
-**Which wins.** With the measured figures the hybrid regulator wins on FOM1 and FOM2. The report (end of section 3)
-prints the factor, each term's ratio ours / hybrid (a ratio above 1 costs us), and the area at which FOM2 would
-tie if every other term stayed as measured: that area is far below the 0.06 mm² the specification allows, so no
-layout that meets the area limit changes the verdict. The terms that cost us are the area (the whole block's
-bounding box against the hybrid's 0.015 mm²: 4× even at our 0.06 mm² limit), ΔI_out (our 18 mA step against its
-5 → 70 mA one, 3.6×, because FOM_guo divides by it), and K (our 100 ns edge against its 70 ns one, 1.4×). Our
-settling is of the same order as its 72–192 ns, although the specification asks only ≥ 1 MHz unity gain at no
-load: the loop's unity-gain frequency rises with the load current (the loop rows of
-`blocks/ldo_nmos_db/docs/ldo_nmos_db_model.md`). The terms in our favour are I_Q (below the hybrid's 0.38 mA),
-the undershoot and the older node's larger T². The after-layout row is far worse
-than the schematic row for as long as the extracted block misses the load-step limits (Lab 5's README, "What the
-layout costs"); the comparison with the hybrid is then not close. What the FOMs leave out is where ours is
-stronger: our regulator is *regulated* (an undershoot of ≤ 60 mV on a 100 pF decoupled load, and DC load
-regulation from a high-gain loop), while the hybrid's ΔV_out = 44 mV is a DC shift of 0.67 mV/mA that stays; and
-the hybrid needs a switching signal, a ring oscillator and a filter whose cut-off moves ±20 % over the kit's
-corners (above). Both are linear regulators in efficiency (V_OUT/V_IN).
+**Which wins.** The report (end of section 3) says which regulator wins on FOM2, by what factor, each term's ratio
+ours / hybrid (a ratio above 1 costs us), and the area at which FOM2 would tie if every other term stayed as
+measured. In its generation of commit 3cb515f (our area then the 0.0616 mm² box, without the 100 pF) the hybrid
+regulator won on FOM1 and FOM2, and the tie area was 0.0144 mm², far below the 0.06 mm² the specification allows, so
+no layout that meets the area limit changes the verdict. The terms that cost us are the area (the whole block
+against the hybrid's 0.015 mm², Kose et al., Table II: 0.06/0.015 = 4× even at our limit), ΔI_out (our 18 mA step
+against its 5 → 70 mA one, 65/18 = 3.6×, because FOM_guo divides by it), and K (our 100 ns edge against its 70 ns
+one, Table II: 100/70 = 1.4×). Our settling (the datasheet's, tt) is of the same order as its 72–192 ns (Table II),
+although the specification asks only ≥ 1 MHz unity gain at no load: the loop's unity-gain frequency rises with the
+load current (the loop rows of `blocks/ldo_nmos_db/docs/ldo_nmos_db_model.md`). The terms in our favour are I_Q
+(below the hybrid's 0.38 mA, Table II), the undershoot and the older node's larger T². The after-layout row is far
+worse than the schematic row for as long as the extracted block misses the load-step limits (Lab 5's README, "What
+the layout costs"); the comparison with the hybrid is then not close. What the FOMs leave out is where ours is
+stronger: our regulator is *regulated* (an undershoot of ≤ 60 mV with its 100 pF output capacitance, and DC load
+regulation from a high-gain loop), while the hybrid's ΔV_out = 44 mV is a DC shift of 0.67 mV/mA that stays (Kose et
+al., section IV, Figs. 7 and 8); and the hybrid needs a switching signal, a ring oscillator and a filter whose
+cut-off moves ±20 % over the kit's corners (above). Both are linear regulators in efficiency (V_OUT/V_IN).
 
 ## How it is checked
-`make grade-10 [SUBMISSION=dir]` runs your `hybrid_lab.py`, writes the report and checks (ids as printed):
+`make grade-10 [SUBMISSION=dir]` runs your `hybrid_lab.py`, writes the report and checks (ids as printed;
+tolerances as set in `grader/checks.py`):
 `transfer` (H against a numeric nodal solution), `sensitivity` (against central finite differences: sign and size),
 `table1` (the paper's entries at the ratio they imply; your own design only where `design.yaml` explains),
 `chebyshev` (f_-3dB within 1 %, ripple within 0.05 dB), `realizable` (Rppd.a, MIM.a, budget, values match the

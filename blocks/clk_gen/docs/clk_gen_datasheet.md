@@ -42,4 +42,4 @@ Read by CI (`igalo/verdicts.py`): every figure of this report, values and limits
 | clk_gen | inactive_low | ff_cold_vmax | schematic | -0.000785885 | 0.1 | max | PASS | clk_gen datasheet | V; limit: low_max, given/inputs.yaml |
 | clk_gen | vgate_max.max | ff_cold_vmax | schematic | 3.18178 | 3.3 | max | PASS | clk_gen datasheet | V; x1.xb4.xmd0 SB; limit: vgate_max.max, spec/ldo.yaml |
 | clk_gen | clock_current | ff_cold_vmax | schematic | 9.72757e-06 | 3e-05 | max | PASS | clk_gen datasheet | A; limit: clock_current_max, given/inputs.yaml |
-<!-- igalo-digest inputs=07829c27c001 body=cdb935fc0cdd -->
+<!-- igalo-digest inputs=65f8b387ed72 body=cdb935fc0cdd -->

@@ -69,4 +69,4 @@
 ## Schematic
 
 ![Schematic of ea_miller](ea_miller_schematic.svg)
-<!-- igalo-digest inputs=0a51e7eec8c3 body=40a2b48f0ed6 -->
+<!-- igalo-digest inputs=8acea76d95b0 body=40a2b48f0ed6 -->

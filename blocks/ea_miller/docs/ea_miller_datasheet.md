@@ -66,4 +66,4 @@ Read by CI (`igalo/verdicts.py`): every figure of this report, values and limits
 | ea_miller | vout.max | ss 125°C | schematic | 1.2 | 1.236 | max | PASS | CACE ea_miller | DC, ideal V_B |
 | ea_miller | vout.max | worst of 90 | schematic | 1.2 | 1.236 | max | PASS | CACE ea_miller | DC, ideal V_B |
 | ea_miller | vout.max | mc | schematic | 1.22572 | 1.236 | max | PASS | CACE ea_miller | mean + 3 sigma over 30 seeds |
-<!-- igalo-digest inputs=12aaeb6aac1f body=19d4bd832132 -->
+<!-- igalo-digest inputs=adca7d169f7d body=19d4bd832132 -->

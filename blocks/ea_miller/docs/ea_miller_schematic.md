@@ -12,4 +12,4 @@
 
 
 ## Plots
-<!-- igalo-digest inputs=0a51e7eec8c3 body=0e22caf99b47 -->
+<!-- igalo-digest inputs=8acea76d95b0 body=0e22caf99b47 -->

@@ -23,14 +23,14 @@ The whole regulator (Lab 4 reference): `ea_miller` with its fast path, `clk_gen`
 | load_step.settle_max | undershoot ≤ 60 mV, settled ≤ 1 µs | ≤ 1 us | 222.5 ns | 355.6 ns | n/a |  |  |  | 644.4 ns | FAIL |
 | loop.ugf_min (0/2/20 mA, quasi-static; MC at no load) | unity-gain ≥ 1 MHz, phase margin ≥ 50°, 100 pF on-chip output capacitance | ≥ 1 MHz | 6.546 MHz | 4.736 MHz | 8.734 MHz |  | 6.527 MHz | ±145.9 kHz | 3.736 MHz | PASS |
 | loop.pm_min (0/2/20 mA, quasi-static; MC at no load) | unity-gain ≥ 1 MHz, phase margin ≥ 50°, 100 pF on-chip output capacitance | ≥ 50.0° | 63.3° | 65.6° | 62.8° |  | 63.2° | ±1.7° | 11.5° | PASS |
-| psrr.at_10k_min (20 mA, clocked, tone fit) | ≥ 40 dB at 10 kHz, ≥ 20 dB at 1 MHz | ≥ 40.0dB | n/a |  | n/a |  |  |  | n/adB | FAIL |
-| psrr.at_1M_min (20 mA, clocked, tone fit) | ≥ 40 dB at 10 kHz, ≥ 20 dB at 1 MHz | ≥ 20.0dB | n/a |  | n/a |  |  |  | n/adB | FAIL |
+| psrr.at_10k_min (20 mA, clocked, tone fit) | ≥ 40 dB at 10 kHz, ≥ 20 dB at 1 MHz | ≥ 40.0dB | n/a | 45.9dB | n/a |  |  |  | 5.9dB | FAIL |
+| psrr.at_1M_min (20 mA, clocked, tone fit) | ≥ 40 dB at 10 kHz, ≥ 20 dB at 1 MHz | ≥ 20.0dB | n/a | 16.2dB | n/a |  |  |  | -3.8dB | FAIL |
 | clock_ripple.max (no load (and 20 mA where run B ran)) | ≤ 5 mV p-p | ≤ 5 mV | 769.8 uV | 1.255 mV | n/a |  |  |  | 3.745 mV | FAIL |
 | startup.max (C_S discharged, no load (and 20 mA)) | ≤ 100 µs | ≤ 100 us | 9.396 us | 28.26 us | n/a |  |  |  | 71.74 us | FAIL |
 | line_reg.max | (not in brief) | ≤ 10 mV/V | 147.2 uV/V | 156 uV/V | 169.4 uV/V |  |  |  | 9.831 mV/V | PASS |
 | load_reg.max | (not in brief) | ≤ 500 mV/A | 1.88 mV/A | 2.601 mV/A | 2.076 mV/A |  |  |  | 497.4 mV/A | PASS |
 | vgate_max.max (highest boosted node or gate) | (not in brief) | ≤ 3.3 V | 2.941 V | 2.983 V | n/a |  |  |  | 317.1 mV | FAIL |
-| area.max (layout bounding box 215.59 x 285.71 um) | ≤ 0.06 mm² | ≤ 0.0600 mm2 |  |  |  | 0.0616 mm2 |  |  | -0.0016 mm2 | FAIL |
+| area.max (output capacitance not drawn (0 of 100 pF in the block); without it the layout bounding box 215.59 x 285.71 um = 0.0616 mm2) | ≤ 0.06 mm² | ≤ 0.0600 mm2 |  |  |  | n/a |  |  | n/a | FAIL |
 
 Rows not in this table: `iload_min` (the divider current is the bleeder), `vin`, `vref`, `temp` (operating conditions, below).
 
@@ -42,7 +42,7 @@ From the symbol (`xschem/ldo_nmos_db.sym`), the LEF (`views/ldo_nmos_db.lef`, `m
 |---|---|---|---|---|---|
 | VIN | inout | POWER | Metal3 | (45.85, 161.40) | input supply, 1.35-1.65 V; the pass device's drain and every hv block's supply |
 | VREF | in | ANALOG | Metal3 | (-2.25, 286.06) | reference input, 1.00 V ±1 %; VOUT = 1.2 VREF (rppd divider 1:5) |
-| VOUT | inout | POWER | Metal3 | (132.30, 141.10) | regulated output 1.2 V, 0-20 mA; needs 100 pF decoupling at the load |
+| VOUT | inout | POWER | Metal3 | (132.30, 141.10) | regulated output 1.2 V, 0-20 mA; 100 pF on-chip output capacitance (loop row; not yet drawn in the block) |
 | VSS | inout | GROUND | Metal3 | (-2.85, 286.06) | ground; substrate ties, guard ring and sense-line shield |
 
 ## Operating conditions
@@ -73,8 +73,8 @@ Worst value over the corners, schematic (this datasheet's runs) against extracte
 | load_step.settle_max | 1 us | 355.6 ns | **FAIL** at ff_cold_vmax | 715.7 ns (not measured at ff_cold_vmax) | **FAIL** at ff_cold_vmax (run a not made here) |
 | loop.ugf_min | 1 MHz | 4.736 MHz | PASS | 3.685 MHz | PASS |
 | loop.pm_min | 50.0° | 62.8° | PASS | 55.0° | PASS |
-| psrr.at_10k_min | 40.0dB | not measured | **FAIL** at tt, ff_cold_vmax | not measured | **FAIL** at tt (run b not made here), ff_cold_vmax (run b not made here) |
-| psrr.at_1M_min | 20.0dB | not measured | **FAIL** at tt, ff_cold_vmax | not measured | **FAIL** at tt (run b not made here), ff_cold_vmax (run b not made here) |
+| psrr.at_10k_min | 40.0dB | 45.9dB | **FAIL** at tt, ff_cold_vmax | not measured | **FAIL** at tt (run b not made here), ff_cold_vmax (run b not made here) |
+| psrr.at_1M_min | 20.0dB | 16.2dB | **FAIL** at ss_hot_vmin, tt, ff_cold_vmax | not measured | **FAIL** at tt (run b not made here), ff_cold_vmax (run b not made here) |
 | clock_ripple.max | 5 mV | 1.255 mV | **FAIL** at ff_cold_vmax | not measured | **FAIL** at tt (run b not made here), ss_hot_vmin (run b not made here), ff_cold_vmax (run a not made here) |
 | startup.max | 100 us | 28.26 us | **FAIL** at ff_cold_vmax | not measured | **FAIL** at tt (run b not made here), ss_hot_vmin (run b not made here), ff_cold_vmax (run a not made here) |
 | line_reg.max | 10 mV/V | 169.4 uV/V | PASS | 161.6 uV/V | PASS |
@@ -92,7 +92,7 @@ Worst value over the corners, schematic (this datasheet's runs) against extracte
 | vout_min: lowest VOUT over 0-20 mA, VIN 1.35-1.65 V, DC (V) | pred | -4.85 µ (tol ±2 m) | yes |
 | vout_max: highest VOUT over the same (V) | pred | -9.7 µ (tol ±2 m) | yes |
 | vout_light: VOUT, clocked, no load (V) | pred | -69.3 µ (tol ±2 m) | yes |
-| vout_full: VOUT, clocked, 20 mA (V) | pred | -39.6 µ (tol ±2 m) | **no** at ff_cold_vmax (no transistor-level reference at ff_cold_vmax: not measured) |
+| vout_full: VOUT, clocked, 20 mA (V) | pred | -39.7 µ (tol ±2 m) | **no** at ff_cold_vmax (no transistor-level reference at ff_cold_vmax: not measured) |
 | dropout: dropout at 20 mA, DC (V) | pred | +2.52 m (tol ±15 m) | yes |
 | load_reg: load regulation, DC (V/A) | fitted | -500 n (tol ±1 m) | yes |
 | line_reg: line regulation, DC (V/V) | fitted | +33.3 n (tol ±500 µ) | yes |
@@ -103,16 +103,16 @@ Worst value over the corners, schematic (this datasheet's runs) against extracte
 | ugf_20m: loop UGF at 20 mA (Hz) | fitted | +1.0 % (tol ±15 %) | yes |
 | pm_0: phase margin at 0 mA (deg) | fitted | -2.54 ° (tol ±10) | yes |
 | pm_2m: phase margin at 2 mA (deg) | fitted | +5.83 ° (tol ±20) | yes |
-| pm_20m: phase margin at 20 mA (deg) | fitted | -6.16 ° (tol ±10) | yes |
+| pm_20m: phase margin at 20 mA (deg) | fitted | -6.15 ° (tol ±10) | yes |
 | undershoot: load step 2->20 mA undershoot, clocked (V) | fitted | +0.0 % (tol ±15 %) | yes |
 | overshoot: load step 20->2 mA overshoot, clocked (V) | pred | -17.5 % (tol ±30 %) | yes |
 | settle_rise: settling to 1 % after the up step (s) | pred | -205 n (tol ±300 n) | yes |
 | settle_fall: settling to 1 % after the down step (s) | pred | -210 n (tol ±300 n) | yes |
-| psrr_10k: PSRR at 10 kHz, 20 mA, clocked (dB) | fitted | -0.01 dB (tol ±3) | **no** at ff_cold_vmax (no transistor-level reference at ff_cold_vmax: not measured); shown, not held, at ss_hot_vmin |
-| psrr_1M: PSRR at 1 MHz, 20 mA, clocked (dB) | fitted | +0.00 dB (tol ±3) | **no** at ff_cold_vmax (no transistor-level reference at ff_cold_vmax: not measured); shown, not held, at ss_hot_vmin |
-| line_dev: line step 1.35 <-> 1.5 V in 1 us, 20 mA: largest VOUT deviation, clocked (V): the supply coupling is fitted to the PSRR tones, not to the step; shown, not held | pred | +64 % (shown, not held: the supply coupling is fitted to the PSRR tones, not to the step) | not held: shown only |
+| psrr_10k: PSRR at 10 kHz, 20 mA, clocked (dB) | fitted | -0.01 dB (tol ±3) | **no** at ff_cold_vmax (no transistor-level reference at ff_cold_vmax: not measured) |
+| psrr_1M: PSRR at 1 MHz, 20 mA, clocked (dB) | fitted | -0.00 dB (tol ±3) | **no** at ff_cold_vmax (no transistor-level reference at ff_cold_vmax: not measured) |
+| line_dev: line step 1.35 <-> 1.5 V in 1 us, 20 mA: largest VOUT deviation, clocked (V): the supply coupling is fitted to the PSRR tones, not to the step; shown, not held | pred | +207 % (shown, not held: the supply coupling is fitted to the PSRR tones, not to the step) | not held: shown only |
 | ripple_light: clock ripple p-p, no load (V) | fitted | +13.3 % (tol ±25 %) | yes |
-| ripple_full: clock ripple p-p, 20 mA (V) | fitted | +14.9 % (tol ±25 %) | **no** at ff_cold_vmax (no transistor-level reference at ff_cold_vmax: not measured) |
+| ripple_full: clock ripple p-p, 20 mA (V) | fitted | +22.0 % (tol ±25 %) | **no** at ff_cold_vmax (no transistor-level reference at ff_cold_vmax: not measured) |
 | t_clk: clock period, no load (s) | fitted | +0.0 % (tol ±5 %) | yes |
 | startup: start-up from VIN = 0 (s): the model's C_S charges as a first-order battery, the real one in clock steps with the bias starting up; shown, not held | pred | -54 % (shown, not held: the model's C_S charges as a first-order battery, the real one in clock steps with the bias starting up) | not held: shown only |
 
@@ -194,8 +194,10 @@ Read by CI (`igalo/verdicts.py`): every figure of this report, values and limits
 | ldo_nmos_db | loop.pm_min (20 mA) | ss_hot_vmin | schematic | 110.769 | 50 | min | PASS | ldo_nmos_db datasheet |  |
 | ldo_nmos_db | loop.pm_min (20 mA) | ff_cold_vmax | schematic | 91.4678 | 50 | min | PASS | ldo_nmos_db datasheet |  |
 | ldo_nmos_db | psrr.at_10k_min | tt | schematic | not measured | 40 | min | FAIL | ldo_nmos_db datasheet | run b not made here |
+| ldo_nmos_db | psrr.at_10k_min | ss_hot_vmin | schematic | 45.8545 | 40 | min | PASS | ldo_nmos_db datasheet |  |
 | ldo_nmos_db | psrr.at_10k_min | ff_cold_vmax | schematic | not measured | 40 | min | FAIL | ldo_nmos_db datasheet | run b not made here |
 | ldo_nmos_db | psrr.at_1M_min | tt | schematic | not measured | 20 | min | FAIL | ldo_nmos_db datasheet | run b not made here |
+| ldo_nmos_db | psrr.at_1M_min | ss_hot_vmin | schematic | 16.2162 | 20 | min | FAIL | ldo_nmos_db datasheet |  |
 | ldo_nmos_db | psrr.at_1M_min | ff_cold_vmax | schematic | not measured | 20 | min | FAIL | ldo_nmos_db datasheet | run b not made here |
 | ldo_nmos_db | clock_ripple.max (no load) | tt | schematic | 0.000769807 | 0.005 | max | PASS | ldo_nmos_db datasheet |  |
 | ldo_nmos_db | clock_ripple.max (no load) | ss_hot_vmin | schematic | 0.000884918 | 0.005 | max | PASS | ldo_nmos_db datasheet |  |
@@ -225,5 +227,6 @@ Read by CI (`igalo/verdicts.py`): every figure of this report, values and limits
 | ldo_nmos_db | vout.max | mc | schematic | 1.22553 | 1.236 | max | PASS | ldo_nmos_db datasheet | mean + 3 sigma over 30 seeds at tt |
 | ldo_nmos_db | loop.ugf_min (0 mA) | mc | schematic | 6.38159e+06 | 1e+06 | min | PASS | ldo_nmos_db datasheet | mean - 3 sigma over 30 seeds at tt |
 | ldo_nmos_db | loop.pm_min (0 mA) | mc | schematic | 61.5219 | 50 | min | PASS | ldo_nmos_db datasheet | mean - 3 sigma over 30 seeds at tt |
-| ldo_nmos_db | area.max | all | layout | 6.15962e-08 | 6e-08 | max | FAIL | ldo_nmos_db datasheet | layout bounding box 215.59 x 285.71 um |
-<!-- igalo-digest inputs=f1af44aed067 body=90fac7813aea -->
+| ldo_nmos_db | output_cap.min | all | layout | 0 | 1e-10 | min | FAIL | ldo_nmos_db datasheet | cap_cmim from VOUT to VSS in the block's netlist |
+| ldo_nmos_db | area.max | all | layout | not measured | 6e-08 | max | FAIL | ldo_nmos_db datasheet | output capacitance not drawn (0 of 100 pF in the block); without it the layout bounding box 215.59 x 285.71 um = 0.0616 mm2 |
+<!-- igalo-digest inputs=e1e361dfe8a3 body=5d3c7990ade6 -->
