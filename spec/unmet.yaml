@@ -7,9 +7,15 @@
 # holds every run's verdicts against this list both ways (igalo/unmet.py) and prints it last; `make release`
 # refuses while it holds a row without its analysis, three recorded attempts and the best figure.
 rows:
-  - {block: ldo_nmos_db, figure: area.max, corner: all, view: layout, measured: 6.15962e-08, limit: 6.0e-08,
-     margin: -1.59622e-09, issue: 22, attempts: [],
-     reason: "GDS bounding box 215.59 x 285.71 um: the router's Metal3/Metal4 channels and the clock generator's height over the MIM plates and pass device (0.0317 mm2)"}
+  - {block: ldo_nmos_db, figure: area.max, corner: all, view: layout, measured: not measured, limit: 6.0e-08,
+     margin: n/a, issue: 38,
+     attempts: [{what: "clock generator, SC network and amplifier in one row facing divider and pass device (box without the output capacitance)", figure: 9.14e-08, commit: 2fc2004},
+                {what: "pass device and divider drawn under C_S (MIM over devices), clock generator mirrored (box without the output capacitance)", figure: 7.62e-08, commit: 4c10791},
+                {what: "merged clock generator in a stack floorplan (box without the output capacitance; 6.16e-08 from the GDS box since 6c7a9e2)", figure: 6.26e-08, commit: 9e21bdb}],
+     reason: "output capacitance not drawn: the area row holds the block with its 100 pF, and the block draws none of it; without it the GDS box is 215.59 x 285.71 um = 0.0616 mm2"}
+  - {block: ldo_nmos_db, figure: output_cap.min, corner: all, view: layout, measured: 0.0, limit: 1.0e-10,
+     margin: -1.0e-10, issue: 38, attempts: [],
+     reason: "the loop row's 100 pF on-chip output capacitance is not drawn in the block (no cap_cmim or MOS capacitor from VOUT to VSS in ldo_nmos_db); every bench adds an ideal 100 pF"}
   - {block: ldo_nmos_db, figure: model.vout_full, corner: ff_cold_vmax, view: model, measured: not measured,
      limit: 0.002, margin: n/a, issue: 19, attempts: [],
      reason: "no transistor-level run B at ff/-40 C in model/transistor_results.json (make model-ref RUN=1, then make model)"}
@@ -26,7 +32,8 @@ rows:
      limit: 0.25, margin: n/a, issue: 19, attempts: [],
      reason: "no transistor-level run B at ff/-40 C in model/transistor_results.json (make model-ref RUN=1, then make model)"}
   - {block: clk_gen, figure: boosted_high, corner: ff_cold_vmax, view: extracted, measured: 1.78118, limit: 1.8,
-     margin: -0.01882, issue: 21, attempts: [],
+     margin: -0.01882, issue: 21,
+     attempts: [{what: "clk_gen and clk_booster redrawn compact: MIM over the NMOS rows, booster OUT 14.0 fF (lowest boosted phase over the corners)", figure: 1.73, commit: d3b82c2}],
      reason: "booster outputs carry their extracted wiring: the lowest boosted phase reaches 1.78 VIN at ff/-40 C (schematic 1.85); C2 or the driver to be resized (eq. 13)"}
   - {block: sram16x16, figure: wire_rc, corner: all, view: extracted, measured: not measured, limit: null, margin: n/a,
      issue: 27, attempts: [], reason: "the macro's extraction carries device junctions only: no wire resistance or capacitance (Magic R/C extraction not set up)"}
@@ -140,7 +147,8 @@ rows:
      reason: "post-layout clocked run B (20 mA: PSRR, ripple, Iq, line step) never run on the extracted netlist"}
   - {block: ldo_nmos_db, figure: "iq.max (20 mA)", corner: ff_cold_vmax, view: extracted, measured: not measured, limit: 0.0002, margin: n/a, issue: 20, attempts: [],
      reason: "post-layout clocked run B (20 mA: PSRR, ripple, Iq, line step) never run on the extracted netlist"}
-  - {block: ldo_nmos_db, figure: "load_step.undershoot_max", corner: ss_hot_vmin, view: extracted, measured: 0.0636828, limit: 0.06, margin: -0.0036828, issue: 21, attempts: [],
+  - {block: ldo_nmos_db, figure: "load_step.undershoot_max", corner: ss_hot_vmin, view: extracted, measured: 0.0636828, limit: 0.06, margin: -0.0036828, issue: 21,
+     attempts: [{what: "clock generator redrawn compact, G / H / VREF shielded in the top channel, C-only extraction (postlayout.md)", figure: 0.0637, commit: 4112a40}],
      reason: "after extraction the boosted phases are lower (clk_gen 1.78-1.81 VIN) and the gate follows the 2 -> 20 mA edge more slowly"}
   - {block: ldo_nmos_db, figure: "load_step.undershoot_max", corner: ff_cold_vmax, view: extracted, measured: not measured, limit: 0.06, margin: n/a, issue: 20, attempts: [],
      reason: "post-layout clocked run A at ff/-40 C not run: it needs the 0.25 ns step (issue 19), over 3 h of CPU here"}

@@ -70,7 +70,7 @@ PyYAML, all served by PyPI as named) and set `PDK=ihp-sg13g2`, `PDK_ROOT` (defau
   process of a `make test` (default: the cores this process may use, so `taskset -c 0,1 make test` runs two),
   each on one thread (ngspice 45 runs 2 OpenMP threads by default whatever `OMP_NUM_THREADS` says: a spinit with
   `set num_threads=1` is given to every run through `SPICE_SCRIPTS`; a clocked deck took 19.5 s of CPU with one
-  thread against 43.8 s with two in the runs of commit f59b478);
+  thread against 43.8 s with two as recorded in commit f59b478);
   a transient that needs a bound has a count (`max_points`, accepted time points), and the wall-clock watchdog,
   ten times a run's time on 2 cores, only ends a hung run and reports it as an error of the run, never a FAIL.
   `.ci/run` checks every tool the tests call (installing the Debian package where one exists) before
@@ -128,7 +128,7 @@ build/                   everything generated (runs, CACE runs, student copy, pl
     corners × 3 temperatures;
   - `blocks/ea_miller` (Lab 2): the regulator's loop gain by double injection in the closed loop, Iq and VOUT,
     over 5 MOS corners × 3 temperatures × VIN 1.35/1.65 V × 0/2/20 mA (90 runs).
-  CACE runs at most 4 jobs: with 8 the same 90 runs took ten times longer on an 8-core machine (runs of commit
+  CACE runs at most 4 jobs: with 8 the same 90 runs took ten times longer on an 8-core machine (recorded in commit
   88b600e).
 - **Plain ngspice + pytest** (the `igalo` harness) where CACE falls short:
   - the Lab 1 grader: a Lab 1 submission is Python that returns numbers, not a schematic; the grader builds a deck
@@ -155,9 +155,9 @@ build/                   everything generated (runs, CACE runs, student copy, pl
     the op-amp is an ideal unity-gain source in that bench only (a filter-response check, not a block).
   - Clocked transients of the regulator need a 1 ns maximum step: at 2–5 ns ngspice stopped with "timestep too small"
     at random instants (at the clock generator's bias node, also with clk_gen alone, also with ideal resistors and
-    capacitors in place of the kit's; runs of commit 292fb9c). The benches fall back to 0.25 ns (0.7 ns and gear at
+    capacitors in place of the kit's; recorded in commit 292fb9c). The benches fall back to 0.25 ns (0.7 ns and gear at
     0.5 ns stopped as often: commit 22cba4d), and read figures only from a run that reached its end. What is known
-    (clk_gen alone, 30 us, 5 ns step, 7 corners; runs of commit d3de60b): it fails at ff and at tt with the bcs
+    (clk_gen alone, 30 us, 5 ns step, 7 corners; recorded in commit d3de60b): it fails at ff and at tt with the bcs
     resistor/capacitor corner, at a different instant for every small change of VIN or temperature, and never with a
     0.2 ns maximum step (40 times slower); it goes away when the PMOS current sources of the non-overlap delay cells
     leave the shared bias node PB, but comes back with the boosters in place. itl4, gear (maxord 1 or 2), trtol,

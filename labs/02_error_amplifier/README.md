@@ -14,7 +14,7 @@ device is `sg13_hv_nmos`/`sg13_hv_pmos`; its bias comes from the reference input
   VIN on H reaches VOUT divided only by the loop gain. O1 and H hang from NMOS devices to ground and see VIN only
   through current sources, so H is ground-referred (Lab 4's PSRR row). A PMOS common-source output with its gate
   on a PMOS-mirror node follows VIN above the dominant pole (Lab 4's quasi-static PSRR bench, tt, 20 mA, in the
-  runs of commit 1baeb46: 39 dB at 10 kHz, 3 dB at 1 MHz).
+  recorded in commit 1baeb46: 39 dB at 10 kHz, 3 dB at 1 MHz).
 - `ea_miller.sym`: the symbol the benches instantiate (pins VREF, FB, VIN, FF, H, VSS). Do not change the pins.
 
 ## The bench it is graded in (the paper's "ideal regulator", Fig. 2)

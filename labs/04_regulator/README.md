@@ -23,14 +23,14 @@ output), `VB` (the V_B source), `FB` (divider tap), `P1N P2N P1P P2P` (boosted p
 - **Switches**: S1, S2, S4 are NMOS with gates on boosted phases (P1N, P2N ≈ 2·VIN). S3 meets the gate node, the
   highest node in the circuit (up to 2.34 V at ss/125 °C, 20 mA): an NMOS there would need its gate at
   V_G + V_TH(body) ≈ 2.9–3.1 V, above the 2.62 V that the booster gives at VIN 1.35 V (operating points and booster
-  level of the runs of commit 292fb9c). So S3 is a transmission gate whose PMOS half (gate P2P) does the work in
+  level of the runs recorded in commit 292fb9c). So S3 is a transmission gate whose PMOS half (gate P2P) does the work in
   steady state, with its n-well on G, the highest node of S3 in both phases (C_R's top plate sits at V_B < V_G in
   phase 1): no junction of S3 is ever forward biased.
 - **V_B source**: eq. (4) asks V_B = min(V_OUT + V_THN − V_DSsat, VIN). Lab 1 found the first term ≥ 1.58 V over the
   corners (`docs/milestone1.md`, Sizing: V_B target 1.581 V), so below VIN = 1.58 V eq. (4) is VIN itself. A rhigh
   divider V_B = 0.96·VIN meets it within 4 % and gives 1.584 V at VIN 1.65 V; a replica of the pass device
   (VOUT + V_GS) cannot, its drain would need to be above VIN.
-- **Minimum load**: the divider current (~45-57 µA over the corners in the runs of commit 1baeb46, rppd 1 µm × 15 µm
+- **Minimum load**: the divider current (~45-57 µA over the corners as recorded in commit 1baeb46, rppd 1 µm × 15 µm
   units) is the bleeder the no-load loop needs (spec row iload_min).
 - **100 pF**: the loop row's on-chip output capacitance. The area row holds it inside the block, drawn from kit
   devices (as MIM alone it would be above the area limit: `docs/milestone1.md`, section Area); until it is drawn
@@ -47,7 +47,7 @@ output), `VB` (the V_B source), `FB` (divider tap), `P1N P2N P1P P2P` (boosted p
   H and a_B what it puts on V_CS (V_B = 0.96·VIN, low-passed by C_S through T_S/C_R: C_R/(2π·T_S·C_S) ≈ 13 kHz).
   With a ground-referred H (a_H ≈ 0) the loop gain alone sets it: T(10 kHz) ≈ 55 dB, T(1 MHz) ≈ 15 dB plus the
   follower's own gm/gds (hand estimate written with commit 1baeb46). Measured on the quasi-static copy (AC, 20 mA,
-  VIN 1.5 V, tt; runs of commit 1baeb46): the earlier amplifier with a PMOS common-source output (a_H ≈ 1 above its
+  VIN 1.5 V, tt; recorded in commit 1baeb46): the earlier amplifier with a PMOS common-source output (a_H ≈ 1 above its
   dominant pole) gave 39 dB at 10 kHz and 3 dB at 1 MHz; the same amplifier on an ideal supply 57 / 33 dB; the
   folded amplifier with an NMOS output 56 / 33 dB (Lab 2). Filtering V_B instead changed nothing (39.5 / 2.7 dB):
   the path through the amplifier was the whole problem.
@@ -62,7 +62,7 @@ output), `VB` (the V_B source), `FB` (divider tap), `P1N P2N P1P P2P` (boosted p
   the single-bin DFT with the slow drift of C_S removed). The clock runs at ~1 MHz itself (T_clk in the datasheet's
   Clocked figures), so the 1 MHz run is made twice with the tone in opposite phase: the difference holds the tone,
   the clock cancels. The fit window is the last whole 10 kHz period before the line step (40–140 µs), opening 20 µs
-  after the tones start: at ss/125 °C/1.35 V the start-up at 20 mA took 23 µs in the runs of commit 2a798f6 (the
+  after the tones start: at ss/125 °C/1.35 V the start-up at 20 mA took 23 µs as recorded in commit 2a798f6 (the
   gate waits for C_S; the present figure: the datasheet's Clocked figures), and a window holding that tail read the
   start-up as a 10 kHz response (2 dB, where 27–48 dB was measured past it, same runs). If VOUT is still outside its
   band when the window opens, the PSRR is not measured and the check fails with that reason.

@@ -150,7 +150,7 @@ the SC network and the amplifier, with its phase pins facing the SC network's, i
 
 ## Extraction and re-simulation (`make pex`, `make postlayout`, `make postlayout-long`)
 Tool: **Magic** (`extract`, `extresist`, `ext2spice`; igalo/pex.py), checked by **netgen** against the LVS
-reference. klayout-pex 0.6.12 (2.5D engine, Python 3.12 venv) was tried first (runs of commit 0ed5084): 45 s for
+reference. klayout-pex 0.6.12 (2.5D engine, Python 3.12 venv) was tried first (recorded in commit 0ed5084): 45 s for
 the amplifier alone, and the pass device (394 fingers) had not finished after 20 minutes on one core, so the whole
 regulator was out of reach of CI and of a working day's iterations; Magic extracts the whole regulator, R and C,
 in a minute or so (extraction time of the last generation: postlayout.md, first lines) and keeps the block
@@ -171,7 +171,7 @@ Capacitance from a second, C-only extraction (igalo/pexcouple.py, found this rou
 (8.3.629) mishandles coupling capacitance on every net it turns into a resistor network: it adds each coupling
 capacitor's value to that net's capacitance to ground and then either drops the coupling card or, where one node
 of the network keeps the net's name, keeps it as well (Magic's resis/ResReadExt.c says so in a comment; upstream
-issue RTimothyEdwards/magic#550). Measured on this regulator (the layout before this round; runs of commit
+issue RTimothyEdwards/magic#550). Measured on this regulator (the layout before this round; recorded in commit
 9a8269d): clk_gen kept 30 of
 its 421 fF of net-to-net coupling; at the top level a boosted phase's 20.8 fF to the feedback node FB and VOUT's
 72 fF to H were gone, which are exactly the paths by which the clock reaches the loop; and the boosted phase P2N
@@ -226,7 +226,7 @@ ff/−40 °C rows are in `spec/unmet.yaml`), pre -> post at tt / ss 125 °C 1.35
   dropout +9 to +11 mV (52.8 / 73.9 / 39.1 mV; was +19 to +21 on the 0.0914 mm² layout), phase margin −7.3 to
   −7.7° (worst 55.0°), UGF worst 3.69 MHz, VOUT within +0.7 mV.
 
-Before (the 0.0914 mm² layout; postlayout.md as generated at commit 35479bf, and the runs of commit f423b1e):
+Before (the 0.0914 mm² layout; postlayout.md as generated at commit 35479bf, and the runs recorded in commit f423b1e):
 Quasi-static benches, full extracted netlist, worst of tt / ss 125 °C 1.35 V / ff −40 °C 1.65 V:
 - dropout +19 to +21 mV (43 -> 63 mV at tt, 65 -> 83 mV at ss): the pass device's wiring, fitted as 0.69 ohm on
   the VIN side and 0.49 ohm on the VOUT side (20 mA x 1.2 ohm = 24 mV); still 67 mV inside the row.
@@ -256,7 +256,7 @@ timing capacitor (the ring nets live in the logic rows and in the capacitor row,
 block-wide tracks), which makes the clock 3.1x slower; each booster output carries 41 fF of its own wiring beside
 the 218 fF boost capacitor C2, plus its pin route through clk_gen and the top level (P1N 29 fF, P2N 54 fF), so the
 boosted phases lose 0.3-0.8 V. With a 3x slower clock and weaker switches, C_S charges 5x slower and the bench's
-disturbances (from 50 µs) hit a regulator that has not settled. Swapping confirmed it (runs of commit c15b5fa): the
+disturbances (from 50 µs) hit a regulator that has not settled. Swapping confirmed it (recorded in commit c15b5fa): the
 extracted regulator with only the clock generator and its boosters put back to their schematics (tt, run A) has the
 clock back (0.95 µs), the boosted node at 2.94 V, start-up 12 µs, t_s 53.5 µs, undershoot 37 mV and VOUT 1.2022 V at
 20 mA -- but ripple (7.6 mV p-p) and load-step settling (4.1 / 4.8 µs) still fail: the rest of the layout also
@@ -290,7 +290,7 @@ it gives a resistor network (a lone 12 × 12 µm MIM plate: bottom plate 2.1 fF 
 12.5 fF with it), and igalo/pex.py writes its netlists with extresist: there the same nodes carry 21-33 fF (ring)
 and 38.7 fF (OUT). (Since then igalo/pex.py takes every net's capacitance from a C-only extraction, see Extraction:
 that was extresist counting coupling a second time to ground, not a property of the layout.) Block level, the Lab
-3 bench on that extresist netlist (`python -m igalo.clk_post`, runs of commit d3b82c2; the present figures, on the
+3 bench on that extresist netlist (`python -m igalo.clk_post`, recorded in commit d3b82c2; the present figures, on the
 netlist with the C-only capacitance: `blocks/clk_gen/docs/clk_gen_postlayout.md`), schematic -> extracted:
 
 | corner | clock period | non-overlap | boosted high (lowest phase) | worst hv terminal pair (3.3 V) |

@@ -44,7 +44,7 @@ Done and tested (`tests/test_lab07.py`, `make grade-07`, `make faults-07`, `make
   GDS only in `build/`.
 - Pattern test on the netlist extracted from the whole macro's layout (every device and connection as drawn;
   no wire parasitics): CI on the 16 × 2 macro at tt; the whole 16 × 16 macro at three corners, 0 failing bits,
-  t_read 792 / 1259 / 520 ps at tt / ss / ff (runs of commit ab18b09: `blocks/sram16x16/docs/design.md`).
+  t_read 792 / 1259 / 520 ps at tt / ss / ff (recorded in commit ab18b09: `blocks/sram16x16/docs/design.md`).
 - Planted faults: BL0 shorted to BLB0 in the layout — LVS fails, and the pattern test on the extracted macro
   fails in column 0 only (addresses 0–15, A4 = 0; column 1 reads right through the same mux and sense
   amplifier); the colio devices squeezed into each other — DRC counts Metal2 space violations;
@@ -64,10 +64,10 @@ corner): **not run on the macro with the column mux yet** (`blocks/sram16x16/doc
 and view not measured; rows of `spec/unmet.yaml`, issue 27). What ran: the short form at three corners
 (16 rows × 2 columns, checkerboard and inverse over all 32 addresses: 0 failing bits, table in
 `blocks/sram16x16/docs/design.md`), and March C- alone over the 32 addresses on 16 rows × 2 columns at tt
-(`python -m igalo.sram long --cols 2 --patterns march_c- --corners tt`, run of commit 3d757dd: 320 cycles,
+(`python -m igalo.sram long --cols 2 --patterns march_c- --corners tt`, run recorded in commit 3d757dd: 320 cycles,
 160 reads, 0 failing bits, t_read 746 ps, t_write 447 ps, limit 1500 ps, 475 s). All-0, all-1 and March C- at ss and
 ff, and the whole 16 × 16 macro: not run. Before the mux the whole 16 × 16 macro passed the long form at three
-corners (runs of commit 3336ae9: 0 failing bits; t_read 811 / 1306 / 536 ps at tt / ss / ff, 23–46 min per corner);
+corners (recorded in commit 3336ae9: 0 failing bits; t_read 811 / 1306 / 536 ps at tt / ss / ff, 23–46 min per corner);
 with the mux the same run is 576 cycles instead of 288. `python -m igalo.sram long` writes what it ran into
 `blocks/sram16x16/docs/sram16x16_long.md` (one verdict per corner and view; a corner not run is not measured); CI
 reads that report's verdicts.

@@ -1,5 +1,9 @@
 # sram16x16 — characterization (Lab 8)
 
+Kept by hand. Every figure taken from a generated report carries a quote tag that `python -m igalo.reports
+stamp` and the report check compare with that report's verdict (igalo/reports.py); every other simulated figure
+names the run or commit that made it.
+
 Generated figures: `sram16x16_cell_datasheet.md` (bitcell: SNM, write-trip, retention, with the plots) and
 `sram16x16_liberty.md` (the macro's Liberty figures per corner); views: `../lib/sram16x16_<corner>.lib`.
 Benches: `igalo/sram_char.py` (cell) and `igalo/sram_lib.py` (macro). Limits with their reasons:
@@ -19,19 +23,20 @@ Square law with V_T ≈ 0.4 V, µ_p/µ_n ≈ 0.3, in units of k_PG = µ_n C_ox (
 
 | figure | hand analysis | simulated |
 |---|---|---|
-| hold SNM | two ideal inverters: VDD/2 = 0.60 V; finite gain and the knees take about a fifth: ≈ 0.4 VDD = **0.48 V** | **481 mV** (0.40 VDD) |
+| hold SNM | two ideal inverters: VDD/2 = 0.60 V; finite gain and the knees take about a fifth: ≈ 0.4 VDD = **0.48 V** | **481 mV**<!-- quote blocks/sram16x16/docs/sram16x16_cell_datasheet.md sram16x16/hold_snm/tt@1.2V/schematic --> (0.40 VDD) |
 | read disturb of the stored 0 | (k_PG/2)(VDD − ΔV − V_T)² = k_PD (VDD − V_T) ΔV, k_PD = 2 k_PG: **ΔV ≈ 0.14 V** (design.md) | the read curve's low level 0.11–0.13 V (butterfly plot) |
-| read SNM | the lobe between the low level ΔV and the other inverter's trip V_M ≈ 0.5 V, less the knees: ≈ (0.5 − 0.14) − 0.1 ≈ **0.26 V** | **252 mV** |
-| bitline write-trip | PU saturated, I = 0.225/2 · (1.2 − 0.4)² = 0.072 k_PG (k_PU/k_PG = 0.75 × 0.3); PG in triode pulls q to V_M = 0.5 V: (0.8 − V_BL)(0.5 − V_BL) − (0.5 − V_BL)²/2 = 0.072 → **V_BL ≈ 0.32 V** | **351 mV** |
-| word-line write-trip (BL = 0) | PG saturated against the same 0.072 k_PG: ½(V_WL − 0.4)² = 0.072 → **V_WL ≈ 0.78 V** | **867 mV** |
-| retention voltage | a subthreshold inverter's gain at mid-supply ≈ VDD/(2 n φ_t); bistable while > 1: VDD > 2 n φ_t ≈ 2 · 1.3 · 26 mV ≈ **67 mV** (nominal devices) | **80 mV** (tt; conservative by ≤ 20 mV: grid); 160 mV worst (fs/−40 °C, and the ss/125 °C MC) |
-| read-SNM sigma | σV_T = A_VT/√(WL) from the kit's mismatch file: PD 17 mV, PG 24 mV, PU 16 mV; six devices, each moving the read SNM by about 0.3 of its V_T shift (assumed sensitivity): σ ≈ 0.3 · √(2 (17² + 24² + 16²)) ≈ **14 mV** | **12–13 mV** (30 runs, 1.08 V) |
+| read SNM | the lobe between the low level ΔV and the other inverter's trip V_M ≈ 0.5 V, less the knees: ≈ (0.5 − 0.14) − 0.1 ≈ **0.26 V** | **252 mV**<!-- quote blocks/sram16x16/docs/sram16x16_cell_datasheet.md sram16x16/read_snm/tt@1.2V/schematic --> |
+| bitline write-trip | PU saturated, I = 0.225/2 · (1.2 − 0.4)² = 0.072 k_PG (k_PU/k_PG = 0.75 × 0.3); PG in triode pulls q to V_M = 0.5 V: (0.8 − V_BL)(0.5 − V_BL) − (0.5 − V_BL)²/2 = 0.072 → **V_BL ≈ 0.32 V** | **351 mV**<!-- quote blocks/sram16x16/docs/sram16x16_cell_datasheet.md sram16x16/bl_trip/tt@1.2V/schematic --> |
+| word-line write-trip (BL = 0) | PG saturated against the same 0.072 k_PG: ½(V_WL − 0.4)² = 0.072 → **V_WL ≈ 0.78 V** | **867 mV**<!-- quote blocks/sram16x16/docs/sram16x16_cell_datasheet.md sram16x16/wl_trip/tt@1.2V/schematic --> |
+| retention voltage | a subthreshold inverter's gain at mid-supply ≈ VDD/(2 n φ_t); bistable while > 1: VDD > 2 n φ_t ≈ 2 · 1.3 · 26 mV ≈ **67 mV** (nominal devices) | **80 mV**<!-- quote blocks/sram16x16/docs/sram16x16_cell_datasheet.md sram16x16/drv/tt/schematic --> (tt; conservative by ≤ 20 mV: grid); 160 mV<!-- quote blocks/sram16x16/docs/sram16x16_cell_datasheet.md sram16x16/drv/fs_cold_vmax/schematic --> worst (fs/−40 °C; the ss/125 °C MC too, cell datasheet) |
+| read-SNM sigma | σV_T = A_VT/√(WL) from the kit's mismatch file: PD 17 mV, PG 24 mV, PU 16 mV; six devices, each moving the read SNM by about 0.3 of its V_T shift (assumed sensitivity): σ ≈ 0.3 · √(2 (17² + 24² + 16²)) ≈ **14 mV** | **12–13 mV** (30 runs, 1.08 V: the cell datasheet's Monte Carlo table) |
 
 The two largest-square implementations (the harness's rotated-axis difference in `igalo/sram_char.py` and the
 reference's corner search in `labs/08_sram_characterization/reference/cellchar.py`) agree within 1 mV on every
-simulated curve; the grader holds a student's against the harness at 3 mV.
+simulated curve (tests/test_lab08.py compares them on the reference); the grader holds a student's against the
+harness at 3 mV.
 
-### Long form (`make mc`: 7 corners × 5 VDD, 200 fixed seeds at 1.08 V per corner; all pass)
+### Long form (`make mc`: 7 corners × 5 VDD, 200 fixed seeds at 1.08 V per corner; all pass; the run recorded in commit 4342fed, before the column mux, which did not change the cell)
 
 | figure | worst corner value (limit) | worst MC mean ∓ 3σ (limit) | worst of 1400 samples |
 |---|---|---|---|
@@ -47,14 +52,14 @@ seven corners with nominal devices, 30-run MC at tt and ss/ff at both temperatur
 
 ### Findings
 - **Read stability is set by the access device, not the pull-up.** Read SNM against the access width (tt,
-  1.2 V): W_PG 0.2 µm 252 mV, 0.6 µm 165 mV, 1.2 µm 94 mV, 2.0 µm 43 mV, 3.0 µm 5 mV (cell ratio 0.13: the
+  1.2 V; runs recorded in commit 0115450): W_PG 0.2 µm 252 mV, 0.6 µm 165 mV, 1.2 µm 94 mV, 2.0 µm 43 mV, 3.0 µm 5 mV (cell ratio 0.13: the
   planted `strong_access` fault). A *stronger pull-up* (W_PU 1.0 µm) **raises** the read SNM (252 → 294 mV)
   — it raises the other inverter's trip point — and instead breaks the write (bitline write-trip 351 → 37 mV,
   word-line trip above VDD). The issue's planted fault "pull-up stronger than the ratio allows, read SNM
   collapses" is therefore planted twice, each with the check it really fails: `strong_access` (`read_snm`)
   and `strong_pullup` (`bl_trip`, `wl_trip`).
 - **Lab 7's open item explained.** Lab 7 could not catch a weak pull-down (W/L 0.15/0.50 up to 0.15/3.00) in
-  its pattern test. The read butterfly says why: read SNM 134 mV (0.15/0.50), 112 mV (0.15/1.00), 91 mV
+  its pattern test. The read butterfly says why (runs recorded in commit 0115450): read SNM 134 mV (0.15/0.50), 112 mV (0.15/1.00), 91 mV
   (0.15/3.00) — smaller, but the eyes stay open, so a static read does not flip the cell. The hand formula of
   design.md held the other inverter's trip point at 0.5 V; with the weak pull-down in *both* inverters that
   trip point rises too, and the lobe survives. A planted read-flip fault needs a much stronger access device
@@ -97,43 +102,40 @@ Per-corner figures: `sram16x16_liberty.md`. OpenSTA (`sta` 3.1.0) reads each .li
 links a netlist that instantiates the macro between ports and reports the clock-to-Q path to `q[0]` and the
 address setup path into `A[0]` (`tests/test_lab08.py`); a .lib with one index value missing is refused.
 
-### Liberty figures (`sram16x16_liberty.md` has every one)
+### Liberty figures
 
-| figure | tt, 1.2 V, 27 °C | ss, 1.08 V, 125 °C | ff, 1.32 V, −40 °C |
-|---|---|---|---|
-| CLK→Q rise / fall, 200 ps CLK, 10 fF | 773 / 842 ps | 1196 / 1306 ps | 512 / 551 ps |
-| A setup (before CLK rise) / hold (after CLK fall; the .lib rounds each up to the next ps) | −266 / −83 ps | −407 / −131 ps | −172 / −52 ps |
-| WE setup / hold | −188 / −194 ps | −298 / −366 ps | −126 / −129 ps |
-| D setup / hold | ≤ −2400 (bound) / −6 ps | −2379 / −69 ps | ≤ −2400 (bound) / −6 ps |
-| read / write energy | 0.94 / 0.87 pJ | 0.74 / 0.68 pJ | 1.17 / 1.08 pJ |
-| leakage | 11.9 nW | 56.0 nW | 18.7 nW |
+Every figure per corner is in the table of `sram16x16_liberty.md` (generated with the .lib files; not copied here,
+so it cannot drift). Clock-to-Q, the worst over the CLK transitions at 10 fF:
+916 ps<!-- quote blocks/sram16x16/docs/sram16x16_liberty.md sram16x16/t_read/tt/liberty --> at tt, 1417 ps<!-- quote blocks/sram16x16/docs/sram16x16_liberty.md sram16x16/t_read/ss_hot_vmin/liberty --> at ss/125 °C and
+630 ps<!-- quote blocks/sram16x16/docs/sram16x16_liberty.md sram16x16/t_read/ff_cold_vmax/liberty --> at ff/−40 °C, against the 1.5 ns of `spec/sram.yaml`.
 
-Reading them (after the column mux): every setup is negative — the address may still be moving up to
-170–410 ps after CLK rises, because the word line opens only after the CLK→WLEN path (four gates, ~350 ps at
-tt); the column select is static, so A4 is no later than the row bits. D may change until ~100 ps before CLK
-falls (a bound at tt and ff: the search range ends there). What the mux changed: an address change after the
-rising edge of a *read* now fails until ~230 ps (ss) before CLK falls — it switches the selected column (A4
-differs between the tested addresses) while the read is still developing (before the mux this case passed
-over the whole range at every corner; now −2084 ps at tt, −226 ps at ss, still a bound at ff); the write's
-address hold stays the binding one (−83 / −131 / −52 ps at tt / ss / ff).
-D's hold went from +134…+322 ps after CLK falls to −6…−69 ps: the transmission gate's RC (~10 kΩ at
-mid-rail, see design.md) delays a late data change on its way to the cell until the word line has closed.
-Binding cases and bounds per corner: the .lib headers and `sram16x16_liberty.md`.
+Reading that table (after the column mux): every setup is negative — the address may still be moving some
+hundreds of ps after CLK rises, because the word line opens only after the CLK→WLEN path (four gates, ~350 ps
+at tt by hand); the column select is static, so A4 is no later than the row bits. D may change until shortly
+before CLK falls (a bound at tt and ff: the search range ends there). What the mux changed: an address change
+after the rising edge of a *read* now fails from some hundreds of ps before CLK falls at ss (the row "A hold
+read") — it switches the selected column (A4 differs between the tested addresses) while the read is still
+developing (before the mux this case passed over the whole range at every corner, `sram16x16_liberty.md` as
+generated at commit 0115450); the write's address hold ("A hold write") is the binding one at every corner.
+D's hold went from +134…+322 ps after CLK falls (commit 0115450) to a few tens of ps *before* it: the
+transmission gate's RC (~10 kΩ at mid-rail, see design.md) delays a late data change on its way to the cell
+until the word line has closed. Binding cases and bounds per corner: the .lib headers and `sram16x16_liberty.md`.
 
 Hand check of clock-to-Q against Lab 7: Lab 7's short form measured 751 ps (tt, 50 ps edges, 10 fF, 16 rows ×
-2 columns: one colio); the .lib gives 773 / 842 ps rise / fall at 200 ps / 10 fF with all 16 columns'
-control load on the trimmed netlist, less than before the mux (797 / 861 ps): SAE, ISO and WDEN drive 8
-colio instead of 16. Energy: 16 bitlines of ~8 fF swinging ~1.1 V (both columns of a pair: the half-selected
-one discharges too; 16 × 8 fF × 1.2 V × 1.1 V ≈ 0.17 pJ), 8 sense amplifiers and output latches (~20 fF each,
-~0.23 pJ), control lines and decoders (~0.15 pJ): ≈ 0.55 pJ estimated, 0.94 pJ simulated at tt (the estimate
-leaves out crowbar current; before the mux 1.00 pJ with 16 colio). Leakage: 256 cells + periphery, 11.9 nW at
-tt (13.3 nW before: 8 colio fewer).
+2 columns: one colio; recorded in commit a1b099b); the table's CLK→Q at 200 ps / 10 fF is of that order with all
+16 columns' control load on the trimmed netlist, and less than before the mux (797 / 861 ps rise / fall, commit
+0115450): SAE, ISO and WDEN drive 8 colio instead of 16. Energy by hand: 16 bitlines of ~8 fF swinging ~1.1 V
+(both columns of a pair: the half-selected one discharges too; 16 × 8 fF × 1.2 V × 1.1 V ≈ 0.17 pJ), 8 sense
+amplifiers and output latches (~20 fF each, ~0.23 pJ), control lines and decoders (~0.15 pJ): ≈ 0.55 pJ; the
+table's read energy at tt is higher (the estimate leaves out crowbar current; before the mux 1.00 pJ with 16
+colio, commit 0115450). Leakage: 256 cells + periphery (13.3 nW at tt before the mux, commit 0115450, with 8
+colio more).
 
 ### Trimmed against whole macro
 
-Before the mux (`python -m igalo.sram_lib validate --corners tt`, 200 ps CLK) the trimmed netlist was 0–6 ps
-(≤ 0.7 %) fast against the whole macro on every clock-to-Q entry. **Not re-run with the mux** (the session
-that added it had no machine time left): the trim now keeps three whole bits (colio, colmux, both columns) and
+Before the mux (`python -m igalo.sram_lib validate --corners tt`, 200 ps CLK; recorded in commit 0115450) the
+trimmed netlist was 0–6 ps (≤ 0.7 %) fast against the whole macro on every clock-to-Q entry. **Not re-run with
+the mux**: the trim now keeps three whole bits (colio, colmux, both columns) and
 the 5 reduced bits' control-line gates, SEL and SELB included, by the same rule.
 
 ## Not done / open

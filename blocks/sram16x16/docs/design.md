@@ -75,7 +75,7 @@ in this file are those of `../netlist/gen_sram16x16.py`.
   (0.8 − ΔV)² = 0.31 ΔV → ΔV ≈ 0.43 V, at the trip point, so the static formula predicts a flip on read. It does not
   happen: Lab 8's butterflies give this cell 91–134 mV of read SNM (`characterization.md`; the formula ignores that
   the 0-node's rise lowers the other inverter's input drive and that PD is the stronger device at its own Vgs), and
-  every read of the pattern test is right, also at 0.15/3.00 (runs of commit 98d0dac). An access device of W 3.0 µm
+  every read of the pattern test is right, also at 0.15/3.00 (recorded in commit 98d0dac). An access device of W 3.0 µm
   (read SNM ~5 mV in Lab 8, `characterization.md`) still reads right in the transient (same runs): the 8 fF bitline
   falls through the cell before the 0-node reaches the trip point.
 - **Writability (pull-up ratio).** PR = (W/L)_PU/(W/L)_PG = 0.75, with µ_p/µ_n ≈ 1/3 the PMOS is about four times
@@ -86,18 +86,18 @@ in this file are those of `../netlist/gen_sram16x16.py`.
   V_DD − V = 0.32/(0.25 · 0.8) = 1.6 V > V_DD, so the node is pulled to ground (write succeeds).
 - **Planted strong pull-up** (`strong_pullup`, W_PU 1.00 µm, PR = 5): k_PU ≈ 1.7 k_PG,
   V_DD − V = 0.32/(1.7 · 0.8) = 0.24 V: the node stays near 0.96 V, far above the ~0.5 V trip point, so no write
-  flips the cell. Simulation (tt, 16 × 2, checkerboard and inverse; runs of commit 98d0dac): 32 of 64 read bits
+  flips the cell. Simulation (tt, 16 × 2, checkerboard and inverse; recorded in commit 98d0dac): 32 of 64 read bits
   wrong — a write never changes a cell, so half the reads find the other value — and no written node crosses VDD/2
   (no t_write); `make faults-07` catches it.
 - **Bitline.** C_BL ≈ 16 PG drains (~0.3 fF each) + precharge, isolation, driver drains (~3 fF) ≈ 8 fF (before the
   mux; now the precharge and the gate's junctions on the bitline and the colio's drains on the data line behind
   it, ≈ 8 + 5 fF); read current ~30 µA → 100 mV in ~30–45 ps. The sense delay (WL → SAE ≈ 6 gate delays ≈ 220 ps at
-  tt) therefore lets the bitline fall by more than 1 V (simulated before the mux, runs of commit 7cfef93: 1.13 V
+  tt) therefore lets the bitline fall by more than 1 V (simulated before the mux, recorded in commit 7cfef93: 1.13 V
   split at SAE, tt; 1.05 V at ss/125 °C/1.08 V; with it ~0.7 V estimated, see Column multiplexer): the latch
   resolves from a large signal, so its offset does not matter here. A larger array (longer bitline, wire
   capacitance) would need a shorter SAE delay or a tracked (replica) one — not needed at 16 rows.
 - **Read time** ≈ CLK→WL (6 gates × ~60 ps = 360 ps; simulated 353 ps) + WL→SAE (~220 ps; simulated 224 ps)
-  + SAE→Q (latch + NAND, ~120 ps) ≈ **0.70 ns** (simulated worst 0.72 ns; the simulated figures: runs of commit
+  + SAE→Q (latch + NAND, ~120 ps) ≈ **0.70 ns** (simulated worst 0.72 ns; the simulated figures: recorded in commit
   7cfef93, before the mux).
 
 ## Simulated figures (pattern test, `make grade-07`: 16 rows × 2 columns — one column pair, all 32 addresses — checkerboard and inverse)
@@ -164,7 +164,7 @@ areas, **no wire parasitics**): see the table under Layout.
   99 s / 41 s, macro GDS written in 8 s (5 min 26 s in all).
 - One generator fix the mux needed (`igalo/lygen.py`): BLB13's stub from the array and the colmux pin it goes to
   landed on one column, facing each other across the channel — a Metal4 track of no length, its via pad alone
-  (0.09 µm²) below the Metal area rule Mn.d (0.144 µm², one M4.d violation in the DRC run of commit a1b099b). Such a
+  (0.09 µm²) below the Metal area rule Mn.d (0.144 µm², one M4.d violation in the DRC run recorded in commit a1b099b). Such a
   track is now lengthened on both sides to the area rule; a track of any length other than zero was already above
   it, so no other block changes.
 - Pattern test on the **macro extracted** from this layout
@@ -172,8 +172,8 @@ areas, **no wire parasitics**): see the table under Layout.
   have no named nodes, so no write time). With the column mux: the 16 × 2 macro (one column pair, all 32 addresses,
   checkerboard) reads every address right at tt (`tests/test_lab07.py`). The whole 16 × 16 macro extracted, with the
   mux (checkerboard and inverse over the 32 addresses, 128 cycles a corner, 14.6-15.0 min each, three corners in
-  parallel; runs of commit ab18b09): **0 failing bits at tt / ss / ff, t_read 792 / 1259 / 520 ps** (limit 1500 ps;
-  margins 708 / 241 / 980 ps). Before the mux the whole extracted macro (64 cycles; runs of commit 9598400) read
+  parallel; recorded in commit ab18b09): **0 failing bits at tt / ss / ff, t_read 792 / 1259 / 520 ps** (limit 1500 ps;
+  margins 708 / 241 / 980 ps). Before the mux the whole extracted macro (64 cycles; recorded in commit 9598400) read
   0 failing bits at tt / ss / ff, t_read 810 / 1277 / 535 ps (limit 1500 ps), within 1–29 ps of the schematic:
   without wire parasitics the extracted netlist adds only the drawn junction areas.
 - Planted layout faults (tests/test_lab07.py, on the 16 × 2 macro): BL0 shorted to BLB0 (Metal2 bar above the
