@@ -232,7 +232,9 @@ def test_datasheet_sections_come_from_the_results(layout, tmp_path):
     fig = spec.Figure("dropout", "max", {"tt": 0.04, "ss_hot_vmin": 0.07})
     stp = spec.Figure("load_step", "undershoot_max", {"tt": 0.03})
     ugf = spec.Figure("loop", "ugf_min", {"tt": 5e6})
-    area = views.area_figure(info)
+    area = views.area_figure(info, cout=spec.row("loop")["conditions"]["cout"])    # as if the 100 pF were drawn
+    assert area.values["layout"] > 0
+    assert views.area_figure(info, cout=0.0).values["layout"] != views.area_figure(info, cout=0.0).values["layout"]
     report = spec.SpecReport([fig, stp, ugf, area])
     post = tmp_path / "postlayout.md"
     V = verdicts

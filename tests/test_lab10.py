@@ -32,12 +32,17 @@ def test_committed_report_uses_the_layout_area_of_the_datasheet_and_postlayout()
     rel = str(hybrid.DOCS_REPORT.relative_to(env.REPO))
     assert reports.state(rel) == "fresh", f"{rel}: {reports.state(rel)}; regenerate with {hybrid.REPORT_CMD}"
     sheet, post = hybrid.ldo_figures(), hybrid.ldo_postlayout()
-    assert sheet["area"] is not None, f"no area row with a layout value in {sheet['source']}"
+    text = hybrid.DOCS_REPORT.read_text()
+    if sheet["area"] is None:
+        # the area row is not measured while the 100 pF output capacitance is not drawn in the block (spec row
+        # area): the report says so and computes no FOM that needs the area
+        assert "output capacitance not drawn" in (sheet["area_label"] or ""), sheet
+        assert "Our LDO's area: not measured" in text and "Area used for our LDO" not in text
+        return
     assert post["area"] is not None, f"no area in {post['source']}"
     assert sheet["area"] == pytest.approx(post["area"], rel=1e-3), \
         (f"{sheet['source']} says {sheet['area'] * 1e6:.4g} mm2 ({sheet['area_label']}), {post['source']} "
          f"{post['area'] * 1e6:.4g} mm2 ({post['area_label']}): generated from different layouts")
-    text = hybrid.DOCS_REPORT.read_text()
     assert f"Area used for our LDO: {sheet['area'] * 1e6:.4g} mm², the {sheet['area_label']}" in text
 
 

@@ -470,7 +470,8 @@ def fom_table(figures: dict | None = None, post_figures: dict | None = None) -> 
                "is the whole block's drawn outline, every sub-block and the routing between them, not the sum of "
                "device areas.")
     else:
-        md += f"\n\nOur LDO's area: not measured yet (no 'area' row with a layout value in `{ours['source']}`)."
+        md += (f"\n\nOur LDO's area: not measured yet ({ours.get('area_label') or 'no area row with a layout value'}; "
+               f"`{ours['source']}`), so no FOM that needs it is computed.")
     if post["source"] and "not written yet" not in post["source"]:
         same = post["area"] is not None and ours["area"] is not None and abs(post["area"] / ours["area"] - 1) < 1e-3
         md += (f"\n\nAfter layout: `{post['source']}` (tt, the extracted netlist's clocked run A; area "

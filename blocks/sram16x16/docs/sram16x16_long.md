@@ -16,4 +16,4 @@ Read by CI (`igalo/verdicts.py`): every figure of this report, values and limits
 | sram16x16 | pattern_long | tt | extracted | not measured | 0 | max | FAIL | make sram-long | not run on the present design (python -m igalo.sram long --extracted after make sram-layout: every pattern with March C- over the 32 addresses on the whole 16x16 macro) |
 | sram16x16 | pattern_long | ss_hot_vmin | extracted | not measured | 0 | max | FAIL | make sram-long | not run on the present design (python -m igalo.sram long --extracted after make sram-layout: every pattern with March C- over the 32 addresses on the whole 16x16 macro) |
 | sram16x16 | pattern_long | ff_cold_vmax | extracted | not measured | 0 | max | FAIL | make sram-long | not run on the present design (python -m igalo.sram long --extracted after make sram-layout: every pattern with March C- over the 32 addresses on the whole 16x16 macro) |
-<!-- igalo-digest inputs=d2bc80255d2e body=cf310c3a325b -->
+<!-- igalo-digest inputs=732d1f0e205c body=cf310c3a325b -->
