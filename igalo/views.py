@@ -383,7 +383,7 @@ def postlayout_section(report, post: dict, source: str = "docs/postlayout.md") -
             if unmeasured and measured:
                 post_s += f" (not measured at {', '.join(unmeasured)})"
             post_v = "PASS" if not bad else "**FAIL** at " + ", ".join(
-                f"{v.corner}" + ("" if v.measured else f" ({v.reason[:80]})") for v in bad)
+                f"{v.corner}" + ("" if v.measured else f" ({v.reason.split(';')[0][:120]})") for v in bad)
         md.append(f"| {f.row}.{f.key} | {fmt(lim)} | {pre} | {pre_v} | {post_s} | {post_v} |")
     md.append("")
     return md
@@ -392,7 +392,7 @@ def postlayout_section(report, post: dict, source: str = "docs/postlayout.md") -
 def model_section(model_rows: dict) -> list:
     """The datasheet's model rows: per figure, the largest model-vs-transistor error over the corners and whether
     its tolerance held; a figure whose transistor-level reference is missing at a corner is not measured there
-    (not held: FAIL); a figure the model only shows ('report' kind, or PSRR below its row's VIN range) says so."""
+    (not held: FAIL); a figure the model only shows (a 'report' kind) says so."""
     from .ldo_model import TOLERANCE
     md = ["## Behavioural model (system simulation only)", "",
           "`model/ldo_nmos_db.va` (OpenVAF → ngspice OSDI), parameters fitted by `make model`; largest "

@@ -81,6 +81,8 @@ rows:
      reason: "clocked run A at ff/-40 C stops at 1 ns ('timestep too small'); its 0.25 ns fallback needs over 3 h of CPU here: not run in this generation"}
   - {block: ldo_nmos_db, figure: "load_step.settle_max (fall)", corner: ff_cold_vmax, view: schematic, measured: not measured, limit: 1e-06, margin: n/a, issue: 19, attempts: [],
      reason: "clocked run A at ff/-40 C stops at 1 ns ('timestep too small'); its 0.25 ns fallback needs over 3 h of CPU here: not run in this generation"}
+  - {block: ldo_nmos_db, figure: "psrr.at_1M_min", corner: ss_hot_vmin, view: schematic, measured: 16.2162, limit: 20, margin: -3.7838, issue: 39, attempts: [],
+     reason: "held since issue 35 at VIN 1.35 V (the psrr row's whole range): at 20 mA the pass device is in triode, the follower rejects 9-15 dB (docs/milestone1.md, section PSRR) and the loop adds too little at 1 MHz"}
   - {block: ldo_nmos_db, figure: "psrr.at_10k_min", corner: tt, view: schematic, measured: not measured, limit: 40, margin: n/a, issue: 19, attempts: [],
      reason: "clocked run B at tt: one half stopped at 1 ns ('timestep too small'); the 0.25 ns fallback needs over 5 h of CPU here: not run in this generation"}
   - {block: ldo_nmos_db, figure: "psrr.at_10k_min", corner: ff_cold_vmax, view: schematic, measured: not measured, limit: 40, margin: n/a, issue: 19, attempts: [],
@@ -156,6 +158,10 @@ rows:
      reason: "post-layout clocked run A at ff/-40 C not run: it needs the 0.25 ns step (issue 19), over 3 h of CPU here"}
   - {block: ldo_nmos_db, figure: "load_step.settle_max (fall)", corner: ff_cold_vmax, view: extracted, measured: not measured, limit: 1e-06, margin: n/a, issue: 20, attempts: [],
      reason: "post-layout clocked run A at ff/-40 C not run: it needs the 0.25 ns step (issue 19), over 3 h of CPU here"}
+  - {block: ldo_nmos_db, figure: "psrr.at_10k_min", corner: ss_hot_vmin, view: extracted, measured: not measured, limit: 40, margin: n/a, issue: 20, attempts: [],
+     reason: "post-layout clocked run B (20 mA: PSRR, ripple, Iq, line step) never run on the extracted netlist; held at VIN 1.35 V since issue 35"}
+  - {block: ldo_nmos_db, figure: "psrr.at_1M_min", corner: ss_hot_vmin, view: extracted, measured: not measured, limit: 20, margin: n/a, issue: 20, attempts: [],
+     reason: "post-layout clocked run B (20 mA: PSRR, ripple, Iq, line step) never run on the extracted netlist; held at VIN 1.35 V since issue 35"}
   - {block: ldo_nmos_db, figure: "psrr.at_10k_min", corner: tt, view: extracted, measured: not measured, limit: 40, margin: n/a, issue: 20, attempts: [],
      reason: "post-layout clocked run B (20 mA: PSRR, ripple, Iq, line step) never run on the extracted netlist"}
   - {block: ldo_nmos_db, figure: "psrr.at_10k_min", corner: ff_cold_vmax, view: extracted, measured: not measured, limit: 40, margin: n/a, issue: 20, attempts: [],

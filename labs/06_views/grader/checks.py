@@ -11,7 +11,7 @@ Checks (id: what it proves):
                 clock ripple at no load
   model_psrr    clocked run B on the model: PSRR at 10 kHz and 1 MHz, Iq, ripple and VOUT at 20 mA (at the typical
                 corner; at the first corner whose transistor-level run B is in the results while the typical one's
-                is not: see corner_of; PSRR is held only inside the psrr row's VIN range, reported below it)
+                is not: see corner_of; PSRR is held at every corner, VIN 1.35 V included)
   lef           the LEF Magic writes from the regulator's layout with the student's pins.yaml agrees with the
                 layout (extent, pin layers and positions), the symbol (names, directions) and the schematic
                 (ports), and each pin's USE is the right one (VIN and VOUT power, VSS ground, VREF analog)

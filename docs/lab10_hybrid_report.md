@@ -57,16 +57,16 @@ ngspice (kit rppd and cap_cmim, tt; op-amp = unity VCVS in the bench): f_-3dB = 
 | [12] | LDO | 90 | 3000-5000 | 0.019 | 114 | 0.008 | 1000 | 0.00912 | 0.893 | 0.866 | 110 | 107 |
 | [13] | SC | 45 | 120-1200 | 0.16 | N/A | N/A | N/A | N/A | N/A | N/A | N/A | N/A |
 | [14] | SC | 32 | N/A | 0.374 | N/A | N/A | N/A | N/A | N/A | N/A | N/A | N/A |
-| hybrid (seed 001) | Hybrid | 110 | 72-192 | 0.015 | 44 | 0.38 | 700 | 0.18 | 0.518 | 0.519 | 42.8 | 42.9 |
-| **our LDO** (measured: schematic load step, layout area) | LDO+SC | 130 | 223 | 0.0616 | 32.5 | 0.125 | 1000 | 0.226 | – | 3.1 | – | 183 |
-| our LDO after layout (extracted, tt) | LDO+SC | 130 | 236 | 0.0616 | 41.6 | not measured yet | 1000 | not measured yet | – | not measured yet | – | not measured yet |
+| hybrid (Kose et al.) | Hybrid | 110 | 72-192 | 0.015 | 44 | 0.38 | 700 | 0.18 | 0.518 | 0.519 | 42.8 | 42.9 |
+| **our LDO** (measured: schematic load step, layout area) | LDO+SC | 130 | 223 | not measured yet (Lab 5) | 32.5 | 0.125 | 1000 | 0.226 | – | not measured yet | – | not measured yet |
+| our LDO after layout (extracted, tt) | LDO+SC | 130 | 236 | not measured yet | 41.6 | not measured yet | 1000 | not measured yet | – | not measured yet | – | not measured yet |
 | our LDO at its spec limits (bound) | LDO+SC | 130 | ≤ 1000 | ≤ 0.06 | ≤ 60 | ≤ 0.20 | 1000 | ≤ 0.667 | – | ≤ 40 | – | ≤ 2.37e+03 |
 
 Our LDO's figures come from `blocks/ldo_nmos_db/docs/ldo_nmos_db_datasheet.md` (corner tt; undershoot and the longer settling of the 2 → 20 mA step, I_Q at no load: the schematic's clocked run A). FOM1 in V·ns·mm² and FOM2 in V·ns (FOM1 / T² with T in µm): the units that reproduce the printed numbers (the paper labels them V·µs·mm² and V·µs, and eq. 4 divides by T once).
 
-Area used for our LDO: 0.0616 mm², the layout bounding box 215.59 x 285.71 um (the 'area' row, layout column, of `blocks/ldo_nmos_db/docs/ldo_nmos_db_datasheet.md`; generated from the GDS by igalo/views.area_figure). It is the whole block's drawn outline, every sub-block and the routing between them, not the sum of device areas; the 100 pF output capacitor is the load's and is not in it.
+Our LDO's area: not measured yet (output capacitance not drawn (0 of 100 pF in the block); without it the layout bounding box 215.59 x 285.71 um = 0.0616 mm2; `blocks/ldo_nmos_db/docs/ldo_nmos_db_datasheet.md`), so no FOM that needs it is computed.
 
-After layout: `blocks/ldo_nmos_db/docs/postlayout.md` (tt, the extracted netlist's clocked run A; area 0.0616 mm², layout bounding box 215.6 x 285.7 um).
+After layout: `blocks/ldo_nmos_db/docs/postlayout.md` (tt, the extracted netlist's clocked run A; area not measured yet).
 
-On FOM2 the hybrid regulator wins: 42.9 (hybrid) vs 183 V·ns (ours, measured), a factor 4.28. Per term, ours / hybrid (> 1 costs us): K 1.43, ΔV_out 0.74, I_Q 0.33, 1/ΔI_out 3.61, R_t 1.16, area 4.11, 1/T² 0.72; the largest is area. For FOM2 to tie, our area would have to be 0.0144 mm² with the other terms as they are.
-<!-- igalo-digest inputs=2ceb2aaad70f body=be2665dec4f3 -->
+Our LDO's FOM2 is not measured yet (no layout area). At its spec limits it would be ≤ 2.37e+03 V·ns against the hybrid's 42.9: the bound alone does not decide, the hybrid wins unless ours is 55x better than its limits.
+<!-- igalo-digest inputs=8c7283afe9a5 body=067cc35a135c -->

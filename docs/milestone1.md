@@ -32,13 +32,13 @@ VOUT = (1 + R1/R2)·VREF = 1.2·VREF. Budget in % of VOUT: reference ±1.0 %; am
 
 Thresholds of the amplifier's devices at V_SB = 0 (10/2 µm): tt: NMOS 0.587 V, PMOS 0.680 V; ss_hot_vmin: NMOS 0.550 V, PMOS 0.622 V; ff_cold_vmax: NMOS 0.581 V, PMOS 0.688 V; ss_cold_vmin: NMOS 0.672 V, PMOS 0.790 V; ff_hot_vmax: NMOS 0.463 V, PMOS 0.525 V; sf_hot_vmin: NMOS 0.529 V, PMOS 0.549 V; fs_cold_vmax: NMOS 0.604 V, PMOS 0.764 V. An input pair at VREF must leave its tail ≥ ~0.15 V at VIN = 1.35 V: an NMOS pair needs VREF ≥ V_TH + 0.15 V + a little overdrive, a PMOS pair VREF ≤ VIN − |V_TH| − 0.15 V = 0.41 V at the slowest corner.
 
-**Decision:** revised — Added. VREF = 1.0 V (the paper's value) with VOUT = (1 + R1/R2)*VREF, R1/R2 = 0.2 from a 1:5 rppd divider. 1.0 V, not a lower value, because the error amplifier runs from VIN = 1.35 V on hv devices whose threshold is 0.60-0.78 V (docs/milestone1.md, section VREF): an NMOS input pair at 1.0 V common mode leaves 0.25-0.3 V for its tail, where a 0.6 V input would leave none (NMOS) or 0.05-0.15 V (PMOS). A ±1 % reference leaves ±2 % of the ±3 % band for offset and divider mismatch.
+**Decision:** revised — Added. VREF = 1.0 V (the value of Giustolisi et al.) with VOUT = (1 + R1/R2)*VREF, R1/R2 = 0.2 from a 1:5 rppd divider. 1.0 V, not a lower value, because the error amplifier runs from VIN = 1.35 V on hv devices whose threshold is 0.60-0.78 V (docs/milestone1.md, section VREF): an NMOS input pair at 1.0 V common mode leaves 0.25-0.3 V for its tail, where a 0.6 V input would leave none (NMOS) or 0.05-0.15 V (PMOS). A ±1 % reference leaves ±2 % of the ±3 % band for offset and divider mismatch.
 
 ## Maximum load and dropout
 
-The pass device is sized by eq. (6) for V_DO = 50 mV at the worst corner, leaving a third of the limit for wiring and contacts (eq. 7 underestimates, the paper says). The CACE datasheet of `ldo_pass` measures the dropout over 5 MOS corners × 3 temperatures (blocks/ldo_pass/docs/ldo_pass_datasheet.md).
+The pass device is sized by eq. (6) for V_DO = 50 mV at the worst corner, leaving a third of the limit for wiring and contacts (eq. 7 underestimates, Giustolisi et al. say). The CACE datasheet of `ldo_pass` measures the dropout over 5 MOS corners × 3 temperatures (blocks/ldo_pass/docs/ldo_pass_datasheet.md).
 
-**Decision:** the specification limit kept as written. **Decision:** the specification limit kept as written.
+**Decision:** the specification limits (iload_max, dropout) kept as written.
 
 ## Quiescent current
 
@@ -133,10 +133,10 @@ M_N ≈ W·(L + 1 µm) = 5713 µm²; C_S + C_R + 4·C2 at 1.5 fF/µm² = 17145 �
 
 ## Rows added for the datasheet
 
-- **line_reg** (Line regulation, VIN 1.35 -> 1.65 V): Added. A DC loop gain above 40 dB (paper: 66 dB) makes dVOUT/dVIN well below 1 %/V; 10 mV/V keeps the whole line range (0.3 V -> 3 mV) a tenth of the ±3 % VOUT band.
+- **line_reg** (Line regulation, VIN 1.35 -> 1.65 V): Added. A DC loop gain above 40 dB (Giustolisi et al.: 66 dB) makes dVOUT/dVIN well below 1 %/V; 10 mV/V keeps the whole line range (0.3 V -> 3 mV) a tenth of the ±3 % VOUT band.
 - **load_reg** (Load regulation, 0 -> 20 mA): Added. 0.5 V/A is 10 mV over the 20 mA range, a quarter of the ±36 mV VOUT band, leaving the rest for offset (3 sigma), reference tolerance and divider mismatch.
 - **iload_min** (Minimum external load (internal divider/bleeder current that keeps the loop stable at no load)): Added. The output pole gm_pass/C_out of a follower collapses at no load; an internal divider current of at least 40 uA keeps gm_pass/(2*pi*100 pF) above the loop's unity-gain frequency (docs/milestone1.md, section Loop and stability at no load), so the external load may be zero.
-- **vref** (Reference input voltage VREF (input pin) and its tolerance): Added. VREF = 1.0 V (the paper's value) with VOUT = (1 + R1/R2)*VREF, R1/R2 = 0.2 from a 1:5 rppd divider. 1.0 V, not a lower value, because the error amplifier runs from VIN = 1.35 V on hv devices whose threshold is 0.60-0.78 V (docs/milestone1.md, section VREF): an NMOS input pair at 1.0 V common mode leaves 0.25-0.3 V for its tail, where a 0.6 V input would leave none (NMOS) or 0.05-0.15 V (PMOS). A ±1 % reference leaves ±2 % of the ±3 % band for offset and divider mismatch.
+- **vref** (Reference input voltage VREF (input pin) and its tolerance): Added. VREF = 1.0 V (the value of Giustolisi et al.) with VOUT = (1 + R1/R2)*VREF, R1/R2 = 0.2 from a 1:5 rppd divider. 1.0 V, not a lower value, because the error amplifier runs from VIN = 1.35 V on hv devices whose threshold is 0.60-0.78 V (docs/milestone1.md, section VREF): an NMOS input pair at 1.0 V common mode leaves 0.25-0.3 V for its tail, where a 0.6 V input would leave none (NMOS) or 0.05-0.15 V (PMOS). A ±1 % reference leaves ±2 % of the ±3 % band for offset and divider mismatch.
 - **temp** (Operating junction temperature): Added. Industrial range, and the range the kit models are characterised over.
 - **vgate_max** (Highest voltage across any hv device terminal pair (boosted nodes, gate of the pass device)): Added. hv device rating (kit model header, 3.3 V); sets the VIN maximum above.
-<!-- igalo-digest inputs=5ebbb01a8aeb body=1681858c470d -->
+<!-- igalo-digest inputs=029ca4437427 body=23b41082aa27 -->

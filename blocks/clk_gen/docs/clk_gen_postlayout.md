@@ -35,14 +35,14 @@ Of OUT's 21.5 fF (.ext), 7.5 fF couple it to phi_lift, C2's own bottom plate (th
 | corner | figure | schematic | extracted | change | C only | change |
 |---|---|---|---|---|---|---|
 | tt | clock period | 0.952 us | 1.31 us | +37.8 % | 1.31 us | +37.7 % |
-| tt | non-overlap (min of N, P pairs) | 186 ns | 299 ns | +60.9 % | 299 ns | +60.8 % |
-| tt | boosted high P1N | 2.8 V | 2.7 V | -3.4 % | 2.7 V | -3.3 % |
-| tt | boosted high P2N | 2.8 V | 2.7 V | -3.4 % | 2.7 V | -3.4 % |
+| tt | non-overlap (min of N, P pairs) | 186 ns | 299 ns | +61.0 % | 299 ns | +60.7 % |
+| tt | boosted high P1N | 2.8 V | 2.7 V | -3.4 % | 2.7 V | -3.4 % |
+| tt | boosted high P2N | 2.8 V | 2.7 V | -3.5 % | 2.7 V | -3.5 % |
 | tt | boosted high P1P | 2.8 V | 2.7 V | -3.4 % | 2.7 V | -3.4 % |
-| tt | boosted high P2P | 2.8 V | 2.7 V | -3.3 % | 2.7 V | -3.4 % |
-| tt | highest inactive level | -0.671 mV | -0.319 mV | -52.5 % | -0.443 mV | -33.9 % |
-| tt | average current from VIN | 7.28 uA | 8.55 uA | +17.4 % | 8.55 uA | +17.5 % |
-| tt | worst hv terminal pair | 2.93 V | 2.75 V | -6.0 % | 2.75 V | -6.1 % |
+| tt | boosted high P2P | 2.8 V | 2.7 V | -3.4 % | 2.7 V | -3.4 % |
+| tt | highest inactive level | -0.671 mV | -0.378 mV | -43.7 % | -0.401 mV | -40.2 % |
+| tt | average current from VIN | 7.28 uA | 8.55 uA | +17.4 % | 8.55 uA | +17.4 % |
+| tt | worst hv terminal pair | 2.93 V | 2.75 V | -6.0 % | 2.74 V | -6.2 % |
 | ss_hot_vmin | clock period | 1.01 us | 1.37 us | +36.5 % | 1.37 us | +36.4 % |
 | ss_hot_vmin | non-overlap (min of N, P pairs) | 184 ns | 296 ns | +61.2 % | 296 ns | +61.1 % |
 | ss_hot_vmin | boosted high P1N | 2.53 V | 2.45 V | -3.1 % | 2.45 V | -3.1 % |
@@ -54,21 +54,21 @@ Of OUT's 21.5 fF (.ext), 7.5 fF couple it to phi_lift, C2's own bottom plate (th
 | ss_hot_vmin | worst hv terminal pair | 2.64 V | 2.47 V | -6.5 % | 2.47 V | -6.4 % |
 | ff_cold_vmax | clock period | 0.747 us | 1.05 us | +40.1 % | 1.05 us | +40.0 % |
 | ff_cold_vmax | non-overlap (min of N, P pairs) | 157 ns | 255 ns | +62.1 % | 255 ns | +62.0 % |
-| ff_cold_vmax | boosted high P1N | 3.05 V | 2.94 V | -3.8 % | 2.94 V | -3.7 % |
-| ff_cold_vmax | boosted high P2N | 3.05 V | 2.94 V | -3.7 % | 2.94 V | -3.7 % |
+| ff_cold_vmax | boosted high P1N | 3.05 V | 2.94 V | -3.7 % | 2.94 V | -3.8 % |
+| ff_cold_vmax | boosted high P2N | 3.05 V | 2.94 V | -3.6 % | 2.94 V | -3.7 % |
 | ff_cold_vmax | boosted high P1P | 3.05 V | 2.95 V | -3.5 % | 2.95 V | -3.4 % |
-| ff_cold_vmax | boosted high P2P | 3.05 V | 2.94 V | -3.6 % | 2.95 V | -3.5 % |
-| ff_cold_vmax | highest inactive level | -0.786 mV | -0.888 mV | +13.0 % | -0.862 mV | +9.7 % |
-| ff_cold_vmax | average current from VIN | 9.73 uA | 11.7 uA | +20.4 % | 11.7 uA | +20.5 % |
-| ff_cold_vmax | worst hv terminal pair | 3.18 V | 3 V | -5.7 % | 3 V | -5.8 % |
+| ff_cold_vmax | boosted high P2P | 3.05 V | 2.95 V | -3.5 % | 2.94 V | -3.6 % |
+| ff_cold_vmax | highest inactive level | -0.786 mV | -0.659 mV | -16.1 % | -0.691 mV | -12.0 % |
+| ff_cold_vmax | average current from VIN | 9.73 uA | 11.7 uA | +20.4 % | 11.7 uA | +20.3 % |
+| ff_cold_vmax | worst hv terminal pair | 3.18 V | 3 V | -5.6 % | 3 V | -5.7 % |
 
-Safe operating area, extracted: worst terminal pair tt 2.751 V (x1.xclk_booster_3.x19 GB); ss_hot_vmin 2.470 V (x1.xclk_booster_2.x39 GB); ff_cold_vmax 3.002 V (x1.xclk_booster_0.x39 DB) against the 3.3 V hv rating.
+Safe operating area, extracted: worst terminal pair tt 2.751 V (x1.xclk_booster_2.x19 GB); ss_hot_vmin 2.470 V (x1.xclk_booster_2.x39 GB); ff_cold_vmax 3.002 V (x1.xclk_booster_0.x39 DB) against the 3.3 V hv rating.
 
 ## Verdicts in brief
 
-36 verdicts (the Lab 3 figures per corner, schematic and extracted), 1 not met: boosted_high ff_cold_vmax extracted 1.78153 against >= 1.8. Boosted high as a share of VIN; frequency in Hz, times in s, levels in V, current in A.
+36 verdicts (the Lab 3 figures per corner, schematic and extracted), 1 not met: boosted_high ff_cold_vmax extracted 1.78228 against >= 1.8. Boosted high as a share of VIN; frequency in Hz, times in s, levels in V, current in A.
 
-At the limit (within 0.1 %): boosted_high tt extracted 1.80034 (PASS). Magic's extresist does not give the same network twice for the same layout (the resistor count of the extraction above varies by a few from run to run), so such a verdict may turn on a rerun: read it as at the limit, not as met.
+At the limit (within 0.1 %): boosted_high tt extracted 1.8003 (PASS). Magic's extresist does not give the same network twice for the same layout (the resistor count of the extraction above varies by a few from run to run), so such a verdict may turn on a rerun: read it as at the limit, not as met.
 
 ## Verdicts
 
@@ -94,22 +94,22 @@ Read by CI (`igalo/verdicts.py`): every figure of this report, values and limits
 | clk_gen | inactive_low | ff_cold_vmax | schematic | -0.000785885 | 0.1 | max | PASS | clk_post | V; limit: low_max, given/inputs.yaml |
 | clk_gen | vgate_max.max | ff_cold_vmax | schematic | 3.18178 | 3.3 | max | PASS | clk_post | V; x1.xb4.xmd0 SB; limit: vgate_max.max, spec/ldo.yaml |
 | clk_gen | clock_current | ff_cold_vmax | schematic | 9.72757e-06 | 3e-05 | max | PASS | clk_post | A; limit: clock_current_max, given/inputs.yaml |
-| clk_gen | frequency | tt | extracted | 761849 | 500000 | min | PASS | clk_post | Hz; limit: 4 C_S/C_R / startup.max (cs_over_cr 12.5 in given/inputs.yaml, startup.max 100 us in spec/ldo.yaml) |
-| clk_gen | nonoverlap | tt | extracted | 2.9884e-07 | 2e-08 | min | PASS | clk_post | s; limit: nonoverlap_min, given/inputs.yaml |
-| clk_gen | boosted_high | tt | extracted | 1.80034 | 1.8 | min | PASS | clk_post | lowest of P1N/P2N/P1P/P2P 2.701 V at VIN 1.5 V, as a share of VIN; limit: boost_min_ratio, given/inputs.yaml |
-| clk_gen | inactive_low | tt | extracted | -0.000318943 | 0.1 | max | PASS | clk_post | V; limit: low_max, given/inputs.yaml |
-| clk_gen | vgate_max.max | tt | extracted | 2.75142 | 3.3 | max | PASS | clk_post | V; x1.xclk_booster_3.x19 GB; limit: vgate_max.max, spec/ldo.yaml |
-| clk_gen | clock_current | tt | extracted | 8.54558e-06 | 3e-05 | max | PASS | clk_post | A; limit: clock_current_max, given/inputs.yaml |
+| clk_gen | frequency | tt | extracted | 761837 | 500000 | min | PASS | clk_post | Hz; limit: 4 C_S/C_R / startup.max (cs_over_cr 12.5 in given/inputs.yaml, startup.max 100 us in spec/ldo.yaml) |
+| clk_gen | nonoverlap | tt | extracted | 2.99036e-07 | 2e-08 | min | PASS | clk_post | s; limit: nonoverlap_min, given/inputs.yaml |
+| clk_gen | boosted_high | tt | extracted | 1.8003 | 1.8 | min | PASS | clk_post | lowest of P1N/P2N/P1P/P2P 2.700 V at VIN 1.5 V, as a share of VIN; limit: boost_min_ratio, given/inputs.yaml |
+| clk_gen | inactive_low | tt | extracted | -0.000377788 | 0.1 | max | PASS | clk_post | V; limit: low_max, given/inputs.yaml |
+| clk_gen | vgate_max.max | tt | extracted | 2.751 | 3.3 | max | PASS | clk_post | V; x1.xclk_booster_2.x19 GB; limit: vgate_max.max, spec/ldo.yaml |
+| clk_gen | clock_current | tt | extracted | 8.55098e-06 | 3e-05 | max | PASS | clk_post | A; limit: clock_current_max, given/inputs.yaml |
 | clk_gen | frequency | ss_hot_vmin | extracted | 727555 | 500000 | min | PASS | clk_post | Hz; limit: 4 C_S/C_R / startup.max (cs_over_cr 12.5 in given/inputs.yaml, startup.max 100 us in spec/ldo.yaml) |
 | clk_gen | nonoverlap | ss_hot_vmin | extracted | 2.95994e-07 | 2e-08 | min | PASS | clk_post | s; limit: nonoverlap_min, given/inputs.yaml |
 | clk_gen | boosted_high | ss_hot_vmin | extracted | 1.81369 | 1.8 | min | PASS | clk_post | lowest of P1N/P2N/P1P/P2P 2.448 V at VIN 1.35 V, as a share of VIN; limit: boost_min_ratio, given/inputs.yaml |
 | clk_gen | inactive_low | ss_hot_vmin | extracted | -2.07883e-05 | 0.1 | max | PASS | clk_post | V; limit: low_max, given/inputs.yaml |
 | clk_gen | vgate_max.max | ss_hot_vmin | extracted | 2.47011 | 3.3 | max | PASS | clk_post | V; x1.xclk_booster_2.x39 GB; limit: vgate_max.max, spec/ldo.yaml |
 | clk_gen | clock_current | ss_hot_vmin | extracted | 8.10855e-06 | 3e-05 | max | PASS | clk_post | A; limit: clock_current_max, given/inputs.yaml |
-| clk_gen | frequency | ff_cold_vmax | extracted | 955377 | 500000 | min | PASS | clk_post | Hz; limit: 4 C_S/C_R / startup.max (cs_over_cr 12.5 in given/inputs.yaml, startup.max 100 us in spec/ldo.yaml) |
-| clk_gen | nonoverlap | ff_cold_vmax | extracted | 2.54956e-07 | 2e-08 | min | PASS | clk_post | s; limit: nonoverlap_min, given/inputs.yaml |
-| clk_gen | boosted_high | ff_cold_vmax | extracted | 1.78153 | 1.8 | min | FAIL | clk_post | lowest of P1N/P2N/P1P/P2P 2.940 V at VIN 1.65 V, as a share of VIN; limit: boost_min_ratio, given/inputs.yaml |
-| clk_gen | inactive_low | ff_cold_vmax | extracted | -0.000887798 | 0.1 | max | PASS | clk_post | V; limit: low_max, given/inputs.yaml |
-| clk_gen | vgate_max.max | ff_cold_vmax | extracted | 3.00155 | 3.3 | max | PASS | clk_post | V; x1.xclk_booster_0.x39 DB; limit: vgate_max.max, spec/ldo.yaml |
-| clk_gen | clock_current | ff_cold_vmax | extracted | 1.17118e-05 | 3e-05 | max | PASS | clk_post | A; limit: clock_current_max, given/inputs.yaml |
-<!-- igalo-digest inputs=5ca41ec9c312 body=f893db478602 -->
+| clk_gen | frequency | ff_cold_vmax | extracted | 955367 | 500000 | min | PASS | clk_post | Hz; limit: 4 C_S/C_R / startup.max (cs_over_cr 12.5 in given/inputs.yaml, startup.max 100 us in spec/ldo.yaml) |
+| clk_gen | nonoverlap | ff_cold_vmax | extracted | 2.54942e-07 | 2e-08 | min | PASS | clk_post | s; limit: nonoverlap_min, given/inputs.yaml |
+| clk_gen | boosted_high | ff_cold_vmax | extracted | 1.78228 | 1.8 | min | FAIL | clk_post | lowest of P1N/P2N/P1P/P2P 2.941 V at VIN 1.65 V, as a share of VIN; limit: boost_min_ratio, given/inputs.yaml |
+| clk_gen | inactive_low | ff_cold_vmax | extracted | -0.00065911 | 0.1 | max | PASS | clk_post | V; limit: low_max, given/inputs.yaml |
+| clk_gen | vgate_max.max | ff_cold_vmax | extracted | 3.00215 | 3.3 | max | PASS | clk_post | V; x1.xclk_booster_0.x39 DB; limit: vgate_max.max, spec/ldo.yaml |
+| clk_gen | clock_current | ff_cold_vmax | extracted | 1.17126e-05 | 3e-05 | max | PASS | clk_post | A; limit: clock_current_max, given/inputs.yaml |
+<!-- igalo-digest inputs=b8eb047b3881 body=f35d82213fab -->

@@ -69,4 +69,4 @@
 ## Schematic
 
 ![Schematic of ea_miller](ea_miller_schematic.svg)
-<!-- igalo-digest inputs=8acea76d95b0 body=40a2b48f0ed6 -->
+<!-- igalo-digest inputs=a148e73f3a55 body=40a2b48f0ed6 -->

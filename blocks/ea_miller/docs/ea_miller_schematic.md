@@ -12,4 +12,4 @@
 
 
 ## Plots
-<!-- igalo-digest inputs=8acea76d95b0 body=0e22caf99b47 -->
+<!-- igalo-digest inputs=a148e73f3a55 body=0e22caf99b47 -->

@@ -55,7 +55,7 @@ From `spec/ldo.yaml` (the table's own rows).
 | Reference input voltage VREF (input pin) and its tolerance | 0.99 | 1 | 1.01 | V | (not in brief) |
 | Operating junction temperature | -40 | – | 125 | degC | (not in brief) |
 | Maximum load current | 0.02 | – | – | A | 20 mA |
-| Output capacitance at the load (the load's decoupling, not in the block) | 100 | | | pF | unity-gain ≥ 1 MHz, phase margin ≥ 50°, 100 pF on-chip output capacitance |
+| On-chip output capacitance (part of the block held to the area row; an ideal capacitor in the benches until the block draws it) | 100 | | | pF | unity-gain ≥ 1 MHz, phase margin ≥ 50°, 100 pF on-chip output capacitance |
 | Minimum load (the internal divider is the bleeder, ≥ 40 µA) | 0 | | | A | (not in brief) |
 
 ## Post-layout values
@@ -68,19 +68,19 @@ Worst value over the corners, schematic (this datasheet's runs) against extracte
 | vout.max | 1.236 V | 1.2 V | PASS | not measured | **FAIL** at tt (run b not made here), ss_hot_vmin (run b not made here), ff_cold_vmax (run a not made here) |
 | iload_max.min | 20 mA | 40 mA | PASS | 40 mA | PASS |
 | dropout.max | 150 mV | 64.64 mV | PASS | 73.92 mV | PASS |
-| iq.max | 200 uA | 124.8 uA | **FAIL** at ff_cold_vmax | not measured | **FAIL** at tt (negative Iq -5864.0 uA: VIN absorbs current, not a measurement), ss_hot_vmin (negative Iq -5416.4 uA: VIN absorbs current, not a measurement), ff_cold_vmax (run a not made here) |
-| load_step.undershoot_max | 60 mV | 46.2 mV | **FAIL** at ff_cold_vmax | 63.68 mV (not measured at ff_cold_vmax) | **FAIL** at ss_hot_vmin, ff_cold_vmax (run a not made here) |
-| load_step.settle_max | 1 us | 355.6 ns | **FAIL** at ff_cold_vmax | 715.7 ns (not measured at ff_cold_vmax) | **FAIL** at ff_cold_vmax (run a not made here) |
+| iq.max | 200 uA | 124.8 uA | **FAIL** at ff_cold_vmax | not measured | **FAIL** at tt (negative Iq -5851.4 uA: VIN absorbs current, not a measurement), ss_hot_vmin (negative Iq -5414.1 uA: VIN absorbs current, not a measurement), ff_cold_vmax (run a not made here) |
+| load_step.undershoot_max | 60 mV | 46.2 mV | **FAIL** at ff_cold_vmax | 63.7 mV (not measured at ff_cold_vmax) | **FAIL** at ss_hot_vmin, ff_cold_vmax (run a not made here) |
+| load_step.settle_max | 1 us | 355.6 ns | **FAIL** at ff_cold_vmax | 715.2 ns (not measured at ff_cold_vmax) | **FAIL** at ff_cold_vmax (run a not made here) |
 | loop.ugf_min | 1 MHz | 4.736 MHz | PASS | 3.685 MHz | PASS |
 | loop.pm_min | 50.0° | 62.8° | PASS | 55.0° | PASS |
-| psrr.at_10k_min | 40.0dB | 45.9dB | **FAIL** at tt, ff_cold_vmax | not measured | **FAIL** at tt (run b not made here), ff_cold_vmax (run b not made here) |
-| psrr.at_1M_min | 20.0dB | 16.2dB | **FAIL** at ss_hot_vmin, tt, ff_cold_vmax | not measured | **FAIL** at tt (run b not made here), ff_cold_vmax (run b not made here) |
+| psrr.at_10k_min | 40.0dB | 45.9dB | **FAIL** at tt, ff_cold_vmax | not measured | **FAIL** at tt (run b not made here), ss_hot_vmin (run b not made here), ff_cold_vmax (run b not made here) |
+| psrr.at_1M_min | 20.0dB | 16.2dB | **FAIL** at ss_hot_vmin, tt, ff_cold_vmax | not measured | **FAIL** at tt (run b not made here), ss_hot_vmin (run b not made here), ff_cold_vmax (run b not made here) |
 | clock_ripple.max | 5 mV | 1.255 mV | **FAIL** at ff_cold_vmax | not measured | **FAIL** at tt (run b not made here), ss_hot_vmin (run b not made here), ff_cold_vmax (run a not made here) |
 | startup.max | 100 us | 28.26 us | **FAIL** at ff_cold_vmax | not measured | **FAIL** at tt (run b not made here), ss_hot_vmin (run b not made here), ff_cold_vmax (run a not made here) |
 | line_reg.max | 10 mV/V | 169.4 uV/V | PASS | 161.6 uV/V | PASS |
 | load_reg.max | 500 mV/A | 2.601 mV/A | PASS | 2.647 mV/A | PASS |
 | vgate_max.max | 3.3 V | 2.983 V | **FAIL** at ff_cold_vmax | not measured | **FAIL** at tt (run b not made here), ss_hot_vmin (run b not made here), ff_cold_vmax (run a not made here) |
-| area.max | 0.0600 mm2 | – (measured on the layout) | – | 0.0616 mm2 | **FAIL** at all |
+| area.max | 0.0600 mm2 | – (measured on the layout) | – | not measured | **FAIL** at all (output capacitance not drawn (0 of 100 pF in the block)) |
 
 ## Behavioural model (system simulation only)
 
@@ -229,4 +229,4 @@ Read by CI (`igalo/verdicts.py`): every figure of this report, values and limits
 | ldo_nmos_db | loop.pm_min (0 mA) | mc | schematic | 61.5219 | 50 | min | PASS | ldo_nmos_db datasheet | mean - 3 sigma over 30 seeds at tt |
 | ldo_nmos_db | output_cap.min | all | layout | 0 | 1e-10 | min | FAIL | ldo_nmos_db datasheet | cap_cmim from VOUT to VSS in the block's netlist |
 | ldo_nmos_db | area.max | all | layout | not measured | 6e-08 | max | FAIL | ldo_nmos_db datasheet | output capacitance not drawn (0 of 100 pF in the block); without it the layout bounding box 215.59 x 285.71 um = 0.0616 mm2 |
-<!-- igalo-digest inputs=e1e361dfe8a3 body=5d3c7990ade6 -->
+<!-- igalo-digest inputs=54542587504b body=aa62db5aa51f -->

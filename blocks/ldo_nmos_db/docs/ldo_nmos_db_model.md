@@ -238,4 +238,4 @@ Read by CI (`igalo/verdicts.py`): every figure of this report, values and limits
 | ldo_nmos_db | model.ripple_light | tt | model | 0.0345854 | 0.25 | max | PASS | make model-compare | size of the model's error (relative): transistor 0.00076981, model 0.00079643, +3.5 % (tol ±25 %) |
 | ldo_nmos_db | model.ripple_full | tt | model | 0.082551 | 0.25 | max | PASS | make model-compare | size of the model's error (relative): transistor 0.0025891, model 0.0028029, +8.3 % (tol ±25 %) |
 | ldo_nmos_db | model.t_clk | tt | model | 4.95803e-06 | 0.05 | max | PASS | make model-compare | size of the model's error (relative): transistor 9.5244e-07, model 9.5244e-07, +0.0 % (tol ±5 %) |
-<!-- igalo-digest inputs=3f634b0c544e body=70dac517e247 -->
+<!-- igalo-digest inputs=3aa15eb85676 body=70dac517e247 -->

@@ -74,4 +74,4 @@
 ## Schematic
 
 ![Schematic of ldo_pass](ldo_pass_schematic.svg)
-<!-- igalo-digest inputs=30abb9b233c4 body=fcc5eda116f0 -->
+<!-- igalo-digest inputs=ddcaab70fd97 body=fcc5eda116f0 -->

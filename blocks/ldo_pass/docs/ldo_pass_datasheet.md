@@ -39,4 +39,4 @@ Read by CI (`igalo/verdicts.py`): every figure of this report, values and limits
 | ldo_pass | iload_min.bleeder_min | tt 27°C | schematic | 9.865e-08 | 4e-05 | max | PASS | CACE ldo_pass | M_N current at V_G,min, VIN 1.65 V |
 | ldo_pass | iload_min.bleeder_min | ss 125°C | schematic | 6.753e-07 | 4e-05 | max | PASS | CACE ldo_pass | M_N current at V_G,min, VIN 1.65 V |
 | ldo_pass | iload_min.bleeder_min | worst of 15 | schematic | 2.012e-05 | 4e-05 | max | PASS | CACE ldo_pass | M_N current at V_G,min, VIN 1.65 V |
-<!-- igalo-digest inputs=30abb9b233c4 body=a118b0710143 -->
+<!-- igalo-digest inputs=ddcaab70fd97 body=a118b0710143 -->

@@ -10,4 +10,4 @@
 
 
 ## Plots
-<!-- igalo-digest inputs=30abb9b233c4 body=0f00cd028a49 -->
+<!-- igalo-digest inputs=ddcaab70fd97 body=0f00cd028a49 -->

@@ -151,4 +151,4 @@ the 5 reduced bits' control-line gates, SEL and SELB included, by the same rule.
   seed that does not bracket falls back to the full 0.5 ns scan; a bound is confirmed at the range's end and
   half-way. The full scan (`make sram-lib`, no seed) checks every 0.5 ns of the range for a second failing
   window; the seeded search does not, between the seed and the range's safe end.
-<!-- igalo-digest inputs=c6f23514b82b body=e3c76240d357 -->
+<!-- igalo-digest inputs=8874c4decb65 body=d9686a9019b0 -->

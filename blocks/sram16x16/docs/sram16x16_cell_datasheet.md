@@ -272,4 +272,4 @@ Read by CI (`igalo/verdicts.py`): every figure of this report, values and limits
 | sram16x16 | drv | mc_ff_cold_vmax | schematic | 0.12 | 0.3 | max | PASS | make sram-char | worst of 30 mismatch MC samples |
 | sram16x16 | drv | mc_ss_cold_vmin | schematic | 0.14 | 0.3 | max | PASS | make sram-char | worst of 30 mismatch MC samples |
 | sram16x16 | drv | mc_ff_hot_vmax | schematic | 0.16 | 0.3 | max | PASS | make sram-char | worst of 30 mismatch MC samples |
-<!-- igalo-digest inputs=fd3c69b54c60 body=13e215fbfe00 -->
+<!-- igalo-digest inputs=0d5c92bd7c08 body=13e215fbfe00 -->
