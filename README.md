@@ -40,6 +40,7 @@ PyYAML, all served by PyPI as named) and set `PDK=ihp-sg13g2`, `PDK_ROOT` (defau
 | `make mc` | long-form mismatch Monte Carlo (`runs_long` fixed seeds instead of CI's `runs_ci`: `spec/corners.yaml`) of the offset-sensitive figures |
 | `make spec` | print the specification table: the brief's target beside the specification's limit, conditions, revision reasons |
 | `make release` | the hand-over bundle (datasheets, LEF, .lib, symbol, model, student copy) into `build/release/`; refused, with the list printed, while a committed report is stale or `spec/unmet.yaml` holds a row, unless that row has written analysis and three recorded `attempts` showing it out of reach (its best figure kept beside it) |
+| `python -m igalo.manifest` | the brief's items (`spec/brief_items.yaml`) that need no test run, each `built` or `NOT BUILT` with the reason; the items that read a test run's ledger are held at the end of `make test` |
 | `python -m igalo.reports check` / `list` | is every committed report fresh (the digest of its inputs unchanged since it was generated)? names each stale one and the command that regenerates it |
 
 ## Sign-off: one ledger of verdicts, one list of what is not met
