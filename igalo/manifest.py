@@ -36,11 +36,11 @@ KINDS = {          # kind -> the fields it needs beside id, brief and kind
     "ci_scope": ("lab", "parts", "clocked"),
     "table": ("block", "rows", "corners", "views", "live"),
     "live": ("blocks", "figures", "view"),
-    "ci_time": ("file", "cores", "limit_s"),
+    "ci_time": ("file", "cores", "limit_s", "with"),
     "files": ("paths",),
     "mc": ("runs_ci", "block", "figures"),
 }
-LEDGER_KINDS = ("table", "live", "mc")
+LEDGER_KINDS = ("table", "live", "mc", "ci_time")
 
 
 class ManifestError(ValueError):
@@ -174,7 +174,9 @@ def _ci_scope(it: dict) -> list:
                f"clocked run at its corners")]
 
 
-def _ci_time(it: dict) -> list:
+def _ci_time(it: dict, done: dict) -> list:
+    """The last recorded run on `cores` cores against limit_s; it fails too while an item of `with` (what CI must
+    hold within that time) is not built, since a CI without it is not the CI the brief times."""
     f = env.REPO / it["file"]
     if not f.is_file():
         return [_v(it["id"], False, f"no {it['file']}: no recorded CI run", None, float(it["limit_s"]), "max")]
@@ -186,6 +188,11 @@ def _ci_time(it: dict) -> list:
     r = mine[-1]
     v = vd.held(BLOCK, it["id"], CORNER, VIEW, float(r["wall_s"]), float(it["limit_s"]), "max", "igalo.manifest",
                 f"last run on {it['cores']} cores: {r['commit']}, {r['result']} ({r['how']}; {r['where']})")
+    lacking = [w for w in it["with"] if not (w in done and done[w].passed)]
+    if lacking:
+        import dataclasses
+        v = dataclasses.replace(v, passed=False, reason=f"that CI lacks {', '.join(lacking)} (not built); "
+                                + v.reason)
     return [v]
 
 
@@ -233,8 +240,8 @@ def _mc(it: dict, got: list) -> list:
                f"`make mc`; {len(it['figures'])} figures held over them")]
 
 
-STATIC = {"lab": _lab, "fault": _fault, "ci_scope": _ci_scope, "ci_time": _ci_time, "files": _files}
-LEDGER = {"table": _table, "live": _live_kind, "mc": _mc}
+STATIC = {"lab": _lab, "fault": _fault, "ci_scope": _ci_scope, "files": _files}
+LEDGER = {"table": _table, "live": _live_kind, "mc": _mc}     # and ci_time, last (it reads the others)
 
 
 def verdicts(items: list | None = None, ledger: list | None = None) -> list:
@@ -245,8 +252,12 @@ def verdicts(items: list | None = None, ledger: list | None = None) -> list:
     for it in items:
         if it["kind"] in STATIC:
             out += STATIC[it["kind"]](it)
-        elif ledger is not None:
+        elif ledger is not None and it["kind"] != "ci_time":
             out += LEDGER[it["kind"]](it, ledger)
+    done = {v.figure: v for v in out}
+    for it in items:                 # last: a CI time holds only with the items it names built
+        if it["kind"] == "ci_time" and ledger is not None:
+            out += _ci_time(it, done)
     return out
 
 
@@ -254,7 +265,7 @@ def main(argv=None) -> int:
     items = load()
     for v in verdicts(items):
         print(f"{'built    ' if v.passed else 'NOT BUILT'} {v.figure}: {v.reason}")
-    print(f"({sum(1 for it in items if it['kind'] in LEDGER)} items read a test run's ledger: "
+    print(f"({sum(1 for it in items if it['kind'] in LEDGER_KINDS)} items read a test run's ledger: "
           f"`make test` holds them)")
     return 0
 

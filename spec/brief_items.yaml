@@ -21,7 +21,8 @@
 #              run count, not those read from a committed report): a verdict for every row, corner and view
 #   live       blocks, figures, view: a verdict of each figure of each block measured by this run (not read from
 #              a committed report)
-#   ci_time    file, cores, limit_s: the last recorded CI run on that many cores, held against the limit
+#   ci_time    file, cores, limit_s, with: the last recorded CI run on that many cores, held against the limit;
+#              not met either while an item of `with` (the CI work the brief times with it) is not built
 #   files      paths: globs under the repository, each matching at least one file
 #   mc         runs_ci, block, figures: spec/corners.yaml's monte_carlo runs that many fixed seeds in CI and more
 #              in `make mc` (a Makefile target), and each figure has a Monte Carlo verdict (corner `mc`)
@@ -85,6 +86,7 @@ items:
      blocks: [ldo_pass, ea_miller, clk_gen, clk_booster, sc_shifter, ldo_nmos_db, sram16x16],
      brief: "each layout has zero errors on the kit's full DRC deck ... matches its schematic in LVS with pins and device sizes"}
   - {id: ci.time, kind: ci_time, file: spec/ci_time.yaml, cores: 2, limit_s: 3600,
+     with: [ci.short_form.schematic, ci.short_form.extracted, ci.drc_lvs],
      brief: "CI ... ends within 60 minutes"}
   - {id: mc.offset_sensitive, kind: mc, runs_ci: 30, block: ldo_nmos_db,
      figures: [vout.min, vout.max, "loop.ugf_min (0 mA)", "loop.pm_min (0 mA)"],

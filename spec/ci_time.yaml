@@ -8,3 +8,9 @@ runs:
      how: "taskset -c 0,1 bash .ci/run (JOBS=2)", where: "closing note of stop 33 (issue 18)"}
   - {commit: f6bd12a, cores: 8, wall_s: 2294, result: "186 passed",
      how: "bash .ci/run on 8 cores", where: "closing note of stop 33 (issue 18)"}
+  - {commit: 0fcc72f, cores: 2, wall_s: 2579, result: "213 passed",
+     how: "taskset -c 0,1 bash .ci/run (JOBS=2) in a fresh clone, empty HOME, CI=true; a second clean-clone run on cores 2-7 beside it",
+     where: "closing note of the issue-35 stop"}
+  - {commit: 0fcc72f, cores: 6, wall_s: 1594, result: "213 passed",
+     how: "taskset -c 2-7 bash .ci/run (JOBS=6) in a fresh clone, empty HOME, CI=true; the 2-core run above beside it",
+     where: "closing note of the issue-35 stop"}

@@ -149,7 +149,7 @@ rows:
      reason: "post-layout clocked run B (20 mA: PSRR, ripple, Iq, line step) never run on the extracted netlist"}
   - {block: ldo_nmos_db, figure: "iq.max (20 mA)", corner: ff_cold_vmax, view: extracted, measured: not measured, limit: 0.0002, margin: n/a, issue: 20, attempts: [],
      reason: "post-layout clocked run B (20 mA: PSRR, ripple, Iq, line step) never run on the extracted netlist"}
-  - {block: ldo_nmos_db, figure: "load_step.undershoot_max", corner: ss_hot_vmin, view: extracted, measured: 0.0636828, limit: 0.06, margin: -0.0036828, issue: 21,
+  - {block: ldo_nmos_db, figure: "load_step.undershoot_max", corner: ss_hot_vmin, view: extracted, measured: 0.0637005, limit: 0.06, margin: -0.0037005, issue: 21,
      attempts: [{what: "clock generator redrawn compact, G / H / VREF shielded in the top channel, C-only extraction (postlayout.md)", figure: 0.0637, commit: 4112a40}],
      reason: "after extraction the boosted phases are lower (clk_gen 1.78-1.81 VIN) and the gate follows the 2 -> 20 mA edge more slowly"}
   - {block: ldo_nmos_db, figure: "load_step.undershoot_max", corner: ff_cold_vmax, view: extracted, measured: not measured, limit: 0.06, margin: n/a, issue: 20, attempts: [],
@@ -220,6 +220,6 @@ rows:
   - {block: brief, figure: ci.drc_lvs, corner: all, view: brief, measured: not measured, limit: null, margin: n/a,
      issue: 23, attempts: [],
      reason: "CI runs the kit's DRC and LVS on ea_miller and a 16 x 2 SRAM only; ldo_pass, clk_gen, clk_booster, sc_shifter and the whole regulator are signed off by make layout alone"}
-  - {block: brief, figure: ci.time, corner: all, view: brief, measured: 3992, limit: 3600, margin: -392, issue: 23,
+  - {block: brief, figure: ci.time, corner: all, view: brief, measured: 2579, limit: 3600, margin: n/a, issue: 23,
      attempts: [{what: "JOBS from nproc without OMP_NUM_THREADS, every ngspice run on one thread (issue 18)", figure: 3992, commit: 3cb515f}],
-     reason: "the last recorded clean-clone CI on 2 cores (taskset -c 0,1, spec/ci_time.yaml) took 66 min 32 s; the Lab 4 short form alone took 27 min of it"}
+     reason: "the last recorded clean-clone CI on 2 cores (0fcc72f, taskset -c 0,1, spec/ci_time.yaml) took 42 min 59 s, but without the short form of both clocked runs at three corners (schematic and extracted) and DRC/LVS of every layout: the brief times CI with all of it"}

@@ -129,10 +129,18 @@ def test_ci_scope_fails_on_a_missing_part_or_one_missing_clocked_corner(tmp_path
     assert not _one(it).passed
 
 
-def test_ci_time_holds_the_last_run_on_that_many_cores(tmp_path, monkeypatch):
+def test_ci_time_holds_the_last_run_on_that_many_cores_and_the_ci_it_names(tmp_path, monkeypatch):
     monkeypatch.setattr(env, "REPO", tmp_path)
-    it = {"id": "ci.time", "kind": "ci_time", "brief": "x", "file": "t.yaml", "cores": 2, "limit_s": 3600}
-    v = _one(it)
+    (tmp_path / "built.txt").write_text("x")
+    part = {"id": "ci.part", "kind": "files", "brief": "x", "paths": ["built.txt"]}
+    it = {"id": "ci.time", "kind": "ci_time", "brief": "x", "file": "t.yaml", "cores": 2, "limit_s": 3600,
+          "with": ["ci.part"]}
+
+    def verdict():
+        vs = {v.figure: v for v in manifest.verdicts([part, it], [])}
+        assert manifest.verdicts([part, it]) == [vs["ci.part"]]   # no ledger: held at the end of make test only
+        return vs["ci.time"]
+    v = verdict()
     assert not v.passed and not v.measured                      # no record: not measured
 
     def runs(*rows):
@@ -140,13 +148,17 @@ def test_ci_time_holds_the_last_run_on_that_many_cores(tmp_path, monkeypatch):
             {"commit": c, "cores": n, "wall_s": s, "result": "1 passed", "how": "h", "where": "w"}
             for c, n, s in rows]}))
     runs(("a", 2, 3601.0), ("b", 8, 100.0))                    # the 8-core run is not the 2-core figure
-    v = _one(it)
+    v = verdict()
     assert not v.passed and v.value == 3601.0 and "a," in v.reason
     runs(("a", 2, 3601.0), ("b", 2, 3599.0))                   # the last run decides, just inside
-    v = _one(it)
+    v = verdict()
     assert v.passed and v.value == 3599.0
     runs(("b", 2, 3599.0), ("a", 2, 3601.0))                   # the same two in the other order: just past
-    assert not _one(it).passed
+    assert not verdict().passed
+    runs(("a", 2, 3601.0), ("b", 2, 3599.0))
+    (tmp_path / "built.txt").unlink()                           # in time, but the CI it times lacks an item
+    v = verdict()
+    assert not v.passed and v.value == 3599.0 and v.reason.startswith("that CI lacks ci.part")
 
 
 def _lv(block, figure, corner, view, check="live check"):
