@@ -96,9 +96,11 @@ def _lab(it: dict) -> list:
         fig = f"{it['id']}.{part}"
         if part == "reference":
             missing = [f for f in files if not (ref / f).is_file()]
-            ok = ref.is_dir() and bool(files) and not missing
-            out.append(_v(fig, ok, f"{len(files)} submission files in {ref.relative_to(env.REPO)}" if ok else
-                          f"no hidden reference: {'no folder ' + str(ref.relative_to(env.REPO)) if not ref.is_dir() else 'missing ' + ', '.join(missing) if missing else 'no submission files'}"))
+            where = ref.relative_to(env.REPO)
+            why = (f"no folder {where}" if not ref.is_dir() else f"missing {', '.join(missing)}" if missing else
+                   "no submission files" if not files else "")
+            out.append(_v(fig, not why, f"no hidden reference: {why}" if why else
+                          f"{len(files)} submission files in {where}"))
         elif part == "template":
             regions = 0
             for f in files:
@@ -134,11 +136,14 @@ def _faults_part(fig: str, lab: Path) -> vd.Verdict:
 
 
 def _lab_faults(nn: str) -> dict:
-    hits = sorted(env.LABS.glob(f"{nn}_*"))
-    f = hits[0] / "faults" / "faults.yaml" if hits else None
-    if f is None or not f.is_file():
+    """{name: fault} of lab NN (grading.load_faults); a lab without a folder or a faults file plants none."""
+    from . import grading
+    if not any(env.LABS.glob(f"{nn}_*")):
         return {}
-    return {x["name"]: x for x in (yaml.safe_load(f.read_text()) or {}).get("faults") or []}
+    try:
+        return {x["name"]: x for x in grading.load_faults(nn)}
+    except FileNotFoundError:
+        return {}
 
 
 def _fault(it: dict) -> list:

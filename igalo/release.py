@@ -30,16 +30,12 @@ def refusal(unmet_file: Path = unmet.UNMET_FILE) -> list:
     if blockers:
         why.append(f"{len(blockers)} of {len(rows)} rows of spec/unmet.yaml are not shown out of reach "
                    f"(analysis, {unmet.RELEASE_ATTEMPTS} recorded attempts and the best figure):\n"
-                   + "\n".join(f"  {vd_key(r)}: {w}" for r, w in blockers)
+                   + "\n".join(f"  {'/'.join(unmet.row_key(r))}: {w}" for r, w in blockers)
                    + f"\n{unmet.table([r for r, _ in blockers])}")
     stale = reports.check()
     if stale:
         why.append("stale reports:\n" + "\n".join(f"  {r}: {w} ({c})" for r, w, c in stale))
     return why
-
-
-def vd_key(r: dict) -> str:
-    return "/".join(unmet.row_key(r))
 
 
 def build(out: Path, unmet_file: Path = unmet.UNMET_FILE) -> tuple:
